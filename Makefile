@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------------
+# Makefile                 Wickfin build, benches and tests
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+XSCHEM  ?= xschem
+CORNER  ?= tt
+RUNDIR  ?= build/run
+CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLIST := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all setup netlists channel lane blocks test clean
+
+all: netlists channel
+
+# Leaf netlists
+netlists: $(NETLIST)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc -o build/xschem $<
+	@test -s $@
+
+clean:
+	rm -rf build
+
+# Python packages
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Channel view, generated from the model
+channel:
+	$(PYTHON) spice/gen_channel.py
+
+# Benches at one corner
+blocks: setup netlists channel
+	$(PYTHON) benches/blocks.py --corner $(CORNER) --dir $(RUNDIR)/blocks-$(CORNER)
+
+lane: setup netlists channel
+	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUNDIR)/lane-$(CORNER)
+
+# Unit tests
+test: setup netlists channel
+	$(PYTHON) -m pytest -q tests

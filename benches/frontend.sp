@@ -1,0 +1,316 @@
+Wickfin front-end testbench
+* ------------------------------------------------------------------------------
+* frontend.sp              termination, VGA, gain DAC and bias testbench
+* ------------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* One source per block, so the power splits by block.
+vterm  vdd_term  0  {vdd}
+vdac   vdd_dac   0  {vdd}
+vbias  vdd_bias  0  {vdd}
+vload  vdd_load  0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Reference and bias
+* ------------------------------------------------------------------------------
+iref   0     iref  dc 50u
+rref   iref  0     100k
+cref   iref  0     0.2p
+xbias  iref vbcg vbn_ctle vbn_sum vbn_dac vdd_bias 0 bias
+
+* bias line wires
+cwcg    vbcg      0  {20f*wscale}
+cwctle  vbn_ctle  0  {20f*wscale}
+cwsum   vbn_sum   0  {20f*wscale}
+cwdac   vbn_dac   0  {20f*wscale}
+
+* unit diode for the vbn line check
+iunit   vdd_load  unit  dc 20u
+Nunit   unit  unit  0  0  nmos_lvt  nfin=2  nf=1
+
+* ------------------------------------------------------------------------------
+* Gain code and DAC
+* ------------------------------------------------------------------------------
+vcode4  code4  0  0
+vcode3  code3  0  0
+vcode2  code2  0  0
+vcode1  code1  0  0
+vcode0  code0  0  0
+xdac code4 code3 code2 code1 code0 vgp vgn vbn_dac vdd_dac 0 gain_dac
+
+* ------------------------------------------------------------------------------
+* Pads, driver and front end
+* ------------------------------------------------------------------------------
+cpadp  inp  0  {200f*cscale}
+cpadn  inn  0  {200f*cscale}
+cwinp  inp  0  {10f*wscale}
+cwinn  inn  0  {10f*wscale}
+
+* differential test current
+iac    inn  inp  dc 0 ac 1
+
+* The driver resistors stay open for the code sweep and drop to 50 ohm for the
+* seven-bit runs, so the impedance sweep sees only the pads and the block.
+* The 0.4 V steps behind 50 ohm put about 0.2 V per leg on the pads.
+vdrvp  drvp  0  pwl(0 0  100p 0  130p  0.4  690p  0.4  720p -0.4  1280p -0.4  1310p 0)
+vdrvn  drvn  0  pwl(0 0  100p 0  130p -0.4  690p -0.4  720p  0.4  1280p  0.4  1310p 0)
+rdrvp  drvp  cplp  1e12
+rdrvn  drvn  cpln  1e12
+ccplp  cplp  inp   100n
+ccpln  cpln  inn   100n
+
+xterm inp inn outp outn vgp vgn vbcg vdd_term 0 rx_term_vga
+
+* ------------------------------------------------------------------------------
+* CTLE1 input pair as load
+* ------------------------------------------------------------------------------
+cwoutp  outp  0  {2f*wscale}
+cwoutn  outn  0  {2f*wscale}
+Nloadp  vdd_load  outp  tail  0  nmos_lvt  nfin=16  nf=1
+Nloadn  vdd_load  outn  tail  0  nmos_lvt  nfin=16  nf=1
+rtail   tail  0  150
+
+.control
+set num_threads=1
+save all @n.xterm.n1[ids] @n.xterm.n2[ids]
++ @n.xterm.n1[vdssat] @n.xterm.n2[vdssat] @n.xterm.n3[vdssat] @n.xterm.n4[vdssat]
++ @n.xterm.n5[vdssat] @n.xterm.n6[vdssat]
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* Results are kept in the const plot, because each step destroys its own plot.
+setplot const
+let supply     = 0
+let headroom   = 0
+let tap_dc     = 0
+let out_cm     = 0
+let p_term     = 0
+let p_bias     = 0
+let vbn_error  = 0
+let gain_db    = vector(32)
+let rin        = vector(32)
+let rl_db      = vector(32)
+let p_dac      = vector(32)
+let ratio_lo   = 10
+let ratio_hi   = 0
+let comp       = vector(2)
+let margin_cg  = 1
+let margin_q   = 1
+let cg_dc      = 0
+let quad_dc    = 0
+let pad_step   = 0
+let inverted   = 0
+
+op
+let const.supply   = v(vdd_term)
+let const.headroom = v(vdd_term) - v(vbcg)
+let const.tap_dc   = v(xterm.tapp)
+let const.out_cm   = (v(outp) + v(outn))/2
+let const.p_term   = -i(vterm)*v(vdd_term)*1e3
+let const.p_bias   = -i(vbias)*v(vdd_term)*1e3
+let error_ctle = abs(v(vbn_ctle) - v(unit))
+let error_sum  = abs(v(vbn_sum) - v(unit))
+let error_dac  = abs(v(vbn_dac) - v(unit))
+let error_max  = (error_ctle + error_sum + abs(error_ctle - error_sum))/2
+let const.vbn_error = 1e3*(error_max + error_dac + abs(error_max - error_dac))/2
+destroy all
+setplot const
+
+* ------------------------------------------------------------------------------
+* Code sweep
+* ------------------------------------------------------------------------------
+* Point 20 of a 20-point-per-decade sweep from 10 MHz falls on 100 MHz.
+let code = 0
+while code < 32
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vcode{$&bit} dc = $&level
+    let bit = bit + 1
+  end
+
+  op
+  let const.p_dac[const.code] = -i(vdac)*v(vdd_dac)*1e3
+
+  ac dec 20 10e6 6.25e9
+  let zdiff = v(inp) - v(inn)
+  let ratio = (v(outp) - v(outn))/zdiff
+  let gamma = (zdiff - 100)/(zdiff + 100)
+  let const.rin[const.code]     = real(zdiff[20])
+  let const.gain_db[const.code] = db(ratio[20])
+  let const.rl_db[const.code]   = maximum(db(gamma))
+  * code 0 is the balanced mute, with no sign to check
+  if const.code > 0
+    if real(ratio[20]) < 0
+      let const.inverted = const.inverted + 1
+    end
+  end
+  destroy all
+  setplot const
+  let code = code + 1
+end
+
+* ------------------------------------------------------------------------------
+* Gain range and input resistance
+* ------------------------------------------------------------------------------
+* The range runs from the highest code at or below -20 dB up to code 31.
+let low_code = 1
+let code = 1
+while code < 32
+  if gain_db[code] <= -20
+    let low_code = code
+  end
+  let code = code + 1
+end
+let gain_top   = gain_db[31]
+let gain_range = gain_db[31] - gain_db[low_code]
+
+let rin_lo  = rin[low_code]
+let rin_hi  = rin[low_code]
+let rin_sum = 0
+let code = low_code
+while code < 32
+  let rin_lo  = (rin_lo + rin[code] - abs(rin_lo - rin[code]))/2
+  let rin_hi  = (rin_hi + rin[code] + abs(rin_hi - rin[code]))/2
+  let rin_sum = rin_sum + rin[code]
+  let code = code + 1
+end
+let rin_var   = (rin_hi - rin_lo)/(rin_sum/(32 - low_code))*100
+let rin_min   = minimum(rin)
+let rin_max   = maximum(rin)
+let rl_low    = rl_db[low_code]
+let rl_top    = rl_db[31]
+let p_dac_max = maximum(p_dac)
+let p_total   = p_term + p_bias + p_dac_max
+
+* ------------------------------------------------------------------------------
+* Seven-bit runs
+* ------------------------------------------------------------------------------
+* Run 0 is at code 31. Run 1 is at the staging code, the one nearest 4 dB
+* below the top gain, where adaptation is expected to hold the VGA at ss.
+let stage_code = 31
+let code = 1
+while code < 31
+  if abs(gain_db[code] - gain_top + 4) < abs(gain_db[stage_code] - gain_top + 4)
+    let stage_code = code
+  end
+  let code = code + 1
+end
+
+alter rdrvp = 50
+alter rdrvn = 50
+let run = 0
+while run < 2
+  let code = 31 - run*(31 - stage_code)
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vcode{$&bit} dc = $&level
+    let bit = bit + 1
+  end
+  let gain_ac = 10^(gain_db[code]/20)
+
+  tran 0.5p 1500p 0 1p
+
+  * common-gate current against its bias
+  let ids_cgp = @n.xterm.n1[ids]
+  let ids_cgn = @n.xterm.n2[ids]
+  let bias_cg = ids_cgp[0]
+  let low     = (vecmin(ids_cgp) + vecmin(ids_cgn) - abs(vecmin(ids_cgp) - vecmin(ids_cgn)))/2/bias_cg
+  let high    = (vecmax(ids_cgp) + vecmax(ids_cgn) + abs(vecmax(ids_cgp) - vecmax(ids_cgn)))/2/bias_cg
+  let const.ratio_lo = (const.ratio_lo + low - abs(const.ratio_lo - low))/2
+  let const.ratio_hi = (const.ratio_hi + high + abs(const.ratio_hi - high))/2
+
+  * saturation margin, vds less vdssat
+  let m1  = vecmin(v(xterm.dp) - v(xterm.tapp) - @n.xterm.n1[vdssat])
+  let m2  = vecmin(v(xterm.dn) - v(xterm.tapn) - @n.xterm.n2[vdssat])
+  let m3  = vecmin(v(outp) - v(xterm.dp) - @n.xterm.n3[vdssat])
+  let m4  = vecmin(v(outn) - v(xterm.dp) - @n.xterm.n4[vdssat])
+  let m5  = vecmin(v(outn) - v(xterm.dn) - @n.xterm.n5[vdssat])
+  let m6  = vecmin(v(outp) - v(xterm.dn) - @n.xterm.n6[vdssat])
+  let m12 = (m1 + m2 - abs(m1 - m2))/2
+  let m34 = (m3 + m4 - abs(m3 - m4))/2
+  let m56 = (m5 + m6 - abs(m5 - m6))/2
+  let m36 = (m34 + m56 - abs(m34 - m56))/2
+  let const.margin_cg = (const.margin_cg + m12 - abs(const.margin_cg - m12))/2
+  let const.margin_q  = (const.margin_q + m36 - abs(const.margin_q - m36))/2
+  if const.run = 0
+    let const.cg_dc   = v(xterm.dp)[0] - v(xterm.tapp)[0] - @n.xterm.n1[vdssat][0]
+    let const.quad_dc = v(outp)[0] - v(xterm.dp)[0] - @n.xterm.n3[vdssat][0]
+  end
+
+  * settled gain against the AC gain
+  * On the 0.5 ps grid, points 1200 to 1360 span 600 to 680 ps and points
+  * 2320 to 2480 span 1160 to 1240 ps, the ends of the two holds.
+  let pad_diff = v(inp) - v(inn)
+  let out_diff = v(outp) - v(outn)
+  linearize pad_diff out_diff
+  let pad_pos  = mean(pad_diff[1200,1360])
+  let out_pos  = mean(out_diff[1200,1360])
+  let pad_neg  = mean(pad_diff[2320,2480])
+  let out_neg  = mean(out_diff[2320,2480])
+  let comp_pos = abs(1 - (out_pos/pad_pos)/const.gain_ac)*100
+  let comp_neg = abs(1 - (out_neg/pad_neg)/const.gain_ac)*100
+  let const.comp[const.run] = (comp_pos + comp_neg + abs(comp_pos - comp_neg))/2
+  if const.run = 0
+    let const.pad_step = pad_pos/2
+  end
+
+  destroy all
+  setplot const
+  let run = run + 1
+end
+
+let comp_top   = comp[0]
+let comp_stage = comp[1]
+let comp_worst = (comp_top + comp_stage + abs(comp_top - comp_stage))/2
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* Every figure is printed after the last analysis, because ngspice progress
+* messages on stderr can split a stdout line while analyses are still running.
+if inverted > 0
+  echo "error: front end inverts at $&inverted codes"
+end
+echo "vbcg_headroom_v = $&headroom"
+echo "tap_dc_v = $&tap_dc"
+echo "out_cm_v = $&out_cm"
+echo "vbn_error_mv = $&vbn_error"
+let code = 0
+while code < 32
+  let gain_now = gain_db[code]
+  echo "gain_code{$&code}_db = $&gain_now"
+  let code = code + 1
+end
+echo "gain_top_db = $&gain_top"
+echo "range_code_low = $&low_code"
+echo "gain_range_db = $&gain_range"
+echo "rin_min_ohm = $&rin_min"
+echo "rin_max_ohm = $&rin_max"
+echo "rin_var_pct = $&rin_var"
+echo "rl_min_gain_db = $&rl_low"
+echo "rl_max_gain_db = $&rl_top"
+echo "power_term_mw = $&p_term"
+echo "power_bias_mw = $&p_bias"
+echo "power_dac_mw = $&p_dac_max"
+echo "power_mw = $&p_total"
+echo "stage_code = $&stage_code"
+echo "cg_current_ratio_min = $&ratio_lo"
+echo "cg_current_ratio_max = $&ratio_hi"
+echo "pad_step_v = $&pad_step"
+echo "compression_top_pct = $&comp_top"
+echo "compression_stage_pct = $&comp_stage"
+echo "compression_pct = $&comp_worst"
+echo "sat_margin_cg_dc_v = $&cg_dc"
+echo "sat_margin_quad_dc_v = $&quad_dc"
+echo "sat_margin_cg_run_v = $&margin_cg"
+echo "sat_margin_quad_run_v = $&margin_q"
+quit
+.endc
+.end

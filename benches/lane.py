@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# lane.py                  Wickfin transistor lane at one corner
+# ------------------------------------------------------------------------------
+import argparse
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from blocks import run_decks  # noqa: E402
+from wickfin import codes as search  # noqa: E402
+from wickfin import lane, spice  # noqa: E402
+
+UI = lane.UI
+MAIN_TARGET = 0.075          # main cursor at the summer output, V
+VGA_TRIALS = (31, 27, 23, 19, 15, 11)
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="Find the codes, run the transistor lane and compare the bits.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/run/lane"))
+    parser.add_argument("--at", default="", help="changes such as wscale=2")
+    parser.add_argument("--uis", type=int, default=220)
+    return parser.parse_args()
+
+
+def transfers(folder, corner, changes, vdd, sweep):
+    """Driver-to-summer transfer of the transistor slice for each (label, codes) of the sweep."""
+    folder = spice.prepare(Path(folder), corner, changes)
+    spice.run(lane.ac_deck(sweep[0][1], vdd, sweep), folder, "transfer")
+    return {label: lane.read_transfer(folder / f"transfer_{label}.txt") for label, _ in sweep}
+
+
+def find_codes(folder, corner, changes, vdd, tap_lsb):
+    """Short search on measured transfers: CTLE code for the widest one-tap eye, then the VGA code that brings
+    the main cursor nearest MAIN_TARGET without passing it, then the tap that cancels the first post-cursor."""
+    base = lane.Codes(vga=31, ctle=15, tap=0)
+    sweep = [(f"ctle{code}", dataclasses.replace(base, ctle=code)) for code in range(16)]
+    found = transfers(Path(folder) / "ctle", corner, changes, vdd, sweep)
+    scores = {}
+    for label, codes in sweep:
+        time, pulse = search.pulse_response(*found[label])
+        scores[codes.ctle] = search.dfe_eye(time, pulse, tap_lsb=tap_lsb)
+    ctle = max(scores, key=lambda code: scores[code][0])
+
+    sweep = [(f"vga{code}", dataclasses.replace(base, ctle=ctle, vga=code)) for code in VGA_TRIALS]
+    found = transfers(Path(folder) / "vga", corner, changes, vdd, sweep)
+    mains = {}
+    for label, codes in sweep:
+        time, pulse = search.pulse_response(*found[label])
+        mains[codes.vga] = (search.dfe_eye(time, pulse, tap_lsb=tap_lsb), time, pulse)
+    under = [code for code in mains if mains[code][0][2] <= MAIN_TARGET]
+    vga = max(under) if under else min(mains)
+    (eye, sample, main, post), time, pulse = mains[vga]
+    tap = int(np.clip(round(abs(post) / tap_lsb), 0, 63))
+    chosen = lane.Codes(vga=vga, ctle=ctle, tap=tap, tap_sign=1 if post >= 0 else 0)
+    return chosen, sample, {"model_eye_mv": eye * 1e3, "model_main_mv": main * 1e3, "model_post_mv": post * 1e3}
+
+
+def main():
+    args = arguments()
+    changes = dict(part.split("=", 1) for part in args.at.split(",") if part)
+    folder = Path(args.dir)
+    vdd = spice.corner_params(args.corner, changes)["vdd"]
+    try:
+        blocks, failures = run_decks(["clk_to_sample", "summer"], args.corner, folder / "blocks", changes)
+        if failures:
+            raise spice.SimulationError("; ".join(failures))
+        delay = blocks["clk_to_sample_ps"] * 1e-12
+        codes, sample, model = find_codes(folder / "codes", args.corner, changes, vdd, blocks["tap_lsb_mv"] * 1e-3)
+
+        # clock edge at the source so that the slicer samples at the model's eye centre
+        plan = lane.Plan(ui_count=args.uis)
+        plan.clock_delay = (plan.start + sample - delay) % (2 * UI)
+        raw, sent = lane.run_lane(folder / "tran", args.corner, codes, plan, changes)
+        found = lane.analyse(raw, sent, plan, vdd, sample)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figures = {"clk_to_sample_ps": delay * 1e12, "clock_delay_ps": plan.clock_delay * 1e12,
+               "vga_code": codes.vga, "ctle_code": codes.ctle, "tap_code": codes.tap, "tap_sign": codes.tap_sign,
+               **model, **found}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

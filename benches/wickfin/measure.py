@@ -1,0 +1,246 @@
+# ------------------------------------------------------------------------------
+# measure.py               lane bit streams, eye, energy and means
+# ------------------------------------------------------------------------------
+import math
+import numbers
+from collections.abc import Mapping
+
+import numpy as np
+
+# Demux outputs in UI order within one clk_word beat, earliest first
+UI_MAP = ("data0[0]", "data1[0]", "data0[1]", "data1[1]",
+          "data0[2]", "data1[2]", "data0[3]", "data1[3]")
+
+PRBS7_PERIOD = 127
+EYE_STEPS    = 256
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def _count(name, value, least=0):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} must be an integer, not {value!r}")
+    if value < least:
+        raise ValueError(f"{name} must be at least {least}, not {value}")
+    return int(value)
+
+
+def _number(name, value):
+    if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a real number, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, not {value}")
+    return float(value)
+
+
+def _positive(name, value):
+    value = _number(name, value)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, not {value}")
+    return value
+
+
+def _vector(name, value, length=None):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array, not of shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds values that are not finite")
+    if length is not None and array.size != length:
+        raise ValueError(f"{name} has {array.size} points, the time axis {length}")
+    return array
+
+
+def _time(value):
+    time = _vector("time", value)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must hold two or more strictly increasing points")
+    return time
+
+
+def _bits(name, value):
+    array = _vector(name, value)
+    if np.any((array != 0) & (array != 1)):
+        raise ValueError(f"{name} must hold only 0 and 1")
+    return array.astype(np.uint8)
+
+
+def _window(time, value, t_start, t_stop):
+    """Points of value inside [t_start, t_stop], with both ends interpolated."""
+    t_start = _number("t_start", t_start)
+    t_stop = _number("t_stop", t_stop)
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s is empty or outside "
+                         f"the waveform ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > t_start) & (time < t_stop)
+    times = np.concatenate(([t_start], time[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, time, value)], value[inside],
+                             [np.interp(t_stop, time, value)]))
+    return times, values
+
+
+def _trapezoid(times, values):
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Pattern
+# ------------------------------------------------------------------------------
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1): x[n] = x[n-7] xor x[n-6], with x[n-1] in bit 0 of the state."""
+    count = _count("count", count, least=1)
+    state = _count("state", state, least=1)
+    if state > 0x7F:
+        raise ValueError(f"state must fit in 7 bits, not {state:#x}")
+
+    bits = np.empty(count, dtype=np.uint8)
+    for index in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits[index] = bit
+    return bits
+
+
+# ------------------------------------------------------------------------------
+# Received bits
+# ------------------------------------------------------------------------------
+
+def rising_edges(time, clock, threshold):
+    """Times at which clock rises through threshold, linearly interpolated."""
+    below = clock < threshold
+    at = np.flatnonzero(below[:-1] & ~below[1:])
+    fraction = (threshold - clock[at]) / (clock[at + 1] - clock[at])
+    return time[at] + fraction * (time[at + 1] - time[at])
+
+
+def sample_words(time, waveforms, clk_word, vdd, skip=0, names=UI_MAP):
+    """Received bits in UI order, sampled at every rising clk_word edge after the first skip."""
+    time = _time(time)
+    clock = _vector("clk_word", clk_word, time.size)
+    vdd = _positive("vdd", vdd)
+    skip = _count("skip", skip)
+    if not isinstance(waveforms, Mapping) or len(names) != len(UI_MAP) or len(set(names)) != len(names):
+        raise ValueError(f"need {len(UI_MAP)} distinct demux outputs in UI order")
+    missing = [name for name in names if name not in waveforms]
+    if missing:
+        raise ValueError(f"missing demux outputs: {', '.join(missing)}")
+    outputs = [_vector(name, waveforms[name], time.size) for name in names]
+
+    edges = rising_edges(time, clock, vdd / 2)[skip:]
+    if edges.size == 0:
+        raise ValueError(f"no rising clk_word edge after skipping {skip}")
+
+    samples = np.array([np.interp(edges, time, output) for output in outputs])
+    return (samples.T > vdd / 2).astype(np.uint8).reshape(-1)
+
+
+def align_errors(received, sent, min_bits=PRBS7_PERIOD):
+    """(errors, compared_bits, offset) at the offset into sent that matches best, earliest on a tie."""
+    received = _bits("received", received)
+    sent = _bits("sent", sent)
+    min_bits = _count("min_bits", min_bits, least=1)
+    if received.size < min_bits:
+        raise ValueError(f"{received.size} received bits, at least {min_bits} needed")
+    if received.size > sent.size:
+        raise ValueError(f"{received.size} received bits but only {sent.size} sent")
+
+    windows = np.lib.stride_tricks.sliding_window_view(sent, received.size)
+    errors = np.count_nonzero(windows != received, axis=1)
+    offset = int(np.argmin(errors))
+    return int(errors[offset]), int(received.size), offset
+
+
+# ------------------------------------------------------------------------------
+# Eye
+# ------------------------------------------------------------------------------
+
+def eye(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
+    """Inner eye: (eye_height in the unit of vdiff, eye_centre in UI, eye_width in UI)."""
+    time = _time(time)
+    vdiff = _vector("vdiff", vdiff, time.size)
+    ui = _positive("ui", ui)
+    t_first = _number("t_first", t_first)
+    bits = _bits("bits", bits)
+    steps = _count("steps", steps, least=64)
+    if bits.all() or not bits.any():
+        raise ValueError("bits must hold both ones and zeros")
+
+    # Height at every phase
+    phases = np.arange(steps) / steps
+    starts = t_first + np.arange(bits.size) * ui
+    if starts[0] < time[0] or starts[-1] + phases[-1] * ui > time[-1]:
+        raise ValueError("the bits run outside the waveform")
+    samples = np.interp(starts[:, None] + phases[None, :] * ui, time, vdiff)
+    ones = samples[bits == 1].min(axis=0)
+    zeros = samples[bits == 0].max(axis=0)
+    height = ones - zeros
+
+    best = int(np.argmax(height))
+    if height[best] <= 0:
+        return float(height[best]), float(phases[best]), 0.0
+
+    # Open region around the best phase
+    # The region stops at the ends of the UI, because a phase past them
+    # belongs to the neighbouring bit.
+    left = best
+    while left > 0 and height[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < steps - 1 and height[right + 1] > 0:
+        right += 1
+
+    opening = phases[left]
+    if left > 0:
+        opening -= height[left] / (height[left] - height[left - 1]) / steps
+    closing = phases[right]
+    if right < steps - 1:
+        closing += height[right] / (height[right] - height[right + 1]) / steps
+    return float(height[best]), float((opening + closing) / 2), float(closing - opening)
+
+
+def sampling_offset_ui(sample_phase_ui, eye_centre_ui):
+    """Sample phase less eye centre, wrapped to [-0.5, 0.5) UI; positive is late."""
+    offset = _number("sample_phase_ui", sample_phase_ui) - _number("eye_centre_ui", eye_centre_ui)
+    return (offset + 0.5) % 1.0 - 0.5
+
+
+# ------------------------------------------------------------------------------
+# Power and averages
+# ------------------------------------------------------------------------------
+
+def energy_per_bit(time, current, vdd, t_start, t_stop, bits):
+    """Supply energy per bit in J from the ngspice branch current of the supply source.
+
+    ngspice gives a voltage source's branch current flowing into its positive
+    terminal, so a supply that delivers power reads negative. The current is
+    taken as ngspice gives it, and a window in which the supply does not
+    deliver energy on balance is refused, because that means the wrong source
+    or a flipped sign.
+    """
+    time = _time(time)
+    current = _vector("current", current, time.size)
+    vdd = _positive("vdd", vdd)
+    bits = _count("bits", bits, least=1)
+
+    times, drawn = _window(time, -current, t_start, t_stop)
+    energy = vdd * _trapezoid(times, drawn)
+    if energy <= 0:
+        raise ValueError(f"the supply delivers {energy:.3g} J in the window; "
+                         "pass the ngspice branch current of the supply source unchanged")
+    return energy / bits
+
+
+def mean_in_window(time, value, t_start, t_stop):
+    """Trapezoidal time average of value over [t_start, t_stop]."""
+    time = _time(time)
+    value = _vector("value", value, time.size)
+    times, values = _window(time, value, t_start, t_stop)
+    return _trapezoid(times, values) / (times[-1] - times[0])

@@ -1,0 +1,230 @@
+# ------------------------------------------------------------------------------
+# test_spice.py            ngspice runner, log checks and raw files
+# ------------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from wickfin import spice  # noqa: E402
+
+CASES  = Path(__file__).resolve().parent / "cases"
+BINARY = CASES / "rc_step.raw"
+ASCII  = CASES / "rc_step_ascii.raw"
+
+# rc_step.sp: 0.7 V ramp over 10 ps into 1 kohm and 10 fF
+V_STEP = 0.7
+T_RISE = 10e-12
+TAU    = 1e3 * 10e-15
+R_LOAD = 1e3
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def rc_response(time):
+    slope = V_STEP / T_RISE
+    ramp = slope * (time - TAU * (1 - np.exp(-time / TAU)))
+    settle = V_STEP - slope * TAU * (np.exp(T_RISE / TAU) - 1) * np.exp(-time / TAU)
+    return np.where(time <= T_RISE, ramp, settle)
+
+
+# ------------------------------------------------------------------------------
+# read_raw
+# ------------------------------------------------------------------------------
+
+def test_read_raw_binary():
+    vectors = spice.read_raw(BINARY)
+    assert list(vectors) == ["time", "v(in)", "v(out)", "i(v1)"]
+
+    time = vectors["time"]
+    assert time.size == 111
+    assert time[0] == 0.0 and time[-1] == pytest.approx(50e-12, rel=1e-12, abs=0)
+    assert np.all(np.diff(time) > 0)
+
+    source = np.interp(time, [0, T_RISE], [0, V_STEP])
+    assert vectors["v(in)"] == pytest.approx(source, abs=1e-9)
+    assert np.max(np.abs(vectors["v(out)"] - rc_response(time))) < 3e-4
+    assert vectors["v(out)"][-1] == pytest.approx(0.7 - 0.7 * (np.e - 1) * np.exp(-5), abs=1e-3)
+
+
+def test_read_raw_branch_current_sign():
+    # ngspice counts a source's current into its positive terminal, so the
+    # source that charges the capacitor reads negative.
+    vectors = spice.read_raw(BINARY)
+    drawn = (vectors["v(in)"] - vectors["v(out)"]) / R_LOAD
+    assert vectors["i(v1)"] == pytest.approx(-drawn, rel=1e-6, abs=1e-12)
+    assert vectors["i(v1)"].min() < -100e-6
+
+
+def test_read_raw_ascii_matches_binary():
+    binary = spice.read_raw(BINARY)
+    ascii_ = spice.read_raw(ASCII)
+    assert list(ascii_) == list(binary)
+    for name in binary:
+        assert ascii_[name] == pytest.approx(binary[name], rel=1e-12, abs=1e-24)
+
+
+@pytest.mark.parametrize("cut", [1, 3, 8])
+def test_read_raw_truncated(tmp_path, cut):
+    short = tmp_path / "short.raw"
+    short.write_bytes(BINARY.read_bytes()[:-cut])
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(short)
+
+
+def test_read_raw_without_data_section(tmp_path):
+    data = BINARY.read_bytes()
+    head = tmp_path / "head.raw"
+    head.write_bytes(data[:data.index(b"Binary:\n")])
+    renamed = tmp_path / "renamed.raw"
+    renamed.write_bytes(data.replace(b"Binary:\n", b"Bimary:\n"))
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    for path in (head, renamed, empty):
+        with pytest.raises(spice.SimulationError):
+            spice.read_raw(path)
+
+
+@pytest.mark.parametrize("old, new", [(b"No. Points: 111", b"No. Dots: 111"),
+                                      (b"No. Variables: 4", b"No. Variables: 5"),
+                                      (b"No. Points: 111", b"No. Points: 0"),
+                                      (b"No. Points: 111", b"No. Points: 112")])
+def test_read_raw_garbled_header(tmp_path, old, new):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(BINARY.read_bytes().replace(old, new, 1))
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(garbled)
+
+
+# ------------------------------------------------------------------------------
+# check_log
+# ------------------------------------------------------------------------------
+
+CLEAN = """
+Note: No compatibility mode selected!
+
+Circuit: clean log
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Warning: singular matrix:  check node a
+Note: Starting dynamic gmin stepping
+
+No. of Data Rows : 62
+
+  Measurements for Transient Analysis
+
+vend                =  6.779855e-01
+bit_errors = 0
+Total analysis time (seconds) = 0.000449002
+ngspice-45 done
+"""
+
+FAILURES = {
+    "error line":       "Error: no such vector as v(nonode).\n",
+    "measure card":     "Error: measure  tcross  when(WHEN) : out of interval\n"
+                        " .meas tran tcross when v(out)=2 failed!\n",
+    "measure command":  " meas tran tbad when v(out)=5 failed!\n",
+    "timestep":         "doAnalyses: TRAN:  Timestep too small; time = 1.23456e-10, timestep = 1.25e-22: "
+                        "trouble with node \"xslice.n12\"\n",
+    "aborted":          "tran simulation(s) aborted\n",
+    "aborted run":      "run simulation(s) aborted\n",
+}
+
+
+def test_check_log_passes_a_clean_log():
+    spice.check_log(CLEAN, 0)
+
+
+def test_check_log_refuses_an_exit_code():
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(CLEAN, 1)
+
+
+@pytest.mark.parametrize("name", list(FAILURES))
+def test_check_log_refuses_with_exit_code_zero(name):
+    text = CLEAN.replace("ngspice-45 done", FAILURES[name] + "ngspice-45 done")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(text, 0)
+
+
+def test_check_log_refuses_a_failed_measure_card_alone():
+    text = CLEAN.replace("ngspice-45 done", " .meas tran tcross when v(out)=2 failed!\nngspice-45 done")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(text, 0)
+
+
+MEASURES = """Measure probe
+v1 in  0   pwl(0 0 10p 0.7)
+r1 in  out 1k
+c1 out 0   10f
+.tran 0.5p 50p 0 0.5p
+.meas tran vend find v(out) at=40p
+{extra}
+.end
+"""
+
+
+@needs_ngspice
+def test_failed_measure_exits_zero_and_is_refused(tmp_path):
+    deck = tmp_path / "failed.sp"
+    deck.write_text(MEASURES.format(extra=".meas tran tcross when v(out)=2"))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    assert done.returncode == 0
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(done.stdout, done.returncode)
+
+
+@needs_ngspice
+def test_run_returns_the_log(tmp_path):
+    found = spice.figures(spice.run(MEASURES.format(extra=""), tmp_path, "clean"))
+    assert found["vend"] == pytest.approx(rc_response(np.array(40e-12))[()], abs=1e-3)
+    assert (tmp_path / "clean.log").exists()
+
+
+@needs_ngspice
+def test_run_refuses_a_failed_measure(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(MEASURES.format(extra=".meas tran tcross when v(out)=2"), tmp_path, "failed")
+
+
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+
+def test_figures():
+    text = "\n".join([
+        "gain_db = 3.5",
+        "  vend                =  6.779855e-01",
+        "x=5",
+        "tx = -1.2E-3",
+        "half = .5",
+        "ratio = +2.",
+        "Total analysis time (seconds) = 0.000449002",
+        "Maximum ngspice program size =   16.805 MB.",
+        "No. of Data Rows : 62",
+        "v(out) = 6.4e-01",
+        "in                                           0",
+        "vdd#branch = -1e-3",
+        "Error: measure  tcross  when(WHEN) : out of interval",
+    ])
+    assert spice.figures(text) == {"gain_db": 3.5, "vend": 0.6779855, "x": 5.0, "tx": -1.2e-3, "half": 0.5,
+                                   "ratio": 2.0}
+
+
+def test_figures_of_nothing():
+    assert spice.figures("") == {}
+    assert spice.figures("ngspice-45 done\n") == {}
+
+
+def test_figures_keep_measure_results_and_refuse_nan():
+    text = "vavg = 5.58e-01 from= 0.0e+00 to= 1.0e-09\ngain_db = -2.5\nnoise here\n"
+    assert spice.figures(text) == {"vavg": pytest.approx(0.558, abs=0), "gain_db": pytest.approx(-2.5, abs=0)}
+    with pytest.raises(spice.SimulationError):
+        spice.figures("gain_db = nan\n")
