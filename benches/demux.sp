@@ -8,26 +8,57 @@ Wickfin demux capture bench
 * ==============================================================================
 * One clocking slice
 * ==============================================================================
-* ck0 and ck180 of clk_div are the slicer clocks of the two phases. The error
-* demuxes of the slice are stood in for by their clock pin loads.
-.subckt clocking src0 src180 data0_in data1_in rst_in vdd_buf vdd_div vdd_demux vdd vss
+* ck0 and ck180 of clk_div are the slicer clocks of the two phases. Each phase
+* has its data slicer and latch; the error slicer and the error demux are
+* stood in for by their clock pin loads.
+.subckt clocking src0 src180 inp0 inn0 inp1 inn1 rst_in vdd_buf vdd_div vdd_demux vdd vss
 + data0_0 data0_1 data0_2 data0_3 data1_0 data1_1 data1_2 data1_3 clk_word
 
 * clock sources, 50 ohm
 rsrc0        src0      ckin0     50
 rsrc180      src180    ckin180   50
 
-* clock buffers and their slicer loads
+* clock buffers, error slicer loads and wire
 xbuf0        ckin0     ck0       ckb0      vdd_buf   vss   clk_buf
 xbuf180      ckin180   ck180     ckb180    vdd_buf   vss   clk_buf
-xslicer0a    ck0       vdd       vss       slicer_clock_pin
-xslicer0b    ck0       vdd       vss       slicer_clock_pin
-xslicer180a  ck180     vdd       vss       slicer_clock_pin
-xslicer180b  ck180     vdd       vss       slicer_clock_pin
+xerror0      ck0       vdd       vss       slicer_clock_pin
+xerror180    ck180     vdd       vss       slicer_clock_pin
 cwire0       ck0       vss       '10f*wscale'
 cwire180     ck180     vss       '10f*wscale'
 cwireb0      ckb0      vss       '1f*wscale'
 cwireb180    ckb180    vss       '1f*wscale'
+
+* summer outputs, 50 ohm and 3 fF of wire
+rinp0        inp0      sp0       50
+rinn0        inn0      sn0       50
+rinp1        inp1      sp1       50
+rinn1        inn1      sn1       50
+csp0         sp0       vss       '3f*wscale'
+csn0         sn0       vss       '3f*wscale'
+csp1         sp1       vss       '3f*wscale'
+csn1         sn1       vss       '3f*wscale'
+
+* data slicers and latches, trim code 0
+xslicer0     sp0 sn0 ck0   outp0 outn0 vss vss vss vss vss vss vss vdd vss strongarm
+xslicer1     sp1 sn1 ck180 outp1 outn1 vss vss vss vss vss vss vss vdd vss strongarm
+coutp0       outp0     vss       '0.15f*wscale'
+coutn0       outn0     vss       '0.15f*wscale'
+coutp1       outp1     vss       '0.15f*wscale'
+coutn1       outn1     vss       '0.15f*wscale'
+xlatch0      outn0 outp0 d0 db0 vdd vss sr_latch
+xlatch1      outn1 outp1 d1 db1 vdd vss sr_latch
+
+* latch loads: 3 fF to the demux, 4 fF and a tap gate to the other summer
+cwired0      d0        vss       '3f*wscale'
+cwired1      d1        vss       '3f*wscale'
+ctap0        d0        vss       '4f*wscale'
+ctapb0       db0       vss       '4f*wscale'
+ctap1        d1        vss       '4f*wscale'
+ctapb1       db1       vss       '4f*wscale'
+xtap0        d0        vdd       vss       tap_gate
+xtapb0       db0       vdd       vss       tap_gate
+xtap1        d1        vdd       vss       tap_gate
+xtapb1       db1       vdd       vss       tap_gate
 
 * divider, reset through 1 kohm
 rrst         rst_in    rst_n     1k
@@ -40,12 +71,6 @@ xerror2_0    ck2_0     vdd       vss       demux_ck2_pin
 xerror2_180  ck2_180   vdd       vss       demux_ck2_pin
 xerror4_0    ck4       vdd       vss       demux_ck4_pin
 xerror4_180  ck4       vdd       vss       demux_ck4_pin
-
-* latch stand-ins, 3 fF of wire to the demux
-xlatch0      data0_in  d0        vdd       vss       latch_output
-xlatch1      data1_in  d1        vdd       vss       latch_output
-cwired0      d0        vss       '3f*wscale'
-cwired1      d1        vss       '3f*wscale'
 
 * demuxes
 xd0          d0 ck2_0   ck4 data0_3 data0_2 data0_1 data0_0 vdd_demux vss demux_1to4
@@ -63,17 +88,21 @@ cq13         data1_3   vss       '10f*wscale'
 * ------------------------------------------------------------------------------
 * Equal device loads
 * ------------------------------------------------------------------------------
-* StrongARM clock input, about 1 fF: tail and reset devices
+* StrongARM clock pin: 32-fin tail and 20 fins of reset devices
 .subckt slicer_clock_pin ck vdd vss
-Ntail        vss       ck        vss       vss       nmos_lvt  l=20n nfin=12 nf=1
-Nreset       vdd       ck        vdd       vdd       pmos_lvt  l=20n nfin=8  nf=1
+Ntail        out       ck        vss       vss       nmos_lvt  l=20n nfin=32 nf=1
+Nreset       out       ck        vdd       vdd       pmos_lvt  l=20n nfin=20 nf=1
+cout         out       vss       '0.15f*wscale'
 .ends
 
-* input inverters of the error demuxes
+* clock pins of the error demuxes: ck2 also drives the gates of three flops
 .subckt demux_ck2_pin ck vdd vss
-Np           out       ck        vdd       vdd       pmos_lvt  l=20n nfin=4  nf=1
-Nn           out       ck        vss       vss       nmos_lvt  l=20n nfin=3  nf=1
+Np           out       ck        vdd       vdd       pmos_lvt  l=20n nfin=6  nf=1
+Nn           out       ck        vss       vss       nmos_lvt  l=20n nfin=5  nf=1
+Ngatep       gates     ck        vdd       vdd       pmos_lvt  l=20n nfin=9  nf=1
+Ngaten       gates     ck        vss       vss       nmos_lvt  l=20n nfin=9  nf=1
 cout         out       vss       '0.15f*wscale'
+cgates       gates     vss       '0.15f*wscale'
 .ends
 
 .subckt demux_ck4_pin ck vdd vss
@@ -82,10 +111,11 @@ Nn           out       ck        vss       vss       nmos_lvt  l=20n nfin=5  nf=
 cout         out       vss       '0.15f*wscale'
 .ends
 
-* SR latch output stage
-.subckt latch_output in out vdd vss
-Np           out       in        vdd       vdd       pmos_lvt  l=20n nfin=4  nf=1
-Nn           out       in        vss       vss       nmos_lvt  l=20n nfin=3  nf=1
+* tap pair gate of the other phase's summer
+.subckt tap_gate g vdd vss
+Ntap         out       g         vss       vss       nmos_lvt  l=20n nfin=8  nf=1
+Nbleed       out       g         vdd       vdd       pmos_lvt  l=20n nfin=1  nf=1
+cout         out       vss       '0.15f*wscale'
 .ends
 
 * ==============================================================================
@@ -96,34 +126,43 @@ vbuf_a       vbuf_a    0         {vdd}
 vdiv_a       vdiv_a    0         {vdd}
 vdemux_a     vdemux_a  0         {vdd}
 
-* 6.25 GHz clocks, 15 ps 20-80% edges, rising midpoints at 112.5 ps + 80 ps n
+* 6.25 GHz clocks, 15 ps 20-80% edges, rising midpoints at 112.5 ps + 160 ps n
 vck0         src0      0         pulse(0 {vdd} 100p 25p 25p 55p 160p)
 vck180       src180    0         pulse(0 {vdd} 180p 25p 25p 55p 160p)
 
 * Data: a one every 9 UI, so each 8 UI window holds at most one and the one
 * walks through every position j over 9 beats whatever the beat boundary.
 * Phase 0 carries the ones at even UI, phase 1 at odd UI, each every 1440 ps.
-* The sources feed inverters, so they are low for a one. Edges are 35 ps after
-* the clock midpoint of their phase.
-vdata0       data0_in  0         pulse({vdd} 0 137.5p 20p 20p 140p 1440p)
-vdata1       data1_in  0         pulse({vdd} 0 857.5p 20p 20p 140p 1440p)
+* Input edges fall midway between samples, with 20 ps edges and the summer's
+* 0.5 V common mode. Small inputs are +-10 mV, large ones +-200 mV.
+vsmallp0     smallp0   0         pulse(0.495 0.505 38.5p 20p 20p 140p 1440p)
+vsmalln0     smalln0   0         pulse(0.505 0.495 38.5p 20p 20p 140p 1440p)
+vlargep0     largep0   0         pulse(0.4 0.6 38.5p 20p 20p 140p 1440p)
+vlargen0     largen0   0         pulse(0.6 0.4 38.5p 20p 20p 140p 1440p)
+vsmallp1     smallp1   0         pulse(0.495 0.505 758.5p 20p 20p 140p 1440p)
+vsmalln1     smalln1   0         pulse(0.505 0.495 758.5p 20p 20p 140p 1440p)
+vlargep1     largep1   0         pulse(0.4 0.6 758.5p 20p 20p 140p 1440p)
+vlargen1     largen1   0         pulse(0.6 0.4 758.5p 20p 20p 140p 1440p)
 
 * Reset released 80 ps after a ck0 rising edge, the second slice one ck0 cycle
 * later, so the two slices cover both divider start phases.
-vrst_a       rst_a     0         pwl(0 0 822.5p 0 842.5p {vdd})
-vrst_b       rst_b     0         pwl(0 0 982.5p 0 1002.5p {vdd})
+vrst_a       rst_a     0         pwl(0 0 502.5p 0 522.5p {vdd})
+vrst_b       rst_b     0         pwl(0 0 662.5p 0 682.5p {vdd})
 
 * ==============================================================================
 * Slices
 * ==============================================================================
-xa src0 src180 data0_in data1_in rst_a vbuf_a vdiv_a vdemux_a vdd 0
+* Slice a takes small inputs in phase 0 and large ones in phase 1, slice b the
+* reverse, so each phase and each start phase sees the slowest and fastest
+* latch output.
+xa src0 src180 smallp0 smalln0 largep1 largen1 rst_a vbuf_a vdiv_a vdemux_a vdd 0
 + a_data0_0 a_data0_1 a_data0_2 a_data0_3 a_data1_0 a_data1_1 a_data1_2 a_data1_3 a_clk_word
 + clocking
-xb src0 src180 data0_in data1_in rst_b vdd vdd vdd vdd 0
+xb src0 src180 largep0 largen0 smallp1 smalln1 rst_b vdd vdd vdd vdd 0
 + b_data0_0 b_data0_1 b_data0_2 b_data0_3 b_data1_0 b_data1_1 b_data1_2 b_data1_3 b_clk_word
 + clocking
 
-.tran 1p 9.6n 0 1p
+.tran 2p 7.9n 0 2p
 
 .control
 set num_threads=1
@@ -132,57 +171,116 @@ run
 * ------------------------------------------------------------------------------
 * Windows
 * ------------------------------------------------------------------------------
-let thr        = mean(v(vdd))/2
-let v20        = mean(v(vdd))*0.2
-let v80        = mean(v(vdd))*0.8
-let margin_from = 2.0e-9
-let margin_to   = 9.4e-9
-let check_from  = 2.8e-9
-let beats       = 10
+* Crossing times are interpolated between time points with vector arithmetic.
+* meas is not used, so that no scratch result is read as a figure. Interpolated
+* times are multiplied by their crossing mask before any min or max, because a
+* flat interval gives a huge value.
+let vsup        = mean(v(vdd))
+let thr         = vsup/2
+let low         = 0.2*vsup
+let high        = 0.8*vsup
+let margin_from = 1.6e-9
+let margin_to   = 7.8e-9
+let check_from  = 2.0e-9
+let beats       = 9
+let points      = length(time)
+let t0          = time[0,points-2]
+let t1          = time[1,points-1]
+let dt          = t1 - t0
 
 * ------------------------------------------------------------------------------
-* Clock buffer
+* Clock buffer, ten ck0 cycles of slice a
 * ------------------------------------------------------------------------------
-meas tran ck_rise trig v(xa.ck0) val=$&v20 rise=14 targ v(xa.ck0) val=$&v80 rise=14
-meas tran ck_fall trig v(xa.ck0) val=$&v80 fall=14 targ v(xa.ck0) val=$&v20 fall=14
-meas tran ck_high trig v(xa.ck0) val=$&thr rise=14 targ v(xa.ck0) val=$&thr fall=14
-meas tran ck_period trig v(xa.ck0) val=$&thr rise=14 targ v(xa.ck0) val=$&thr rise=15
-meas tran ck_high180 trig v(xa.ck180) val=$&thr rise=14 targ v(xa.ck180) val=$&thr fall=14
-meas tran ck_skew trig v(xa.ck0) val=$&thr rise=14 targ v(xa.ck180) val=$&thr rise=14
-meas tran word_period trig v(a_clk_word) val=$&thr rise=4 targ v(a_clk_word) val=$&thr rise=5
-let clk_edge_ps  = 1e12*ck_rise
-if ck_fall > ck_rise
-  let clk_edge_ps = 1e12*ck_fall
+let wave = v(xa.ck0)
+let w0 = wave[0,points-2]
+let w1 = wave[1,points-1]
+let slope = w1 - w0 + (w1 eq w0)
+let at = t0 + (thr - w0)*dt/slope
+let up = (w0 lt thr)*(w1 ge thr)
+let down = (w0 ge thr)*(w1 lt thr)
+let first = vecmin(at*up + 10*(1 - up) + 10*(at lt check_from))
+let inside = (at gt first - 1e-12)*(at lt first + 1.599e-9)
+let cycles = mean(up*inside)*length(up)
+let rise_sum = mean(at*up*inside)*length(up)
+let fall_sum = mean(at*down*inside)*length(up)
+let last = vecmax(at*up*inside)
+let period = (last - first)/(cycles - 1)
+let duty0 = 100*(fall_sum - rise_sum)/cycles/period
+
+let at = t0 + (low - w0)*dt/slope
+let inside = (at gt first - 40e-12)*(at lt first + 1.56e-9)
+let low_up = mean(at*(w0 lt low)*(w1 ge low)*inside)*length(up)
+let low_down = mean(at*(w0 ge low)*(w1 lt low)*inside)*length(up)
+let at = t0 + (high - w0)*dt/slope
+let inside = (at gt first - 40e-12)*(at lt first + 1.56e-9)
+let high_up = mean(at*(w0 lt high)*(w1 ge high)*inside)*length(up)
+let high_down = mean(at*(w0 ge high)*(w1 lt high)*inside)*length(up)
+let clk_edge_ps = 1e12*(high_up - low_up)/cycles
+if low_down - high_down > high_up - low_up
+  let clk_edge_ps = 1e12*(low_down - high_down)/cycles
 end
-let duty0        = 100*ck_high/ck_period
-let duty180      = 100*ck_high180/ck_period
+
+let wave = v(xa.ck180)
+let w0 = wave[0,points-2]
+let w1 = wave[1,points-1]
+let at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
+let up = (w0 lt thr)*(w1 ge thr)
+let down = (w0 ge thr)*(w1 lt thr)
+let inside = (at gt first + 40e-12)*(at lt first + 1.64e-9)
+let rise_sum180 = mean(at*up*inside)*length(up)
+let fall_sum180 = mean(at*down*inside)*length(up)
+let duty180 = 100*(fall_sum180 - rise_sum180)/cycles/period
+let clk_skew_ps = 1e12*((rise_sum180 - rise_sum)/cycles - 80e-12)
 let clk_duty_pct = duty0
 if abs(duty180 - 50) > abs(duty0 - 50)
   let clk_duty_pct = duty180
 end
-let clk_skew_ps  = 1e12*(ck_skew - 80e-12)
-let clk_word_period_ps = 1e12*word_period
+
+* latch output after its slicer clock: slice a has small inputs in phase 0
+let wave = v(xa.d0)
+let w0 = wave[0,points-2]
+let w1 = wave[1,points-1]
+let at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
+let hit = (w0 lt thr)*(w1 ge thr) + (w0 ge thr)*(w1 lt thr)
+let data_edge = vecmin(at*hit + 10*(1 - hit) + 10*(at lt check_from))
+let latch_small_ps = 1e12*(data_edge - first - 160e-12*floor((data_edge - first)/160e-12))
+let wave = v(xa.d1)
+let w0 = wave[0,points-2]
+let w1 = wave[1,points-1]
+let at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
+let hit = (w0 lt thr)*(w1 ge thr) + (w0 ge thr)*(w1 lt thr)
+let data_edge = vecmin(at*hit + 10*(1 - hit) + 10*(at lt check_from)) - 80e-12
+let latch_large_ps = 1e12*(data_edge - first - 160e-12*floor((data_edge - first)/160e-12))
 
 * ------------------------------------------------------------------------------
-* Power over eight clk_word beats
+* clk_word period and power over eight beats
 * ------------------------------------------------------------------------------
-meas tran buf_current avg i(vbuf_a) from=4e-9 to=9.12e-9
-meas tran div_current avg i(vdiv_a) from=4e-9 to=9.12e-9
-meas tran demux_current avg i(vdemux_a) from=4e-9 to=9.12e-9
-let vsup = mean(v(vdd))
-let clkbuf_power_uw = -1e6*vsup*buf_current
-let divider_power_uw = -1e6*vsup*div_current
-let demux_power_uw = -1e6*vsup*demux_current
+let wave = v(a_clk_word)
+let w0 = wave[0,points-2]
+let w1 = wave[1,points-1]
+let at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
+let up = (w0 lt thr)*(w1 ge thr)
+let inside = (at ge check_from)*(at le check_from + 8*640e-12 + 20e-12)
+let word_first = vecmin(at*up*inside + 10*(1 - up*inside))
+let word_last = vecmax(at*up*inside)
+let clk_word_period_ps = 1e12*(word_last - word_first)/(mean(up*inside)*length(up) - 1)
+
+let window = (time ge word_first)*(time le word_first + 8*640e-12)
+let charge = integ(-i(vbuf_a)*window)
+let clkbuf_power_uw = 1e6*vsup*charge[points-1]/(8*640e-12)
+let charge = integ(-i(vdiv_a)*window)
+let divider_power_uw = 1e6*vsup*charge[points-1]/(8*640e-12)
+let charge = integ(-i(vdemux_a)*window)
+let demux_power_uw = 1e6*vsup*charge[points-1]/(8*640e-12)
 let div_power_uw = divider_power_uw + demux_power_uw
 
 * ------------------------------------------------------------------------------
 * Capture margins at every demux flop
 * ------------------------------------------------------------------------------
-* Each entry is one flop: data pin, clock pin (the local clock in phase with the
-* demux clock) and the capturing edge of that clock.
+* Each entry is one flop: data pin, clock pin (ck2 itself, or the local ck4
+* in phase with ck4) and whether it captures on the falling edge.
 set data_pins = ( d0 d0 xd0.first_fall_slave_b xd0.first_rise_slave_b xd0.first_align_slave_b xd0.second_early_slave_b xd0.second_late_slave_b xd0.first_align_slave_b xd0.first_rise_slave_b d1 d1 xd1.first_fall_slave_b xd1.first_rise_slave_b xd1.first_align_slave_b xd1.second_early_slave_b xd1.second_late_slave_b xd1.first_align_slave_b xd1.first_rise_slave_b )
-set clock_pins = ( xd0.ck2_p xd0.ck2_p xd0.ck2_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd1.ck2_p xd1.ck2_p xd1.ck2_p xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p )
-set clock_edges = ( rise fall rise rise rise fall fall fall fall rise fall rise rise rise fall fall fall fall )
+set clock_pins = ( ck2_0 ck2_0 ck2_0 xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p ck2_180 ck2_180 ck2_180 xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p )
 set clock_falls = ( 0 1 0 0 0 1 1 1 1 0 1 0 0 0 1 1 1 1 )
 let setup_worst = 1
 let hold_worst = 1
@@ -190,45 +288,33 @@ foreach copy a b
   let flop = 1
   while flop <= 18
     set node = x{$copy}.$clock_pins[$&flop]
-    set kind = $clock_edges[$&flop]
-    let above = v($node) gt thr
-    let points = length(above)
-    let step = above[1,points-1] - above[0,points-2]
-    let count = mean(step gt 0)*length(step)
-    if $clock_falls[$&flop] = 1
-      let count = mean(step lt 0)*length(step)
-    end
-    let clock = vector(count + 2)
-    let clock[0] = -1
-    let clock[count + 1] = 1
-    let k = 1
-    while k <= count
-      meas tran edge trig at=0 targ v($node) val=$&thr $kind=$&k
-      let clock[k] = edge
-      let k = k + 1
-    end
+    let falling = $clock_falls[$&flop]
+    let wave = v($node)
+    let w0 = wave[0,points-2]
+    let w1 = wave[1,points-1]
+    let clock_at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
+    let clock_hit = (1 - falling)*(w0 lt thr)*(w1 ge thr) + falling*(w0 ge thr)*(w1 lt thr)
 
     set node = x{$copy}.$data_pins[$&flop]
-    let above = v($node) gt thr
-    let step = above[1,points-1] - above[0,points-2]
-    let count = mean(abs(step))*length(step)
+    let wave = v($node)
+    let w0 = wave[0,points-2]
+    let w1 = wave[1,points-1]
+    let at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
+    let hit = ((w0 lt thr)*(w1 ge thr) + (w0 ge thr)*(w1 lt thr))*(at ge margin_from)*(at le margin_to)
+    let count = mean(hit)*length(hit)
+    let edge = 0
     let k = 1
     while k <= count
-      meas tran edge trig at=0 targ v($node) val=$&thr cross=$&k
-      if edge ge margin_from
-        if edge le margin_to
-          let ahead = clock - edge
-          let setup = vecmin(ahead + 10*(ahead lt 0))
-          let hold = vecmin(10*(ahead gt 0) - ahead)
-          if setup lt setup_worst
-            let setup_worst = setup
-            set setup_flop = $node
-          end
-          if hold lt hold_worst
-            let hold_worst = hold
-            set hold_flop = $node
-          end
-        end
+      let edge = vecmin(at*hit + 10*(1 - hit) + 10*(at le edge))
+      let setup = vecmin(clock_at*clock_hit + 10*(1 - clock_hit) + 10*(clock_at le edge)) - edge
+      let hold = edge - vecmax(clock_at*clock_hit - 10*(1 - clock_hit) - 10*(clock_at ge edge))
+      if setup lt setup_worst
+        let setup_worst = setup
+        set setup_flop = $node
+      end
+      if hold lt hold_worst
+        let hold_worst = hold
+        set hold_flop = $node
       end
       let k = k + 1
     end
@@ -241,70 +327,67 @@ let hold_margin_ps = 1e12*hold_worst
 * ------------------------------------------------------------------------------
 * Bit map against the UI table
 * ------------------------------------------------------------------------------
-* Word bit j of a beat: data0[j/2] for even j, data1[(j-1)/2] for odd j. Each
-* output is sampled on the clk_word rising edge from its crossing list, and
-* the beat boundary is found as the pattern offset with the fewest errors.
+* Word bit j of a beat is data0[j/2] for even j and data1[(j-1)/2] for odd j.
+* Each output is read at the clk_word rising edge, and the beat boundary is the
+* pattern offset with the fewest errors.
 set outputs = ( data0_0 data1_0 data0_1 data1_1 data0_2 data1_2 data0_3 data1_3 )
 let map_errors = 0
 let beats_checked = 0
 let word_hold = 1
 let word_setup = 1
+let sample = vector(beats)
+let observed = vector(8*beats)
+let position = vector(8*beats)
 foreach copy a b
   set node = {$copy}_clk_word
-  let above = v($node) gt thr
-  let points = length(above)
-  let step = above[1,points-1] - above[0,points-2]
-  let count = mean(step gt 0)*length(step)
-  let word = vector(count + 2)
-  let word[0] = -1
-  let word[count + 1] = 1
-  let k = 1
-  while k <= count
-    meas tran edge trig at=0 targ v($node) val=$&thr rise=$&k
-    let word[k] = edge
-    let k = k + 1
+  let wave = v($node)
+  let w0 = wave[0,points-2]
+  let w1 = wave[1,points-1]
+  let word_at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
+  let word_hit = (w0 lt thr)*(w1 ge thr)
+  let edge = check_from
+  let beat = 0
+  while beat < beats
+    let edge = vecmin(word_at*word_hit + 10*(1 - word_hit) + 10*(word_at le edge))
+    let sample[beat] = edge
+    let beat = beat + 1
   end
-  let first = mean(word lt check_from)*length(word)
-  let observed = vector(8*beats)
 
   let j = 1
   while j <= 8
     set node = {$copy}_$outputs[$&j]
-    let above = v($node) gt thr
-    let start = above[0]
-    let step = above[1,points-1] - above[0,points-2]
-    let count = mean(abs(step))*length(step)
-    let change = vector(count + 2)
-    let change[0] = -1
-    let change[count + 1] = 1
-    let k = 1
-    while k <= count
-      meas tran edge trig at=0 targ v($node) val=$&thr cross=$&k
-      let change[k] = edge
-      if edge ge check_from
-        let after = edge - word
-        let since = vecmin(after + 10*(after lt 0))
-        let until = vecmin(10*(after gt 0) - after)
-        if since lt word_hold
-          let word_hold = since
-        end
-        if until lt word_setup
-          let word_setup = until
-        end
-      end
-      let k = k + 1
-    end
+    let wave = v($node)
+    let w0 = wave[0,points-2]
+    let w1 = wave[1,points-1]
+    let at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
+    let hit = (w0 lt thr)*(w1 ge thr) + (w0 ge thr)*(w1 lt thr)
+    let start = wave[0] gt thr
     let beat = 0
     while beat < beats
-      let sample = word[first + beat]
-      let flips = mean(change lt sample)*length(change) - 1
+      let flips = mean(hit*(at lt sample[beat]))*length(hit)
       let observed[8*beat + j - 1] = (start + flips) % 2
       let beat = beat + 1
+    end
+
+    let hit = hit*(at ge check_from)
+    let count = mean(hit)*length(hit)
+    let edge = 0
+    let k = 1
+    while k <= count
+      let edge = vecmin(at*hit + 10*(1 - hit) + 10*(at le edge))
+      let since = edge - vecmax(word_at*word_hit - 10*(1 - word_hit) - 10*(word_at ge edge))
+      let until = vecmin(word_at*word_hit + 10*(1 - word_hit) + 10*(word_at le edge)) - edge
+      if since lt word_hold
+        let word_hold = since
+      end
+      if until lt word_setup
+        let word_setup = until
+      end
+      let k = k + 1
     end
     let j = j + 1
   end
 
-  let position = vector(8*beats)
   let best = 8*beats
   let offset = 0
   while offset < 72
@@ -331,6 +414,8 @@ echo "setup_margin_ps = $&setup_margin_ps"
 echo "hold_margin_ps = $&hold_margin_ps"
 echo "word_hold_ps = $&word_hold_ps"
 echo "word_setup_ps = $&word_setup_ps"
+echo "latch_small_ps = $&latch_small_ps"
+echo "latch_large_ps = $&latch_large_ps"
 echo "clk_edge_ps = $&clk_edge_ps"
 echo "clk_duty_pct = $&clk_duty_pct"
 echo "clk_skew_ps = $&clk_skew_ps"

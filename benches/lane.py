@@ -17,7 +17,7 @@ from wickfin import lane, spice  # noqa: E402
 
 UI = lane.UI
 MAIN_TARGET = 0.075          # main cursor at the summer output, V
-VGA_TRIALS = (31, 27, 23, 19, 15, 11)
+VGA_TRIALS = (31, 15, 11, 8, 6, 5, 4, 3)
 
 
 def arguments():
@@ -29,19 +29,19 @@ def arguments():
     return parser.parse_args()
 
 
-def transfers(folder, corner, changes, vdd, sweep):
+def transfers(folder, corner, changes, vdd, sweep, channel=lane.CHANNEL):
     """Driver-to-summer transfer of the transistor slice for each (label, codes) of the sweep."""
     folder = spice.prepare(Path(folder), corner, changes)
-    spice.run(lane.ac_deck(sweep[0][1], vdd, sweep), folder, "transfer")
+    spice.run(lane.ac_deck(sweep[0][1], vdd, sweep, channel), folder, "transfer")
     return {label: lane.read_transfer(folder / f"transfer_{label}.txt") for label, _ in sweep}
 
 
-def find_codes(folder, corner, changes, vdd, tap_lsb):
+def find_codes(folder, corner, changes, vdd, tap_lsb, channel=lane.CHANNEL):
     """Short search on measured transfers: CTLE code for the widest one-tap eye, then the VGA code that brings
     the main cursor nearest MAIN_TARGET without passing it, then the tap that cancels the first post-cursor."""
     base = lane.Codes(vga=31, ctle=15, tap=0)
     sweep = [(f"ctle{code}", dataclasses.replace(base, ctle=code)) for code in range(16)]
-    found = transfers(Path(folder) / "ctle", corner, changes, vdd, sweep)
+    found = transfers(Path(folder) / "ctle", corner, changes, vdd, sweep, channel)
     scores = {}
     for label, codes in sweep:
         time, pulse = search.pulse_response(*found[label])
@@ -49,7 +49,7 @@ def find_codes(folder, corner, changes, vdd, tap_lsb):
     ctle = max(scores, key=lambda code: scores[code][0])
 
     sweep = [(f"vga{code}", dataclasses.replace(base, ctle=ctle, vga=code)) for code in VGA_TRIALS]
-    found = transfers(Path(folder) / "vga", corner, changes, vdd, sweep)
+    found = transfers(Path(folder) / "vga", corner, changes, vdd, sweep, channel)
     mains = {}
     for label, codes in sweep:
         time, pulse = search.pulse_response(*found[label])

@@ -62,14 +62,15 @@ coutn    outn  0  '0.15f*wscale'
 * Each output sees a demux input inverter, a tap pair and the wire to both.
 Nq_p     q_demux   q   vdd  vdd  pmos_lvt l=20n nfin=2 nf=1
 Nq_n     q_demux   q   0    0    nmos_lvt l=20n nfin=2 nf=1
-Nq_tap1  0         q   0    0    nmos_lvt l=20n nfin=8 nf=1
-Nq_tap2  0         q   0    0    nmos_lvt l=20n nfin=8 nf=1
+Nq_tap1  tap_out   q   0    0    nmos_lvt l=20n nfin=8 nf=1
+Nq_tap2  tap_out   q   0    0    nmos_lvt l=20n nfin=8 nf=1
 cq       q         0   '4f*wscale'
 Nqb_p    qb_demux  qb  vdd  vdd  pmos_lvt l=20n nfin=2 nf=1
 Nqb_n    qb_demux  qb  0    0    nmos_lvt l=20n nfin=2 nf=1
-Nqb_tap1 0         qb  0    0    nmos_lvt l=20n nfin=8 nf=1
-Nqb_tap2 0         qb  0    0    nmos_lvt l=20n nfin=8 nf=1
+Nqb_tap1 tap_out   qb  0    0    nmos_lvt l=20n nfin=8 nf=1
+Nqb_tap2 tap_out   qb  0    0    nmos_lvt l=20n nfin=8 nf=1
 cqb      qb        0   '4f*wscale'
+vtap     tap_out   0   0.45
 
 .control
 set num_threads=1
@@ -79,18 +80,18 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 tran 0.25p 520p 0 0.5p
 let half = vdd_slicer[0]/2
-meas tran tdecide      trig v(clk)  val=$&half td=170p rise=1 targ v(outn) val=$&half td=170p fall=1
-meas tran tdecide_neg  trig v(clk)  val=$&half td=330p rise=1 targ v(outp) val=$&half td=330p fall=1
-meas tran tset         trig v(outn) val=$&half td=170p fall=1 targ v(q)    val=$&half td=170p rise=1
-meas tran treset       trig v(outp) val=$&half td=330p fall=1 targ v(q)    val=$&half td=330p fall=1
-meas tran islicer      avg  i(vslicer) from=187.5p to=507.5p
-let decision_ps     = tdecide*1e12
-let decision_neg_ps = tdecide_neg*1e12
-let latch_ps        = treset*1e12
-if tset > treset
-  let latch_ps = tset*1e12
+meas tran clk_to_outn_s     trig v(clk)  val=$&half td=170p rise=1 targ v(outn) val=$&half td=170p fall=1
+meas tran clk_to_outp_s     trig v(clk)  val=$&half td=330p rise=1 targ v(outp) val=$&half td=330p fall=1
+meas tran outn_to_q_s       trig v(outn) val=$&half td=170p fall=1 targ v(q)    val=$&half td=170p rise=1
+meas tran outp_to_q_s       trig v(outp) val=$&half td=330p fall=1 targ v(q)    val=$&half td=330p fall=1
+meas tran slicer_current_a  avg  i(vslicer) from=187.5p to=507.5p
+let decision_ps     = clk_to_outn_s*1e12
+let decision_neg_ps = clk_to_outp_s*1e12
+let latch_ps        = outp_to_q_s*1e12
+if outn_to_q_s > outp_to_q_s
+  let latch_ps = outn_to_q_s*1e12
 end
-let slicer_power_uw = -islicer*vdd_slicer[0]*1e6
+let slicer_power_uw = -slicer_current_a*vdd_slicer[0]*1e6
 echo "decision_ps = $&decision_ps"
 echo "decision_neg_ps = $&decision_neg_ps"
 echo "latch_ps = $&latch_ps"

@@ -14,7 +14,7 @@ vsu  vbn_sum  vss 0.35
 vda  vbn_dac  vss 0.35
 .ends bias
 
-.subckt gain_dac code4 code3 code2 code1 code0 vgp vgn vdd vss
+.subckt gain_dac code4 code3 code2 code1 code0 vgp vgn vbn vdd vss
 bgain g vss v = (16*on(v(code4)-0.35) + 8*on(v(code3)-0.35) + 4*on(v(code2)-0.35) + 2*on(v(code1)-0.35) + on(v(code0)-0.35)) / 31
 bvgp vgp vss v = 0.35 + 0.35*v(g)
 bvgn vgn vss v = 0.35 - 0.35*v(g)

@@ -22,7 +22,7 @@ cvbnsum  vbn_sum  vss '20f*wscale'
 cvbndac  vbn_dac  vss '20f*wscale'
 
 * termination and gain
-xdac vga_code4 vga_code3 vga_code2 vga_code1 vga_code0 vgp vgn vdd vss gain_dac
+xdac vga_code4 vga_code3 vga_code2 vga_code1 vga_code0 vgp vgn vbn_dac vdd vss gain_dac
 cvgp vgp vss '0.15f*wscale'
 cvgn vgn vss '0.15f*wscale'
 cinp inp vss '10f*wscale'

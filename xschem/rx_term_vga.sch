@@ -77,7 +77,7 @@ T {load: -2.4 dB top gain, output common mode 0.50 V} 1270 810 0 0 0.2 0.2 {}
 C {capa.sym} 0 1000 0 0 {name=C1 value="'2p*cscale'" m=1}
 C {lab_pin.sym} 0 970 0 1 {name=l_C1_p lab=vbcg}
 C {lab_pin.sym} 0 1030 0 1 {name=l_C1_m lab=vss}
-T {CG gate bypass: keeps Rin flat down to 10 MHz} 70 1010 0 0 0.2 0.2 {}
+T {CG gate bypass: holds vbcg against Cgs above 100 MHz} 70 1010 0 0 0.2 0.2 {}
 C {capa.sym} 0 1400 0 0 {name=Cw1 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 0 1370 0 1 {name=l_Cw1_p lab=tapp}
 C {lab_pin.sym} 0 1430 0 1 {name=l_Cw1_m lab=vss}

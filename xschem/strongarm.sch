@@ -19,19 +19,19 @@ C {ipin.sym} -400 300 0 0 {name=p11 lab=trim1}
 C {ipin.sym} -400 330 0 0 {name=p12 lab=trim0}
 C {iopin.sym} -250 360 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -250 390 0 0 {name=p14 lab=vss}
-C {nmos_lvt.sym} 200 0 0 0 {name=N1 nfin=24 nf=1}
+C {nmos_lvt.sym} 200 0 0 0 {name=N1 nfin=32 nf=1}
 C {lab_pin.sym} 180 0 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 220 -30 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {tail: sets integration current, small clock load} 140 50 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 520 0 0 0 {name=N2 nfin=16 nf=1}
+T {tail: 26 ps decision at ss, 2.7 fF of clock load} 140 50 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 520 0 0 0 {name=N2 nfin=20 nf=1}
 C {lab_pin.sym} 500 0 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 540 -30 0 1 {name=l6 lab=xn}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
-T {input: gm and 12 mV pre-trim offset sigma} 460 50 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 840 0 0 0 {name=N3 nfin=16 nf=1}
+T {input: 9.5 mV pair offset sigma, 20 fins} 460 50 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 840 0 0 0 {name=N3 nfin=20 nf=1}
 C {lab_pin.sym} 820 0 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 860 -30 0 1 {name=l10 lab=xp}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=tail}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1140 0 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 1180 -30 0 1 {name=l14 lab=outn}
 C {lab_pin.sym} 1180 30 0 1 {name=l15 lab=xn}
 C {lab_pin.sym} 1180 0 0 1 {name=l16 lab=vss}
-T {latch nmos: regeneration pull-down} 1100 50 0 0 0.2 0.2 {}
+T {latch nmos: regeneration at 0.6 of the input fins} 1100 50 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1480 0 0 0 {name=N5 nfin=12 nf=1}
 C {lab_pin.sym} 1460 0 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} 1500 -30 0 1 {name=l18 lab=outp}
@@ -61,258 +61,258 @@ C {lab_pin.sym} 2140 30 0 1 {name=l26 lab=outp}
 C {lab_pin.sym} 2140 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 2140 0 0 1 {name=l28 lab=vdd}
 T {latch pmos: matched to its pair} 2060 50 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2440 0 0 0 {name=N8 nfin=2 nf=1}
+C {pmos_lvt.sym} 2440 0 0 0 {name=N8 nfin=4 nf=1}
 C {lab_pin.sym} 2420 0 0 0 {name=l29 lab=clk}
 C {lab_pin.sym} 2460 30 0 1 {name=l30 lab=outn}
 C {lab_pin.sym} 2460 -30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 2460 0 0 1 {name=l32 lab=vdd}
-T {reset: output high within 65 ps} 2380 50 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 200 260 0 0 {name=N9 nfin=2 nf=1}
+T {reset: output and x node through the latch nmos, 65 ps at ss} 2380 50 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 200 260 0 0 {name=N9 nfin=4 nf=1}
 C {lab_pin.sym} 180 260 0 0 {name=l33 lab=clk}
 C {lab_pin.sym} 220 290 0 1 {name=l34 lab=outp}
 C {lab_pin.sym} 220 230 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 220 260 0 1 {name=l36 lab=vdd}
-T {reset: output high within 65 ps} 140 310 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 520 260 0 0 {name=N10 nfin=3 nf=1}
+T {reset: output and x node through the latch nmos, 65 ps at ss} 140 310 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 520 260 0 0 {name=N10 nfin=6 nf=1}
 C {lab_pin.sym} 500 260 0 0 {name=l37 lab=clk}
 C {lab_pin.sym} 540 290 0 1 {name=l38 lab=xn}
 C {lab_pin.sym} 540 230 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 540 260 0 1 {name=l40 lab=vdd}
-T {reset: integration node and trim caps} 460 310 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 840 260 0 0 {name=N11 nfin=3 nf=1}
+T {reset: x node and trim caps, memory under 1 mV at ss} 460 310 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 840 260 0 0 {name=N11 nfin=6 nf=1}
 C {lab_pin.sym} 820 260 0 0 {name=l41 lab=clk}
 C {lab_pin.sym} 860 290 0 1 {name=l42 lab=xp}
 C {lab_pin.sym} 860 230 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 860 260 0 1 {name=l44 lab=vdd}
-T {reset: integration node and trim caps} 780 310 0 0 0.2 0.2 {}
+T {reset: x node and trim caps, memory under 1 mV at ss} 780 310 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1160 260 0 0 {name=N12 nfin=1 nf=1}
 C {lab_pin.sym} 1140 260 0 0 {name=l45 lab=trim0}
 C {lab_pin.sym} 1180 230 0 1 {name=l46 lab=trim0_b}
 C {lab_pin.sym} 1180 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1180 260 0 1 {name=l48 lab=vss}
-T {trim0 inverter: static code} 1100 310 0 0 0.2 0.2 {}
+T {trim0 inverter: static code, minimum size} 1100 310 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1480 260 0 0 {name=N13 nfin=1 nf=1}
 C {lab_pin.sym} 1460 260 0 0 {name=l49 lab=trim0}
 C {lab_pin.sym} 1500 290 0 1 {name=l50 lab=trim0_b}
 C {lab_pin.sym} 1500 230 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1500 260 0 1 {name=l52 lab=vdd}
-T {trim0 inverter: static code} 1420 310 0 0 0.2 0.2 {}
+T {trim0 inverter: static code, minimum size} 1420 310 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1800 260 0 0 {name=N14 nfin=1 nf=1}
 C {lab_pin.sym} 1780 260 0 0 {name=l53 lab=trim1}
 C {lab_pin.sym} 1820 230 0 1 {name=l54 lab=trim1_b}
 C {lab_pin.sym} 1820 290 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1820 260 0 1 {name=l56 lab=vss}
-T {trim1 inverter: static code} 1740 310 0 0 0.2 0.2 {}
+T {trim1 inverter: static code, minimum size} 1740 310 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2120 260 0 0 {name=N15 nfin=1 nf=1}
 C {lab_pin.sym} 2100 260 0 0 {name=l57 lab=trim1}
 C {lab_pin.sym} 2140 290 0 1 {name=l58 lab=trim1_b}
 C {lab_pin.sym} 2140 230 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 2140 260 0 1 {name=l60 lab=vdd}
-T {trim1 inverter: static code} 2060 310 0 0 0.2 0.2 {}
+T {trim1 inverter: static code, minimum size} 2060 310 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 2440 260 0 0 {name=N16 nfin=1 nf=1}
 C {lab_pin.sym} 2420 260 0 0 {name=l61 lab=trim2}
 C {lab_pin.sym} 2460 230 0 1 {name=l62 lab=trim2_b}
 C {lab_pin.sym} 2460 290 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2460 260 0 1 {name=l64 lab=vss}
-T {trim2 inverter: static code} 2380 310 0 0 0.2 0.2 {}
+T {trim2 inverter: static code, minimum size} 2380 310 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 200 520 0 0 {name=N17 nfin=1 nf=1}
 C {lab_pin.sym} 180 520 0 0 {name=l65 lab=trim2}
 C {lab_pin.sym} 220 550 0 1 {name=l66 lab=trim2_b}
 C {lab_pin.sym} 220 490 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 220 520 0 1 {name=l68 lab=vdd}
-T {trim2 inverter: static code} 140 570 0 0 0.2 0.2 {}
+T {trim2 inverter: static code, minimum size} 140 570 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 520 520 0 0 {name=N18 nfin=1 nf=1}
 C {lab_pin.sym} 500 520 0 0 {name=l69 lab=trim3}
 C {lab_pin.sym} 540 490 0 1 {name=l70 lab=trim3_b}
 C {lab_pin.sym} 540 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 540 520 0 1 {name=l72 lab=vss}
-T {trim3 inverter: static code} 460 570 0 0 0.2 0.2 {}
+T {trim3 inverter: static code, minimum size} 460 570 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 840 520 0 0 {name=N19 nfin=1 nf=1}
 C {lab_pin.sym} 820 520 0 0 {name=l73 lab=trim3}
 C {lab_pin.sym} 860 550 0 1 {name=l74 lab=trim3_b}
 C {lab_pin.sym} 860 490 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 860 520 0 1 {name=l76 lab=vdd}
-T {trim3 inverter: static code} 780 570 0 0 0.2 0.2 {}
+T {trim3 inverter: static code, minimum size} 780 570 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1160 520 0 0 {name=N20 nfin=1 nf=1}
 C {lab_pin.sym} 1140 520 0 0 {name=l77 lab=trim4}
 C {lab_pin.sym} 1180 490 0 1 {name=l78 lab=trim4_b}
 C {lab_pin.sym} 1180 550 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1180 520 0 1 {name=l80 lab=vss}
-T {trim4 inverter: static code} 1100 570 0 0 0.2 0.2 {}
+T {trim4 inverter: static code, minimum size} 1100 570 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1480 520 0 0 {name=N21 nfin=1 nf=1}
 C {lab_pin.sym} 1460 520 0 0 {name=l81 lab=trim4}
 C {lab_pin.sym} 1500 550 0 1 {name=l82 lab=trim4_b}
 C {lab_pin.sym} 1500 490 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1500 520 0 1 {name=l84 lab=vdd}
-T {trim4 inverter: static code} 1420 570 0 0 0.2 0.2 {}
+T {trim4 inverter: static code, minimum size} 1420 570 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1800 520 0 0 {name=N22 nfin=1 nf=1}
 C {lab_pin.sym} 1780 520 0 0 {name=l85 lab=trim5}
 C {lab_pin.sym} 1820 490 0 1 {name=l86 lab=trim5_b}
 C {lab_pin.sym} 1820 550 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1820 520 0 1 {name=l88 lab=vss}
-T {trim5 inverter: static code} 1740 570 0 0 0.2 0.2 {}
+T {trim5 inverter: static code, minimum size} 1740 570 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2120 520 0 0 {name=N23 nfin=1 nf=1}
 C {lab_pin.sym} 2100 520 0 0 {name=l89 lab=trim5}
 C {lab_pin.sym} 2140 550 0 1 {name=l90 lab=trim5_b}
 C {lab_pin.sym} 2140 490 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2140 520 0 1 {name=l92 lab=vdd}
-T {trim5 inverter: static code} 2060 570 0 0 0.2 0.2 {}
+T {trim5 inverter: static code, minimum size} 2060 570 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 2440 520 0 0 {name=N24 nfin=1 nf=1}
 C {lab_pin.sym} 2420 520 0 0 {name=l93 lab=trim6}
 C {lab_pin.sym} 2460 490 0 1 {name=l94 lab=trim6_b}
 C {lab_pin.sym} 2460 550 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2460 520 0 1 {name=l96 lab=vss}
-T {trim6 inverter: static code} 2380 570 0 0 0.2 0.2 {}
+T {trim6 inverter: static code, minimum size} 2380 570 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 200 780 0 0 {name=N25 nfin=1 nf=1}
 C {lab_pin.sym} 180 780 0 0 {name=l97 lab=trim6}
 C {lab_pin.sym} 220 810 0 1 {name=l98 lab=trim6_b}
 C {lab_pin.sym} 220 750 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 220 780 0 1 {name=l100 lab=vdd}
-T {trim6 inverter: static code} 140 830 0 0 0.2 0.2 {}
+T {trim6 inverter: static code, minimum size} 140 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 520 780 0 0 {name=N26 nfin=1 nf=1}
 C {lab_pin.sym} 500 780 0 0 {name=l101 lab=trim0_b}
 C {lab_pin.sym} 540 810 0 1 {name=l102 lab=plate_n0}
 C {lab_pin.sym} 540 750 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 540 780 0 1 {name=l104 lab=vdd}
-T {bit 0 switch: Ron x C kept under 1 ps} 460 830 0 0 0.2 0.2 {}
+T {bit 0 switch: Ron x C about 1 ps, binary with the cap} 460 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 840 780 0 0 {name=N27 nfin=1 nf=1}
 C {lab_pin.sym} 820 780 0 0 {name=l105 lab=trim0}
 C {lab_pin.sym} 860 810 0 1 {name=l106 lab=plate_p0}
 C {lab_pin.sym} 860 750 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 860 780 0 1 {name=l108 lab=vdd}
-T {bit 0 switch: Ron x C kept under 1 ps} 780 830 0 0 0.2 0.2 {}
+T {bit 0 switch: Ron x C about 1 ps, binary with the cap} 780 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1160 780 0 0 {name=N28 nfin=1 nf=1}
 C {lab_pin.sym} 1140 780 0 0 {name=l109 lab=trim1_b}
 C {lab_pin.sym} 1180 810 0 1 {name=l110 lab=plate_n1}
 C {lab_pin.sym} 1180 750 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1180 780 0 1 {name=l112 lab=vdd}
-T {bit 1 switch: Ron x C kept under 1 ps} 1100 830 0 0 0.2 0.2 {}
+T {bit 1 switch: Ron x C about 1 ps, binary with the cap} 1100 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1480 780 0 0 {name=N29 nfin=1 nf=1}
 C {lab_pin.sym} 1460 780 0 0 {name=l113 lab=trim1}
 C {lab_pin.sym} 1500 810 0 1 {name=l114 lab=plate_p1}
 C {lab_pin.sym} 1500 750 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1500 780 0 1 {name=l116 lab=vdd}
-T {bit 1 switch: Ron x C kept under 1 ps} 1420 830 0 0 0.2 0.2 {}
+T {bit 1 switch: Ron x C about 1 ps, binary with the cap} 1420 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1800 780 0 0 {name=N30 nfin=2 nf=1}
 C {lab_pin.sym} 1780 780 0 0 {name=l117 lab=trim2_b}
 C {lab_pin.sym} 1820 810 0 1 {name=l118 lab=plate_n2}
 C {lab_pin.sym} 1820 750 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 1820 780 0 1 {name=l120 lab=vdd}
-T {bit 2 switch: Ron x C kept under 1 ps} 1740 830 0 0 0.2 0.2 {}
+T {bit 2 switch: Ron x C about 1 ps, binary with the cap} 1740 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2120 780 0 0 {name=N31 nfin=2 nf=1}
 C {lab_pin.sym} 2100 780 0 0 {name=l121 lab=trim2}
 C {lab_pin.sym} 2140 810 0 1 {name=l122 lab=plate_p2}
 C {lab_pin.sym} 2140 750 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 2140 780 0 1 {name=l124 lab=vdd}
-T {bit 2 switch: Ron x C kept under 1 ps} 2060 830 0 0 0.2 0.2 {}
+T {bit 2 switch: Ron x C about 1 ps, binary with the cap} 2060 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2440 780 0 0 {name=N32 nfin=4 nf=1}
 C {lab_pin.sym} 2420 780 0 0 {name=l125 lab=trim3_b}
 C {lab_pin.sym} 2460 810 0 1 {name=l126 lab=plate_n3}
 C {lab_pin.sym} 2460 750 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 2460 780 0 1 {name=l128 lab=vdd}
-T {bit 3 switch: Ron x C kept under 1 ps} 2380 830 0 0 0.2 0.2 {}
+T {bit 3 switch: Ron x C about 1 ps, binary with the cap} 2380 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 200 1040 0 0 {name=N33 nfin=4 nf=1}
 C {lab_pin.sym} 180 1040 0 0 {name=l129 lab=trim3}
 C {lab_pin.sym} 220 1070 0 1 {name=l130 lab=plate_p3}
 C {lab_pin.sym} 220 1010 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 220 1040 0 1 {name=l132 lab=vdd}
-T {bit 3 switch: Ron x C kept under 1 ps} 140 1090 0 0 0.2 0.2 {}
+T {bit 3 switch: Ron x C about 1 ps, binary with the cap} 140 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 520 1040 0 0 {name=N34 nfin=8 nf=1}
 C {lab_pin.sym} 500 1040 0 0 {name=l133 lab=trim4_b}
 C {lab_pin.sym} 540 1070 0 1 {name=l134 lab=plate_n4}
 C {lab_pin.sym} 540 1010 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 540 1040 0 1 {name=l136 lab=vdd}
-T {bit 4 switch: Ron x C kept under 1 ps} 460 1090 0 0 0.2 0.2 {}
+T {bit 4 switch: Ron x C about 1 ps, binary with the cap} 460 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 840 1040 0 0 {name=N35 nfin=8 nf=1}
 C {lab_pin.sym} 820 1040 0 0 {name=l137 lab=trim4}
 C {lab_pin.sym} 860 1070 0 1 {name=l138 lab=plate_p4}
 C {lab_pin.sym} 860 1010 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 860 1040 0 1 {name=l140 lab=vdd}
-T {bit 4 switch: Ron x C kept under 1 ps} 780 1090 0 0 0.2 0.2 {}
+T {bit 4 switch: Ron x C about 1 ps, binary with the cap} 780 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1160 1040 0 0 {name=N36 nfin=16 nf=1}
 C {lab_pin.sym} 1140 1040 0 0 {name=l141 lab=trim5_b}
 C {lab_pin.sym} 1180 1070 0 1 {name=l142 lab=plate_n5}
 C {lab_pin.sym} 1180 1010 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 1180 1040 0 1 {name=l144 lab=vdd}
-T {bit 5 switch: Ron x C kept under 1 ps} 1100 1090 0 0 0.2 0.2 {}
+T {bit 5 switch: Ron x C about 1 ps, binary with the cap} 1100 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1480 1040 0 0 {name=N37 nfin=16 nf=1}
 C {lab_pin.sym} 1460 1040 0 0 {name=l145 lab=trim5}
 C {lab_pin.sym} 1500 1070 0 1 {name=l146 lab=plate_p5}
 C {lab_pin.sym} 1500 1010 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1500 1040 0 1 {name=l148 lab=vdd}
-T {bit 5 switch: Ron x C kept under 1 ps} 1420 1090 0 0 0.2 0.2 {}
+T {bit 5 switch: Ron x C about 1 ps, binary with the cap} 1420 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1800 1040 0 0 {name=N38 nfin=32 nf=1}
 C {lab_pin.sym} 1780 1040 0 0 {name=l149 lab=trim6}
 C {lab_pin.sym} 1820 1070 0 1 {name=l150 lab=plate_n6}
 C {lab_pin.sym} 1820 1010 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 1820 1040 0 1 {name=l152 lab=vdd}
-T {bit 6 switch: Ron x C kept under 1 ps} 1740 1090 0 0 0.2 0.2 {}
+T {bit 6 switch: Ron x C about 1 ps, binary with the cap} 1740 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2120 1040 0 0 {name=N39 nfin=32 nf=1}
 C {lab_pin.sym} 2100 1040 0 0 {name=l153 lab=trim6_b}
 C {lab_pin.sym} 2140 1070 0 1 {name=l154 lab=plate_p6}
 C {lab_pin.sym} 2140 1010 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 2140 1040 0 1 {name=l156 lab=vdd}
-T {bit 6 switch: Ron x C kept under 1 ps} 2060 1090 0 0 0.2 0.2 {}
-C {capa.sym} 200 1400 0 0 {name=C1 value="'106.8a*cscale'" m=1}
+T {bit 6 switch: Ron x C about 1 ps, binary with the cap} 2060 1090 0 0 0.2 0.2 {}
+C {capa.sym} 200 1400 0 0 {name=C1 value="'133.6a*cscale'" m=1}
 C {lab_pin.sym} 200 1370 0 1 {name=l157 lab=xn}
 C {lab_pin.sym} 200 1430 0 1 {name=l158 lab=plate_n0}
-T {bit 0: 38 aF differential after plate parasitics} 160 1450 0 0 0.2 0.2 {}
-C {capa.sym} 400 1400 0 0 {name=C2 value="'106.8a*cscale'" m=1}
+T {bit 0: 54 aF effective with 0.15 fF on the plate} 160 1450 0 0 0.2 0.2 {}
+C {capa.sym} 400 1400 0 0 {name=C2 value="'133.6a*cscale'" m=1}
 C {lab_pin.sym} 400 1370 0 1 {name=l159 lab=xp}
 C {lab_pin.sym} 400 1430 0 1 {name=l160 lab=plate_p0}
-T {bit 0: 38 aF differential after plate parasitics} 360 1450 0 0 0.2 0.2 {}
-C {capa.sym} 600 1400 0 0 {name=C3 value="'173.0a*cscale'" m=1}
+T {bit 0: 54 aF effective with 0.15 fF on the plate} 360 1450 0 0 0.2 0.2 {}
+C {capa.sym} 600 1400 0 0 {name=C3 value="'222.6a*cscale'" m=1}
 C {lab_pin.sym} 600 1370 0 1 {name=l161 lab=xn}
 C {lab_pin.sym} 600 1430 0 1 {name=l162 lab=plate_n1}
-T {bit 1: 75 aF differential after plate parasitics} 560 1450 0 0 0.2 0.2 {}
-C {capa.sym} 800 1400 0 0 {name=C4 value="'173.0a*cscale'" m=1}
+T {bit 1: 108 aF effective with 0.15 fF on the plate} 560 1450 0 0 0.2 0.2 {}
+C {capa.sym} 800 1400 0 0 {name=C4 value="'222.6a*cscale'" m=1}
 C {lab_pin.sym} 800 1370 0 1 {name=l163 lab=xp}
 C {lab_pin.sym} 800 1430 0 1 {name=l164 lab=plate_p1}
-T {bit 1: 75 aF differential after plate parasitics} 760 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1400 0 0 {name=C5 value="'268.2a*cscale'" m=1}
+T {bit 1: 108 aF effective with 0.15 fF on the plate} 760 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1400 0 0 {name=C5 value="'353.0a*cscale'" m=1}
 C {lab_pin.sym} 1000 1370 0 1 {name=l165 lab=xn}
 C {lab_pin.sym} 1000 1430 0 1 {name=l166 lab=plate_n2}
-T {bit 2: 150 aF differential after plate parasitics} 960 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1400 0 0 {name=C6 value="'268.2a*cscale'" m=1}
+T {bit 2: 216 aF effective with 0.15 fF on the plate} 960 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1400 0 0 {name=C6 value="'353.0a*cscale'" m=1}
 C {lab_pin.sym} 1200 1370 0 1 {name=l167 lab=xp}
 C {lab_pin.sym} 1200 1430 0 1 {name=l168 lab=plate_p2}
-T {bit 2: 150 aF differential after plate parasitics} 1160 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1400 0 0 {name=C7 value="'449.7a*cscale'" m=1}
+T {bit 2: 216 aF effective with 0.15 fF on the plate} 1160 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1400 0 0 {name=C7 value="'599.1a*cscale'" m=1}
 C {lab_pin.sym} 1400 1370 0 1 {name=l169 lab=xn}
 C {lab_pin.sym} 1400 1430 0 1 {name=l170 lab=plate_n3}
-T {bit 3: 300 aF differential after plate parasitics} 1360 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1400 0 0 {name=C8 value="'449.7a*cscale'" m=1}
+T {bit 3: 432 aF effective with 0.15 fF on the plate} 1360 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1400 0 0 {name=C8 value="'599.1a*cscale'" m=1}
 C {lab_pin.sym} 1600 1370 0 1 {name=l171 lab=xp}
 C {lab_pin.sym} 1600 1430 0 1 {name=l172 lab=plate_p3}
-T {bit 3: 300 aF differential after plate parasitics} 1560 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1400 0 0 {name=C9 value="'798.1a*cscale'" m=1}
+T {bit 3: 432 aF effective with 0.15 fF on the plate} 1560 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1400 0 0 {name=C9 value="'1079.5a*cscale'" m=1}
 C {lab_pin.sym} 1800 1370 0 1 {name=l173 lab=xn}
 C {lab_pin.sym} 1800 1430 0 1 {name=l174 lab=plate_n4}
-T {bit 4: 600 aF differential after plate parasitics} 1760 1450 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1400 0 0 {name=C10 value="'798.1a*cscale'" m=1}
+T {bit 4: 864 aF effective with 0.15 fF on the plate} 1760 1450 0 0 0.2 0.2 {}
+C {capa.sym} 2000 1400 0 0 {name=C10 value="'1079.5a*cscale'" m=1}
 C {lab_pin.sym} 2000 1370 0 1 {name=l175 lab=xp}
 C {lab_pin.sym} 2000 1430 0 1 {name=l176 lab=plate_p4}
-T {bit 4: 600 aF differential after plate parasitics} 1960 1450 0 0 0.2 0.2 {}
-C {capa.sym} 2200 1400 0 0 {name=C11 value="'1478.5a*cscale'" m=1}
+T {bit 4: 864 aF effective with 0.15 fF on the plate} 1960 1450 0 0 0.2 0.2 {}
+C {capa.sym} 2200 1400 0 0 {name=C11 value="'2028.6a*cscale'" m=1}
 C {lab_pin.sym} 2200 1370 0 1 {name=l177 lab=xn}
 C {lab_pin.sym} 2200 1430 0 1 {name=l178 lab=plate_n5}
-T {bit 5: 1200 aF differential after plate parasitics} 2160 1450 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1400 0 0 {name=C12 value="'1478.5a*cscale'" m=1}
+T {bit 5: 1728 aF effective with 0.15 fF on the plate} 2160 1450 0 0 0.2 0.2 {}
+C {capa.sym} 2400 1400 0 0 {name=C12 value="'2028.6a*cscale'" m=1}
 C {lab_pin.sym} 2400 1370 0 1 {name=l179 lab=xp}
 C {lab_pin.sym} 2400 1430 0 1 {name=l180 lab=plate_p5}
-T {bit 5: 1200 aF differential after plate parasitics} 2360 1450 0 0 0.2 0.2 {}
-C {capa.sym} 200 1600 0 0 {name=C13 value="'2826.3a*cscale'" m=1}
+T {bit 5: 1728 aF effective with 0.15 fF on the plate} 2360 1450 0 0 0.2 0.2 {}
+C {capa.sym} 200 1600 0 0 {name=C13 value="'3900.8a*cscale'" m=1}
 C {lab_pin.sym} 200 1570 0 1 {name=l181 lab=xn}
 C {lab_pin.sym} 200 1630 0 1 {name=l182 lab=plate_n6}
-T {bit 6: 2400 aF differential after plate parasitics} 160 1650 0 0 0.2 0.2 {}
-C {capa.sym} 400 1600 0 0 {name=C14 value="'2826.3a*cscale'" m=1}
+T {bit 6: 3456 aF effective with 0.15 fF on the plate} 160 1650 0 0 0.2 0.2 {}
+C {capa.sym} 400 1600 0 0 {name=C14 value="'3900.8a*cscale'" m=1}
 C {lab_pin.sym} 400 1570 0 1 {name=l183 lab=xp}
 C {lab_pin.sym} 400 1630 0 1 {name=l184 lab=plate_p6}
-T {bit 6: 2400 aF differential after plate parasitics} 360 1650 0 0 0.2 0.2 {}
-C {capa.sym} 600 1600 0 0 {name=C15 value="'45.8a*cscale'" m=1}
+T {bit 6: 3456 aF effective with 0.15 fF on the plate} 360 1650 0 0 0.2 0.2 {}
+C {capa.sym} 600 1600 0 0 {name=C15 value="'67.5a*cscale'" m=1}
 C {lab_pin.sym} 600 1570 0 1 {name=l185 lab=xp}
 C {lab_pin.sym} 600 1630 0 1 {name=l186 lab=vss}
-T {half-step offset of the complementary code} 560 1650 0 0 0.2 0.2 {}
+T {centring: code 0 at zero threshold} 560 1650 0 0 0.2 0.2 {}
 C {capa.sym} 800 1600 0 0 {name=C16 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 800 1570 0 1 {name=l187 lab=plate_n0}
 C {lab_pin.sym} 800 1630 0 1 {name=l188 lab=vss}

@@ -146,8 +146,8 @@ def lane_deck(codes, plan, channel=CHANNEL, title="Wickfin lane, PRBS7 through c
     return "\n".join(parts) + "\n", sent
 
 
-AC_STEP = 50e6
-AC_POINTS = 800
+AC_STEP = 100e6
+AC_POINTS = 400
 
 
 def ac_deck(codes, vdd, sweep, channel=CHANNEL):
@@ -224,7 +224,9 @@ def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
     # energy and pad mean over the same span
     t_start, t_stop = start, start + chosen.size * UI
     energy = measure.energy_per_bit(time, raw["i(vdd)"].real, vdd, t_start, t_stop, chosen.size)
-    pad = measure.mean_in_window(time, raw["v(rxp)"].real - raw["v(rxn)"].real, t_start, t_stop)
+    # a whole PRBS7 period, so that the pattern's own imbalance is one bit in 127
+    periods = max(1, chosen.size // measure.PRBS7_PERIOD) * measure.PRBS7_PERIOD
+    pad = measure.mean_in_window(time, raw["v(rxp)"].real - raw["v(rxn)"].real, t_start, t_start + periods * UI)
     return {"errors": errors, "bits": bits, "offset": offset,
             "eye_height_mv": height * 1e3, "eye_width_ui": width, "eye_centre_ui": centre,
             "sample_offset_ui": measure.sampling_offset_ui(0.5, centre),
