@@ -8,7 +8,7 @@ RUNDIR  ?= build/run
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists channel lane blocks test clean
+.PHONY: all setup netlists channel lane blocks wires2 test clean
 
 all: netlists channel
 
@@ -41,3 +41,11 @@ lane: setup netlists channel
 # Unit tests
 test: setup netlists channel
 	$(PYTHON) -m pytest -q tests
+
+# Doubled wire loads at every corner (a longer sweep, not run in CI)
+wires2: setup netlists channel
+	@mkdir -p $(RUNDIR)
+	for corner in tt ss ff; do \
+	    $(PYTHON) benches/blocks.py --corner $$corner --at wscale=2 --dir $(RUNDIR)/blocks-$$corner-w2 \
+	        > $(RUNDIR)/blocks-$$corner-w2.txt 2>&1; echo "blocks $$corner wscale=2 exit $$?"; \
+	done

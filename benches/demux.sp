@@ -8,9 +8,8 @@ Wickfin demux capture bench
 * ==============================================================================
 * One clocking slice
 * ==============================================================================
-* ck0 and ck180 of clk_div are the slicer clocks of the two phases. Each phase
-* has its data slicer and latch; the error slicer and the error demux are
-* stood in for by their clock pin loads.
+* clk_div takes its ck0 and ck180 from the slicer clock nets. The error slicer
+* and the error demux of each phase are replaced by their clock pin loads.
 .subckt clocking src0 src180 inp0 inn0 inp1 inn1 rst_in vdd_buf vdd_div vdd_demux vdd vss
 + data0_0 data0_1 data0_2 data0_3 data1_0 data1_1 data1_2 data1_3 clk_word
 
@@ -48,7 +47,7 @@ coutn1       outn1     vss       '0.15f*wscale'
 xlatch0      outn0 outp0 d0 db0 vdd vss sr_latch
 xlatch1      outn1 outp1 d1 db1 vdd vss sr_latch
 
-* latch loads: 3 fF to the demux, 4 fF and a tap gate to the other summer
+* latch loads, demux wire and the other summer's tap pair
 cwired0      d0        vss       '3f*wscale'
 cwired1      d1        vss       '3f*wscale'
 ctap0        d0        vss       '4f*wscale'
@@ -88,14 +87,14 @@ cq13         data1_3   vss       '10f*wscale'
 * ------------------------------------------------------------------------------
 * Equal device loads
 * ------------------------------------------------------------------------------
-* StrongARM clock pin: 32-fin tail and 20 fins of reset devices
+* StrongARM clock pin, 32-fin tail and 20 fins of reset devices
 .subckt slicer_clock_pin ck vdd vss
 Ntail        out       ck        vss       vss       nmos_lvt  l=20n nfin=32 nf=1
 Nreset       out       ck        vdd       vdd       pmos_lvt  l=20n nfin=20 nf=1
 cout         out       vss       '0.15f*wscale'
 .ends
 
-* clock pins of the error demuxes: ck2 also drives the gates of three flops
+* error demux clock pins, ck2 also reaching the gates of three flops
 .subckt demux_ck2_pin ck vdd vss
 Np           out       ck        vdd       vdd       pmos_lvt  l=20n nfin=6  nf=1
 Nn           out       ck        vss       vss       nmos_lvt  l=20n nfin=5  nf=1
@@ -130,11 +129,12 @@ vdemux_a     vdemux_a  0         {vdd}
 vck0         src0      0         pulse(0 {vdd} 100p 25p 25p 55p 160p)
 vck180       src180    0         pulse(0 {vdd} 180p 25p 25p 55p 160p)
 
-* Data: a one every 9 UI, so each 8 UI window holds at most one and the one
-* walks through every position j over 9 beats whatever the beat boundary.
-* Phase 0 carries the ones at even UI, phase 1 at odd UI, each every 1440 ps.
-* Input edges fall midway between samples, with 20 ps edges and the summer's
-* 0.5 V common mode. Small inputs are +-10 mV, large ones +-200 mV.
+* The pattern has a one every 9 UI, so any 8 UI window holds at most one and
+* the one walks through every position j over 9 beats whatever the beat
+* boundary. Phase 0 carries the ones at even UI and phase 1 those at odd UI,
+* each every 1440 ps. Input edges fall midway between samples.
+
+* summer inputs, +-10 mV and +-200 mV about 0.5 V
 vsmallp0     smallp0   0         pulse(0.495 0.505 38.5p 20p 20p 140p 1440p)
 vsmalln0     smalln0   0         pulse(0.505 0.495 38.5p 20p 20p 140p 1440p)
 vlargep0     largep0   0         pulse(0.4 0.6 38.5p 20p 20p 140p 1440p)
@@ -162,6 +162,8 @@ xb src0 src180 largep0 largen0 smallp1 smalln1 rst_b vdd vdd vdd vdd 0
 + b_data0_0 b_data0_1 b_data0_2 b_data0_3 b_data1_0 b_data1_1 b_data1_2 b_data1_3 b_clk_word
 + clocking
 
+* A 2 ps maximum step moves the margins by under 1 ps against a 1 ps step and
+* halves the run time.
 .tran 2p 7.9n 0 2p
 
 .control
@@ -236,7 +238,7 @@ if abs(duty180 - 50) > abs(duty0 - 50)
   let clk_duty_pct = duty180
 end
 
-* latch output after its slicer clock: slice a has small inputs in phase 0
+* latch delay after ck, small inputs in phase 0 of slice a
 let wave = v(xa.d0)
 let w0 = wave[0,points-2]
 let w1 = wave[1,points-1]
@@ -277,8 +279,9 @@ let div_power_uw = divider_power_uw + demux_power_uw
 * ------------------------------------------------------------------------------
 * Capture margins at every demux flop
 * ------------------------------------------------------------------------------
-* Each entry is one flop: data pin, clock pin (ck2 itself, or the local ck4
-* in phase with ck4) and whether it captures on the falling edge.
+* One entry per flop, with its data pin, its clock pin and whether it captures
+* on the falling edge. The first level takes ck2 itself as its true clock, the
+* others the local ck4 in phase with ck4.
 set data_pins = ( d0 d0 xd0.first_fall_slave_b xd0.first_rise_slave_b xd0.first_align_slave_b xd0.second_early_slave_b xd0.second_late_slave_b xd0.first_align_slave_b xd0.first_rise_slave_b d1 d1 xd1.first_fall_slave_b xd1.first_rise_slave_b xd1.first_align_slave_b xd1.second_early_slave_b xd1.second_late_slave_b xd1.first_align_slave_b xd1.first_rise_slave_b )
 set clock_pins = ( ck2_0 ck2_0 ck2_0 xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p ck2_180 ck2_180 ck2_180 xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p xd1.ck4_p )
 set clock_falls = ( 0 1 0 0 0 1 1 1 1 0 1 0 0 0 1 1 1 1 )

@@ -59,7 +59,7 @@ def find_codes(folder, corner, changes, vdd, tap_lsb, channel=lane.CHANNEL):
     (eye, sample, main, post), time, pulse = mains[vga]
     tap = int(np.clip(round(abs(post) / tap_lsb), 0, 63))
     chosen = lane.Codes(vga=vga, ctle=ctle, tap=tap, tap_sign=1 if post >= 0 else 0)
-    return chosen, sample, {"model_eye_mv": eye * 1e3, "model_main_mv": main * 1e3, "model_post_mv": post * 1e3}
+    return chosen, sample, {"search_eye_mv": eye * 1e3, "search_main_mv": main * 1e3, "search_post_mv": post * 1e3}
 
 
 def main():
@@ -83,6 +83,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     figures = {"clk_to_sample_ps": delay * 1e12, "clock_delay_ps": plan.clock_delay * 1e12,
+               "sample_delay_ps": sample * 1e12,
                "vga_code": codes.vga, "ctle_code": codes.ctle, "tap_code": codes.tap, "tap_sign": codes.tap_sign,
                **model, **found}
     for name, value in figures.items():

@@ -14,30 +14,152 @@ its cause and the fix that was taken.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 30 30 22
+   :widths: 16 30 30 24
 
    * - block
      - symptom
      - cause
      - fix
+   * - rx_term_vga, bias
+     - First cut of the constant-gm loop set vbcg to 0.58 V and 3.4 mA in the common gate, with 50 and 79 uA in the two loop branches.
+     - The loop resistor ignored the replica's own source resistor, and the PMOS mirror had only 0.12 V across it.
+     - Rb is counted from ground (5.1k against 3.1k) and the PMOS mirror has 20 fins.
+   * - rx_term_vga
+     - Common gate out of saturation at ss, with 0 mV of margin.
+     - The quad gate level follows vdd and the quad had a high Vgs.
+     - A 4200-fin quad in weak inversion, with the vgp drop of the gain DAC retuned.
+   * - rx_term_vga
+     - Compression of 12.5 % at the top gain code.
+     - The quad went into triode under +-0.15 V of output swing.
+     - Lower quad gate level and a larger quad, giving 4.0 % (7.7 % at the staging code, still open).
+   * - bias
+     - vbn lines 14 mV low (17.8 uA in place of 20 uA).
+     - 4 uA of iref is lost in the 100 kohm source, and the copy device's drain sat 40 mV below the diode's.
+     - A 3/7 mirror ratio and a 10-fin PMOS diode, giving a 1.4 mV error at tt.
+   * - frontend bench
+     - Figures such as TNOM = 27 and a gain line cut in half were read as results.
+     - ngspice progress lines on stderr split lines of stdout.
+     - Every figure is printed after the last analysis, and the runner reads stdout and stderr apart.
+   * - frontend bench
+     - Two-argument vecmin and vecmax gave the first argument back.
+     - ngspice's vecmin and vecmax take one vector only and ignore the second silently.
+     - Minimum and maximum are taken as (a + b -+ |a - b|) / 2.
+   * - ctle_stage
+     - At two codes the operating point converged only by the transient fallback.
+     - The node between an off switch and its capacitor was held by leakage alone.
+     - A 1 Mohm keeper across each switch. Boost and poles moved by under 0.01 dB and 0.01 GHz.
+   * - ctle_stage
+     - First cut gave 10.7 dB of boost at ss and 0.8 mA per side.
+     - With 0.45 V at the input the tail had 0.13 V, ran near triode and its 300 ohm output resistance shunted Rs/2.
+     - A 320-fin input pair, a 55-unit tail and 600 ohm of degeneration, giving 14.6 dB at ss.
+   * - ctle bench
+     - A measure used after the next analysis was reported as no such variable.
+     - Each analysis opens a new plot, and earlier measure results are lost.
+     - Each figure is echoed before the next analysis starts.
+   * - dfe_summer
+     - Tap code 32 gave 49 mV in place of 62 mV.
+     - The bit switches sat at the source of the vbn stack, and their 20 mV drop cut the unit current by 20 %.
+     - The switches were moved to the drain side of the stack.
+   * - dfe_summer
+     - Full scale was 114 mV, 7 % short at the top codes.
+     - The 20-fin tap pair and the sign switch left the DAC stack too little headroom at code 63.
+     - Tap pair of 32 fins, sign switch of 64 fins, 2 fins of switch per unit and 430 ohm loads.
+   * - dfe_summer
+     - Main path gain of +2.7 dB.
+     - The 60-fin pair has a high gm at 0.45 V of input common mode.
+     - 560 ohm of degeneration between split tails, giving 0.67 dB and 0.28 dB of compression at +-150 mV.
+   * - strongarm
+     - A trim capacitor switched to vss by an nmos turned its own off switch on.
+     - The floating switch node swung to about -0.6 V.
+     - PMOS switches to vdd, so that node only moves below vdd.
+   * - strongarm
+     - Uneven trim steps (-0.7 mV at the bit-3 carry, +8.7 mV at the sign carry).
+     - Switch RC up to 3.5 ps, and wire capacitance comparable to the smallest trim capacitors.
+     - Switches of 1 to 32 fins, capacitors sized for their effective weight and a centring capacitor.
+   * - strongarm
+     - Threshold memory of 7 mV between cycles at ss.
+     - Outputs precharged through the latch nmos into the integration nodes with 2- and 3-fin devices.
+     - Reset devices of 4 and 6 fins, giving 0.8 mV.
+   * - sr_latch
+     - Latch delay of 17 to 22 ps at ss.
+     - The StrongARM output has a slow tail, and the latch inputs switched at mid-level.
+     - Early-switching input inverters (3n/12p) and 24-fin drivers, giving 9.8 ps.
+   * - channel
+     - An 850-element trial channel took over 10 minutes to reach 12 ns.
+     - The T lines' breakpoint control at the default REL=1 forced tiny steps as the signal decayed.
+     - REL=10 on every T line. 20 ns of channel now take 3 s.
+   * - channel
+     - Lumped loss between lossless lines gave a 2.6 % pulse error even with 11 lumps.
+     - Each lump reflects, and the echoes add up at the lump spacing.
+     - Each lump's shunt arm is the dual of its series arm, so the lump does not reflect.
+   * - channel
+     - The victim lost 0.3 dB more in ngspice than in the model.
+     - Lumped coupling capacitors send energy backwards and are mismatched in the even and odd modes.
+     - A coupling section with K = -0.5 that is matched in both modes. The pulse error fell to 0.77 %.
    * - lane bench
-     - The first lane deck sampled nothing for the first nanosecond: both
-       clocks started only after the requested delay.
-     - The clock source delay was taken modulo nothing, so a phase of 1 ns
-       also delayed the first edge by 1 ns.
-     - The first edge is placed at the phase modulo one clock period, so the
-       clocks run from t = 0.
+     - The first lane deck sampled nothing for the first nanosecond: both clocks started only after the requested delay.
+     - The clock source delay was not taken modulo the clock period.
+     - The first edge is placed at the phase modulo one clock period, so the clocks run from t = 0.
+   * - lane bench
+     - The mean differential pad voltage read -6.6 mV over the compared bits.
+     - The window held a part of a PRBS7 period with more zeros than ones, not stored charge.
+     - The mean is taken over a whole number of PRBS7 periods; it reads 1.5 mV at tt.
    * - behavioural view
-     - The behavioural divider built from event-driven flip-flops toggled a
-       few times in 3 ns instead of every ck0 edge.
-     - Not found. The analog-to-event bridge delivered no edge in the first
-       nanosecond of the run.
-     - The behavioural divider and demux were dropped, and the lane was closed
-       on the transistor clk_div and demux_1to4 with behavioural analog
-       blocks.
+     - The behavioural divider built from event-driven flip-flops toggled a few times in 3 ns instead of on every ck0 edge.
+     - Not found. The analog-to-event bridge delivered no edge in the first nanosecond of the run.
+     - The behavioural divider and demux were dropped, and the lane was closed on the transistor clk_div and demux_1to4 with behavioural analog blocks.
    * - behavioural view
-     - With transistor cells beside it, the behavioural lane stopped at its
-       operating point (transient op failed, timestep too small).
-     - Hard unit steps in the behavioural latch and slicer sources gave a
-       discontinuous Jacobian in the cross-coupled latch.
-     - Every step was replaced by a tanh of 10 mV width.
+     - With transistor cells beside it, the behavioural lane stopped at its operating point (timestep too small).
+     - Hard unit steps in the behavioural latch and slicer gave a discontinuous Jacobian in the cross-coupled latch.
+     - Every step is a tanh of 10 mV width.
+   * - runner
+     - A failed .meas card line was not refused, and nan figures were dropped silently.
+     - The failed-measure pattern did not allow the leading dot, and the figure pattern read numbers only.
+     - Both patterns were widened, and a figure of nan or inf is an error.
+
+2. Budgets Not Met
+==================
+
+The plan's block budgets below are not met by the first cut. None of them is a
+row of the specification. Each figure comes from the block's own deck on
+transistors at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 22 30
+
+   * - block
+     - budget
+     - measured
+     - reason
+   * - rx_term_vga
+     - common-gate current 50 to 150 % of bias on a 7-bit run at +-0.2 V per leg
+     - 31 to 184 % (ss)
+     - The common gate carries half the pad current, +-2 mA against 2.75 mA of
+       bias. About 4 mA per leg (5.6 mW) would be needed.
+   * - rx_term_vga
+     - compression under 5 % against the AC gain
+     - 7.7 % (tt), 8.7 % (ss) at the staging code, 4.0 % at the top code
+     - The quad enters triode under about +-0.1 V of output swing at 0.665 V.
+   * - rx_term_vga
+     - every device saturated over +-0.2 V per leg at the pad
+     - quad -0.10 V short at ss, common gate +0.010 V
+     - The supply cannot hold the tap, the common-gate and quad saturation
+       voltages and the output swing at once at 0.665 V.
+   * - dfe_summer
+     - tap range 0 to 120 mV
+     - 101.6 mV full scale (ff)
+     - The DAC current is fixed while the loads are at 0.8 x at ff.
+   * - dfe_summer, ctle_stage
+     - output common mode 0.45 V +- 0.05 (summer 0.45 to 0.55 V)
+     - summer 0.421 to 0.587 V over codes at ss and ff, CTLE 0.542 V (ff)
+     - A fixed tail current against the +-20 % resistor spread and the supply.
+   * - sr_latch
+     - output within 12 ps at ss
+     - 13.1 ps at ss with doubled wire loads (9.75 ps at 1x)
+     - The wire on q doubles from 4 to 8 fF. A larger latch slows the decision.
+   * - strongarm
+     - trim step near 2 mV
+     - code 0 about 5 mV off, 11 mV step from -1 to 0, with doubled wire loads
+     - 0.15 fF of wire on each switched capacitor's far node is comparable to
+       the smallest trim capacitors.

@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * rx_phase.sp              one clock phase: summer, slicers, latches, demux
 * ------------------------------------------------------------------------------
-* fbp/fbn come from the other phase's data latch; qd/qdb go to it.
+* fbp/fbn come from the other phase's data latch; qd/qdb go to it. ck is the
+* buffered phase clock from rx_slice, shared with clk_div.
 
-.subckt rx_phase inp inn ckin fbp fbn qd qdb
+.subckt rx_phase inp inn ck fbp fbn qd qdb
 + tap5 tap4 tap3 tap2 tap1 tap0 tap_sign vbn
 + trim_d6 trim_d5 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
 + trim_e6 trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0
@@ -13,11 +14,6 @@
 xsum inp inn sump sumn fbp fbn tap5 tap4 tap3 tap2 tap1 tap0 tap_sign vbn vdd vss dfe_summer
 csump sump vss '3f*wscale'
 csumn sumn vss '3f*wscale'
-
-* clock buffer
-xck ckin ck ckb vdd vss clk_buf
-cck  ck  vss '10f*wscale'
-cckb ckb vss '0.15f*wscale'
 
 * data slicer and latch
 xsd sump sumn ck sdp sdn trim_d6 trim_d5 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 vdd vss strongarm

@@ -228,3 +228,17 @@ def test_figures_keep_measure_results_and_refuse_nan():
     assert spice.figures(text) == {"vavg": pytest.approx(0.558, abs=0), "gain_db": pytest.approx(-2.5, abs=0)}
     with pytest.raises(spice.SimulationError):
         spice.figures("gain_db = nan\n")
+
+
+def test_corner_params_under_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    monkeypatch.setenv("SIGNOFF_TEMP", "85.0")
+    monkeypatch.setenv("SIGNOFF_WSCALE", "2")
+    found = spice.corner_params("ss")
+    assert found["process"] == "ss"
+    assert found["vdd"] == pytest.approx(0.665, abs=0)
+    assert found["temp"] == pytest.approx(85.0, abs=0)
+    assert found["wscale"] == pytest.approx(2.0, abs=0)
+    assert found["rscale"] == pytest.approx(1.2, abs=0)

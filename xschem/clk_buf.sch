@@ -4,46 +4,46 @@ K {}
 V {}
 S {}
 E {}
-L 4 0 -300 1200 -300 {}
+L 4 0 -300 2400 -300 {}
 T {clk_buf.sch} 0 -280 0 0 0.5 0.5 {}
-T {slicer clock buffer} 400 -280 0 0 0.5 0.5 {}
-L 4 0 -230 1200 -230 {}
+T {slicer clock buffer} 800 -280 0 0 0.5 0.5 {}
+L 4 0 -230 2400 -230 {}
 C {pmos_lvt.sym} 0 0 0 0 {name=N1 nfin=16 nf=1}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ckin}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ck_pre}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {input stage, fanout 3 into the driver} -20 50 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 400 0 0 0 {name=N2 nfin=12 nf=1}
-C {lab_pin.sym} 380 0 0 0 {name=l5 lab=ckin}
-C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=ck_pre}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {input stage, fanout 3 into the driver} 380 50 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 800 0 0 0 {name=N3 nfin=48 nf=1}
-C {lab_pin.sym} 780 0 0 0 {name=l9 lab=ck_pre}
-C {lab_pin.sym} 820 30 0 1 {name=l10 lab=ck}
-C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-T {driver, 15 ps edge at ss into 2 slicers (5.6 fF), clk_div and 20 fF of wire} 780 50 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 1200 0 0 0 {name=N4 nfin=36 nf=1}
-C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=ck_pre}
-C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=ck}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-T {driver, 15 ps edge at ss into 2 slicers (5.6 fF), clk_div and 20 fF of wire} 1180 50 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1600 0 0 0 {name=N5 nfin=4 nf=1}
-C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=ck}
-C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=ckb}
-C {lab_pin.sym} 1620 -30 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
-T {complement, small load only} 1580 50 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2000 0 0 0 {name=N6 nfin=3 nf=1}
-C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=ck}
-C {lab_pin.sym} 2020 -30 0 1 {name=l22 lab=ckb}
-C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {complement, small load only} 1980 50 0 0 0.2 0.2 {}
+T {input stage, fanout 3 into the driver} -20 50 0 0 0.16 0.16 {}
+C {nmos_lvt.sym} 600 0 0 0 {name=N2 nfin=12 nf=1}
+C {lab_pin.sym} 580 0 0 0 {name=l5 lab=ckin}
+C {lab_pin.sym} 620 -30 0 1 {name=l6 lab=ck_pre}
+C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
+T {input stage, fanout 3 into the driver} 580 50 0 0 0.16 0.16 {}
+C {pmos_lvt.sym} 1200 0 0 0 {name=N3 nfin=48 nf=1}
+C {lab_pin.sym} 1180 0 0 0 {name=l9 lab=ck_pre}
+C {lab_pin.sym} 1220 30 0 1 {name=l10 lab=ck}
+C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
+T {driver, 15 ps edge at ss into 2 slicers (5.6 fF), clk_div and 20 fF of wire} 1180 50 0 0 0.16 0.16 {}
+C {nmos_lvt.sym} 1800 0 0 0 {name=N4 nfin=36 nf=1}
+C {lab_pin.sym} 1780 0 0 0 {name=l13 lab=ck_pre}
+C {lab_pin.sym} 1820 -30 0 1 {name=l14 lab=ck}
+C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=vss}
+T {driver, 15 ps edge at ss into 2 slicers (5.6 fF), clk_div and 20 fF of wire} 1780 50 0 0 0.16 0.16 {}
+C {pmos_lvt.sym} 2400 0 0 0 {name=N5 nfin=4 nf=1}
+C {lab_pin.sym} 2380 0 0 0 {name=l17 lab=ck}
+C {lab_pin.sym} 2420 30 0 1 {name=l18 lab=ckb}
+C {lab_pin.sym} 2420 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 2420 0 0 1 {name=l20 lab=vdd}
+T {complement, small load only} 2380 50 0 0 0.16 0.16 {}
+C {nmos_lvt.sym} 3000 0 0 0 {name=N6 nfin=3 nf=1}
+C {lab_pin.sym} 2980 0 0 0 {name=l21 lab=ck}
+C {lab_pin.sym} 3020 -30 0 1 {name=l22 lab=ckb}
+C {lab_pin.sym} 3020 30 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 3020 0 0 1 {name=l24 lab=vss}
+T {complement, small load only} 2980 50 0 0 0.16 0.16 {}
 C {ipin.sym} 0 460 0 0 {name=p1 lab=ckin}
 C {opin.sym} 200 460 0 0 {name=p2 lab=ck}
 C {opin.sym} 400 460 0 0 {name=p3 lab=ckb}

@@ -39,7 +39,7 @@ def corner_params(name, changes=None):
         found = corners()[name]
         merged = dict(found["params"]) | {"vdd": found["vdd"], "temp": found["temp"], "process": found["process"]}
         for key in merged:
-            if key in params:
+            if key in params and key != "process":
                 merged[key] = float(params[key])
         return merged
     if name not in corners():

@@ -4,7 +4,7 @@
 import numpy as np
 
 UI = 80e-12
-SWING = 0.8                 # differential into 100 ohm
+SWING = 0.8                 # Vppd into 100 ohm
 EDGE = 20e-12               # 20-80 %
 CLOCK_EDGE = 15e-12         # 20-80 %
 RAMP = EDGE / 0.6
@@ -48,9 +48,10 @@ def pwl(name, node, times, volts):
 def driver(label, node_p, node_n, bits, ui, start, stop, common=0.0):
     """Differential driver legs as open-circuit sources behind 50 ohm each."""
     times, levels = nrz_points(bits, ui, start, RAMP, stop)
-    half = SWING  # open-circuit amplitude per leg is twice the loaded 0.4 V
-    text = [pwl(f"v{label}p", f"{label}_op", times, common + half * levels / 2 * 1.0),
-            pwl(f"v{label}n", f"{label}_on", times, common - half * levels / 2 * 1.0),
+    # open circuit, each leg swings half of SWING, which a matched load halves again
+    leg = SWING / 2 * levels
+    text = [pwl(f"v{label}p", f"{label}_op", times, common + leg),
+            pwl(f"v{label}n", f"{label}_on", times, common - leg),
             f"r{label}p {label}_op {node_p} 50",
             f"r{label}n {label}_on {node_n} 50"]
     return "\n".join(text)
