@@ -29,16 +29,17 @@ def arguments():
     return parser.parse_args()
 
 
-def transfers(folder, corner, changes, vdd, sweep, channel=lane.CHANNEL):
-    """Driver-to-summer transfer of the transistor slice for each (label, codes) of the sweep."""
+def transfers(folder, corner, changes, vdd, sweep, channel=lane.CHANNEL, source="tx"):
+    """Transfer from one driver to the summer of the transistor slice for each (label, codes) of the sweep."""
     folder = spice.prepare(Path(folder), corner, changes)
-    spice.run(lane.ac_deck(sweep[0][1], vdd, sweep, channel), folder, "transfer")
+    spice.run(lane.ac_deck(sweep[0][1], vdd, sweep, channel, source), folder, "transfer")
     return {label: lane.read_transfer(folder / f"transfer_{label}.txt") for label, _ in sweep}
 
 
 def find_codes(folder, corner, changes, vdd, tap_lsb, channel=lane.CHANNEL):
     """Short search on measured transfers: CTLE code for the widest one-tap eye, then the VGA code that brings
-    the main cursor nearest MAIN_TARGET without passing it, then the tap that cancels the first post-cursor."""
+    the main cursor nearest MAIN_TARGET without passing it, then the tap that cancels the first post-cursor,
+    then each aggressor's start phase for the most crosstalk at the sampling instant."""
     base = lane.Codes(vga=31, ctle=15, tap=0)
     sweep = [(f"ctle{code}", dataclasses.replace(base, ctle=code)) for code in range(16)]
     found = transfers(Path(folder) / "ctle", corner, changes, vdd, sweep, channel)
@@ -59,7 +60,18 @@ def find_codes(folder, corner, changes, vdd, tap_lsb, channel=lane.CHANNEL):
     (eye, sample, main, post), time, pulse = mains[vga]
     tap = int(np.clip(round(abs(post) / tap_lsb), 0, 63))
     chosen = lane.Codes(vga=vga, ctle=ctle, tap=tap, tap_sign=1 if post >= 0 else 0)
-    return chosen, sample, {"search_eye_mv": eye * 1e3, "search_main_mv": main * 1e3, "search_post_mv": post * 1e3}
+    found = {"search_eye_mv": eye * 1e3, "search_main_mv": main * 1e3, "search_post_mv": post * 1e3}
+
+    # each aggressor starts at the phase that puts its most equalised crosstalk on the sampling instant
+    phases = []
+    for index, (label, *_) in enumerate(lane.AGGRESSORS, 1):
+        transfer = transfers(Path(folder) / label, corner, changes, vdd, [(label, chosen)], channel, label)[label]
+        time, pulse = search.pulse_response(*transfer)
+        phase, peak = search.worst_crosstalk_phase(time, pulse, sample)
+        phases.append(phase)
+        found[f"aggressor{index}_phase_ui"] = phase
+        found[f"search_crosstalk{index}_mv"] = peak * 1e3
+    return chosen, sample, tuple(phases), found
 
 
 def main():
@@ -72,10 +84,10 @@ def main():
         if failures:
             raise spice.SimulationError("; ".join(failures))
         delay = blocks["clk_to_sample_ps"] * 1e-12
-        codes, sample, model = find_codes(folder / "codes", args.corner, changes, vdd, blocks["tap_lsb_mv"] * 1e-3)
+        codes, sample, phases, model = find_codes(folder / "codes", args.corner, changes, vdd, blocks["tap_lsb_mv"] * 1e-3)
 
-        # clock edge at the source so that the slicer samples at the model's eye centre
-        plan = lane.Plan(ui_count=args.uis)
+        # clock edge at the source so that the slicer samples at the searched eye centre
+        plan = lane.Plan(ui_count=args.uis, aggressor_phases=phases)
         plan.clock_delay = (plan.start + sample - delay) % (2 * UI)
         raw, sent = lane.run_lane(folder / "tran", args.corner, codes, plan, changes)
         found = lane.analyse(raw, sent, plan, vdd, sample)

@@ -31,7 +31,10 @@ the plan and the specification.
      - Tapped termination (R_s about 30 ohm to a tap, R_t about 40 ohm to
        vss) with the common gate on the tap, which sees 0.4 of the pad swing.
      - benches/frontend.sp at tt, ss and ff in the blocks bench
-       (vbcg_headroom_v, cg_current_ratio_min/max, compression_pct)
+       (vbcg_headroom_v, cg_current_ratio_min/max, compression_pct). The
+       headroom holds (0.159 V at ss). The current ratio (31 to 184 %) and
+       the compression at the staging code (8.7 % at ss) still miss at
+       +-0.2 V per leg, see the design notes.
    * - R2
      - Divider reset deadlock. A logic register drove the divider reset, but
        the logic is clocked by that divider, so the reset never released.
@@ -93,7 +96,10 @@ the plan and the specification.
        so their fixed start phases can miss the phase that puts peak
        crosstalk on the sampling instant, and the eye rows read optimistic.
      - degrades a margin
-     - At each corner the link model sweeps each aggressor's phase over
-       1 UI, and the lane runs with the phases that give the most equalised
-       crosstalk at the data sampling instant.
-     - not built yet: the link model does not exist (signoff/pending)
+     - At each corner the lane's search measures each aggressor's transfer to
+       the summer output on the transistors, sweeps its phase over 1 UI and
+       starts it at the phase that puts the most equalised crosstalk on the
+       data sampling instant. The link model takes this over once it exists.
+     - the lane prints aggressor1_phase_ui, aggressor2_phase_ui and the
+       crosstalk peaks they give (search_crosstalk1_mv,
+       search_crosstalk2_mv); tests/test_codes.py

@@ -59,3 +59,20 @@ def test_bad_inputs_fail():
         codes.pulse_response(FREQ, broken)
     with pytest.raises(ValueError):
         codes.dfe_eye(np.arange(10.0), np.ones(10), tap_lsb=0)
+
+
+def test_worst_crosstalk_phase_finds_the_peak():
+    # aggressor pulse peaking 1.2 ns after launch: its worst phase puts that peak on the victim sample
+    time = np.arange(0, 6e-9, 0.5e-12)
+    pulse = 0.01 * np.exp(-((time - 1.2e-9) / 10e-12) ** 2) - 0.004 * np.exp(-((time - 1.28e-9) / 10e-12) ** 2)
+    sample = 2.0e-9 + 0.25 * 80e-12
+    phase, peak = codes.worst_crosstalk_phase(time, pulse, sample, amplitude=1.0)
+    # victim sampled at start + sample = 2.1 ns (+ k UI); the aggressor bit launched at 0.9 ns peaks there
+    expected = ((80e-12 + sample - 1.2e-9) / 80e-12) % 1.0
+    assert phase == pytest.approx(expected, abs=1 / 64)
+    assert peak == pytest.approx(0.014, rel=0.05)
+
+    # a pulse of the other sign gives the same phase and peak
+    other, other_peak = codes.worst_crosstalk_phase(time, -pulse, sample, amplitude=1.0)
+    assert other == pytest.approx(phase, abs=1e-9)
+    assert other_peak == pytest.approx(peak, rel=1e-9)

@@ -68,3 +68,19 @@ def dfe_eye(time, pulse, ui=UI, amplitude=0.8, tap_lsb=None, tap_max=63, phases=
         if best is None or eye > best[0]:
             best = (eye, sample, main, post)
     return best
+
+
+def worst_crosstalk_phase(time, pulse, sample, ui=UI, amplitude=0.8, phases=64, start=UI):
+    """Aggressor start phase (UI, in [0, 1)) whose bits put the most crosstalk on the victim's samples.
+
+    pulse is the aggressor's response at the victim's slicer input to a 1 V pulse launched at t = 0. A victim bit
+    launched at start + k ui is sampled at start + k ui + sample; the aggressor's bits are launched at
+    (phase + j) ui. Returns (phase, peak), peak being the largest crosstalk that the aggressor's pattern can put
+    on a sample, sum over i of |pulse(offset + i ui)| x amplitude.
+    """
+    offsets = np.arange(phases) / phases * ui
+    count = int((time[-1] - ui) / ui)
+    peaks = [np.sum(np.abs(np.interp(offset + np.arange(count) * ui, time, pulse))) * amplitude for offset in offsets]
+    best = int(np.argmax(peaks))
+    phase = ((start + sample - offsets[best]) / ui) % 1.0
+    return phase, peaks[best]

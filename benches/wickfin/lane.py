@@ -9,7 +9,7 @@ from . import measure, spice, stimulus
 
 UI = stimulus.UI
 SENT_STATE = 0x7F
-AGGRESSORS = (("agg1", 0x35, +100e-6, 0.37), ("agg2", 0x4A, -100e-6, 0.71))
+AGGRESSORS = (("agg1", 0x35, +100e-6), ("agg2", 0x4A, -100e-6))
 CHANNEL = "$ROOT/spice/channel.sp"
 OUTPUTS = [f"data{phase}_{bit}" for phase in (0, 1) for bit in (3, 2, 1, 0)] + \
           [f"err{phase}_{bit}" for phase in (0, 1) for bit in (3, 2, 1, 0)]
@@ -66,14 +66,18 @@ class Plan:
     clock_delay: float = 0.0          # first ck0 rising edge at the source
     reset_release: float = 0.4e-9
     settle: float = 0.4e-9
+    aggressor_phases: tuple = (0.37, 0.71)   # UI, first edge of each aggressor
 
     @property
     def stop(self):
         return self.start + self.ui_count * UI + self.settle
 
 
-def fixture(codes, plan, channel, ac=False, vdd=0.7):
-    """Bench around the slice: supply, drivers, channel, pads, clocks, reference, reset, codes and loads."""
+def fixture(codes, plan, channel, ac=None):
+    """Bench around the slice: supply, drivers, channel, pads, clocks, reference, reset, codes and loads.
+
+    ac names the driver that carries a 1 V differential AC source (tx, agg1 or agg2); the others are quiet.
+    """
     instance, code_sources = slice_instance(codes)
     parts = [".include header.spice",
              ".include cells.spice",
@@ -85,20 +89,21 @@ def fixture(codes, plan, channel, ac=False, vdd=0.7):
              "vdd vdd 0 {vdd}",
              ""]
     if ac:
-        parts += ["* victim driver, differential 1 V open circuit",
-                  "vtxp tx_op 0 dc 0 ac 0.5",
-                  "vtxn tx_on 0 dc 0 ac 0.5 180",
-                  "rtxp tx_op txp 50",
-                  "rtxn tx_on txn 50"]
-        for label, *_ in AGGRESSORS:
-            parts += [f"r{label}p {label}p 0 50", f"r{label}n {label}n 0 50"]
+        parts += ["* drivers, one with a differential 1 V open-circuit source"]
+        for label, node in (("tx", "tx"), *((label, label) for label, *_ in AGGRESSORS)):
+            legs = ("txp", "txn") if label == "tx" else (f"{label}p", f"{label}n")
+            if label == ac:
+                parts += [f"v{label}p {label}_op 0 dc 0 ac 0.5", f"v{label}n {label}_on 0 dc 0 ac 0.5 180",
+                          f"r{label}p {label}_op {legs[0]} 50", f"r{label}n {label}_on {legs[1]} 50"]
+            else:
+                parts += [f"r{label}p {legs[0]} 0 50", f"r{label}n {legs[1]} 0 50"]
         parts += ["vck0 ck0 0 0", "vck180 ck180 0 0"]
         sent = None
     else:
         sent = measure.prbs7(plan.ui_count, SENT_STATE)
         parts += ["* victim driver, legs at the common mode for the first UI",
                   stimulus.driver("tx", "txp", "txn", sent, UI, plan.start, plan.stop), "", "* aggressors"]
-        for label, state, ppm, phase in AGGRESSORS:
+        for (label, state, ppm), phase in zip(AGGRESSORS, plan.aggressor_phases):
             bits = measure.prbs7(plan.ui_count + 4, state)
             parts.append(stimulus.driver(label, f"{label}p", f"{label}n", bits, UI * (1 + ppm), phase * UI, plan.stop))
         parts += ["", "* clocks", stimulus.clock("ck0", "ck0", plan.clock_delay),
@@ -150,9 +155,9 @@ AC_STEP = 100e6
 AC_POINTS = 400
 
 
-def ac_deck(codes, vdd, sweep, channel=CHANNEL):
-    """AC from the driver to both summer outputs; sweep is [(label, Codes)], one AC run each."""
-    parts, _ = fixture(codes, Plan(), channel, ac=True)
+def ac_deck(codes, vdd, sweep, channel=CHANNEL, source="tx"):
+    """AC from one driver to the phase-0 summer output; sweep is [(label, Codes)], one AC run each."""
+    parts, _ = fixture(codes, Plan(), channel, ac=source)
     lines = ["Wickfin lane transfer, driver to summer outputs"] + parts + ["", ".control"]
     pins = dict(code_pins(codes))
     for label, changed in sweep:

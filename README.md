@@ -20,7 +20,34 @@ bits to the logic at 1.5625 GHz.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor-level simulation of the schematic
+netlists in ngspice, except the channel rows (ngspice AC of the passive channel
+subcircuit). Block rows are from `signoff sim signoff/wickfin.toml blocks
+--corner C`; lane rows are from `make lane CORNER=C` (benches/lane.py), both at
+wscale = 1. The lane compares the bits it names; a transistor run proves no
+error rate beyond that count.
+
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| PRBS7 errors, aggressors on | 0 | 0 of 160 bits | 0 of 152 bits | 0 of 160 bits | transistors, lane |
+| inner eye height at the data slicer input | >= 35 mV at ss | 81.9 mV | 86.1 mV | 88.5 mV | transistors, lane |
+| inner eye width | >= 0.30 UI | 0.80 UI | 0.84 UI | 0.80 UI | transistors, lane |
+| energy per bit, clock buffers included | <= 1.5 pJ/b at tt | 0.70 pJ/b | 0.55 pJ/b | 0.89 pJ/b | transistors, lane |
+| sampling instant less eye centre | (plan: within 0.05 UI) | -0.025 UI | -0.014 UI | +0.015 UI | transistors, lane |
+| mean differential pad voltage | (plan: within 5 mV) | 1.5 mV | 1.6 mV | 1.3 mV | transistors, lane |
+| input resistance, lowest / highest | 75 to 125 ohm | 98.4 / 98.8 ohm | 121.1 / 121.7 ohm | 77.6 / 77.8 ohm | transistors, blocks |
+| input resistance spread over codes | <= 5 % | 0.32 % | 0.45 % | 0.23 % | transistors, blocks |
+| gain range | >= 12 dB | 22.2 dB | 22.5 dB | 23.0 dB | transistors, blocks |
+| return loss at min / max gain | <= -8 dB | -13.9 / -13.9 dB | -11.7 / -11.7 dB | -13.8 / -13.8 dB | transistors, blocks |
+| CTLE boost at 6.25 GHz, top code | >= 10 dB at ss | 18.1 dB | 14.6 dB | 18.0 dB | transistors, blocks |
+| channel loss at 6.25 GHz | >= 16 dB | 16.25 dB | 16.25 dB | 16.25 dB | ngspice AC, blocks |
+| weaker aggressor FEXT at 6.25 GHz | >= -35 dB | -34.68 dB | -34.68 dB | -34.68 dB | ngspice AC, blocks |
+| slicer offset after trim | <= 8 mV | not built | | | |
+| link model and IBIS-AMI agreement | <= 20 % | not built | | | |
+
+The lane's codes (tt: VGA 3, CTLE 15, tap 9 with sign 0; ss: VGA 3, CTLE 15,
+tap 4 with sign 0; ff: VGA 6, CTLE 15, tap 14 with sign 0) come from a short search on transistor AC transfers in
+benches/lane.py, not yet from the logic, which is not built.
 
 ## Set-up
 
