@@ -159,6 +159,10 @@ transistors at the corner named.
      - 13.1 ps at ss with doubled wire loads (9.75 ps at 1x)
      - The wire on q doubles from 4 to 8 fF. A larger latch slows the decision.
    * - strongarm
+     - trim range +-120 mV
+     - +104 / -106 mV at ff with doubled wire loads (+124 / -125 mV at 1x)
+     - The wire on the trim capacitors' far nodes takes a share of each step.
+   * - strongarm
      - trim step near 2 mV
      - code 0 about 5 mV off, 11 mV step from -1 to 0, with doubled wire loads
      - 0.15 fF of wire on each switched capacitor's far node is comparable to
