@@ -14,7 +14,7 @@ bits to the logic at 1.5625 GHz.
  inp/inn --> CG + steering --> CTLE1 --> CTLE2 --+--> dfe_summer --> strongarm D --> sr_latch --> demux_1to4 --> data[3:0]
  200 fF/side    ^ vgp/vgn                        |        ^  tap       strongarm E --> sr_latch --> demux_1to4 --> err[3:0]
              gain_dac <- vga_code                |        +-- data latch of the other phase
- ck0/ck180 --> clk_buf x2 --> slicers;  clk_div --> demux clocks, clk_word (1.5625 GHz) --> logic
+ ck0/ck180 --> clk_buf x2 --> slicers and clk_div --> demux clocks, clk_word (1.5625 GHz) --> logic
  iref -------> bias --> CG gate (constant-gm), tails
 ```
 
@@ -45,9 +45,12 @@ error rate beyond that count.
 | slicer offset after trim | <= 8 mV | not built | | | |
 | link model and IBIS-AMI agreement | <= 20 % | not built | | | |
 
-The lane's codes (tt: VGA 3, CTLE 15, tap 9 with sign 0; ss: VGA 3, CTLE 15,
-tap 4 with sign 0; ff: VGA 6, CTLE 15, tap 14 with sign 0) come from a short search on transistor AC transfers in
-benches/lane.py, not yet from the logic, which is not built.
+The lane's codes (VGA, CTLE and tap) are 3, 15, 9 at tt, 3, 15, 4 at ss and
+6, 15, 14 at ff, each tap with sign 0. They come from a short search on the
+transistors' AC transfers in benches/lane.py, which also starts each
+aggressor at its worst phase. The logic, which is not built yet, replaces
+that search. The datasheet (doc/datasheet.rst) gives the block margins and
+every figure at doubled wire loads.
 
 ## Set-up
 
