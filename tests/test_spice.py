@@ -14,8 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from wickfin import spice  # noqa: E402
 
 CASES  = Path(__file__).resolve().parent / "cases"
-BINARY = CASES / "rc_step.raw"
-ASCII  = CASES / "rc_step_ascii.raw"
 
 # rc_step.sp: 0.7 V ramp over 10 ps into 1 kohm and 10 fF
 V_STEP = 0.7
@@ -23,7 +21,17 @@ T_RISE = 10e-12
 TAU    = 1e3 * 10e-15
 R_LOAD = 1e3
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@pytest.fixture(scope="module")
+def raw_files(tmp_path_factory):
+    """Binary and ascii_path raw files of tests/cases/rc_step.sp, made afresh by ngspice."""
+    folder = tmp_path_factory.mktemp("rc_step")
+    shutil.copy(CASES / "rc_step.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "rc_step.raw", folder / "rc_step_ascii.raw"
 
 
 def rc_response(time):
@@ -37,8 +45,9 @@ def rc_response(time):
 # read_raw
 # ------------------------------------------------------------------------------
 
-def test_read_raw_binary():
-    vectors = spice.read_raw(BINARY)
+def test_read_raw_binary(raw_files):
+    binary_path, ascii_path = raw_files
+    vectors = spice.read_raw(binary_path)
     assert list(vectors) == ["time", "v(in)", "v(out)", "i(v1)"]
 
     time = vectors["time"]
@@ -52,33 +61,37 @@ def test_read_raw_binary():
     assert vectors["v(out)"][-1] == pytest.approx(0.7 - 0.7 * (np.e - 1) * np.exp(-5), abs=1e-3)
 
 
-def test_read_raw_branch_current_sign():
+def test_read_raw_branch_current_sign(raw_files):
+    binary_path, ascii_path = raw_files
     # ngspice counts a source's current into its positive terminal, so the
     # source that charges the capacitor reads negative.
-    vectors = spice.read_raw(BINARY)
+    vectors = spice.read_raw(binary_path)
     drawn = (vectors["v(in)"] - vectors["v(out)"]) / R_LOAD
     assert vectors["i(v1)"] == pytest.approx(-drawn, rel=1e-6, abs=1e-12)
     assert vectors["i(v1)"].min() < -100e-6
 
 
-def test_read_raw_ascii_matches_binary():
-    binary = spice.read_raw(BINARY)
-    ascii_ = spice.read_raw(ASCII)
+def test_read_raw_ascii_matches_binary(raw_files):
+    binary_path, ascii_path = raw_files
+    binary = spice.read_raw(binary_path)
+    ascii_ = spice.read_raw(ascii_path)
     assert list(ascii_) == list(binary)
     for name in binary:
         assert ascii_[name] == pytest.approx(binary[name], rel=1e-12, abs=1e-24)
 
 
 @pytest.mark.parametrize("cut", [1, 3, 8])
-def test_read_raw_truncated(tmp_path, cut):
+def test_read_raw_truncated(tmp_path, cut, raw_files):
+    binary_path, ascii_path = raw_files
     short = tmp_path / "short.raw"
-    short.write_bytes(BINARY.read_bytes()[:-cut])
+    short.write_bytes(binary_path.read_bytes()[:-cut])
     with pytest.raises(spice.SimulationError):
         spice.read_raw(short)
 
 
-def test_read_raw_without_data_section(tmp_path):
-    data = BINARY.read_bytes()
+def test_read_raw_without_data_section(tmp_path, raw_files):
+    binary_path, ascii_path = raw_files
+    data = binary_path.read_bytes()
     head = tmp_path / "head.raw"
     head.write_bytes(data[:data.index(b"Binary:\n")])
     renamed = tmp_path / "renamed.raw"
@@ -94,9 +107,10 @@ def test_read_raw_without_data_section(tmp_path):
                                       (b"No. Variables: 4", b"No. Variables: 5"),
                                       (b"No. Points: 111", b"No. Points: 0"),
                                       (b"No. Points: 111", b"No. Points: 112")])
-def test_read_raw_garbled_header(tmp_path, old, new):
+def test_read_raw_garbled_header(tmp_path, old, new, raw_files):
+    binary_path, ascii_path = raw_files
     garbled = tmp_path / "garbled.raw"
-    garbled.write_bytes(BINARY.read_bytes().replace(old, new, 1))
+    garbled.write_bytes(binary_path.read_bytes().replace(old, new, 1))
     with pytest.raises(spice.SimulationError):
         spice.read_raw(garbled)
 
@@ -169,7 +183,6 @@ c1 out 0   10f
 """
 
 
-@needs_ngspice
 def test_failed_measure_exits_zero_and_is_refused(tmp_path):
     deck = tmp_path / "failed.sp"
     deck.write_text(MEASURES.format(extra=".meas tran tcross when v(out)=2"))
@@ -181,14 +194,12 @@ def test_failed_measure_exits_zero_and_is_refused(tmp_path):
         spice.check_log(done.stdout, done.returncode)
 
 
-@needs_ngspice
 def test_run_returns_the_log(tmp_path):
     found = spice.figures(spice.run(MEASURES.format(extra=""), tmp_path, "clean"))
     assert found["vend"] == pytest.approx(rc_response(np.array(40e-12))[()], abs=1e-3)
     assert (tmp_path / "clean.log").exists()
 
 
-@needs_ngspice
 def test_run_refuses_a_failed_measure(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(MEASURES.format(extra=".meas tran tcross when v(out)=2"), tmp_path, "failed")

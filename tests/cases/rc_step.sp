@@ -1,4 +1,4 @@
-Raw-file case, made by running "ngspice -b rc_step.sp" in this folder with no .spiceinit
+* Raw-file case: tests/test_spice.py runs "ngspice -b rc_step.sp" on a copy in a temporary folder
 * ------------------------------------------------------------------------------
 * rc_step.sp               RC step written as binary and ASCII raw files
 * ------------------------------------------------------------------------------
