@@ -107,7 +107,7 @@ its cause and the fix that was taken.
    * - behavioural view
      - The behavioural divider built from event-driven flip-flops toggled a few times in 3 ns instead of on every ck0 edge.
      - Not found. The analog-to-event bridge delivered no edge in the first nanosecond of the run.
-     - The behavioural divider and demux were dropped, and the lane was closed on the transistor clk_div and demux_1to4 with behavioural analog blocks.
+     - The behavioural divider and demux were dropped, and the lane was closed on the transistor clk_div and demux_1to4 with behavioural analog blocks. The behavioural view was retired once every leaf was in transistors.
    * - behavioural view
      - With transistor cells beside it, the behavioural lane stopped at its operating point (timestep too small).
      - Hard unit steps in the behavioural latch and slicer gave a discontinuous Jacobian in the cross-coupled latch.

@@ -183,9 +183,8 @@ def read_transfer(path):
 # Run and comparison
 # ------------------------------------------------------------------------------
 
-def run_lane(folder, corner, codes, plan, changes=None, cells=None, channel=CHANNEL):
-    """cells replaces the leaf netlists, e.g. with the behavioural view."""
-    folder = spice.prepare(folder, corner, changes, cells=cells)
+def run_lane(folder, corner, codes, plan, changes=None, channel=CHANNEL):
+    folder = spice.prepare(folder, corner, changes)
     deck, sent = lane_deck(codes, plan, channel)
     spice.run(deck, folder, "lane")
     raw = spice.read_raw(folder / "lane.raw")

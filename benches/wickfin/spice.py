@@ -88,11 +88,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def prepare(folder, corner, changes=None, cells=None):
+def prepare(folder, corner, changes=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text(corner, changes))
-    (folder / "cells.spice").write_text(Path(cells).read_text() if cells else netlist_text())
+    (folder / "cells.spice").write_text(netlist_text())
     spiceinit(folder)
     return folder
 

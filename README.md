@@ -74,7 +74,7 @@ yet met and every part not yet built, and `.ci/run` prints it.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, the ASAP7 device symbols, xschemrc |
-| spice/ | rx_phase.sp, rx_slice.sp, the channel subcircuit and its generator, the behavioural view |
+| spice/ | rx_phase.sp, rx_slice.sp, the channel subcircuit and its generator |
 | benches/ | block decks, the blocks and lane scripts and their Python package |
 | model/ | the channel model |
 | signoff/ | wickfin.toml, the copied limits, pending |
