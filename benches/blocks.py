@@ -57,7 +57,7 @@ def run_decks(names, corner, folder, changes):
 
 def main():
     args = arguments()
-    changes = dict(part.split("=", 1) for part in args.at.split(",") if part)
+    changes = spice.parse_changes(args.at)
     names = [name for name in args.only.split(",") if name] or DECKS
     found, failures = run_decks(names, args.corner, args.dir, changes)
     for key, value in found.items():

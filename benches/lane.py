@@ -76,7 +76,7 @@ def find_codes(folder, corner, changes, vdd, tap_lsb, channel=lane.CHANNEL):
 
 def main():
     args = arguments()
-    changes = dict(part.split("=", 1) for part in args.at.split(",") if part)
+    changes = spice.parse_changes(args.at)
     folder = Path(args.dir)
     vdd = spice.corner_params(args.corner, changes)["vdd"]
     try:

@@ -17,7 +17,7 @@ def main():
     parser.add_argument("--dir", required=True, help="run folder, one for each worker")
     parser.add_argument("--at", default="", help="changes such as wscale=2,vdd=0.7")
     args = parser.parse_args()
-    changes = dict(part.split("=", 1) for part in args.at.split(",") if part)
+    changes = spice.parse_changes(args.at)
     try:
         found = spice.run_deck(args.deck, args.corner, args.dir, changes)
     except spice.SimulationError as error:

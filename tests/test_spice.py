@@ -253,3 +253,19 @@ def test_corner_params_under_signoff(monkeypatch):
     assert found["temp"] == pytest.approx(85.0, abs=0)
     assert found["wscale"] == pytest.approx(2.0, abs=0)
     assert found["rscale"] == pytest.approx(1.2, abs=0)
+
+
+def test_parse_changes():
+    assert spice.parse_changes("wscale=2,vdd=0.7") == {"wscale": "2", "vdd": "0.7"}
+    assert spice.parse_changes("") == {}
+    for bad in ("wscale", "wscale=", "=2"):
+        with pytest.raises(spice.SimulationError):
+            spice.parse_changes(bad)
+
+
+def test_corner_params_with_changes():
+    found = spice.corner_params("ff", {"wscale": "2"})
+    assert found["wscale"] == pytest.approx(2.0, abs=0)
+    assert found["vdd"] == pytest.approx(0.735, abs=0)
+    with pytest.raises(spice.SimulationError):
+        spice.corner_params("nokit")

@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 import numpy as np
 
-UI = 80e-12
+from .stimulus import RAMP, UI
+
 STEP = 0.5e-12
 
 
-def pulse_response(freq, transfer, ui=UI, ramp=20e-12 / 0.6, step=STEP):
+def pulse_response(freq, transfer, ui=UI, ramp=RAMP, step=STEP):
     """Response to a 1 V, 1 UI trapezoidal pulse launched at t = 0, from a transfer sampled on a uniform grid.
 
     freq must start at one grid step and rise by that step; the transfer is taken as zero above its last point

@@ -33,22 +33,27 @@ def corners():
 
 
 def corner_params(name, changes=None):
-    """vdd, temp, process and the corner's own parameters, with changes applied."""
-    if os.environ.get("SIGNOFF_CORNER") == name and not changes:
-        params = {key[8:].lower(): os.environ[key] for key in os.environ if key.startswith("SIGNOFF_")}
-        found = corners()[name]
-        merged = dict(found["params"]) | {"vdd": found["vdd"], "temp": found["temp"], "process": found["process"]}
-        for key in merged:
-            if key in params and key != "process":
-                merged[key] = float(params[key])
-        return merged
+    """vdd, temp, process and the corner's own parameters; under sign-off its values, else changes applied."""
     if name not in corners():
         raise SimulationError(f"unknown corner {name}")
     found = corners()[name]
     merged = dict(found["params"]) | {"vdd": found["vdd"], "temp": found["temp"], "process": found["process"]}
+    if os.environ.get("SIGNOFF_CORNER") == name and not changes:
+        changes = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in merged if f"SIGNOFF_{key.upper()}" in os.environ}
     for key, value in (changes or {}).items():
-        merged[key] = float(value) if key != "process" else value
+        merged[key] = value if key == "process" else float(value)
     return merged
+
+
+def parse_changes(text):
+    """Changes such as 'wscale=2,vdd=0.7' as a dict."""
+    changes = {}
+    for part in filter(None, text.split(",")):
+        key, equals, value = part.partition("=")
+        if not equals or not key or not value:
+            raise SimulationError(f"'{part}' is not NAME=VALUE")
+        changes[key.strip()] = value.strip()
+    return changes
 
 
 def header_text(name, changes=None):
