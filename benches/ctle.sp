@@ -6,13 +6,26 @@ Wickfin CTLE bench
 .include cells.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies
 * ------------------------------------------------------------------------------
-vctle   vdd      0      {vdd}
-vsum    vdd_sum  0      {vdd}
-ibias   vdd      vbn    20u
-Nbias   vbn vbn 0 0 nmos_lvt l=20n nfin=2 nf=1
-cbias   vbn      0      '20f*wscale'
+* One source per block, so the CTLE power leaves out the bias and the loads.
+vctle   vdd       0      {vdd}
+vbias   vdd_bias  0      {vdd}
+vsum    vdd_sum   0      {vdd}
+
+* ------------------------------------------------------------------------------
+* Reference and bias
+* ------------------------------------------------------------------------------
+iref    0         iref   dc 50u
+rref    iref      0      100k
+cref    iref      0      0.2p
+xbias   iref vbcg vbn vbn_sum vbn_dac vdd_bias 0 bias
+
+* bias line wires
+cwcg    vbcg      0      '20f*wscale'
+cwctle  vbn       0      '20f*wscale'
+cwsum   vbn_sum   0      '20f*wscale'
+cwdac   vbn_dac   0      '20f*wscale'
 
 * ------------------------------------------------------------------------------
 * Differential source, 50 ohm per side
@@ -69,9 +82,13 @@ set wr_vecnames
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let mid_cm = (v(midp) + v(midn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
+let vbn_level = v(vbn)
 let power = -i(vctle) * v(vdd) * 1000
+echo "ctle_mid_cm_v = $&mid_cm"
 echo "ctle_out_cm_v = $&out_cm"
+echo "ctle_vbn_v = $&vbn_level"
 echo "ctle_power_mw = $&power"
 
 * ------------------------------------------------------------------------------

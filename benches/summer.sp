@@ -6,14 +6,27 @@ dfe_summer testbench
 .include cells.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies
 * ------------------------------------------------------------------------------
-* The summer has its own supply source, so that its power excludes the loads.
+* The summer has its own supply source, so that its power excludes the loads
+* and the bias.
 vsummer  vdd_summer  0     {vdd}
 vbench   vdd         0     {vdd}
-ibias    vdd         vbn   20u
-Nbias    vbn         vbn   0     0     nmos_lvt l=20n nfin=2 nf=1
-cbias    vbn         0     '20f*wscale'
+vbias    vdd_bias    0     {vdd}
+
+* ------------------------------------------------------------------------------
+* Reference and bias
+* ------------------------------------------------------------------------------
+iref     0           iref  dc 50u
+rref     iref        0     100k
+cref     iref        0     0.2p
+xbias    iref vbcg vbn_ctle vbn vbn_dac vdd_bias 0 bias
+
+* bias line wires
+cwcg     vbcg        0     '20f*wscale'
+cwctle   vbn_ctle    0     '20f*wscale'
+cwsum    vbn         0     '20f*wscale'
+cwdac    vbn_dac     0     '20f*wscale'
 
 * ------------------------------------------------------------------------------
 * Input from CTLE2

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: reference mirrors and constant-gm loop for the CG gate} -400 -300 0 0 0.4 0.4 {}
+T {bias.sch  reference mirrors, CTLE replica loop and CG loop} -400 -300 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=iref}
 C {opin.sym} -400 -160 0 0 {name=p2 lab=vbcg}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=vbn_ctle}
@@ -30,36 +30,32 @@ C {lab_pin.sym} 1220 30 0 1 {name=l_N3_d lab=mirror}
 C {lab_pin.sym} 1220 -30 0 1 {name=l_N3_s lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l_N3_b lab=vdd}
 T {PMOS diode: 20 uA, drain near the iref level so N2 matches N1} 1270 10 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 0 200 0 0 {name=N4 nfin=10 nf=1}
 C {lab_pin.sym} -20 200 0 0 {name=l_N4_g lab=mirror}
 C {lab_pin.sym} 20 230 0 1 {name=l_N4_d lab=vbn_ctle}
 C {lab_pin.sym} 20 170 0 1 {name=l_N4_s lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l_N4_b lab=vdd}
-T {20 uA to the CTLE diode} 70 210 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 600 200 0 0 {name=N5 nfin=10 nf=1}
+C {pmos_lvt.sym} 600 200 0 0 {name=N5 nfin=5 nf=1}
 C {lab_pin.sym} 580 200 0 0 {name=l_N5_g lab=mirror}
 C {lab_pin.sym} 620 230 0 1 {name=l_N5_d lab=vbn_sum}
 C {lab_pin.sym} 620 170 0 1 {name=l_N5_s lab=vdd}
 C {lab_pin.sym} 620 200 0 1 {name=l_N5_b lab=vdd}
-T {20 uA to the summer diode} 670 210 0 0 0.2 0.2 {}
+T {fixed half of the summer reference: 10 uA} 670 210 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1200 200 0 0 {name=N6 nfin=10 nf=1}
 C {lab_pin.sym} 1180 200 0 0 {name=l_N6_g lab=mirror}
 C {lab_pin.sym} 1220 230 0 1 {name=l_N6_d lab=vbn_dac}
 C {lab_pin.sym} 1220 170 0 1 {name=l_N6_s lab=vdd}
 C {lab_pin.sym} 1220 200 0 1 {name=l_N6_b lab=vdd}
 T {20 uA to the DAC diode} 1270 210 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 0 400 0 0 {name=N7 nfin=2 nf=1}
 C {lab_pin.sym} -20 400 0 0 {name=l_N7_g lab=vbn_ctle}
 C {lab_pin.sym} 20 370 0 1 {name=l_N7_d lab=vbn_ctle}
 C {lab_pin.sym} 20 430 0 1 {name=l_N7_s lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l_N7_b lab=vss}
-T {vbn unit diode: 20 uA} 70 410 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 600 400 0 0 {name=N8 nfin=2 nf=1}
 C {lab_pin.sym} 580 400 0 0 {name=l_N8_g lab=vbn_sum}
 C {lab_pin.sym} 620 370 0 1 {name=l_N8_d lab=vbn_sum}
 C {lab_pin.sym} 620 430 0 1 {name=l_N8_s lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l_N8_b lab=vss}
-T {vbn unit diode: 20 uA} 670 410 0 0 0.2 0.2 {}
+T {vbn unit diode: 21 uA at tt, half of it tracking 1/R} 670 410 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1200 400 0 0 {name=N9 nfin=2 nf=1}
 C {lab_pin.sym} 1180 400 0 0 {name=l_N9_g lab=vbn_dac}
 C {lab_pin.sym} 1220 370 0 1 {name=l_N9_d lab=vbn_dac}
@@ -129,3 +125,105 @@ C {lab_pin.sym} 600 1630 0 1 {name=l_Cw4_m lab=vss}
 C {capa.sym} 800 1600 0 0 {name=Cw5 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 800 1570 0 1 {name=l_Cw5_p lab=start}
 C {lab_pin.sym} 800 1630 0 1 {name=l_Cw5_m lab=vss}
+C {res.sym} 1800 0 0 0 {name=R4 value="'65k*rscale'" m=1}
+C {lab_pin.sym} 1800 -30 0 1 {name=l_R4_p lab=vdd}
+C {lab_pin.sym} 1800 30 0 1 {name=l_R4_m lab=target}
+T {divider top} 1870 10 0 0 0.2 0.2 {}
+C {res.sym} 1800 200 0 0 {name=R5 value="'135k*rscale'" m=1}
+C {lab_pin.sym} 1800 170 0 1 {name=l_R5_p lab=target}
+C {lab_pin.sym} 1800 230 0 1 {name=l_R5_m lab=vss}
+T {divider bottom: target at 0.675 vdd, 3.5 uA} 1870 210 0 0 0.2 0.2 {}
+C {res.sym} 1800 400 0 0 {name=R6 value="'12650*rscale'" m=1}
+C {lab_pin.sym} 1800 370 0 1 {name=l_R6_p lab=vdd}
+C {lab_pin.sym} 1800 430 0 1 {name=l_R6_m lab=replica}
+T {replica load: 55 x 230 ohm} 1870 410 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1800 600 0 0 {name=N4 nfin=6 nf=1}
+C {lab_pin.sym} 1780 600 0 0 {name=l_N4_g lab=replica}
+C {lab_pin.sym} 1820 570 0 1 {name=l_N4_d lab=replica}
+C {lab_pin.sym} 1820 630 0 1 {name=l_N4_s lab=replica_source}
+C {lab_pin.sym} 1820 600 0 1 {name=l_N4_b lab=vss}
+T {replica input: 320 / 55 fins, gate at the output common mode} 1870 610 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1800 800 0 0 {name=N7 nfin=2 nf=1}
+C {lab_pin.sym} 1780 800 0 0 {name=l_N7_g lab=vbn_ctle}
+C {lab_pin.sym} 1820 770 0 1 {name=l_N7_d lab=replica_source}
+C {lab_pin.sym} 1820 830 0 1 {name=l_N7_s lab=vss}
+C {lab_pin.sym} 1820 800 0 1 {name=l_N7_b lab=vss}
+T {replica tail: one of 55 tail units, 18 uA at tt} 1870 810 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 2400 0 0 0 {name=N16 nfin=1 nf=1}
+C {lab_pin.sym} 2380 0 0 0 {name=l_N16_g lab=iref}
+C {lab_pin.sym} 2420 -30 0 1 {name=l_N16_d lab=amp_tail}
+C {lab_pin.sym} 2420 30 0 1 {name=l_N16_s lab=vss}
+C {lab_pin.sym} 2420 0 0 1 {name=l_N16_b lab=vss}
+T {amplifier tail: 1/7 of the diode, 6 uA} 2470 10 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 2400 200 0 0 {name=N17 nfin=2 nf=1}
+C {lab_pin.sym} 2380 200 0 0 {name=l_N17_g lab=replica}
+C {lab_pin.sym} 2420 170 0 1 {name=l_N17_d lab=amp_mirror}
+C {lab_pin.sym} 2420 230 0 1 {name=l_N17_s lab=amp_tail}
+C {lab_pin.sym} 2420 200 0 1 {name=l_N17_b lab=vss}
+T {amplifier input on the diode side, so the loop is negative} 2470 210 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 2400 400 0 0 {name=N18 nfin=2 nf=1}
+C {lab_pin.sym} 2380 400 0 0 {name=l_N18_g lab=target}
+C {lab_pin.sym} 2420 370 0 1 {name=l_N18_d lab=vbn_ctle}
+C {lab_pin.sym} 2420 430 0 1 {name=l_N18_s lab=amp_tail}
+C {lab_pin.sym} 2420 400 0 1 {name=l_N18_b lab=vss}
+T {amplifier input, target side} 2470 410 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2400 600 0 0 {name=N19 nfin=2 nf=1}
+C {lab_pin.sym} 2380 600 0 0 {name=l_N19_g lab=amp_mirror}
+C {lab_pin.sym} 2420 630 0 1 {name=l_N19_d lab=amp_mirror}
+C {lab_pin.sym} 2420 570 0 1 {name=l_N19_s lab=vdd}
+C {lab_pin.sym} 2420 600 0 1 {name=l_N19_b lab=vdd}
+T {amplifier mirror diode: 3 uA} 2470 610 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2400 800 0 0 {name=N20 nfin=2 nf=1}
+C {lab_pin.sym} 2380 800 0 0 {name=l_N20_g lab=amp_mirror}
+C {lab_pin.sym} 2420 830 0 1 {name=l_N20_d lab=vbn_ctle}
+C {lab_pin.sym} 2420 770 0 1 {name=l_N20_s lab=vdd}
+C {lab_pin.sym} 2420 800 0 1 {name=l_N20_b lab=vdd}
+T {amplifier output: drives vbn_ctle} 2470 810 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 3000 0 0 0 {name=N21 nfin=6 nf=1}
+C {lab_pin.sym} 2980 0 0 0 {name=l_N21_g lab=replica}
+C {lab_pin.sym} 3020 -30 0 1 {name=l_N21_d lab=copy}
+C {lab_pin.sym} 3020 30 0 1 {name=l_N21_s lab=copy_source}
+C {lab_pin.sym} 3020 0 0 1 {name=l_N21_b lab=vss}
+T {copy input: as N4, so N22 sees the replica tail drain} 3070 10 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 3000 200 0 0 {name=N22 nfin=2 nf=1}
+C {lab_pin.sym} 2980 200 0 0 {name=l_N22_g lab=vbn_ctle}
+C {lab_pin.sym} 3020 170 0 1 {name=l_N22_d lab=copy_source}
+C {lab_pin.sym} 3020 230 0 1 {name=l_N22_s lab=vss}
+C {lab_pin.sym} 3020 200 0 1 {name=l_N22_b lab=vss}
+T {copy tail: as N7, 18 uA at tt} 3070 210 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 3000 400 0 0 {name=N23 nfin=10 nf=1}
+C {lab_pin.sym} 2980 400 0 0 {name=l_N23_g lab=copy}
+C {lab_pin.sym} 3020 430 0 1 {name=l_N23_d lab=copy}
+C {lab_pin.sym} 3020 370 0 1 {name=l_N23_s lab=vdd}
+C {lab_pin.sym} 3020 400 0 1 {name=l_N23_b lab=vdd}
+T {copy diode} 3070 410 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 3000 600 0 0 {name=N24 nfin=6 nf=1}
+C {lab_pin.sym} 2980 600 0 0 {name=l_N24_g lab=copy}
+C {lab_pin.sym} 3020 630 0 1 {name=l_N24_d lab=vbn_sum}
+C {lab_pin.sym} 3020 570 0 1 {name=l_N24_s lab=vdd}
+C {lab_pin.sym} 3020 600 0 1 {name=l_N24_b lab=vdd}
+T {tracking half of the summer reference: 11 uA at tt} 3070 610 0 0 0.2 0.2 {}
+T {The amplifier holds the replica drain at the divider target. Each CTLE tail then carries 0.325 vdd over one load resistor,
+and the stage gain and output common mode follow the resistors. The summer reference is half fixed and half tracking:
+full tracking holds its tap full scale as well, but spreads the summer main-path gain over 1.3 dB.} 1800 1000 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1600 0 0 {name=Cw6 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1000 1570 0 1 {name=l_Cw6_p lab=target}
+C {lab_pin.sym} 1000 1630 0 1 {name=l_Cw6_m lab=vss}
+C {capa.sym} 1200 1600 0 0 {name=Cw7 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1200 1570 0 1 {name=l_Cw7_p lab=replica}
+C {lab_pin.sym} 1200 1630 0 1 {name=l_Cw7_m lab=vss}
+C {capa.sym} 1400 1600 0 0 {name=Cw8 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1400 1570 0 1 {name=l_Cw8_p lab=replica_source}
+C {lab_pin.sym} 1400 1630 0 1 {name=l_Cw8_m lab=vss}
+C {capa.sym} 1600 1600 0 0 {name=Cw9 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1600 1570 0 1 {name=l_Cw9_p lab=amp_tail}
+C {lab_pin.sym} 1600 1630 0 1 {name=l_Cw9_m lab=vss}
+C {capa.sym} 1800 1600 0 0 {name=Cw10 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1800 1570 0 1 {name=l_Cw10_p lab=amp_mirror}
+C {lab_pin.sym} 1800 1630 0 1 {name=l_Cw10_m lab=vss}
+C {capa.sym} 2000 1600 0 0 {name=Cw11 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 2000 1570 0 1 {name=l_Cw11_p lab=copy}
+C {lab_pin.sym} 2000 1630 0 1 {name=l_Cw11_m lab=vss}
+C {capa.sym} 2200 1600 0 0 {name=Cw12 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 2200 1570 0 1 {name=l_Cw12_p lab=copy_source}
+C {lab_pin.sym} 2200 1630 0 1 {name=l_Cw12_m lab=vss}

@@ -19,7 +19,7 @@ C {iopin.sym} -380 -20 0 0 {name=p11 lab=vss}
 C {res.sym} 0 -420 0 0 {name=R1 value="'230*rscale'" m=1}
 C {lab_pin.sym} 0 -450 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=outn}
-T {load: 230 ohm puts the output common mode near 0.48 V at 0.95 mA} 20 -430 0 0 0.2 0.2 {}
+T {load: 230 ohm, drop held at 0.325 vdd by the bias replica} 20 -430 0 0 0.2 0.2 {}
 C {res.sym} 700 -420 0 0 {name=R2 value="'230*rscale'" m=1}
 C {lab_pin.sym} 700 -450 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 700 -390 0 1 {name=l4 lab=outp}
@@ -41,7 +41,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 -130 0 1 {name=l14 lab=sp}
 C {lab_pin.sym} 20 -100 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -70 0 1 {name=l16 lab=vss}
-T {tail: 55 vbn units, 1.1 mA saturated, about 0.95 mA at 0.15 V} 110 -110 0 0 0.2 0.2 {}
+T {tail: 55 replica units, about 1 mA at 0.15 V at tt} 110 -110 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 700 -100 0 0 {name=N4 nfin=2 nf=55}
 C {lab_pin.sym} 680 -100 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 720 -130 0 1 {name=l18 lab=sn}
