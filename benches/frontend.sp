@@ -28,7 +28,7 @@ cwctle  vbn_ctle  0  {20f*wscale}
 cwsum   vbn_sum   0  {20f*wscale}
 cwdac   vbn_dac   0  {20f*wscale}
 
-* unit diode for the vbn line check
+* unit diode for the gain DAC's vbn line
 iunit   vdd_load  unit  dc 20u
 Nunit   unit  unit  0  0  nmos_lvt  nfin=2  nf=1
 
@@ -113,11 +113,8 @@ let const.tap_dc   = v(xterm.tapp)
 let const.out_cm   = (v(outp) + v(outn))/2
 let const.p_term   = -i(vterm)*v(vdd_term)*1e3
 let const.p_bias   = -i(vbias)*v(vdd_term)*1e3
-let error_ctle = abs(v(vbn_ctle) - v(unit))
-let error_sum  = abs(v(vbn_sum) - v(unit))
-let error_dac  = abs(v(vbn_dac) - v(unit))
-let error_max  = (error_ctle + error_sum + abs(error_ctle - error_sum))/2
-let const.vbn_error = 1e3*(error_max + error_dac + abs(error_max - error_dac))/2
+* vbn_ctle and vbn_sum track the load resistors and are checked in ctle.sp and summer.sp
+let const.vbn_error = 1e3*abs(v(vbn_dac) - v(unit))
 destroy all
 setplot const
 
@@ -156,16 +153,37 @@ while code < 32
 end
 
 * ------------------------------------------------------------------------------
-* Gain range and input resistance
+* Gain law and input resistance
 * ------------------------------------------------------------------------------
-* The range runs from the highest code at or below -20 dB up to code 31.
-let low_code = 1
-let code = 1
-while code < 32
-  if gain_db[code] <= -20
-    let low_code = code
+* The dB-linear span is the run of rising steps of at most 1 dB that ends at
+* code 31. Code 0 is the mute and never joins it. The gain range and the
+* input resistance spread are both taken over the span.
+let low_code = 31
+let code = 30
+while code > 0
+  let next = code + 1
+  let step = gain_db[next] - gain_db[code]
+  if low_code = next
+    if step > 0
+      if step <= 1
+        let low_code = code
+      end
+    end
   end
-  let code = code + 1
+  let code = code - 1
+end
+
+* largest step in the span, or the top step when there is no span
+let step_max = gain_db[31] - gain_db[30]
+if low_code < 31
+  let step_max = 0
+  let code = low_code
+  while code < 31
+    let next = code + 1
+    let step = gain_db[next] - gain_db[code]
+    let step_max = (step_max + step + abs(step_max - step))/2
+    let code = code + 1
+  end
 end
 let gain_top   = gain_db[31]
 let gain_range = gain_db[31] - gain_db[low_code]
@@ -290,6 +308,8 @@ while code < 32
 end
 echo "gain_top_db = $&gain_top"
 echo "range_code_low = $&low_code"
+echo "gain_step_max_db = $&step_max"
+echo "gain_law_range_db = $&gain_range"
 echo "gain_range_db = $&gain_range"
 echo "rin_min_ohm = $&rin_min"
 echo "rin_max_ohm = $&rin_max"
