@@ -229,87 +229,87 @@ C {lab_pin.sym} 860 1070 0 1 {name=l138 lab=plate_p4}
 C {lab_pin.sym} 860 1010 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 860 1040 0 1 {name=l140 lab=vdd}
 T {bit 4 switch: Ron x C about 1 ps, binary with the cap} 780 1090 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1160 1040 0 0 {name=N36 nfin=16 nf=1}
+C {pmos_lvt.sym} 1160 1040 0 0 {name=N36 nfin=6 nf=1}
 C {lab_pin.sym} 1140 1040 0 0 {name=l141 lab=trim5_b}
 C {lab_pin.sym} 1180 1070 0 1 {name=l142 lab=plate_n5}
 C {lab_pin.sym} 1180 1010 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 1180 1040 0 1 {name=l144 lab=vdd}
-T {bit 5 switch: Ron x C about 1 ps, binary with the cap} 1100 1090 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1480 1040 0 0 {name=N37 nfin=16 nf=1}
+T {bit 5 switch: one per cell, Ron x C about 1.5 ps} 1100 1090 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1480 1040 0 0 {name=N37 nfin=6 nf=1}
 C {lab_pin.sym} 1460 1040 0 0 {name=l145 lab=trim5}
 C {lab_pin.sym} 1500 1070 0 1 {name=l146 lab=plate_p5}
 C {lab_pin.sym} 1500 1010 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1500 1040 0 1 {name=l148 lab=vdd}
-T {bit 5 switch: Ron x C about 1 ps, binary with the cap} 1420 1090 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1800 1040 0 0 {name=N38 nfin=32 nf=1}
+T {bit 5 switch: one per cell, Ron x C about 1.5 ps} 1420 1090 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1800 1040 0 0 {name=N38 nfin=6 nf=1}
 C {lab_pin.sym} 1780 1040 0 0 {name=l149 lab=trim6}
 C {lab_pin.sym} 1820 1070 0 1 {name=l150 lab=plate_n6}
 C {lab_pin.sym} 1820 1010 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 1820 1040 0 1 {name=l152 lab=vdd}
-T {bit 6 switch: Ron x C about 1 ps, binary with the cap} 1740 1090 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2120 1040 0 0 {name=N39 nfin=32 nf=1}
+T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 1740 1090 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2120 1040 0 0 {name=N39 nfin=6 nf=1}
 C {lab_pin.sym} 2100 1040 0 0 {name=l153 lab=trim6_b}
 C {lab_pin.sym} 2140 1070 0 1 {name=l154 lab=plate_p6}
 C {lab_pin.sym} 2140 1010 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 2140 1040 0 1 {name=l156 lab=vdd}
-T {bit 6 switch: Ron x C about 1 ps, binary with the cap} 2060 1090 0 0 0.2 0.2 {}
-C {capa.sym} 200 1400 0 0 {name=C1 value="'133.6a*cscale'" m=1}
+T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 2060 1090 0 0 0.2 0.2 {}
+C {capa.sym} 200 1400 0 0 {name=C1 value="'157.1a*cscale'" m=1}
 C {lab_pin.sym} 200 1370 0 1 {name=l157 lab=xn}
 C {lab_pin.sym} 200 1430 0 1 {name=l158 lab=plate_n0}
-T {bit 0: 54 aF effective with 0.15 fF on the plate} 160 1450 0 0 0.2 0.2 {}
-C {capa.sym} 400 1400 0 0 {name=C2 value="'133.6a*cscale'" m=1}
+T {bit 0: binary midway between 1x and 2x wires} 160 1450 0 0 0.2 0.2 {}
+C {capa.sym} 400 1400 0 0 {name=C2 value="'157.1a*cscale'" m=1}
 C {lab_pin.sym} 400 1370 0 1 {name=l159 lab=xp}
 C {lab_pin.sym} 400 1430 0 1 {name=l160 lab=plate_p0}
-T {bit 0: 54 aF effective with 0.15 fF on the plate} 360 1450 0 0 0.2 0.2 {}
-C {capa.sym} 600 1400 0 0 {name=C3 value="'222.6a*cscale'" m=1}
+T {bit 0: binary midway between 1x and 2x wires} 360 1450 0 0 0.2 0.2 {}
+C {capa.sym} 600 1400 0 0 {name=C3 value="'256.5a*cscale'" m=1}
 C {lab_pin.sym} 600 1370 0 1 {name=l161 lab=xn}
 C {lab_pin.sym} 600 1430 0 1 {name=l162 lab=plate_n1}
-T {bit 1: 108 aF effective with 0.15 fF on the plate} 560 1450 0 0 0.2 0.2 {}
-C {capa.sym} 800 1400 0 0 {name=C4 value="'222.6a*cscale'" m=1}
+T {bit 1: binary midway between 1x and 2x wires} 560 1450 0 0 0.2 0.2 {}
+C {capa.sym} 800 1400 0 0 {name=C4 value="'256.5a*cscale'" m=1}
 C {lab_pin.sym} 800 1370 0 1 {name=l163 lab=xp}
 C {lab_pin.sym} 800 1430 0 1 {name=l164 lab=plate_p1}
-T {bit 1: 108 aF effective with 0.15 fF on the plate} 760 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1400 0 0 {name=C5 value="'353.0a*cscale'" m=1}
+T {bit 1: binary midway between 1x and 2x wires} 760 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1400 0 0 {name=C5 value="'397.3a*cscale'" m=1}
 C {lab_pin.sym} 1000 1370 0 1 {name=l165 lab=xn}
 C {lab_pin.sym} 1000 1430 0 1 {name=l166 lab=plate_n2}
-T {bit 2: 216 aF effective with 0.15 fF on the plate} 960 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1400 0 0 {name=C6 value="'353.0a*cscale'" m=1}
+T {bit 2: binary midway between 1x and 2x wires} 960 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1400 0 0 {name=C6 value="'397.3a*cscale'" m=1}
 C {lab_pin.sym} 1200 1370 0 1 {name=l167 lab=xp}
 C {lab_pin.sym} 1200 1430 0 1 {name=l168 lab=plate_p2}
-T {bit 2: 216 aF effective with 0.15 fF on the plate} 1160 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1400 0 0 {name=C7 value="'599.1a*cscale'" m=1}
+T {bit 2: binary midway between 1x and 2x wires} 1160 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1400 0 0 {name=C7 value="'656.7a*cscale'" m=1}
 C {lab_pin.sym} 1400 1370 0 1 {name=l169 lab=xn}
 C {lab_pin.sym} 1400 1430 0 1 {name=l170 lab=plate_n3}
-T {bit 3: 432 aF effective with 0.15 fF on the plate} 1360 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1400 0 0 {name=C8 value="'599.1a*cscale'" m=1}
+T {bit 3: binary midway between 1x and 2x wires} 1360 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1400 0 0 {name=C8 value="'656.7a*cscale'" m=1}
 C {lab_pin.sym} 1600 1370 0 1 {name=l171 lab=xp}
 C {lab_pin.sym} 1600 1430 0 1 {name=l172 lab=plate_p3}
-T {bit 3: 432 aF effective with 0.15 fF on the plate} 1560 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1400 0 0 {name=C9 value="'1079.5a*cscale'" m=1}
+T {bit 3: binary midway between 1x and 2x wires} 1560 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1400 0 0 {name=C9 value="'1170.8a*cscale'" m=1}
 C {lab_pin.sym} 1800 1370 0 1 {name=l173 lab=xn}
 C {lab_pin.sym} 1800 1430 0 1 {name=l174 lab=plate_n4}
-T {bit 4: 864 aF effective with 0.15 fF on the plate} 1760 1450 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1400 0 0 {name=C10 value="'1079.5a*cscale'" m=1}
+T {bit 4: binary midway between 1x and 2x wires} 1760 1450 0 0 0.2 0.2 {}
+C {capa.sym} 2000 1400 0 0 {name=C10 value="'1170.8a*cscale'" m=1}
 C {lab_pin.sym} 2000 1370 0 1 {name=l175 lab=xp}
 C {lab_pin.sym} 2000 1430 0 1 {name=l176 lab=plate_p4}
-T {bit 4: 864 aF effective with 0.15 fF on the plate} 1960 1450 0 0 0.2 0.2 {}
-C {capa.sym} 2200 1400 0 0 {name=C11 value="'2028.6a*cscale'" m=1}
+T {bit 4: binary midway between 1x and 2x wires} 1960 1450 0 0 0.2 0.2 {}
+C {capa.sym} 2200 1400 0 0 {name=C11 value="'1188.6a*cscale'" m=1}
 C {lab_pin.sym} 2200 1370 0 1 {name=l177 lab=xn}
 C {lab_pin.sym} 2200 1430 0 1 {name=l178 lab=plate_n5}
-T {bit 5: 1728 aF effective with 0.15 fF on the plate} 2160 1450 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1400 0 0 {name=C12 value="'2028.6a*cscale'" m=1}
+T {bit 5: first of two equal cells} 2160 1450 0 0 0.2 0.2 {}
+C {capa.sym} 2400 1400 0 0 {name=C12 value="'1188.6a*cscale'" m=1}
 C {lab_pin.sym} 2400 1370 0 1 {name=l179 lab=xp}
 C {lab_pin.sym} 2400 1430 0 1 {name=l180 lab=plate_p5}
-T {bit 5: 1728 aF effective with 0.15 fF on the plate} 2360 1450 0 0 0.2 0.2 {}
-C {capa.sym} 200 1600 0 0 {name=C13 value="'3900.8a*cscale'" m=1}
+T {bit 5: first of two equal cells} 2360 1450 0 0 0.2 0.2 {}
+C {capa.sym} 200 1600 0 0 {name=C13 value="'1186.5a*cscale'" m=1}
 C {lab_pin.sym} 200 1570 0 1 {name=l181 lab=xn}
 C {lab_pin.sym} 200 1630 0 1 {name=l182 lab=plate_n6}
-T {bit 6: 3456 aF effective with 0.15 fF on the plate} 160 1650 0 0 0.2 0.2 {}
-C {capa.sym} 400 1600 0 0 {name=C14 value="'3900.8a*cscale'" m=1}
+T {bit 6: first of four equal cells} 160 1650 0 0 0.2 0.2 {}
+C {capa.sym} 400 1600 0 0 {name=C14 value="'1186.5a*cscale'" m=1}
 C {lab_pin.sym} 400 1570 0 1 {name=l183 lab=xp}
 C {lab_pin.sym} 400 1630 0 1 {name=l184 lab=plate_p6}
-T {bit 6: 3456 aF effective with 0.15 fF on the plate} 360 1650 0 0 0.2 0.2 {}
-C {capa.sym} 600 1600 0 0 {name=C15 value="'67.5a*cscale'" m=1}
+T {bit 6: first of four equal cells} 360 1650 0 0 0.2 0.2 {}
+C {capa.sym} 600 1600 0 0 {name=C15 value="'100.0a*cscale'" m=1}
 C {lab_pin.sym} 600 1570 0 1 {name=l185 lab=xp}
 C {lab_pin.sym} 600 1630 0 1 {name=l186 lab=vss}
 T {centring: code 0 at zero threshold} 560 1650 0 0 0.2 0.2 {}
@@ -385,3 +385,108 @@ C {lab_pin.sym} 400 2030 0 1 {name=l232 lab=vss}
 C {capa.sym} 600 2000 0 0 {name=C39 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 600 1970 0 1 {name=l233 lab=xp}
 C {lab_pin.sym} 600 2030 0 1 {name=l234 lab=vss}
+C {pmos_lvt.sym} 200 2200 0 0 {name=N40 nfin=6 nf=1}
+C {lab_pin.sym} 180 2200 0 0 {name=l235 lab=trim5_b}
+C {lab_pin.sym} 220 2230 0 1 {name=l236 lab=plate_n5b}
+C {lab_pin.sym} 220 2170 0 1 {name=l237 lab=vdd}
+C {lab_pin.sym} 220 2200 0 1 {name=l238 lab=vdd}
+T {bit 5 switch: one per cell, Ron x C about 1.5 ps} 140 2250 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 520 2200 0 0 {name=N41 nfin=6 nf=1}
+C {lab_pin.sym} 500 2200 0 0 {name=l239 lab=trim5}
+C {lab_pin.sym} 540 2230 0 1 {name=l240 lab=plate_p5b}
+C {lab_pin.sym} 540 2170 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 540 2200 0 1 {name=l242 lab=vdd}
+T {bit 5 switch: one per cell, Ron x C about 1.5 ps} 460 2250 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 840 2200 0 0 {name=N42 nfin=6 nf=1}
+C {lab_pin.sym} 820 2200 0 0 {name=l243 lab=trim6}
+C {lab_pin.sym} 860 2230 0 1 {name=l244 lab=plate_n6b}
+C {lab_pin.sym} 860 2170 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 860 2200 0 1 {name=l246 lab=vdd}
+T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 780 2250 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1160 2200 0 0 {name=N43 nfin=6 nf=1}
+C {lab_pin.sym} 1140 2200 0 0 {name=l247 lab=trim6_b}
+C {lab_pin.sym} 1180 2230 0 1 {name=l248 lab=plate_p6b}
+C {lab_pin.sym} 1180 2170 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 1180 2200 0 1 {name=l250 lab=vdd}
+T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 1100 2250 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1480 2200 0 0 {name=N44 nfin=6 nf=1}
+C {lab_pin.sym} 1460 2200 0 0 {name=l251 lab=trim6}
+C {lab_pin.sym} 1500 2230 0 1 {name=l252 lab=plate_n6c}
+C {lab_pin.sym} 1500 2170 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 1500 2200 0 1 {name=l254 lab=vdd}
+T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 1420 2250 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1800 2200 0 0 {name=N45 nfin=6 nf=1}
+C {lab_pin.sym} 1780 2200 0 0 {name=l255 lab=trim6_b}
+C {lab_pin.sym} 1820 2230 0 1 {name=l256 lab=plate_p6c}
+C {lab_pin.sym} 1820 2170 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 1820 2200 0 1 {name=l258 lab=vdd}
+T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 1740 2250 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2120 2200 0 0 {name=N46 nfin=6 nf=1}
+C {lab_pin.sym} 2100 2200 0 0 {name=l259 lab=trim6}
+C {lab_pin.sym} 2140 2230 0 1 {name=l260 lab=plate_n6d}
+C {lab_pin.sym} 2140 2170 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 2140 2200 0 1 {name=l262 lab=vdd}
+T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 2060 2250 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2440 2200 0 0 {name=N47 nfin=6 nf=1}
+C {lab_pin.sym} 2420 2200 0 0 {name=l263 lab=trim6_b}
+C {lab_pin.sym} 2460 2230 0 1 {name=l264 lab=plate_p6d}
+C {lab_pin.sym} 2460 2170 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 2460 2200 0 1 {name=l266 lab=vdd}
+T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 2380 2250 0 0 0.2 0.2 {}
+C {capa.sym} 200 2460 0 0 {name=C40 value="'1188.6a*cscale'" m=1}
+C {lab_pin.sym} 200 2430 0 1 {name=l267 lab=xn}
+C {lab_pin.sym} 200 2490 0 1 {name=l268 lab=plate_n5b}
+T {bit 5: second of two equal cells} 160 2510 0 0 0.2 0.2 {}
+C {capa.sym} 520 2460 0 0 {name=C41 value="'1188.6a*cscale'" m=1}
+C {lab_pin.sym} 520 2430 0 1 {name=l269 lab=xp}
+C {lab_pin.sym} 520 2490 0 1 {name=l270 lab=plate_p5b}
+T {bit 5: second of two equal cells} 480 2510 0 0 0.2 0.2 {}
+C {capa.sym} 840 2460 0 0 {name=C42 value="'1186.5a*cscale'" m=1}
+C {lab_pin.sym} 840 2430 0 1 {name=l271 lab=xn}
+C {lab_pin.sym} 840 2490 0 1 {name=l272 lab=plate_n6b}
+T {bit 6: second of four equal cells} 800 2510 0 0 0.2 0.2 {}
+C {capa.sym} 1160 2460 0 0 {name=C43 value="'1186.5a*cscale'" m=1}
+C {lab_pin.sym} 1160 2430 0 1 {name=l273 lab=xp}
+C {lab_pin.sym} 1160 2490 0 1 {name=l274 lab=plate_p6b}
+T {bit 6: second of four equal cells} 1120 2510 0 0 0.2 0.2 {}
+C {capa.sym} 1480 2460 0 0 {name=C44 value="'1186.5a*cscale'" m=1}
+C {lab_pin.sym} 1480 2430 0 1 {name=l275 lab=xn}
+C {lab_pin.sym} 1480 2490 0 1 {name=l276 lab=plate_n6c}
+T {bit 6: third of four equal cells} 1440 2510 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2460 0 0 {name=C45 value="'1186.5a*cscale'" m=1}
+C {lab_pin.sym} 1800 2430 0 1 {name=l277 lab=xp}
+C {lab_pin.sym} 1800 2490 0 1 {name=l278 lab=plate_p6c}
+T {bit 6: third of four equal cells} 1760 2510 0 0 0.2 0.2 {}
+C {capa.sym} 2120 2460 0 0 {name=C46 value="'1186.5a*cscale'" m=1}
+C {lab_pin.sym} 2120 2430 0 1 {name=l279 lab=xn}
+C {lab_pin.sym} 2120 2490 0 1 {name=l280 lab=plate_n6d}
+T {bit 6: fourth of four equal cells} 2080 2510 0 0 0.2 0.2 {}
+C {capa.sym} 2440 2460 0 0 {name=C47 value="'1186.5a*cscale'" m=1}
+C {lab_pin.sym} 2440 2430 0 1 {name=l281 lab=xp}
+C {lab_pin.sym} 2440 2490 0 1 {name=l282 lab=plate_p6d}
+T {bit 6: fourth of four equal cells} 2400 2510 0 0 0.2 0.2 {}
+C {capa.sym} 200 2720 0 0 {name=C48 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 200 2690 0 1 {name=l283 lab=plate_n5b}
+C {lab_pin.sym} 200 2750 0 1 {name=l284 lab=vss}
+C {capa.sym} 520 2720 0 0 {name=C49 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 520 2690 0 1 {name=l285 lab=plate_p5b}
+C {lab_pin.sym} 520 2750 0 1 {name=l286 lab=vss}
+C {capa.sym} 840 2720 0 0 {name=C50 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 840 2690 0 1 {name=l287 lab=plate_n6b}
+C {lab_pin.sym} 840 2750 0 1 {name=l288 lab=vss}
+C {capa.sym} 1160 2720 0 0 {name=C51 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1160 2690 0 1 {name=l289 lab=plate_p6b}
+C {lab_pin.sym} 1160 2750 0 1 {name=l290 lab=vss}
+C {capa.sym} 1480 2720 0 0 {name=C52 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1480 2690 0 1 {name=l291 lab=plate_n6c}
+C {lab_pin.sym} 1480 2750 0 1 {name=l292 lab=vss}
+C {capa.sym} 1800 2720 0 0 {name=C53 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1800 2690 0 1 {name=l293 lab=plate_p6c}
+C {lab_pin.sym} 1800 2750 0 1 {name=l294 lab=vss}
+C {capa.sym} 2120 2720 0 0 {name=C54 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 2120 2690 0 1 {name=l295 lab=plate_n6d}
+C {lab_pin.sym} 2120 2750 0 1 {name=l296 lab=vss}
+C {capa.sym} 2440 2720 0 0 {name=C55 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 2440 2690 0 1 {name=l297 lab=plate_p6d}
+C {lab_pin.sym} 2440 2750 0 1 {name=l298 lab=vss}
+T {Bits 5 and 6 are built from equal cells, each with its own plate wire, so that the wire takes a like share of every bit and doubling it cannot open a wide step at the sign carry.} 200 3300 0 0 0.25 0.25 {}
