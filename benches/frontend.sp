@@ -28,8 +28,10 @@ cwctle  vbn_ctle  0  {20f*wscale}
 cwsum   vbn_sum   0  {20f*wscale}
 cwdac   vbn_dac   0  {20f*wscale}
 
-* unit diode for the gain DAC's vbn line
-iunit   vdd_load  unit  dc 20u
+* unit diode for the gain DAC's vbn line, fed the ideal PTAT-over-R current
+* The current is scaled by v(vdd_load)/vdd, so it ramps with the independent
+* sources when ngspice steps them to find an operating point.
+bunit   vdd_load  unit  i = 21u*(temper + 273.15)/298.15/rscale*v(vdd_load)/vdd
 Nunit   unit  unit  0  0  nmos_lvt  nfin=2  nf=1
 
 * ------------------------------------------------------------------------------
@@ -296,6 +298,11 @@ let comp_worst = (comp_top + comp_stage + abs(comp_top - comp_stage))/2
 if inverted > 0
   echo "error: front end inverts at $&inverted codes"
 end
+* A span of code 31 alone holds no step, so there is no gain range or resistance
+* spread to judge. The run fails here rather than passing on zeros.
+if low_code > 30
+  echo "error: no step of at most 1 dB ends at code 31, so the gain law has no span"
+end
 echo "vbcg_headroom_v = $&headroom"
 echo "tap_dc_v = $&tap_dc"
 echo "out_cm_v = $&out_cm"
@@ -313,7 +320,9 @@ echo "gain_law_range_db = $&gain_range"
 echo "gain_range_db = $&gain_range"
 echo "rin_min_ohm = $&rin_min"
 echo "rin_max_ohm = $&rin_max"
-echo "rin_var_pct = $&rin_var"
+if low_code < 31
+  echo "rin_var_pct = $&rin_var"
+end
 echo "rl_min_gain_db = $&rl_low"
 echo "rl_max_gain_db = $&rl_top"
 echo "power_term_mw = $&p_term"

@@ -30,26 +30,18 @@ C {lab_pin.sym} 1220 30 0 1 {name=l_N3_d lab=mirror}
 C {lab_pin.sym} 1220 -30 0 1 {name=l_N3_s lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l_N3_b lab=vdd}
 T {PMOS diode: 20 uA, drain near the iref level so N2 matches N1} 1270 10 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 200 0 0 {name=l_N4_g lab=mirror}
-C {lab_pin.sym} 20 230 0 1 {name=l_N4_d lab=vbn_ctle}
-C {lab_pin.sym} 20 170 0 1 {name=l_N4_s lab=vdd}
-C {lab_pin.sym} 20 200 0 1 {name=l_N4_b lab=vdd}
 C {pmos_lvt.sym} 600 200 0 0 {name=N5 nfin=5 nf=1}
 C {lab_pin.sym} 580 200 0 0 {name=l_N5_g lab=mirror}
 C {lab_pin.sym} 620 230 0 1 {name=l_N5_d lab=vbn_sum}
 C {lab_pin.sym} 620 170 0 1 {name=l_N5_s lab=vdd}
 C {lab_pin.sym} 620 200 0 1 {name=l_N5_b lab=vdd}
 T {fixed half of the summer reference: 10 uA} 670 210 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1200 200 0 0 {name=N6 nfin=10 nf=1}
-C {lab_pin.sym} 1180 200 0 0 {name=l_N6_g lab=mirror}
-C {lab_pin.sym} 1220 230 0 1 {name=l_N6_d lab=vbn_dac}
+C {pmos_lvt.sym} 1200 200 0 0 {name=N6 nfin=28 nf=1}
+C {lab_pin.sym} 1180 200 0 0 {name=l_N6_g lab=ptat}
+C {lab_pin.sym} 1220 230 0 1 {name=l_N6_d lab=dac_stack}
 C {lab_pin.sym} 1220 170 0 1 {name=l_N6_s lab=vdd}
 C {lab_pin.sym} 1220 200 0 1 {name=l_N6_b lab=vdd}
-T {20 uA to the DAC diode} 1270 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 400 0 0 {name=l_N7_g lab=vbn_ctle}
-C {lab_pin.sym} 20 370 0 1 {name=l_N7_d lab=vbn_ctle}
-C {lab_pin.sym} 20 430 0 1 {name=l_N7_s lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l_N7_b lab=vss}
+T {DAC copy, upper: 7 x the PTAT mirror, 21 uA at tt} 1270 210 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 600 400 0 0 {name=N8 nfin=2 nf=1}
 C {lab_pin.sym} 580 400 0 0 {name=l_N8_g lab=vbn_sum}
 C {lab_pin.sym} 620 370 0 1 {name=l_N8_d lab=vbn_sum}
@@ -61,7 +53,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l_N9_g lab=vbn_dac}
 C {lab_pin.sym} 1220 370 0 1 {name=l_N9_d lab=vbn_dac}
 C {lab_pin.sym} 1220 430 0 1 {name=l_N9_s lab=vss}
 C {lab_pin.sym} 1220 400 0 1 {name=l_N9_b lab=vss}
-T {vbn unit diode: 20 uA} 1270 410 0 0 0.2 0.2 {}
+T {vbn unit diode: 21 uA at tt, PTAT over R} 1270 410 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 0 600 0 0 {name=N10 nfin=4 nf=1}
 C {lab_pin.sym} -20 600 0 0 {name=l_N10_g lab=vbcg}
 C {lab_pin.sym} 20 570 0 1 {name=l_N10_d lab=vbcg}
@@ -143,7 +135,7 @@ C {lab_pin.sym} 1820 570 0 1 {name=l_N4_d lab=replica}
 C {lab_pin.sym} 1820 630 0 1 {name=l_N4_s lab=replica_source}
 C {lab_pin.sym} 1820 600 0 1 {name=l_N4_b lab=vss}
 T {replica input: 320 / 55 fins, gate at the output common mode} 1870 610 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 1800 800 0 0 {name=N7 nfin=2 nf=1}
+C {nmos_lvt.sym} 1800 800 0 0 {name=N7 nfin=8 nf=1}
 C {lab_pin.sym} 1780 800 0 0 {name=l_N7_g lab=vbn_ctle}
 C {lab_pin.sym} 1820 770 0 1 {name=l_N7_d lab=replica_source}
 C {lab_pin.sym} 1820 830 0 1 {name=l_N7_s lab=vss}
@@ -185,7 +177,7 @@ C {lab_pin.sym} 3020 -30 0 1 {name=l_N21_d lab=copy}
 C {lab_pin.sym} 3020 30 0 1 {name=l_N21_s lab=copy_source}
 C {lab_pin.sym} 3020 0 0 1 {name=l_N21_b lab=vss}
 T {copy input: as N4, so N22 sees the replica tail drain} 3070 10 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 3000 200 0 0 {name=N22 nfin=2 nf=1}
+C {nmos_lvt.sym} 3000 200 0 0 {name=N22 nfin=8 nf=1}
 C {lab_pin.sym} 2980 200 0 0 {name=l_N22_g lab=vbn_ctle}
 C {lab_pin.sym} 3020 170 0 1 {name=l_N22_d lab=copy_source}
 C {lab_pin.sym} 3020 230 0 1 {name=l_N22_s lab=vss}
@@ -227,3 +219,92 @@ C {lab_pin.sym} 2000 1630 0 1 {name=l_Cw11_m lab=vss}
 C {capa.sym} 2200 1600 0 0 {name=Cw12 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 2200 1570 0 1 {name=l_Cw12_p lab=copy_source}
 C {lab_pin.sym} 2200 1630 0 1 {name=l_Cw12_m lab=vss}
+T {The DAC current comes from its own weak-inversion beta multiplier, not from iref. The string drop I x R then
+follows n VT of the steering quad with the resistor spread taken out, so the top gain codes sit equally deep in the
+tanh at every corner. Each device is a stack of two, because one 20 nm device pulls the current 4% for 35 mV of vdd.} 3600 -200 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 3600 0 0 0 {name=N25 nfin=28 nf=1}
+C {lab_pin.sym} 3580 0 0 0 {name=l_N25_g lab=ptat}
+C {lab_pin.sym} 3620 30 0 1 {name=l_N25_d lab=vbn_dac}
+C {lab_pin.sym} 3620 -30 0 1 {name=l_N25_s lab=dac_stack}
+C {lab_pin.sym} 3620 0 0 1 {name=l_N25_b lab=vdd}
+T {DAC copy, lower half of the stack} 3670 10 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 3600 200 0 0 {name=N26 nfin=4 nf=1}
+C {lab_pin.sym} 3580 200 0 0 {name=l_N26_g lab=ptat_n}
+C {lab_pin.sym} 3620 170 0 1 {name=l_N26_d lab=ptat_n}
+C {lab_pin.sym} 3620 230 0 1 {name=l_N26_s lab=ptat_n_stack}
+C {lab_pin.sym} 3620 200 0 1 {name=l_N26_b lab=vss}
+T {PTAT diode: 3 uA, 0.8 uA/fin near the quad density} 3670 210 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 3600 400 0 0 {name=N27 nfin=4 nf=1}
+C {lab_pin.sym} 3580 400 0 0 {name=l_N27_g lab=ptat_n}
+C {lab_pin.sym} 3620 370 0 1 {name=l_N27_d lab=ptat_n_stack}
+C {lab_pin.sym} 3620 430 0 1 {name=l_N27_s lab=vss}
+C {lab_pin.sym} 3620 400 0 1 {name=l_N27_b lab=vss}
+T {PTAT diode, lower half of the stack} 3670 410 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 3600 600 0 0 {name=N28 nfin=32 nf=1}
+C {lab_pin.sym} 3580 600 0 0 {name=l_N28_g lab=ptat_n}
+C {lab_pin.sym} 3620 570 0 1 {name=l_N28_d lab=ptat}
+C {lab_pin.sym} 3620 630 0 1 {name=l_N28_s lab=ptat_stack}
+C {lab_pin.sym} 3620 600 0 1 {name=l_N28_b lab=vss}
+T {8 x N26: n VT ln 8 = 73 mV on R7 at tt} 3670 610 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 3600 800 0 0 {name=N29 nfin=32 nf=1}
+C {lab_pin.sym} 3580 800 0 0 {name=l_N29_g lab=ptat_n}
+C {lab_pin.sym} 3620 770 0 1 {name=l_N29_d lab=ptat_stack}
+C {lab_pin.sym} 3620 830 0 1 {name=l_N29_s lab=ptat_source}
+C {lab_pin.sym} 3620 800 0 1 {name=l_N29_b lab=vss}
+T {8 x N27, lower half of the stack} 3670 810 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 4200 0 0 0 {name=N30 nfin=4 nf=1}
+C {lab_pin.sym} 4180 0 0 0 {name=l_N30_g lab=ptat}
+C {lab_pin.sym} 4220 30 0 1 {name=l_N30_d lab=ptat_feed}
+C {lab_pin.sym} 4220 -30 0 1 {name=l_N30_s lab=vdd}
+C {lab_pin.sym} 4220 0 0 1 {name=l_N30_b lab=vdd}
+T {PTAT mirror into N26: 3 uA} 4270 10 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 4200 200 0 0 {name=N31 nfin=4 nf=1}
+C {lab_pin.sym} 4180 200 0 0 {name=l_N31_g lab=ptat}
+C {lab_pin.sym} 4220 230 0 1 {name=l_N31_d lab=ptat_n}
+C {lab_pin.sym} 4220 170 0 1 {name=l_N31_s lab=ptat_feed}
+C {lab_pin.sym} 4220 200 0 1 {name=l_N31_b lab=vdd}
+T {PTAT mirror, lower half of the stack} 4270 210 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 4200 400 0 0 {name=N32 nfin=4 nf=1}
+C {lab_pin.sym} 4180 400 0 0 {name=l_N32_g lab=ptat}
+C {lab_pin.sym} 4220 430 0 1 {name=l_N32_d lab=ptat_diode}
+C {lab_pin.sym} 4220 370 0 1 {name=l_N32_s lab=vdd}
+C {lab_pin.sym} 4220 400 0 1 {name=l_N32_b lab=vdd}
+T {PTAT mirror diode: 3 uA} 4270 410 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 4200 600 0 0 {name=N33 nfin=4 nf=1}
+C {lab_pin.sym} 4180 600 0 0 {name=l_N33_g lab=ptat}
+C {lab_pin.sym} 4220 630 0 1 {name=l_N33_d lab=ptat}
+C {lab_pin.sym} 4220 570 0 1 {name=l_N33_s lab=ptat_diode}
+C {lab_pin.sym} 4220 600 0 1 {name=l_N33_b lab=vdd}
+T {PTAT mirror diode, lower half of the stack} 4270 610 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 4200 800 0 0 {name=N34 nfin=4 nf=1}
+C {lab_pin.sym} 4180 800 0 0 {name=l_N34_g lab=ptat_n}
+C {lab_pin.sym} 4220 770 0 1 {name=l_N34_d lab=ptat_start}
+C {lab_pin.sym} 4220 830 0 1 {name=l_N34_s lab=vss}
+C {lab_pin.sym} 4220 800 0 1 {name=l_N34_b lab=vss}
+T {start-up sense: pulls ptat_start low once running} 4270 810 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 4800 0 0 0 {name=N35 nfin=1 nf=1}
+C {lab_pin.sym} 4780 0 0 0 {name=l_N35_g lab=ptat_start}
+C {lab_pin.sym} 4820 -30 0 1 {name=l_N35_d lab=ptat}
+C {lab_pin.sym} 4820 30 0 1 {name=l_N35_s lab=vss}
+C {lab_pin.sym} 4820 0 0 1 {name=l_N35_b lab=vss}
+T {start-up kick: pulls the PTAT mirror on} 4870 10 0 0 0.2 0.2 {}
+C {res.sym} 4800 200 0 0 {name=R7 value="'24k*rscale'" m=1}
+C {lab_pin.sym} 4800 170 0 1 {name=l_R7_p lab=ptat_source}
+C {lab_pin.sym} 4800 230 0 1 {name=l_R7_m lab=vss}
+T {PTAT resistor: 3 uA at tt, I x R tracks n VT} 4870 210 0 0 0.2 0.2 {}
+C {res.sym} 4800 400 0 0 {name=R8 value="'400k*rscale'" m=1}
+C {lab_pin.sym} 4800 370 0 1 {name=l_R8_p lab=vdd}
+C {lab_pin.sym} 4800 430 0 1 {name=l_R8_m lab=ptat_start}
+T {start-up pull-up: 1.7 uA} 4870 410 0 0 0.2 0.2 {}
+C {capa.sym} 2400 1600 0 0 {name=Cw13 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 2400 1570 0 1 {name=l_Cw13_p lab=ptat}
+C {lab_pin.sym} 2400 1630 0 1 {name=l_Cw13_m lab=vss}
+C {capa.sym} 2600 1600 0 0 {name=Cw14 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 2600 1570 0 1 {name=l_Cw14_p lab=ptat_n}
+C {lab_pin.sym} 2600 1630 0 1 {name=l_Cw14_m lab=vss}
+C {capa.sym} 2800 1600 0 0 {name=Cw15 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 2800 1570 0 1 {name=l_Cw15_p lab=ptat_source}
+C {lab_pin.sym} 2800 1630 0 1 {name=l_Cw15_m lab=vss}
+C {capa.sym} 3000 1600 0 0 {name=Cw16 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 3000 1570 0 1 {name=l_Cw16_p lab=ptat_start}
+C {lab_pin.sym} 3000 1630 0 1 {name=l_Cw16_m lab=vss}
