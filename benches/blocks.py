@@ -8,10 +8,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent)]
+from model import link, stateye  # noqa: E402
 from wickfin import spice  # noqa: E402
+from wickfin.receiver import measure_receiver  # noqa: E402
 
-DECKS = ["channel_ac", "frontend", "ctle", "summer", "slicer", "clk_to_sample", "demux"]
+DECKS = ["channel_ac", "frontend", "ctle", "summer", "slicer", "clk_to_sample", "demux", "model"]
 
 
 def arguments():
@@ -55,11 +58,43 @@ def run_decks(names, corner, folder, changes):
     return found, failures
 
 
+def run_model(corner, folder, changes, figures):
+    """The receiver measured at corner, the link model's codes on it and its error-rate estimate.
+
+    figures must hold the summer, slicer and clock-to-sample decks' figures of the same run.
+    """
+    receiver = measure_receiver(corner, Path(folder) / "model", changes, figures)
+    found = link.find_codes(receiver)
+    estimate = stateye.estimate(receiver, found)
+    assumed = estimate.assumed
+    return {"ber_log10":                 estimate.log10_ber,
+            "ber_phase_ui":              estimate.phase,
+            "noise_rms_mv":              assumed["noise_rms_v"] * 1e3,
+            "circuit_noise_rms_mv":      assumed["circuit_noise_rms_v"] * 1e3,
+            "jitter_rms_ps":             assumed["jitter_rms_s"] * 1e12,
+            "offset_mv":                 assumed["offset_v"] * 1e3,
+            "model_vga_code":            found.vga,
+            "model_ctle_code":           found.ctle,
+            "model_tap_code":            found.tap,
+            "model_tap_sign":            found.tap_sign,
+            "model_sample_ps":           found.sample * 1e12,
+            "model_aggressor1_phase_ui": found.aggressor_phases[0],
+            "model_aggressor2_phase_ui": found.aggressor_phases[1],
+            "model_main_mv":             found.figures["main_mv"],
+            "model_post_mv":             found.figures["post_mv"],
+            "model_eye_mv":              found.figures["eye_mv"]}
+
+
 def main():
     args = arguments()
     changes = spice.parse_changes(args.at)
     names = [name for name in args.only.split(",") if name] or DECKS
-    found, failures = run_decks(names, args.corner, args.dir, changes)
+    found, failures = run_decks([name for name in names if name != "model"], args.corner, args.dir, changes)
+    if "model" in names:
+        try:
+            found.update(run_model(args.corner, args.dir, changes, found))
+        except (spice.SimulationError, ValueError) as error:
+            failures.append(f"model: {error}")
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
     for line in failures:

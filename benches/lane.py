@@ -3,25 +3,29 @@
 # lane.py                  Wickfin transistor lane at one corner
 # ------------------------------------------------------------------------------
 import argparse
-import dataclasses
+import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent)]
 from blocks import run_decks  # noqa: E402
-from wickfin import codes as search  # noqa: E402
-from wickfin import lane, spice  # noqa: E402
+from model import channel, link, stateye  # noqa: E402
+from wickfin import codes as staging  # noqa: E402
+from wickfin import lane, measure, spice  # noqa: E402
+from wickfin.receiver import measure_receiver  # noqa: E402
 
 UI = lane.UI
-MAIN_TARGET = 0.075          # main cursor at the summer output, V
-VGA_TRIALS = (31, 15, 11, 8, 6, 5, 4, 3)
+MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]
+PULSE_AFTER = 20             # UI kept after the isolated one reaches the pads
 
 
 def arguments():
-    parser = argparse.ArgumentParser(description="Find the codes, run the transistor lane and compare the bits.")
+    parser = argparse.ArgumentParser(description="Find the codes on the model, run the transistor lane and compare.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/run/lane"))
     parser.add_argument("--at", default="", help="changes such as wscale=2")
@@ -29,49 +33,40 @@ def arguments():
     return parser.parse_args()
 
 
-def transfers(folder, corner, changes, vdd, sweep, channel=lane.CHANNEL, source="tx"):
-    """Transfer from one driver to the summer of the transistor slice for each (label, codes) of the sweep."""
-    folder = spice.prepare(Path(folder), corner, changes)
-    spice.run(lane.ac_deck(sweep[0][1], vdd, sweep, channel, source), folder, "transfer")
-    return {label: lane.read_transfer(folder / f"transfer_{label}.txt") for label, _ in sweep}
+def stage(name):
+    print(f"lane: {name}", file=sys.stderr, flush=True)
 
 
-def find_codes(folder, corner, changes, vdd, tap_lsb, channel=lane.CHANNEL):
-    """Short search on measured transfers: CTLE code for the widest one-tap eye, then the VGA code that brings
-    the main cursor nearest MAIN_TARGET without passing it, then the tap that cancels the first post-cursor,
-    then each aggressor's start phase for the most crosstalk at the sampling instant."""
-    base = lane.Codes(vga=31, ctle=15, tap=0)
-    sweep = [(f"ctle{code}", dataclasses.replace(base, ctle=code)) for code in range(16)]
-    found = transfers(Path(folder) / "ctle", corner, changes, vdd, sweep, channel)
-    scores = {}
-    for label, codes in sweep:
-        time, pulse = search.pulse_response(*found[label])
-        scores[codes.ctle] = search.dfe_eye(time, pulse, tap_lsb=tap_lsb)
-    ctle = max(scores, key=lambda code: scores[code][0])
+def find_codes(folder, corner, changes):
+    """Receiver measured at corner and the codes, sampling instant and aggressor phases the model finds on it."""
+    stage("blocks")
+    blocks, failures = run_decks(MODEL_DECKS, corner, folder / "blocks", changes)
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
 
-    sweep = [(f"vga{code}", dataclasses.replace(base, ctle=ctle, vga=code)) for code in VGA_TRIALS]
-    found = transfers(Path(folder) / "vga", corner, changes, vdd, sweep, channel)
-    mains = {}
-    for label, codes in sweep:
-        time, pulse = search.pulse_response(*found[label])
-        mains[codes.vga] = (search.dfe_eye(time, pulse, tap_lsb=tap_lsb), time, pulse)
-    under = [code for code in mains if mains[code][0][2] <= MAIN_TARGET]
-    vga = max(under) if under else min(mains)
-    (eye, sample, main, post), time, pulse = mains[vga]
-    tap = int(np.clip(round(abs(post) / tap_lsb), 0, 63))
-    chosen = lane.Codes(vga=vga, ctle=ctle, tap=tap, tap_sign=1 if post >= 0 else 0)
-    found = {"search_eye_mv": eye * 1e3, "search_main_mv": main * 1e3, "search_post_mv": post * 1e3}
+    stage("model")
+    receiver = measure_receiver(corner, folder / "model", changes, blocks)
+    found = link.find_codes(receiver)
+    codes = lane.Codes(vga=found.vga, ctle=found.ctle, tap=found.tap, tap_sign=found.tap_sign)
+    return receiver, found, codes
 
-    # each aggressor starts at the phase that puts its most equalised crosstalk on the sampling instant
-    phases = []
-    for index, (label, *_) in enumerate(lane.AGGRESSORS, 1):
-        transfer = transfers(Path(folder) / label, corner, changes, vdd, [(label, chosen)], channel, label)[label]
-        time, pulse = search.pulse_response(*transfer)
-        phase, peak = search.worst_crosstalk_phase(time, pulse, sample)
-        phases.append(phase)
-        found[f"aggressor{index}_phase_ui"] = phase
-        found[f"search_crosstalk{index}_mv"] = peak * 1e3
-    return chosen, sample, tuple(phases), found
+
+def pulse_plan(lead):
+    """Plan of the pulse check: the isolated one, then the channel delay and PULSE_AFTER UI."""
+    after = math.ceil(link.channel_delay(channel.SECTIONS) / UI) + PULSE_AFTER
+    return lane.Plan(ui_count=lead + 1 + after, settle=0.0)
+
+
+def model_eye(receiver, codes, sent, plan, sample):
+    """Eye of the link model on the lane's bits, UIs and aggressors, noise off, measured as on transistors.
+
+    Returns (height, width, time, summer0, summer1).
+    """
+    aggressors = [(measure.prbs7(plan.ui_count + 4, state), UI * (1 + ppm), edge)
+                  for (_, state, ppm), edge in zip(lane.AGGRESSORS, lane.aggressor_edges(plan))]
+    time, summer0, summer1 = link.simulate(receiver, codes, sent, plan.start, aggressors, plan.stop, sample)
+    height, _, width, _ = lane.summer_eye(time, summer0, summer1, sent, plan, sample)
+    return height, width, time, summer0, summer1
 
 
 def main():
@@ -79,28 +74,50 @@ def main():
     changes = spice.parse_changes(args.at)
     folder = Path(args.dir)
     vdd = spice.corner_params(args.corner, changes)["vdd"]
+    figures, failures = {}, []
     try:
-        blocks, failures = run_decks(["clk_to_sample", "summer"], args.corner, folder / "blocks", changes)
-        if failures:
-            raise spice.SimulationError("; ".join(failures))
-        delay = blocks["clk_to_sample_ps"] * 1e-12
-        codes, sample, phases, model = find_codes(folder / "codes", args.corner, changes, vdd, blocks["tap_lsb_mv"] * 1e-3)
+        receiver, found, codes = find_codes(folder, args.corner, changes)
+        sample = found.sample
+        above, below = staging.gain_headroom(receiver, codes.vga)
+        figures |= {"clk_to_sample_ps": receiver.clk_to_sample * 1e12, "sample_delay_ps": sample * 1e12,
+                    "vga_code": codes.vga, "ctle_code": codes.ctle, "tap_code": codes.tap, "tap_sign": codes.tap_sign,
+                    "aggressor1_phase_ui": found.aggressor_phases[0], "aggressor2_phase_ui": found.aggressor_phases[1],
+                    "gain_above_db": above, "gain_below_db": below,
+                    **{f"search_{name}": value for name, value in found.figures.items()}}
 
-        # clock edge at the source so that the slicer samples at the searched eye centre
-        plan = lane.Plan(ui_count=args.uis, aggressor_phases=phases)
-        plan.clock_delay = (plan.start + sample - delay) % (2 * UI)
-        raw, sent = lane.run_lane(folder / "tran", args.corner, codes, plan, changes)
-        found = lane.analyse(raw, sent, plan, vdd, sample)
+        # clock edge at the source so that the slicer samples at the model's eye centre
+        plan = lane.Plan(ui_count=args.uis, aggressor_phases=found.aggressor_phases)
+        plan.clock_delay = (plan.start + sample - receiver.clk_to_sample) % (2 * UI)
+        figures["clock_delay_ps"] = plan.clock_delay * 1e12
+
+        # The pulse check runs beside the lane transient, so the lane takes no longer.
+        stage("pulse check, beside the lane transient")
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            pulse_job = pool.submit(lane.run_pulse, folder / "pulse", args.corner, codes,
+                                    pulse_plan(link.PULSE_LEAD), link.PULSE_LEAD, changes)
+            stage("lane transient")
+            raw, sent = lane.run_lane(folder / "tran", args.corner, codes, plan, changes)
+            figures |= lane.analyse(raw, sent, plan, vdd, sample)
+            pulse_time, pulse = pulse_job.result()
+
+        stage("comparison")
+        model_time, model_pulse = link.pulse(receiver, codes)
+        figures["pulse_error_pct"] = staging.pulse_error_pct(model_time, model_pulse, pulse_time, pulse)
+        height, width, time, summer0, summer1 = model_eye(receiver, codes, sent, plan, sample)
+        figures |= {"model_eye_height_mv": height * 1e3, "model_eye_width_ui": width}
+        figures["model_eye_error_pct"] = staging.eye_error_pct(height * 1e3, figures["eye_height_mv"])
+
+        # model record of this run for benches/plot_eye.py
+        phases, rates = stateye.estimate(receiver, found).bathtub
+        np.savez(folder / "model_eye.npz", corner=args.corner, time=time, summer0=summer0, summer1=summer1,
+                 sent=sent, start=plan.start, sample=sample, bathtub_phase=phases, bathtub_log10=rates)
     except (spice.SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    figures = {"clk_to_sample_ps": delay * 1e12, "clock_delay_ps": plan.clock_delay * 1e12,
-               "sample_delay_ps": sample * 1e12,
-               "vga_code": codes.vga, "ctle_code": codes.ctle, "tap_code": codes.tap, "tap_sign": codes.tap_sign,
-               **model, **found}
+        failures.append(str(error))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for line in failures:
+        print(f"error: {line}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# test_codes.py            pulse response and code search
+# test_codes.py            gain headroom and model agreement figures
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -10,69 +11,109 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from wickfin import codes  # noqa: E402
 
-STEP = 50e6
-FREQ = np.arange(1, 801) * STEP
+UI = 80e-12
 
 
-def delayed(gain, delay):
-    return gain * np.exp(-2j * np.pi * FREQ * delay)
+def front_end(levels_db):
+    """Receiver stand-in whose front end has the given gain in dB at its lowest frequency, with some phase."""
+    frontend = {code: np.array([10 ** (level / 20) * np.exp(0.3j), 0.01]) for code, level in levels_db.items()}
+    return SimpleNamespace(frontend=frontend)
 
 
-def test_flat_channel_gives_the_pulse_back():
-    time, pulse = codes.pulse_response(FREQ, delayed(0.5, 1e-9))
-    assert pulse.max() == pytest.approx(0.5, rel=0.03)
-    centre = time[pulse > 0.25]
-    assert centre.mean() == pytest.approx(1e-9 + 40e-12, abs=2e-12)
+def gaussian(time, peak, centre, width=12e-12):
+    return peak * np.exp(-((time - centre) / width) ** 2)
 
 
-def test_sign_and_delay_are_kept():
-    time, pulse = codes.pulse_response(FREQ, delayed(-1.0, 2e-9))
-    assert pulse.min() == pytest.approx(-1.0, rel=0.03)
-    assert time[pulse < -0.5].mean() == pytest.approx(2e-9 + 40e-12, abs=2e-12)
+# ------------------------------------------------------------------------------
+# Gain headroom
+# ------------------------------------------------------------------------------
+
+def test_headroom_above_and_below_the_found_code():
+    receiver = front_end({31: -2.0, 17: -14.0, 1: -30.0})
+    above, below = codes.gain_headroom(receiver, 17)
+    assert above == pytest.approx(12.0, abs=1e-9)
+    assert below == pytest.approx(16.0, abs=1e-9)
 
 
-def test_dfe_eye_of_known_cursors():
-    # pulse with main 0.1 and first post-cursor 0.04, second 0.01: a tap cancels h1 only
-    time = np.arange(0, 4e-9, 0.5e-12)
-    pulse = np.zeros_like(time)
-    for index, value in ((0, 0.1), (1, 0.04), (2, 0.01)):
-        pulse += value * np.exp(-((time - 1e-9 - index * 80e-12) / 8e-12) ** 2)
-    eye, sample, main, post = codes.dfe_eye(time, pulse, amplitude=1.0)
-    assert sample == pytest.approx(1e-9, abs=2e-12)
-    assert main == pytest.approx(0.1, rel=0.01)
-    assert post == pytest.approx(0.04, rel=0.01)
-    assert eye == pytest.approx(2 * (0.1 - 0.01), rel=0.02)
-
-    # with a coarse tap the residue counts against the eye
-    coarse, *_ = codes.dfe_eye(time, pulse, amplitude=1.0, tap_lsb=0.03)
-    assert coarse == pytest.approx(2 * (0.1 - 0.01 - 0.01), rel=0.05)
+def test_headroom_at_the_ends_of_the_range():
+    receiver = front_end({31: -2.0, 1: -30.0})
+    assert codes.gain_headroom(receiver, 31) == (pytest.approx(0.0, abs=1e-9), pytest.approx(28.0))
+    assert codes.gain_headroom(receiver, 1) == (pytest.approx(28.0), pytest.approx(0.0, abs=1e-9))
 
 
-def test_bad_inputs_fail():
-    with pytest.raises(ValueError):
-        codes.pulse_response(FREQ[:4], delayed(1, 0)[:4])
-    with pytest.raises(ValueError):
-        codes.pulse_response(FREQ + 1e6, delayed(1, 0))
-    broken = delayed(1, 0)
-    broken[10] = np.nan
-    with pytest.raises(ValueError):
-        codes.pulse_response(FREQ, broken)
-    with pytest.raises(ValueError):
-        codes.dfe_eye(np.arange(10.0), np.ones(10), tap_lsb=0)
+def test_headroom_of_an_unmeasured_code_fails():
+    with pytest.raises(ValueError, match="not measured"):
+        codes.gain_headroom(front_end({31: -2.0, 1: -30.0}), 12)
 
 
-def test_worst_crosstalk_phase_finds_the_peak():
-    # aggressor pulse peaking 1.2 ns after launch: its worst phase puts that peak on the victim sample
+# ------------------------------------------------------------------------------
+# Pulse agreement
+# ------------------------------------------------------------------------------
+
+def test_pulse_error_is_the_largest_difference_over_the_transistor_peak():
     time = np.arange(0, 6e-9, 0.5e-12)
-    pulse = 0.01 * np.exp(-((time - 1.2e-9) / 10e-12) ** 2) - 0.004 * np.exp(-((time - 1.28e-9) / 10e-12) ** 2)
-    sample = 2.0e-9 + 0.25 * 80e-12
-    phase, peak = codes.worst_crosstalk_phase(time, pulse, sample, amplitude=1.0)
-    # victim sampled at start + sample = 2.1 ns (+ k UI); the aggressor bit launched at 0.9 ns peaks there
-    expected = ((80e-12 + sample - 1.2e-9) / 80e-12) % 1.0
-    assert phase == pytest.approx(expected, abs=1 / 64)
-    assert peak == pytest.approx(0.014, rel=0.05)
+    transistor = gaussian(time, 0.1, 2.2e-9)
+    model = transistor + gaussian(time, 0.004, 2.3e-9)
+    assert codes.pulse_error_pct(time, model, time, transistor) == pytest.approx(4.0, rel=1e-3)
 
-    # a pulse of the other sign gives the same phase and peak
-    other, other_peak = codes.worst_crosstalk_phase(time, -pulse, sample, amplitude=1.0)
-    assert other == pytest.approx(phase, abs=1e-9)
-    assert other_peak == pytest.approx(peak, rel=1e-9)
+
+def test_pulse_error_is_scaled_by_the_transistor_not_the_model():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    transistor = gaussian(time, 0.1, 2.2e-9)
+    model = 1.1 * transistor
+    assert codes.pulse_error_pct(time, model, time, transistor) == pytest.approx(10.0, rel=1e-6)
+    assert codes.pulse_error_pct(time, transistor, time, model) == pytest.approx(100 / 11, rel=1e-6)
+
+
+def test_pulse_error_reads_the_model_on_its_own_grid():
+    time = np.arange(0, 6e-9, 1e-12)
+    fine = np.arange(-1e-9, 8e-9, 0.25e-12)
+    transistor = gaussian(time, 0.1, 2.2e-9)
+    shifted = gaussian(fine, 0.1, 2.2e-9 + 2e-12)
+    error = codes.pulse_error_pct(fine, shifted, time, transistor)
+    expected = np.max(np.abs(gaussian(time, 0.1, 2.2e-9 + 2e-12) - transistor)) / 0.1 * 100
+    assert error == pytest.approx(expected, rel=1e-3)
+    assert 5 < error < 20
+
+
+def test_pulse_error_outside_the_span_is_not_counted():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    transistor = gaussian(time, 0.1, 2.2e-9)
+    model = transistor + gaussian(time, 0.05, 2.2e-9 + 20 * UI)
+    assert codes.pulse_error_pct(time, model, time, transistor) < 1e-3
+
+
+def test_bad_pulses_fail():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    transistor = gaussian(time, 0.1, 2.2e-9)
+    with pytest.raises(ValueError, match="above zero"):
+        codes.pulse_error_pct(time, transistor, time, -transistor)
+    with pytest.raises(ValueError, match="covered"):
+        codes.pulse_error_pct(time[:4000], transistor[:4000], time, transistor)
+    broken = transistor.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        codes.pulse_error_pct(time, broken, time, transistor)
+    with pytest.raises(ValueError, match="equal"):
+        codes.pulse_error_pct(time, transistor[:-1], time, transistor)
+
+
+# ------------------------------------------------------------------------------
+# Eye agreement
+# ------------------------------------------------------------------------------
+
+def test_eye_error_is_relative_to_the_transistor_eye():
+    assert codes.eye_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert codes.eye_error_pct(100.0, 90.0) == pytest.approx(100 / 9)
+    assert codes.eye_error_pct(115.0, 100.0) == pytest.approx(15.0)
+
+
+def test_closed_or_missing_eye_fails():
+    with pytest.raises(ValueError, match="closed"):
+        codes.eye_error_pct(10.0, -5.0)
+    with pytest.raises(ValueError, match="closed"):
+        codes.eye_error_pct(10.0, 0.0)
+    with pytest.raises(ValueError, match="missing"):
+        codes.eye_error_pct(None, 50.0)
+    with pytest.raises(ValueError, match="not finite"):
+        codes.eye_error_pct(50.0, float("inf"))

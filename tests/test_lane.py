@@ -89,13 +89,97 @@ def test_lane_deck_holds_the_slice_channel_pads_and_both_aggressors():
     assert ".tran 1p" in deck and "write lane.raw" in deck
 
 
-def test_ac_deck_alters_only_the_pins_that_change():
-    base = lane.Codes(vga=31, ctle=15, tap=0)
-    sweep = [("a", base), ("b", lane.Codes(vga=31, ctle=14, tap=0))]
-    deck = lane.ac_deck(base, 0.7, sweep)
-    assert deck.count("alter ") == 1
-    assert "alter vctle_code0 dc = 0" in deck
-    assert deck.count("wrdata transfer_") == 2
+def test_lane_deck_runs_to_the_plan_stop_with_steps_of_2ps_at_most():
+    plan = lane.Plan(ui_count=40)
+    deck, _ = lane.lane_deck(lane.Codes(), plan)
+    lines = [line.split() for line in deck.split("\n") if line.startswith(".tran")]
+    assert len(lines) == 1
+    words = lines[0]
+    assert len(words) == 5 and words[3] == "0"
+    assert float(words[2].rstrip("p")) == pytest.approx(plan.stop * 1e12, abs=0.1)
+    assert float(words[4].rstrip("p")) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_aggressors_start_their_phase_after_the_victim():
+    plan = lane.Plan(ui_count=40, aggressor_phases=(0.1, 0.7))
+    deck, _ = lane.lane_deck(lane.Codes(), plan)
+    assert lane.aggressor_edges(plan) == [pytest.approx(plan.start + 0.1 * UI), pytest.approx(plan.start + 0.7 * UI)]
+    for label, phase in (("agg1", 0.1), ("agg2", 0.7)):
+        text = deck.split(f"v{label}p ", 1)[1].split(f"v{label}n ", 1)[0]
+        times, volts = pwl_points(text)
+        assert times.min() >= 0
+        moving = times[np.flatnonzero(np.diff(volts))]
+        assert moving[0] + stimulus.RAMP / 2 == pytest.approx(plan.start + phase * UI, abs=1e-15)
+
+
+# Pulse check
+
+def test_pulse_deck_holds_the_clocks_and_quiets_the_aggressors():
+    plan = lane.Plan(ui_count=12, settle=0.0)
+    bits = np.zeros(12, np.uint8)
+    bits[5] = 1
+    deck = lane.pulse_deck(lane.Codes(tap=0), plan, bits, name="pulse_single")
+    assert "vck0 ck0 0 0" in deck and "vck180 ck180 0 0" in deck
+    assert "vagg1p" not in deck and "vagg2n" not in deck
+    assert "ragg1p agg1p 0 50" in deck and "ragg2n agg2n 0 50" in deck
+    assert "vtap0 tap0 0 0" in deck and "write pulse_single.raw" in deck
+    assert f".tran 1p {plan.stop * 1e12:.1f}p" in deck
+
+    # the victim sits at -1 from start but for one +1 UI launched at start + 5 UI
+    text = deck.split("vtxp ", 1)[1].split("vtxn ", 1)[0]
+    times, volts = pwl_points(text)
+    level = lambda t: np.interp(t, times, volts)  # noqa: E731
+    assert level(plan.start + 2.5 * UI) == pytest.approx(-0.4)
+    assert level(plan.start + 5.5 * UI) == pytest.approx(0.4)
+    assert level(plan.start + 7.5 * UI) == pytest.approx(-0.4)
+
+
+# Eye
+
+def lane_eye(plan, sample, sent, amplitude=0.05, step=0.5e-12):
+    """Phase summers whose own UIs carry a half-sine eye of the sent bits and whose other UIs are inverted."""
+    time = np.arange(0, plan.stop, step)
+    t_first = plan.start + sample - UI / 2
+    index = np.floor((time - t_first) / UI).astype(int)
+    fraction = (time - t_first) / UI - index
+    bit = np.where((index >= 0) & (index < sent.size), sent[np.clip(index, 0, sent.size - 1)], 0)
+    truth = amplitude * (2.0 * bit - 1) * np.sin(np.pi * fraction)
+    even = index % 2 == 0
+    return time, np.where(even, truth, -truth), np.where(even, -truth, truth)
+
+
+def test_summer_eye_takes_each_ui_from_its_own_phase():
+    plan = lane.Plan(ui_count=60, settle=0.2e-9)
+    sent = np.array([(k * 7 + k // 3) % 3 == 0 for k in range(60)], np.uint8)
+    sample = 2.0e-9 + 0.3 * UI
+    time, phase0, phase1 = lane_eye(plan, sample, sent)
+    height, centre, width, uis = lane.summer_eye(time, phase0, phase1, sent, plan, sample)
+    assert height == pytest.approx(0.1, rel=1e-3)
+    assert centre == pytest.approx(0.5, abs=0.01)
+    assert width == pytest.approx(1.0, abs=0.02)
+    assert uis[0] == 12
+
+    # an odd first bit still reads phase 0 in the even UIs
+    height, *_ = lane.summer_eye(time, phase0, phase1, sent, plan, sample, skip_ui=13)
+    assert height == pytest.approx(0.1, rel=1e-3)
+
+    # swapped phases close the eye
+    height, *_ = lane.summer_eye(time, phase1, phase0, sent, plan, sample)
+    assert height < 1e-9
+
+
+def test_summer_eye_of_bad_input_fails():
+    plan = lane.Plan(ui_count=60, settle=0.2e-9)
+    sent = np.array([k % 3 == 0 for k in range(60)], np.uint8)
+    time, phase0, phase1 = lane_eye(plan, 2.0e-9, sent)
+    with pytest.raises(ValueError):
+        lane.summer_eye(time, phase0, phase1, np.zeros(60, np.uint8), plan, 2.0e-9)
+    with pytest.raises(ValueError, match="no bit"):
+        lane.summer_eye(time, phase0, phase1, sent, plan, 2.0e-9, skip_ui=70)
+    broken = phase0.copy()
+    broken[::1000] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        lane.summer_eye(time, broken, phase1, sent, plan, 2.0e-9)
 
 
 # Phase composite

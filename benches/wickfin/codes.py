@@ -1,87 +1,81 @@
 # ------------------------------------------------------------------------------
-# codes.py                 code search on measured transfer functions
+# codes.py                 gain staging and model against transistors
 # ------------------------------------------------------------------------------
+import math
+
 import numpy as np
 
-from .stimulus import RAMP, UI
+from .stimulus import UI
 
-STEP = 0.5e-12
+TOP_CODE    = 31
+BOTTOM_CODE = 1                  # code 0 mutes the front end
+PULSE_SPAN  = (-4 * UI, 16 * UI)  # around the transistor pulse's peak
 
 
-def pulse_response(freq, transfer, ui=UI, ramp=RAMP, step=STEP):
-    """Response to a 1 V, 1 UI trapezoidal pulse launched at t = 0, from a transfer sampled on a uniform grid.
+def _finite(name, value):
+    if value is None or isinstance(value, bool):
+        raise ValueError(f"{name} is missing")
+    number = float(value)
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return number
 
-    freq must start at one grid step and rise by that step; the transfer is taken as zero above its last point
-    and as its first point's real part at DC.
+
+def _record(name, time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.shape != value.shape:
+        raise ValueError(f"{name}: time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError(f"{name} holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{name}: time must rise strictly")
+    return time, value
+
+
+# ------------------------------------------------------------------------------
+# Gain staging
+# ------------------------------------------------------------------------------
+
+def gain_headroom(receiver, vga):
+    """(above, below) in dB: the top code's gain over the found code's, and the found code's over code 1's.
+
+    Gains are the front end's transfer at the receiver's lowest measured frequency.
     """
-    freq = np.asarray(freq, dtype=float)
-    transfer = np.asarray(transfer, dtype=complex)
-    if freq.ndim != 1 or freq.size < 8 or freq.shape != transfer.shape:
-        raise ValueError("freq and transfer must be equal 1-D arrays of 8 points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(transfer))):
-        raise ValueError("freq or transfer holds values that are not finite")
-    spacing = freq[0]
-    if spacing <= 0 or not np.allclose(np.diff(freq), spacing, rtol=1e-6, atol=0):
-        raise ValueError("freq must be uniform and start at its own spacing")
-    window = 1.0 / spacing
-    count = int(round(window / step))
-    time = np.arange(count) * step
-
-    # trapezoid: rises centred at 0, falls centred at ui
-    pulse = np.clip(np.minimum((time + ramp / 2) / ramp, (ui + ramp / 2 - time) / ramp), 0.0, 1.0)
-    spectrum = np.fft.rfft(pulse)
-    bins = np.fft.rfftfreq(count, step)
-    whole = np.zeros(bins.size, dtype=complex)
-    inside = bins <= freq[-1] * (1 + 1e-9)
-    whole[inside] = np.interp(bins[inside], np.concatenate([[0.0], freq]), np.concatenate([[transfer[0].real], transfer.real])) + \
-        1j * np.interp(bins[inside], np.concatenate([[0.0], freq]), np.concatenate([[0.0], transfer.imag]))
-    return time, np.fft.irfft(spectrum * whole, count)
+    if vga not in receiver.frontend:
+        raise ValueError(f"gain code {vga!r} was not measured")
+    level = {code: 20 * math.log10(abs(receiver.frontend[code][0])) for code in (TOP_CODE, vga, BOTTOM_CODE)}
+    return level[TOP_CODE] - level[vga], level[vga] - level[BOTTOM_CODE]
 
 
-def cursors(time, pulse, sample, ui=UI, before=2, after=12):
-    """Samples of the pulse response at sample + i ui for i = -before .. after."""
-    offsets = np.arange(-before, after + 1)
-    return offsets, np.interp(sample + offsets * ui, time, pulse)
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
 
+def pulse_error_pct(model_time, model, time, transistor, span=PULSE_SPAN):
+    """Largest model error over the transistor pulse's span, in percent of the transistor peak.
 
-def dfe_eye(time, pulse, ui=UI, amplitude=0.8, tap_lsb=None, tap_max=63, phases=64):
-    """Best worst-case inner eye with one DFE tap over sampling phases.
-
-    Returns (eye, sample_time, main, post): eye is the worst-case differential opening (2 x (h0 - sum |ISI|)),
-    amplitude is the open-circuit differential amplitude of a one in volts.
+    Both records are (time from the isolated one's launch, response); the model is read at the transistor's
+    time points from span[0] before the transistor peak to span[1] after it.
     """
-    if tap_lsb is not None and tap_lsb <= 0:
-        raise ValueError("tap_lsb must be positive")
-    peak = time[np.argmax(pulse)]
-    best = None
-    for sample in peak + np.linspace(-0.5, 0.5, phases, endpoint=False) * ui:
-        offsets, values = cursors(time, pulse, sample, ui)
-        values = values * amplitude
-        main = values[offsets == 0][0]
-        post = values[offsets == 1][0]
-        residue = post
-        if tap_lsb is not None:
-            residue = post - np.clip(np.round(post / tap_lsb), -tap_max, tap_max) * tap_lsb
-        else:
-            residue = 0.0
-        isi = np.sum(np.abs(values[(offsets != 0) & (offsets != 1)])) + abs(residue)
-        eye = 2 * (main - isi)
-        if best is None or eye > best[0]:
-            best = (eye, sample, main, post)
-    return best
+    model_time, model = _record("model pulse", model_time, model)
+    time, transistor = _record("transistor pulse", time, transistor)
+    at = int(np.argmax(np.abs(transistor)))
+    peak = transistor[at]
+    if peak <= 0:
+        raise ValueError(f"the transistor pulse peaks at {peak:g} V, not above zero")
+    low, high = time[at] + span[0], time[at] + span[1]
+    if low < time[0] or high > time[-1] or low < model_time[0] or high > model_time[-1]:
+        raise ValueError(f"the pulse span {low * 1e9:.3f} to {high * 1e9:.3f} ns is not covered by both records")
+    inside = (time >= low) & (time <= high)
+    error = np.abs(np.interp(time[inside], model_time, model) - transistor[inside])
+    return float(error.max() / peak * 100)
 
 
-def worst_crosstalk_phase(time, pulse, sample, ui=UI, amplitude=0.8, phases=64, start=UI):
-    """Aggressor start phase (UI, in [0, 1)) whose bits put the most crosstalk on the victim's samples.
-
-    pulse is the aggressor's response at the victim's slicer input to a 1 V pulse launched at t = 0. A victim bit
-    launched at start + k ui is sampled at start + k ui + sample; the aggressor's bits are launched at
-    (phase + j) ui. Returns (phase, peak), peak being the largest crosstalk that the aggressor's pattern can put
-    on a sample, sum over i of |pulse(offset + i ui)| x amplitude.
-    """
-    offsets = np.arange(phases) / phases * ui
-    count = int((time[-1] - ui) / ui)
-    peaks = [np.sum(np.abs(np.interp(offset + np.arange(count) * ui, time, pulse))) * amplitude for offset in offsets]
-    best = int(np.argmax(peaks))
-    phase = ((start + sample - offsets[best]) / ui) % 1.0
-    return phase, peaks[best]
+def eye_error_pct(model, transistor):
+    """|model - transistor| / transistor in percent, of an eye height or width."""
+    model = _finite("model eye", model)
+    transistor = _finite("transistor eye", transistor)
+    if transistor <= 0:
+        raise ValueError(f"the transistor eye is closed ({transistor:g}), so no agreement can be taken")
+    return abs(model - transistor) / transistor * 100

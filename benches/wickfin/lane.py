@@ -11,6 +11,10 @@ UI = stimulus.UI
 SENT_STATE = 0x7F
 AGGRESSORS = (("agg1", 0x35, +100e-6), ("agg2", 0x4A, -100e-6))
 CHANNEL = "$ROOT/spice/channel.sp"
+# Keep the lane's step at 2 ps or less. With 4 ps at ff, or 5 ps at tt, the clock buffers and slicers
+# stop converging on a clock edge, because the default chgtol leaves their femtofarad nodes outside
+# the step control.
+MAX_STEP = 2e-12
 OUTPUTS = [f"data{phase}_{bit}" for phase in (0, 1) for bit in (3, 2, 1, 0)] + \
           [f"err{phase}_{bit}" for phase in (0, 1) for bit in (3, 2, 1, 0)]
 
@@ -73,10 +77,15 @@ class Plan:
         return self.start + self.ui_count * UI + self.settle
 
 
-def fixture(codes, plan, channel, ac=None):
+def aggressor_edges(plan):
+    """First edge of each aggressor: its phase after the victim's first edge, so every PWL time is positive."""
+    return [plan.start + phase * UI for phase in plan.aggressor_phases]
+
+
+def fixture(codes, plan, channel, pulse_bits=None):
     """Bench around the slice: supply, drivers, channel, pads, clocks, reference, reset, codes and loads.
 
-    ac names the driver that carries a 1 V differential AC source (tx, agg1 or agg2); the others are quiet.
+    With pulse_bits the victim sends those bits, the aggressors are quiet and both clocks are held low.
     """
     instance, code_sources = slice_instance(codes)
     parts = [".include header.spice",
@@ -88,24 +97,22 @@ def fixture(codes, plan, channel, ac=None):
              "* supply",
              "vdd vdd 0 {vdd}",
              ""]
-    if ac:
-        parts += ["* drivers, one with a differential 1 V open-circuit source"]
-        for label, node in (("tx", "tx"), *((label, label) for label, *_ in AGGRESSORS)):
-            legs = ("txp", "txn") if label == "tx" else (f"{label}p", f"{label}n")
-            if label == ac:
-                parts += [f"v{label}p {label}_op 0 dc 0 ac 0.5", f"v{label}n {label}_on 0 dc 0 ac 0.5 180",
-                          f"r{label}p {label}_op {legs[0]} 50", f"r{label}n {label}_on {legs[1]} 50"]
-            else:
-                parts += [f"r{label}p {legs[0]} 0 50", f"r{label}n {legs[1]} 0 50"]
-        parts += ["vck0 ck0 0 0", "vck180 ck180 0 0"]
-        sent = None
+    if pulse_bits is not None:
+        sent = np.asarray(pulse_bits, dtype=np.uint8)
+        parts += ["* victim driver, legs at the common mode for the first UI",
+                  stimulus.driver("tx", "txp", "txn", sent, UI, plan.start, plan.stop), "",
+                  "* quiet aggressors",
+                  *[f"r{label}{leg} {label}{leg} 0 50" for label, *_ in AGGRESSORS for leg in "pn"], "",
+                  "* clocks held low, slicers in reset",
+                  "vck0 ck0 0 0",
+                  "vck180 ck180 0 0"]
     else:
         sent = measure.prbs7(plan.ui_count, SENT_STATE)
         parts += ["* victim driver, legs at the common mode for the first UI",
                   stimulus.driver("tx", "txp", "txn", sent, UI, plan.start, plan.stop), "", "* aggressors"]
-        for (label, state, ppm), phase in zip(AGGRESSORS, plan.aggressor_phases):
+        for (label, state, ppm), edge in zip(AGGRESSORS, aggressor_edges(plan)):
             bits = measure.prbs7(plan.ui_count + 4, state)
-            parts.append(stimulus.driver(label, f"{label}p", f"{label}n", bits, UI * (1 + ppm), phase * UI, plan.stop))
+            parts.append(stimulus.driver(label, f"{label}p", f"{label}n", bits, UI * (1 + ppm), edge, plan.stop))
         parts += ["", "* clocks", stimulus.clock("ck0", "ck0", plan.clock_delay),
                   stimulus.clock("ck180", "ck180", plan.clock_delay + UI)]
     release = plan.reset_release * 1e12
@@ -119,7 +126,7 @@ def fixture(codes, plan, channel, ac=None):
               "iiref 0 iref dc 50u",
               "rirefsrc iref 0 100k",
               "cirefsrc iref 0 0.2p",
-              f"vrst rst_src 0 {'dc {vdd}' if ac else f'pwl(0 0 {release:.1f}p 0 {release + 30:.1f}p {{vdd}})'}",
+              f"vrst rst_src 0 pwl(0 0 {release:.1f}p 0 {release + 30:.1f}p {{vdd}})",
               "rrst rst_src rst_n 1k",
               "",
               "* codes",
@@ -137,7 +144,7 @@ def lane_deck(codes, plan, channel=CHANNEL, title="Wickfin lane, PRBS7 through c
     parts, sent = fixture(codes, plan, channel)
     parts = [title] + parts + [
         "",
-        f".tran 1p {plan.stop * 1e12:.1f}p 0 1p",
+        f".tran 1p {plan.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p",
         ".control",
         "save " + " ".join(["v(rxp)", "v(rxn)", "i(vdd)", "v(ck0)", "v(ck180)", "v(clk_word)",
                             "v(xslice.xph0.sump)", "v(xslice.xph0.sumn)",
@@ -151,32 +158,20 @@ def lane_deck(codes, plan, channel=CHANNEL, title="Wickfin lane, PRBS7 through c
     return "\n".join(parts) + "\n", sent
 
 
-AC_STEP = 100e6
-AC_POINTS = 400
-
-
-def ac_deck(codes, vdd, sweep, channel=CHANNEL, source="tx"):
-    """AC from one driver to the phase-0 summer output; sweep is [(label, Codes)], one AC run each."""
-    parts, _ = fixture(codes, Plan(), channel, ac=source)
-    lines = ["Wickfin lane transfer, driver to summer outputs"] + parts + ["", ".control"]
-    pins = dict(code_pins(codes))
-    for label, changed in sweep:
-        for name, level in code_pins(changed):
-            if level != pins.get(name):
-                lines.append(f"alter v{name} dc = {vdd if level else 0}")
-                pins[name] = level
-        lines += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_STEP * AC_POINTS:g}",
-                  f"wrdata transfer_{label}.txt v(xslice.xph0.sump)-v(xslice.xph0.sumn)"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def read_transfer(path):
-    """Frequency and complex transfer from a wrdata file of one complex vector."""
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[0] != AC_POINTS or table.shape[1] < 3:
-        raise spice.SimulationError(f"{path}: {table.shape} is not {AC_POINTS} rows of frequency, real, imaginary")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+def pulse_deck(codes, plan, bits, channel=CHANNEL, name="pulse"):
+    """Transient of the slice with the clocks held, the victim sending bits; the phase-0 summer is kept."""
+    parts, _ = fixture(codes, plan, channel, pulse_bits=bits)
+    parts = ["Wickfin pulse check, isolated bit through channel, pads and slice"] + parts + [
+        "",
+        f".tran 1p {plan.stop * 1e12:.1f}p 0 1p",
+        ".control",
+        "save v(xslice.xph0.sump) v(xslice.xph0.sumn)",
+        "run",
+        f"write {name}.raw",
+        "quit",
+        ".endc",
+        ".end"]
+    return "\n".join(parts) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -193,10 +188,63 @@ def run_lane(folder, corner, codes, plan, changes=None, channel=CHANNEL):
     return raw, sent
 
 
+def run_pulse(folder, corner, codes, plan, lead, changes=None, channel=CHANNEL, step=0.5e-12):
+    """Transistor pulse at the phase-0 summer with the tap at 0, on a grid of step.
+
+    The run with one isolated one as bit lead of a -1 stream, less the run of the steady -1 stream. Returns
+    (time from the isolated one's launch, response).
+    """
+    if not 0 <= lead < plan.ui_count:
+        raise ValueError(f"bit {lead} is outside the {plan.ui_count} bits sent")
+    folder = spice.prepare(folder, corner, changes)
+    held = dataclasses.replace(codes, tap=0)
+    grid = np.arange(0.0, plan.stop, step)
+    runs = []
+    for name, one in (("pulse_single", 1), ("pulse_steady", 0)):
+        bits = np.zeros(plan.ui_count, np.uint8)
+        bits[lead] = one
+        spice.run(pulse_deck(held, plan, bits, channel, name), folder, name)
+        raw = spice.read_raw(folder / f"{name}.raw")
+        time = raw["time"].real
+        if time[-1] < plan.stop * (1 - 1e-6):
+            raise spice.SimulationError(f"{name} ended at {time[-1] * 1e9:.3f} ns of {plan.stop * 1e9:.3f} ns")
+        summer = raw["v(xslice.xph0.sump)"].real - raw["v(xslice.xph0.sumn)"].real
+        runs.append(np.interp(grid, time, summer))
+    return grid - (plan.start + lead * UI), runs[0] - runs[1]
+
+
 def composite(time, first, second, t_first, ui):
     """One waveform that is first in even UIs and second in odd ones, counted from t_first."""
     index = np.floor((time - t_first) / ui).astype(int)
     return np.where(index % 2 == 0, first, second)
+
+
+def eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
+    """Both phases' summers as one waveform, each UI from the phase that samples it; phase 0 samples the even bits.
+
+    Returns (waveform, start, uis): start is where the first UI of the eye begins, half a UI ahead of its
+    sampling instant, and uis are the indices of the bits from skip_ui on.
+    """
+    time = np.asarray(time, dtype=float)
+    t_first = plan.start + sample_time - UI / 2
+    last = int((time[-1] - t_first) / UI) - 1
+    uis = np.arange(skip_ui, min(last, len(sent)))
+    if uis.size == 0:
+        raise ValueError(f"no bit is left for the eye after the first {skip_ui}")
+    start = t_first + uis[0] * UI
+    first, second = (phase0, phase1) if uis[0] % 2 == 0 else (phase1, phase0)
+    return composite(time, first, second, start, UI), start, uis
+
+
+def summer_eye(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
+    """Inner eye of both phases' summers over the bits from skip_ui on.
+
+    Returns (height, centre, width, uis): height in the summers' unit, centre and width in UI, and the indices
+    of the bits in the eye.
+    """
+    waveform, start, uis = eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui)
+    height, centre, width = measure.eye(np.asarray(time, dtype=float), waveform, UI, start, np.asarray(sent)[uis])
+    return height, centre, width, uis
 
 
 def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
@@ -214,19 +262,14 @@ def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
     received = measure.sample_words(time, outputs, clock, vdd, skip=skip)
     errors, bits, offset = measure.align_errors(received, sent)
 
-    # eye over the UIs that were compared, each from the summer of its own phase
-    t_first = plan.start + sample_time - UI / 2
-    last = int((time[-1] - t_first) / UI) - 1
-    chosen = np.arange(skip_ui, min(last, len(sent)))
-    even = chosen[0] % 2 == 0
+    # eye over the UIs that were compared
     phase0 = raw["v(xslice.xph0.sump)"].real - raw["v(xslice.xph0.sumn)"].real
     phase1 = raw["v(xslice.xph1.sump)"].real - raw["v(xslice.xph1.sumn)"].real
-    start = t_first + chosen[0] * UI
-    waveform = composite(time, phase0, phase1, start, UI) if even else composite(time, phase1, phase0, start, UI)
-    height, centre, width = measure.eye(time, waveform, UI, start, sent[chosen])
+    height, centre, width, chosen = summer_eye(time, phase0, phase1, sent, plan, sample_time, skip_ui)
 
     # energy and pad mean over the same span
-    t_start, t_stop = start, start + chosen.size * UI
+    t_start = plan.start + sample_time - UI / 2 + chosen[0] * UI
+    t_stop = t_start + chosen.size * UI
     energy = measure.energy_per_bit(time, raw["i(vdd)"].real, vdd, t_start, t_stop, chosen.size)
     # a whole PRBS7 period, so that the pattern's own imbalance is one bit in 127
     periods = max(1, chosen.size // measure.PRBS7_PERIOD) * measure.PRBS7_PERIOD

@@ -1,0 +1,276 @@
+# ------------------------------------------------------------------------------
+# receiver.py              receiver blocks measured for the link model
+# ------------------------------------------------------------------------------
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+sys.path.insert(0, str(spice.ROOT))
+from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Receiver  # noqa: E402
+
+DECKS     = ("model_chain", "model_stages")
+GRID_STEP = 100e6                                # Hz, same as the decks' ac lin
+GRID      = np.arange(1, 501) * GRID_STEP        # 100 MHz to 50 GHz
+
+# ------------------------------------------------------------------------------
+# Figure ranges
+# ------------------------------------------------------------------------------
+# Each figure from the blocks bench must fall in its window. The windows are
+# wide for the design but a factor of 1000 (V for mV, s for ps) lands outside.
+#                       low       high
+RANGES = {
+    "tap_lsb_mv":          (0.2,     20.0),      # magnitude
+    "tap_code32_sign0_mv": (-700.0,  700.0),
+    "tap_settle_ps":       (0.5,     80.0),
+    "clk_to_q_ps":         (5.0,     200.0),
+    "clk_to_sample_ps":    (1.0,     150.0),
+    "trim_zero_mv":        (-50.0,   50.0),
+    "trim_lsb_mv":         (0.2,     20.0),
+    "trim_range_pos_mv":   (10.0,    700.0),
+    "trim_range_neg_mv":   (-700.0,  -10.0),
+}
+STATED = {
+    "slicer_noise":        (1e-5,    0.02),      # V rms
+    "tx_rj":               (1e-14,   1e-11),     # s rms
+    "clk_rj":              (1e-14,   1e-11),     # s rms
+}
+
+
+def figure(figures, name):
+    """One blocks figure, checked against its window."""
+    if name not in figures:
+        raise MeasurementError(f"figure {name} is missing from the block decks")
+    value = figures[name]
+    if value is None or isinstance(value, bool):
+        raise MeasurementError(f"figure {name} is {value!r}")
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"figure {name} is not a number: {value!r}") from error
+    low, high = RANGES[name]
+    size = abs(value) if name == "tap_lsb_mv" else value
+    if not (math.isfinite(value) and low <= size <= high):
+        raise MeasurementError(f"figure {name} = {value:g} lies outside {low:g} to {high:g}")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Figures of the block decks
+# ------------------------------------------------------------------------------
+
+def tap_figures(figures):
+    """(tap_lsb in V, tap_sign_factor) from the summer deck.
+
+    tap_lsb_mv, taken at tap_sign = 1, and tap_code32_sign0_mv, at tap_sign = 0 and code 32, are each half the
+    summer output's fall when the other phase decides a one. They must have opposite signs and sizes about 32
+    to 1. tap_sign_factor is the sign of what a one adds at tap_sign = 1.
+    """
+    lsb = figure(figures, "tap_lsb_mv")
+    sign0 = figure(figures, "tap_code32_sign0_mv")
+    if lsb * sign0 >= 0:
+        raise MeasurementError(f"tap_lsb_mv = {lsb:g} and tap_code32_sign0_mv = {sign0:g} have the same sign, "
+                               "so tap_sign does not reverse the tap")
+    ratio = abs(sign0) / (32 * abs(lsb))
+    if not 0.8 <= ratio <= 1.25:
+        raise MeasurementError(f"tap_code32_sign0_mv = {sign0:g} is {ratio:.3g} x 32 tap_lsb_mv, not about 1")
+    return abs(lsb) * 1e-3, -1 if lsb > 0 else 1
+
+
+def timing_figures(figures):
+    """(clk_to_sample, tap_delay, tap_tau) in seconds.
+
+    tap_delay runs from the sampling instant to the data latch's output crossing mid-supply: clock-to-q of
+    slicer and latch less clock-to-sample, both from the same clock source edge. tap_tau is the time
+    constant of a single pole that reaches 90 % in the summer's measured settling time.
+    """
+    clk_to_q = figure(figures, "clk_to_q_ps")
+    clk_to_sample = figure(figures, "clk_to_sample_ps")
+    settle = figure(figures, "tap_settle_ps")
+    if clk_to_q <= clk_to_sample:
+        raise MeasurementError(f"clk_to_q_ps = {clk_to_q:g} is not later than clk_to_sample_ps = {clk_to_sample:g}")
+    return clk_to_sample * 1e-12, (clk_to_q - clk_to_sample) * 1e-12, settle * 1e-12 / math.log(10)
+
+
+def trim_figures(figures):
+    """(slicer_zero, slicer_lsb, slicer_range) in volts from the slicer deck's threshold search."""
+    zero = figure(figures, "trim_zero_mv")
+    lsb = figure(figures, "trim_lsb_mv")
+    high = figure(figures, "trim_range_pos_mv")
+    low = figure(figures, "trim_range_neg_mv")
+    steps = (high - low) / lsb
+    if not 90 <= steps <= 180:
+        raise MeasurementError(f"trim range {low:g} to {high:g} mV is {steps:.3g} steps of {lsb:g} mV, not about 127")
+    return zero * 1e-3, lsb * 1e-3, (low * 1e-3, high * 1e-3)
+
+
+def stated_figures(params):
+    """(slicer_noise, tx_rj, clk_rj) of the corner, in V rms and s rms."""
+    found = []
+    for name, (low, high) in STATED.items():
+        value = params.get(name)
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasurementError(f"corner parameter {name} is {value!r}")
+        if not (math.isfinite(value) and low <= value <= high):
+            raise MeasurementError(f"corner parameter {name} = {value:g} lies outside {low:g} to {high:g}")
+        found.append(float(value))
+    return tuple(found)
+
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+
+def variable_types(path):
+    """Name and type of every vector in a raw file's header."""
+    data = Path(path).read_bytes()
+    ends = [at for at in (data.find(b"Binary:\n"), data.find(b"Values:\n")) if at >= 0]
+    head = data[:min(ends)].decode("ascii", "replace") if ends else ""
+    if "Variables:\n" not in head:
+        raise MeasurementError(f"{path}: no variable list")
+    types = {}
+    for line in head.split("Variables:\n", 1)[1].strip().split("\n"):
+        words = line.split()
+        if len(words) >= 3:
+            types[words[1].lower()] = words[2].lower()
+    return types
+
+
+def read_vectors(path, names, scale):
+    """Named vectors of one raw file, with its scale vector checked by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        vectors = spice.read_raw(path)
+    except (spice.SimulationError, ValueError, IndexError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if next(iter(vectors)) != scale:
+        raise MeasurementError(f"{path}: first vector is {next(iter(vectors))}, not {scale}")
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return {name: vectors[name] for name in (scale, *names)}
+
+
+def on_grid(path, vectors, grid):
+    freq = vectors["frequency"].real
+    if freq.size != grid.size or not np.allclose(freq, grid, rtol=1e-9, atol=0):
+        raise MeasurementError(f"{path}: frequencies are not the {grid.size}-point grid from "
+                               f"{grid[0]:g} to {grid[-1]:g} Hz")
+
+
+def read_frontend_ac(path, grid=GRID):
+    """(zin, frontend): pad voltage over pad current, front-end output over pad voltage."""
+    vectors = read_vectors(path, ("pad", "ipad", "fe"), "frequency")
+    on_grid(path, vectors, grid)
+    pad, current, output = vectors["pad"], vectors["ipad"], vectors["fe"]
+    if np.any(pad == 0) or np.any(current == 0):
+        raise MeasurementError(f"{path}: the pad voltage or current is zero")
+    return pad / current, output / pad
+
+
+def read_stage_ac(path, grid=GRID):
+    """(ctle1, ctle2, summer), each block's output over its input."""
+    vectors = read_vectors(path, ("fe", "c1", "c2", "sum"), "frequency")
+    on_grid(path, vectors, grid)
+    front, first, second, summer = (vectors[name] for name in ("fe", "c1", "c2", "sum"))
+    if np.any(front == 0) or np.any(first == 0) or np.any(second == 0):
+        raise MeasurementError(f"{path}: a stage input is zero")
+    return first / front, second / first, summer / second
+
+
+def read_noise(path, grid=GRID):
+    """One-sided output PSD in V^2/Hz from an ngspice noise spectrum in V/sqrt(Hz)."""
+    vectors = read_vectors(path, ("onoise_spectrum",), "frequency")
+    kind = variable_types(path).get("onoise_spectrum")
+    if kind != "voltage-density":
+        raise MeasurementError(f"{path}: onoise_spectrum is {kind}, not voltage-density (V/sqrt(Hz))")
+    on_grid(path, vectors, grid)
+    density = vectors["onoise_spectrum"]
+    if np.iscomplexobj(density) or np.any(density < 0):
+        raise MeasurementError(f"{path}: noise density is complex or negative")
+    return density ** 2
+
+
+def read_curves(path, pairs):
+    """Curve of each (input, output) pair of a DC sweep."""
+    names = [name for pair in pairs for name in pair]
+    vectors = read_vectors(path, names, "v(v-sweep)")
+    curves = []
+    for vin, vout in pairs:
+        try:
+            curves.append(Curve(vectors[vin].real, vectors[vout].real))
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {vin}, {vout}: {error}") from error
+    return curves
+
+
+# ------------------------------------------------------------------------------
+# Receiver
+# ------------------------------------------------------------------------------
+
+def build_receiver(corner, folder, figures, params, grid=GRID):
+    """Receiver from the model decks' files in folder, the blocks figures and the corner's parameters."""
+    folder = Path(folder)
+    zin, frontend, noise_frontend, curve_frontend = {}, {}, {}, {}
+    for code in VGA_CODES:
+        zin[code], frontend[code] = read_frontend_ac(folder / f"model_ac_vga{code}.raw", grid)
+        noise_frontend[code] = read_noise(folder / f"model_noise_frontend{code}.raw", grid)
+        curve_frontend[code], = read_curves(folder / f"model_dc_frontend{code}.raw", [("vin", "vout")])
+
+    ctle1, ctle2, noise_ctle1, noise_ctle2 = {}, {}, {}, {}
+    summers = []
+    for code in CTLE_CODES:
+        ctle1[code], ctle2[code], summer = read_stage_ac(folder / f"model_ac_ctle{code}.raw", grid)
+        summers.append(summer)
+        noise_ctle1[code] = read_noise(folder / f"model_noise_ctle1_{code}.raw", grid)
+        noise_ctle2[code] = read_noise(folder / f"model_noise_ctle2_{code}.raw", grid)
+
+    curve_ctle1, curve_ctle2, curve_summer = read_curves(
+        folder / "model_dc_stages.raw",
+        [("ctle1_in", "ctle1_out"), ("ctle2_in", "ctle2_out"), ("summer_in", "summer_out")])
+    tap_lsb, tap_sign_factor = tap_figures(figures)
+    clk_to_sample, tap_delay, tap_tau = timing_figures(figures)
+    slicer_zero, slicer_lsb, slicer_range = trim_figures(figures)
+    slicer_noise, tx_rj, clk_rj = stated_figures(params)
+
+    # v(sum)/v(c2) does not depend on the CTLE code, so the last run's serves
+    return Receiver(
+        corner=corner, freq=grid,
+        zin=zin, frontend=frontend, ctle1=ctle1, ctle2=ctle2, summer=summers[-1],
+        noise_frontend=noise_frontend, noise_ctle1=noise_ctle1, noise_ctle2=noise_ctle2,
+        noise_summer=read_noise(folder / "model_noise_summer.raw", grid),
+        curve_frontend=curve_frontend, curve_ctle1=curve_ctle1, curve_ctle2=curve_ctle2, curve_summer=curve_summer,
+        tap_lsb=tap_lsb, tap_sign_factor=tap_sign_factor, tap_delay=tap_delay, tap_tau=tap_tau,
+        slicer_zero=slicer_zero, slicer_lsb=slicer_lsb, slicer_range=slicer_range,
+        clk_to_sample=clk_to_sample, slicer_noise=slicer_noise, tx_rj=tx_rj, clk_rj=clk_rj)
+
+
+def measure_receiver(corner, folder, changes=None, figures=None):
+    """Run the model decks in folder and return the Receiver at corner.
+
+    figures are the blocks figures of the same run: the summer, slicer and clock-to-sample decks'.
+    """
+    figures = figures or {}
+    params = spice.corner_params(corner, changes)
+    for check in (tap_figures, timing_figures, trim_figures):
+        check(figures)
+    stated_figures(params)
+    folder = spice.prepare(Path(folder), corner, changes)
+
+    # stale files of an earlier run would pass for this one's
+    for stale in [*folder.glob("model_*.raw"), folder / "model_levels.spice"]:
+        stale.unlink(missing_ok=True)
+
+    for name in DECKS:
+        log = spice.run((spice.ROOT / "benches" / f"{name}.sp").read_text(), folder, name)
+        solvers = set(re.findall(r"Using (\S+)", log))
+        if solvers != {"SPARSE"}:
+            raise MeasurementError(f"{name} ran on {', '.join(sorted(solvers)) or 'no solver it named'}, "
+                                   "not Sparse alone, so its noise cannot be trusted")
+    return build_receiver(corner, folder, figures, params)

@@ -1,0 +1,260 @@
+# ------------------------------------------------------------------------------
+# test_receiver_meas.py    receiver measurement files and figures
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+from model.receiver import CTLE_CODES, VGA_CODES, MeasurementError  # noqa: E402
+from wickfin import receiver, spice  # noqa: E402
+
+GRID = np.arange(1, 17) * 1e9
+
+# Figures of the tt blocks run, in the decks' own units
+FIGURES = {
+    "tap_lsb_mv":          1.99223,
+    "tap_code32_sign0_mv": -65.6124,
+    "tap_settle_ps":       7.1589,
+    "clk_to_q_ps":         39.608,
+    "clk_to_sample_ps":    18.9185,
+    "trim_zero_mv":        -0.146484,
+    "trim_lsb_mv":         2.0813,
+    "trim_range_pos_mv":   141.162,
+    "trim_range_neg_mv":   -143.311,
+}
+
+
+def write_raw(path, vectors, kinds=None, plot="AC Analysis"):
+    """Binary ngspice raw file of the given vectors, the first being the scale."""
+    names = list(vectors)
+    complex_ = any(np.iscomplexobj(value) for value in vectors.values())
+    points = len(vectors[names[0]])
+    kinds = kinds or {}
+    lines = ["Title: test", "Date: today", f"Plotname: {plot}", f"Flags: {'complex' if complex_ else 'real'}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kinds.get(name, 'voltage')}" for index, name in enumerate(names)]
+    table = np.ascontiguousarray(np.array([np.asarray(vectors[name], dtype=complex if complex_ else float)
+                                           for name in names]).T)
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def frontend_file(path, zin, gain, grid=GRID):
+    pad = 0.5 - 0.1j * grid / grid[-1]
+    write_raw(path, {"frequency": grid.astype(complex), "pad": pad, "ipad": pad / zin, "fe": pad * gain})
+
+
+def stage_file(path, first, second, summer, grid=GRID):
+    front = 0.3 + 0.05j * grid / grid[-1]
+    write_raw(path, {"frequency": grid.astype(complex), "fe": front, "c1": front * first,
+                     "c2": front * first * second, "sum": front * first * second * summer})
+
+
+def noise_file(path, density, grid=GRID, kind="voltage-density"):
+    write_raw(path, {"frequency": grid, "onoise_spectrum": density * np.ones(grid.size)},
+              {"frequency": "frequency", "onoise_spectrum": kind}, "Noise Spectral Density Curves")
+
+
+def curve_file(path, pairs):
+    sweep = np.linspace(-0.5, 0.5, 11)
+    vectors = {"v(v-sweep)": sweep}
+    for name, gain in pairs.items():
+        vectors[f"{name}_in"] = sweep
+        vectors[f"{name}_out"] = np.tanh(gain * sweep)
+    write_raw(path, vectors, plot="DC transfer characteristic")
+
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+
+def test_frontend_file_gives_impedance_and_gain(tmp_path):
+    frontend_file(tmp_path / "ac.raw", 98 - 12j, 0.76 - 0.2j)
+    zin, gain = receiver.read_frontend_ac(tmp_path / "ac.raw", GRID)
+    assert zin == pytest.approx(np.full(GRID.size, 98 - 12j), rel=1e-12)
+    assert gain == pytest.approx(np.full(GRID.size, 0.76 - 0.2j), rel=1e-12)
+
+
+def test_stage_file_gives_each_block_over_its_input(tmp_path):
+    stage_file(tmp_path / "ac.raw", 0.8 + 0.1j, 1.3 - 0.4j, 1.05)
+    first, second, summer = receiver.read_stage_ac(tmp_path / "ac.raw", GRID)
+    assert first == pytest.approx(np.full(GRID.size, 0.8 + 0.1j), rel=1e-12)
+    assert second == pytest.approx(np.full(GRID.size, 1.3 - 0.4j), rel=1e-12)
+    assert summer == pytest.approx(np.full(GRID.size, 1.05), rel=1e-12)
+
+
+def test_noise_file_is_squared_to_a_power_density(tmp_path):
+    noise_file(tmp_path / "noise.raw", 3e-9)
+    assert receiver.read_noise(tmp_path / "noise.raw", GRID) == pytest.approx(np.full(GRID.size, 9e-18), rel=1e-12)
+
+
+def test_noise_already_squared_fails(tmp_path):
+    noise_file(tmp_path / "noise.raw", 9e-18, kind="sqr-voltage-density")
+    with pytest.raises(MeasurementError, match="voltage-density"):
+        receiver.read_noise(tmp_path / "noise.raw", GRID)
+
+
+def test_curve_file_keeps_each_pair(tmp_path):
+    curve_file(tmp_path / "dc.raw", {"ctle1": 1.0, "summer": 2.0})
+    first, summer = receiver.read_curves(tmp_path / "dc.raw", [("ctle1_in", "ctle1_out"), ("summer_in", "summer_out")])
+    assert first.vout[-1] == pytest.approx(math.tanh(0.5))
+    assert summer.vout[-1] == pytest.approx(math.tanh(1.0))
+    assert summer.vin[0] == pytest.approx(-0.5)
+
+
+def test_missing_truncated_and_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        receiver.read_noise(tmp_path / "absent.raw", GRID)
+
+    noise_file(tmp_path / "cut.raw", 3e-9)
+    data = (tmp_path / "cut.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-40])
+    with pytest.raises(MeasurementError, match="truncated"):
+        receiver.read_noise(tmp_path / "cut.raw", GRID)
+
+    (tmp_path / "garbled.raw").write_bytes(b"Title: x\nsome text that is not a raw file\n" + data[-100:])
+    with pytest.raises(MeasurementError):
+        receiver.read_noise(tmp_path / "garbled.raw", GRID)
+
+
+def test_wrong_grid_and_missing_vector_fail(tmp_path):
+    noise_file(tmp_path / "noise.raw", 3e-9, grid=GRID * 2)
+    with pytest.raises(MeasurementError, match="grid"):
+        receiver.read_noise(tmp_path / "noise.raw", GRID)
+
+    write_raw(tmp_path / "ac.raw", {"frequency": GRID.astype(complex), "pad": np.ones(GRID.size, complex),
+                                    "fe": np.ones(GRID.size, complex)})
+    with pytest.raises(MeasurementError, match="ipad"):
+        receiver.read_frontend_ac(tmp_path / "ac.raw", GRID)
+
+
+def test_falling_curve_input_fails(tmp_path):
+    sweep = np.linspace(-0.5, 0.5, 11)
+    write_raw(tmp_path / "dc.raw", {"v(v-sweep)": sweep, "vin": sweep[::-1], "vout": sweep})
+    with pytest.raises(MeasurementError, match="rise"):
+        receiver.read_curves(tmp_path / "dc.raw", [("vin", "vout")])
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_tap_lsb_and_sign_from_the_summer_figures():
+    lsb, factor = receiver.tap_figures(FIGURES)
+    assert lsb == pytest.approx(1.99223e-3)
+    assert factor == -1
+
+    # a design whose tap adds at tap_sign = 1 gives the other factor
+    flipped = dict(FIGURES, tap_lsb_mv=-1.99223, tap_code32_sign0_mv=65.6124)
+    assert receiver.tap_figures(flipped) == (pytest.approx(1.99223e-3), 1)
+
+
+def test_wrong_tap_sign_is_caught():
+    with pytest.raises(MeasurementError, match="same sign"):
+        receiver.tap_figures(dict(FIGURES, tap_code32_sign0_mv=65.6124))
+    with pytest.raises(MeasurementError, match="32"):
+        receiver.tap_figures(dict(FIGURES, tap_code32_sign0_mv=-2 * 65.6124))
+
+
+def test_tap_delay_and_time_constant():
+    clk_to_sample, delay, tau = receiver.timing_figures(FIGURES)
+    assert clk_to_sample == pytest.approx(18.9185e-12)
+    assert delay == pytest.approx((39.608 - 18.9185) * 1e-12)
+    # a single pole reaches 90 % at tau ln 10
+    assert 1 - math.exp(-7.1589e-12 / tau) == pytest.approx(0.9)
+    with pytest.raises(MeasurementError, match="not later"):
+        receiver.timing_figures(dict(FIGURES, clk_to_q_ps=15.0))
+
+
+def test_trim_figures_in_volts_low_first():
+    zero, lsb, (low, high) = receiver.trim_figures(FIGURES)
+    assert zero == pytest.approx(-0.146484e-3)
+    assert lsb == pytest.approx(2.0813e-3)
+    assert (low, high) == (pytest.approx(-0.143311), pytest.approx(0.141162))
+    with pytest.raises(MeasurementError, match="127"):
+        receiver.trim_figures(dict(FIGURES, trim_lsb_mv=4.1626))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("tap_lsb_mv", 1.99223e-3),
+    ("tap_settle_ps", 7.1589e-12),
+    ("clk_to_q_ps", 39.608e-12),
+    ("clk_to_sample_ps", 18.9185e-12),
+    ("trim_lsb_mv", 2.0813e-3),
+    ("trim_range_pos_mv", 0.141162),
+])
+def test_figures_in_the_wrong_unit_fail(name, value):
+    with pytest.raises(MeasurementError, match=name):
+        for check in (receiver.tap_figures, receiver.timing_figures, receiver.trim_figures):
+            check(dict(FIGURES, **{name: value}))
+
+
+def test_missing_or_garbled_figure_fails():
+    with pytest.raises(MeasurementError, match="missing"):
+        receiver.timing_figures({key: value for key, value in FIGURES.items() if key != "tap_settle_ps"})
+    with pytest.raises(MeasurementError, match="not a number"):
+        receiver.timing_figures(dict(FIGURES, clk_to_q_ps="fast"))
+    with pytest.raises(MeasurementError):
+        receiver.trim_figures(dict(FIGURES, trim_zero_mv=float("nan")))
+
+
+def test_stated_noise_and_jitter_of_the_corner():
+    assert receiver.stated_figures(spice.corner_params("tt")) == (pytest.approx(1e-3), pytest.approx(0.5e-12),
+                                                                 pytest.approx(0.3e-12))
+    with pytest.raises(MeasurementError, match="slicer_noise"):
+        receiver.stated_figures(dict(spice.corner_params("tt"), slicer_noise=1.0))
+    with pytest.raises(MeasurementError, match="clk_rj"):
+        receiver.stated_figures(dict(spice.corner_params("tt"), clk_rj=0.3))
+
+
+# ------------------------------------------------------------------------------
+# Whole receiver
+# ------------------------------------------------------------------------------
+
+def test_receiver_from_a_folder_of_files(tmp_path):
+    for code in VGA_CODES:
+        frontend_file(tmp_path / f"model_ac_vga{code}.raw", 100 + code, 0.02 * (code + 1))
+        noise_file(tmp_path / f"model_noise_frontend{code}.raw", 1e-9 * (code + 1))
+        sweep = np.linspace(-0.6, 0.6, 21)
+        write_raw(tmp_path / f"model_dc_frontend{code}.raw",
+                  {"v(v-sweep)": sweep, "vin": sweep / 2, "vout": 0.01 * code * sweep})
+    for code in CTLE_CODES:
+        stage_file(tmp_path / f"model_ac_ctle{code}.raw", 0.8, 1 + 0.1 * code, 1.1 + 0.01 * code)
+        noise_file(tmp_path / f"model_noise_ctle1_{code}.raw", 2e-9)
+        noise_file(tmp_path / f"model_noise_ctle2_{code}.raw", 4e-9)
+    noise_file(tmp_path / "model_noise_summer.raw", 5e-9)
+    curve_file(tmp_path / "model_dc_stages.raw", {"ctle1": 1.0, "ctle2": 1.5, "summer": 2.0})
+
+    found = receiver.build_receiver("tt", tmp_path, FIGURES, spice.corner_params("tt"), GRID)
+    assert found.zin[7][0] == pytest.approx(107)
+    assert found.frontend[31][3] == pytest.approx(0.64)
+    assert found.ctle2[5][0] == pytest.approx(1.5)
+    assert found.summer[0] == pytest.approx(1.25)
+    assert found.noise_frontend[3][0] == pytest.approx(16e-18)
+    assert found.noise_ctle2[9][0] == pytest.approx(16e-18)
+    assert found.noise_summer[0] == pytest.approx(25e-18)
+    assert found.curve_frontend[10].vin[-1] == pytest.approx(0.3)
+    assert found.curve_summer.vout[-1] == pytest.approx(math.tanh(1.0))
+    assert found.tap_sign_factor == -1 and found.tap_lsb == pytest.approx(1.99223e-3)
+
+    (tmp_path / "model_noise_ctle1_4.raw").unlink()
+    with pytest.raises(MeasurementError, match="model_noise_ctle1_4.raw is missing"):
+        receiver.build_receiver("tt", tmp_path, FIGURES, spice.corner_params("tt"), GRID)
+
+
+def test_measurement_stops_before_ngspice_without_the_block_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(receiver.spice, "run", lambda *args, **kwargs: pytest.fail("ngspice was started"))
+    with pytest.raises(MeasurementError, match="tap_lsb_mv is missing"):
+        receiver.measure_receiver("tt", tmp_path, figures={})
+
+
+def test_noise_run_on_klu_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(receiver.spice, "prepare", lambda folder, *args: Path(folder))
+    log = "Using SPARSE 1.3 as Direct Linear Solver\nUsing KLU as Direct Linear Solver\n"
+    monkeypatch.setattr(receiver.spice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(MeasurementError, match="KLU"):
+        receiver.measure_receiver("tt", tmp_path, figures=FIGURES)
