@@ -17,7 +17,7 @@ from blocks import run_decks  # noqa: E402
 from model import channel, link, stateye  # noqa: E402
 from wickfin import codes as staging  # noqa: E402
 from wickfin import lane, measure, spice  # noqa: E402
-from wickfin.receiver import measure_receiver  # noqa: E402
+from wickfin.receiver import build_receiver, run_model_decks  # noqa: E402
 
 UI = lane.UI
 MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]
@@ -39,13 +39,17 @@ def stage(name):
 
 def find_codes(folder, corner, changes):
     """Receiver measured at corner and the codes, sampling instant and aggressor phases the model finds on it."""
-    stage("blocks")
-    blocks, failures = run_decks(MODEL_DECKS, corner, folder / "blocks", changes)
+    # The block decks and the model decks run side by side, each on one thread.
+    stage("blocks and model decks")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_job = pool.submit(run_model_decks, corner, folder / "model", changes)
+        blocks, failures = run_decks(MODEL_DECKS, corner, folder / "blocks", changes)
+        model_folder = model_job.result()
     if failures:
         raise spice.SimulationError("; ".join(failures))
 
     stage("model")
-    receiver = measure_receiver(corner, folder / "model", changes, blocks)
+    receiver = build_receiver(corner, model_folder, blocks, spice.corner_params(corner, changes))
     found = link.find_codes(receiver)
     codes = lane.Codes(vga=found.vga, ctle=found.ctle, tap=found.tap, tap_sign=found.tap_sign)
     return receiver, found, codes

@@ -116,6 +116,58 @@ its cause and the fix that was taken.
      - A failed .meas card line was not refused, and nan figures were dropped silently.
      - The failed-measure pattern did not allow the leading dot, and the figure pattern read numbers only.
      - Both patterns were widened, and a figure of nan or inf is an error.
+   * - gain_dac
+     - First taps set by atanh of a geometric series stepped over 1 dB at the top codes at ff.
+     - Exact atanh taps put large steering-voltage ratios at the top, where any corner with less I x R per unit of quad slope leaves saturation.
+     - Each tap is set against the worst of the corners' measured gain curves.
+   * - gain_dac
+     - Steps between codes 1 and 6 wandered from 0.86 to 0.95 dB at every corner.
+     - Each small string resistor was rounded to whole ohms at 50 uA.
+     - The string runs at 30 uA and each tap is rounded upward, so no step passes 0.9 dB.
+   * - gain_dac, bias
+     - The gain span was empty at fast devices hot at 0.665 V and at slow devices with resistors at 0.8, with top steps of 2.2 and 2.6 dB.
+     - The string current was a fixed copy of iref, so the quad's argument I x R / (n VT) fell to about 0.7 of its typical value.
+     - The string current comes from a weak-inversion beta multiplier, PTAT over R, so the string drop tracks n VT.
+   * - bias
+     - Borrowing the constant-gm loop's current still left top steps of 1.25 and 1.65 dB at those crossings.
+     - Its devices sit in moderate inversion at 9 uA per fin, so the current rose only 17 % from -5 C to 85 C against 34 % for T.
+     - A dedicated core at about 0.8 uA per fin, near the quad's own density.
+   * - bias
+     - The PTAT current moved 4.4 % per 35 mV of supply.
+     - Drain conductance of single 20 nm devices.
+     - Every device of the core is a stack of two, giving 2.3 % per 35 mV.
+   * - frontend bench
+     - With an empty dB-linear span the bench printed rin_var_pct = 0, which read as a pass.
+     - The spread was taken over the span's codes, and a span of one code has none.
+     - The bench prints an error when the span holds fewer than two codes, so the run fails.
+   * - dfe_summer, bias
+     - With the summer reference tracking 1/R in full, the main-path gain spread 1.35 dB over the corners against 0.58 dB before.
+     - With a fixed current the device and resistor spreads had cancelled in gm x R.
+     - Half of the summer reference is fixed and half tracks, giving a 0.68 dB spread and a tap full scale within 3 %.
+   * - ctle_stage
+     - CTLE boost of 9.1 dB with slow devices and resistors at 0.8, against the 10 dB row.
+     - The tracking tails carry 25 % more current there, and the 2-fin tail units sat in triode, their 192 ohm shunting Rs/2 (240 ohm).
+     - Tail units of 8 fins, with the replica and copy tails in bias to match, giving 11.8 dB there and 19.4 dB at ss.
+   * - strongarm
+     - Equal total plate capacitance on every trim bit made the integration-node load run away.
+     - The trim capacitors are most of that load, and trim strength falls as it rises.
+     - Dropped in favour of split top bits.
+   * - strongarm
+     - A MOS varactor trim could not reach the range.
+     - Its off-state capacitance (23 aF against 62 to 67 aF on, per fin) bounds the ratio of trim to load.
+     - Dropped in favour of split top bits.
+   * - strongarm
+     - With the top bits split, steps at 1x went negative, -1.4 mV at the sign carry.
+     - The top cells were too light against the lower bits.
+     - Top cells raised by 2 to 3 %, scaled from the measured steps.
+   * - strongarm
+     - Decision time at ss with doubled wires reached 30.0 ps.
+     - The extra load on the integration nodes.
+     - Top-cell switches cut from 8 to 6 fins and capacitors trimmed by 1.5 %, giving 29.3 ps, then top capacitors raised 2.6 % to restore their weight.
+   * - slicer bench
+     - Replies read from ngspice were one command out of step.
+     - The ngspice prompt echoes the marker command.
+     - The marker is matched as a whole line only.
 
 2. Budgets Not Met
 ==================

@@ -96,10 +96,96 @@ the plan and the specification.
        so their fixed start phases can miss the phase that puts peak
        crosstalk on the sampling instant, and the eye rows read optimistic.
      - degrades a margin
-     - At each corner the lane's search measures each aggressor's transfer to
-       the summer output on the transistors, sweeps its phase over 1 UI and
-       starts it at the phase that puts the most equalised crosstalk on the
-       data sampling instant. The link model takes this over once it exists.
+     - At each corner the link model sweeps each aggressor's start phase over
+       1 UI (64 phases) on the measured blocks and the lane starts each at
+       the phase that puts the most equalised crosstalk on the data sampling
+       instant.
      - the lane prints aggressor1_phase_ui, aggressor2_phase_ui and the
-       crosstalk peaks they give (search_crosstalk1_mv,
-       search_crosstalk2_mv); tests/test_codes.py
+       crosstalk peaks (search_crosstalk1_mv, search_crosstalk2_mv);
+       tests/test_model.py (worst phase with unequal peaks in either order)
+
+2. Review of the First Lane
+===========================
+
+The first transistor lane was read from its block and lane logs at tt, ss and
+ff. The findings below were fixed at their cause with no limit eased. Each
+covering row named here is a row of signoff/wickfin.toml, run by
+``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - Gain law. The binary gain DAC drove the steering quad along its tanh,
+       so codes 1 to 4 stepped by 6.0, 3.5 and 2.5 dB while codes 16 to 31
+       spanned 0.8 dB. At the lane's code one step moved the main cursor by
+       25 to 40 %, which a sign-sign gain loop would dither by.
+     - degrades a margin
+     - The gain DAC is a tapped resistor string with a transmission-gate
+       tree, its taps set for 0.9 dB steps, fed by a current that is PTAT
+       over R so that the steering voltage tracks n VT and the resistors drop
+       out. Every step is at most 0.90 dB over 25.4 to 25.9 dB at tt, ss, ff
+       and the four crossed corners.
+     - rows gain_step and gain_law_span (bench frontend, every corner),
+       gain_range_fast_hot_low, gain_range_passives_slow; the blocks bench
+       prints every code's gain
+   * - R11
+     - Gain staging. The gain needed on the 16 dB channel sat 12.5 dB below
+       the top code at tt, 13.8 dB at ss and 7.8 dB at ff, because the CTLE's
+       fixed tails met the +-20 % resistor spread (DC gain -2.74 dB at tt,
+       +0.85 dB at ss).
+     - degrades a margin
+     - The CTLE tails come from a replica loop that holds 0.325 vdd across
+       one load resistor, so gain and common mode follow the resistors
+       (two-stage DC gain within 0.4 dB over tt, ss and ff). Half of the
+       summer reference tracks the same way. With the 25 dB law the code
+       found leaves more than 6 dB of gain above and below it at every
+       corner.
+     - rows gain_headroom_above and gain_headroom_below (lane, every corner);
+       model/reach.py for the channel loss that the ranges cover
+   * - R12
+     - The stretch rows ber_estimate and adaptation_settle printed no figure
+       and were missing from signoff/pending.
+     - cosmetic
+     - ber_estimate now prints blocks.ber_log10. adaptation_settle stays on
+       signoff/pending under a project key, because signoff refuses a
+       pending row under a stretch row, which never fails.
+     - .ci/run prints signoff/pending
+   * - R13
+     - The datasheet gave aggressor start phases of 0.37 and 0.71 UI while
+       the lane started each at its searched phase.
+     - cosmetic
+     - Every figure in the datasheet names the run that made it and is taken
+       from that run's log.
+     - reading of doc/datasheet.rst against the CI logs
+   * - R14
+     - Trim step at the sign carry. With doubled wires the step from trim
+       code -1 to 0 was 11 mV, so a ones-density search could leave a
+       residual near the whole step, above the 8 mV limit.
+     - blocks slicer_offset at 2x wires
+     - The two top trim bits are split into equal cells with their own plate
+       wires, so every bit loses weight to its wire in the same proportion.
+       The largest step is under 5 mV at 2x and 3.4 mV at 1x at every
+       corner. The trim search also compares the final code with its
+       neighbour and keeps the nearer.
+     - row trim_step_doubled_wires and slicer_offset (bench slicer, every
+       corner); tests/test_trim.py
+   * - R15
+     - Agreement hidden by a small-signal check. A model of AC transfers
+       checked against the whole slice's AC transfer agrees with itself
+       while the blocks compress and the slicers kick back.
+     - blocks model_agreement
+     - Each block enters the model as its loaded AC transfer followed by its
+       own measured DC curve (a Wiener stage), so compression is carried at
+       the level each block sees. The model's pulse is checked against a
+       transient pulse through the transistor chain at the lane's codes, and
+       the agreement eye is taken with noise off on exactly the UIs of the
+       transistor eye.
+     - row model_agreement (lane, every corner); the lane prints
+       pulse_error_pct beside it; tests/test_model.py

@@ -163,7 +163,7 @@ def pulse_deck(codes, plan, bits, channel=CHANNEL, name="pulse"):
     parts, _ = fixture(codes, plan, channel, pulse_bits=bits)
     parts = ["Wickfin pulse check, isolated bit through channel, pads and slice"] + parts + [
         "",
-        f".tran 1p {plan.stop * 1e12:.1f}p 0 1p",
+        f".tran 1p {plan.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p",
         ".control",
         "save v(xslice.xph0.sump) v(xslice.xph0.sumn)",
         "run",

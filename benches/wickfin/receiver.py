@@ -251,16 +251,9 @@ def build_receiver(corner, folder, figures, params, grid=GRID):
         clk_to_sample=clk_to_sample, slicer_noise=slicer_noise, tx_rj=tx_rj, clk_rj=clk_rj)
 
 
-def measure_receiver(corner, folder, changes=None, figures=None):
-    """Run the model decks in folder and return the Receiver at corner.
-
-    figures are the blocks figures of the same run: the summer, slicer and clock-to-sample decks'.
-    """
-    figures = figures or {}
-    params = spice.corner_params(corner, changes)
-    for check in (tap_figures, timing_figures, trim_figures):
-        check(figures)
-    stated_figures(params)
+def run_model_decks(corner, folder, changes=None):
+    """Run the model decks in folder at corner; build_receiver reads what they write."""
+    stated_figures(spice.corner_params(corner, changes))
     folder = spice.prepare(Path(folder), corner, changes)
 
     # stale files of an earlier run would pass for this one's
@@ -273,4 +266,16 @@ def measure_receiver(corner, folder, changes=None, figures=None):
         if solvers != {"SPARSE"}:
             raise MeasurementError(f"{name} ran on {', '.join(sorted(solvers)) or 'no solver it named'}, "
                                    "not Sparse alone, so its noise cannot be trusted")
-    return build_receiver(corner, folder, figures, params)
+    return folder
+
+
+def measure_receiver(corner, folder, changes=None, figures=None):
+    """Run the model decks in folder and return the Receiver at corner.
+
+    figures are the blocks figures of the same run: the summer, slicer and clock-to-sample decks'.
+    """
+    figures = figures or {}
+    for check in (tap_figures, timing_figures, trim_figures):
+        check(figures)
+    folder = run_model_decks(corner, folder, changes)
+    return build_receiver(corner, folder, figures, spice.corner_params(corner, changes))
