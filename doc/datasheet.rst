@@ -20,7 +20,9 @@ the other phase's data latch, a data and an error StrongARM slicer, SR latches
 and a 1:4 transistor demultiplexer. The slice delivers 8 data and 8 error bits
 at 1.5625 GHz. The design is pre-layout, every figure below comes from
 schematic netlists with 0.15 fF on every local net and the stated long-net
-loads.
+loads. The front-end gain steps by 0.9 dB over 25 dB. A bit-by-bit link model
+built from the blocks' own simulations at each corner finds the codes and
+gives the error-rate estimate.
 
 2. Ports
 ========
@@ -49,7 +51,7 @@ significant bit first (for example vga_code4 to vga_code0).
      - asynchronous reset of clk_div, active low
    * - vga_code[4:0]
      - in
-     - front-end gain, 0 is mute, 31 is the top gain
+     - front-end gain, 0 is mute, codes 1 to 31 step by 0.9 dB to the top gain
    * - ctle_code[3:0]
      - in
      - boost of both CTLE stages, 15 is the most boost
@@ -114,19 +116,20 @@ The bench drives 0.8 Vppd into 100 ohm with 20 ps edges from 50 ohm per leg,
 through the project's own coupled channel (16.25 dB at 6.25 GHz, FEXT of
 -34.3 dB and -34.7 dB from the two aggressors), 100 nF of coupling per leg and
 200 fF of pad per side. Both aggressors carry PRBS7 at other start states, at
-+100 and -100 ppm, starting at 0.37 and 0.71 UI. No standard's compliance is
-claimed for the channel.
++100 and -100 ppm, each starting at the phase that the link model finds worst
+at that corner (section 5). No standard's compliance is claimed for the
+channel.
 
 4. Results
 ==========
 
-The table below holds the specification's rows. Every figure comes from
-transistor-level simulation of the schematic netlists in ngspice, except the
-two channel rows, which are an ngspice AC analysis of the passive channel
-subcircuit. Block figures come from the blocks bench (``make blocks
-CORNER=C``, which runs the same decks as ``signoff sim signoff/wickfin.toml
-blocks``). Lane figures come from the lane bench (``make lane CORNER=C``).
-All runs are at wscale = 1.
+The table below holds the specification's rows. Every figure comes from the
+``signoff run signoff/wickfin.toml`` that ``.ci/run`` makes, at wscale = 1.
+Rows marked transistors are ngspice simulations of the schematic netlists, the
+channel rows are an ngspice AC analysis of the passive channel subcircuit, and
+rows marked model come from the link model built from that corner's own block
+simulations. The same figures come from ``make blocks``, ``make lane`` and
+``make slicer`` with ``CORNER=C``.
 
 .. list-table::
    :header-rows: 1
@@ -146,45 +149,51 @@ All runs are at wscale = 1.
      - transistors, lane
    * - inner eye height, data slicer input
      - >= 35 mV at ss
-     - 81.9 mV
-     - 86.1 mV
-     - 88.5 mV
+     - 113.4 mV
+     - 102.6 mV
+     - 107.5 mV
      - transistors, lane
    * - inner eye width
      - >= 0.30 UI
-     - 0.80 UI
-     - 0.84 UI
-     - 0.80 UI
+     - 0.79 UI
+     - 0.79 UI
+     - 0.81 UI
      - transistors, lane
    * - energy per bit, clock buffers included
      - <= 1.5 pJ/b at tt
      - 0.70 pJ/b
-     - 0.55 pJ/b
-     - 0.89 pJ/b
+     - 0.54 pJ/b
+     - 0.95 pJ/b
      - transistors, lane
+   * - model against transistors, inner eye height
+     - <= 20 %
+     - 2.4 %
+     - 0.9 %
+     - 1.6 %
+     - model and transistors, lane
    * - input resistance, lowest
      - >= 75 ohm
      - 98.4 ohm
-     - 121.1 ohm
-     - 77.6 ohm
+     - 121.2 ohm
+     - 77.7 ohm
      - transistors, blocks
    * - input resistance, highest
      - <= 125 ohm
      - 98.8 ohm
-     - 121.7 ohm
-     - 77.8 ohm
+     - 121.8 ohm
+     - 77.9 ohm
      - transistors, blocks
-   * - input resistance spread over codes
+   * - input resistance spread over the gain range
      - <= 5 %
-     - 0.32 %
-     - 0.45 %
-     - 0.23 %
+     - 0.36 %
+     - 0.53 %
+     - 0.27 %
      - transistors, blocks
    * - gain range of that spread
      - >= 12 dB
-     - 22.2 dB
-     - 22.5 dB
-     - 23.0 dB
+     - 25.5 dB
+     - 25.7 dB
+     - 25.4 dB
      - transistors, blocks
    * - return loss to 6.25 GHz, minimum gain
      - <= -8 dB
@@ -200,10 +209,28 @@ All runs are at wscale = 1.
      - transistors, blocks
    * - CTLE boost at 6.25 GHz, top code
      - >= 10 dB at ss
-     - 18.1 dB
-     - 14.6 dB
+     - 20.0 dB
+     - 19.4 dB
      - 18.0 dB
      - transistors, blocks
+   * - slicer offset after trim, 20 mismatch seeds
+     - <= 8 mV
+     - 1.05 mV
+     - 1.30 mV
+     - 0.95 mV
+     - transistors, slicer
+   * - mismatch seeds
+     - >= 20
+     - 20
+     - 20
+     - 20
+     - slicer
+   * - estimated BER, aggressors on (stretch)
+     - <= 1e-12
+     - 1e-29.6
+     - 1e-30.9
+     - 1e-28.8
+     - model, blocks
    * - channel loss at 6.25 GHz
      - >= 16 dB
      - 16.25 dB
@@ -217,27 +244,70 @@ All runs are at wscale = 1.
      - -34.68 dB
      - ngspice AC, blocks
 
-The slicer offset after trim, the link model, its error-rate estimate and
-adaptation time, and the IBIS-AMI agreement are not built yet, so they have no
-figure. The lane compares 152 to 160 PRBS7 bits, and a transistor run of that
-length proves no error rate.
+The lane compares 152 to 160 PRBS7 bits, and a transistor run of that length
+proves no error rate. The error rate is an estimate of the link model at the
+stated noise and jitter of section 6. The adaptation time and the IBIS-AMI
+agreement have no figure yet (section 10).
+
+The design's own rows below are held in CI beside the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - source
+   * - largest gain step over the dB-linear span
+     - <= 1 dB
+     - 0.89 dB
+     - 0.89 dB
+     - 0.90 dB
+     - transistors, frontend
+   * - dB-linear gain span ending at code 31
+     - >= 24 dB
+     - 25.5 dB
+     - 25.7 dB
+     - 25.4 dB
+     - transistors, frontend
+   * - gain above / below the code found
+     - >= 6 dB each
+     - 8.8 / 16.8 dB
+     - 8.1 / 17.6 dB
+     - 7.8 / 17.7 dB
+     - transistors measured for the model, lane
+   * - largest trim step, doubled wire loads
+     - <= 6 mV
+     - 4.18 mV
+     - 4.88 mV
+     - 3.89 mV
+     - transistors, slicer
 
 5. Lane
 =======
 
 The lane runs the whole transistor slice with the channel, pads and both
-aggressors for 220 UI. Its codes come from a short search on the
-transistors' own AC transfer from the driver to the summer output. The CTLE
-code with the widest worst-case eye after one tap is taken first. Then the
-VGA code is chosen that brings the main cursor nearest 75 mV without passing
-it, and the tap is set to cancel the first post-cursor. Each aggressor then
-starts at the phase that puts its most equalised crosstalk on the data
-sampling instant, found from its own AC transfer swept over 1 UI. The bench
-clock is placed at the searched eye centre less the clock-to-sample delay
-measured at that corner. The logic will replace this search once it exists.
+aggressors for 220 UI, with the time step held at 2 ps or less. Before the
+transient it measures every block for the link model at that corner, and the
+model finds the codes. The CTLE code with the best one-tap eye over main
+cursor is taken, with ties within 1 % going to the higher code, so the choice
+does not depend on the gain. The gain code that brings the main cursor nearest
+75 mV at the summer output, with compression, is taken next, and the tap is
+set to the first post-cursor. Each aggressor starts at the phase, of 64 in one
+UI, that puts the most crosstalk on the data sampling instant. The bench clock
+is placed at the model's eye centre less the clock-to-sample delay measured at
+that corner.
 
-The table below lists what the search chose and what the lane measured beside
-the rows.
+Beside the lane transient, a pulse check runs the same slice with the clocks
+held and the tap at 0, sending one isolated one in a stream of zeros. Its
+summer output is compared point by point with the model's pulse. After the
+transient the model runs the same bits, aggressors and UIs with noise off,
+and its eye is measured as the transistor eye is.
+
+The table below lists what the model chose and what the lane measured.
 
 .. list-table::
    :header-rows: 1
@@ -247,40 +317,106 @@ the rows.
      - ss
      - ff
    * - VGA, CTLE, tap codes (tap_sign 0)
-     - 3, 15, 9
-     - 3, 15, 4
-     - 6, 15, 14
-   * - searched main cursor at the summer
-     - 59.0 mV
-     - 66.2 mV
-     - 65.7 mV
-   * - aggressor start phases
-     - 0.475, 0.475 UI
-     - 0.503, 0.503 UI
-     - 0.481, 0.481 UI
-   * - searched crosstalk peak, aggressor 1 / 2
-     - 10.2 / 9.9 mV
-     - 9.5 / 9.1 mV
-     - 12.1 / 11.6 mV
-   * - clock-to-sample delay
-     - 18.9 ps
-     - 23.7 ps
-     - 15.3 ps
+     - 20, 13, 14
+     - 21, 10, 9
+     - 21, 15, 12
+   * - main cursor at the summer, model
+     - 78.7 mV
+     - 72.2 mV
+     - 73.5 mV
+   * - aggressor start phases, model
+     - 0.516, 0.516 UI
+     - 0.531, 0.531 UI
+     - 0.500, 0.500 UI
+   * - crosstalk peak, aggressor 1 / 2, model
+     - 14.2 / 13.6 mV
+     - 11.6 / 11.2 mV
+     - 13.5 / 13.0 mV
+   * - clock-to-sample delay, transistors
+     - 20.3 ps
+     - 25.5 ps
+     - 16.4 ps
    * - sampling instant less transistor eye centre
-     - -0.025 UI
-     - -0.014 UI
      - +0.015 UI
+     - +0.015 UI
+     - +0.007 UI
    * - mean differential pad voltage, one PRBS7 period
      - 1.5 mV
      - 1.6 mV
      - 1.3 mV
+   * - model eye height / width
+     - 110.7 mV / 0.78 UI
+     - 103.5 mV / 0.82 UI
+     - 105.8 mV / 0.81 UI
+   * - pulse check, largest difference over the transistor peak
+     - 2.6 %
+     - 3.0 %
+     - 2.7 %
 
-6. Block Margins
+The eye at ss is shown in doc/eye_model_ss.png, the model's eye (blue) over the
+transistor eye (grey) on the same 184 UIs.
+
+6. Link Model
+=============
+
+The link model (model/) is built at each corner from that corner's block
+simulations and holds no hand-set gain, pole, noise or step. The channel
+enters as its coupled RLGC chain, loaded by the measured input impedance at
+each gain code. The front end, CTLE1, CTLE2 and the summer enter as their AC
+transfers measured with the next stage as load, each followed by its own
+measured DC transfer (a Wiener stage), so compression is carried at the
+level each block sees. The tap enters with its measured step, delay and
+settling, the slicer with its measured trim transfer, and the sampling instant
+with the measured clock-to-sample delay.
+
+The error-rate estimate convolves the ISI left after the tap, both
+aggressors' crosstalk at their worst phase, Gaussian noise and Gaussian jitter
+into a statistical eye. The table below gives what it assumes at each corner.
+The circuit noise is the output noise of every block at its code, cascaded
+through the blocks after it; slicer noise and jitter are the specification's
+stated figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - circuit noise at the summer output, rms
+     - 3.63 mV
+     - 3.14 mV
+     - 3.65 mV
+   * - total noise with 1 mV rms slicer noise
+     - 3.77 mV
+     - 3.30 mV
+     - 3.79 mV
+   * - jitter, tx_rj 0.5 ps and clk_rj 0.3 ps rms
+     - 0.58 ps
+     - 0.58 ps
+     - 0.58 ps
+   * - slicer offset, half a trim step
+     - 1.02 mV
+     - 1.14 mV
+     - 0.91 mV
+   * - estimated log10 BER at the best phase
+     - -29.6
+     - -30.9
+     - -28.8
+
+The bathtub at ss is shown in doc/bathtub_ss.png. ``make reach CORNER=tt``
+sweeps the host trace length on the model at tt and lets the model find the
+codes at each length. The gain and CTLE ranges keep the codes clear of their
+ends, with an estimated BER of 1e-12 or better, from 4.6 dB of channel loss
+(the shortest trace swept) to 26.9 dB at 6.25 GHz. At 28.9 dB the estimate is
+1e-11.2.
+
+7. Block Margins
 ================
 
 The figures below come from the block decks on transistors (``make blocks
-CORNER=C``). Setup and hold are the worst over every demux flop and both
-divider start phases, with 10 mV and 200 mV slicer inputs.
+CORNER=C``) in the same run. Setup and hold are the worst over every demux
+flop and both divider start phases, with 10 mV and 200 mV slicer inputs.
 
 .. list-table::
    :header-rows: 1
@@ -292,9 +428,9 @@ divider start phases, with 10 mV and 200 mV slicer inputs.
      - ff
    * - demux setup / hold margin
      - >= 25 ps
-     - 79.5 / 63.9 ps
-     - 78.2 / 59.2 ps
-     - 80.8 / 66.1 ps
+     - 77.5 / 64.9 ps
+     - 76.2 / 60.3 ps
+     - 79.4 / 66.8 ps
    * - one-hot UI map errors
      - 0
      - 0
@@ -302,29 +438,49 @@ divider start phases, with 10 mV and 200 mV slicer inputs.
      - 0
    * - slicer decision, 10 mV input
      - <= 30 ps at ss
-     - 19.4 ps
-     - 25.7 ps
-     - 15.1 ps
+     - 20.7 ps
+     - 27.0 ps
+     - 16.1 ps
    * - SR latch delay
      - <= 12 ps at ss
-     - 7.7 ps
+     - 7.8 ps
      - 9.8 ps
      - 6.1 ps
    * - DFE tap settling to 90 %
      - <= 18 ps at ss
-     - 7.2 ps
-     - 8.7 ps
-     - 6.5 ps
-   * - DFE tap full scale
-     - 120 mV
-     - 125.5 mV
-     - 136.1 mV
-     - 101.6 mV
-   * - slicer trim range
-     - +-120 mV
-     - +141 / -143 mV
-     - +160 / -163 mV
-     - +124 / -125 mV
+     - 7.0 ps
+     - 8.6 ps
+     - 6.0 ps
+   * - DFE tap full scale / step
+     - 120 mV / 2 mV
+     - 132.4 / 2.10 mV
+     - 129.8 / 2.06 mV
+     - 129.4 / 2.05 mV
+   * - slicer trim range / step
+     - +-120 mV / 2 mV
+     - +137 / -141, 2.04 mV
+     - +154 / -158, 2.27 mV
+     - +121 / -124, 1.82 mV
+   * - untrimmed slicer offset, worst of 20 seeds
+     - 
+     - 22.0 mV
+     - 24.1 mV
+     - 21.0 mV
+   * - CTLE two-stage DC gain / output common mode
+     - 0.45 V +- 0.05
+     - -4.1 dB / 0.464 V
+     - -4.0 dB / 0.442 V
+     - -4.0 dB / 0.484 V
+   * - summer output common mode over tap codes
+     - 0.45 to 0.55 V
+     - 0.461 to 0.528 V
+     - 0.430 to 0.496 V
+     - 0.498 to 0.563 V
+   * - front-end top gain / code 1
+     - about -2.5 dB
+     - -2.39 / -27.9 dB
+     - -3.23 / -28.9 dB
+     - -1.97 / -27.4 dB
    * - clock edge at the slicers (20-80 %)
      - 15 ps
      - 7.1 ps
@@ -347,100 +503,73 @@ divider start phases, with 10 mV and 200 mV slicer inputs.
      - 37 to 172 %
    * - front-end compression at the staging code
      - < 5 %
-     - 7.7 %
-     - 8.7 %
-     - 6.9 %
+     - 7.6 %
+     - 8.2 %
+     - 5.8 %
 
-The last two rows and the tap full scale at ff miss the plan's budgets. They
-are not rows of the specification, and the design notes give their causes.
+The untrimmed offset comes from the slicer bench (``make slicer``), whose
+mismatch draws delvtrand for every StrongARM device with 30 mV divided by the
+square root of its fin count times fingers. The last two rows and the summer
+common mode at ss and ff miss the plan's budgets. They are not rows of the
+specification, and the design notes give their causes.
 
-7. Doubled Wire Loads
-=====================
+8. Crossed Corners
+==================
 
-Nothing analog is drawn, so every wire load is doubled in place of a layout
-(``make wires2`` for the blocks, ``make lane CORNER=C`` with ``--at wscale=2``
-through benches/lane.py for the lane). The table below gives each margin at
-1x and 2x.
+Each block deck was run once outside CI at the crossings that the
+specification's ranges allow: slow devices cold (ss at -5 C), fast devices hot
+at the lowest supply (ff at 0.665 V and 85 C), and the passives against the
+devices (ss with rscale 0.8 and cscale 0.9, ff with rscale 1.2 and cscale 1.1).
+Two rows failed there on the first cut of this revision and were mended: the
+gain range (0 dB at the fast hot crossing and at slow devices with low
+resistors, because the top gain codes left saturation) and the CTLE boost
+(9.1 dB at slow devices with low resistors, because the CTLE tails fell into
+triode). Both cases stay in CI as rows on short benches. The figures below come
+from that CI run.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt 1x / 2x
-     - ss 1x / 2x
-     - ff 1x / 2x
-   * - return loss, maximum gain
-     - -13.9 / -13.5 dB
-     - -11.7 / -11.4 dB
-     - -13.8 / -13.5 dB
-   * - input resistance, lowest / highest
-     - 98.4 / 98.8 ohm, unchanged
-     - 121.1 / 121.7 ohm, unchanged
-     - 77.6 / 77.8 ohm, unchanged
+   * - row
+     - limit
+     - crossing
+     - figure
+   * - gain range, every step <= 1 dB
+     - >= 12 dB
+     - ff, 0.665 V, 85 C
+     - 25.9 dB (largest step 0.90 dB)
+   * - gain range, every step <= 1 dB
+     - >= 12 dB
+     - ss, rscale 0.8, cscale 0.9
+     - 25.9 dB (largest step 0.89 dB)
    * - CTLE boost, top code
-     - 18.1 / 18.0 dB
-     - 14.6 / 14.4 dB
-     - 18.0 / 17.9 dB
-   * - summer bandwidth
-     - 64.6 / 41.3 GHz
-     - 51.7 / 33.2 GHz
-     - 83.4 / 53.3 GHz
-   * - DFE tap settling
-     - 7.2 / 9.4 ps
-     - 8.7 / 12.7 ps
-     - 6.5 / 8.7 ps
-   * - slicer decision, 10 mV
-     - 19.4 / 22.1 ps
-     - 25.7 / 29.5 ps
-     - 15.1 / 17.1 ps
-   * - SR latch delay
-     - 7.7 / 9.8 ps
-     - 9.8 / 13.1 ps
-     - 6.1 / 7.6 ps
-   * - slicer trim range
-     - +141 / +119 mV
-     - +160 / +135 mV
-     - +124 / +104 mV
-   * - clock-to-sample delay
-     - 18.9 / 19.4 ps
-     - 23.7 / 25.4 ps
-     - 15.3 / 15.1 ps
-   * - demux setup / hold margin
-     - 79.5 / 80.8, 63.9 / 57.4 ps
-     - 78.2 / 80.4, 59.2 / 49.8 ps
-     - 80.8 / 81.4, 66.1 / 61.8 ps
-   * - clock edge at the slicers
-     - 7.1 / 10.0 ps
-     - 9.3 / 13.6 ps
-     - 5.8 / 8.0 ps
-   * - lane PRBS7 errors
-     - 0 of 160 / 0 of 152 bits
-     - 0 of 152 / 0 of 152 bits
-     - 0 of 160 / 0 of 152 bits
-   * - lane inner eye height
-     - 81.9 / 81.6 mV
-     - 86.1 / 85.4 mV
-     - 88.5 / 90.2 mV
-   * - lane inner eye width
-     - 0.80 / 0.76 UI
-     - 0.84 / 0.86 UI
-     - 0.80 / 0.80 UI
-   * - lane energy per bit
-     - 0.70 / 0.72 pJ/b
-     - 0.55 / 0.57 pJ/b
-     - 0.89 / 0.91 pJ/b
+     - >= 10 dB
+     - ss, rscale 0.8, cscale 0.9
+     - 11.8 dB
 
-The margins that move most are the summer bandwidth, the SR latch delay at ss
-(13.1 ps, over the plan's 12 ps) and the slicer trim range at ff (104 mV, under
-the plan's 120 mV). The lane keeps its eye within 2 mV at every corner, because
-the search picks codes and the clock phase again at the doubled load.
+In the runs outside CI, at every crossing the input resistance stays within 80.5 to 119.2 ohm with at
+most 0.60 % spread, the return loss within -11.9 dB, the demux margins above
+59 ps and the slicer decision within 27 ps. Two plan budgets are missed there:
+the common-gate device is 10 mV out of saturation at the operating point with
+slow devices and low resistors, and the summer's tap full scale falls to
+117.6 mV (fast hot crossing) and 101.1 mV (slow devices with low resistors)
+against 120 mV. The lane's taps use codes 9 to 14 (about 19 to 29 mV).
 
-8. Open Items
-=============
+9. Doubled Wire Loads
+=====================
+
+Nothing analog is drawn, so every wire load is doubled in place of a layout
+(``make wires2``). The table below gives each margin at 1x from the CI run and
+at 2x from ``make wires2``.
+
+WIRES2_TABLE
+
+10. Open Items
+==============
 
 The specification's parts below are not built yet, and signoff/pending lists
-them with every row that they leave unmet: the slicer offset bench over
-mismatch seeds, the SystemVerilog logic with its cocotb bench, reset test and
-OpenROAD flow, the bit-by-bit link model with its statistical eye, the
-IBIS-AMI view, and the four planted faults. The lane's codes come from the
-search of section 5 until the logic finds them on the model.
+them with every row that they leave unmet: the SystemVerilog logic with its
+cocotb bench, reset test and OpenROAD flow, the adaptation time on the model,
+the IBIS-AMI view, and the faults that need the logic or its layout. The
+lane's codes come from the link model's own search until the logic finds them
+on the model.

@@ -168,13 +168,33 @@ its cause and the fix that was taken.
      - Replies read from ngspice were one command out of step.
      - The ngspice prompt echoes the marker command.
      - The marker is matched as a whole line only.
+   * - lane bench
+     - With a maximum step of 4 ps at ff or 5 ps at tt the lane stopped on a clock edge with timestep too small at node ck0.
+     - At the default chgtol the step control ignores the femtofarad nodes, so ngspice stepped 5 ps across a clock edge and the clock buffers and slicers could not converge.
+     - The lane and pulse decks cap the step at 2 ps, which cuts the Newton iterations by 37 % with the eye within 0.12 %.
+   * - model decks
+     - Noise vectors were not written and the run went on.
+     - Plot numbers count up over the whole run, so setplot noise1 named no plot and write wrote nothing.
+     - setplot previous after each noise analysis, and a missing file fails the measurement.
+   * - model decks
+     - ngspice refused .noise with an error.
+     - The noise analysis does not run under KLU.
+     - The model decks set the sparse solver, and the log must name it alone.
+   * - link model
+     - The first AC grid of 2000 points took about 10 minutes a corner.
+     - 48 AC and 65 noise analyses of the loaded chain on that grid.
+     - 500 points from 100 MHz to 50 GHz, 1.9 minutes a corner.
+   * - slicer bench
+     - Under sign-off every seed stopped with unknown subckt sr_latch.
+     - The bench's netlist holds only the cells that the bench names, and the StrongARM's load is an SR latch.
+     - The slicer bench names strongarm and sr_latch.
 
 2. Budgets Not Met
 ==================
 
-The plan's block budgets below are not met by the first cut. None of them is a
-row of the specification. Each figure comes from the block's own deck on
-transistors at the corner named.
+The plan's block budgets below are not met. None of them is a row of the
+specification. Each figure comes from the block's own deck on transistors at
+the corner named, in the CI run unless a crossing is named.
 
 .. list-table::
    :header-rows: 1
@@ -191,31 +211,37 @@ transistors at the corner named.
        bias. About 4 mA per leg (5.6 mW) would be needed.
    * - rx_term_vga
      - compression under 5 % against the AC gain
-     - 7.7 % (tt), 8.7 % (ss) at the staging code, 4.0 % at the top code
+     - 7.6 % (tt), 8.2 % (ss) at the staging code, 3.9 % at the top code;
+       16.6 % at ff with rscale 1.2 and cscale 1.1
      - The quad enters triode under about +-0.1 V of output swing at 0.665 V.
    * - rx_term_vga
      - every device saturated over +-0.2 V per leg at the pad
-     - quad -0.10 V short at ss, common gate +0.010 V
+     - quad -0.085 V short at ss, common gate -0.002 V at ss and -0.019 V at ss
+       with rscale 0.8 and cscale 0.9
      - The supply cannot hold the tap, the common-gate and quad saturation
        voltages and the output swing at once at 0.665 V.
    * - dfe_summer
      - tap range 0 to 120 mV
-     - 101.6 mV full scale (ff)
-     - The DAC current is fixed while the loads are at 0.8 x at ff.
-   * - dfe_summer, ctle_stage
-     - output common mode 0.45 V +- 0.05 (summer 0.45 to 0.55 V)
-     - summer 0.421 to 0.587 V over codes at ss and ff, CTLE 0.542 V (ff)
-     - A fixed tail current against the +-20 % resistor spread and the supply.
+     - 117.6 mV at ff, 0.665 V, 85 C and 101.1 mV at ss with rscale 0.8 (129 mV
+       or more at tt, ss and ff)
+     - Half of the summer reference is fixed, so the full scale drops where the
+       resistors are low against the devices.
+   * - dfe_summer
+     - output common mode 0.45 to 0.55 V
+     - 0.430 V (ss) to 0.563 V (ff) over tap codes
+     - The half-fixed summer reference, kept for an even main-path gain.
+   * - ctle_stage
+     - 2.8 mW for both stages at tt
+     - 2.85 mW
+     - The 8-fin tail units carry 1.01 mA per side so that the tracking tails
+       stay saturated with low resistors.
    * - sr_latch
      - output within 12 ps at ss
-     - 13.1 ps at ss with doubled wire loads (9.75 ps at 1x)
+     - 13.1 ps at ss with doubled wire loads (9.8 ps at 1x), first cut
      - The wire on q doubles from 4 to 8 fF. A larger latch slows the decision.
    * - strongarm
      - trim range +-120 mV
-     - +104 / -106 mV at ff with doubled wire loads (+124 / -125 mV at 1x)
-     - The wire on the trim capacitors' far nodes takes a share of each step.
-   * - strongarm
-     - trim step near 2 mV
-     - code 0 about 5 mV off, 11 mV step from -1 to 0, with doubled wire loads
-     - 0.15 fF of wire on each switched capacitor's far node is comparable to
-       the smallest trim capacitors.
+     - +94 / -97 mV at ff with doubled wire loads (+121 / -124 mV at 1x)
+     - The split top bits lose weight to their plate wires too. More
+       integration-node capacitance would restore it, but the decision at ss
+       with doubled wires is already 29.3 of 30 ps.

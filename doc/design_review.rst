@@ -143,7 +143,7 @@ covering row named here is a row of signoff/wickfin.toml, run by
      - degrades a margin
      - The CTLE tails come from a replica loop that holds 0.325 vdd across
        one load resistor, so gain and common mode follow the resistors
-       (two-stage DC gain within 0.4 dB over tt, ss and ff). Half of the
+       (two-stage DC gain within 0.2 dB over tt, ss and ff). Half of the
        summer reference tracks the same way. With the 25 dB law the code
        found leaves more than 6 dB of gain above and below it at every
        corner.
