@@ -404,12 +404,28 @@ stated figures.
      - -30.9
      - -28.8
 
-The bathtub at ss is shown in doc/bathtub_ss.png. ``make reach CORNER=tt``
-sweeps the host trace length on the model at tt and lets the model find the
-codes at each length. The gain and CTLE ranges keep the codes clear of their
-ends, with an estimated BER of 1e-12 or better, from 4.6 dB of channel loss
-(the shortest trace swept) to 26.9 dB at 6.25 GHz. At 28.9 dB the estimate is
-1e-11.2.
+The bathtub at ss is shown in doc/bathtub_ss.png. ``make reach CORNER=C``
+sweeps the host trace length on the model and lets the model find the codes
+at each length, in steps of about 2 dB of loss. The gain and CTLE ranges keep
+the codes clear of their ends with an estimated BER of 1e-12 or better from
+4.6 dB of channel loss at 6.25 GHz (the shortest trace swept) up to the loss
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - longest loss covered
+     - next loss swept, estimated log10 BER
+   * - tt
+     - 26.9 dB
+     - 28.9 dB, -11.2
+   * - ss
+     - 26.9 dB
+     - 28.9 dB, -11.97
+   * - ff
+     - 24.8 dB
+     - 26.9 dB, -11.3
 
 7. Block Margins
 ================
@@ -562,7 +578,100 @@ Nothing analog is drawn, so every wire load is doubled in place of a layout
 (``make wires2``). The table below gives each margin at 1x from the CI run and
 at 2x from ``make wires2``.
 
-WIRES2_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt 1x / 2x
+     - ss 1x / 2x
+     - ff 1x / 2x
+   * - return loss, maximum gain
+     - -13.9 / -13.5 dB
+     - -11.7 / -11.4 dB
+     - -13.8 / -13.5 dB
+   * - input resistance, lowest / highest
+     - 98.4 / 98.8 ohm, unchanged
+     - 121.2 / 121.8 ohm, unchanged
+     - 77.7 / 77.9 ohm, unchanged
+   * - largest gain step
+     - 0.89 dB, unchanged
+     - 0.89 dB, unchanged
+     - 0.90 dB, unchanged
+   * - CTLE boost, top code
+     - 20.0 / 19.8 dB
+     - 19.4 / 19.3 dB
+     - 18.0 / 17.9 dB
+   * - summer bandwidth
+     - 63.3 / 40.6 GHz
+     - 53.1 / 33.8 GHz
+     - 78.5 / 50.5 GHz
+   * - DFE tap settling
+     - 7.0 / 9.3 ps
+     - 8.6 / 12.3 ps
+     - 6.0 / 8.0 ps
+   * - slicer decision, 10 mV
+     - 20.7 / 22.5 ps
+     - 27.0 / 29.2 ps
+     - 16.1 / 17.4 ps
+   * - SR latch delay
+     - 7.8 / 9.7 ps
+     - 9.8 / 12.9 ps
+     - 6.1 / 7.6 ps
+   * - slicer trim range, positive
+     - +136 / +107 mV
+     - +154 / +120 mV
+     - +120 / +94 mV
+   * - clock-to-sample delay
+     - 20.3 / 22.5 ps
+     - 25.5 / 29.0 ps
+     - 16.4 / 17.9 ps
+   * - demux setup / hold margin
+     - 77.5 / 80.4, 64.9 / 58.8 ps
+     - 76.2 / 80.5, 60.3 / 51.3 ps
+     - 79.4 / 81.2, 66.8 / 62.9 ps
+   * - clock edge at the slicers
+     - 7.1 / 10.0 ps
+     - 9.3 / 13.6 ps
+     - 5.7 / 8.0 ps
+   * - lane codes, VGA, CTLE, tap
+     - 20, 13, 14 / 20, 12, 11
+     - 21, 10, 9 / 22, 10, 9
+     - 21, 15, 12 / 21, 15, 12
+   * - lane PRBS7 errors
+     - 0 of 160 / 0 of 152 bits
+     - 0 of 152 / 0 of 152 bits
+     - 0 of 160 / 0 of 160 bits
+   * - lane inner eye height
+     - 113.4 / 105.9 mV
+     - 102.6 / 107.8 mV
+     - 107.5 / 106.5 mV
+   * - lane inner eye width
+     - 0.79 / 0.79 UI
+     - 0.79 / 0.81 UI
+     - 0.81 / 0.81 UI
+   * - lane energy per bit
+     - 0.70 / 0.72 pJ/b
+     - 0.54 / 0.55 pJ/b
+     - 0.95 / 0.97 pJ/b
+   * - model against transistors, eye height
+     - 2.4 / 2.2 %
+     - 0.9 / 4.5 %
+     - 1.6 / 1.4 %
+   * - gain above / below the code found
+     - 8.8, 16.8 / 8.8, 16.8 dB
+     - 8.1, 17.6 / 7.2, 18.5 dB
+     - 7.8, 17.7 / 7.8, 17.7 dB
+   * - estimated log10 BER, model
+     - -29.6 / -34.0
+     - -30.9 / -42.7
+     - -28.8 / -33.9
+
+The slicer bench gives the largest trim step at 2x itself (section 4), and the
+trim range at 2x falls to +94 / -97 mV at ff. The margins that move most are
+the summer bandwidth and tap settling, the SR latch delay at ss (12.9 ps, over
+the plan's 12 ps), the trim range and the demux hold margin at ss. The lane
+stays error-free at every corner, because the model measures the blocks and
+finds the codes again at the doubled load.
 
 10. Open Items
 ==============

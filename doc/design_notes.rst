@@ -43,7 +43,7 @@ its cause and the fix that was taken.
    * - frontend bench
      - Two-argument vecmin and vecmax gave the first argument back.
      - ngspice's vecmin and vecmax take one vector only and ignore the second silently.
-     - Minimum and maximum are taken as (a + b -+ |a - b|) / 2.
+     - Minimum and maximum are taken as ``(a + b -+ abs(a - b)) / 2``.
    * - ctle_stage
      - At two codes the operating point converged only by the transient fallback.
      - The node between an off switch and its capacitor was held by leakage alone.
@@ -237,7 +237,7 @@ the corner named, in the CI run unless a crossing is named.
        stay saturated with low resistors.
    * - sr_latch
      - output within 12 ps at ss
-     - 13.1 ps at ss with doubled wire loads (9.8 ps at 1x), first cut
+     - 12.9 ps at ss with doubled wire loads (9.8 ps at 1x)
      - The wire on q doubles from 4 to 8 fF. A larger latch slows the decision.
    * - strongarm
      - trim range +-120 mV
