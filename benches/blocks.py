@@ -95,8 +95,7 @@ def main():
             found.update(run_model(args.corner, args.dir, changes, found))
         except (spice.SimulationError, ValueError) as error:
             failures.append(f"model: {error}")
-    for key, value in found.items():
-        print(f"{key} = {value:.6g}")
+    spice.print_figures(found)
     for line in failures:
         print(f"failed: {line}", file=sys.stderr)
     return 1 if failures else 0

@@ -117,8 +117,7 @@ def main():
                  sent=sent, start=plan.start, sample=sample, bathtub_phase=phases, bathtub_log10=rates)
     except (spice.SimulationError, ValueError) as error:
         failures.append(str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     for line in failures:
         print(f"error: {line}", file=sys.stderr)
     return 1 if failures else 0

@@ -23,8 +23,7 @@ def main():
     except spice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(found)
     return 0
 
 

@@ -269,3 +269,16 @@ def test_corner_params_with_changes():
     assert found["vdd"] == pytest.approx(0.735, abs=0)
     with pytest.raises(spice.SimulationError):
         spice.corner_params("nokit")
+
+
+def test_printed_figures_read_back_exactly(capsys):
+    found = {"eye_height_mv": 102.555, "errors": 0.0, "ber_log10": -30.9414, "clk_to_sample_ps": 2.55347e1}
+    spice.print_figures(found)
+    printed = capsys.readouterr().out
+    assert printed.splitlines()[0] == "eye_height_mv = 102.555"
+    assert spice.figures(printed) == pytest.approx(found, rel=1e-6)
+
+
+def test_printing_a_figure_that_is_no_number_fails():
+    with pytest.raises((TypeError, ValueError)):
+        spice.print_figures({"eye_height_mv": "open"})

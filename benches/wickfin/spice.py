@@ -139,6 +139,12 @@ def figures(text):
     return found
 
 
+def print_figures(found):
+    """Each figure as a 'name = number' line on stdout, the form sign-off reads."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
 def run_deck(path, corner, folder, changes=None):
     folder = prepare(folder, corner, changes)
     return figures(run(Path(path).read_text(), folder, Path(path).stem))
