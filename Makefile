@@ -8,7 +8,7 @@ RUNDIR  ?= build/run
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists channel lane blocks slicer reach plots wires2 test clean
+.PHONY: all setup netlists channel lane blocks slicer logic reach plots trace wires2 wires2-logic test clean
 
 all: netlists channel
 
@@ -41,6 +41,10 @@ lane: setup netlists channel
 slicer: setup netlists
 	$(PYTHON) benches/slicer_offset.py --corner $(CORNER) --dir $(RUNDIR)/slicer-$(CORNER)
 
+# Logic on the link model at tt, every bench case and the reset test
+logic: setup netlists channel
+	$(PYTHON) benches/logic.py --dir $(RUNDIR)/logic
+
 # Channel loss that the gain and CTLE ranges cover, on the link model
 reach: setup netlists channel
 	$(PYTHON) benches/reach.py --corner $(CORNER) --dir $(RUNDIR)/reach
@@ -50,17 +54,31 @@ plots:
 	$(PYTHON) benches/plot_eye.py $(RUNDIR)/lane-$(CORNER) --eye doc/eye_model_$(CORNER).png \
 	    --bathtub doc/bathtub_$(CORNER).png
 
+# Training trace of the logic's nominal case, from a logic run
+trace:
+	$(PYTHON) benches/plot_training.py $(RUNDIR)/logic/cases/group0/nominal.json doc/training_tt.png
+
 # Unit tests
 test: setup netlists channel
 	$(PYTHON) -m pytest -q tests
 
-# Doubled wire loads at every corner (a longer sweep, not run in CI). The
-# slicer bench prints its trim steps at 2x itself.
-wires2: setup netlists channel
+# Doubled wire loads at every corner (a longer sweep, not run in CI): blocks with the
+# logic on their model, the slicer bench and the lane at each corner, and the logic
+# bench. The corners run side by side under make -j4.
+WIRES2 := $(patsubst %,wires2-%,tt ss ff) wires2-logic
+
+wires2: $(WIRES2)
+
+wires2-logic: setup netlists channel
 	@mkdir -p $(RUNDIR)
-	for corner in tt ss ff; do \
-	    $(PYTHON) benches/blocks.py --corner $$corner --at wscale=2 --dir $(RUNDIR)/blocks-$$corner-w2 \
-	        > $(RUNDIR)/blocks-$$corner-w2.txt 2>&1; echo "blocks $$corner wscale=2 exit $$?"; \
-	    $(PYTHON) benches/lane.py --corner $$corner --at wscale=2 --dir $(RUNDIR)/lane-$$corner-w2 \
-	        > $(RUNDIR)/lane-$$corner-w2.txt 2>&1; echo "lane $$corner wscale=2 exit $$?"; \
-	done
+	$(PYTHON) benches/logic.py --at wscale=2 --dir $(RUNDIR)/logic-w2 > $(RUNDIR)/logic-w2.txt 2>&1; \
+	    echo "logic wscale=2 exit $$?"
+
+wires2-%: setup netlists channel
+	@mkdir -p $(RUNDIR)
+	$(PYTHON) benches/blocks.py --corner $* --at wscale=2 --dir $(RUNDIR)/blocks-$*-w2 \
+	    > $(RUNDIR)/blocks-$*-w2.txt 2>&1; echo "blocks $* wscale=2 exit $$?"
+	$(PYTHON) benches/slicer_offset.py --corner $* --at wscale=2 --dir $(RUNDIR)/slicer-$*-w2 \
+	    > $(RUNDIR)/slicer-$*-w2.txt 2>&1; echo "slicer $* wscale=2 exit $$?"
+	$(PYTHON) benches/lane.py --corner $* --at wscale=2 --dir $(RUNDIR)/lane-$*-w2 \
+	    > $(RUNDIR)/lane-$*-w2.txt 2>&1; echo "lane $* wscale=2 exit $$?"

@@ -11,7 +11,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent)]
 from model import link, stateye  # noqa: E402
-from wickfin import spice  # noqa: E402
+from wickfin import logic, spice  # noqa: E402
 from wickfin.receiver import measure_receiver  # noqa: E402
 
 DECKS = ["channel_ac", "frontend", "ctle", "summer", "slicer", "clk_to_sample", "demux", "model"]
@@ -59,30 +59,33 @@ def run_decks(names, corner, folder, changes):
 
 
 def run_model(corner, folder, changes, figures):
-    """The receiver measured at corner, the link model's codes on it and its error-rate estimate.
+    """The receiver measured at corner, the logic trained on its model, and the error-rate estimate at its codes.
 
     figures must hold the summer, slicer and clock-to-sample decks' figures of the same run.
     """
     receiver = measure_receiver(corner, Path(folder) / "model", changes, figures)
-    found = link.find_codes(receiver)
+    outcome = logic.train(receiver, Path(folder) / "logic")
+    codes = logic.codes_of(outcome)
+    found = link.place(receiver, link.Codes(codes["vga"], codes["ctle"], codes["tap"], codes["tap_sign"]))
     estimate = stateye.estimate(receiver, found)
     assumed = estimate.assumed
-    return {"ber_log10":                 estimate.log10_ber,
-            "ber_phase_ui":              estimate.phase,
-            "ber_noise_rms_mv":          assumed["noise_rms_v"] * 1e3,
-            "ber_circuit_noise_rms_mv":  assumed["circuit_noise_rms_v"] * 1e3,
-            "ber_jitter_rms_ps":         assumed["jitter_rms_s"] * 1e12,
-            "ber_offset_mv":             assumed["offset_v"] * 1e3,
-            "model_vga_code":            found.vga,
-            "model_ctle_code":           found.ctle,
-            "model_tap_code":            found.tap,
-            "model_tap_sign":            found.tap_sign,
-            "model_sample_ps":           found.sample * 1e12,
-            "model_aggressor1_phase_ui": found.aggressor_phases[0],
-            "model_aggressor2_phase_ui": found.aggressor_phases[1],
-            "model_main_mv":             found.figures["main_mv"],
-            "model_post_mv":             found.figures["post_mv"],
-            "model_eye_mv":              found.figures["eye_mv"]}
+    result = {"ber_log10":                 estimate.log10_ber,
+              "ber_phase_ui":              estimate.phase,
+              "ber_noise_rms_mv":          assumed["noise_rms_v"] * 1e3,
+              "ber_circuit_noise_rms_mv":  assumed["circuit_noise_rms_v"] * 1e3,
+              "ber_jitter_rms_ps":         assumed["jitter_rms_s"] * 1e12,
+              "ber_offset_mv":             assumed["offset_v"] * 1e3,
+              "logic_bits":                outcome["ui"],
+              "model_sample_ps":           found.sample * 1e12,
+              "model_aggressor1_phase_ui": found.aggressor_phases[0],
+              "model_aggressor2_phase_ui": found.aggressor_phases[1],
+              "model_main_mv":             found.figures["main_mv"],
+              "model_post_mv":             found.figures["post_mv"],
+              "model_eye_mv":              found.figures["eye_mv"]}
+    result |= {f"logic_{name}": value for name, value in codes.items()}
+    if outcome.get("settle_us") is not None:
+        result["settle_us"] = outcome["settle_us"]
+    return result
 
 
 def main():
@@ -93,7 +96,7 @@ def main():
     if "model" in names:
         try:
             found.update(run_model(args.corner, args.dir, changes, found))
-        except (spice.SimulationError, ValueError) as error:
+        except (spice.SimulationError, logic.LogicError, ValueError) as error:
             failures.append(f"model: {error}")
     spice.print_figures(found)
     for line in failures:

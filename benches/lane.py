@@ -16,7 +16,7 @@ sys.path[:0] = [str(HERE), str(HERE.parent)]
 from blocks import run_decks  # noqa: E402
 from model import channel, link, stateye  # noqa: E402
 from wickfin import codes as staging  # noqa: E402
-from wickfin import lane, measure, spice  # noqa: E402
+from wickfin import lane, logic, measure, spice  # noqa: E402
 from wickfin.receiver import build_receiver, run_model_decks  # noqa: E402
 
 UI = lane.UI
@@ -38,7 +38,8 @@ def stage(name):
 
 
 def find_codes(folder, corner, changes):
-    """Receiver measured at corner and the codes, sampling instant and aggressor phases the model finds on it."""
+    """Receiver measured at corner, the codes the logic finds on its model, and the sampling instant and
+    aggressor phases of the model at those codes."""
     # The block decks and the model decks run side by side, each on one thread.
     stage("blocks and model decks")
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -48,11 +49,12 @@ def find_codes(folder, corner, changes):
     if failures:
         raise spice.SimulationError("; ".join(failures))
 
-    stage("model")
+    stage("logic on the model")
     receiver = build_receiver(corner, model_folder, blocks, spice.corner_params(corner, changes))
-    found = link.find_codes(receiver)
-    codes = lane.Codes(vga=found.vga, ctle=found.ctle, tap=found.tap, tap_sign=found.tap_sign)
-    return receiver, found, codes
+    outcome = logic.train(receiver, folder / "logic")
+    codes = lane.Codes(**logic.codes_of(outcome))
+    found = link.place(receiver, link.Codes(codes.vga, codes.ctle, codes.tap, codes.tap_sign))
+    return receiver, found, codes, outcome
 
 
 def pulse_plan(lead):
@@ -80,14 +82,16 @@ def main():
     vdd = spice.corner_params(args.corner, changes)["vdd"]
     figures, failures = {}, []
     try:
-        receiver, found, codes = find_codes(folder, args.corner, changes)
+        receiver, found, codes, outcome = find_codes(folder, args.corner, changes)
         sample = found.sample
         above, below = staging.gain_headroom(receiver, codes.vga)
         figures |= {"clk_to_sample_ps": receiver.clk_to_sample * 1e12, "sample_delay_ps": sample * 1e12,
                     "vga_code": codes.vga, "ctle_code": codes.ctle, "tap_code": codes.tap, "tap_sign": codes.tap_sign,
+                    "trim_d0": codes.trim_d0, "trim_d1": codes.trim_d1, "trim_e0": codes.trim_e0,
+                    "trim_e1": codes.trim_e1, "logic_bits": outcome["ui"],
                     "aggressor1_phase_ui": found.aggressor_phases[0], "aggressor2_phase_ui": found.aggressor_phases[1],
                     "gain_above_db": above, "gain_below_db": below,
-                    **{f"search_{name}": value for name, value in found.figures.items()}}
+                    **{f"model_{name}": value for name, value in found.figures.items()}}
 
         # clock edge at the source so that the slicer samples at the model's eye centre
         plan = lane.Plan(ui_count=args.uis, aggressor_phases=found.aggressor_phases)
@@ -115,7 +119,7 @@ def main():
         phases, rates = stateye.estimate(receiver, found).bathtub
         np.savez(folder / "model_eye.npz", corner=args.corner, time=time, summer0=summer0, summer1=summer1,
                  sent=sent, start=plan.start, sample=sample, bathtub_phase=phases, bathtub_log10=rates)
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, logic.LogicError, ValueError) as error:
         failures.append(str(error))
     spice.print_figures(figures)
     for line in failures:

@@ -267,12 +267,14 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/run/slicer"))
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, while designing")
     parser.add_argument("--skip-map", action="store_true", help="no step map, while designing")
+    parser.add_argument("--at", default="", help="changes such as wscale=2")
     args = parser.parse_args()
 
     try:
-        params = spice.corner_params(args.corner)
+        changes = spice.parse_changes(args.at)
+        params = spice.corner_params(args.corner, changes)
         vt_sigma = float(params["vt_sigma"])
-        folder = spice.prepare(args.dir, args.corner)
+        folder = spice.prepare(args.dir, args.corner, changes)
         cells_text = (folder / "cells.spice").read_text()
         body = trim.subcircuit(cells_text, "strongarm")
         found = trim.devices(body)
@@ -309,7 +311,7 @@ def main():
             figures["trim_range_neg_mv"] = table[scale][0] * 1e3
             figures["trim_step_max_mv"] = trim.largest_step(table[scale]) * 1e3
             figures["trim_step_max_w2_mv"] = trim.largest_step(table[2.0]) * 1e3
-    except (spice.SimulationError, trim.TrimError, OSError) as error:
+    except (spice.SimulationError, trim.TrimError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

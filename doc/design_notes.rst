@@ -188,6 +188,22 @@ its cause and the fix that was taken.
      - Under sign-off every seed stopped with unknown subckt sr_latch.
      - The bench's netlist holds only the cells that the bench names, and the StrongARM's load is an SR latch.
      - The slicer bench names strongarm and sr_latch.
+   * - wickfin_logic
+     - First training on the model ended in an ADAPT time-out with the gain at code 1 and both error trims at 1.
+     - The error slicers were calibrated with the LMS target already added to their trims, so their zero codes came out 36 codes low and the target sat at the zero.
+     - No level is added to the error trims while calibration runs; a unit case forces calibration with a level set.
+   * - logic bench
+     - The PRBS31 case drove the gain to code 1 and timed out in CTLE_SWEEP.
+     - The bench wrote CTRL whole to select PRBS31, which cleared the target field.
+     - Every CTRL write in the bench reads, modifies and writes back.
+   * - ctle_sweep
+     - A channel at 34 dB of loss (model estimate 1e-6.6) passed the sweep's floor and, on its own scan, scored 108 to 155 of 256 against 156 to 221 at the 16 dB channel.
+     - The scan sees PRBS7 over 128 UI windows, whose 127 patterns do not bring out the long ISI tail that the statistical estimate sums, and the crosstalk phase moves the score by about 20.
+     - The floor stays for closed eyes and stuck streams. Reach is judged by gain headroom: ADAPT ends only when the gain settles at code 28 or lower, 3 codes (2.5 dB) under the top, which puts the logic's limit near the model's 1e-12 reach (26.9 dB at tt).
+   * - sequencer
+     - A CHECK time-out case needed about 215,000 model bits against the plan's 200,000.
+     - 16 LMS decisions at each of 16 CTLE codes, and a CHECK limit of 3,072 cycles.
+     - 12 decisions per code and a CHECK limit of 2,560 cycles (an error in the first 500 words still re-seeds and passes).
 
 2. Budgets Not Met
 ==================

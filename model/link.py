@@ -406,8 +406,8 @@ class Found:
     figures:           dict = field(default_factory=dict)
 
 
-def gain_for_target(receiver, link, ctle):
-    """Gain code whose main cursor at the lane's level is nearest MAIN_TARGET, with its eye.
+def gain_for_target(receiver, link, ctle, target=MAIN_TARGET):
+    """Gain code whose main cursor at the lane's level is nearest target, with its eye.
 
     The main cursor rises with the gain code, so the code is found by bisection and its
     neighbour below is compared with it.
@@ -423,12 +423,12 @@ def gain_for_target(receiver, link, ctle):
     low, high = GAIN_CODES[0], GAIN_CODES[-1]
     while low < high:
         middle = (low + high) // 2
-        if trial(middle)[0].main < MAIN_TARGET:
+        if trial(middle)[0].main < target:
             low = middle + 1
         else:
             high = middle
     candidates = [code for code in (low - 1, low) if code in GAIN_CODES]
-    vga = min(candidates, key=lambda code: abs(trial(code)[0].main - MAIN_TARGET))
+    vga = min(candidates, key=lambda code: abs(trial(code)[0].main - target))
     return (vga, *trial(vga))
 
 
@@ -439,38 +439,37 @@ def pick_ctle(scores):
     return max(code for code, score in scores.items() if score >= floor)
 
 
-def find_codes(receiver, start=UI, sections=channel.SECTIONS):
-    """Codes, sampling instant and aggressor phases from the model of the lane.
+@dataclass
+class Reference:
+    vga:       int
+    eye:       Eye
+    time:      np.ndarray
+    response:  np.ndarray
 
-    CTLE: the best one-tap inner eye over main cursor, each code at its own gain code.
-    VGA: main cursor nearest MAIN_TARGET with compression. Tap: h1 at the sampling instant.
-    Sample: centre of the one-tap eye. Aggressors: the start phase of the largest crosstalk peak.
+    @property
+    def score(self):
+        return self.eye.height / self.eye.main if self.eye.main > 0 else -math.inf
+
+
+def ctle_reference(receiver, target=MAIN_TARGET, sections=channel.SECTIONS, start=UI, link=None):
+    """Each CTLE code at the gain code that puts its main cursor nearest target, with its one-tap eye."""
+    link = link or pulse_link(receiver, sections, start=start)
+    return {ctle: Reference(*gain_for_target(receiver, link, ctle, target)) for ctle in CTLE_CODES}
+
+
+def place(receiver, codes, sections=channel.SECTIONS, start=UI, link=None):
+    """Sampling instant, aggressor phases and eye figures of the model at given codes, the tap held.
+
+    The sample is the centre of the one-tap eye at the codes; each aggressor starts at the phase of
+    its largest crosstalk peak on that sample.
     """
-    link = pulse_link(receiver, sections, start=start)
+    link = link or pulse_link(receiver, sections, start=start)
+    time, response = pulse(receiver, Codes(codes.vga, codes.ctle), link=link)
+    eye = one_tap_eye(receiver, time, response, codes.tap, codes.tap_sign)
 
-    # CTLE, each code at its own gain
-    trials, scores = {}, {}
-    for ctle in CTLE_CODES:
-        vga, eye, time, response = gain_for_target(receiver, link, ctle)
-        trials[ctle] = (vga, time, response)
-        scores[ctle] = eye.height / eye.main if eye.main > 0 else -math.inf
-    ctle = pick_ctle(scores)
-    vga, time, response = trials[ctle]
-
-    # The tap and the sampling instant depend on each other, so both are repeated until the tap holds.
-    adapted = one_tap_eye(receiver, time, response)
-    tap, tap_sign = adapted.tap, adapted.tap_sign
-    for _ in range(4):
-        eye = one_tap_eye(receiver, time, response, tap, tap_sign)
-        if tap_code(receiver, eye.post) == (tap, tap_sign):
-            break
-        tap, tap_sign = tap_code(receiver, eye.post)
-    codes = Codes(vga, ctle, tap, tap_sign)
-
-    # Aggressor phases at the found codes
     phases, peaks = [], []
     for source in SOURCES[1:]:
-        aggressor_time, aggressor = pulse(receiver, codes, source=source, link=link)
+        aggressor_time, aggressor = pulse(receiver, Codes(codes.vga, codes.ctle), source=source, link=link)
         phase, peak = worst_phase(aggressor_time, aggressor, start, eye.centre)
         phases.append(phase)
         peaks.append(peak)
@@ -481,9 +480,31 @@ def find_codes(receiver, start=UI, sections=channel.SECTIONS):
                "crosstalk1_mv":    peaks[0] * 1e3,
                "crosstalk2_mv":    peaks[1] * 1e3,
                "eye_crosstalk_mv": (eye.height - 2 * sum(peaks)) * 1e3,
-               "ctle_score":       scores[ctle],
+               "ctle_score":       eye.height / eye.main if eye.main > 0 else -math.inf,
                "sample_ps":        eye.centre * 1e12}
-    return Found(vga, ctle, eye.tap, eye.tap_sign, eye.centre, tuple(phases), figures)
+    return Found(codes.vga, codes.ctle, codes.tap, codes.tap_sign, eye.centre, tuple(phases), figures)
+
+
+def find_codes(receiver, start=UI, sections=channel.SECTIONS, target=MAIN_TARGET):
+    """The model's own codes: the reference for the logic's and the equaliser's reach.
+
+    CTLE: the best one-tap inner eye over main cursor, each code at its own gain code.
+    VGA: main cursor nearest target with compression. Tap: h1 at the sampling instant.
+    Sample and aggressors as place() finds them at those codes.
+    """
+    link = pulse_link(receiver, sections, start=start)
+    reference = ctle_reference(receiver, target, sections, start, link)
+    ctle = pick_ctle({code: trial.score for code, trial in reference.items()})
+    chosen = reference[ctle]
+
+    # The tap and the sampling instant depend on each other, so both are repeated until the tap holds.
+    tap, tap_sign = chosen.eye.tap, chosen.eye.tap_sign
+    for _ in range(4):
+        eye = one_tap_eye(receiver, chosen.time, chosen.response, tap, tap_sign)
+        if tap_code(receiver, eye.post) == (tap, tap_sign):
+            break
+        tap, tap_sign = tap_code(receiver, eye.post)
+    return place(receiver, Codes(chosen.vga, ctle, eye.tap, eye.tap_sign), sections, start, link)
 
 
 # ------------------------------------------------------------------------------

@@ -179,6 +179,17 @@ def test_trim_figures_in_volts_low_first():
         receiver.trim_figures(dict(FIGURES, trim_lsb_mv=4.1626))
 
 
+def test_reversed_trim_keeps_its_sign_and_a_sorted_range():
+    reversed_trim = dict(FIGURES, trim_lsb_mv=-2.0813, trim_range_pos_mv=-141.162, trim_range_neg_mv=143.311)
+    zero, lsb, (low, high) = receiver.trim_figures(reversed_trim)
+    assert lsb == pytest.approx(-2.0813e-3)
+    assert (low, high) == (pytest.approx(-0.141162), pytest.approx(0.143311))
+    with pytest.raises(MeasurementError, match="runs against"):
+        receiver.trim_figures(dict(FIGURES, trim_lsb_mv=-2.0813))
+    with pytest.raises(MeasurementError, match="one side"):
+        receiver.trim_figures(dict(FIGURES, trim_range_neg_mv=20.0))
+
+
 @pytest.mark.parametrize("name, value", [
     ("tap_lsb_mv", 1.99223e-3),
     ("tap_settle_ps", 7.1589e-12),

@@ -30,10 +30,11 @@ RANGES = {
     "clk_to_q_ps":         (5.0,     200.0),
     "clk_to_sample_ps":    (1.0,     150.0),
     "trim_zero_mv":        (-50.0,   50.0),
-    "trim_lsb_mv":         (0.2,     20.0),
-    "trim_range_pos_mv":   (10.0,    700.0),
-    "trim_range_neg_mv":   (-700.0,  -10.0),
+    "trim_lsb_mv":         (0.2,     20.0),      # magnitude
+    "trim_range_pos_mv":   (10.0,    700.0),     # magnitude, threshold at code +63
+    "trim_range_neg_mv":   (10.0,    700.0),     # magnitude, threshold at code -64
 }
+SIGNED = {"tap_lsb_mv", "trim_lsb_mv", "trim_range_pos_mv", "trim_range_neg_mv"}
 STATED = {
     "slicer_noise":        (1e-5,    0.02),      # V rms
     "tx_rj":               (1e-14,   1e-11),     # s rms
@@ -53,7 +54,7 @@ def figure(figures, name):
     except (TypeError, ValueError) as error:
         raise MeasurementError(f"figure {name} is not a number: {value!r}") from error
     low, high = RANGES[name]
-    size = abs(value) if name == "tap_lsb_mv" else value
+    size = abs(value) if name in SIGNED else value
     if not (math.isfinite(value) and low <= size <= high):
         raise MeasurementError(f"figure {name} = {value:g} lies outside {low:g} to {high:g}")
     return value
@@ -97,14 +98,23 @@ def timing_figures(figures):
 
 
 def trim_figures(figures):
-    """(slicer_zero, slicer_lsb, slicer_range) in volts from the slicer deck's threshold search."""
+    """(slicer_zero, slicer_lsb, slicer_range) in volts from the slicer deck's threshold search.
+
+    slicer_lsb keeps its measured sign, positive when a higher code raises the threshold, so that a
+    trim acting the wrong way reaches the model and the logic; slicer_range is (lowest, highest).
+    """
     zero = figure(figures, "trim_zero_mv")
     lsb = figure(figures, "trim_lsb_mv")
-    high = figure(figures, "trim_range_pos_mv")
-    low = figure(figures, "trim_range_neg_mv")
-    steps = (high - low) / lsb
+    top = figure(figures, "trim_range_pos_mv")
+    bottom = figure(figures, "trim_range_neg_mv")
+    if top * bottom >= 0:
+        raise MeasurementError(f"trim_range_pos_mv = {top:g} and trim_range_neg_mv = {bottom:g} lie on one side of zero")
+    if lsb * (top - bottom) <= 0:
+        raise MeasurementError(f"trim_lsb_mv = {lsb:g} runs against the range {bottom:g} to {top:g} mV")
+    steps = (top - bottom) / lsb
     if not 90 <= steps <= 180:
-        raise MeasurementError(f"trim range {low:g} to {high:g} mV is {steps:.3g} steps of {lsb:g} mV, not about 127")
+        raise MeasurementError(f"trim range {bottom:g} to {top:g} mV is {steps:.3g} steps of {lsb:g} mV, not about 127")
+    low, high = sorted((bottom, top))
     return zero * 1e-3, lsb * 1e-3, (low * 1e-3, high * 1e-3)
 
 
