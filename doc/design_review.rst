@@ -41,8 +41,13 @@ the plan and the specification.
      - blocks the lane in the product
      - rst_n is a slice pin that resets clk_div directly. The logic leaves
        reset through a two-flop synchroniser on clk_word.
-     - rx_slice.sp wires rst_n to clk_div. The logic and its reset test are
-       not built yet (signoff/pending).
+     - rx_slice.sp wires rst_n to clk_div. In the logic bench (bench logic,
+       row logic_reset) the bench top makes clk_word from a behavioural
+       divide-by-4 of ck0 that stops while rst_n is low: case reset_unknowns
+       counts every X or Z on every output of wickfin_logic in reset and for
+       256 clk_word cycles after it and checks that the sequencer reaches
+       OFFSET_CAL; case reset_mid_adaptation resets during the CTLE sweep and
+       trains again to READY.
    * - R3
      - Demux capture race. With every demux clock taken from ck0, the phase-0
        first level captured while its latch output was still moving at ss.
@@ -67,7 +72,11 @@ the plan and the specification.
      - One UI map (j = 0 to 7 per beat) shared by the demux, the driver of
        the logic bench, the gearbox and the lane comparison.
      - benches/demux.sp one-hot check against the map (map_errors); the lane
-       compares bits through the same map. The logic side is pending.
+       compares bits through the same map. The gearbox unit test checks every
+       bit of the map (tests/test_rtl.py), the logic bench drives the logic
+       beat by beat through it, and the lms unit test converges the tap to a
+       known h1 with an h2 beside it (tests/test_rtl_loops.py). In the logic
+       bench the nominal cases check the tap against the model's h1.
    * - R6
      - Coupling capacitors charged at t = 0. A pattern starting on a one
        stored 0.8 V across the 100 nF capacitors for the whole run.
@@ -89,8 +98,13 @@ the plan and the specification.
      - breaks the time-out requirement
      - CHECK passes only on zero errors over 65,536 bits after lock, the
        checker refuses an all-zero seed, CTLE_SWEEP sets timeout when no
-       code opens the eye.
-     - not built yet (signoff/pending)
+       code opens the eye. ADAPT ends only with the gain at code 28 or lower,
+       so a channel that needs the last 2.5 dB of gain times out there.
+     - logic bench cases beyond_reach (34.1 dB, model estimate 1e-6.6) and
+       far_beyond_reach (55.2 dB, 1e-0.9): time-out, READY never reached,
+       STATUS names the state; stuck_at_zero (stuck from CHECK on) and
+       driver_stuck (stuck from the start); prbs_check unit cases with a
+       stuck-at-zero stream
    * - R9
      - Aggressor phase. The aggressors drift only 0.02 UI over a 200 UI run,
        so their fixed start phases can miss the phase that puts peak
@@ -101,7 +115,7 @@ the plan and the specification.
        the phase that puts the most equalised crosstalk on the data sampling
        instant.
      - the lane prints aggressor1_phase_ui, aggressor2_phase_ui and the
-       crosstalk peaks (search_crosstalk1_mv, search_crosstalk2_mv);
+       crosstalk peaks (model_crosstalk1_mv, model_crosstalk2_mv);
        tests/test_model.py (worst phase with unequal peaks in either order)
 
 2. Review of the First Lane
@@ -189,3 +203,30 @@ covering row named here is a row of signoff/wickfin.toml, run by
        transistor eye.
      - row model_agreement (lane, every corner); the lane prints
        pulse_error_pct beside it; tests/test_model.py
+   * - R16
+     - A circuit fault that the model absorbs. A slip that the block
+       measurements carry into both the model and the transistors leaves the
+       agreement row unmoved, and the model's other rows are stretch rows.
+     - blocks the fault requirement
+     - The logic bench measures the blocks at tt itself, the slicer's trim
+       transfer (zero, step with its sign, range) among them, and trains the
+       logic on that model. A reversed trim then reaches the logic, whose
+       calibration walks to an end of the range and times out.
+     - fault trim_caps_swapped (every StrongARM trim capacitor on the other
+       internal node), caught by row logic_bench; tests/test_receiver_meas.py
+       keeps a reversed trim's sign
+   * - R17
+     - CTLE sweep decided by gain dither. The gain sits on either of two codes
+       1 to 1.5 dB apart when the sweep scores a code, while the top CTLE
+       codes differ by 0.4 to 0.7 dB, so a score in millivolts can prefer
+       code 12 over 15.
+     - degrades a margin, makes logic_bench flaky
+     - The score is the inner eye over the main cursor from one threshold
+       scan of the error slicers (both found by successive approximation),
+       so it does not scale with the gain. Ties within 6 of 256 go to the
+       higher code.
+     - ctle_sweep unit cases (a score that rises with the gain but not with
+       the code does not move the choice; equal scores give the higher
+       code); logic bench cases nominal, nominal_seed2 and nominal_seed3,
+       each checking that the chosen code's model eye is within 10 % of the
+       best

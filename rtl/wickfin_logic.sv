@@ -34,8 +34,8 @@ module wickfin_logic #(
     localparam logic [4:0] VGA_START = 5'd16;
     localparam logic [6:0] TAP_START = 7'd0;
 
-    // A gain that settles above this code leaves under 3 dB for drift, which puts the channel beyond
-    // reach: ADAPT then waits for its time-out.
+    // A gain that has needed more than this code since ADAPT began leaves under 3 dB for drift, which
+    // puts the channel beyond reach: ADAPT then waits for its time-out.
     localparam logic [4:0] GAIN_CEILING = 5'd28;
 
     // Reset and clocks
@@ -103,6 +103,7 @@ module wickfin_logic #(
     logic        lms_update;
     logic        settled;
     logic        adapted;
+    logic        gain_high;
     logic        prbs_locked;
     logic        prbs_error;
 
@@ -287,7 +288,17 @@ module wickfin_logic #(
         .bits       (bit_count)
     );
 
-    assign adapted = settled && (hold_vga || lms_vga <= GAIN_CEILING);
+    // Gain above the ceiling at any time since the LMS was last loaded
+    always_ff @(posedge clk_div4 or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            gain_high <= 1'b0;
+        else if (lms_load)
+            gain_high <= 1'b0;
+        else if (lms_vga > GAIN_CEILING)
+            gain_high <= 1'b1;
+    end
+
+    assign adapted = settled && (hold_vga || (!gain_high && lms_vga <= GAIN_CEILING));
 
     // Slice codes
     // Mute wins over the gain and tap overrides, because offset calibration

@@ -183,15 +183,24 @@ async def gain_tap_and_ctle(dut):
 
 @cocotb.test(timeout_time=TIME_LIMIT_US, timeout_unit="us")
 async def gain_above_the_ceiling_never_ends_adaptation(dut):
-    """ADAPT ends only on a settled loop whose gain sits at code 28 or lower, or is held by an override."""
+    """ADAPT ends only on a settled loop whose gain has stayed at code 28 or lower since the LMS was loaded, or
+    is held by an override."""
     clock = await start(dut)
     nets = Nets(dut)
-    for settled, vga, override, expected in ((1, 28, 0, 1), (1, 29, 0, 0), (1, 31, 0, 0), (0, 20, 0, 0),
-                                             (1, 5, 0, 1), (1, 31, 0b0001, 1)):
+    cases = (  # gain codes in turn, settled, override, expected
+        ((28,), 1, 0, 1), ((29,), 1, 0, 0), ((31,), 1, 0, 0), ((20,), 0, 0, 0), ((5,), 1, 0, 1),
+        ((31,), 1, 0b0001, 1), ((27, 29, 27), 1, 0, 0), ((27, 28, 27), 1, 0, 1))
+    for gains, settled, override, expected in cases:
         await write(dut, OVERRIDE, 20 << 8 | override)
-        nets.force(settled=settled, lms_vga=vga)
+        nets.force(lms_load=1, settled=0, lms_vga=gains[0])
         await FallingEdge(dut.clk_logic)
-        assert level(dut.receiver_logic.adapted) == expected, f"settled {settled}, vga {vga}, override {override}"
+        nets.force(lms_load=0)
+        for gain in gains:
+            nets.force(lms_vga=gain)
+            await FallingEdge(dut.clk_logic)
+        nets.force(settled=settled)
+        await FallingEdge(dut.clk_logic)
+        assert level(dut.receiver_logic.adapted) == expected, f"gains {gains}, settled {settled}, override {override}"
     nets.release()
     clock.stop()
 
