@@ -26,6 +26,7 @@ DECISION_AT  = "97.5p"
 EARLY_AT     = "57.5p"
 TIME_STEP    = "0.5p"
 MAXIMUM_STEP = "1p"
+RETRY_STEP   = "0.25p"
 RESOLUTION   = 0.05e-3
 SPAN         = 0.2
 CHECK_SHIFT  = 0.03
@@ -157,15 +158,15 @@ class Slicer:
         return lines
 
     def _run(self, code, differential, stop):
-        lines = self._settings(code, differential)
-        lines += [f"tran {TIME_STEP} {stop} 0 {MAXIMUM_STEP}",
-                  "let last = length(time) - 1",
-                  "let difference = v(outp)[last] - v(outn)[last]",
-                  "let finish = time[last]",
-                  'echo "difference $&difference $&finish"',
-                  "destroy all"]
-        reply = self.session.command("\n".join(lines))
-        self.runs += 1
+        try:
+            reply = self._transient(code, differential, stop, MAXIMUM_STEP)
+        except spice.SimulationError as error:
+            # A latch caught exactly at its balance point can stall the step control. That one
+            # trial is run again with a quarter of the step, and fails for good if it stalls again.
+            if "Timestep too small" not in str(error):
+                raise
+            self.session.command("destroy all")
+            reply = self._transient(code, differential, stop, RETRY_STEP)
         found = re.search(r"^difference\s+(\S+)\s+(\S+)\s*$", reply, re.M)
         if not found:
             raise spice.SimulationError(f"{self.session.name}: no output difference printed")
@@ -173,6 +174,18 @@ class Slicer:
         if abs(finish - seconds(stop)) > 1e-15:
             raise spice.SimulationError(f"{self.session.name}: transient stopped at {finish:.4g} s")
         return value
+
+    def _transient(self, code, differential, stop, maximum_step):
+        lines = self._settings(code, differential)
+        lines += [f"tran {TIME_STEP} {stop} 0 {maximum_step}",
+                  "let last = length(time) - 1",
+                  "let difference = v(outp)[last] - v(outn)[last]",
+                  "let finish = time[last]",
+                  'echo "difference $&difference $&finish"',
+                  "destroy all"]
+        reply = self.session.command("\n".join(lines))
+        self.runs += 1
+        return reply
 
     def decide(self, code, differential=0.0):
         key = (code, round(differential, 12))

@@ -21,8 +21,9 @@ and a 1:4 transistor demultiplexer. The slice delivers 8 data and 8 error bits
 at 1.5625 GHz. The design is pre-layout, every figure below comes from
 schematic netlists with 0.15 fF on every local net and the stated long-net
 loads. The front-end gain steps by 0.9 dB over 25 dB. A bit-by-bit link model
-built from the blocks' own simulations at each corner finds the codes and
-gives the error-rate estimate.
+built from the blocks' own simulations at each corner gives the error-rate
+estimate, and the SystemVerilog logic, trained beat by beat on that model,
+finds the codes that the transistor lane runs with.
 
 2. Ports
 ========
@@ -149,27 +150,27 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - transistors, lane
    * - inner eye height, data slicer input
      - >= 35 mV at ss
-     - 113.4 mV
-     - 102.6 mV
-     - 107.5 mV
+     - 112.0 mV
+     - 109.7 mV
+     - 81.8 mV
      - transistors, lane
    * - inner eye width
      - >= 0.30 UI
-     - 0.79 UI
-     - 0.79 UI
-     - 0.81 UI
+     - 0.86 UI
+     - 0.85 UI
+     - 0.84 UI
      - transistors, lane
    * - energy per bit, clock buffers included
      - <= 1.5 pJ/b at tt
      - 0.70 pJ/b
      - 0.54 pJ/b
-     - 0.95 pJ/b
+     - 0.94 pJ/b
      - transistors, lane
    * - model against transistors, inner eye height
      - <= 20 %
-     - 2.4 %
-     - 0.9 %
-     - 1.6 %
+     - 2.1 %
+     - 1.9 %
+     - 0.5 %
      - model and transistors, lane
    * - input resistance, lowest
      - >= 75 ohm
@@ -227,10 +228,34 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - slicer
    * - estimated BER, aggressors on (stretch)
      - <= 1e-12
-     - 1e-29.6
-     - 1e-30.9
-     - 1e-28.8
+     - 1e-26.5
+     - 1e-34.0
+     - 1e-19.3
      - model, blocks
+   * - DFE and gain settled after the CTLE sweep (stretch)
+     - <= 10 us
+     - 0.50 us
+     - 0.33 us
+     - 0.33 us
+     - model and logic, blocks
+   * - failed checks of the logic bench
+     - 0
+     - 0
+     -
+     -
+     - logic on the model at tt, logic
+   * - logic bench cases
+     - >= 4
+     - 13
+     -
+     -
+     - logic
+   * - outputs unknown after reset, Icarus
+     - 0
+     - 0
+     -
+     -
+     - logic
    * - channel loss at 6.25 GHz
      - >= 16 dB
      - 16.25 dB
@@ -246,8 +271,11 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
 
 The lane compares 152 to 160 PRBS7 bits, and a transistor run of that length
 proves no error rate. The error rate is an estimate of the link model at the
-stated noise and jitter of section 6. The adaptation time and the IBIS-AMI
-agreement have no figure yet (section 10).
+stated noise and jitter of section 6, at the codes that the logic found. The
+settling time is counted in model bits, from the end of the CTLE sweep to the
+end of ADAPT, in the blocks bench's training at each corner. The logic rows
+have no process corner and are listed under tt, where the logic's model is
+measured. The IBIS-AMI agreement has no figure yet (section 11).
 
 The design's own rows below are held in CI beside the specification's.
 
@@ -275,9 +303,9 @@ The design's own rows below are held in CI beside the specification's.
      - transistors, frontend
    * - gain above / below the code found
      - >= 6 dB each
-     - 8.8 / 16.8 dB
-     - 8.1 / 17.6 dB
-     - 7.8 / 17.7 dB
+     - 7.9 / 17.6 dB
+     - 7.2 / 18.5 dB
+     - 8.7 / 16.8 dB
      - transistors measured for the model, lane
    * - largest trim step, doubled wire loads
      - <= 6 mV
@@ -291,15 +319,14 @@ The design's own rows below are held in CI beside the specification's.
 
 The lane runs the whole transistor slice with the channel, pads and both
 aggressors for 220 UI, with the time step held at 2 ps or less. Before the
-transient it measures every block for the link model at that corner, and the
-model finds the codes. The CTLE code with the best one-tap eye over main
-cursor is taken, with ties within 1 % going to the higher code, so the choice
-does not depend on the gain. The gain code that brings the main cursor nearest
-75 mV at the summer output, with compression, is taken next, and the tap is
-set to the first post-cursor. Each aggressor starts at the phase, of 64 in one
-UI, that puts the most crosstalk on the data sampling instant. The bench clock
-is placed at the model's eye centre less the clock-to-sample delay measured at
-that corner.
+transient it measures every block for the link model at that corner and
+trains the logic on that model in Icarus (the logic bench's case
+train_at_corner, with no slicer offset), until the logic is READY. The lane
+applies every code that the logic holds then: gain, CTLE, tap and its sign,
+and the four trims. The bench clock is placed at the centre of the model's
+one-tap eye at those codes, less the clock-to-sample delay measured at that
+corner. Each aggressor starts at the phase, of 64 in one UI, that puts the
+most crosstalk on that sampling instant.
 
 Beside the lane transient, a pulse check runs the same slice with the clocks
 held and the tap at 0, sending one isolated one in a stream of zeros. Its
@@ -307,7 +334,8 @@ summer output is compared point by point with the model's pulse. After the
 transient the model runs the same bits, aggressors and UIs with noise off,
 and its eye is measured as the transistor eye is.
 
-The table below lists what the model chose and what the lane measured.
+The table below lists what the logic found and what the lane measured, from
+the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -316,45 +344,58 @@ The table below lists what the model chose and what the lane measured.
      - tt
      - ss
      - ff
-   * - VGA, CTLE, tap codes (tap_sign 0)
-     - 20, 13, 14
-     - 21, 10, 9
-     - 21, 15, 12
-   * - main cursor at the summer, model
-     - 78.7 mV
-     - 72.2 mV
-     - 73.5 mV
+   * - gain, CTLE, tap codes (tap_sign 0), logic on the model
+     - 21, 11, 8
+     - 22, 9, 6
+     - 20, 13, 7
+   * - trims d0, d1, e0, e1, logic on the model
+     - 1, 1, 37, 37
+     - 1, 1, 37, 37
+     - 1, 1, 36, 37
+   * - model bits until READY
+     - 151,632
+     - 149,456
+     - 149,616
+   * - main cursor / first post-cursor at the summer, model
+     - 74.9 / -22.5 mV
+     - 73.3 / -15.5 mV
+     - 58.3 / -16.2 mV
    * - aggressor start phases, model
      - 0.516, 0.516 UI
      - 0.531, 0.531 UI
-     - 0.500, 0.500 UI
+     - 0.484, 0.484 UI
    * - crosstalk peak, aggressor 1 / 2, model
-     - 14.2 / 13.6 mV
+     - 13.1 / 12.6 mV
      - 11.6 / 11.2 mV
-     - 13.5 / 13.0 mV
+     - 10.4 / 10.0 mV
    * - clock-to-sample delay, transistors
      - 20.3 ps
      - 25.5 ps
      - 16.4 ps
    * - sampling instant less transistor eye centre
      - +0.015 UI
-     - +0.015 UI
-     - +0.007 UI
+     - +0.017 UI
+     - +0.005 UI
    * - mean differential pad voltage, one PRBS7 period
      - 1.5 mV
      - 1.6 mV
      - 1.3 mV
    * - model eye height / width
-     - 110.7 mV / 0.78 UI
-     - 103.5 mV / 0.82 UI
-     - 105.8 mV / 0.81 UI
+     - 109.6 mV / 0.85 UI
+     - 107.6 mV / 0.86 UI
+     - 81.3 mV / 0.84 UI
    * - pulse check, largest difference over the transistor peak
-     - 2.6 %
+     - 2.8 %
+     - 3.2 %
      - 3.0 %
-     - 2.7 %
+
+The main cursor follows the logic's target, 36 trim steps above the error
+slicers' zero, so it scales with the trim step (2.04, 2.27 and 1.82 mV at tt,
+ss and ff). The eye at ff is the smallest for that reason, 81.8 mV on
+transistors.
 
 The eye at ss is shown in doc/eye_model_ss.png, the model's eye (blue) over the
-transistor eye (grey) on the same 184 UIs.
+transistor eye (grey) on the same 184 UIs, from the lane run at ss in CI.
 
 6. Link Model
 =============
@@ -369,7 +410,8 @@ level each block sees. The tap enters with its measured step, delay and
 settling, the slicer with its measured trim transfer, and the sampling instant
 with the measured clock-to-sample delay.
 
-The error-rate estimate convolves the ISI left after the tap, both
+The error-rate estimate is taken at the codes that the logic found on the
+model at that corner (section 7). It convolves the ISI left after the tap, both
 aggressors' crosstalk at their worst phase, Gaussian noise and Gaussian jitter
 into a statistical eye. The table below gives what it assumes at each corner.
 The circuit noise is the output noise of every block at its code, cascaded
@@ -384,13 +426,13 @@ stated figures.
      - ss
      - ff
    * - circuit noise at the summer output, rms
-     - 3.63 mV
-     - 3.14 mV
-     - 3.65 mV
+     - 3.42 mV
+     - 3.04 mV
+     - 3.48 mV
    * - total noise with 1 mV rms slicer noise
-     - 3.77 mV
-     - 3.30 mV
-     - 3.79 mV
+     - 3.57 mV
+     - 3.20 mV
+     - 3.62 mV
    * - jitter, tx_rj 0.5 ps and clk_rj 0.3 ps rms
      - 0.58 ps
      - 0.58 ps
@@ -399,14 +441,16 @@ stated figures.
      - 1.02 mV
      - 1.14 mV
      - 0.91 mV
-   * - estimated log10 BER at the best phase
-     - -29.6
-     - -30.9
-     - -28.8
+   * - estimated log10 BER at the best phase, codes of the logic
+     - -26.5
+     - -34.0
+     - -19.3
 
 The bathtub at ss is shown in doc/bathtub_ss.png. ``make reach CORNER=C``
-sweeps the host trace length on the model and lets the model find the codes
-at each length, in steps of about 2 dB of loss. The gain and CTLE ranges keep
+sweeps the host trace length on the model and lets the model's own search find
+the codes at each length (each CTLE code at the gain that brings the main
+cursor to 75 mV, the best one-tap eye over main cursor), in steps of about
+2 dB of loss. The gain and CTLE ranges keep
 the codes clear of their ends with an estimated BER of 1e-12 or better from
 4.6 dB of channel loss at 6.25 GHz (the shortest trace swept) up to the loss
 below.
@@ -427,7 +471,273 @@ below.
      - 24.8 dB
      - 26.9 dB, -11.3
 
-7. Block Margins
+The logic's own reach is set by its gain ceiling (section 7): at tt its gain
+settles at code 27 on a 26.3 dB channel and needs code 29 or more from about
+28.9 dB on, where the model's estimate is 1e-11.2, so channels the model
+estimates at 1e-12 or better are the ones the logic accepts.
+
+7. Logic
+========
+
+The logic (rtl/, top wickfin_logic) receives the slice's 8 data and 8 error
+bits per clk_word beat, brings the lane up and keeps it adapted. Its input
+rank and the 8:32 gearbox run on clk_word. A register divides clk_word by 4
+into clk_div4 (390.625 MHz), which clocks everything else and is brought out
+as clk_logic for the register bus. rst_n resets the slice's clk_div directly.
+The logic asserts its reset at once and releases it through two flops on
+clk_word, and every register is reset, so every output is known from the
+assertion of rst_n on, while clk_word is stopped. Word bit n is UI n of four
+beats, earliest first, through the beat map of section 2.
+
+Bring-up runs through the states below. Each waiting state ends in FAILED
+with timeout set and timeout_state naming it when its limit runs out, or at
+once when its own check fails. READY holds, with the LMS and the checker
+running, until reset or a restart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 53 28
+
+   * - state
+     - name
+     - action
+     - ends
+   * - 0
+     - RESET
+     - codes at reset, front end muted
+     - after 16 cycles
+   * - 1
+     - OFFSET_CAL
+     - gain code 0 (mute) and tap 0; each of the four slicers is trimmed for
+       an even split of ones and zeros by successive approximation over the
+       signed code, 256 samples a trial after 2 words of settling, and the
+       final code is compared with the code above it; the error slicers are
+       trimmed at their own zero
+     - done, or a slicer ending at code 63 or at -64 reading zeros
+       (cal_fail), or 1,024 cycles
+   * - 2
+     - CTLE_SWEEP
+     - for each CTLE code 0 to 15: sign-sign LMS for 12 decisions (48 at
+       code 0), then with the LMS frozen the error slicers scan the level at
+       which half the decided ones lie above (main) and the highest level
+       with every decided one above (inner), 4 words a trial; score =
+       256 inner / main; the scores are smoothed over neighbouring codes
+       (1, 2, 1) and the highest code within 8 of the best smoothed score
+       wins
+     - done, or a best score under 90 (no code opens the eye), or 3,840
+       cycles
+   * - 3
+     - ADAPT
+     - LMS from gain 16 and tap 0 at the chosen code
+     - both codes quiet over two windows of 8 decisions (each spanning at
+       most 2 codes, neither at an end) with the gain at code 28 or lower,
+       or 2,048 cycles
+   * - 4
+     - CHECK
+     - the PRBS checker seeds itself from the received bits (never from an
+       all-zero seed), locks after 64 clean bits, and must then see 2,048
+       clean words (65,536 bits); an error re-seeds it and restarts the count
+     - READY, or 2,560 cycles
+   * - 5
+     - READY
+     - LMS and checker running; ready is set
+     - reset or restart
+   * - 6
+     - FAILED
+     - timeout set, timeout_state names the state that ended
+     - reset or restart
+
+The LMS uses only samples decided as ones. The error slicers sit at the
+target level, 36 trim steps above their zero code (73 mV at tt). A sample
+above it votes the gain down, and votes the tap towards more correction when
+the previous decision was a one and less when it was a zero. Votes of whole
+words add up until 64 or more samples, then each code steps by one against
+the sign of its sum. The tap is kept signed, -63 to 63, and the slice gets
+its magnitude and tap_sign = 1 for a positive weight. A gain that settles
+above code 28 leaves under 2.5 dB for drift, so ADAPT waits for its time-out
+there: this sets the logic's reach (section 6).
+
+The ports of wickfin_logic are listed below. The codes go to the slice pins of
+the same names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - port
+     - dir
+     - function
+   * - clk_word
+     - in
+     - 1.5625 GHz word clock from the slice
+   * - rst_n
+     - in
+     - asynchronous reset, active low, the slice pin
+   * - data0, data1, err0, err1 [3:0]
+     - in
+     - the slice's data and error bits of one beat
+   * - clk_logic
+     - out
+     - clk_div4, 390.625 MHz, for the register bus
+   * - vga_code [4:0], ctle_code [3:0], tap [5:0], tap_sign
+     - out
+     - front-end gain, CTLE code, DFE tap and its sign
+   * - trim_d0, trim_d1, trim_e0, trim_e1 [6:0]
+     - out
+     - slicer trims, two's complement
+   * - word [31:0], word_valid
+     - out
+     - received data word, bit 0 earliest
+   * - reg_write, reg_addr [2:0], reg_wdata [31:0]
+     - in
+     - register write, sampled on the rising edge of clk_logic
+   * - reg_rdata [31:0]
+     - out
+     - the register at reg_addr, one clk_logic cycle later
+   * - ready, timeout, state [2:0]
+     - out
+     - status
+
+The registers are listed below (word addresses, reset values in brackets).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 8 74
+
+   * - addr
+     - name
+     - access
+     - fields
+   * - 0
+     - CTRL
+     - RW
+     - [0] PRBS31 checker (0: PRBS7), [1] restart (write 1, reads 0),
+       [14:8] target level in trim steps above the error slicers' zero (36)
+   * - 1
+     - OVERRIDE
+     - RW
+     - [0] gain, [1] CTLE, [2] tap, [3] trims (0); [12:8] gain code,
+       [19:16] CTLE code, [30:24] signed tap; an overridden gain or tap holds
+       its LMS loop, a CTLE override skips the sweep, a trim override skips
+       calibration
+   * - 2
+     - CODES
+     - RO
+     - [4:0] gain, [11:8] CTLE, [21:16] tap, [24] tap_sign, as applied
+   * - 3
+     - TRIMS
+     - RW
+     - read: applied trims d0 [6:0], d1 [14:8], e0 [22:16], e1 [30:24];
+       write: calibration codes used with OVERRIDE[3], the error slicers
+       still at their level above them
+   * - 4
+     - STATUS
+     - RO
+     - [2:0] state, [3] ready, [4] timeout, [7:5] timeout_state, [8]
+       cal_fail, [9] LMS settled, [10] checker locked, [15:12] chosen CTLE
+       code, [23:16] best score, [27:24] failed slicers d0, d1, e0, e1
+   * - 5
+     - ERRORS
+     - RO
+     - bit errors since the checker last locked, saturating
+   * - 6
+     - BITS
+     - RO
+     - bits compared since the checker last locked, saturating
+   * - 7
+     - LIMITS
+     - RW
+     - time-outs in units of 64 clk_logic cycles: [7:0] OFFSET_CAL (16),
+       [15:8] CTLE_SWEEP (60), [23:16] ADAPT (32), [31:24] CHECK (40)
+
+The logic bench (``signoff sim signoff/wickfin.toml logic`` or ``make
+logic``) measures the blocks at tt itself, builds the link model from them
+and drives wickfin_logic in Icarus through cocotb, one beat of the model per
+clk_word, every loop closed through the model's slicers, tap and codes. The
+bench top makes clk_word from a behavioural divide-by-4 of ck0 that stops
+while rst_n is low, as the slice's clk_div does. Each case runs at most
+200,000 model bits with fixed seeds. The table below gives every case and its
+outcome in the CI run. Slicer offsets are each slicer's own threshold offset
+(d0, d1, e0, e1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 38 20 22
+
+   * - case
+     - conditions
+     - required end
+     - outcome, model bits
+   * - nominal
+     - 16.25 dB channel, PRBS7, offsets +12, -18, +7, -25 mV
+     - READY, zero errors, CTLE eye within 10 % of the best, tap within 5 steps of h1
+     - READY, 151,632 bits; gain 19, CTLE 13 (93 % of the best model eye), tap 9
+   * - nominal_seed2
+     - as nominal, offsets -21, +9, +16, -4 mV, other noise seed
+     - as nominal
+     - READY, 156,624 bits; 19, 13 (93 %), 13
+   * - nominal_seed3
+     - as nominal, offsets +3, +24, -13, +19 mV, other noise seed
+     - as nominal
+     - READY, 149,488 bits; 22, 11 (98 %), 7
+   * - prbs31
+     - PRBS31 sent and checked
+     - READY, zero errors
+     - READY, 154,064 bits; 22, 9, 7
+   * - offset_beyond_trim
+     - error slicer e1 offset +180 mV, beyond the trim range
+     - time-out in OFFSET_CAL naming e1
+     - FAILED in OFFSET_CAL, e1 named, 6,256 bits
+   * - beyond_reach
+     - host trace 0.60 m, 34.1 dB, model estimate 1e-6.6
+     - time-out, never READY
+     - FAILED in ADAPT (gain 31), 148,848 bits
+   * - far_beyond_reach
+     - host trace 1.00 m, 55.2 dB, model estimate 1e-0.9
+     - time-out, never READY
+     - FAILED in ADAPT (gain 30), 131,184 bits
+   * - driver_stuck
+     - driver stuck at zero from the start
+     - time-out in CTLE_SWEEP
+     - FAILED in CTLE_SWEEP (no ones, score 0), 129,168 bits
+   * - stuck_at_zero
+     - slice outputs stuck at zero from CHECK on
+     - time-out in CHECK
+     - FAILED in CHECK (the checker never seeds), 165,904 bits
+   * - prbs_mismatch
+     - PRBS31 sent, PRBS7 checked
+     - time-out in CHECK
+     - FAILED in CHECK, 170,448 bits
+   * - reset_mid_adaptation
+     - rst_n low for 20 ns during the CTLE sweep
+     - all outputs known and at reset in reset, then READY
+     - READY, 170,352 bits
+   * - register_override
+     - CTLE code 11 written to OVERRIDE before training, then gain held at
+       READY
+     - sweep skipped, READY with code 11, codes and trims read back
+     - READY, 82,288 bits
+   * - reset_unknowns
+     - rst_n low with clk_word stopped, then 256 clk_word cycles
+     - no X or Z on any output, OFFSET_CAL reached
+     - 0 unknown bits in 264 samples, OFFSET_CAL reached
+
+The nominal case's codes over time are shown in doc/training_tt.png, from the
+logic bench of the CI run: calibration, the sweep of the 16 CTLE codes with
+the error slicers' threshold scans, ADAPT and CHECK. The gain rails at code 31
+at the lowest CTLE codes, whose DC gain is lowest, and the tap crosses from
+positive to negative as the CTLE boost rises. The settling time of the stretch
+row is counted in the blocks bench, on the training at each corner: 0.50,
+0.33 and 0.33 us at tt, ss and ff (model, bits of the model).
+
+The logic's unit benches (tests/test_rtl.py and tests/test_rtl_loops.py, run
+by ``make test``) check the gearbox bit by bit against the beat map, the PRBS
+checker counting exactly the errors put into a known stream and refusing an
+all-zero seed, calibration, the LMS signs and convergence, the sweep's
+choice and ties, each time-out of the sequencer with short limits, the
+register map, lint by Verilator and synthesis by Yosys.
+
+8. Block Margins
 ================
 
 The figures below come from the block decks on transistors (``make blocks
@@ -529,7 +839,7 @@ square root of its fin count times fingers. The last two rows and the summer
 common mode at ss and ff miss the plan's budgets. They are not rows of the
 specification, and the design notes give their causes.
 
-8. Crossed Corners
+9. Crossed Corners
 ==================
 
 Each block deck was run once outside CI at the crossings that the
@@ -571,8 +881,8 @@ slow devices and low resistors, and the summer's tap full scale falls to
 117.6 mV (fast hot crossing) and 101.1 mV (slow devices with low resistors)
 against 120 mV. The lane's taps use codes 9 to 14 (about 19 to 29 mV).
 
-9. Doubled Wire Loads
-=====================
+10. Doubled Wire Loads
+======================
 
 Nothing analog is drawn, so every wire load is doubled in place of a layout
 (``make wires2``). The table below gives each margin at 1x from the CI run and
@@ -673,12 +983,10 @@ the plan's 12 ps), the trim range and the demux hold margin at ss. The lane
 stays error-free at every corner, because the model measures the blocks and
 finds the codes again at the doubled load.
 
-10. Open Items
+11. Open Items
 ==============
 
 The specification's parts below are not built yet, and signoff/pending lists
-them with every row that they leave unmet: the SystemVerilog logic with its
-cocotb bench, reset test and OpenROAD flow, the adaptation time on the model,
-the IBIS-AMI view, and the faults that need the logic or its layout. The
-lane's codes come from the link model's own search until the logic finds them
-on the model.
+them with every row that they leave unmet: the logic's OpenROAD flow with its
+slack and routing rows, the fault in the logic's layout, and the IBIS-AMI view
+with its agreement row.

@@ -200,6 +200,14 @@ its cause and the fix that was taken.
      - A channel at 34 dB of loss (model estimate 1e-6.6) passed the sweep's floor and, on its own scan, scored 108 to 155 of 256 against 156 to 221 at the 16 dB channel.
      - The scan sees PRBS7 over 128 UI windows, whose 127 patterns do not bring out the long ISI tail that the statistical estimate sums, and the crosstalk phase moves the score by about 20.
      - The floor stays for closed eyes and stuck streams. Reach is judged by gain headroom: ADAPT ends only when the gain settles at code 28 or lower, 3 codes (2.5 dB) under the top, which puts the logic's limit near the model's 1e-12 reach (26.9 dB at tt).
+   * - wickfin_logic
+     - At doubled wire loads the 34 dB channel reached READY, its gain at code 30 in READY.
+     - The gain ceiling was read only at the decision that ended ADAPT, and the sign-sign gain dithers over 27 to 30 there.
+     - ADAPT ends only if the gain has stayed at code 28 or lower since the LMS was loaded.
+   * - ctle_sweep
+     - After a change that moved the bench's start by half a clk_logic cycle, one nominal seed chose CTLE code 8, whose model eye is 88 % of the best.
+     - From code 7 to 15 the scores lie within about 20 of each other, and one code's score moves by 15 to 20 with noise and the aggressors' phase, so the best single score lands anywhere on that plateau.
+     - The scores are smoothed over neighbouring codes (1, 2, 1) before the choice, and the tie is 8 of 256. The nominal seeds choose codes whose model eyes are 93 to 98 % of the best at tt, 95 to 97 % at ss and 90 to 100 % at ff.
    * - sequencer
      - A CHECK time-out case needed about 215,000 model bits against the plan's 200,000.
      - 16 LMS decisions at each of 16 CTLE codes, and a CHECK limit of 3,072 cycles.

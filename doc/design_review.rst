@@ -223,8 +223,10 @@ covering row named here is a row of signoff/wickfin.toml, run by
      - degrades a margin, makes logic_bench flaky
      - The score is the inner eye over the main cursor from one threshold
        scan of the error slicers (both found by successive approximation),
-       so it does not scale with the gain. Ties within 6 of 256 go to the
-       higher code.
+       so it does not scale with the gain. The scores are smoothed over
+       neighbouring codes, since the scan noise on one code is as large as
+       the difference between the good codes, and ties within 8 of 256 go
+       to the higher code.
      - ctle_sweep unit cases (a score that rises with the gain but not with
        the code does not move the choice; equal scores give the higher
        code); logic bench cases nominal, nominal_seed2 and nominal_seed3,

@@ -1,12 +1,14 @@
 // -----------------------------------------------------------------------------
 // ctle_sweep.sv            CTLE code search by inner eye over main cursor
 // -----------------------------------------------------------------------------
-module ctle_sweep #(
+module ctle_sweep
+    import wickfin_pkg::*;
+#(
     parameter int ADAPT_FIRST = 48,
     parameter int ADAPT_STEPS = 12,
     parameter int DWELL_WORDS = 4,
     parameter int SKIP_WORDS  = 2,
-    parameter int TIE         = 6,
+    parameter int TIE         = 8,
     parameter int FLOOR       = 90
 ) (
     input  logic        clk,
@@ -37,14 +39,6 @@ module ctle_sweep #(
     localparam logic [2:0] DIVIDE     = 3'd3;
     localparam logic [2:0] CHOOSE     = 3'd4;
 
-    function automatic logic [5:0] popcount32(input logic [31:0] bits);
-        logic [5:0] count;
-        count = 6'd0;
-        for (int i = 0; i < 32; i++)
-            count = count + {5'd0, bits[i]};
-        return count;
-    endfunction
-
     logic [2:0]             state;
     logic [3:0]             code;
     logic [7:0]             steps;
@@ -61,6 +55,7 @@ module ctle_sweep #(
     logic [7:0]             best;
     logic [3:0]             chosen;
     logic [3:0]             pick;
+    logic                   ranking;
 
     // Threshold trial
     logic [COUNT_BITS-1:0]  ones_total, hits_total;
@@ -104,10 +99,23 @@ module ctle_sweep #(
             score = quotient_next;
     end
 
-    // Highest code within TIE of the best
-    logic in_tie;
+    // Scores are smoothed over neighbouring codes, (s[c-1] + 2 s[c] + s[c+1]) / 4 with the end codes
+    // repeated, because the scan noise on one code is as large as the difference between good codes.
+    // The first pass finds the best smoothed score, the second the highest code within TIE of it.
+    logic [3:0] below, above;
+    logic [7:0] smoothed;
+    logic       in_tie;
 
-    assign in_tie = {2'b0, scores[pick]} + 10'(TIE) >= {2'b0, best};
+    // Its two low bits fall to the divide by 4
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [9:0] smooth_sum;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign below      = (pick == 4'd0)  ? pick : pick - 4'd1;
+    assign above      = (pick == 4'd15) ? pick : pick + 4'd1;
+    assign smooth_sum = {2'b0, scores[below]} + {1'b0, scores[pick], 1'b0} + {2'b0, scores[above]};
+    assign smoothed   = smooth_sum[9:2];
+    assign in_tie     = {2'b0, smoothed} + 10'(TIE) >= {2'b0, best};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -129,6 +137,7 @@ module ctle_sweep #(
             best        <= 8'd0;
             chosen      <= 4'd0;
             pick        <= 4'd0;
+            ranking     <= 1'b0;
             done        <= 1'b0;
             fail        <= 1'b0;
             best_score  <= 8'd0;
@@ -195,11 +204,10 @@ module ctle_sweep #(
                     divide_step <= divide_step + 3'd1;
                     if (divide_step == 3'd7) begin
                         scores[code] <= score;
-                        if (score > best)
-                            best <= score;
                         if (code == 4'd15) begin
-                            state <= CHOOSE;
-                            pick  <= 4'd0;
+                            state   <= CHOOSE;
+                            pick    <= 4'd0;
+                            ranking <= 1'b0;
                         end else begin
                             state <= ADAPT;
                             code  <= code + 4'd1;
@@ -210,15 +218,22 @@ module ctle_sweep #(
 
                 CHOOSE: begin
                     pick <= pick + 4'd1;
-                    if (in_tie)
-                        chosen <= pick;
-                    if (pick == 4'd15) begin
-                        state      <= IDLE;
-                        code       <= in_tie ? pick : chosen;
-                        best_code  <= in_tie ? pick : chosen;
-                        best_score <= best;
-                        fail       <= best < 8'(FLOOR);
-                        done       <= 1'b1;
+                    if (!ranking) begin
+                        if (smoothed > best)
+                            best <= smoothed;
+                        if (pick == 4'd15)
+                            ranking <= 1'b1;
+                    end else begin
+                        if (in_tie)
+                            chosen <= pick;
+                        if (pick == 4'd15) begin
+                            state      <= IDLE;
+                            code       <= in_tie ? pick : chosen;
+                            best_code  <= in_tie ? pick : chosen;
+                            best_score <= best;
+                            fail       <= best < 8'(FLOOR);
+                            done       <= 1'b1;
+                        end
                     end
                 end
 

@@ -1,7 +1,9 @@
 // -----------------------------------------------------------------------------
 // lms.sv                   sign-sign LMS on front-end gain and DFE tap
 // -----------------------------------------------------------------------------
-module lms (
+module lms
+    import wickfin_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
@@ -31,14 +33,6 @@ module lms (
 
     // A quiet window may span two steps (three codes). With two words of latency between a step and its effect, a
     // loop at rest still swings one code either side of its mean.
-
-    function automatic logic [5:0] popcount32(input logic [31:0] bits);
-        logic [5:0] count;
-        count = 6'd0;
-        for (int i = 0; i < 32; i++)
-            count = count + {5'd0, bits[i]};
-        return count;
-    endfunction
 
     // Signed tap weight
     logic signed [6:0] w;

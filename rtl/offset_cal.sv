@@ -1,7 +1,9 @@
 // -----------------------------------------------------------------------------
 // offset_cal.sv            slicer offset trim search, four slicers at once
 // -----------------------------------------------------------------------------
-module offset_cal (
+module offset_cal
+    import wickfin_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -29,14 +31,6 @@ module offset_cal (
     localparam logic [1:0]  SEARCH      = 2'd1;
     localparam logic [1:0]  CHECK_LOW   = 2'd2;
     localparam logic [1:0]  CHECK_HIGH  = 2'd3;
-
-    function automatic logic [4:0] popcount16(input logic [15:0] bits);
-        logic [4:0] total;
-        total = 5'd0;
-        for (int i = 0; i < 16; i++)
-            total = total + {4'd0, bits[i]};
-        return total;
-    endfunction
 
     function automatic logic [8:0] distance(input logic [8:0] ones);
         return (ones >= HALF) ? ones - HALF : HALF - ones;

@@ -1,7 +1,9 @@
 // -----------------------------------------------------------------------------
 // prbs_check.sv            self-seeding PRBS7 and PRBS31 checker
 // -----------------------------------------------------------------------------
-module prbs_check (
+module prbs_check
+    import wickfin_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
@@ -35,12 +37,6 @@ module prbs_check (
         return stream[62:31];
     endfunction
 
-    function automatic logic [5:0] count_ones(input logic [31:0] value);
-        count_ones = 6'd0;
-        for (int n = 0; n < 32; n++)
-            count_ones = count_ones + {5'd0, value[n]};
-    endfunction
-
     function automatic logic [31:0] add_saturating(input logic [31:0] total, input logic [5:0] step);
         logic [32:0] sum;
         sum = {1'b0, total} + {27'd0, step};
@@ -50,7 +46,7 @@ module prbs_check (
     // Comparison
     assign expected   = next_word(history, long_mode);
     assign mismatch   = word ^ expected;
-    assign wrong_bits = count_ones(mismatch);
+    assign wrong_bits = popcount32(mismatch);
     assign seed_zero  = prbs31 ? (word[31:1] == 31'd0) : (word[31:25] == 7'd0);
 
     // Seed, lock and count

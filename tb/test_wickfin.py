@@ -2,7 +2,6 @@
 # test_wickfin.py          wickfin_logic trained on the link model
 # ------------------------------------------------------------------------------
 import json
-import math
 import os
 import pickle
 import sys
@@ -16,11 +15,13 @@ from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [path for path in (str(ROOT), str(ROOT / "benches")) if path not in sys.path]
 from model import bitlink, channel, link, reach  # noqa: E402
+from logic_bus import (ADAPT, BITS, CHECK, CK0_PS, CODES, CTLE_SWEEP, CTRL, ERRORS, FAILED,  # noqa: E402
+                       OFFSET_CAL, OVERRIDE, READY, RESET, STATES, STATUS, TRIMS, level, read, signed, start,
+                       unknown_bits, write)
 
 # ------------------------------------------------------------------------------
 # Slice and logic constants
 # ------------------------------------------------------------------------------
-CK0_PS            = 160                 # 6.25 GHz half-rate clock
 UI_BEAT           = 8
 TAP_SIGN_SUBTRACT = 1
 MAX_BITS          = 200_000             # longest case
@@ -32,13 +33,6 @@ TRIM_SLACK        = 1.0                 # codes
 TAP_SLACK         = 5.0                 # tap LSBs, sign-sign dither and its bias under crosstalk
 SKIPPED_UI        = 64                  # a skipped state lasts one clk_logic cycle
 
-RESET, OFFSET_CAL, CTLE_SWEEP, ADAPT, CHECK, READY, FAILED = range(7)
-STATES = ("RESET", "OFFSET_CAL", "CTLE_SWEEP", "ADAPT", "CHECK", "READY", "FAILED")
-
-CTRL, OVERRIDE, CODES, TRIMS, STATUS, ERRORS, BITS, LIMITS = range(8)
-
-OUTPUTS = ("clk_logic", "vga_code", "ctle_code", "tap", "tap_sign", "trim_d0", "trim_d1", "trim_e0", "trim_e1",
-           "word", "word_valid", "reg_rdata", "ready", "timeout", "state")
 TRIM_PINS = ("trim_d0", "trim_d1", "trim_e0", "trim_e1")
 
 
@@ -97,22 +91,6 @@ def sections_of(case):
     return channel.SECTIONS if case.host is None else reach.with_host_trace(case.host)
 
 
-def signed(value, width):
-    return value - (1 << width) if value >> (width - 1) else value
-
-
-def level(handle):
-    """Integer value of a signal; an X or Z bit raises."""
-    value = handle.value
-    if not value.is_resolvable:
-        raise AssertionError(f"{handle._path} is {value}")
-    return int(value)
-
-
-def unknown_bits(handle):
-    return sum(1 for bit in str(handle.value) if bit not in "01")
-
-
 # ------------------------------------------------------------------------------
 # Slice on the link model
 # ------------------------------------------------------------------------------
@@ -168,37 +146,6 @@ class Slice:
             dut.err1.value = err1
             if state in (READY, FAILED) or self.model.ui >= MAX_BITS:
                 self.done.set()
-
-
-# ------------------------------------------------------------------------------
-# Register bus
-# ------------------------------------------------------------------------------
-async def write(dut, address, value):
-    await FallingEdge(dut.clk_logic)
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = value
-    dut.reg_write.value = 1
-    await FallingEdge(dut.clk_logic)
-    dut.reg_write.value = 0
-
-
-async def read(dut, address):
-    await FallingEdge(dut.clk_logic)
-    dut.reg_addr.value = address
-    await RisingEdge(dut.clk_logic)
-    await FallingEdge(dut.clk_logic)
-    return level(dut.reg_rdata)
-
-
-async def start(dut):
-    """Clocks running, reset asserted for 4 ns with clk_word stopped, bus idle."""
-    for name in ("data0", "data1", "err0", "err1", "reg_write", "reg_addr", "reg_wdata"):
-        getattr(dut, name).value = 0
-    dut.rst_n.value = 0
-    Clock(dut.ck0, CK0_PS, unit="ps").start()
-    await Timer(4, unit="ns")
-    dut.rst_n.value = 1
-    await RisingEdge(dut.clk_logic)
 
 
 # ------------------------------------------------------------------------------
@@ -408,7 +355,7 @@ async def reset_mid_adaptation(dut):
             await RisingEdge(dut.clk_logic)
         dut.rst_n.value = 0
         await Timer(20, unit="ns")
-        seen["unknown"] = sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+        seen["unknown"] = unknown_bits(dut)
         seen["state"] = level(dut.state)
         seen["codes"] = (level(dut.vga_code), level(dut.tap))
         slice_.trace = Trace()
@@ -461,14 +408,14 @@ async def reset_unknowns(dut):
     samples = 0
     for _ in range(8):
         await Timer(500, unit="ps")
-        unknown += sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+        unknown += unknown_bits(dut)
         samples += 1
     stopped = str(dut.clk_word.value) == "0"
     dut.rst_n.value = 1
     reached = False
     for _ in range(256):
         await RisingEdge(dut.clk_word)
-        unknown += sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+        unknown += unknown_bits(dut)
         samples += 1
         reached |= str(dut.state.value) == format(OFFSET_CAL, "03b")
     (results_folder() / "reset_unknowns.json").write_text(json.dumps(

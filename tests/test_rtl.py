@@ -11,6 +11,7 @@ from cocotb_tools.runner import get_results, get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
+PACKAGE = RTL / "wickfin_pkg.sv"
 TB = ROOT / "tb"
 UNITS = TB / "units"
 TOP = "wickfin_logic"
@@ -31,7 +32,7 @@ def require(*tools):
 
 
 def sources():
-    files = sorted(RTL.glob("*.sv"))
+    files = sorted(RTL.glob("*.sv"), key=lambda path: (path != PACKAGE, path.name))
     if not any(path.stem == TOP for path in files):
         pytest.fail(f"no {TOP}.sv in {RTL}")
     return files
@@ -41,7 +42,7 @@ def run_unit(tmp_path, module, toplevel=None, files=None):
     """Build a module of rtl/ (alone unless files are given) and run its cocotb cases from tb/units."""
     require("iverilog", "vvp")
     toplevel = toplevel or module
-    files = files or [RTL / f"{module}.sv"]
+    files = files or [PACKAGE, RTL / f"{module}.sv"]
     cases = UNITS / f"test_{module}.py"
     for path in (*files, cases):
         if not path.is_file():

@@ -10,6 +10,7 @@ from cocotb_tools.runner import get_results, get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
+PACKAGE = RTL / "wickfin_pkg.sv"
 UNITS = ROOT / "tb" / "units"
 
 # The runner hands this sys.path to the simulator's Python as PYTHONPATH
@@ -31,7 +32,7 @@ def run_loop(tmp_path, module):
             pytest.fail(f"missing file: {path}")
 
     runner = get_runner("icarus")
-    runner.build(sources=[source], hdl_toplevel=module, build_args=["-g2012"], build_dir=tmp_path / "build",
+    runner.build(sources=[PACKAGE, source], hdl_toplevel=module, build_args=["-g2012"], build_dir=tmp_path / "build",
                  timescale=("1ps", "1ps"), always=True)
     results = runner.test(test_module=f"test_{module}", hdl_toplevel=module, build_dir=tmp_path / "build",
                           test_dir=tmp_path / "test")

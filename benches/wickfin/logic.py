@@ -18,6 +18,7 @@ TOP    = "tb_top"
 MODULE = "test_wickfin"
 TRAIN  = "train_at_corner"
 RESET  = "reset_unknowns"
+PACKAGE = "wickfin_pkg"
 
 for path in (str(TB), str(ROOT), str(ROOT / "benches")):
     if path not in sys.path:
@@ -29,7 +30,8 @@ class LogicError(RuntimeError):
 
 
 def sources():
-    rtl = sorted(RTL.glob("*.sv"))
+    # the package ahead of the modules that import it
+    rtl = sorted(RTL.glob("*.sv"), key=lambda path: (path.stem != PACKAGE, path.name))
     if not rtl:
         raise LogicError("rtl/ holds no SystemVerilog")
     bench = [TB / "slice_clocks.sv", TB / "tb_top.sv"]

@@ -10,6 +10,7 @@ from loop_slices import CodeEye, Latency, bring_up
 
 ADAPT_FIRST = 48
 ADAPT_STEPS = 12
+TIE         = 8
 UPDATE_EVERY = 4
 LIMIT_CYCLES = 6000
 
@@ -71,8 +72,13 @@ async def sweep(dut, eye, gap=0.0, seed=3):
     return result
 
 
-def expected(eye, tie=6):
-    scores = [eye.score(code) for code in range(16)]
+def smoothed(scores):
+    """(s[c-1] + 2 s[c] + s[c+1]) // 4, the end codes repeated."""
+    return [(scores[max(code - 1, 0)] + 2 * scores[code] + scores[min(code + 1, 15)]) // 4 for code in range(16)]
+
+
+def expected(eye, tie=TIE):
+    scores = smoothed([eye.score(code) for code in range(16)])
     best = max(scores)
     chosen = max(code for code in range(16) if scores[code] >= best - tie)
     return chosen, best
@@ -92,10 +98,11 @@ RISE_AND_FALL = [10, 12, 14, 16, 18, 20, 22, 24, 26, 30, 24, 20, 16, 12, 8, 4]
 @cocotb.test()
 async def picks_the_best_score_in_either_order(dut):
     await start(dut)
-    for eyes, best_code in ((flat_eyes(RISE_AND_FALL), 9), (flat_eyes(RISE_AND_FALL[::-1]), 6)):
+    # Reversed, the peak's higher neighbour comes within TIE after smoothing
+    for eyes, best_code in ((flat_eyes(RISE_AND_FALL), 9), (flat_eyes(RISE_AND_FALL[::-1]), 7)):
         eye = CodeEye(eyes, seed=best_code)
         result = await sweep(dut, eye)
-        assert (result["code"], result["score"]) == expected(eye) == (best_code, 192)
+        assert (result["code"], result["score"]) == expected(eye) == (best_code, 175)
         assert result["ctle"] == best_code and result["fail"] == 0 and result["busy"] == 0
         assert result["order"] == list(range(16))
         assert result["decisions"] == {code: ADAPT_STEPS if code else ADAPT_FIRST for code in range(16)}
@@ -104,7 +111,7 @@ async def picks_the_best_score_in_either_order(dut):
 @cocotb.test()
 async def best_at_either_end_of_the_range(dut):
     await start(dut)
-    rising = [8 + code for code in range(16)]
+    rising = [8 + 2 * code for code in range(16)]
     for inner, best_code in ((rising, 15), (rising[::-1], 0)):
         eye = CodeEye(flat_eyes(inner), seed=best_code)
         result = await sweep(dut, eye)
@@ -118,21 +125,22 @@ async def equal_scores_take_the_higher_code(dut):
     inner = [10] * 16
     inner[5] = inner[11] = 30
     eye = CodeEye(flat_eyes(inner), seed=2)
+    assert smoothed([eye.score(code) for code in range(16)])[5::6] == [128, 128]
     result = await sweep(dut, eye)
-    assert (result["code"], result["score"]) == (11, 192)
+    assert (result["code"], result["score"]) == (11, 128)
 
 
 @cocotb.test()
 async def scores_within_tie_take_the_higher_code(dut):
     await start(dut)
-    eyes = flat_eyes([10] * 16)
-    eyes[9] = (40, 30)     # 192, the best
-    eyes[12] = (37, 27)    # 186, the best less TIE
-    eyes[13] = (40, 29)    # 185, one under
-    eye = CodeEye(eyes, seed=4)
-    assert [eye.score(code) for code in (9, 12, 13)] == [192, 186, 185]
-    result = await sweep(dut, eye)
-    assert (result["code"], result["score"]) == (12, 192)
+    for plateau, score, chosen in (((32, 23), 184, 13), ((39, 28), 183, 9)):
+        eyes = flat_eyes([10] * 16)
+        eyes[8:11] = [(40, 30)] * 3         # 192, the best
+        eyes[12:15] = [plateau] * 3         # the best less TIE, then one under
+        eye = CodeEye(eyes, seed=4)
+        assert smoothed([eye.score(code) for code in range(16)])[9::4] == [192, score]
+        result = await sweep(dut, eye)
+        assert (result["code"], result["score"]) == (chosen, 192)
 
 
 @cocotb.test()
@@ -141,7 +149,7 @@ async def gain_does_not_move_the_choice(dut):
     inner = [6, 8, 10, 12, 14, 15, 16, 17, 18, 21, 18, 17, 16, 15, 14, 12]
     eyes = flat_eyes(inner, main=30)
     plain = await sweep(dut, CodeEye(eyes, seed=5))
-    assert (plain["code"], plain["score"]) == (9, 179)
+    assert (plain["code"], plain["score"]) == expected(CodeEye(eyes)) == (9, 166)
 
     # Twice the gain above code 9 doubles the inner eye there, past that of code 9, but not the score
     gains = [1] * 10 + [2] * 6
@@ -153,7 +161,7 @@ async def gain_does_not_move_the_choice(dut):
     # Gain dither between two codes of the front end at every code
     gains = [random.Random(7).choice((1, 2)) for _ in range(16)]
     result = await sweep(dut, CodeEye(eyes, gains=gains, seed=8))
-    assert (result["code"], result["score"]) == (9, 179)
+    assert (result["code"], result["score"]) == (9, 166)
 
 
 @cocotb.test()
@@ -161,7 +169,7 @@ async def gaps_in_the_words_are_not_counted(dut):
     await start(dut)
     eye = CodeEye(flat_eyes(RISE_AND_FALL), seed=9)
     result = await sweep(dut, eye, gap=0.3)
-    assert (result["code"], result["score"]) == (9, 192)
+    assert (result["code"], result["score"]) == expected(eye)
 
 
 # ------------------------------------------------------------------------------
@@ -177,9 +185,9 @@ async def scores_under_the_floor_fail(dut):
     assert (result["fail"], result["score"]) == (1, 89)
 
     eyes = [(63, 22)] * 16
-    eyes[4] = (54, 19)
+    eyes[3:6] = [(54, 19)] * 3
     eye = CodeEye(eyes, seed=11)
-    assert eye.score(4) == 90
+    assert eye.score(4) == 90 and smoothed([eye.score(code) for code in range(16)])[4] == 90
     result = await sweep(dut, eye)
     assert (result["fail"], result["score"]) == (0, 90)
 

@@ -1,35 +1,26 @@
 # ------------------------------------------------------------------------------
 # test_wickfin_logic.py    top: reset, code multiplexers and register words
 # ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.handle import Force, Release
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from logic_bus import (BITS, CK0_PS, CODES, CTRL, ERRORS, INPUTS, LIMITS, OFFSET_CAL, OUTPUTS,  # noqa: E402
+                       OVERRIDE, RESET, STATUS, TRIMS, level, read, signed, start, write)
+from logic_bus import unknown_bits as unknown_outputs  # noqa: E402
+
 TIME_LIMIT_US = 50
-CK0_PS        = 160
 TARGET_RESET  = 36
 RESET_CYCLES  = 16
-CTRL, OVERRIDE, CODES, TRIMS, STATUS, ERRORS, BITS, LIMITS = range(8)
-RESET, OFFSET_CAL = 0, 1
-
-OUTPUTS = ("clk_word", "clk_logic", "vga_code", "ctle_code", "tap", "tap_sign", "trim_d0", "trim_d1", "trim_e0",
-           "trim_e1", "word", "word_valid", "reg_rdata", "ready", "timeout", "state")
-INPUTS = ("data0", "data1", "err0", "err1", "reg_write", "reg_addr", "reg_wdata")
-
-
-def level(handle):
-    value = handle.value
-    assert value.is_resolvable, f"{handle._path} is {value}"
-    return int(value)
 
 
 def unknown_bits(dut):
-    return sum(1 for name in OUTPUTS for bit in str(getattr(dut, name).value) if bit not in "01")
-
-
-def signed(value, width=7):
-    return value - (1 << width) if value >> (width - 1) else value
+    return unknown_outputs(dut, ("clk_word", *OUTPUTS))
 
 
 def code(value, width=7):
@@ -38,33 +29,6 @@ def code(value, width=7):
 
 def clamp(value):
     return max(-64, min(63, value))
-
-
-async def start(dut):
-    """ck0 running, reset held 4 ns with clk_word stopped, then released; returns at a clk_logic falling edge."""
-    for name in INPUTS:
-        getattr(dut, name).value = 0
-    dut.rst_n.value = 0
-    clock = Clock(dut.ck0, CK0_PS, unit="ps")
-    clock.start()
-    await Timer(4, unit="ns")
-    dut.rst_n.value = 1
-    await FallingEdge(dut.clk_logic)
-    return clock
-
-
-async def write(dut, address, value):
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = value
-    dut.reg_write.value = 1
-    await FallingEdge(dut.clk_logic)
-    dut.reg_write.value = 0
-
-
-async def read(dut, address):
-    dut.reg_addr.value = address
-    await FallingEdge(dut.clk_logic)
-    return level(dut.reg_rdata)
 
 
 class Nets:

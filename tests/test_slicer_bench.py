@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# test_slicer_bench.py     slicer bench retry of a stalled trial
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
+import slicer_offset  # noqa: E402
+from wickfin import spice  # noqa: E402
+
+
+class Session:
+    """Answers tran commands in turn: a stall raises as the real session does, a number is the difference."""
+
+    name = "fake"
+
+    def __init__(self, answers):
+        self.answers = list(answers)
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if not text.strip().endswith("destroy all") or "tran" not in text:
+            return ""
+        answer = self.answers.pop(0)
+        if answer == "stall":
+            raise spice.SimulationError("fake: doAnalyses: TRAN:  Timestep too small; time = 8.5e-11")
+        if answer == "broken":
+            raise spice.SimulationError("fake: Error: unknown subckt")
+        return f"difference {answer} {slicer_offset.seconds(slicer_offset.DECISION_AT):.6e}\n"
+
+
+def steps(session):
+    return [line.split()[4] for text in session.commands for line in text.split("\n") if line.startswith("tran")]
+
+
+def test_a_stalled_trial_runs_again_with_a_quarter_of_the_step():
+    session = Session(["stall", "0.25"])
+    slicer = slicer_offset.Slicer(session, 0.7)
+    assert slicer.decide(3) is True
+    assert steps(session) == [slicer_offset.MAXIMUM_STEP, slicer_offset.RETRY_STEP]
+    assert slicer_offset.seconds(slicer_offset.RETRY_STEP) * 4 == slicer_offset.seconds(slicer_offset.MAXIMUM_STEP)
+
+
+def test_a_second_stall_or_another_error_fails():
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        slicer_offset.Slicer(Session(["stall", "stall"]), 0.7).decide(0)
+    session = Session(["broken", "0.1"])
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        slicer_offset.Slicer(session, 0.7).decide(0)
+    assert steps(session) == [slicer_offset.MAXIMUM_STEP]
+
+
+def test_the_sign_of_the_difference_is_the_decision():
+    slicer = slicer_offset.Slicer(Session(["-0.3", "0.3"]), 0.7)
+    assert slicer.decide(0, -0.01) is False
+    assert slicer.decide(0, 0.01) is True
