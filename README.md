@@ -7,9 +7,11 @@ path is half rate: a tapped common-gate termination with a Gilbert-style gain
 steering quad, two source-degenerated CTLE stages, and for each clock phase a
 current summer with a one-tap direct DFE, StrongARM data and error slicers, SR
 latches and a 1:4 transistor demultiplexer. The slice hands 8 data and 8 error
-bits to the logic at 1.5625 GHz. A bit-by-bit link model, built from the
-blocks' own simulations at each corner, finds the lane's codes and gives the
-error-rate estimate.
+bits to the logic at 1.5625 GHz. The SystemVerilog logic calibrates the
+slicers, sweeps the CTLE, adapts the gain and the DFE tap by sign-sign LMS and
+checks PRBS7 or PRBS31. A bit-by-bit link model, built from the blocks' own
+simulations at each corner, trains the logic in Icarus, gives the transistor
+lane its codes and gives the error-rate estimate.
 
 ```
  pads        rx_term_vga       ctle_stage x2          rx_phase (one per clock phase, x2)
@@ -35,32 +37,37 @@ beyond that count; the error rate is an estimate of the model at the stated nois
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 errors, aggressors on | 0 | 0 of 160 bits | 0 of 152 bits | 0 of 160 bits | transistors, lane |
-| inner eye height at the data slicer input | ≥ 35 mV at ss | 113.4 mV | 102.6 mV | 107.5 mV | transistors, lane |
-| inner eye width | ≥ 0.30 UI | 0.79 UI | 0.79 UI | 0.81 UI | transistors, lane |
-| energy per bit, clock buffers included | ≤ 1.5 pJ/b at tt | 0.70 pJ/b | 0.54 pJ/b | 0.95 pJ/b | transistors, lane |
-| model against transistors, inner eye height | ≤ 20 % | 2.4 % | 0.9 % | 1.6 % | model and transistors, lane |
+| inner eye height at the data slicer input | ≥ 35 mV at ss | 112.0 mV | 109.7 mV | 81.8 mV | transistors, lane |
+| inner eye width | ≥ 0.30 UI | 0.86 UI | 0.85 UI | 0.84 UI | transistors, lane |
+| energy per bit, clock buffers included | ≤ 1.5 pJ/b at tt | 0.70 pJ/b | 0.54 pJ/b | 0.94 pJ/b | transistors, lane |
+| model against transistors, inner eye height | ≤ 20 % | 2.1 % | 1.9 % | 0.5 % | model and transistors, lane |
 | input resistance, lowest / highest | 75 to 125 ohm | 98.4 / 98.8 ohm | 121.2 / 121.8 ohm | 77.7 / 77.9 ohm | transistors, blocks |
 | input resistance spread over the gain range | ≤ 5 % | 0.36 % | 0.53 % | 0.27 % | transistors, blocks |
 | gain range | ≥ 12 dB | 25.5 dB | 25.7 dB | 25.4 dB | transistors, blocks |
 | return loss at min / max gain | ≤ -8 dB | -13.9 / -13.9 dB | -11.7 / -11.7 dB | -13.8 / -13.8 dB | transistors, blocks |
 | CTLE boost at 6.25 GHz, top code | ≥ 10 dB at ss | 20.0 dB | 19.4 dB | 18.0 dB | transistors, blocks |
 | slicer offset after trim, 20 mismatch seeds | ≤ 8 mV | 1.05 mV | 1.30 mV | 0.95 mV | transistors, slicer |
-| estimated BER, aggressors on (stretch) | ≤ 1e-12 | 1e-29.6 | 1e-30.9 | 1e-28.8 | model, blocks |
+| estimated BER, aggressors on (stretch) | ≤ 1e-12 | 1e-26.5 | 1e-34.0 | 1e-19.3 | model, blocks |
 | channel loss at 6.25 GHz | ≥ 16 dB | 16.25 dB | 16.25 dB | 16.25 dB | ngspice AC, blocks |
 | weaker aggressor FEXT at 6.25 GHz | ≥ -35 dB | -34.68 dB | -34.68 dB | -34.68 dB | ngspice AC, blocks |
-| adaptation settling (stretch) | ≤ 10 us | not built |  |  | model |
+| adaptation settling after the CTLE sweep (stretch) | ≤ 10 us | 0.50 us | 0.33 us | 0.33 us | model and logic, blocks |
+| failed checks of the logic bench | 0 | 0 of 13 cases |  |  | logic on the model at tt, logic |
+| outputs unknown after reset | 0 | 0 |  |  | Icarus, logic |
 | IBIS-AMI agreement | ≤ 20 % | not built |  |  | AMI |
 
-The lane's codes (VGA, CTLE, tap with its sign) and each aggressor's start
-phase come from the link model at that corner: 20, 13, 14 at tt, 21, 10, 9 at ss and 21, 15, 12 at ff, each tap with sign 0, and aggressor phases of 0.516, 0.531 and 0.500 UI. The logic, which is
-not built yet, replaces the model's own search. The datasheet
-(doc/datasheet.rst) gives the block margins, the crossed corners and the
-doubled wire loads.
+The lane's codes are the ones the logic holds at READY after training on the
+link model of that corner: gain, CTLE and tap of 21, 11, 8 at tt, 22, 9, 6 at
+ss and 20, 13, 7 at ff, each tap with sign 0, the data trims at 1 and the
+error trims 36 or 37 steps above them. Each aggressor starts at the phase that
+the model finds worst at those codes (0.516, 0.531 and 0.484 UI). The
+datasheet (doc/datasheet.rst) gives the logic, its bench cases, the block
+margins, the crossed corners and the doubled wire loads.
 
 ## Set-up
 
-Two commands do all set-up on a fresh machine of this kind (ngspice, xschem
-and the ASAP7 kit under `$PDK_ROOT` are on it). The first runs the main job,
+Two commands do all set-up on a fresh machine of this kind (ngspice, xschem,
+Icarus Verilog, Verilator, Yosys and the ASAP7 kit under `$PDK_ROOT` are on
+it; the Python packages, cocotb among them, come from requirements.txt). The first runs the main job,
 the transistor lane at the typical corner; the second runs the tests.
 
 ```
@@ -75,7 +82,8 @@ last line of `SIGNOFF PASS` is signed off. `signoff/pending` lists every row not
 yet met and every part not yet built, and `.ci/run` prints it.
 
 Other targets: `make blocks`, `make slicer` and `make reach` at `CORNER=C`,
-`make plots CORNER=C` after a lane run, and `make wires2` for every bench at
+`make logic` for the logic bench, `make plots CORNER=C` after a lane run,
+`make trace` after a logic run, and `make -j4 wires2` for every bench at
 doubled wire loads.
 
 ## Layout
@@ -85,7 +93,9 @@ doubled wire loads.
 | xschem/ | leaf schematics and symbols, the ASAP7 device symbols, xschemrc |
 | spice/ | rx_phase.sp, rx_slice.sp, the channel subcircuit and its generator |
 | benches/ | block decks, the model's measurement decks, the blocks, lane, slicer and reach scripts and their Python package |
-| model/ | the channel model, the measured receiver, the link model, the statistical eye and the reach sweep |
+| model/ | the channel model, the measured receiver, the link model, the beat-by-beat slice model, the statistical eye and the reach sweep |
+| rtl/ | the SystemVerilog logic, one module a file, top wickfin_logic |
+| tb/ | the cocotb logic bench against the link model, its Icarus top and the logic's unit benches (tb/units/) |
 | signoff/ | wickfin.toml, the copied limits, pending |
 | tests/ | unit tests, tests/cases/, tests/faults/ |
 | doc/ | datasheet.rst, design_review.rst, design_notes.rst, plots |
