@@ -49,14 +49,20 @@ logic: setup netlists channel
 reach: setup netlists channel
 	$(PYTHON) benches/reach.py --corner $(CORNER) --dir $(RUNDIR)/reach
 
-# Model eye over the transistor eye and the bathtub, from a lane run
+# Model eye over the transistor eye and the bathtub, from a lane run (LANE names
+# another run's folder)
+LANE ?= $(RUNDIR)/lane-$(CORNER)
+
 plots:
-	$(PYTHON) benches/plot_eye.py $(RUNDIR)/lane-$(CORNER) --eye doc/eye_model_$(CORNER).png \
+	$(PYTHON) benches/plot_eye.py $(LANE) --eye doc/eye_model_$(CORNER).png \
 	    --bathtub doc/bathtub_$(CORNER).png
 
-# Training trace of the logic's nominal case, from a logic run
+# Training trace of the logic's nominal case, from a logic run (TRACE names another
+# run's outcome, such as the logic bench's folder of a signoff run)
+TRACE ?= $(RUNDIR)/logic/cases/group0/nominal.json
+
 trace:
-	$(PYTHON) benches/plot_training.py $(RUNDIR)/logic/cases/group0/nominal.json doc/training_tt.png
+	$(PYTHON) benches/plot_training.py $(TRACE) doc/training_tt.png
 
 # Unit tests
 test: setup netlists channel

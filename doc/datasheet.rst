@@ -471,10 +471,11 @@ below.
      - 24.8 dB
      - 26.9 dB, -11.3
 
-The logic's own reach is set by its gain ceiling (section 7): at tt its gain
-settles at code 27 on a 26.3 dB channel and needs code 29 or more from about
-28.9 dB on, where the model's estimate is 1e-11.2, so channels the model
-estimates at 1e-12 or better are the ones the logic accepts.
+The logic's own reach is set by its gain ceiling (section 7). In the same
+``make reach CORNER=tt`` run the model's search needs gain code 27 at 26.9 dB,
+the last loss covered, and code 29 at 28.9 dB (estimate 1e-11.2), so the
+logic, which accepts no gain above code 28, stops between the two, at the
+model's 1e-12 reach.
 
 7. Logic
 ========

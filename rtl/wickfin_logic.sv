@@ -72,13 +72,13 @@ module wickfin_logic #(
     logic        reseed;
     logic [2:0]  timeout_state;
 
-    // Busy flags, unused because the sequencer works from done and fail
+    // The sequencer works from done and fail, so the sweep's busy flag is left unused
     /* verilator lint_off UNUSEDSIGNAL */
-    logic        cal_busy;
     logic        sweep_busy;
     /* verilator lint_on UNUSEDSIGNAL */
 
     // Offset calibration
+    logic        cal_busy;
     logic        cal_done;
     logic        cal_fail;
     logic [3:0]  cal_failed;

@@ -22,9 +22,7 @@ from logic_bus import (ADAPT, BITS, CHECK, CK0_PS, CODES, CTLE_SWEEP, CTRL, ERRO
 # ------------------------------------------------------------------------------
 # Slice and logic constants
 # ------------------------------------------------------------------------------
-UI_BEAT           = 8
-TAP_SIGN_SUBTRACT = 1
-MAX_BITS          = 200_000             # longest case
+MAX_BITS          = 200_000             # model bits of one training, from its reset or restart
 TEST_LIMIT_US     = 40                  # simulated time a test may take, a guard against hangs
 CHECK_BITS        = 65_536
 AFTER_READY_WORDS = 64
@@ -112,6 +110,13 @@ class Slice:
         self.done = Event()
         self.stuck = False
         self.last = None
+        self.begin = 0
+
+    def restart(self):
+        """A new training: its trace and its bit count start here."""
+        self.trace = Trace()
+        self.last = None
+        self.begin = self.model.ui
 
     def codes(self):
         dut = self.dut
@@ -144,7 +149,7 @@ class Slice:
             dut.data1.value = data1
             dut.err0.value = err0
             dut.err1.value = err1
-            if state in (READY, FAILED) or self.model.ui >= MAX_BITS:
+            if state in (READY, FAILED) or self.model.ui - self.begin >= MAX_BITS:
                 self.done.set()
 
 
@@ -166,8 +171,7 @@ async def train(dut, name, case, before=None, during=None):
     if before is not None:
         await before(dut)
     await write(dut, CTRL, (await read(dut, CTRL)) | 0b10)
-    slice_.trace = Trace()
-    slice_.last = None
+    slice_.restart()
     if during is not None:
         await during(dut, slice_)
     await slice_.done.wait()
@@ -189,7 +193,7 @@ def outcome(name, rx, case, slice_, codes, registers):
     if ADAPT in entered and CHECK in entered:
         settle = (entered[CHECK] - entered[ADAPT]) * link.UI * 1e6
     return {
-        "case": name, "corner": rx.corner, "ui": slice_.model.ui,
+        "case": name, "corner": rx.corner, "ui": slice_.model.ui, "training_ui": slice_.model.ui - slice_.begin,
         "state": STATES[status & 7], "ready_seen": slice_.trace.ready,
         "timeout": bool(status >> 4 & 1), "timeout_state": STATES[status >> 5 & 7],
         "failed_slicers": status >> 24 & 0xF, "best_code": status >> 12 & 0xF, "best_score": status >> 16 & 0xFF,
@@ -351,15 +355,14 @@ async def reset_mid_adaptation(dut):
             if slice_.done.is_set():
                 return
             await RisingEdge(dut.clk_logic)
-        for _ in range(400):
+        for _ in range(100):
             await RisingEdge(dut.clk_logic)
         dut.rst_n.value = 0
         await Timer(20, unit="ns")
         seen["unknown"] = unknown_bits(dut)
         seen["state"] = level(dut.state)
         seen["codes"] = (level(dut.vga_code), level(dut.tap))
-        slice_.trace = Trace()
-        slice_.last = None
+        slice_.restart()
         dut.rst_n.value = 1
 
     await run_case(dut, "reset_mid_adaptation", during=during)
