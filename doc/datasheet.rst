@@ -150,15 +150,15 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - transistors, lane
    * - inner eye height, data slicer input
      - >= 35 mV at ss
-     - 112.0 mV
-     - 109.7 mV
-     - 81.8 mV
+     - 102.2 mV
+     - 115.8 mV
+     - 106.8 mV
      - transistors, lane
    * - inner eye width
      - >= 0.30 UI
-     - 0.86 UI
-     - 0.85 UI
      - 0.84 UI
+     - 0.81 UI
+     - 0.87 UI
      - transistors, lane
    * - energy per bit, clock buffers included
      - <= 1.5 pJ/b at tt
@@ -168,9 +168,9 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - transistors, lane
    * - model against transistors, inner eye height
      - <= 20 %
-     - 2.1 %
-     - 1.9 %
-     - 0.5 %
+     - 0.6 %
+     - 2.5 %
+     - 1.3 %
      - model and transistors, lane
    * - input resistance, lowest
      - >= 75 ohm
@@ -228,15 +228,15 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - slicer
    * - estimated BER, aggressors on (stretch)
      - <= 1e-12
-     - 1e-26.5
-     - 1e-34.0
-     - 1e-19.3
+     - 1e-29.6
+     - 1e-39.6
+     - 1e-20.3
      - model, blocks
    * - DFE and gain settled after the CTLE sweep (stretch)
      - <= 10 us
+     - 0.66 us
+     - 1.32 us
      - 0.50 us
-     - 0.33 us
-     - 0.33 us
      - model and logic, blocks
    * - failed checks of the logic bench
      - 0
@@ -304,8 +304,8 @@ The design's own rows below are held in CI beside the specification's.
    * - gain above / below the code found
      - >= 6 dB each
      - 7.9 / 17.6 dB
-     - 7.2 / 18.5 dB
-     - 8.7 / 16.8 dB
+     - 6.4 / 19.3 dB
+     - 7.8 / 17.7 dB
      - transistors measured for the model, lane
    * - largest trim step, doubled wire loads
      - <= 6 mV
@@ -345,54 +345,55 @@ the CI run.
      - ss
      - ff
    * - gain, CTLE, tap codes (tap_sign 0), logic on the model
-     - 21, 11, 8
-     - 22, 9, 6
-     - 20, 13, 7
+     - 21, 10, 8
+     - 23, 9, 9
+     - 21, 15, 8
    * - trims d0, d1, e0, e1, logic on the model
      - 1, 1, 37, 37
      - 1, 1, 37, 37
      - 1, 1, 36, 37
    * - model bits until READY
-     - 151,632
-     - 149,456
-     - 149,616
+     - 154,304
+     - 162,368
+     - 152,192
    * - main cursor / first post-cursor at the summer, model
-     - 74.9 / -22.5 mV
-     - 73.3 / -15.5 mV
-     - 58.3 / -16.2 mV
+     - 68.9 / -17.9 mV
+     - 80.8 / -17.1 mV
+     - 73.5 / -25.4 mV
    * - aggressor start phases, model
      - 0.516, 0.516 UI
      - 0.531, 0.531 UI
-     - 0.484, 0.484 UI
+     - 0.500, 0.500 UI
    * - crosstalk peak, aggressor 1 / 2, model
-     - 13.1 / 12.6 mV
-     - 11.6 / 11.2 mV
-     - 10.4 / 10.0 mV
+     - 11.8 / 11.3 mV
+     - 12.8 / 12.3 mV
+     - 13.5 / 13.0 mV
    * - clock-to-sample delay, transistors
      - 20.3 ps
      - 25.5 ps
      - 16.4 ps
    * - sampling instant less transistor eye centre
-     - +0.015 UI
+     - +0.014 UI
      - +0.017 UI
-     - +0.005 UI
+     - +0.007 UI
    * - mean differential pad voltage, one PRBS7 period
      - 1.5 mV
      - 1.6 mV
      - 1.3 mV
    * - model eye height / width
-     - 109.6 mV / 0.85 UI
-     - 107.6 mV / 0.86 UI
-     - 81.3 mV / 0.84 UI
+     - 101.6 mV / 0.83 UI
+     - 118.7 mV / 0.83 UI
+     - 105.5 mV / 0.86 UI
    * - pulse check, largest difference over the transistor peak
-     - 2.8 %
-     - 3.2 %
      - 3.0 %
+     - 3.6 %
+     - 2.7 %
 
-The main cursor follows the logic's target, 36 trim steps above the error
-slicers' zero, so it scales with the trim step (2.04, 2.27 and 1.82 mV at tt,
-ss and ff). The eye at ff is the smallest for that reason, 81.8 mV on
-transistors.
+The gain loop holds the median of the decided ones at the error slicers'
+target, 36 trim steps above their zero (73, 82 and 65 mV at tt, ss and ff),
+so the main cursor follows the trim step of the corner. The tap is the loop's
+last code at READY, within 5 steps of the first post-cursor in every nominal
+case of the logic bench.
 
 The eye at ss is shown in doc/eye_model_ss.png, the model's eye (blue) over the
 transistor eye (grey) on the same 184 UIs, from the lane run at ss in CI.
@@ -426,13 +427,13 @@ stated figures.
      - ss
      - ff
    * - circuit noise at the summer output, rms
-     - 3.42 mV
-     - 3.04 mV
-     - 3.48 mV
+     - 3.31 mV
+     - 3.03 mV
+     - 3.65 mV
    * - total noise with 1 mV rms slicer noise
-     - 3.57 mV
-     - 3.20 mV
-     - 3.62 mV
+     - 3.46 mV
+     - 3.19 mV
+     - 3.79 mV
    * - jitter, tx_rj 0.5 ps and clk_rj 0.3 ps rms
      - 0.58 ps
      - 0.58 ps
@@ -442,9 +443,9 @@ stated figures.
      - 1.14 mV
      - 0.91 mV
    * - estimated log10 BER at the best phase, codes of the logic
-     - -26.5
-     - -34.0
-     - -19.3
+     - -29.6
+     - -39.6
+     - -20.3
 
 The bathtub at ss is shown in doc/bathtub_ss.png. ``make reach CORNER=C``
 sweeps the host trace length on the model and lets the model's own search find
@@ -531,8 +532,8 @@ running, until reset or a restart.
      - ADAPT
      - LMS from gain 16 and tap 0 at the chosen code
      - both codes quiet over two windows of 8 decisions (each spanning at
-       most 2 codes, neither at an end) with the gain at code 28 or lower,
-       or 2,048 cycles
+       most 2 codes, neither at an end), the gain at code 28 or lower since
+       ADAPT began, or 2,048 cycles
    * - 4
      - CHECK
      - the PRBS checker seeds itself from the received bits (never from an
@@ -552,11 +553,11 @@ The LMS uses only samples decided as ones. The error slicers sit at the
 target level, 36 trim steps above their zero code (73 mV at tt). A sample
 above it votes the gain down, and votes the tap towards more correction when
 the previous decision was a one and less when it was a zero. Votes of whole
-words add up until 64 or more samples, then each code steps by one against
-the sign of its sum. The tap is kept signed, -63 to 63, and the slice gets
-its magnitude and tap_sign = 1 for a positive weight. A gain that settles
-above code 28 leaves under 2.5 dB for drift, so ADAPT waits for its time-out
-there: this sets the logic's reach (section 6).
+words add up until 64 or more samples, then the gain steps by one against
+the sign of its sum and the tap by one with the sign of its sum. The tap is kept signed, -63 to 63, and the slice gets
+its magnitude and tap_sign = 1 for a positive weight. A gain that needs more
+than code 28 leaves under 2.5 dB for drift, so ADAPT then waits for its
+time-out: this sets the logic's reach (section 6).
 
 The ports of wickfin_logic are listed below. The codes go to the slice pins of
 the same names.
@@ -656,8 +657,9 @@ logic``) measures the blocks at tt itself, builds the link model from them
 and drives wickfin_logic in Icarus through cocotb, one beat of the model per
 clk_word, every loop closed through the model's slicers, tap and codes. The
 bench top makes clk_word from a behavioural divide-by-4 of ck0 that stops
-while rst_n is low, as the slice's clk_div does. Each case runs at most
-200,000 model bits with fixed seeds. The table below gives every case and its
+while rst_n is low, as the slice's clk_div does. Each training runs at most
+200,000 model bits from its reset, with fixed seeds, and the reset case runs
+two. The table below gives every case and its
 outcome in the CI run. Slicer offsets are each slicer's own threshold offset
 (d0, d1, e0, e1).
 
@@ -672,43 +674,43 @@ outcome in the CI run. Slicer offsets are each slicer's own threshold offset
    * - nominal
      - 16.25 dB channel, PRBS7, offsets +12, -18, +7, -25 mV
      - READY, zero errors, CTLE eye within 10 % of the best, tap within 5 steps of h1
-     - READY, 151,632 bits; gain 19, CTLE 13 (93 % of the best model eye), tap 9
+     - READY, 152,256 bits; gain 20, CTLE 12 (97 % of the best model eye), tap 9
    * - nominal_seed2
      - as nominal, offsets -21, +9, +16, -4 mV, other noise seed
      - as nominal
-     - READY, 156,624 bits; 19, 13 (93 %), 13
+     - READY, 150,016 bits; 18, 13 (93 %), 9
    * - nominal_seed3
      - as nominal, offsets +3, +24, -13, +19 mV, other noise seed
      - as nominal
-     - READY, 149,488 bits; 22, 11 (98 %), 7
+     - READY, 152,064 bits; 21, 11 (98 %), 10
    * - prbs31
      - PRBS31 sent and checked
      - READY, zero errors
-     - READY, 154,064 bits; 22, 9, 7
+     - READY, 153,216 bits; 20, 13, 11
    * - offset_beyond_trim
      - error slicer e1 offset +180 mV, beyond the trim range
      - time-out in OFFSET_CAL naming e1
-     - FAILED in OFFSET_CAL, e1 named, 6,256 bits
+     - FAILED in OFFSET_CAL, e1 named, 6,272 bits
    * - beyond_reach
      - host trace 0.60 m, 34.1 dB, model estimate 1e-6.6
      - time-out, never READY
-     - FAILED in ADAPT (gain 31), 148,848 bits
+     - FAILED in ADAPT (gain 31), 148,192 bits
    * - far_beyond_reach
      - host trace 1.00 m, 55.2 dB, model estimate 1e-0.9
      - time-out, never READY
-     - FAILED in ADAPT (gain 30), 131,184 bits
+     - FAILED in ADAPT (gain above 28), 131,808 bits
    * - driver_stuck
      - driver stuck at zero from the start
      - time-out in CTLE_SWEEP
-     - FAILED in CTLE_SWEEP (no ones, score 0), 129,168 bits
+     - FAILED in CTLE_SWEEP (no ones, score 0), 129,184 bits
    * - stuck_at_zero
      - slice outputs stuck at zero from CHECK on
      - time-out in CHECK
-     - FAILED in CHECK (the checker never seeds), 165,904 bits
+     - FAILED in CHECK (the checker never seeds), 168,576 bits
    * - prbs_mismatch
      - PRBS31 sent, PRBS7 checked
      - time-out in CHECK
-     - FAILED in CHECK, 170,448 bits
+     - FAILED in CHECK, 168,384 bits
    * - reset_mid_adaptation
      - rst_n low for 20 ns during the CTLE sweep
      - all outputs known and at reset in reset, then READY
@@ -717,7 +719,7 @@ outcome in the CI run. Slicer offsets are each slicer's own threshold offset
      - CTLE code 11 written to OVERRIDE before training, then gain held at
        READY
      - sweep skipped, READY with code 11, codes and trims read back
-     - READY, 82,288 bits
+     - READY, 81,280 bits
    * - reset_unknowns
      - rst_n low with clk_word stopped, then 256 clk_word cycles
      - no X or Z on any output, OFFSET_CAL reached
@@ -728,8 +730,13 @@ logic bench of the CI run: calibration, the sweep of the 16 CTLE codes with
 the error slicers' threshold scans, ADAPT and CHECK. The gain rails at code 31
 at the lowest CTLE codes, whose DC gain is lowest, and the tap crosses from
 positive to negative as the CTLE boost rises. The settling time of the stretch
-row is counted in the blocks bench, on the training at each corner: 0.50,
-0.33 and 0.33 us at tt, ss and ff (model, bits of the model).
+row is counted in the blocks bench, on the training at each corner: 0.66,
+1.32 and 0.50 us at tt, ss and ff (model, bits of the model).
+
+The same 13 cases also pass on the models of the ss and ff corners
+(``python3 benches/logic.py --corner ss`` and ``ff``, run outside CI), where
+the nominal seeds choose CTLE codes whose model eyes are 95 to 97 % and 90 to
+100 % of the best. One seed at ff sits on the 90 % line.
 
 The logic's unit benches (tests/test_rtl.py and tests/test_rtl_loops.py, run
 by ``make test``) check the gearbox bit by bit against the beat map, the PRBS
@@ -885,9 +892,12 @@ against 120 mV. The lane's taps use codes 9 to 14 (about 19 to 29 mV).
 10. Doubled Wire Loads
 ======================
 
-Nothing analog is drawn, so every wire load is doubled in place of a layout
-(``make wires2``). The table below gives each margin at 1x from the CI run and
-at 2x from ``make wires2``.
+Nothing analog is drawn, so every wire load is doubled in place of a layout.
+``make -j4 wires2`` reruns the blocks bench (with the logic trained on each
+corner's model), the slicer bench with all 20 seeds, the lane and the logic
+bench at wscale = 2. The table below gives each margin at 1x, from the CI
+run, and at 2x, from ``make wires2``, as 1x / 2x. Every figure is from
+transistors unless it names the model or the logic.
 
 .. list-table::
    :header-rows: 1
@@ -904,10 +914,14 @@ at 2x from ``make wires2``.
      - 98.4 / 98.8 ohm, unchanged
      - 121.2 / 121.8 ohm, unchanged
      - 77.7 / 77.9 ohm, unchanged
-   * - largest gain step
-     - 0.89 dB, unchanged
-     - 0.89 dB, unchanged
-     - 0.90 dB, unchanged
+   * - input resistance spread
+     - 0.36 %, unchanged
+     - 0.53 %, unchanged
+     - 0.27 %, unchanged
+   * - gain range, largest gain step
+     - 25.5 dB, 0.89 dB, unchanged
+     - 25.7 dB, 0.89 dB, unchanged
+     - 25.4 dB, 0.90 dB, unchanged
    * - CTLE boost, top code
      - 20.0 / 19.8 dB
      - 19.4 / 19.3 dB
@@ -928,10 +942,22 @@ at 2x from ``make wires2``.
      - 7.8 / 9.7 ps
      - 9.8 / 12.9 ps
      - 6.1 / 7.6 ps
-   * - slicer trim range, positive
-     - +136 / +107 mV
-     - +154 / +120 mV
-     - +120 / +94 mV
+   * - slicer trim range
+     - +137 -141 / +107 -110 mV
+     - +153 -158 / +119 -123 mV
+     - +121 -124 / +94 -97 mV
+   * - slicer trim step, mean
+     - 2.04 / 1.66 mV
+     - 2.27 / 1.87 mV
+     - 1.82 / 1.47 mV
+   * - slicer trim step, largest
+     - 2.91 / 4.18 mV
+     - 3.38 / 4.88 mV
+     - 2.45 / 3.89 mV
+   * - slicer offset after trim, 20 seeds
+     - 1.05 / 1.14 mV
+     - 1.30 / 1.33 mV
+     - 0.95 / 1.80 mV
    * - clock-to-sample delay
      - 20.3 / 22.5 ps
      - 25.5 / 29.0 ps
@@ -944,45 +970,69 @@ at 2x from ``make wires2``.
      - 7.1 / 10.0 ps
      - 9.3 / 13.6 ps
      - 5.7 / 8.0 ps
-   * - lane codes, VGA, CTLE, tap
-     - 20, 13, 14 / 20, 12, 11
-     - 21, 10, 9 / 22, 10, 9
-     - 21, 15, 12 / 21, 15, 12
+   * - logic's codes, gain, CTLE, tap (sign 0)
+     - 21, 10, 8 / 18, 12, 8
+     - 23, 9, 9 / 20, 9, 4
+     - 21, 15, 8 / 20, 12, 8
+   * - logic's trims d0, d1, e0, e1
+     - 1, 1, 37, 37 / 0, 0, 36, 36
+     - 1, 1, 37, 37 / 0, 0, 36, 36
+     - 1, 1, 36, 37 / 0, 0, 36, 36
+   * - model bits until READY, lane
+     - 154,304 / 165,440
+     - 162,368 / 152,032
+     - 152,192 / 161,376
+   * - settling after the CTLE sweep, blocks, model
+     - 0.66 / 1.56 us
+     - 1.32 / 0.50 us
+     - 0.50 / 1.23 us
    * - lane PRBS7 errors
      - 0 of 160 / 0 of 152 bits
      - 0 of 152 / 0 of 152 bits
      - 0 of 160 / 0 of 160 bits
    * - lane inner eye height
-     - 113.4 / 105.9 mV
-     - 102.6 / 107.8 mV
-     - 107.5 / 106.5 mV
+     - 102.2 / 86.9 mV
+     - 115.8 / 89.0 mV
+     - 106.8 / 73.7 mV
    * - lane inner eye width
-     - 0.79 / 0.79 UI
-     - 0.79 / 0.81 UI
-     - 0.81 / 0.81 UI
+     - 0.84 / 0.81 UI
+     - 0.81 / 0.87 UI
+     - 0.87 / 0.79 UI
    * - lane energy per bit
      - 0.70 / 0.72 pJ/b
      - 0.54 / 0.55 pJ/b
-     - 0.95 / 0.97 pJ/b
+     - 0.94 / 0.96 pJ/b
    * - model against transistors, eye height
-     - 2.4 / 2.2 %
-     - 0.9 / 4.5 %
-     - 1.6 / 1.4 %
+     - 0.6 / 2.7 %
+     - 2.5 / 2.6 %
+     - 1.3 / 0.4 %
+   * - pulse check
+     - 3.0 / 3.1 %
+     - 3.6 / 3.3 %
+     - 2.7 / 2.9 %
+   * - main cursor at the summer, model
+     - 68.9 / 59.2 mV
+     - 80.8 / 59.3 mV
+     - 73.5 / 53.7 mV
    * - gain above / below the code found
-     - 8.8, 16.8 / 8.8, 16.8 dB
-     - 8.1, 17.6 / 7.2, 18.5 dB
-     - 7.8, 17.7 / 7.8, 17.7 dB
+     - 7.9, 17.6 / 10.5, 15.0 dB
+     - 6.4, 19.3 / 8.9, 16.7 dB
+     - 7.8, 17.7 / 8.7, 16.8 dB
    * - estimated log10 BER, model
-     - -29.6 / -34.0
-     - -30.9 / -42.7
-     - -28.8 / -33.9
+     - -29.6 / -23.2
+     - -39.6 / -27.9
+     - -20.3 / -17.1
 
-The slicer bench gives the largest trim step at 2x itself (section 4), and the
-trim range at 2x falls to +94 / -97 mV at ff. The margins that move most are
-the summer bandwidth and tap settling, the SR latch delay at ss (12.9 ps, over
-the plan's 12 ps), the trim range and the demux hold margin at ss. The lane
-stays error-free at every corner, because the model measures the blocks and
-finds the codes again at the doubled load.
+The logic bench at 2x (tt model, all 13 cases) ends with no failed check and
+no unknown output, as at 1x. The doubled wires weaken every trim step by
+about 19 %, so the logic's target of 36 steps falls from 73 to 60 mV at tt
+and the main cursor, the eye and the estimate fall with it. The margins that
+move most are the summer bandwidth and tap settling, the SR latch delay at ss
+(12.9 ps, over the plan's 12 ps), the trim range and the demux hold margin at
+ss. The lane stays error-free at every corner, because the model measures the
+blocks again at the doubled load and the logic trains on it. The slicer
+bench's seeds at 2x needed one retry with a quarter of the time step (seed
+107 at ss), which the bench does by itself.
 
 11. Open Items
 ==============

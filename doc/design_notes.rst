@@ -207,7 +207,7 @@ its cause and the fix that was taken.
    * - ctle_sweep
      - After a change that moved the bench's start by half a clk_logic cycle, one nominal seed chose CTLE code 8, whose model eye is 88 % of the best.
      - From code 7 to 15 the scores lie within about 20 of each other, and one code's score moves by 15 to 20 with noise and the aggressors' phase, so the best single score lands anywhere on that plateau.
-     - The scores are smoothed over neighbouring codes (1, 2, 1) before the choice, and the tie is 8 of 256. The nominal seeds choose codes whose model eyes are 93 to 98 % of the best at tt, 95 to 97 % at ss and 90 to 100 % at ff.
+     - The scores are smoothed over neighbouring codes (1, 2, 1) before the choice, and the tie is 8 of 256. The nominal seeds then choose codes whose model eyes are 93 to 98 % of the best at tt (CI run), and 95 to 97 % at ss and 90 to 100 % at ff (``python3 benches/logic.py --corner C``, outside CI). One seed at ff sits on the 90 % line.
    * - sequencer
      - A CHECK time-out case needed about 215,000 model bits against the plan's 200,000.
      - 16 LMS decisions at each of 16 CTLE codes, and a CHECK limit of 3,072 cycles.

@@ -37,29 +37,29 @@ beyond that count; the error rate is an estimate of the model at the stated nois
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 errors, aggressors on | 0 | 0 of 160 bits | 0 of 152 bits | 0 of 160 bits | transistors, lane |
-| inner eye height at the data slicer input | ≥ 35 mV at ss | 112.0 mV | 109.7 mV | 81.8 mV | transistors, lane |
-| inner eye width | ≥ 0.30 UI | 0.86 UI | 0.85 UI | 0.84 UI | transistors, lane |
+| inner eye height at the data slicer input | ≥ 35 mV at ss | 102.2 mV | 115.8 mV | 106.8 mV | transistors, lane |
+| inner eye width | ≥ 0.30 UI | 0.84 UI | 0.81 UI | 0.87 UI | transistors, lane |
 | energy per bit, clock buffers included | ≤ 1.5 pJ/b at tt | 0.70 pJ/b | 0.54 pJ/b | 0.94 pJ/b | transistors, lane |
-| model against transistors, inner eye height | ≤ 20 % | 2.1 % | 1.9 % | 0.5 % | model and transistors, lane |
+| model against transistors, inner eye height | ≤ 20 % | 0.6 % | 2.5 % | 1.3 % | model and transistors, lane |
 | input resistance, lowest / highest | 75 to 125 ohm | 98.4 / 98.8 ohm | 121.2 / 121.8 ohm | 77.7 / 77.9 ohm | transistors, blocks |
 | input resistance spread over the gain range | ≤ 5 % | 0.36 % | 0.53 % | 0.27 % | transistors, blocks |
 | gain range | ≥ 12 dB | 25.5 dB | 25.7 dB | 25.4 dB | transistors, blocks |
 | return loss at min / max gain | ≤ -8 dB | -13.9 / -13.9 dB | -11.7 / -11.7 dB | -13.8 / -13.8 dB | transistors, blocks |
 | CTLE boost at 6.25 GHz, top code | ≥ 10 dB at ss | 20.0 dB | 19.4 dB | 18.0 dB | transistors, blocks |
 | slicer offset after trim, 20 mismatch seeds | ≤ 8 mV | 1.05 mV | 1.30 mV | 0.95 mV | transistors, slicer |
-| estimated BER, aggressors on (stretch) | ≤ 1e-12 | 1e-26.5 | 1e-34.0 | 1e-19.3 | model, blocks |
+| estimated BER, aggressors on (stretch) | ≤ 1e-12 | 1e-29.6 | 1e-39.6 | 1e-20.3 | model, blocks |
 | channel loss at 6.25 GHz | ≥ 16 dB | 16.25 dB | 16.25 dB | 16.25 dB | ngspice AC, blocks |
 | weaker aggressor FEXT at 6.25 GHz | ≥ -35 dB | -34.68 dB | -34.68 dB | -34.68 dB | ngspice AC, blocks |
-| adaptation settling after the CTLE sweep (stretch) | ≤ 10 us | 0.50 us | 0.33 us | 0.33 us | model and logic, blocks |
+| adaptation settling after the CTLE sweep (stretch) | ≤ 10 us | 0.66 us | 1.32 us | 0.50 us | model and logic, blocks |
 | failed checks of the logic bench | 0 | 0 of 13 cases |  |  | logic on the model at tt, logic |
 | outputs unknown after reset | 0 | 0 |  |  | Icarus, logic |
 | IBIS-AMI agreement | ≤ 20 % | not built |  |  | AMI |
 
 The lane's codes are the ones the logic holds at READY after training on the
-link model of that corner: gain, CTLE and tap of 21, 11, 8 at tt, 22, 9, 6 at
-ss and 20, 13, 7 at ff, each tap with sign 0, the data trims at 1 and the
+link model of that corner: gain, CTLE and tap of 21, 10, 8 at tt, 23, 9, 9 at
+ss and 21, 15, 8 at ff, each tap with sign 0, the data trims at 1 and the
 error trims 36 or 37 steps above them. Each aggressor starts at the phase that
-the model finds worst at those codes (0.516, 0.531 and 0.484 UI). The
+the model finds worst at those codes (0.516, 0.531 and 0.500 UI). The
 datasheet (doc/datasheet.rst) gives the logic, its bench cases, the block
 margins, the crossed corners and the doubled wire loads.
 
