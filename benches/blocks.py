@@ -6,15 +6,17 @@ import argparse
 import os
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent)]
 from model import link, stateye  # noqa: E402
 from wickfin import logic, spice  # noqa: E402
-from wickfin.receiver import measure_receiver  # noqa: E402
+from wickfin.receiver import build_receiver, measure_receiver, run_model_decks  # noqa: E402
 
 DECKS = ["channel_ac", "frontend", "ctle", "summer", "slicer", "clk_to_sample", "demux", "model"]
+MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]     # block decks whose figures the model needs
 
 
 def arguments():
@@ -56,6 +58,18 @@ def run_decks(names, corner, folder, changes):
         if key in judged:
             failures.append(f"figure {key} is printed by two decks")
     return found, failures
+
+
+def measure_beside(corner, folder, changes):
+    """Receiver at corner from the block decks the model needs and the model decks, run side by side,
+    each on one thread."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_job = pool.submit(run_model_decks, corner, Path(folder) / "model", changes)
+        blocks, failures = run_decks(MODEL_DECKS, corner, Path(folder) / "blocks", changes)
+        model_folder = model_job.result()
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+    return build_receiver(corner, model_folder, blocks, spice.corner_params(corner, changes))
 
 
 def run_model(corner, folder, changes, figures):

@@ -13,14 +13,12 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent)]
-from blocks import run_decks  # noqa: E402
+from blocks import measure_beside  # noqa: E402
 from model import channel, link, stateye  # noqa: E402
 from wickfin import codes as staging  # noqa: E402
 from wickfin import lane, logic, measure, spice  # noqa: E402
-from wickfin.receiver import build_receiver, run_model_decks  # noqa: E402
 
 UI = lane.UI
-MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]
 PULSE_AFTER = 20             # UI kept after the isolated one reaches the pads
 
 
@@ -40,17 +38,10 @@ def stage(name):
 def find_codes(folder, corner, changes):
     """Receiver measured at corner, the codes the logic finds on its model, and the sampling instant and
     aggressor phases of the model at those codes."""
-    # The block decks and the model decks run side by side, each on one thread.
     stage("blocks and model decks")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_job = pool.submit(run_model_decks, corner, folder / "model", changes)
-        blocks, failures = run_decks(MODEL_DECKS, corner, folder / "blocks", changes)
-        model_folder = model_job.result()
-    if failures:
-        raise spice.SimulationError("; ".join(failures))
+    receiver = measure_beside(corner, folder, changes)
 
     stage("logic on the model")
-    receiver = build_receiver(corner, model_folder, blocks, spice.corner_params(corner, changes))
     outcome = logic.train(receiver, folder / "logic")
     codes = lane.Codes(**logic.codes_of(outcome))
     found = link.place(receiver, link.Codes(codes.vga, codes.ctle, codes.tap, codes.tap_sign))

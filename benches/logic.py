@@ -5,16 +5,13 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent)]
-from blocks import run_decks  # noqa: E402
+from blocks import measure_beside  # noqa: E402
 from wickfin import logic, spice  # noqa: E402
-from wickfin.receiver import MeasurementError, build_receiver, run_model_decks  # noqa: E402
-
-MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]
+from wickfin.receiver import MeasurementError  # noqa: E402
 
 # Icarus processes side by side, longest cases first in each
 GROUPS = [
@@ -33,17 +30,6 @@ def arguments():
     return parser.parse_args()
 
 
-def measure(corner, folder, changes):
-    """Receiver at corner from its block and model decks, run side by side."""
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_job = pool.submit(run_model_decks, corner, folder / "model", changes)
-        blocks, failures = run_decks(MODEL_DECKS, corner, folder / "blocks", changes)
-        model_folder = model_job.result()
-    if failures:
-        raise spice.SimulationError("; ".join(failures))
-    return build_receiver(corner, model_folder, blocks, spice.corner_params(corner, changes))
-
-
 def main():
     args = arguments()
     changes = spice.parse_changes(args.at)
@@ -51,7 +37,7 @@ def main():
     figures, errors = {}, []
     try:
         print("logic: block and model decks", file=sys.stderr, flush=True)
-        receiver = measure(args.corner, folder, changes)
+        receiver = measure_beside(args.corner, folder, changes)
         print("logic: Icarus build and cases", file=sys.stderr, flush=True)
         build_dir = logic.build(folder)
         receiver_path = logic.save_receiver(receiver, folder)

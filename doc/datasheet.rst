@@ -714,7 +714,7 @@ outcome in the CI run. Slicer offsets are each slicer's own threshold offset
    * - reset_mid_adaptation
      - rst_n low for 20 ns during the CTLE sweep
      - all outputs known and at reset in reset, then READY
-     - READY, 170,352 bits
+     - READY, 163,328 bits, the second training 154,184
    * - register_override
      - CTLE code 11 written to OVERRIDE before training, then gain held at
        READY
