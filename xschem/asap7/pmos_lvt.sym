@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist pmos_lvt l=20n nfin=@nfin nf=@nf"
+format="tcleval(@name @pinlist pmos_lvt l=20n nfin=@nfin nf=@nf adej=[expr ( @nf + 1) / 2 * @nfin * 918]e-18 asej=[expr ( @nf / 2 + 1) * @nfin * 918]e-18 pdej=[expr ( @nf + 1) / 2 * (54 * @nfin + 68)]e-9 psej=[expr ( @nf / 2 + 1) * (54 * @nfin + 68)]e-9)"
 template="name=N1 nfin=2 nf=1"
 }
 V {}
