@@ -17,6 +17,15 @@ from wickfin.receiver import build_receiver, measure_receiver, run_model_decks  
 
 DECKS = ["channel_ac", "frontend", "ctle", "summer", "slicer", "clk_to_sample", "demux", "model"]
 MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]     # block decks whose figures the model needs
+LONGEST     = ["demux"]                                 # run on a thread of its own
+
+# Decks run once for each set of their own parameters, with the figures merged by merge_runs.
+VARIANTS = {"demux": [{"start_phase": 0}, {"start_phase": 1}]}
+
+# How the demux deck's runs merge: capture margins and latch delays at their worst, counts added, and
+# clock and power figures from the first run, whose slice is the same.
+MERGE = {"setup_margin_ps": min, "hold_margin_ps": min, "word_hold_ps": min, "word_setup_ps": min,
+         "latch_small_ps": max, "latch_large_ps": max, "map_errors": sum, "beats_checked": sum}
 
 
 def arguments():
@@ -34,6 +43,20 @@ def row_figures():
     return {row["figure"].split(".", 1)[1] for row in table["spec"] if row["figure"].startswith("blocks.")}
 
 
+def merge_runs(runs, rules):
+    """One set of figures from several runs of a deck: a figure under rules takes its rule (min, max or
+    sum) over every run, and must be printed by each; any other comes from the first run."""
+    if not runs:
+        raise spice.SimulationError("no runs to merge")
+    merged = dict(runs[0])
+    for name, rule in rules.items():
+        values = [run.get(name) for run in runs]
+        if any(value is None for value in values):
+            raise spice.SimulationError(f"figure {name} is missing from {values.count(None)} of {len(runs)} runs")
+        merged[name] = rule(values)
+    return merged
+
+
 def run_decks(names, corner, folder, changes):
     """Figures of the named decks. A name printed by two decks is dropped, and fails where a row judges it."""
     found, failures, twice = {}, [], set()
@@ -43,7 +66,12 @@ def run_decks(names, corner, folder, changes):
         try:
             if not deck.exists():
                 raise spice.SimulationError(f"{deck.relative_to(spice.ROOT)} is missing")
-            figures = spice.run_deck(deck, corner, Path(folder) / name, changes)
+            variants = VARIANTS.get(name, [{}])
+            places = [Path(folder) / (name if len(variants) == 1 else f"{name}{index}") for index in range(len(variants))]
+            with ThreadPoolExecutor(max_workers=len(variants)) as pool:
+                runs = list(pool.map(lambda place, params: spice.run_deck(deck, corner, place, changes, params),
+                                     places, variants))
+            figures = merge_runs(runs, MERGE) if len(runs) > 1 else runs[0]
             if not figures:
                 raise spice.SimulationError(f"{name} printed no figure")
         except spice.SimulationError as error:
@@ -72,12 +100,16 @@ def measure_beside(corner, folder, changes):
     return build_receiver(corner, model_folder, blocks, spice.corner_params(corner, changes))
 
 
-def run_model(corner, folder, changes, figures):
+def run_model(corner, folder, changes, figures, model_folder=None):
     """The receiver measured at corner, the logic trained on its model, and the error-rate estimate at its codes.
 
-    figures must hold the summer, slicer and clock-to-sample decks' figures of the same run.
+    figures must hold the summer, slicer and clock-to-sample decks' figures of the same run. model_folder
+    names the model decks' results when they have already run.
     """
-    receiver = measure_receiver(corner, Path(folder) / "model", changes, figures)
+    if model_folder is None:
+        receiver = measure_receiver(corner, Path(folder) / "model", changes, figures)
+    else:
+        receiver = build_receiver(corner, model_folder, figures, spice.corner_params(corner, changes))
     outcome = logic.train(receiver, Path(folder) / "logic")
     codes = logic.codes_of(outcome)
     found = link.place(receiver, link.Codes(codes["vga"], codes["ctle"], codes["tap"], codes["tap_sign"]))
@@ -106,12 +138,25 @@ def main():
     args = arguments()
     changes = spice.parse_changes(args.at)
     names = [name for name in args.only.split(",") if name] or DECKS
-    found, failures = run_decks([name for name in names if name != "model"], args.corner, args.dir, changes)
-    if "model" in names:
-        try:
-            found.update(run_model(args.corner, args.dir, changes, found))
-        except (spice.SimulationError, logic.LogicError, ValueError) as error:
-            failures.append(f"model: {error}")
+    alone = [name for name in names if name in LONGEST]
+    rest = [name for name in names if name not in LONGEST and name != "model"]
+
+    # The longest deck and the model decks each run on a thread of their own, and the logic trains while
+    # the longest deck still runs.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        alone_job = pool.submit(run_decks, alone, args.corner, args.dir, changes)
+        model_job = None
+        if "model" in names:
+            model_job = pool.submit(run_model_decks, args.corner, Path(args.dir) / "model", changes)
+        found, failures = run_decks(rest, args.corner, args.dir, changes)
+        if model_job is not None:
+            try:
+                found.update(run_model(args.corner, args.dir, changes, found, model_job.result()))
+            except (spice.SimulationError, logic.LogicError, ValueError) as error:
+                failures.append(f"model: {error}")
+        more, more_failures = alone_job.result()
+    failures += more_failures + [f"figure {key} is printed by two decks" for key in found.keys() & more.keys()]
+    found |= more
     spice.print_figures(found)
     for line in failures:
         print(f"failed: {line}", file=sys.stderr)

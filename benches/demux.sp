@@ -4,12 +4,13 @@ Wickfin demux capture bench
 * ------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
+.option klu
 
 * ==============================================================================
 * One clocking slice
 * ==============================================================================
-* clk_div takes its ck0 and ck180 from the slicer clock nets. The error slicer
-* and the error demux of each phase are replaced by their clock pin loads.
+* clk_div takes its ck0 and ck180 from the slicer clock nets. Each data latch
+* drives its own demux and the other phase's summer tap pair, as in the lane.
 .subckt clocking src0 src180 inp0 inn0 inp1 inn1 rst_in vdd_buf vdd_div vdd_demux vdd vss
 + data0_0 data0_1 data0_2 data0_3 data1_0 data1_1 data1_2 data1_3 clk_word
 
@@ -17,11 +18,9 @@ Wickfin demux capture bench
 rsrc0        src0      ckin0     50
 rsrc180      src180    ckin180   50
 
-* clock buffers, error slicer loads and wire
+* clock buffers and wire
 xbuf0        ckin0     ck0       ckb0      vdd_buf   vss   clk_buf
 xbuf180      ckin180   ck180     ckb180    vdd_buf   vss   clk_buf
-xerror0      ck0       vdd       vss       slicer_clock_pin
-xerror180    ck180     vdd       vss       slicer_clock_pin
 cwire0       ck0       vss       '10f*wscale'
 cwire180     ck180     vss       '10f*wscale'
 cwireb0      ckb0      vss       '1f*wscale'
@@ -47,17 +46,41 @@ coutn1       outn1     vss       '0.15f*wscale'
 xlatch0      outn0 outp0 d0 db0 vdd vss sr_latch
 xlatch1      outn1 outp1 d1 db1 vdd vss sr_latch
 
-* latch loads, demux wire and the other summer's tap pair
+* error slicers, latches and demuxes on the same inputs, trim code 0
+xerror0      sp0 sn0 ck0   eoutp0 eoutn0 vss vss vss vss vss vss vss vdd vss strongarm
+xerror1      sp1 sn1 ck180 eoutp1 eoutn1 vss vss vss vss vss vss vss vdd vss strongarm
+ceoutp0      eoutp0    vss       '0.15f*wscale'
+ceoutn0      eoutn0    vss       '0.15f*wscale'
+ceoutp1      eoutp1    vss       '0.15f*wscale'
+ceoutn1      eoutn1    vss       '0.15f*wscale'
+xelatch0     eoutn0 eoutp0 e0 eb0 vdd vss sr_latch
+xelatch1     eoutn1 eoutp1 e1 eb1 vdd vss sr_latch
+cwiree0      e0        vss       '3f*wscale'
+cwireeb0     eb0       vss       '0.15f*wscale'
+cwiree1      e1        vss       '3f*wscale'
+cwireeb1     eb1       vss       '0.15f*wscale'
+xe0          e0 ck2_0   ck4 err0_3 err0_2 err0_1 err0_0 vdd_demux vss demux_1to4
+xe1          e1 ck2_180 ck4 err1_3 err1_2 err1_1 err1_0 vdd_demux vss demux_1to4
+
+* latch loads, demux wire and the other phase's summer at tap code 8
 cwired0      d0        vss       '3f*wscale'
 cwired1      d1        vss       '3f*wscale'
 ctap0        d0        vss       '4f*wscale'
 ctapb0       db0       vss       '4f*wscale'
 ctap1        d1        vss       '4f*wscale'
 ctapb1       db1       vss       '4f*wscale'
-xtap0        d0        vdd       vss       tap_gate
-xtapb0       db0       vdd       vss       tap_gate
-xtap1        d1        vdd       vss       tap_gate
-xtapb1       db1       vdd       vss       tap_gate
+iref         vss       iref      dc 50u
+rref         iref      vss       100k
+cref         iref      vss       0.2p
+xbias        iref vbcg vbn_ctle vbn_sum vbn_dac vdd vss bias
+cvbnsum      vbn_sum   vss       '20f*wscale'
+vsumcm       sumcm     vss       0.46
+xsum1        sumcm sumcm s1p s1n d0 db0 vss vss vdd vss vss vss vss vbn_sum vdd vss dfe_summer
+xsum0        sumcm sumcm s0p s0n d1 db1 vss vss vdd vss vss vss vss vbn_sum vdd vss dfe_summer
+cs1p         s1p       vss       '3f*wscale'
+cs1n         s1n       vss       '3f*wscale'
+cs0p         s0p       vss       '3f*wscale'
+cs0n         s0n       vss       '3f*wscale'
 
 * divider, reset through 1 kohm
 rrst         rst_in    rst_n     1k
@@ -66,10 +89,6 @@ cwire2_0     ck2_0     vss       '8f*wscale'
 cwire2_180   ck2_180   vss       '8f*wscale'
 cwire4       ck4       vss       '8f*wscale'
 cwireword    clk_word  vss       '10f*wscale'
-xerror2_0    ck2_0     vdd       vss       demux_ck2_pin
-xerror2_180  ck2_180   vdd       vss       demux_ck2_pin
-xerror4_0    ck4       vdd       vss       demux_ck4_pin
-xerror4_180  ck4       vdd       vss       demux_ck4_pin
 
 * demuxes
 xd0          d0 ck2_0   ck4 data0_3 data0_2 data0_1 data0_0 vdd_demux vss demux_1to4
@@ -82,39 +101,14 @@ cq10         data1_0   vss       '10f*wscale'
 cq11         data1_1   vss       '10f*wscale'
 cq12         data1_2   vss       '10f*wscale'
 cq13         data1_3   vss       '10f*wscale'
-.ends
-
-* ------------------------------------------------------------------------------
-* Equal device loads
-* ------------------------------------------------------------------------------
-* StrongARM clock pin, 32-fin tail and 20 fins of reset devices
-.subckt slicer_clock_pin ck vdd vss
-Ntail        out       ck        vss       vss       nmos_lvt  l=20n nfin=32 nf=1
-Nreset       out       ck        vdd       vdd       pmos_lvt  l=20n nfin=20 nf=1
-cout         out       vss       '0.15f*wscale'
-.ends
-
-* error demux clock pins, ck2 also reaching the gates of three flops
-.subckt demux_ck2_pin ck vdd vss
-Np           out       ck        vdd       vdd       pmos_lvt  l=20n nfin=6  nf=1
-Nn           out       ck        vss       vss       nmos_lvt  l=20n nfin=5  nf=1
-Ngatep       gates     ck        vdd       vdd       pmos_lvt  l=20n nfin=9  nf=1
-Ngaten       gates     ck        vss       vss       nmos_lvt  l=20n nfin=9  nf=1
-cout         out       vss       '0.15f*wscale'
-cgates       gates     vss       '0.15f*wscale'
-.ends
-
-.subckt demux_ck4_pin ck vdd vss
-Np           out       ck        vdd       vdd       pmos_lvt  l=20n nfin=6  nf=1
-Nn           out       ck        vss       vss       nmos_lvt  l=20n nfin=5  nf=1
-cout         out       vss       '0.15f*wscale'
-.ends
-
-* tap pair gate of the other phase's summer
-.subckt tap_gate g vdd vss
-Ntap         out       g         vss       vss       nmos_lvt  l=20n nfin=8  nf=1
-Nbleed       out       g         vdd       vdd       pmos_lvt  l=20n nfin=1  nf=1
-cout         out       vss       '0.15f*wscale'
+ce00         err0_0    vss       '10f*wscale'
+ce01         err0_1    vss       '10f*wscale'
+ce02         err0_2    vss       '10f*wscale'
+ce03         err0_3    vss       '10f*wscale'
+ce10         err1_0    vss       '10f*wscale'
+ce11         err1_1    vss       '10f*wscale'
+ce12         err1_2    vss       '10f*wscale'
+ce13         err1_3    vss       '10f*wscale'
 .ends
 
 * ==============================================================================
@@ -134,32 +128,30 @@ vck180       src180    0         pulse(0 {vdd} 180p 25p 25p 55p 160p)
 * boundary. Phase 0 carries the ones at even UI and phase 1 those at odd UI,
 * each every 1440 ps. Input edges fall midway between samples.
 
-* summer inputs, +-10 mV and +-200 mV about 0.5 V
-vsmallp0     smallp0   0         pulse(0.495 0.505 38.5p 20p 20p 140p 1440p)
-vsmalln0     smalln0   0         pulse(0.505 0.495 38.5p 20p 20p 140p 1440p)
-vlargep0     largep0   0         pulse(0.4 0.6 38.5p 20p 20p 140p 1440p)
-vlargen0     largen0   0         pulse(0.6 0.4 38.5p 20p 20p 140p 1440p)
-vsmallp1     smallp1   0         pulse(0.495 0.505 758.5p 20p 20p 140p 1440p)
-vsmalln1     smalln1   0         pulse(0.505 0.495 758.5p 20p 20p 140p 1440p)
-vlargep1     largep1   0         pulse(0.4 0.6 758.5p 20p 20p 140p 1440p)
-vlargen1     largen1   0         pulse(0.6 0.4 758.5p 20p 20p 140p 1440p)
+* The bench runs this deck twice, at start phases 0 and 1. Start phase 0
+* takes +-10 mV into phase 0 and +-200 mV into phase 1, start phase 1 the
+* reverse, so each phase and each divider start phase sees the slowest and
+* fastest latch output.
+.param start_phase = 0
+.param swing0 = {0.005 + 0.095*start_phase}
+.param swing1 = {0.1 - 0.095*start_phase}
+vstart       start     0         {start_phase}
 
-* Reset released 80 ps after a ck0 rising edge, the second slice one ck0 cycle
-* later, so the two slices cover both divider start phases.
-vrst_a       rst_a     0         pwl(0 0 502.5p 0 522.5p {vdd})
-vrst_b       rst_b     0         pwl(0 0 662.5p 0 682.5p {vdd})
+* summer inputs about 0.5 V
+vinp0        inp0      0         pulse({0.5 - swing0} {0.5 + swing0} 38.5p 20p 20p 140p 1440p)
+vinn0        inn0      0         pulse({0.5 + swing0} {0.5 - swing0} 38.5p 20p 20p 140p 1440p)
+vinp1        inp1      0         pulse({0.5 - swing1} {0.5 + swing1} 758.5p 20p 20p 140p 1440p)
+vinn1        inn1      0         pulse({0.5 + swing1} {0.5 - swing1} 758.5p 20p 20p 140p 1440p)
+
+* Reset released 80 ps after a ck0 rising edge, one ck0 cycle later at start
+* phase 1.
+vrst         rst       0         pwl(0 0 {502.5p + 160p*start_phase} 0 {522.5p + 160p*start_phase} {vdd})
 
 * ==============================================================================
-* Slices
+* Slice
 * ==============================================================================
-* Slice a takes small inputs in phase 0 and large ones in phase 1, slice b the
-* reverse, so each phase and each start phase sees the slowest and fastest
-* latch output.
-xa src0 src180 smallp0 smalln0 largep1 largen1 rst_a vbuf_a vdiv_a vdemux_a vdd 0
+xa src0 src180 inp0 inn0 inp1 inn1 rst vbuf_a vdiv_a vdemux_a vdd 0
 + a_data0_0 a_data0_1 a_data0_2 a_data0_3 a_data1_0 a_data1_1 a_data1_2 a_data1_3 a_clk_word
-+ clocking
-xb src0 src180 largep0 largen0 smallp1 smalln1 rst_b vdd vdd vdd vdd 0
-+ b_data0_0 b_data0_1 b_data0_2 b_data0_3 b_data1_0 b_data1_1 b_data1_2 b_data1_3 b_clk_word
 + clocking
 
 * A 2 ps maximum step moves the margins by under 1 ps against a 1 ps step and
@@ -191,7 +183,7 @@ let t1          = time[1,points-1]
 let dt          = t1 - t0
 
 * ------------------------------------------------------------------------------
-* Clock buffer, ten ck0 cycles of slice a
+* Clock buffer, ten ck0 cycles
 * ------------------------------------------------------------------------------
 let wave = v(xa.ck0)
 let w0 = wave[0,points-2]
@@ -238,20 +230,30 @@ if abs(duty180 - 50) > abs(duty0 - 50)
   let clk_duty_pct = duty180
 end
 
-* latch delay after ck, small inputs in phase 0 of slice a
-let wave = v(xa.d0)
+* latch delay after ck, small inputs in phase 0 at start phase 0
+set small_latch = xa.d0
+set large_latch = xa.d1
+let large_lag = 80e-12
+let small_lag = 0
+if v(start)[0] > 0.5
+  set small_latch = xa.d1
+  set large_latch = xa.d0
+  let large_lag = 0
+  let small_lag = 80e-12
+end
+let wave = v($small_latch)
 let w0 = wave[0,points-2]
 let w1 = wave[1,points-1]
 let at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
 let hit = (w0 lt thr)*(w1 ge thr) + (w0 ge thr)*(w1 lt thr)
-let data_edge = vecmin(at*hit + 10*(1 - hit) + 10*(at lt check_from))
+let data_edge = vecmin(at*hit + 10*(1 - hit) + 10*(at lt check_from)) - small_lag
 let latch_small_ps = 1e12*(data_edge - first - 160e-12*floor((data_edge - first)/160e-12))
-let wave = v(xa.d1)
+let wave = v($large_latch)
 let w0 = wave[0,points-2]
 let w1 = wave[1,points-1]
 let at = t0 + (thr - w0)*dt/(w1 - w0 + (w1 eq w0))
 let hit = (w0 lt thr)*(w1 ge thr) + (w0 ge thr)*(w1 lt thr)
-let data_edge = vecmin(at*hit + 10*(1 - hit) + 10*(at lt check_from)) - 80e-12
+let data_edge = vecmin(at*hit + 10*(1 - hit) + 10*(at lt check_from)) - large_lag
 let latch_large_ps = 1e12*(data_edge - first - 160e-12*floor((data_edge - first)/160e-12))
 
 * ------------------------------------------------------------------------------
@@ -287,7 +289,7 @@ set clock_pins = ( ck2_0 ck2_0 ck2_0 xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0.ck4_p xd0
 set clock_falls = ( 0 1 0 0 0 1 1 1 1 0 1 0 0 0 1 1 1 1 )
 let setup_worst = 1
 let hold_worst = 1
-foreach copy a b
+foreach copy a
   let flop = 1
   while flop <= 18
     set node = x{$copy}.$clock_pins[$&flop]
@@ -341,7 +343,7 @@ let word_setup = 1
 let sample = vector(beats)
 let observed = vector(8*beats)
 let position = vector(8*beats)
-foreach copy a b
+foreach copy a
   set node = {$copy}_clk_word
   let wave = v($node)
   let w0 = wave[0,points-2]

@@ -115,6 +115,45 @@ capacitors are ideal elements scaled by rscale and cscale.
      - 0.8
      - 0.9
 
+Every device carries the junction area and perimeter of its source and drain
+(BSIM-CMG's asej, adej, psej and pdej), written by the two device symbols from
+its fins and fingers. The active width is the fin count times the fin pitch,
+and each diffusion region is as long as the gate pitch less the gate length.
+A device of nf fingers has nf + 1 regions, shared between neighbouring
+fingers, with full regions at both ends, so the drain has floor((nf + 1) / 2)
+of them and the source floor(nf / 2) + 1. The perimeter of each region counts
+all four edges, the gate edges included, because the model card gives the gate
+edge no capacitance of its own. The pitches come from the ASAP7 design rule
+manual, sections 3.3 (FIN design rules) and 3.4 (GATE design rules).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - source
+   * - fin pitch
+     - 27 nm
+     - FIN.S.1
+   * - gate pitch, gate length
+     - 54 nm, 20 nm
+     - GATE.S.1, GATE.W.1
+   * - region length
+     - 34 nm
+     - gate pitch less gate length
+   * - region area, per fin
+     - 918 nm\ :sup:`2`
+     - 27 nm x 34 nm
+   * - region perimeter
+     - 54 nm per fin + 68 nm
+     - 2 x (width + length)
+   * - area and sidewall capacitance at zero bias
+     - 0.5 fF/um\ :sup:`2`, 0.5 fF/um
+     - CJS and CJSWS, BSIM-CMG defaults (the ASAP7 cards set neither)
+
+A 1-fin, 1-finger device thus has 0.061 fF on each junction at zero bias, and
+a 16-fin one 0.47 fF.
+
 The bench drives 0.8 Vppd into 100 ohm with 20 ps edges from 50 ohm per leg,
 through the project's own coupled channel (16.25 dB at 6.25 GHz, FEXT of
 -34.3 dB and -34.7 dB from the two aggressors), 100 nF of coupling per leg and

@@ -282,3 +282,28 @@ def test_printed_figures_read_back_exactly(capsys):
 def test_printing_a_figure_that_is_no_number_fails():
     with pytest.raises((TypeError, ValueError)):
         spice.print_figures({"eye_height_mv": "open"})
+
+
+# ------------------------------------------------------------------------------
+# Deck parameters
+# ------------------------------------------------------------------------------
+
+DECK = "title\n.param start_phase = 0\n.param swing = {0.1*start_phase}\nv1 a 0 {swing}\n"
+
+
+def test_set_params_replaces_the_named_line():
+    text = spice.set_params(DECK, {"start_phase": 1})
+    assert ".param start_phase = 1\n" in text
+    assert ".param start_phase = 0" not in text
+    assert ".param swing = {0.1*start_phase}" in text
+
+
+def test_set_params_leaves_text_alone_without_params():
+    assert spice.set_params(DECK, {}) == DECK
+
+
+@pytest.mark.parametrize("text", [DECK.replace(".param start_phase = 0\n", ""),
+                                  DECK + ".param start_phase = 2\n"])
+def test_set_params_refuses_a_missing_or_doubled_line(text):
+    with pytest.raises(spice.SimulationError, match="start_phase"):
+        spice.set_params(text, {"start_phase": 1})

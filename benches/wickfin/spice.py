@@ -145,9 +145,21 @@ def print_figures(found):
         print(f"{name} = {value:.6g}")
 
 
-def run_deck(path, corner, folder, changes=None):
+def run_deck(path, corner, folder, changes=None, params=None):
+    """Figures of one deck; params set the deck's own .param lines by name."""
     folder = prepare(folder, corner, changes)
-    return figures(run(Path(path).read_text(), folder, Path(path).stem))
+    return figures(run(set_params(Path(path).read_text(), params or {}), folder, Path(path).stem))
+
+
+def set_params(text, params):
+    """Deck text with each named top-level .param line set to the given value; a name the deck does not
+    set is an error."""
+    for name, value in params.items():
+        line = re.compile(rf"(?im)^\.param\s+{re.escape(name)}\s*=.*$")
+        if len(line.findall(text)) != 1:
+            raise SimulationError(f"the deck sets .param {name} {len(line.findall(text))} times, not once")
+        text = line.sub(f".param {name} = {value}", text)
+    return text
 
 
 # Raw files
