@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent)]
 from model import link, stateye  # noqa: E402
 from wickfin import logic, spice  # noqa: E402
-from wickfin.receiver import build_receiver, measure_receiver, run_model_decks  # noqa: E402
+from wickfin.receiver import build_receiver, dfe_loop_ps, measure_receiver, run_model_decks  # noqa: E402
 
 DECKS = ["channel_ac", "frontend", "ctle", "summer", "slicer", "clk_to_sample", "demux", "model"]
 MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]     # block decks whose figures the model needs
@@ -157,6 +157,11 @@ def main():
         more, more_failures = alone_job.result()
     failures += more_failures + [f"figure {key} is printed by two decks" for key in found.keys() & more.keys()]
     found |= more
+    if {"clk_to_sample", "summer"} <= set(names):
+        try:
+            found["dfe_loop_ps"] = dfe_loop_ps(found)
+        except ValueError as error:
+            failures.append(f"dfe loop: {error}")
     spice.print_figures(found)
     for line in failures:
         print(f"failed: {line}", file=sys.stderr)

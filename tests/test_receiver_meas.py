@@ -269,3 +269,18 @@ def test_noise_run_on_klu_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(receiver.spice, "run", lambda *args, **kwargs: log)
     with pytest.raises(MeasurementError, match="KLU"):
         receiver.measure_receiver("tt", tmp_path, figures=FIGURES)
+
+
+def test_dfe_loop_adds_latch_delay_and_tap_settling():
+    # 39.608 - 18.9185 + 7.1589
+    assert receiver.dfe_loop_ps(FIGURES) == pytest.approx(27.8484, abs=1e-3)
+
+
+def test_dfe_loop_counts_from_the_sampling_instant():
+    later = dict(FIGURES, clk_to_sample_ps=28.9185)
+    assert receiver.dfe_loop_ps(later) == pytest.approx(17.8484, abs=1e-3)
+
+
+def test_dfe_loop_refuses_missing_settling():
+    with pytest.raises(MeasurementError):
+        receiver.dfe_loop_ps({key: value for key, value in FIGURES.items() if key != "tap_settle_ps"})

@@ -97,6 +97,13 @@ def timing_figures(figures):
     return clk_to_sample * 1e-12, (clk_to_q - clk_to_sample) * 1e-12, settle * 1e-12 / math.log(10)
 
 
+def dfe_loop_ps(figures):
+    """Time from the sampling instant to the other phase's tap settled to 90 %, in ps: slicer decision, SR
+    latch and wire (clk_to_q_ps less clk_to_sample_ps, from one clock edge) and the summer's tap settling."""
+    _, tap_delay, tap_tau = timing_figures(figures)
+    return (tap_delay + tap_tau * math.log(10)) * 1e12
+
+
 def trim_figures(figures):
     """(slicer_zero, slicer_lsb, slicer_range) in volts from the slicer deck's threshold search.
 
