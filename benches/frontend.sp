@@ -32,16 +32,18 @@ cwdac   vbn_dac   0  {20f*wscale}
 * The current is scaled by v(vdd_load)/vdd, so it ramps with the independent
 * sources when ngspice steps them to find an operating point.
 bunit   vdd_load  unit  i = 21u*(temper + 273.15)/298.15/rscale*v(vdd_load)/vdd
-Nunit   unit  unit  0  0  nmos_lvt  nfin=2  nf=1
+Nunit   unit  unit  0  0  nmos_lvt  l=20n  nfin=2  nf=1
++ adej=1836e-18  asej=1836e-18  pdej=176e-9  psej=176e-9
 
 * ------------------------------------------------------------------------------
 * Gain code and DAC
 * ------------------------------------------------------------------------------
-vcode4  code4  0  0
-vcode3  code3  0  0
-vcode2  code2  0  0
-vcode1  code1  0  0
-vcode0  code0  0  0
+* The PWL halves stay flat until the code-step run writes them.
+vcode4  code4  0  dc 0  pwl(0 0  1 0)
+vcode3  code3  0  dc 0  pwl(0 0  1 0)
+vcode2  code2  0  dc 0  pwl(0 0  1 0)
+vcode1  code1  0  dc 0  pwl(0 0  1 0)
+vcode0  code0  0  dc 0  pwl(0 0  1 0)
 xdac code4 code3 code2 code1 code0 vgp vgn vbn_dac vdd_dac 0 gain_dac
 
 * ------------------------------------------------------------------------------
@@ -68,13 +70,16 @@ ccpln  cpln  inn   100n
 xterm inp inn outp outn vgp vgn vbcg vdd_term 0 rx_term_vga
 
 * ------------------------------------------------------------------------------
-* CTLE1 input pair as load
+* Load: CTLE1 and CTLE2 at the top code
 * ------------------------------------------------------------------------------
 cwoutp  outp  0  {2f*wscale}
 cwoutn  outn  0  {2f*wscale}
-Nloadp  vdd_load  outp  tail  0  nmos_lvt  nfin=16  nf=1
-Nloadn  vdd_load  outn  tail  0  nmos_lvt  nfin=16  nf=1
-rtail   tail  0  150
+xctle1  outp outn midp midn vdd_load vdd_load vdd_load vdd_load vbn_ctle vdd_load 0 ctle_stage
+cwmidp  midp  0  {2f*wscale}
+cwmidn  midn  0  {2f*wscale}
+xctle2  midp midn ctlep ctlen vdd_load vdd_load vdd_load vdd_load vbn_ctle vdd_load 0 ctle_stage
+cwctlep ctlep 0  {6f*wscale}
+cwctlen ctlen 0  {6f*wscale}
 
 .control
 set num_threads=1
@@ -107,6 +112,12 @@ let cg_dc      = 0
 let quad_dc    = 0
 let pad_step   = 0
 let inverted   = 0
+let gate_p     = vector(32)
+let gate_n     = vector(32)
+let cg_drain   = 0
+let rep_drain  = 0
+let rin_large  = vector(6)
+let settle     = vector(2)
 
 op
 let const.supply   = v(vdd_term)
@@ -117,6 +128,8 @@ let const.p_term   = -i(vterm)*v(vdd_term)*1e3
 let const.p_bias   = -i(vbias)*v(vdd_term)*1e3
 * vbn_ctle and vbn_sum track the load resistors and are checked in ctle.sp and summer.sp
 let const.vbn_error = 1e3*abs(v(vbn_dac) - v(unit))
+let const.cg_drain  = (v(xterm.dp) + v(xterm.dn))/2
+let const.rep_drain = v(xbias.cg_drain)
 destroy all
 setplot const
 
@@ -134,7 +147,9 @@ while code < 32
   end
 
   op
-  let const.p_dac[const.code] = -i(vdac)*v(vdd_dac)*1e3
+  let const.p_dac[const.code]     = -i(vdac)*v(vdd_dac)*1e3
+  let const.gate_p[const.code]    = v(vgp)
+  let const.gate_n[const.code]    = v(vgn)
 
   ac dec 20 10e6 6.25e9
   let zdiff = v(inp) - v(inn)
@@ -208,11 +223,8 @@ let rl_top    = rl_db[31]
 let p_dac_max = maximum(p_dac)
 let p_total   = p_term + p_bias + p_dac_max
 
-* ------------------------------------------------------------------------------
-* Seven-bit runs
-* ------------------------------------------------------------------------------
-* Run 0 is at code 31. Run 1 is at the staging code, the one nearest 4 dB
-* below the top gain, where adaptation is expected to hold the VGA at ss.
+* staging code, the one nearest 4 dB below the top gain, where adaptation is
+* expected to hold the VGA at ss
 let stage_code = 31
 let code = 1
 while code < 31
@@ -222,6 +234,46 @@ while code < 31
   let code = code + 1
 end
 
+* ------------------------------------------------------------------------------
+* Input resistance at signal level
+* ------------------------------------------------------------------------------
+* The test current is swept at DC, where the coupling capacitors are open, and
+* each chord runs from the rest point to 0.4 V either way. Codes are the low end
+* of the span, the staging code and the top code.
+let rest_code = vector(3)
+let rest_code[0] = low_code
+let rest_code[1] = stage_code
+let rest_code[2] = 31
+let point = 0
+while point < 3
+  let code = rest_code[point]
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vcode{$&bit} dc = $&level
+    let bit = bit + 1
+  end
+
+  dc iac -8m 8m 0.1m
+  let pin_diff = v(inp) - v(inn)
+  let rest     = pin_diff[80]
+  let above    = rest + 0.4
+  let below    = rest - 0.4
+  meas dc current_above when pin_diff=$&above
+  meas dc current_below when pin_diff=$&below
+  let const.rin_large[2*const.point]     = 0.4/current_above
+  let const.rin_large[2*const.point + 1] = -0.4/current_below
+  destroy all
+  setplot const
+  let point = point + 1
+end
+let rin_large_min = minimum(rin_large)
+let rin_large_max = maximum(rin_large)
+
+* ------------------------------------------------------------------------------
+* Seven-bit runs
+* ------------------------------------------------------------------------------
+* Run 0 is at code 31 and run 1 at the staging code.
 alter rdrvp = 50
 alter rdrvn = 50
 let run = 0
@@ -231,6 +283,7 @@ while run < 2
   while bit < 5
     let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
     alter vcode{$&bit} dc = $&level
+    alter @vcode{$&bit}[pwl] = [ 0 $&level 1 $&level ]
     let bit = bit + 1
   end
   let gain_ac = 10^(gain_db[code]/20)
@@ -291,6 +344,52 @@ let comp_stage = comp[1]
 let comp_worst = (comp_top + comp_stage + abs(comp_top - comp_stage))/2
 
 * ------------------------------------------------------------------------------
+* Gain-code step
+* ------------------------------------------------------------------------------
+* Code 16 steps to the staging code at 0.5 ns and back at 10.5 ns, with 20 ps
+* edges. Each settling time is measured against the operating points of the
+* code sweep, to 10 % of the step in the differential gate voltage.
+alter rdrvp = 1e12
+alter rdrvn = 1e12
+let from_code = 16
+let to_code   = stage_code
+let t_up      = 0.5n
+let t_down    = 10.5n
+let t_end     = 20.5n
+let edge      = 20p
+let bit = 0
+while bit < 5
+  let level_from = supply*(floor(from_code/2^bit) - 2*floor(from_code/2^(bit + 1)))
+  let level_to   = supply*(floor(to_code/2^bit) - 2*floor(to_code/2^(bit + 1)))
+  let t_up_end   = t_up + edge
+  let t_down_end = t_down + edge
+  alter @vcode{$&bit}[pwl] = [ 0 $&level_from $&t_up $&level_from $&t_up_end $&level_to $&t_down $&level_to $&t_down_end $&level_from ]
+  let bit = bit + 1
+end
+
+tran 5p 20.5n 0 5p
+
+let diff_from = gate_p[from_code] - gate_n[from_code]
+let diff_to   = gate_p[to_code] - gate_n[to_code]
+let tolerance = 0.1*abs(diff_to - diff_from)
+let gate_diff = v(vgp) - v(vgn)
+let up_window   = (time ge t_up)*(time lt t_down)
+let down_window = (time ge t_down)
+let off_up    = (abs(gate_diff - diff_to) gt tolerance)*up_window
+let off_down  = (abs(gate_diff - diff_from) gt tolerance)*down_window
+let const.settle[0] = vecmax(off_up*time) - t_up
+let const.settle[1] = vecmax(off_down*time) - t_down
+
+destroy all
+setplot const
+
+let gain_settle = (settle[0] + settle[1] + abs(settle[0] - settle[1]))/2
+* A step still outside the band at the end of its window has not settled.
+let settle_window = t_down - t_up - 1n
+let gain_settle_ns = gain_settle*1e9
+let unsettled = (settle[0] gt settle_window) + (settle[1] gt settle_window)
+
+* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 * Every figure is printed after the last analysis, because ngspice progress
@@ -302,6 +401,9 @@ end
 * spread to judge. The run fails here rather than passing on zeros.
 if low_code > 30
   echo "error: no step of at most 1 dB ends at code 31, so the gain law has no span"
+end
+if unsettled > 0
+  echo "error: the gain-code step has not settled within its window"
 end
 echo "vbcg_headroom_v = $&headroom"
 echo "tap_dc_v = $&tap_dc"
@@ -340,6 +442,11 @@ echo "sat_margin_cg_dc_v = $&cg_dc"
 echo "sat_margin_quad_dc_v = $&quad_dc"
 echo "sat_margin_cg_run_v = $&margin_cg"
 echo "sat_margin_quad_run_v = $&margin_q"
+echo "rin_large_min_ohm = $&rin_large_min"
+echo "rin_large_max_ohm = $&rin_large_max"
+echo "cg_drain_v = $&cg_drain"
+echo "replica_drain_v = $&rep_drain"
+echo "gain_settle_ns = $&gain_settle_ns"
 quit
 .endc
 .end

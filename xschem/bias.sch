@@ -56,13 +56,13 @@ C {lab_pin.sym} 1220 400 0 1 {name=l_N9_b lab=vss}
 T {vbn unit diode: 21 uA at tt, PTAT over R} 1270 410 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 0 600 0 0 {name=N10 nfin=4 nf=1}
 C {lab_pin.sym} -20 600 0 0 {name=l_N10_g lab=vbcg}
-C {lab_pin.sym} 20 570 0 1 {name=l_N10_d lab=vbcg}
+C {lab_pin.sym} 20 570 0 1 {name=l_N10_d lab=cg_drain}
 C {lab_pin.sym} 20 630 0 1 {name=l_N10_s lab=source1}
 C {lab_pin.sym} 20 600 0 1 {name=l_N10_b lab=vss}
-T {CG replica: 1/77.5 of N1 in rx_term_vga} 70 610 0 0 0.2 0.2 {}
+T {CG replica: 1/195 of N1 in rx_term_vga} 70 610 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 600 600 0 0 {name=N11 nfin=16 nf=1}
 C {lab_pin.sym} 580 600 0 0 {name=l_N11_g lab=vbcg}
-C {lab_pin.sym} 620 570 0 1 {name=l_N11_d lab=loop}
+C {lab_pin.sym} 620 570 0 1 {name=l_N11_d lab=cg_drain2}
 C {lab_pin.sym} 620 630 0 1 {name=l_N11_s lab=source2}
 C {lab_pin.sym} 620 600 0 1 {name=l_N11_b lab=vss}
 T {K = 4: gm of N10 set by R2 - R1} 670 610 0 0 0.2 0.2 {}
@@ -90,14 +90,14 @@ C {lab_pin.sym} 1220 770 0 1 {name=l_N15_d lab=loop}
 C {lab_pin.sym} 1220 830 0 1 {name=l_N15_s lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l_N15_b lab=vss}
 T {start-up kick: pulls the loop mirror on} 1270 810 0 0 0.2 0.2 {}
-C {res.sym} 0 1200 0 0 {name=R1 value="'3100*rscale'" m=1}
+C {res.sym} 0 1200 0 0 {name=R1 value="'1950*rscale'" m=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l_R1_p lab=source1}
 C {lab_pin.sym} 0 1230 0 1 {name=l_R1_m lab=vss}
-T {77.5 x R_t: replica source sits at the tap voltage} 70 1210 0 0 0.2 0.2 {}
-C {res.sym} 600 1200 0 0 {name=R2 value="'5100*rscale'" m=1}
+T {195 x R_t: replica source sits at the tap voltage} 70 1210 0 0 0.2 0.2 {}
+C {res.sym} 600 1200 0 0 {name=R2 value="'6200*rscale'" m=1}
 C {lab_pin.sym} 600 1170 0 1 {name=l_R2_p lab=source2}
 C {lab_pin.sym} 600 1230 0 1 {name=l_R2_m lab=vss}
-T {loop resistor: 1/gm of the CG equals R_t} 670 1210 0 0 0.2 0.2 {}
+T {loop resistor: 1/gm of the CG equals 2 R_t} 670 1210 0 0 0.2 0.2 {}
 C {res.sym} 1200 1200 0 0 {name=R3 value="'200k*rscale'" m=1}
 C {lab_pin.sym} 1200 1170 0 1 {name=l_R3_p lab=vdd}
 C {lab_pin.sym} 1200 1230 0 1 {name=l_R3_m lab=start}
@@ -308,3 +308,57 @@ C {lab_pin.sym} 2800 1630 0 1 {name=l_Cw15_m lab=vss}
 C {capa.sym} 3000 1600 0 0 {name=Cw16 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 3000 1570 0 1 {name=l_Cw16_p lab=ptat_start}
 C {lab_pin.sym} 3000 1630 0 1 {name=l_Cw16_m lab=vss}
+T {Quad replicas put the CG replica's drain where the quad holds the CG drain, at the gain DAC's vgp less the quad's Vgs.} 0 2000 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 0 2200 0 0 {name=N36 nfin=24 nf=1}
+C {lab_pin.sym} -20 2200 0 0 {name=l_N36_g lab=gate_replica}
+C {lab_pin.sym} 20 2170 0 1 {name=l_N36_d lab=vbcg}
+C {lab_pin.sym} 20 2230 0 1 {name=l_N36_s lab=cg_drain}
+C {lab_pin.sym} 20 2200 0 1 {name=l_N36_b lab=vss}
+T {quad replica: the quad's current density at the top code} 70 2210 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 600 2200 0 0 {name=N37 nfin=24 nf=1}
+C {lab_pin.sym} 580 2200 0 0 {name=l_N37_g lab=gate_replica}
+C {lab_pin.sym} 620 2170 0 1 {name=l_N37_d lab=loop}
+C {lab_pin.sym} 620 2230 0 1 {name=l_N37_s lab=cg_drain2}
+C {lab_pin.sym} 620 2200 0 1 {name=l_N37_b lab=vss}
+T {as N36, so N11 sees the same drain voltage as N10} 670 2210 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1200 2200 0 0 {name=N38 nfin=2 nf=1}
+C {lab_pin.sym} 1180 2200 0 0 {name=l_N38_g lab=vbn_dac}
+C {lab_pin.sym} 1220 2170 0 1 {name=l_N38_d lab=string_replica}
+C {lab_pin.sym} 1220 2230 0 1 {name=l_N38_s lab=vss}
+C {lab_pin.sym} 1220 2200 0 1 {name=l_N38_b lab=vss}
+T {vgp replica current: one vbn unit, 2/3 of the DAC string} 1270 2210 0 0 0.2 0.2 {}
+C {res.sym} 1800 2200 0 0 {name=R9 value="'9075*rscale'" m=1}
+C {lab_pin.sym} 1800 2170 0 1 {name=l_R9_p lab=vdd}
+C {lab_pin.sym} 1800 2230 0 1 {name=l_R9_m lab=gate_replica}
+T {1.5 x the DAC's top resistor: gate_replica sits at vgp} 1870 2210 0 0 0.2 0.2 {}
+C {res.sym} 2400 2200 0 0 {name=R10 value="'10080*rscale'" m=1}
+C {lab_pin.sym} 2400 2170 0 1 {name=l_R10_p lab=gate_replica}
+C {lab_pin.sym} 2400 2230 0 1 {name=l_R10_m lab=string_replica}
+T {1.5 x the DAC string: N38 sees the drain voltage of the DAC's current source} 2470 2210 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1800 0 0 {name=Cw25 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1600 1770 0 1 {name=l_Cw25_p lab=string_replica}
+C {lab_pin.sym} 1600 1830 0 1 {name=l_Cw25_m lab=vss}
+C {capa.sym} 0 1800 0 0 {name=Cw17 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 0 1770 0 1 {name=l_Cw17_p lab=dac_stack}
+C {lab_pin.sym} 0 1830 0 1 {name=l_Cw17_m lab=vss}
+C {capa.sym} 200 1800 0 0 {name=Cw18 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 200 1770 0 1 {name=l_Cw18_p lab=ptat_n_stack}
+C {lab_pin.sym} 200 1830 0 1 {name=l_Cw18_m lab=vss}
+C {capa.sym} 400 1800 0 0 {name=Cw19 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 400 1770 0 1 {name=l_Cw19_p lab=ptat_stack}
+C {lab_pin.sym} 400 1830 0 1 {name=l_Cw19_m lab=vss}
+C {capa.sym} 600 1800 0 0 {name=Cw20 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 600 1770 0 1 {name=l_Cw20_p lab=ptat_feed}
+C {lab_pin.sym} 600 1830 0 1 {name=l_Cw20_m lab=vss}
+C {capa.sym} 800 1800 0 0 {name=Cw21 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 800 1770 0 1 {name=l_Cw21_p lab=ptat_diode}
+C {lab_pin.sym} 800 1830 0 1 {name=l_Cw21_m lab=vss}
+C {capa.sym} 1000 1800 0 0 {name=Cw22 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1000 1770 0 1 {name=l_Cw22_p lab=cg_drain}
+C {lab_pin.sym} 1000 1830 0 1 {name=l_Cw22_m lab=vss}
+C {capa.sym} 1200 1800 0 0 {name=Cw23 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1200 1770 0 1 {name=l_Cw23_p lab=cg_drain2}
+C {lab_pin.sym} 1200 1830 0 1 {name=l_Cw23_m lab=vss}
+C {capa.sym} 1400 1800 0 0 {name=Cw24 value="'0.15f*wscale'" m=1}
+C {lab_pin.sym} 1400 1770 0 1 {name=l_Cw24_p lab=gate_replica}
+C {lab_pin.sym} 1400 1830 0 1 {name=l_Cw24_m lab=vss}
