@@ -85,7 +85,7 @@ cwctlen ctlen 0  {6f*wscale}
 set num_threads=1
 save all @n.xterm.n1[ids] @n.xterm.n2[ids]
 + @n.xterm.n1[vdssat] @n.xterm.n2[vdssat] @n.xterm.n3[vdssat] @n.xterm.n4[vdssat]
-+ @n.xterm.n5[vdssat] @n.xterm.n6[vdssat]
++ @n.xterm.n5[vdssat] @n.xterm.n6[vdssat] @n.xterm.n9[vdssat] @n.xterm.n10[vdssat]
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -108,6 +108,7 @@ let ratio_hi   = 0
 let comp       = vector(2)
 let margin_cg  = 1
 let margin_q   = 1
+let margin_b   = 1
 let cg_dc      = 0
 let quad_dc    = 0
 let pad_step   = 0
@@ -128,8 +129,6 @@ let const.p_term   = -i(vterm)*v(vdd_term)*1e3
 let const.p_bias   = -i(vbias)*v(vdd_term)*1e3
 * vbn_ctle and vbn_sum track the load resistors and are checked in ctle.sp and summer.sp
 let const.vbn_error = 1e3*abs(v(vbn_dac) - v(unit))
-let const.cg_drain  = (v(xterm.dp) + v(xterm.dn))/2
-let const.rep_drain = v(xbias.cg_drain)
 destroy all
 setplot const
 
@@ -137,6 +136,7 @@ setplot const
 * Code sweep
 * ------------------------------------------------------------------------------
 * Point 20 of a 20-point-per-decade sweep from 10 MHz falls on 100 MHz.
+option keepopinfo
 let code = 0
 while code < 32
   let bit = 0
@@ -145,11 +145,6 @@ while code < 32
     alter vcode{$&bit} dc = $&level
     let bit = bit + 1
   end
-
-  op
-  let const.p_dac[const.code]     = -i(vdac)*v(vdd_dac)*1e3
-  let const.gate_p[const.code]    = v(vgp)
-  let const.gate_n[const.code]    = v(vgn)
 
   ac dec 20 10e6 6.25e9
   let zdiff = v(inp) - v(inn)
@@ -164,6 +159,12 @@ while code < 32
       let const.inverted = const.inverted + 1
     end
   end
+
+  * the AC run's own operating point, kept in the plot before it
+  setplot previous
+  let const.p_dac[const.code]  = -i(vdac)*v(vdd_dac)*1e3
+  let const.gate_p[const.code] = v(vgp)
+  let const.gate_n[const.code] = v(vgn)
   destroy all
   setplot const
   let code = code + 1
@@ -239,7 +240,8 @@ end
 * ------------------------------------------------------------------------------
 * The test current is swept at DC, where the coupling capacitors are open, and
 * each chord runs from the rest point to 0.4 V either way. Codes are the low end
-* of the span, the staging code and the top code.
+* of the span, the staging code and the top code. The sweep's middle point is
+* the rest point.
 let rest_code = vector(3)
 let rest_code[0] = low_code
 let rest_code[1] = stage_code
@@ -257,6 +259,11 @@ while point < 3
   dc iac -8m 8m 0.1m
   let pin_diff = v(inp) - v(inn)
   let rest     = pin_diff[80]
+  * drain voltages at rest, at the staging code
+  if const.point = 1
+    let const.cg_drain  = (v(xterm.dp)[80] + v(xterm.dn)[80])/2
+    let const.rep_drain = v(xbias.cg_drain)[80]
+  end
   let above    = rest + 0.4
   let below    = rest - 0.4
   meas dc current_above when pin_diff=$&above
@@ -312,6 +319,12 @@ while run < 2
   let m36 = (m34 + m56 - abs(m34 - m56))/2
   let const.margin_cg = (const.margin_cg + m12 - abs(const.margin_cg - m12))/2
   let const.margin_q  = (const.margin_q + m36 - abs(const.margin_q - m36))/2
+
+  * bleed sources, PMOS
+  let m9  = vecmin(v(vdd_term) - v(xterm.dp) - abs(@n.xterm.n9[vdssat]))
+  let m10 = vecmin(v(vdd_term) - v(xterm.dn) - abs(@n.xterm.n10[vdssat]))
+  let m910 = (m9 + m10 - abs(m9 - m10))/2
+  let const.margin_b  = (const.margin_b + m910 - abs(const.margin_b - m910))/2
   if const.run = 0
     let const.cg_dc   = v(xterm.dp)[0] - v(xterm.tapp)[0] - @n.xterm.n1[vdssat][0]
     let const.quad_dc = v(outp)[0] - v(xterm.dp)[0] - @n.xterm.n3[vdssat][0]
@@ -346,7 +359,7 @@ let comp_worst = (comp_top + comp_stage + abs(comp_top - comp_stage))/2
 * ------------------------------------------------------------------------------
 * Gain-code step
 * ------------------------------------------------------------------------------
-* Code 16 steps to the staging code at 0.5 ns and back at 10.5 ns, with 20 ps
+* Code 16 steps to the staging code at 0.5 ns and back at 8.5 ns, with 20 ps
 * edges. Each settling time is measured against the operating points of the
 * code sweep, to 10 % of the step in the differential gate voltage.
 alter rdrvp = 1e12
@@ -354,8 +367,7 @@ alter rdrvn = 1e12
 let from_code = 16
 let to_code   = stage_code
 let t_up      = 0.5n
-let t_down    = 10.5n
-let t_end     = 20.5n
+let t_down    = 8.5n
 let edge      = 20p
 let bit = 0
 while bit < 5
@@ -367,11 +379,12 @@ while bit < 5
   let bit = bit + 1
 end
 
-tran 5p 20.5n 0 5p
+tran 10p 16.5n 0 20p
 
 let diff_from = gate_p[from_code] - gate_n[from_code]
 let diff_to   = gate_p[to_code] - gate_n[to_code]
-let tolerance = 0.1*abs(diff_to - diff_from)
+let step_size = abs(diff_to - diff_from)
+let tolerance = 0.1*step_size
 let gate_diff = v(vgp) - v(vgn)
 let up_window   = (time ge t_up)*(time lt t_down)
 let down_window = (time ge t_down)
@@ -404,6 +417,9 @@ if low_code > 30
 end
 if unsettled > 0
   echo "error: the gain-code step has not settled within its window"
+end
+if step_size < 1m
+  echo "error: codes 16 and $&stage_code differ by under 1 mV at the quad gates, too little to time a step"
 end
 echo "vbcg_headroom_v = $&headroom"
 echo "tap_dc_v = $&tap_dc"
@@ -442,6 +458,7 @@ echo "sat_margin_cg_dc_v = $&cg_dc"
 echo "sat_margin_quad_dc_v = $&quad_dc"
 echo "sat_margin_cg_run_v = $&margin_cg"
 echo "sat_margin_quad_run_v = $&margin_q"
+echo "sat_margin_bleed_run_v = $&margin_b"
 echo "rin_large_min_ohm = $&rin_large_min"
 echo "rin_large_max_ohm = $&rin_large_max"
 echo "cg_drain_v = $&cg_drain"

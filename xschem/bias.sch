@@ -59,7 +59,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l_N10_g lab=vbcg}
 C {lab_pin.sym} 20 570 0 1 {name=l_N10_d lab=cg_drain}
 C {lab_pin.sym} 20 630 0 1 {name=l_N10_s lab=source1}
 C {lab_pin.sym} 20 600 0 1 {name=l_N10_b lab=vss}
-T {CG replica: 1/195 of N1 in rx_term_vga} 70 610 0 0 0.2 0.2 {}
+T {CG replica: 1/307.5 of N1 in rx_term_vga} 70 610 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 600 600 0 0 {name=N11 nfin=16 nf=1}
 C {lab_pin.sym} 580 600 0 0 {name=l_N11_g lab=vbcg}
 C {lab_pin.sym} 620 570 0 1 {name=l_N11_d lab=cg_drain2}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1180 600 0 0 {name=l_N12_g lab=loop}
 C {lab_pin.sym} 1220 630 0 1 {name=l_N12_d lab=vbcg}
 C {lab_pin.sym} 1220 570 0 1 {name=l_N12_s lab=vdd}
 C {lab_pin.sym} 1220 600 0 1 {name=l_N12_b lab=vdd}
-T {loop mirror: 36 uA near weak inversion} 1270 610 0 0 0.2 0.2 {}
+T {loop mirror: 11 uA near weak inversion} 1270 610 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 0 800 0 0 {name=N13 nfin=20 nf=1}
 C {lab_pin.sym} -20 800 0 0 {name=l_N13_g lab=loop}
 C {lab_pin.sym} 20 830 0 1 {name=l_N13_d lab=loop}
@@ -90,18 +90,18 @@ C {lab_pin.sym} 1220 770 0 1 {name=l_N15_d lab=loop}
 C {lab_pin.sym} 1220 830 0 1 {name=l_N15_s lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l_N15_b lab=vss}
 T {start-up kick: pulls the loop mirror on} 1270 810 0 0 0.2 0.2 {}
-C {res.sym} 0 1200 0 0 {name=R1 value="'1950*rscale'" m=1}
+C {res.sym} 0 1200 0 0 {name=R1 value="'2460*rscale'" m=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l_R1_p lab=source1}
 C {lab_pin.sym} 0 1230 0 1 {name=l_R1_m lab=vss}
-T {195 x R_t: replica source sits at the tap voltage} 70 1210 0 0 0.2 0.2 {}
-C {res.sym} 600 1200 0 0 {name=R2 value="'6200*rscale'" m=1}
+T {307.5 x R_t: replica source sits at the tap voltage} 70 1210 0 0 0.2 0.2 {}
+C {res.sym} 600 1200 0 0 {name=R2 value="'8910*rscale'" m=1}
 C {lab_pin.sym} 600 1170 0 1 {name=l_R2_p lab=source2}
 C {lab_pin.sym} 600 1230 0 1 {name=l_R2_m lab=vss}
 T {loop resistor: 1/gm of the CG equals 2 R_t} 670 1210 0 0 0.2 0.2 {}
 C {res.sym} 1200 1200 0 0 {name=R3 value="'200k*rscale'" m=1}
 C {lab_pin.sym} 1200 1170 0 1 {name=l_R3_p lab=vdd}
 C {lab_pin.sym} 1200 1230 0 1 {name=l_R3_m lab=start}
-T {start-up pull-up: 3.5 uA} 1270 1210 0 0 0.2 0.2 {}
+T {start-up pull-up: 3.1 uA} 1270 1210 0 0 0.2 0.2 {}
 C {capa.sym} 0 1600 0 0 {name=Cw1 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l_Cw1_p lab=mirror}
 C {lab_pin.sym} 0 1630 0 1 {name=l_Cw1_m lab=vss}
@@ -309,13 +309,13 @@ C {capa.sym} 3000 1600 0 0 {name=Cw16 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 3000 1570 0 1 {name=l_Cw16_p lab=ptat_start}
 C {lab_pin.sym} 3000 1630 0 1 {name=l_Cw16_m lab=vss}
 T {Quad replicas put the CG replica's drain where the quad holds the CG drain, at the gain DAC's vgp less the quad's Vgs.} 0 2000 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 0 2200 0 0 {name=N36 nfin=24 nf=1}
+C {nmos_lvt.sym} 0 2200 0 0 {name=N36 nfin=27 nf=1}
 C {lab_pin.sym} -20 2200 0 0 {name=l_N36_g lab=gate_replica}
 C {lab_pin.sym} 20 2170 0 1 {name=l_N36_d lab=vbcg}
 C {lab_pin.sym} 20 2230 0 1 {name=l_N36_s lab=cg_drain}
 C {lab_pin.sym} 20 2200 0 1 {name=l_N36_b lab=vss}
-T {quad replica: the quad's current density at the top code} 70 2210 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 600 2200 0 0 {name=N37 nfin=24 nf=1}
+T {quad replica: the quad's current density at the staging code} 70 2210 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 600 2200 0 0 {name=N37 nfin=27 nf=1}
 C {lab_pin.sym} 580 2200 0 0 {name=l_N37_g lab=gate_replica}
 C {lab_pin.sym} 620 2170 0 1 {name=l_N37_d lab=loop}
 C {lab_pin.sym} 620 2230 0 1 {name=l_N37_s lab=cg_drain2}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 1220 2170 0 1 {name=l_N38_d lab=string_replica}
 C {lab_pin.sym} 1220 2230 0 1 {name=l_N38_s lab=vss}
 C {lab_pin.sym} 1220 2200 0 1 {name=l_N38_b lab=vss}
 T {vgp replica current: one vbn unit, 2/3 of the DAC string} 1270 2210 0 0 0.2 0.2 {}
-C {res.sym} 1800 2200 0 0 {name=R9 value="'9075*rscale'" m=1}
+C {res.sym} 1800 2200 0 0 {name=R9 value="'11460*rscale'" m=1}
 C {lab_pin.sym} 1800 2170 0 1 {name=l_R9_p lab=vdd}
 C {lab_pin.sym} 1800 2230 0 1 {name=l_R9_m lab=gate_replica}
 T {1.5 x the DAC's top resistor: gate_replica sits at vgp} 1870 2210 0 0 0.2 0.2 {}
