@@ -50,27 +50,27 @@ C {lab_pin.sym} 1220 170 0 1 {name=l_N6_d lab=outp}
 C {lab_pin.sym} 1220 230 0 1 {name=l_N6_s lab=dn}
 C {lab_pin.sym} 1220 200 0 1 {name=l_N6_b lab=vss}
 T {steering dump: same as N5 for a balanced mute} 1270 210 0 0 0.2 0.2 {}
-C {res.sym} 0 600 0 0 {name=R1 value="'43*rscale'" m=1}
+C {res.sym} 0 600 0 0 {name=R1 value="'43.5*rscale'" m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l_R1_p lab=inp}
 C {lab_pin.sym} 0 630 0 1 {name=l_R1_m lab=tapp}
 T {R_s: tap at 0.11 of the pad swing} 70 610 0 0 0.2 0.2 {}
 C {res.sym} 600 600 0 0 {name=R2 value="'8*rscale'" m=1}
 C {lab_pin.sym} 600 570 0 1 {name=l_R2_p lab=tapp}
 C {lab_pin.sym} 600 630 0 1 {name=l_R2_m lab=vss}
-T {R_t: Rin = R_s + R_t || 1/gm = 48 ohm} 670 610 0 0 0.2 0.2 {}
-C {res.sym} 1200 600 0 0 {name=R3 value="'43*rscale'" m=1}
+T {R_t: Rin = R_s + R_t || 1/gm = 49 ohm} 670 610 0 0 0.2 0.2 {}
+C {res.sym} 1200 600 0 0 {name=R3 value="'43.5*rscale'" m=1}
 C {lab_pin.sym} 1200 570 0 1 {name=l_R3_p lab=inn}
 C {lab_pin.sym} 1200 630 0 1 {name=l_R3_m lab=tapn}
 T {R_s: tap at 0.11 of the pad swing} 1270 610 0 0 0.2 0.2 {}
 C {res.sym} 0 800 0 0 {name=R4 value="'8*rscale'" m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l_R4_p lab=tapn}
 C {lab_pin.sym} 0 830 0 1 {name=l_R4_m lab=vss}
-T {R_t: Rin = R_s + R_t || 1/gm = 48 ohm} 70 810 0 0 0.2 0.2 {}
-C {res.sym} 600 800 0 0 {name=R5 value="'114*rscale'" m=1}
+T {R_t: Rin = R_s + R_t || 1/gm = 49 ohm} 70 810 0 0 0.2 0.2 {}
+C {res.sym} 600 800 0 0 {name=R5 value="'115*rscale'" m=1}
 C {lab_pin.sym} 600 770 0 1 {name=l_R5_p lab=vdd}
 C {lab_pin.sym} 600 830 0 1 {name=l_R5_m lab=outp}
 T {load: -2.4 dB top gain, output common mode 0.55 V (0.50 V at ss)} 670 810 0 0 0.2 0.2 {}
-C {res.sym} 1200 800 0 0 {name=R6 value="'114*rscale'" m=1}
+C {res.sym} 1200 800 0 0 {name=R6 value="'115*rscale'" m=1}
 C {lab_pin.sym} 1200 770 0 1 {name=l_R6_p lab=vdd}
 C {lab_pin.sym} 1200 830 0 1 {name=l_R6_m lab=outn}
 T {load: -2.4 dB top gain, output common mode 0.55 V (0.50 V at ss)} 1270 810 0 0 0.2 0.2 {}
