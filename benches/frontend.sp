@@ -119,6 +119,7 @@ let cg_drain   = 0
 let rep_drain  = 0
 let rin_large  = vector(6)
 let settle     = vector(2)
+let gate_settle = vector(2)
 
 op
 let const.supply   = v(vdd_term)
@@ -361,7 +362,8 @@ let comp_worst = (comp_top + comp_stage + abs(comp_top - comp_stage))/2
 * ------------------------------------------------------------------------------
 * Code 16 steps to the staging code at 0.5 ns and back at 8.5 ns, with 20 ps
 * edges. Each settling time is measured against the operating points of the
-* code sweep, to 10 % of the step in the differential gate voltage.
+* code sweep, to 10 % of the step in the differential gate voltage, for the
+* difference and for each gate.
 alter rdrvp = 1e12
 alter rdrvn = 1e12
 let from_code = 16
@@ -393,14 +395,21 @@ let off_down  = (abs(gate_diff - diff_from) gt tolerance)*down_window
 let const.settle[0] = vecmax(off_up*time) - t_up
 let const.settle[1] = vecmax(off_down*time) - t_down
 
+* each gate on its own, to the same tolerance
+let off_gates_up   = ((abs(v(vgp) - gate_p[to_code]) gt tolerance) + (abs(v(vgn) - gate_n[to_code]) gt tolerance)) gt 0
+let off_gates_down = ((abs(v(vgp) - gate_p[from_code]) gt tolerance) + (abs(v(vgn) - gate_n[from_code]) gt tolerance)) gt 0
+let const.gate_settle[0] = vecmax(off_gates_up*up_window*time) - t_up
+let const.gate_settle[1] = vecmax(off_gates_down*down_window*time) - t_down
 destroy all
 setplot const
 
 let gain_settle = (settle[0] + settle[1] + abs(settle[0] - settle[1]))/2
 * A step still outside the band at the end of its window has not settled.
 let settle_window = t_down - t_up - 1n
-let gain_settle_ns = gain_settle*1e9
-let unsettled = (settle[0] gt settle_window) + (settle[1] gt settle_window)
+let gates_settle = (gate_settle[0] + gate_settle[1] + abs(gate_settle[0] - gate_settle[1]))/2
+let gain_settle_ns  = gain_settle*1e9
+let gates_settle_ns = gates_settle*1e9
+let unsettled = (settle[0] gt settle_window) + (settle[1] gt settle_window) + (gates_settle gt settle_window)
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -464,6 +473,7 @@ echo "rin_large_max_ohm = $&rin_large_max"
 echo "cg_drain_v = $&cg_drain"
 echo "replica_drain_v = $&rep_drain"
 echo "gain_settle_ns = $&gain_settle_ns"
+echo "gate_settle_ns = $&gates_settle_ns"
 quit
 .endc
 .end

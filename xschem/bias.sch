@@ -326,15 +326,15 @@ C {lab_pin.sym} 1180 2200 0 0 {name=l_N38_g lab=vbn_dac}
 C {lab_pin.sym} 1220 2170 0 1 {name=l_N38_d lab=string_replica}
 C {lab_pin.sym} 1220 2230 0 1 {name=l_N38_s lab=vss}
 C {lab_pin.sym} 1220 2200 0 1 {name=l_N38_b lab=vss}
-T {vgp replica current: one vbn unit, 2/3 of the DAC string} 1270 2210 0 0 0.2 0.2 {}
+T {vgp replica current: one vbn unit, 1/12 of the DAC string} 1270 2210 0 0 0.2 0.2 {}
 C {res.sym} 1800 2200 0 0 {name=R9 value="'11460*rscale'" m=1}
 C {lab_pin.sym} 1800 2170 0 1 {name=l_R9_p lab=vdd}
 C {lab_pin.sym} 1800 2230 0 1 {name=l_R9_m lab=gate_replica}
-T {1.5 x the DAC's top resistor: gate_replica sits at vgp} 1870 2210 0 0 0.2 0.2 {}
+T {12 x the DAC's top resistor: gate_replica sits at vgp} 1870 2210 0 0 0.2 0.2 {}
 C {res.sym} 2400 2200 0 0 {name=R10 value="'10080*rscale'" m=1}
 C {lab_pin.sym} 2400 2170 0 1 {name=l_R10_p lab=gate_replica}
 C {lab_pin.sym} 2400 2230 0 1 {name=l_R10_m lab=string_replica}
-T {1.5 x the DAC string: N38 sees the drain voltage of the DAC's current source} 2470 2210 0 0 0.2 0.2 {}
+T {12 x the DAC string: N38 sees the drain voltage of the DAC's current source} 2470 2210 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1800 0 0 {name=Cw25 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 1600 1770 0 1 {name=l_Cw25_p lab=string_replica}
 C {lab_pin.sym} 1600 1830 0 1 {name=l_Cw25_m lab=vss}
