@@ -10,7 +10,9 @@ Wickfin Design Notes
 =====================
 
 Each failure met while the slice was designed is kept here with its symptom,
-its cause and the fix that was taken.
+its cause and the fix that was taken. The figures in a row come from the
+block's own deck on transistors, run alone at the corner named while the fix
+was made.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +266,50 @@ its cause and the fix that was taken.
      - With the flow and its fault, CI took 36 to 37 minutes against its 30.
      - The flow's rows come last in the sign-off's run order, so the flow waited about 9 minutes for a free slot, shared the cores with the transistor benches for 12 minutes, and its fault then ran it again.
      - The simulation benches run at nice 10, so that the router's threads come first, and the slicer bench runs its seeds and step maps two at a time, which frees the slot sooner.
+   * - device symbols
+     - With junction terms added, the netlist lost every term after the first expression on a device line.
+     - xschem reads an attribute name after @ up to the next space, so @nf+1 named an attribute that does not exist.
+     - The symbols compute the geometry with tcleval, with each @nfin and @nf set apart by spaces, and write integer areas and perimeters in nm.
+   * - demux bench
+     - With the real error path and the other phase's summer as loads, the demux deck took 8.3 minutes at tt, against 4 before.
+     - About 2,000 BSIM-CMG devices over 7.9 ns at a 2 ps step. KLU in place of Sparse gave 7.4 minutes with the same figures.
+     - The two divider start phases are two runs of one slice, side by side, whose margins merge at their worst (3.4 minutes at tt).
+   * - rx_term_vga
+     - Common-gate current from 31 to 184 % of its bias at ss on a 7-bit run.
+     - With 1/gm equal to R_t the common gate carried half the pad current, +-1.8 mA on 2.2 mA.
+     - Tap at 0.11 of the pad swing, 1/gm at twice R_t, the common gate at 3.4 mA with 0.63 of it bled at its drain, giving 67 to 139 % at ss.
+   * - rx_term_vga
+     - Common gate 10 mV out of saturation and the quad 85 mV in triode at ss on the run.
+     - The tap sat at 0.107 V and the common gate's saturation voltage was 0.163 V at 7 uA per fin, which left no room under the output swing.
+     - The tap sits at 0.030 V, the common gate runs at 2.5 uA per fin (0.115 V) and the quad sources at 0.20 V, giving +31 and +9 mV at ss.
+   * - rx_term_vga
+     - With the bleed in, the off halves of the quad went 22 mV into triode at the top code.
+     - At the top code the output swing nearly equals the load drop, so one side's quad current falls to about 3 % and its source rises by n VT ln 30.
+     - The lower tap and saturation voltage let the quad sources fall by 25 mV, with the output common mode held at 0.50 V at ss.
+   * - rx_term_vga
+     - Compression of 8.2 % at the staging code at ss.
+     - The quad left weak inversion on the current peaks.
+     - The quad runs at 0.5 uA per fin (2,520 fins a device), giving 3.9 % at ss.
+   * - bias
+     - Replica drain at 0.39 V against the common gate's 0.18 V, and Rin at ss of 121.8 ohm.
+     - The constant-gm replica was diode-connected.
+     - Its drain is held by a quad replica gated from a copy of vgp: 0.198 V against 0.202 V at ss, and Rin 117.8 ohm.
+   * - bias
+     - The vgp copy sat 25 mV low.
+     - Its current source had 0.41 V of drain voltage against the gain DAC's 0.21 V.
+     - The copy resistor is split into 12 times the DAC's top resistor and 12 times its string, leaving 0.3 mV of error.
+   * - gain_dac
+     - A gain-code step had not settled after 10 ns at ss.
+     - Five levels of 1-fin transmission gates, with their nmos halves off, drove 1 pF.
+     - Gates of 24 to 96 fins and a 0.25 pF bypass settle the difference within 2 ns.
+   * - gain_dac
+     - Each quad gate's common mode took 25 ns to recover from a code step.
+     - Switch charge recovered through the 9 kohm top resistor.
+     - The string runs at eight times its current with resistors an eighth the size, so each gate is within 10 % in 2.7 ns at ss.
+   * - frontend bench
+     - The deck took 88 s at ss once the real CTLE pair loaded it.
+     - Every stand-alone operating point needs gmin stepping, and the code sweep made 64 of them.
+     - Each code's operating point is read from its own AC run, giving 38 to 61 s.
 
 2. Budgets Not Met
 ==================
@@ -286,22 +332,6 @@ the corner named, in the CI run unless a crossing is named.
      - The flow's rows come last in the locked limits, so the flow starts 7 to 9
        minutes into the sign-off and takes 12 to 16 minutes beside the
        transistor benches, and its fault then runs it again for 10 to 13.
-   * - rx_term_vga
-     - common-gate current 50 to 150 % of bias on a 7-bit run at +-0.2 V per leg
-     - 31 to 184 % (ss)
-     - The common gate carries half the pad current, +-2 mA against 2.75 mA of
-       bias. About 4 mA per leg (5.6 mW) would be needed.
-   * - rx_term_vga
-     - compression under 5 % against the AC gain
-     - 7.6 % (tt), 8.2 % (ss) at the staging code, 3.9 % at the top code;
-       16.6 % at ff with rscale 1.2 and cscale 1.1
-     - The quad enters triode under about +-0.1 V of output swing at 0.665 V.
-   * - rx_term_vga
-     - every device saturated over +-0.2 V per leg at the pad
-     - quad -0.085 V short at ss, common gate -0.002 V at ss and -0.019 V at ss
-       with rscale 0.8 and cscale 0.9
-     - The supply cannot hold the tap, the common-gate and quad saturation
-       voltages and the output swing at once at 0.665 V.
    * - dfe_summer
      - tap range 0 to 120 mV
      - 117.6 mV at ff, 0.665 V, 85 C and 101.1 mV at ss with rscale 0.8 (129 mV

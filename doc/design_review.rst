@@ -234,3 +234,73 @@ covering row named here is a row of signoff/wickfin.toml, run by
        code); logic bench cases nominal, nominal_seed2 and nominal_seed3,
        each checking that the chosen code's model eye is within 10 % of the
        best
+
+3. Review of the Release
+========================
+
+The release was read again against its netlists and the logs of a sign-off
+run on a clean clone. The findings below concern the conditions under which
+the circuits were simulated, and each was repaired at its cause with no limit
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - No junction area on any device. The symbols wrote l, nfin and nf
+       only, so BSIM-CMG's asej, adej, psej and pdej stayed at zero and no
+       drain or source had junction capacitance. Added at tt, they moved
+       clock-to-q from 41.7 to about 50 ps and the summer bandwidth from 63
+       to 48 GHz.
+     - every speed margin optimistic
+     - Both device symbols write the junction area and perimeter of source
+       and drain from the fin pitch (27 nm), the diffusion between gates
+       (34 nm), the fins and the fingers, with regions shared between
+       fingers (datasheet section 3). Every row was closed again at tt, ss
+       and ff and at doubled wire loads.
+     - tests/test_junctions.py (every device of every leaf netlist against
+       the geometry); every bench at every corner in the sign-off run;
+       make wires2
+   * - R19
+     - Front end at ss on a 7-bit run: common gate 2.3 mV out of
+       saturation, quad 85 mV in triode, common-gate current 31 to 184 % of
+       its bias, compression 8.2 % at the staging code.
+     - degrades a margin
+     - The tap moved to 0.11 of the pad swing (43.5 and 8 ohm) and 1/gm of
+       the common gate to twice the tap resistor, so the common gate carries
+       a third of the pad current at 3.4 mA. A PMOS bleed at its drain takes
+       0.63 of that current, so the quad and its loads keep the output
+       common mode. The quad runs at 0.5 uA per fin. The front-end bench
+       prints the input resistance at signal level, the chord from the rest
+       point to +0.4 V and to -0.4 V differential, over the gain range.
+     - rows frontend_saturated_cg, frontend_saturated_quad,
+       frontend_cg_current_low, frontend_cg_current_high,
+       frontend_compression (bench frontend, every corner); rin_large_low
+       and rin_large_high (bench blocks, every corner)
+   * - R21
+     - The constant-gm replica ran at 0.392 V of drain voltage against the
+       common gate's 0.179 V, so Rin at ss was 121.8 ohm, 2.6 % from 125.
+     - degrades a margin
+     - The replica's drain is held by a replica of the quad, gated from a
+       copy of vgp made by the same resistor string, so replica and common
+       gate sit within 7 mV of each other at every corner. The front-end
+       bench prints both drain voltages.
+     - row rin_high_slow_margin (120 ohm at ss, bench frontend); rin_high
+   * - R24
+     - The gain code reached the quad through five levels of 1-fin
+       transmission gates into 1 pF, with the nmos halves off at ss, so a
+       code step took tens of ns while the gain loop steps every 10.24 ns
+       (64 decided ones at about 16 a word of 2.56 ns).
+     - degrades a margin
+     - Transmission gates of 24 to 96 fins, a 0.25 pF bypass and the
+       resistor string at eight times its current. The front-end bench steps
+       the gain code from 16 to the staging code and back and times each
+       quad gate to within 10 % of its step.
+     - row gain_code_settling (3.4 ns, a third of the update interval, bench
+       frontend, every corner)
