@@ -28,9 +28,9 @@ cwsum   vbn_sum   0      '20f*wscale'
 cwdac   vbn_dac   0      '20f*wscale'
 
 * ------------------------------------------------------------------------------
-* Differential source, 50 ohm per side
+* Differential source, 50 ohm per side, at the front end's output level
 * ------------------------------------------------------------------------------
-vcm     cm       0      0.45
+vcm     cm       0      0.50
 vsigp   drvp     cm     dc 0 ac 0.5
 esign   drvn     cm     drvp cm -1
 rsrcp   drvp     inp    50
@@ -53,18 +53,20 @@ cmidn   midn     0      '2f*wscale'
 xctle2  midp midn outp outn code3 code2 code1 code0 vbn vdd 0 ctle_stage
 
 * ------------------------------------------------------------------------------
-* Load: wire and the input pairs of both summers
+* Load: wire and the summers of both phases, tap code 32
 * ------------------------------------------------------------------------------
 coutp   outp     0      '6f*wscale'
 coutn   outn     0      '6f*wscale'
 
-* The 0.4 mA sinks stand in for the summer tails. Only the gate load matters here.
-Nsum1p  vdd_sum outp tail1 0 nmos_lvt l=20n nfin=16 nf=1
-Nsum1n  vdd_sum outn tail1 0 nmos_lvt l=20n nfin=16 nf=1
-isum1   tail1    0      0.4m
-Nsum2p  vdd_sum outp tail2 0 nmos_lvt l=20n nfin=16 nf=1
-Nsum2n  vdd_sum outn tail2 0 nmos_lvt l=20n nfin=16 nf=1
-isum2   tail2    0      0.4m
+vtaphi  tap_high 0      {vdd}
+vfbp    fbp      0      {vdd}
+vfbn    fbn      0      0
+xsum0   outp outn sum0p sum0n fbp fbn tap_high 0 0 0 0 0 tap_high vbn_sum vdd_sum 0 dfe_summer
+xsum1   outp outn sum1p sum1n fbn fbp tap_high 0 0 0 0 0 tap_high vbn_sum vdd_sum 0 dfe_summer
+csum0p  sum0p    0      '3f*wscale'
+csum0n  sum0n    0      '3f*wscale'
+csum1p  sum1p    0      '3f*wscale'
+csum1n  sum1n    0      '3f*wscale'
 
 * Output pole probes, AC zero except in the pole runs
 iprobe1p 0        midp   dc 0 ac 0
@@ -75,6 +77,7 @@ iprobe2n 0        outn   dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
+save all @n.xctle1.n3[vdssat] @n.xctle1.n4[vdssat] @n.xctle2.n3[vdssat] @n.xctle2.n4[vdssat]
 
 * ------------------------------------------------------------------------------
 * Operating point at code 0
@@ -90,6 +93,16 @@ echo "ctle_mid_cm_v = $&mid_cm"
 echo "ctle_out_cm_v = $&out_cm"
 echo "ctle_vbn_v = $&vbn_level"
 echo "ctle_power_mw = $&power"
+
+* tail headroom, Vds less the saturation voltage, lower side of each stage
+let tail1p = v(xctle1.sp) - @n.xctle1.n3[vdssat]
+let tail1n = v(xctle1.sn) - @n.xctle1.n4[vdssat]
+let tail2p = v(xctle2.sp) - @n.xctle2.n3[vdssat]
+let tail2n = v(xctle2.sn) - @n.xctle2.n4[vdssat]
+let tail1 = (tail1p + tail1n - abs(tail1p - tail1n)) / 2
+let tail2 = (tail2p + tail2n - abs(tail2p - tail2n)) / 2
+echo "ctle1_tail_margin_v = $&tail1"
+echo "ctle2_tail_margin_v = $&tail2"
 
 * ------------------------------------------------------------------------------
 * AC sweep of every code

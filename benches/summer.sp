@@ -29,12 +29,18 @@ cwsum    vbn         0     '20f*wscale'
 cwdac    vbn_dac     0     '20f*wscale'
 
 * ------------------------------------------------------------------------------
-* Input from CTLE2
+* Input through both CTLE stages at code 0
 * ------------------------------------------------------------------------------
-vinp     srcp        0     dc 0.45 ac 0.5
-vinn     srcn        0     dc 0.45 ac 0.5 180
-rinp     srcp        inp   50
-rinn     srcn        inn   50
+* The source sits at the front end's output level, so the summer sees the CTLE's
+* own output common mode.
+vinp     srcp        0     dc 0.5 ac 0.5
+vinn     srcn        0     dc 0.5 ac 0.5 180
+rinp     srcp        fep   50
+rinn     srcn        fen   50
+xctle1   fep fen c1p c1n 0 0 0 0 vbn_ctle vdd 0 ctle_stage
+cc1p     c1p         0     '2f*wscale'
+cc1n     c1n         0     '2f*wscale'
+xctle2   c1p c1n inp inn 0 0 0 0 vbn_ctle vdd 0 ctle_stage
 cinp     inp         0     '6f*wscale'
 cinn     inn         0     '6f*wscale'
 
@@ -47,22 +53,25 @@ vfbp_bar  fbp_src     0          dc {vdd}  pulse({vdd} 0 100p 15p 15p 300p 800p)
 vfbn_bar  fbn_src     0          dc 0      pulse(0 {vdd} 100p 15p 15p 300p 800p)
 rfbp      fbp_src     fbp_gate   50
 rfbn      fbn_src     fbn_gate   50
-Nfbp_up   fbp         fbp_gate   vdd   vdd   pmos_lvt l=20n nfin=8 nf=1
-Nfbp_dn   fbp         fbp_gate   0     0     nmos_lvt l=20n nfin=6 nf=1
-Nfbn_up   fbn         fbn_gate   vdd   vdd   pmos_lvt l=20n nfin=8 nf=1
-Nfbn_dn   fbn         fbn_gate   0     0     nmos_lvt l=20n nfin=6 nf=1
+Nfbp_up   fbp         fbp_gate   vdd   vdd   pmos_lvt l=20n nfin=8 nf=1 adej=7344e-18 asej=7344e-18 pdej=500e-9 psej=500e-9
+Nfbp_dn   fbp         fbp_gate   0     0     nmos_lvt l=20n nfin=6 nf=1 adej=5508e-18 asej=5508e-18 pdej=392e-9 psej=392e-9
+Nfbn_up   fbn         fbn_gate   vdd   vdd   pmos_lvt l=20n nfin=8 nf=1 adej=7344e-18 asej=7344e-18 pdej=500e-9 psej=500e-9
+Nfbn_dn   fbn         fbn_gate   0     0     nmos_lvt l=20n nfin=6 nf=1 adej=5508e-18 asej=5508e-18 pdej=392e-9 psej=392e-9
 cfbp      fbp         0          '4f*wscale'
 cfbn      fbn         0          '4f*wscale'
 
 * ------------------------------------------------------------------------------
-* Tap code 32 and sign
+* Tap code and sign
 * ------------------------------------------------------------------------------
-vtap5     tap5        0     dc {vdd}
-vtap4     tap4        0     dc 0
-vtap3     tap3        0     dc 0
-vtap2     tap2        0     dc 0
-vtap1     tap1        0     dc 0
-vtap0     tap0        0     dc 0
+* The code bits follow vcode, so one DC sweep covers the DAC. Half a code is
+* added before the floor, so each bit switches cleanly between whole codes.
+vcode     code        0     dc 32
+btap5     tap5        0     v = {vdd}*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
+btap4     tap4        0     v = {vdd}*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
+btap3     tap3        0     v = {vdd}*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+btap2     tap2        0     v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+btap1     tap1        0     v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+btap0     tap0        0     v = {vdd}*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
 vtapsign  tap_sign    0     dc {vdd}
 
 * ------------------------------------------------------------------------------
@@ -71,72 +80,70 @@ vtapsign  tap_sign    0     dc {vdd}
 xsummer  inp inn outp outn fbp fbn tap5 tap4 tap3 tap2 tap1 tap0 tap_sign vbn vdd_summer 0  dfe_summer
 
 * ------------------------------------------------------------------------------
-* Slicer load
+* Slicers, latches and their clock buffer
 * ------------------------------------------------------------------------------
-* Two StrongARM input pairs of 16 fins, as in the slicer, with tails held by
-* current sinks.
-Nslicer1p  vdd    outp   tail1  0  nmos_lvt l=20n nfin=16 nf=1
-Nslicer1n  vdd    outn   tail1  0  nmos_lvt l=20n nfin=16 nf=1
-Nslicer2p  vdd    outp   tail2  0  nmos_lvt l=20n nfin=16 nf=1
-Nslicer2n  vdd    outn   tail2  0  nmos_lvt l=20n nfin=16 nf=1
-itail1     tail1  0      50u
-itail2     tail2  0      50u
-coutp      outp   0      '3f*wscale'
-coutn      outn   0      '3f*wscale'
+* Rising clock edges fall 50 ps before each fbp edge, as in the DFE loop, so the
+* kickback of each decision is over before the tap moves.
+vclk       clk_src   0      pulse(0 {vdd} 65p 15p 15p 65p 160p)
+rclk       clk_src   clk_in 50
+xbuffer    clk_in ck ckb vdd 0 clk_buf
+cck        ck        0      '10f*wscale'
+cckb       ckb       0      '0.15f*wscale'
+
+coutp      outp      0      '3f*wscale'
+coutn      outn      0      '3f*wscale'
+xdata      outp outn ck sdp sdn 0 0 0 0 0 0 0 vdd 0 strongarm
+csdp       sdp       0      '0.15f*wscale'
+csdn       sdn       0      '0.15f*wscale'
+xdlatch    sdn sdp qd qdb vdd 0 sr_latch
+cqd        qd        0      '3f*wscale'
+cqdb       qdb       0      '0.15f*wscale'
+xerror     outp outn ck sep sen 0 0 0 0 0 0 0 vdd 0 strongarm
+csep       sep       0      '0.15f*wscale'
+csen       sen       0      '0.15f*wscale'
+xelatch    sen sep qe qeb vdd 0 sr_latch
+cqe        qe        0      '3f*wscale'
+cqeb       qeb       0      '0.15f*wscale'
+
+.nodeset v(xdlatch.s_b)=0 v(xdlatch.r_b)=0 v(qd)=0 v(qdb)={vdd}
+.nodeset v(xelatch.s_b)=0 v(xelatch.r_b)=0 v(qe)=0 v(qeb)={vdd}
 
 .control
 set noaskquit
 
 * ------------------------------------------------------------------------------
-* Operating point
-* ------------------------------------------------------------------------------
-op
-let supply = v(vdd)
-set vsupply = "$&supply"
-let cm = (v(outp) + v(outn))/2
-set figure_summer_out_cm_v = "$&cm"
-
-* ------------------------------------------------------------------------------
 * Tap DAC sweep
 * ------------------------------------------------------------------------------
-* T is half the output change when fbp toggles, so that fbp high gives -T.
-set taplist = ( )
-set powerlist = ( )
-set cmlist = ( )
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let level5 = (floor($code/32) - 2*floor($code/64))*$vsupply
-  let level4 = (floor($code/16) - 2*floor($code/32))*$vsupply
-  let level3 = (floor($code/8) - 2*floor($code/16))*$vsupply
-  let level2 = (floor($code/4) - 2*floor($code/8))*$vsupply
-  let level1 = (floor($code/2) - 2*floor($code/4))*$vsupply
-  let level0 = ($code - 2*floor($code/2))*$vsupply
-  alter vtap5 dc = $&level5
-  alter vtap4 dc = $&level4
-  alter vtap3 dc = $&level3
-  alter vtap2 dc = $&level2
-  alter vtap1 dc = $&level1
-  alter vtap0 dc = $&level0
+* T is half the output change when fbp toggles, so that fbp high gives -T. The
+* input is balanced and the cell symmetric, so fbp low alone gives +T.
+save all @n.xsummer.n3[vdssat] @n.xsummer.n4[vdssat] @n.xsummer.n45[vdssat]
++ @n.xsummer.n19[vdssat] @n.xsummer.n20[vdssat] @n.xsummer.n21[vdssat]
++ @n.xsummer.n22[vdssat] @n.xsummer.n23[vdssat] @n.xsummer.n24[vdssat]
+dc vcode 0 63 1
+let supply = v(vdd)[0]
+set vsupply = "$&supply"
+let tapmv = (v(outp) - v(outn))*1000
+let powermw = -i(vsummer)*v(vdd)*1000
+let cmcode = (v(outp) + v(outn))/2
 
-  alter vfbp_bar dc = 0
-  alter vfbn_bar dc = $vsupply
-  op
-  let high = v(outp) - v(outn)
-  set fbhigh = "$&high"
+* headroom, Vds less the saturation voltage: main tails, DAC units and their reference
+let tailp = v(xsummer.sp) - @n.xsummer.n3[vdssat]
+let tailn = v(xsummer.sn) - @n.xsummer.n4[vdssat]
+let tailcode = (tailp + tailn - abs(tailp - tailn))/2
+let daccode = v(xsummer.dac_mirror) - v(xsummer.dac_reference) - @n.xsummer.n45[vdssat]
+let bit = v(xsummer.leg0) - @n.xsummer.n19[vdssat]
+let daccode = (daccode + bit - abs(daccode - bit))/2
+let bit = v(xsummer.leg1) - @n.xsummer.n20[vdssat]
+let daccode = (daccode + bit - abs(daccode - bit))/2
+let bit = v(xsummer.leg2) - @n.xsummer.n21[vdssat]
+let daccode = (daccode + bit - abs(daccode - bit))/2
+let bit = v(xsummer.leg3) - @n.xsummer.n22[vdssat]
+let daccode = (daccode + bit - abs(daccode - bit))/2
+let bit = v(xsummer.leg4) - @n.xsummer.n23[vdssat]
+let daccode = (daccode + bit - abs(daccode - bit))/2
+let bit = v(xsummer.leg5) - @n.xsummer.n24[vdssat]
+let daccode = (daccode + bit - abs(daccode - bit))/2
 
-  alter vfbp_bar dc = $vsupply
-  alter vfbn_bar dc = 0
-  op
-  let tap = (v(outp) - v(outn) - $fbhigh)*500
-  let power = -i(vsummer)*v(vdd)*1000
-  let cm = (v(outp) + v(outn))/2
-  set taplist = ( $taplist $&tap )
-  set powerlist = ( $powerlist $&power )
-  set cmlist = ( $cmlist $&cm )
-end
-
-compose tapmv values $taplist
-compose powermw values $powerlist
-compose cmcode values $cmlist
 let lsb = (tapmv[63] - tapmv[0])/63
 let step = tapmv[1,63] - tapmv[0,62]
 let dnl = vecmax(abs(step/lsb - 1))
@@ -149,6 +156,9 @@ let code63 = tapmv[63]
 let powermax = vecmax(powermw)
 let cmlow = vecmin(cmcode)
 let cmhigh = vecmax(cmcode)
+let cm = cmcode[32]
+let tailmin = vecmin(tailcode)
+let dacmin = vecmin(daccode)
 set figure_tap_lsb_mv = "$&lsb"
 set figure_tap_full_scale_mv = "$&code63"
 set figure_tap_code0_mv = "$&code0"
@@ -161,28 +171,16 @@ set figure_tap_dnl_max_lsb = "$&dnl"
 set figure_summer_power_mw = "$&powermax"
 set figure_summer_out_cm_min_v = "$&cmlow"
 set figure_summer_out_cm_max_v = "$&cmhigh"
+set figure_summer_out_cm_v = "$&cm"
+set figure_summer_tail_margin_v = "$&tailmin"
+set figure_summer_dac_margin_v = "$&dacmin"
 
 * ------------------------------------------------------------------------------
 * Sign check, code 32 with tap_sign low
 * ------------------------------------------------------------------------------
-alter vtap5 dc = $vsupply
-alter vtap4 dc = 0
-alter vtap3 dc = 0
-alter vtap2 dc = 0
-alter vtap1 dc = 0
-alter vtap0 dc = 0
 alter vtapsign dc = 0
-
-alter vfbp_bar dc = 0
-alter vfbn_bar dc = $vsupply
 op
-let high = v(outp) - v(outn)
-set fbhigh = "$&high"
-
-alter vfbp_bar dc = $vsupply
-alter vfbn_bar dc = 0
-op
-let tapminus = (v(outp) - v(outn) - $fbhigh)*500
+let tapminus = (v(outp) - v(outn))*1000
 set figure_tap_code32_sign0_mv = "$&tapminus"
 alter vtapsign dc = $vsupply
 
@@ -204,37 +202,42 @@ set figure_summer_bw_ghz = "$&bw"
 * ------------------------------------------------------------------------------
 * Large-signal gain at +-150 mV
 * ------------------------------------------------------------------------------
+* The CTLE sits in front, so the swing is read at the summer's own input.
 * log10 of a negative ratio stops the run, so an inverted main path is caught.
-alter vinp dc = 0.525
-alter vinn dc = 0.375
+alter vinp dc = 0.656
+alter vinn dc = 0.344
 op
 let swingpos = v(outp) - v(outn)
+let inputpos = v(inp) - v(inn)
 set outpos = "$&swingpos"
+set inpos = "$&inputpos"
 
-alter vinp dc = 0.375
-alter vinn dc = 0.525
+alter vinp dc = 0.344
+alter vinn dc = 0.656
 op
-let ratio = ($outpos - (v(outp) - v(outn)))/0.3
+let ratio = ($outpos - (v(outp) - v(outn)))/($inpos - (v(inp) - v(inn)))
 let compression = $gainsmall - 20*log10(ratio)
+let span = $inpos - (v(inp) - v(inn))
 set figure_summer_compression_db = "$&compression"
-alter vinp dc = 0.45
-alter vinn dc = 0.45
+set figure_summer_compression_span_v = "$&span"
+alter vinp dc = 0.5
+alter vinn dc = 0.5
 
 * ------------------------------------------------------------------------------
 * Tap settling at code 32, both fbp edges
 * ------------------------------------------------------------------------------
-tran 0.2p 700p
+tran 1p 700p
 let outdiff = v(outp) - v(outn)
 let fbpnorm = v(fbp)/v(vdd)
 meas tran low find outdiff at=95p > /dev/null
-meas tran high find outdiff at=400p > /dev/null
-meas tran final find outdiff at=700p > /dev/null
+meas tran high find outdiff at=365p > /dev/null
+meas tran final find outdiff at=685p > /dev/null
 let risenorm = (outdiff - low)/(high - low)
 let fallnorm = (outdiff - high)/(final - high)
 meas tran riseedge when fbpnorm=0.5 rise=1 > /dev/null
 meas tran risesettled when risenorm=0.9 rise=1 > /dev/null
 meas tran falledge when fbpnorm=0.5 fall=1 > /dev/null
-meas tran fallsettled when fallnorm=0.9 rise=1 from=400p > /dev/null
+meas tran fallsettled when fallnorm=0.9 rise=1 from=410p > /dev/null
 let riseps = (risesettled - riseedge)*1e12
 let fallps = (fallsettled - falledge)*1e12
 let settle = max(riseps, fallps)
@@ -265,6 +268,9 @@ echo "summer_bw_ghz = $figure_summer_bw_ghz"
 echo "summer_compression_db = $figure_summer_compression_db"
 echo "tap_settle_ps = $figure_tap_settle_ps"
 echo "tap_settle_fall_ps = $figure_tap_settle_fall_ps"
+echo "summer_tail_margin_v = $figure_summer_tail_margin_v"
+echo "summer_dac_margin_v = $figure_summer_dac_margin_v"
+echo "summer_compression_span_v = $figure_summer_compression_span_v"
 quit
 .endc
 .end

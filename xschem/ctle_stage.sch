@@ -19,7 +19,7 @@ C {iopin.sym} -380 -20 0 0 {name=p11 lab=vss}
 C {res.sym} 0 -420 0 0 {name=R1 value="'230*rscale'" m=1}
 C {lab_pin.sym} 0 -450 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=outn}
-T {load: 230 ohm, drop held at 0.325 vdd by the bias replica} 20 -430 0 0 0.2 0.2 {}
+T {load: 230 ohm, 46 of the replica's 55 units give a 0.27 vdd drop} 20 -430 0 0 0.2 0.2 {}
 C {res.sym} 700 -420 0 0 {name=R2 value="'230*rscale'" m=1}
 C {lab_pin.sym} 700 -450 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 700 -390 0 1 {name=l4 lab=outp}
@@ -36,13 +36,13 @@ C {lab_pin.sym} 720 -290 0 1 {name=l10 lab=outp}
 C {lab_pin.sym} 720 -260 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 720 -230 0 1 {name=l12 lab=sn}
 T {input: as N1, outp is the drain on the inn side} 810 -270 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 0 -100 0 0 {name=N3 nfin=8 nf=55}
+C {nmos_lvt.sym} 0 -100 0 0 {name=N3 nfin=8 nf=46}
 C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 -130 0 1 {name=l14 lab=sp}
 C {lab_pin.sym} 20 -100 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -70 0 1 {name=l16 lab=vss}
-T {tail: 55 replica units of 8 fins, about 1 mA, Vdsat 0.1 V at tt} 110 -110 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 700 -100 0 0 {name=N4 nfin=8 nf=55}
+T {tail: 46 replica units of 8 fins, 0.83 mA at tt, Vdsat 0.1 V} 110 -110 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 700 -100 0 0 {name=N4 nfin=8 nf=46}
 C {lab_pin.sym} 680 -100 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 720 -130 0 1 {name=l18 lab=sn}
 C {lab_pin.sym} 720 -100 0 1 {name=l19 lab=vss}
