@@ -63,8 +63,8 @@ cfbn      fbn         0          '4f*wscale'
 * ------------------------------------------------------------------------------
 * Tap code and sign
 * ------------------------------------------------------------------------------
-* The code bits follow vcode, so one DC sweep covers the DAC. Half a code is
-* added before the floor, so each bit switches cleanly between whole codes.
+* The code bits follow vcode. Half a code is added before the floor, so each
+* bit switches cleanly at whole codes.
 vcode     code        0     dc 32
 btap5     tap5        0     v = {vdd}*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
 btap4     tap4        0     v = {vdd}*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
@@ -116,34 +116,51 @@ set noaskquit
 * ------------------------------------------------------------------------------
 * T is half the output change when fbp toggles, so that fbp high gives -T. The
 * input is balanced and the cell symmetric, so fbp low alone gives +T.
-save all @n.xsummer.n3[vdssat] @n.xsummer.n4[vdssat] @n.xsummer.n45[vdssat]
-+ @n.xsummer.n19[vdssat] @n.xsummer.n20[vdssat] @n.xsummer.n21[vdssat]
-+ @n.xsummer.n22[vdssat] @n.xsummer.n23[vdssat] @n.xsummer.n24[vdssat]
-dc vcode 0 63 1
-let supply = v(vdd)[0]
+set taplist = ( )
+set powerlist = ( )
+set cmlist = ( )
+set taillist = ( )
+set daclist = ( )
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  alter vcode dc = $code
+  op
+  let tap = (v(outp) - v(outn))*1000
+  let power = -i(vsummer)*v(vdd)*1000
+  let cm = (v(outp) + v(outn))/2
+
+  * headroom, Vds less the saturation voltage: main tails, DAC units and their reference
+  let tailp = v(xsummer.sp) - @n.xsummer.n3[vdssat]
+  let tailn = v(xsummer.sn) - @n.xsummer.n4[vdssat]
+  let tail = (tailp + tailn - abs(tailp - tailn))/2
+  let dac = v(xsummer.dac_mirror) - v(xsummer.dac_reference) - @n.xsummer.n45[vdssat]
+  let bit = v(xsummer.leg0) - @n.xsummer.n19[vdssat]
+  let dac = (dac + bit - abs(dac - bit))/2
+  let bit = v(xsummer.leg1) - @n.xsummer.n20[vdssat]
+  let dac = (dac + bit - abs(dac - bit))/2
+  let bit = v(xsummer.leg2) - @n.xsummer.n21[vdssat]
+  let dac = (dac + bit - abs(dac - bit))/2
+  let bit = v(xsummer.leg3) - @n.xsummer.n22[vdssat]
+  let dac = (dac + bit - abs(dac - bit))/2
+  let bit = v(xsummer.leg4) - @n.xsummer.n23[vdssat]
+  let dac = (dac + bit - abs(dac - bit))/2
+  let bit = v(xsummer.leg5) - @n.xsummer.n24[vdssat]
+  let dac = (dac + bit - abs(dac - bit))/2
+
+  set taplist = ( $taplist $&tap )
+  set powerlist = ( $powerlist $&power )
+  set cmlist = ( $cmlist $&cm )
+  set taillist = ( $taillist $&tail )
+  set daclist = ( $daclist $&dac )
+end
+let supply = v(vdd)
 set vsupply = "$&supply"
-let tapmv = (v(outp) - v(outn))*1000
-let powermw = -i(vsummer)*v(vdd)*1000
-let cmcode = (v(outp) + v(outn))/2
+alter vcode dc = 32
 
-* headroom, Vds less the saturation voltage: main tails, DAC units and their reference
-let tailp = v(xsummer.sp) - @n.xsummer.n3[vdssat]
-let tailn = v(xsummer.sn) - @n.xsummer.n4[vdssat]
-let tailcode = (tailp + tailn - abs(tailp - tailn))/2
-let daccode = v(xsummer.dac_mirror) - v(xsummer.dac_reference) - @n.xsummer.n45[vdssat]
-let bit = v(xsummer.leg0) - @n.xsummer.n19[vdssat]
-let daccode = (daccode + bit - abs(daccode - bit))/2
-let bit = v(xsummer.leg1) - @n.xsummer.n20[vdssat]
-let daccode = (daccode + bit - abs(daccode - bit))/2
-let bit = v(xsummer.leg2) - @n.xsummer.n21[vdssat]
-let daccode = (daccode + bit - abs(daccode - bit))/2
-let bit = v(xsummer.leg3) - @n.xsummer.n22[vdssat]
-let daccode = (daccode + bit - abs(daccode - bit))/2
-let bit = v(xsummer.leg4) - @n.xsummer.n23[vdssat]
-let daccode = (daccode + bit - abs(daccode - bit))/2
-let bit = v(xsummer.leg5) - @n.xsummer.n24[vdssat]
-let daccode = (daccode + bit - abs(daccode - bit))/2
-
+compose tapmv values $taplist
+compose powermw values $powerlist
+compose cmcode values $cmlist
+compose tailcode values $taillist
+compose daccode values $daclist
 let lsb = (tapmv[63] - tapmv[0])/63
 let step = tapmv[1,63] - tapmv[0,62]
 let dnl = vecmax(abs(step/lsb - 1))

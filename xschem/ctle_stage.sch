@@ -23,13 +23,13 @@ T {load: 230 ohm, 46 of the replica's 55 units give a 0.27 vdd drop} 20 -430 0 0
 C {res.sym} 700 -420 0 0 {name=R2 value="'230*rscale'" m=1}
 C {lab_pin.sym} 700 -450 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 700 -390 0 1 {name=l4 lab=outp}
-T {load: as R1, output pole 20 to 30 GHz over the corners} 720 -430 0 0 0.2 0.2 {}
+T {load: as R1, output pole 18 to 22 GHz over the corners} 720 -430 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 0 -260 0 0 {name=N1 nfin=8 nf=40}
 C {lab_pin.sym} -20 -260 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 20 -290 0 1 {name=l6 lab=outn}
 C {lab_pin.sym} 20 -260 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -230 0 1 {name=l8 lab=sp}
-T {input: 320 fins hold Vgs near 0.31 V so the tail keeps 0.15 V} 110 -270 0 0 0.2 0.2 {}
+T {input: 320 fins hold Vgs near 0.30 V, so the CTLE2 tail keeps 0.17 V at ss} 110 -270 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 700 -260 0 0 {name=N2 nfin=8 nf=40}
 C {lab_pin.sym} 680 -260 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 720 -290 0 1 {name=l10 lab=outp}
@@ -41,7 +41,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 -130 0 1 {name=l14 lab=sp}
 C {lab_pin.sym} 20 -100 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -70 0 1 {name=l16 lab=vss}
-T {tail: 46 replica units of 8 fins, 0.83 mA at tt, Vdsat 0.1 V} 110 -110 0 0 0.2 0.2 {}
+T {tail: 46 replica units of 8 fins, 0.89 mA at tt, Vdsat 0.1 V} 110 -110 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 700 -100 0 0 {name=N4 nfin=8 nf=46}
 C {lab_pin.sym} 680 -100 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 720 -130 0 1 {name=l18 lab=sn}

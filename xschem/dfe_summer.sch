@@ -24,7 +24,7 @@ T {DFE summer, main pair, signed tap DAC and common-mode servo} -700 -520 0 0 0.
 C {res.sym} 0 -420 0 0 {name=R1 value="'430*rscale'" m=1}
 C {lab_pin.sym} 0 -450 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=outp}
-T {load: 2 mV tap LSB from a 4.65 uA unit} 90 -425 0 0 0.15 0.15 {}
+T {load: 2 mV tap LSB from a 4.8 uA unit} 90 -425 0 0 0.15 0.15 {}
 C {res.sym} 300 -420 0 0 {name=R2 value="'430*rscale'" m=1}
 C {lab_pin.sym} 300 -450 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -390 0 1 {name=l4 lab=outn}
@@ -44,7 +44,7 @@ T {main: as inp side} 280 -175 0 0 0.15 0.15 {}
 C {res.sym} 150 -120 0 0 {name=R3 value="'420*rscale'" m=1}
 C {lab_pin.sym} 150 -150 0 1 {name=l13 lab=sp}
 C {lab_pin.sym} 150 -90 0 1 {name=l14 lab=sn}
-T {degeneration: gain near 0 dB, linear to 150 mV} 240 -125 0 0 0.15 0.15 {}
+T {degeneration: gain -0.4 dB at tt, linear to 150 mV} 240 -125 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 0 -20 0 0 {name=N3 nfin=24 nf=10}
 C {lab_pin.sym} 20 -50 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} -20 -20 0 0 {name=l16 lab=vtail}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 2880 550 0 0 {name=l200 lab=dac_mirror}
 C {lab_pin.sym} 2920 520 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 2920 550 0 1 {name=l202 lab=vdd}
 T {reference mirror into the DAC diode} 2880 595 0 0 0.15 0.15 {}
-T {The servo holds the replica at a fixed fraction of vdd through the main tails' gate.
+T {The servo holds the replica at the reference through the main tails' gate.
 The replica copies both main sides, the dump path and the full DAC at 1/16,
 and the off bits go to the dump pair, so the load current does not move with the tap code.} 2600 -560 0 0 0.2 0.2 {}
 C {res.sym} 2600 -420 0 0 {name=R4 value="'3440*rscale'" m=1}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 3220 -130 0 1 {name=l225 lab=reference_diode}
 C {lab_pin.sym} 3180 -100 0 0 {name=l226 lab=reference_diode}
 C {lab_pin.sym} 3220 -70 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 3220 -100 0 1 {name=l228 lab=vss}
-T {reference diode: its Vgs barely moves over the corners, so the reference follows half of vdd} 3180 -55 0 0 0.15 0.15 {}
+T {reference diode: the reference moves by half of any vdd change} 3180 -55 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 3500 -220 0 0 {name=N55 nfin=4 nf=1}
 C {lab_pin.sym} 3520 -250 0 1 {name=l229 lab=servo_mirror}
 C {lab_pin.sym} 3480 -220 0 0 {name=l230 lab=replica}
