@@ -47,16 +47,13 @@ cinn     inn         0     '6f*wscale'
 * ------------------------------------------------------------------------------
 * Feedback from the other phase's data latch
 * ------------------------------------------------------------------------------
-* Each source drives the complement of its net through one inverter, so a
-* high vfbp_bar gives a low fbp.
-vfbp_bar  fbp_src     0          dc {vdd}  pulse({vdd} 0 100p 15p 15p 300p 800p)
-vfbn_bar  fbn_src     0          dc 0      pulse(0 {vdd} 100p 15p 15p 300p 800p)
-rfbp      fbp_src     fbp_gate   50
-rfbn      fbn_src     fbn_gate   50
-Nfbp_up   fbp         fbp_gate   vdd   vdd   pmos_lvt l=20n nfin=8 nf=1 adej=7344e-18 asej=7344e-18 pdej=500e-9 psej=500e-9
-Nfbp_dn   fbp         fbp_gate   0     0     nmos_lvt l=20n nfin=6 nf=1 adej=5508e-18 asej=5508e-18 pdej=392e-9 psej=392e-9
-Nfbn_up   fbn         fbn_gate   vdd   vdd   pmos_lvt l=20n nfin=8 nf=1 adej=7344e-18 asej=7344e-18 pdej=500e-9 psej=500e-9
-Nfbn_dn   fbn         fbn_gate   0     0     nmos_lvt l=20n nfin=6 nf=1 adej=5508e-18 asej=5508e-18 pdej=392e-9 psej=392e-9
+* The bench plays the other phase's slicer: set falls at 100 ps and reset at
+* 415 ps. Reset is held low at the start, so the operating point has fbp low.
+vset      set_src     0          pulse({vdd} 0 100p 15p 15p 50p 800p)
+vreset    reset_src   0          pwl(0 0 40p 0 55p {vdd} 415p {vdd} 430p 0 480p 0 495p {vdd})
+rset      set_src     set_in     50
+rreset    reset_src   reset_in   50
+xfeedback set_in reset_in fbp fbn vdd 0 sr_latch
 cfbp      fbp         0          '4f*wscale'
 cfbn      fbn         0          '4f*wscale'
 
@@ -82,8 +79,8 @@ xsummer  inp inn outp outn fbp fbn tap5 tap4 tap3 tap2 tap1 tap0 tap_sign vbn vd
 * ------------------------------------------------------------------------------
 * Slicers, latches and their clock buffer
 * ------------------------------------------------------------------------------
-* Rising clock edges fall 50 ps before each fbp edge, as in the DFE loop, so the
-* kickback of each decision is over before the tap moves.
+* Rising clock edges come about 45 ps before each fbp edge, as in the DFE
+* loop, so the kickback of each decision is over before the tap moves.
 vclk       clk_src   0      pulse(0 {vdd} 65p 15p 15p 65p 160p)
 rclk       clk_src   clk_in 50
 xbuffer    clk_in ck ckb vdd 0 clk_buf

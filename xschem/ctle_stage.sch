@@ -19,7 +19,7 @@ C {iopin.sym} -380 -20 0 0 {name=p11 lab=vss}
 C {res.sym} 0 -420 0 0 {name=R1 value="'230*rscale'" m=1}
 C {lab_pin.sym} 0 -450 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=outn}
-T {load: 230 ohm, 46 of the replica's 55 units give a 0.27 vdd drop} 20 -430 0 0 0.2 0.2 {}
+T {load: 230 ohm, 46 of the replica's 55 units, a drop near 0.29 vdd} 20 -430 0 0 0.2 0.2 {}
 C {res.sym} 700 -420 0 0 {name=R2 value="'230*rscale'" m=1}
 C {lab_pin.sym} 700 -450 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 700 -390 0 1 {name=l4 lab=outp}
