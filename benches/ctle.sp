@@ -77,7 +77,6 @@ iprobe2n 0        outn   dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save all @n.xctle1.n3[vdssat] @n.xctle1.n4[vdssat] @n.xctle2.n3[vdssat] @n.xctle2.n4[vdssat]
 
 * ------------------------------------------------------------------------------
 * Operating point at code 0
@@ -94,7 +93,7 @@ echo "ctle_out_cm_v = $&out_cm"
 echo "ctle_vbn_v = $&vbn_level"
 echo "ctle_power_mw = $&power"
 
-* tail headroom, Vds less the saturation voltage, lower side of each stage
+* tail headroom, Vds less the saturation voltage, the lesser side of each stage
 let tail1p = v(xctle1.sp) - @n.xctle1.n3[vdssat]
 let tail1n = v(xctle1.sn) - @n.xctle1.n4[vdssat]
 let tail2p = v(xctle2.sp) - @n.xctle2.n3[vdssat]

@@ -5,6 +5,10 @@ dfe_summer testbench
 .include header.spice
 .include cells.spice
 
+* Each slicer trim plate sits between its capacitor and an off switch. Without
+* a shunt the matrix is singular there and some tap codes fail to converge.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
