@@ -41,10 +41,10 @@ C {lab_pin.sym} 280 -220 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 -190 0 1 {name=l11 lab=sn}
 C {lab_pin.sym} 320 -220 0 1 {name=l12 lab=vss}
 T {main: as inp side} 280 -175 0 0 0.15 0.15 {}
-C {res.sym} 150 -120 0 0 {name=R3 value="'420*rscale'" m=1}
+C {res.sym} 150 -120 0 0 {name=R3 value="'330*rscale'" m=1}
 C {lab_pin.sym} 150 -150 0 1 {name=l13 lab=sp}
 C {lab_pin.sym} 150 -90 0 1 {name=l14 lab=sn}
-T {degeneration: gain -0.4 dB at tt, linear to 150 mV} 240 -125 0 0 0.15 0.15 {}
+T {degeneration: gain near 0 dB, linear to 150 mV} 240 -125 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 0 -20 0 0 {name=N3 nfin=24 nf=10}
 C {lab_pin.sym} 20 -50 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} -20 -20 0 0 {name=l16 lab=vtail}
