@@ -195,9 +195,10 @@ C {lab_pin.sym} 3020 630 0 1 {name=l_N24_d lab=vbn_sum}
 C {lab_pin.sym} 3020 570 0 1 {name=l_N24_s lab=vdd}
 C {lab_pin.sym} 3020 600 0 1 {name=l_N24_b lab=vdd}
 T {tracking half of the summer reference: 11 uA at tt} 3070 610 0 0 0.2 0.2 {}
-T {The amplifier holds the replica drain at the divider target. Each CTLE tail then carries 0.325 vdd over one load resistor,
-and the stage gain and output common mode follow the resistors. The summer reference is half fixed and half tracking:
-full tracking holds its tap full scale as well, but spreads the summer main-path gain over 1.3 dB.} 1800 1000 0 0 0.2 0.2 {}
+T {The amplifier holds the replica drain at the divider target, 0.325 vdd over one load resistor for 55 units.
+A CTLE tail of 46 units then drops about 0.29 vdd, and the stage gain and output common mode follow the resistors.
+The summer reference, half fixed and half tracking, sets the tap DAC, the summer's common-mode servo and its follower sink.
+The summer's main tails take their gate from that servo.} 1800 1000 0 0 0.2 0.2 {}
 C {capa.sym} 1000 1600 0 0 {name=Cw6 value="'0.15f*wscale'" m=1}
 C {lab_pin.sym} 1000 1570 0 1 {name=l_Cw6_p lab=target}
 C {lab_pin.sym} 1000 1630 0 1 {name=l_Cw6_m lab=vss}
