@@ -310,6 +310,46 @@ was made.
      - The deck took 88 s at ss once the real CTLE pair loaded it.
      - Every stand-alone operating point needs gmin stepping, and the code sweep made 64 of them.
      - Each code's operating point is read from its own AC run, giving 38 to 61 s.
+   * - ctle_stage
+     - CTLE2's tail 20 mV above its saturation voltage at ss with the real summers as load.
+     - The tail replica's drop of 0.325 vdd put CTLE1's output, CTLE2's input, at 0.44 V.
+     - Tails of 46 units in place of 55, giving 64 mV at ss and 1.4 dB more boost.
+   * - dfe_summer
+     - Output common mode from 0.43 to 0.50 V over the tap codes at ss.
+     - The DAC current reached the loads only for the bits that were on.
+     - Off bits go through a dump pair into both loads, so the load current does not move with the code.
+   * - dfe_summer
+     - The common-mode replica sat at 0.42 V while the outputs sat at 0.54 V.
+     - A replica of both sides at 1/16 of the current needs 8 R, not 16 R.
+     - Replica load of 3,440 ohm (8 x 430 ohm).
+   * - dfe_summer
+     - The servo left 24 mV of error.
+     - Its output at 0.26 V pushed the reference-side input device into triode.
+     - A source follower drives the tail gate, with 100 fF of compensation.
+   * - dfe_summer
+     - A 5/7 divider spread the common mode by +-25 mV with vdd.
+     - The reference followed vdd fully.
+     - The divider runs from vdd to a diode, so the reference moves by half of a vdd change.
+   * - dfe_summer
+     - DAC stack 18 mV out of saturation at code 63 at ss.
+     - Tap-pair Vgs plus about 60 mV on the stack node.
+     - Single-device units on a local gate, giving +66 mV.
+   * - dfe_summer
+     - The local DAC gate stuck at 0 V.
+     - The reference stack and the diode both sank current.
+     - A PMOS mirror feeds the diode.
+   * - summer bench
+     - Every operating point needed gmin stepping (1.2 s each), and code 7 at tt did not converge.
+     - The StrongARM trim plates float behind off switches, which leaves the matrix singular.
+     - rshunt of 1e12 ohm and one operating point per code.
+   * - summer bench
+     - Tap settling of 18.4 ps at ss with doubled wires.
+     - The hand-written inverters that drove the tap lines crossed low, and the tap tail dipped and overshot.
+     - A real SR latch drives the tap lines as in the lane, giving 15.3 ps.
+   * - dfe_summer
+     - Summer gain of -2.3 dB at ss.
+     - The servo sets the main current times R to twice (vdd less the reference) less the DAC's full scale.
+     - Degeneration cut from 560 to 330 ohm, giving -0.31 dB at ss.
 
 2. Budgets Not Met
 ==================
@@ -334,19 +374,16 @@ the corner named, in the CI run unless a crossing is named.
        transistor benches, and its fault then runs it again for 10 to 13.
    * - dfe_summer
      - tap range 0 to 120 mV
-     - 117.6 mV at ff, 0.665 V, 85 C and 101.1 mV at ss with rscale 0.8 (129 mV
-       or more at tt, ss and ff)
+     - 126.8 mV at ff (129 mV at tt and ss); not measured again at the crossed corners
      - Half of the summer reference is fixed, so the full scale drops where the
        resistors are low against the devices.
-   * - dfe_summer
-     - output common mode 0.45 to 0.55 V
-     - 0.430 V (ss) to 0.563 V (ff) over tap codes
-     - The half-fixed summer reference, kept for an even main-path gain.
    * - ctle_stage
-     - 2.8 mW for both stages at tt
-     - 2.85 mW
-     - The 8-fin tail units carry 1.01 mA per side so that the tracking tails
-       stay saturated with low resistors.
+     - CTLE2 output pole above 15 GHz
+     - 14.9 GHz at ss with doubled wire loads (17.6 GHz at 1x)
+     - The real summers load CTLE2 more than the stand-in pairs did. A 64-fin
+       summer pair gave 15.35 GHz but left the summer tail 53 mV of margin
+       at ss, and 420 ohm of summer degeneration gave 15.07 GHz at 1.2 dB
+       less summer gain.
    * - sr_latch
      - output within 12 ps at ss
      - 12.9 ps at ss with doubled wire loads (9.8 ps at 1x)
