@@ -22,8 +22,9 @@ SEEDS        = list(range(101, 121))
 WORKERS      = 2            # seeds run at once, one ngspice thread each
 
 # The step map reads the output difference 30 ps after the clock edge, where it
-# is still linear in the input; at the decision time it has saturated.
-COMMON_MODE  = 0.5
+# is still linear in the input; at the decision time it has saturated. Offsets
+# are taken at both ends of the summer's output common-mode window.
+COMMON_MODES = (0.47, 0.53)
 DECISION_AT  = "97.5p"
 EARLY_AT     = "57.5p"
 TIME_STEP    = "0.5p"
@@ -146,17 +147,18 @@ class Session:
 class Slicer:
     """Decisions and output differentials of one slicer at a code and a differential input."""
 
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, common=COMMON_MODES[0]):
         self.session = session
         self.vdd = vdd
+        self.common = common
         self.decisions = {}
         self.runs = 0
 
     def _settings(self, code, differential):
         unsigned = code % 128
         lines = [f"alter vtrim{bit} dc = {self.vdd if unsigned >> bit & 1 else 0}" for bit in range(7)]
-        lines += [f"alter vinp dc = {COMMON_MODE + differential / 2:.9f}",
-                  f"alter vinn dc = {COMMON_MODE - differential / 2:.9f}"]
+        lines += [f"alter vinp dc = {self.common + differential / 2:.9f}",
+                  f"alter vinn dc = {self.common - differential / 2:.9f}"]
         return lines
 
     def _run(self, code, differential, stop):
@@ -238,9 +240,10 @@ def step_map(slicer):
     return thresholds
 
 
-def nominal(folder, cells, corner_scale, vdd):
-    session = Session(folder, "nominal", DECK.format(cells=cells, common=COMMON_MODE))
-    slicer = Slicer(session, vdd)
+def nominal(folder, cells, corner_scale, vdd, common):
+    name = f"nominal_{round(common * 1e3)}mv"
+    session = Session(folder, name, DECK.format(cells=cells, common=common))
+    slicer = Slicer(session, vdd, common)
     try:
         table = {}
         for scale in dict.fromkeys([corner_scale, 2.0]):
@@ -252,24 +255,33 @@ def nominal(folder, cells, corner_scale, vdd):
 
 
 def seed_run(folder, body, shifts, seed, cells_text, vdd):
+    """Untrimmed offset, trim code and residual at each common mode, in one session."""
     cells = f"cells_seed{seed}.spice"
     (Path(folder) / cells).write_text(cells_text.replace(body, trim.with_offsets(body, shifts)))
-    session = Session(folder, f"seed{seed}", DECK.format(cells=cells, common=COMMON_MODE))
-    slicer = Slicer(session, vdd)
+    session = Session(folder, f"seed{seed}", DECK.format(cells=cells, common=COMMON_MODES[0]))
+    results, runs = {}, 0
     try:
-        untrimmed = slicer.offset(0, -64e-3, 64e-3)
-        residual = {}
+        for common in COMMON_MODES:
+            slicer = Slicer(session, vdd, common)
+            untrimmed = slicer.offset(0, -64e-3, 64e-3)
+            residual = {}
 
-        def distance(code):
-            if code not in residual:
-                below = slicer.decide(code)
-                residual[code] = slicer.offset(code, -16e-3 if below else 0.0, 0.0 if below else 16e-3)
-            return abs(residual[code])
+            def distance(code):
+                if code not in residual:
+                    below = slicer.decide(code)
+                    residual[code] = slicer.offset(code, -16e-3 if below else 0.0, 0.0 if below else 16e-3)
+                return abs(residual[code])
 
-        code = trim.calibrate(lambda trial: slicer.decide(trial), distance)
+            code = trim.calibrate(lambda trial: slicer.decide(trial), distance)
+            results[common] = (untrimmed, code, residual[code])
+            runs += slicer.runs
     finally:
         session.close()
-    return untrimmed, code, residual[code], slicer.runs
+    return results, runs
+
+
+def end_name(common):
+    return "cm_low" if common == min(COMMON_MODES) else "cm_high"
 
 
 # ------------------------------------------------------------------------------
@@ -305,37 +317,53 @@ def main():
         pool = ThreadPoolExecutor(max_workers=WORKERS)
         try:
             if not args.skip_map:
-                map_job = pool.submit(nominal, folder, "cells.spice", scale, params["vdd"])
+                map_jobs = {common: pool.submit(nominal, folder, "cells.spice", scale, params["vdd"], common)
+                            for common in COMMON_MODES}
             jobs = {seed: pool.submit(seed_run, folder, body, trim.offsets(found, vt_sigma, seed), seed,
                                       cells_text, params["vdd"]) for seed in seeds}
 
-            worst_residual, worst_untrimmed = 0.0, 0.0
+            worst_residual = dict.fromkeys(COMMON_MODES, 0.0)
+            worst_untrimmed = 0.0
             for seed, job in jobs.items():
-                untrimmed, code, residual, runs = job.result()
-                print(f"seed {seed:4d}  untrimmed {untrimmed * 1e3:8.3f} mV  code {code:4d}  "
-                      f"residual {residual * 1e3:7.3f} mV  runs {runs}", file=sys.stderr)
-                worst_residual = max(worst_residual, abs(residual))
-                worst_untrimmed = max(worst_untrimmed, abs(untrimmed))
+                results, runs = job.result()
+                for common, (untrimmed, code, residual) in results.items():
+                    print(f"seed {seed:4d}  cm {common:.2f} V  untrimmed {untrimmed * 1e3:8.3f} mV  "
+                          f"code {code:4d}  residual {residual * 1e3:7.3f} mV", file=sys.stderr)
+                    worst_residual[common] = max(worst_residual[common], abs(residual))
+                    worst_untrimmed = max(worst_untrimmed, abs(untrimmed))
+                print(f"seed {seed:4d}  runs {runs}", file=sys.stderr)
             if not args.skip_map:
-                table, runs = map_job.result()
+                maps = {common: job.result() for common, job in map_jobs.items()}
         finally:
             pool.shutdown(wait=True, cancel_futures=True)
 
-        figures = {"offset_mv": worst_residual * 1e3, "seeds": len(seeds),
+        figures = {"offset_mv": max(worst_residual.values()) * 1e3, "seeds": len(seeds),
                    "offset_untrimmed_max_mv": worst_untrimmed * 1e3, "vt_sigma_mv": vt_sigma * 1e3}
+        for common, value in worst_residual.items():
+            figures[f"offset_{end_name(common)}_mv"] = value * 1e3
         if not args.skip_map:
-            for key, thresholds in table.items():
-                steps = [b - a for a, b in zip(thresholds, thresholds[1:])]
-                print(f"wscale {key:g}: threshold at codes {trim.LOWEST}, 0, {trim.HIGHEST}: "
-                      f"{thresholds[0] * 1e3:.2f} {thresholds[-trim.LOWEST] * 1e3:.2f} "
-                      f"{thresholds[-1] * 1e3:.2f} mV", file=sys.stderr)
-                print(f"wscale {key:g}: steps from code {trim.LOWEST}, mV: "
-                      + " ".join(f"{value * 1e3:.2f}" for value in steps), file=sys.stderr)
-            print(f"step maps took {runs} runs", file=sys.stderr)
-            figures["trim_range_pos_mv"] = table[scale][-1] * 1e3
-            figures["trim_range_neg_mv"] = table[scale][0] * 1e3
-            figures["trim_step_max_mv"] = trim.largest_step(table[scale]) * 1e3
-            figures["trim_step_max_w2_mv"] = trim.largest_step(table[2.0]) * 1e3
+            ends = {}
+            for common, (table, runs) in maps.items():
+                for key, thresholds in table.items():
+                    steps = [b - a for a, b in zip(thresholds, thresholds[1:])]
+                    print(f"cm {common:.2f} V, wscale {key:g}: threshold at codes {trim.LOWEST}, 0, "
+                          f"{trim.HIGHEST}: {thresholds[0] * 1e3:.2f} {thresholds[-trim.LOWEST] * 1e3:.2f} "
+                          f"{thresholds[-1] * 1e3:.2f} mV", file=sys.stderr)
+                    print(f"cm {common:.2f} V, wscale {key:g}: steps from code {trim.LOWEST}, mV: "
+                          + " ".join(f"{value * 1e3:.2f}" for value in steps), file=sys.stderr)
+                print(f"cm {common:.2f} V: step maps took {runs} runs", file=sys.stderr)
+                ends[common] = {"trim_range_pos_mv": table[scale][-1] * 1e3,
+                                "trim_range_neg_mv": table[scale][0] * 1e3,
+                                "trim_step_max_mv": trim.largest_step(table[scale]) * 1e3,
+                                "trim_step_max_w2_mv": trim.largest_step(table[2.0]) * 1e3}
+                for key, value in ends[common].items():
+                    figures[key.replace("_mv", f"_{end_name(common)}_mv")] = value
+
+            # The narrower range and the larger step of the two ends
+            figures["trim_range_pos_mv"] = min(end["trim_range_pos_mv"] for end in ends.values())
+            figures["trim_range_neg_mv"] = max(end["trim_range_neg_mv"] for end in ends.values())
+            figures["trim_step_max_mv"] = max(end["trim_step_max_mv"] for end in ends.values())
+            figures["trim_step_max_w2_mv"] = max(end["trim_step_max_w2_mv"] for end in ends.values())
     except (spice.SimulationError, trim.TrimError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

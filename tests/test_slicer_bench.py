@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_slicer_bench.py     slicer bench retry of a stalled trial
+# test_slicer_bench.py     slicer bench retries and common modes
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -58,3 +58,19 @@ def test_the_sign_of_the_difference_is_the_decision():
     slicer = slicer_offset.Slicer(Session(["-0.3", "0.3"]), 0.7)
     assert slicer.decide(0, -0.01) is False
     assert slicer.decide(0, 0.01) is True
+
+
+def test_the_input_sits_on_the_slicer_common_mode():
+    session = Session(["0.2", "0.2"])
+    for common in slicer_offset.COMMON_MODES:
+        slicer_offset.Slicer(session, 0.7, common).decide(0, 0.01)
+    levels = [float(line.split("=")[1]) for text in session.commands for line in text.split("\n")
+              if line.startswith("alter vin")]
+    low, high = min(slicer_offset.COMMON_MODES), max(slicer_offset.COMMON_MODES)
+    assert levels == pytest.approx([low + 0.005, low - 0.005, high + 0.005, high - 0.005])
+
+
+def test_the_common_modes_span_the_summer_window():
+    assert min(slicer_offset.COMMON_MODES) == pytest.approx(0.47)
+    assert max(slicer_offset.COMMON_MODES) == pytest.approx(0.53)
+    assert slicer_offset.end_name(0.47) == "cm_low" and slicer_offset.end_name(0.53) == "cm_high"

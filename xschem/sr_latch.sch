@@ -40,13 +40,13 @@ C {lab_pin.sym} 1460 0 0 0 {name=l17 lab=s}
 C {lab_pin.sym} 1500 30 0 1 {name=l18 lab=q}
 C {lab_pin.sym} 1500 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1500 0 0 1 {name=l20 lab=vdd}
-T {set: q high within 10 ps at ss into 5 fF} 1420 50 0 0 0.2 0.2 {}
+T {set: q high 15 ps after s at ss, into a summer tap pair, the demux and 7 fF} 1420 50 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1800 0 0 0 {name=N6 nfin=24 nf=1}
 C {lab_pin.sym} 1780 0 0 0 {name=l21 lab=r_b}
 C {lab_pin.sym} 1820 -30 0 1 {name=l22 lab=q}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vss}
-T {reset: q low within 10 ps at ss into 5 fF} 1740 50 0 0 0.2 0.2 {}
+T {reset: q low 15 ps after r at ss, same load} 1740 50 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2120 0 0 0 {name=N7 nfin=24 nf=1}
 C {lab_pin.sym} 2100 0 0 0 {name=l25 lab=r}
 C {lab_pin.sym} 2140 30 0 1 {name=l26 lab=qb}

@@ -24,7 +24,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 220 -30 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {tail: 26 ps decision at ss, 2.7 fF of clock load} 140 50 0 0 0.2 0.2 {}
+T {tail: 37 ps decision at ss and 0.47 V input, 2.7 fF of clock load} 140 50 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 520 0 0 0 {name=N2 nfin=20 nf=1}
 C {lab_pin.sym} 500 0 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 540 -30 0 1 {name=l6 lab=xn}
@@ -174,61 +174,61 @@ C {lab_pin.sym} 500 780 0 0 {name=l101 lab=trim0_b}
 C {lab_pin.sym} 540 810 0 1 {name=l102 lab=plate_n0}
 C {lab_pin.sym} 540 750 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 540 780 0 1 {name=l104 lab=vdd}
-T {bit 0 switch: Ron x C about 1 ps, binary with the cap} 460 830 0 0 0.2 0.2 {}
+T {bit 0 switch: Ron x C about 1 ps, scaled with its cap} 460 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 840 780 0 0 {name=N27 nfin=1 nf=1}
 C {lab_pin.sym} 820 780 0 0 {name=l105 lab=trim0}
 C {lab_pin.sym} 860 810 0 1 {name=l106 lab=plate_p0}
 C {lab_pin.sym} 860 750 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 860 780 0 1 {name=l108 lab=vdd}
-T {bit 0 switch: Ron x C about 1 ps, binary with the cap} 780 830 0 0 0.2 0.2 {}
+T {bit 0 switch: Ron x C about 1 ps, scaled with its cap} 780 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1160 780 0 0 {name=N28 nfin=1 nf=1}
 C {lab_pin.sym} 1140 780 0 0 {name=l109 lab=trim1_b}
 C {lab_pin.sym} 1180 810 0 1 {name=l110 lab=plate_n1}
 C {lab_pin.sym} 1180 750 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1180 780 0 1 {name=l112 lab=vdd}
-T {bit 1 switch: Ron x C about 1 ps, binary with the cap} 1100 830 0 0 0.2 0.2 {}
+T {bit 1 switch: Ron x C about 1 ps, scaled with its cap} 1100 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1480 780 0 0 {name=N29 nfin=1 nf=1}
 C {lab_pin.sym} 1460 780 0 0 {name=l113 lab=trim1}
 C {lab_pin.sym} 1500 810 0 1 {name=l114 lab=plate_p1}
 C {lab_pin.sym} 1500 750 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1500 780 0 1 {name=l116 lab=vdd}
-T {bit 1 switch: Ron x C about 1 ps, binary with the cap} 1420 830 0 0 0.2 0.2 {}
+T {bit 1 switch: Ron x C about 1 ps, scaled with its cap} 1420 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1800 780 0 0 {name=N30 nfin=2 nf=1}
 C {lab_pin.sym} 1780 780 0 0 {name=l117 lab=trim2_b}
 C {lab_pin.sym} 1820 810 0 1 {name=l118 lab=plate_n2}
 C {lab_pin.sym} 1820 750 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 1820 780 0 1 {name=l120 lab=vdd}
-T {bit 2 switch: Ron x C about 1 ps, binary with the cap} 1740 830 0 0 0.2 0.2 {}
+T {bit 2 switch: Ron x C about 1 ps, scaled with its cap} 1740 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2120 780 0 0 {name=N31 nfin=2 nf=1}
 C {lab_pin.sym} 2100 780 0 0 {name=l121 lab=trim2}
 C {lab_pin.sym} 2140 810 0 1 {name=l122 lab=plate_p2}
 C {lab_pin.sym} 2140 750 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 2140 780 0 1 {name=l124 lab=vdd}
-T {bit 2 switch: Ron x C about 1 ps, binary with the cap} 2060 830 0 0 0.2 0.2 {}
+T {bit 2 switch: Ron x C about 1 ps, scaled with its cap} 2060 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2440 780 0 0 {name=N32 nfin=4 nf=1}
 C {lab_pin.sym} 2420 780 0 0 {name=l125 lab=trim3_b}
 C {lab_pin.sym} 2460 810 0 1 {name=l126 lab=plate_n3}
 C {lab_pin.sym} 2460 750 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 2460 780 0 1 {name=l128 lab=vdd}
-T {bit 3 switch: Ron x C about 1 ps, binary with the cap} 2380 830 0 0 0.2 0.2 {}
+T {bit 3 switch: Ron x C about 1 ps, scaled with its cap} 2380 830 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 200 1040 0 0 {name=N33 nfin=4 nf=1}
 C {lab_pin.sym} 180 1040 0 0 {name=l129 lab=trim3}
 C {lab_pin.sym} 220 1070 0 1 {name=l130 lab=plate_p3}
 C {lab_pin.sym} 220 1010 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 220 1040 0 1 {name=l132 lab=vdd}
-T {bit 3 switch: Ron x C about 1 ps, binary with the cap} 140 1090 0 0 0.2 0.2 {}
+T {bit 3 switch: Ron x C about 1 ps, scaled with its cap} 140 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 520 1040 0 0 {name=N34 nfin=8 nf=1}
 C {lab_pin.sym} 500 1040 0 0 {name=l133 lab=trim4_b}
 C {lab_pin.sym} 540 1070 0 1 {name=l134 lab=plate_n4}
 C {lab_pin.sym} 540 1010 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 540 1040 0 1 {name=l136 lab=vdd}
-T {bit 4 switch: Ron x C about 1 ps, binary with the cap} 460 1090 0 0 0.2 0.2 {}
+T {bit 4 switch: Ron x C about 1 ps, scaled with its cap} 460 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 840 1040 0 0 {name=N35 nfin=8 nf=1}
 C {lab_pin.sym} 820 1040 0 0 {name=l137 lab=trim4}
 C {lab_pin.sym} 860 1070 0 1 {name=l138 lab=plate_p4}
 C {lab_pin.sym} 860 1010 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 860 1040 0 1 {name=l140 lab=vdd}
-T {bit 4 switch: Ron x C about 1 ps, binary with the cap} 780 1090 0 0 0.2 0.2 {}
+T {bit 4 switch: Ron x C about 1 ps, scaled with its cap} 780 1090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1160 1040 0 0 {name=N36 nfin=6 nf=1}
 C {lab_pin.sym} 1140 1040 0 0 {name=l141 lab=trim5_b}
 C {lab_pin.sym} 1180 1070 0 1 {name=l142 lab=plate_n5}
@@ -256,43 +256,43 @@ T {bit 6 switch: one per cell, Ron x C about 1.5 ps} 2060 1090 0 0 0.2 0.2 {}
 C {capa.sym} 200 1400 0 0 {name=C1 value="'157.1a*cscale'" m=1}
 C {lab_pin.sym} 200 1370 0 1 {name=l157 lab=xn}
 C {lab_pin.sym} 200 1430 0 1 {name=l158 lab=plate_n0}
-T {bit 0: binary midway between 1x and 2x wires} 160 1450 0 0 0.2 0.2 {}
+T {bit 0: not a binary size, sized with its plate load for a weight near 1} 160 1450 0 0 0.2 0.2 {}
 C {capa.sym} 400 1400 0 0 {name=C2 value="'157.1a*cscale'" m=1}
 C {lab_pin.sym} 400 1370 0 1 {name=l159 lab=xp}
 C {lab_pin.sym} 400 1430 0 1 {name=l160 lab=plate_p0}
-T {bit 0: binary midway between 1x and 2x wires} 360 1450 0 0 0.2 0.2 {}
+T {bit 0: not a binary size, sized with its plate load for a weight near 1} 360 1450 0 0 0.2 0.2 {}
 C {capa.sym} 600 1400 0 0 {name=C3 value="'256.5a*cscale'" m=1}
 C {lab_pin.sym} 600 1370 0 1 {name=l161 lab=xn}
 C {lab_pin.sym} 600 1430 0 1 {name=l162 lab=plate_n1}
-T {bit 1: binary midway between 1x and 2x wires} 560 1450 0 0 0.2 0.2 {}
+T {bit 1: not a binary size, sized with its plate load for a weight near 2} 560 1450 0 0 0.2 0.2 {}
 C {capa.sym} 800 1400 0 0 {name=C4 value="'256.5a*cscale'" m=1}
 C {lab_pin.sym} 800 1370 0 1 {name=l163 lab=xp}
 C {lab_pin.sym} 800 1430 0 1 {name=l164 lab=plate_p1}
-T {bit 1: binary midway between 1x and 2x wires} 760 1450 0 0 0.2 0.2 {}
+T {bit 1: not a binary size, sized with its plate load for a weight near 2} 760 1450 0 0 0.2 0.2 {}
 C {capa.sym} 1000 1400 0 0 {name=C5 value="'397.3a*cscale'" m=1}
 C {lab_pin.sym} 1000 1370 0 1 {name=l165 lab=xn}
 C {lab_pin.sym} 1000 1430 0 1 {name=l166 lab=plate_n2}
-T {bit 2: binary midway between 1x and 2x wires} 960 1450 0 0 0.2 0.2 {}
+T {bit 2: not a binary size, sized with its plate load for a weight near 4} 960 1450 0 0 0.2 0.2 {}
 C {capa.sym} 1200 1400 0 0 {name=C6 value="'397.3a*cscale'" m=1}
 C {lab_pin.sym} 1200 1370 0 1 {name=l167 lab=xp}
 C {lab_pin.sym} 1200 1430 0 1 {name=l168 lab=plate_p2}
-T {bit 2: binary midway between 1x and 2x wires} 1160 1450 0 0 0.2 0.2 {}
+T {bit 2: not a binary size, sized with its plate load for a weight near 4} 1160 1450 0 0 0.2 0.2 {}
 C {capa.sym} 1400 1400 0 0 {name=C7 value="'656.7a*cscale'" m=1}
 C {lab_pin.sym} 1400 1370 0 1 {name=l169 lab=xn}
 C {lab_pin.sym} 1400 1430 0 1 {name=l170 lab=plate_n3}
-T {bit 3: binary midway between 1x and 2x wires} 1360 1450 0 0 0.2 0.2 {}
+T {bit 3: not a binary size, sized with its plate load for a weight near 8} 1360 1450 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1400 0 0 {name=C8 value="'656.7a*cscale'" m=1}
 C {lab_pin.sym} 1600 1370 0 1 {name=l171 lab=xp}
 C {lab_pin.sym} 1600 1430 0 1 {name=l172 lab=plate_p3}
-T {bit 3: binary midway between 1x and 2x wires} 1560 1450 0 0 0.2 0.2 {}
+T {bit 3: not a binary size, sized with its plate load for a weight near 8} 1560 1450 0 0 0.2 0.2 {}
 C {capa.sym} 1800 1400 0 0 {name=C9 value="'1170.8a*cscale'" m=1}
 C {lab_pin.sym} 1800 1370 0 1 {name=l173 lab=xn}
 C {lab_pin.sym} 1800 1430 0 1 {name=l174 lab=plate_n4}
-T {bit 4: binary midway between 1x and 2x wires} 1760 1450 0 0 0.2 0.2 {}
+T {bit 4: not a binary size, sized with its plate load for a weight near 16} 1760 1450 0 0 0.2 0.2 {}
 C {capa.sym} 2000 1400 0 0 {name=C10 value="'1170.8a*cscale'" m=1}
 C {lab_pin.sym} 2000 1370 0 1 {name=l175 lab=xp}
 C {lab_pin.sym} 2000 1430 0 1 {name=l176 lab=plate_p4}
-T {bit 4: binary midway between 1x and 2x wires} 1960 1450 0 0 0.2 0.2 {}
+T {bit 4: not a binary size, sized with its plate load for a weight near 16} 1960 1450 0 0 0.2 0.2 {}
 C {capa.sym} 2200 1400 0 0 {name=C11 value="'1188.6a*cscale'" m=1}
 C {lab_pin.sym} 2200 1370 0 1 {name=l177 lab=xn}
 C {lab_pin.sym} 2200 1430 0 1 {name=l178 lab=plate_n5}
