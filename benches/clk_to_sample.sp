@@ -23,8 +23,8 @@ vbench   vdd         0  {vdd}
 * Clock, 6.25 GHz, through the clock buffer
 * ------------------------------------------------------------------------------
 * The source edge at 50% is at 27.5 ps, 187.5 ps and 347.5 ps. Only the later
-* edges are measured, because on the first the slicer comes straight from its
-* operating point and samples 2 ps later at ss.
+* edges are measured, because the first one starts from the operating point
+* and its sampling instant falls 2 ps later at ss.
 vclk     clk_src  0  pulse(0 {vdd} 20p 15p 15p 65p 160p)
 rclk     clk_src  clk_in  50
 xbuffer  clk_in ck ckb vdd_buffer 0  clk_buf
@@ -213,10 +213,10 @@ echo "clk_to_q_cm_high_ps = $&clk_to_q_cm_high_ps"
 echo "clk_to_sample_ps = $&clk_to_sample_ps"
 echo "clk_to_sample_cm_v = $&clk_to_sample_cm_v"
 echo "dfe_feedback_ps = $&dfe_feedback_ps"
-echo "clk_rise_ps = $clk_edge_rise"
-echo "clk_fall_ps = $clk_edge_fall"
-echo "clk_duty_pct = $clk_duty"
-echo "clk_buf_power_uw = $clk_power"
+echo "ck_rise_ps = $clk_edge_rise"
+echo "ck_fall_ps = $clk_edge_fall"
+echo "ck_duty_pct = $clk_duty"
+echo "ck_buffer_power_uw = $clk_power"
 quit
 .endc
 .end

@@ -34,6 +34,8 @@ RESOLUTION   = 0.05e-3
 SPAN         = 0.2
 CHECK_SHIFT  = 0.03
 CHECK_FINS   = 1
+FIN_PITCH    = 27e-9
+DIFFUSION    = 34e-9        # gate pitch less gate length
 
 DECK = """slicer offset testbench
 .include header.spice
@@ -72,8 +74,8 @@ CHECK_DECK = """delvtrand check
 vdrain   drain   0  {{vdd}}
 vgate    gate    0  0
 vshifted shifted 0  {{vdd}}
-Nplain   drain   gate 0 0 nmos_lvt l=20n nfin={fins} nf=1
-Nmoved   shifted gate 0 0 nmos_lvt l=20n nfin={fins} nf=1 delvtrand={shift}
+Nplain   drain   gate 0 0 nmos_lvt l=20n nfin={fins} nf=1 {junction}
+Nmoved   shifted gate 0 0 nmos_lvt l=20n nfin={fins} nf=1 {junction} delvtrand={shift}
 .control
 dc vgate 0 0.7 0.5m
 meas dc gate_plain when i(vdrain)=-1u
@@ -216,9 +218,16 @@ def seconds(text):
 # Steps
 # ------------------------------------------------------------------------------
 
+def junction(fins):
+    """Junction terms of a one-finger device, one drain and one source region."""
+    area = fins * FIN_PITCH * DIFFUSION
+    perimeter = 2 * (fins * FIN_PITCH + DIFFUSION)
+    return f"adej={area:.6g} asej={area:.6g} pdej={perimeter:.6g} psej={perimeter:.6g}"
+
+
 def check_delvtrand(folder):
     """A threshold offset moves the gate voltage at 1 uA of a one-fin device by that offset."""
-    deck = CHECK_DECK.format(fins=CHECK_FINS, shift=-CHECK_SHIFT)
+    deck = CHECK_DECK.format(fins=CHECK_FINS, shift=-CHECK_SHIFT, junction=junction(CHECK_FINS))
     found = spice.figures(spice.run(deck, folder, "delvtrand_check"))
     if "delvtrand_shift_mv" not in found:
         raise spice.SimulationError("delvtrand check printed no shift")

@@ -25,13 +25,13 @@ C {lab_pin.sym} 1180 0 0 0 {name=l9 lab=ck_pre}
 C {lab_pin.sym} 1220 30 0 1 {name=l10 lab=ck}
 C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
-T {driver, 10 ps edge (20-80 %) at ss into 2 slicers and 10 fF of wire, 72 uW} 1180 50 0 0 0.16 0.16 {}
+T {driver, 7 ps edge at tt and 10 ps at ss (20-80 %) into 2 slicers and 10 fF of wire, 84 uW at tt} 1180 50 0 0 0.16 0.16 {}
 C {nmos_lvt.sym} 1800 0 0 0 {name=N4 nfin=36 nf=1}
 C {lab_pin.sym} 1780 0 0 0 {name=l13 lab=ck_pre}
 C {lab_pin.sym} 1820 -30 0 1 {name=l14 lab=ck}
 C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=vss}
-T {driver, 10 ps edge (20-80 %) at ss into 2 slicers and 10 fF of wire, 72 uW} 1780 50 0 0 0.16 0.16 {}
+T {driver, 7 ps edge at tt and 10 ps at ss (20-80 %) into 2 slicers and 10 fF of wire, 84 uW at tt} 1780 50 0 0 0.16 0.16 {}
 C {pmos_lvt.sym} 2400 0 0 0 {name=N5 nfin=4 nf=1}
 C {lab_pin.sym} 2380 0 0 0 {name=l17 lab=ck}
 C {lab_pin.sym} 2420 30 0 1 {name=l18 lab=ckb}
