@@ -249,15 +249,24 @@ def step_map(slicer):
     return thresholds
 
 
+def end_codes(slicer):
+    """Thresholds of the lowest and the highest trim code only."""
+    return [trim.crossing(lambda value: slicer.early(code, value), 0.0, 1e-3, RESOLUTION / 2)
+            for code in (trim.LOWEST, trim.HIGHEST)]
+
+
 def nominal(folder, cells, corner_scale, vdd, common):
+    """Step maps at the corner's wires and at doubled wires. At the lower common mode the
+    corner's wires get their end codes only, because the step grows with the common mode."""
     name = f"nominal_{round(common * 1e3)}mv"
     session = Session(folder, name, DECK.format(cells=cells, common=common))
     slicer = Slicer(session, vdd, common)
     try:
         table = {}
-        for scale in dict.fromkeys([corner_scale, 2.0]):
+        for scale in dict.fromkeys([2.0, corner_scale]):
             slicer.wires(scale)
-            table[scale] = step_map(slicer)
+            full = scale == 2.0 or common == max(COMMON_MODES)
+            table[scale] = step_map(slicer) if full else end_codes(slicer)
     finally:
         session.close()
     return table, slicer.runs
@@ -272,13 +281,18 @@ def seed_run(folder, body, shifts, seed, cells_text, vdd):
     try:
         for common in COMMON_MODES:
             slicer = Slicer(session, vdd, common)
-            untrimmed = slicer.offset(0, -64e-3, 64e-3)
+            # The second end starts from the first end's offset; every bracket widens if it misses.
+            if results:
+                first = next(iter(results.values()))[0]
+                untrimmed = slicer.offset(0, first - 4e-3, first + 4e-3)
+            else:
+                untrimmed = slicer.offset(0, -64e-3, 64e-3)
             residual = {}
 
             def distance(code):
                 if code not in residual:
                     below = slicer.decide(code)
-                    residual[code] = slicer.offset(code, -16e-3 if below else 0.0, 0.0 if below else 16e-3)
+                    residual[code] = slicer.offset(code, -4e-3 if below else 0.0, 0.0 if below else 4e-3)
                 return abs(residual[code])
 
             code = trim.calibrate(lambda trial: slicer.decide(trial), distance)
@@ -354,24 +368,25 @@ def main():
             ends = {}
             for common, (table, runs) in maps.items():
                 for key, thresholds in table.items():
-                    steps = [b - a for a, b in zip(thresholds, thresholds[1:])]
-                    print(f"cm {common:.2f} V, wscale {key:g}: threshold at codes {trim.LOWEST}, 0, "
-                          f"{trim.HIGHEST}: {thresholds[0] * 1e3:.2f} {thresholds[-trim.LOWEST] * 1e3:.2f} "
-                          f"{thresholds[-1] * 1e3:.2f} mV", file=sys.stderr)
-                    print(f"cm {common:.2f} V, wscale {key:g}: steps from code {trim.LOWEST}, mV: "
-                          + " ".join(f"{value * 1e3:.2f}" for value in steps), file=sys.stderr)
+                    print(f"cm {common:.2f} V, wscale {key:g}: threshold at codes {trim.LOWEST}, "
+                          f"{trim.HIGHEST}: {thresholds[0] * 1e3:.2f} {thresholds[-1] * 1e3:.2f} mV", file=sys.stderr)
+                    if len(thresholds) > 2:
+                        steps = [b - a for a, b in zip(thresholds, thresholds[1:])]
+                        print(f"cm {common:.2f} V, wscale {key:g}: steps from code {trim.LOWEST}, mV: "
+                              + " ".join(f"{value * 1e3:.2f}" for value in steps), file=sys.stderr)
                 print(f"cm {common:.2f} V: step maps took {runs} runs", file=sys.stderr)
                 ends[common] = {"trim_range_pos_mv": table[scale][-1] * 1e3,
                                 "trim_range_neg_mv": table[scale][0] * 1e3,
-                                "trim_step_max_mv": trim.largest_step(table[scale]) * 1e3,
                                 "trim_step_max_w2_mv": trim.largest_step(table[2.0]) * 1e3}
+                if len(table[scale]) > 2:
+                    ends[common]["trim_step_max_mv"] = trim.largest_step(table[scale]) * 1e3
                 for key, value in ends[common].items():
                     figures[key.replace("_mv", f"_{end_name(common)}_mv")] = value
 
             # The narrower range and the larger step of the two ends
             figures["trim_range_pos_mv"] = min(end["trim_range_pos_mv"] for end in ends.values())
             figures["trim_range_neg_mv"] = max(end["trim_range_neg_mv"] for end in ends.values())
-            figures["trim_step_max_mv"] = max(end["trim_step_max_mv"] for end in ends.values())
+            figures["trim_step_max_mv"] = max(end.get("trim_step_max_mv", 0.0) for end in ends.values())
             figures["trim_step_max_w2_mv"] = max(end["trim_step_max_w2_mv"] for end in ends.values())
     except (spice.SimulationError, trim.TrimError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
