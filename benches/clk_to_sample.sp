@@ -123,7 +123,7 @@ while end_index < 2
   let common = commons[end_index]
   alterparam cm = $&common
   reset
-  tran 0.25p 490p 0 0.5p
+  tran 0.25p 490p 0 1p
   let half = vdd_slicer[0]/2
   let low  = vdd_slicer[0]*0.2
   let high = vdd_slicer[0]*0.8

@@ -119,7 +119,7 @@ while index < 2
   let common = commons[index]
   alterparam cm = $&common
   reset
-  tran 0.25p 520p 0 0.5p
+  tran 0.25p 520p 0 1p
   let half = vdd_slicer[0]/2
   meas tran clk_to_outn_s     trig v(clk)  val=$&half td=170p rise=1 targ v(outn) val=$&half td=170p fall=1 > /dev/null
   meas tran clk_to_outp_s     trig v(clk)  val=$&half td=330p rise=1 targ v(outp) val=$&half td=330p fall=1 > /dev/null
