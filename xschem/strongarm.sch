@@ -24,7 +24,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 220 -30 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {tail: 37 ps decision at ss and 0.47 V input, 2.7 fF of clock load} 140 50 0 0 0.2 0.2 {}
+T {tail: 37 ps decision at ss and 0.47 V input, 2.4 fF of clock load} 140 50 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 520 0 0 0 {name=N2 nfin=20 nf=1}
 C {lab_pin.sym} 500 0 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 540 -30 0 1 {name=l6 lab=xn}
