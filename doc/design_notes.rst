@@ -351,12 +351,37 @@ was made.
      - The servo sets the main current times R to twice (vdd less the reference) less the DAC's full scale.
      - Degeneration cut from 560 to 330 ohm, giving -0.31 dB at ss.
 
+   * - slicer and clock-to-sample benches
+     - With the real summer, demux and wires on the latch, clock-to-sample took 224 s and the slicer deck about 350 s at ss.
+     - Each transient carries about 220 more devices, and the 12-step bisections ran at two common modes.
+     - Trim thresholds by the secant method on the output difference 30 ps after the clock, both q edges in one run, the sampling search at the slower end only (9 steps over 50 ps) and a 1 ps maximum step.
+   * - clock-to-sample bench
+     - The sampling instant found on the first clock edge was 2 ps later at ss than on the second.
+     - The first edge starts from the operating point, not from steady cycling.
+     - The search stays on the second edge.
+   * - clock-to-sample bench
+     - clk_duty_pct was printed by both the clock-to-sample and the demux deck, so the blocks bench would drop both.
+     - Two decks measured the same clock under one name.
+     - The clock-to-sample deck's clock figures are named ck_rise_ps, ck_fall_ps, ck_duty_pct and ck_buffer_power_uw.
+   * - slicer bench
+     - The deck stopped after 350 s on a set command.
+     - ngspice's $& takes no indexed vector.
+     - The value is copied to a plain vector first.
+   * - slicer offset bench
+     - At both common modes the bench took 457 s at tt, over half its time-out.
+     - Seeds and step maps doubled.
+     - The doubled-wire step map runs in full at 0.53 V, where the step is larger, the second end's search starts from the first end's result, and residual brackets are +-4 mV, widened on a miss (325 to 359 s).
+   * - model decks
+     - The model decks took 7 minutes at tt and set the length of the blocks, lane and logic benches.
+     - Every operating point met a singular matrix at the StrongARMs' floating trim plates and needed gmin stepping.
+     - FIXME
+
 2. Budgets Not Met
 ==================
 
 The plan's budgets below are not met. None of them is a row of the
 specification. Each figure comes from the block's own deck on transistors at
-the corner named, in the CI run unless a crossing is named.
+the corner named, run alone when the block was last changed.
 
 .. list-table::
    :header-rows: 1
@@ -386,11 +411,21 @@ the corner named, in the CI run unless a crossing is named.
        less summer gain.
    * - sr_latch
      - output within 12 ps at ss
-     - 12.9 ps at ss with doubled wire loads (9.8 ps at 1x)
-     - The wire on q doubles from 4 to 8 fF. A larger latch slows the decision.
+     - 15.3 ps at ss, 21.2 ps with doubled wire loads
+     - The real load is the other phase's 64-fin tap pair, the demux's first
+       level and 7 fF of wire, against 16 fins and 4 fF when the budget was
+       set. The DFE loop still holds 17.5 ps of margin at ss with doubled
+       wires, so the latch was not resized.
+   * - strongarm
+     - decision within 30 ps of the clock edge at ss for 10 mV input
+     - 36.5 ps at ss and 0.47 V of input common mode, 37.7 ps with doubled
+       wire loads (32.2 ps at 0.53 V)
+     - Junction capacitance (33.4 ps at 0.50 V before the real loads) and the
+       low end of the summer's common-mode window. The DFE loop holds.
    * - strongarm
      - trim range +-120 mV
-     - +94 / -97 mV at ff with doubled wire loads (+121 / -124 mV at 1x)
-     - The split top bits lose weight to their plate wires too. More
-       integration-node capacitance would restore it, but the decision at ss
-       with doubled wires is already 29.3 of 30 ps.
+     - +73.4 / -75.8 mV at ff and 0.47 V of input common mode (+88.7 /
+       -91.6 mV at 0.53 V)
+     - The input pair's gain rises at low common mode and the trim
+       capacitors' weight does not. The range still covers about six
+       sigma of the pre-trim offset.

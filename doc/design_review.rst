@@ -283,6 +283,26 @@ eased.
        frontend_cg_current_low, frontend_cg_current_high,
        frontend_compression (bench frontend, every corner); rin_large_low
        and rin_large_high (bench blocks, every corner)
+   * - R20
+     - Common mode fell stage by stage at ss: CTLE2's tail at 0.132 V
+       against 0.107 V of saturation voltage, the summer's tail at 0.089 V
+       against 0.171 V, and the summer's output common mode from 0.430 V
+       (ss) to 0.563 V (ff), while the slicers were characterised at 0.50 V.
+     - degrades a margin
+     - CTLE tails of 46 replica units drop about 0.29 vdd, so CTLE2's input
+       sits at 0.50 V. The summer holds its output common mode with a
+       replica of its loads and tail, servoed to a reference that moves by
+       half of vdd, and its off DAC bits dump into both loads, so the load
+       current does not move with the tap code. The slicer figures are
+       taken at 0.47 V and 0.53 V, the ends of the summer's window, and the
+       worse end is reported.
+     - CTLE and summer decks print every tail's margin (ctle1_tail_margin_v,
+       ctle2_tail_margin_v, summer_tail_margin_v, summer_dac_margin_v) and
+       summer_out_cm_v with its range over the tap codes; rows
+       tail_headroom_ctle1, tail_headroom_ctle2, tail_headroom_summer and
+       tail_headroom_summer_dac (ss), summer_common_mode_low and
+       summer_common_mode_high (every corner); slicer and offset benches at
+       both ends (bench slicer, every corner)
    * - R21
      - The constant-gm replica ran at 0.392 V of drain voltage against the
        common gate's 0.179 V, so Rin at ss was 121.8 ohm, 2.6 % from 125.
@@ -304,3 +324,34 @@ eased.
        quad gate to within 10 % of its step.
      - row gain_code_settling (3.4 ns, a third of the update interval, bench
        frontend, every corner)
+   * - R22
+     - The DFE loop was measured with too light a load: the slicer and
+       clock-to-sample benches loaded the latch with 16 tap fins and 4 fF,
+       while in the lane it drives the other phase's 64-fin tap pair, the
+       demux and 7 fF. The slower decision polarity (28.5 ps at ss) was not
+       the one reported.
+     - degrades a margin
+     - Both benches load the latch with a real dfe_summer at tap code 63
+       (the heavier load) on its own bias block, a real demux_1to4 and the
+       stated wires, and report the slower polarity of decision and
+       clock-to-q with both printed beside. The blocks bench adds the
+       summer's tap settling and holds the sum within one UI.
+     - row dfe_loop (bench blocks, every corner); make wires2 for ss at
+       doubled wire loads
+   * - R23
+     - Block benches loaded their blocks with ideal stand-ins: 16-fin pairs
+       on ideal sinks after the CTLE and the summer, a 16-fin pair for
+       CTLE1's 320-fin input, an ideal source on the tap pair's tail, and
+       pin models of the error slicer, error demux and tap pair in the demux
+       bench.
+     - degrades a margin
+     - Each block bench loads its block with the real next cell: the front
+       end with CTLE1 and CTLE2, CTLE2 with both summers, each summer with
+       its data and error StrongARMs, their latches and a real clock buffer,
+       the latches with the other phase's summer and a demux, and the
+       divider with both demuxes of each phase. The slicer offset bench
+       still loads its latch with 6 fF, because the offset is a threshold
+       taken before the latch acts and the real loads would take its run
+       time to about four times.
+     - benches/frontend.sp, ctle.sp, summer.sp, slicer.sp, clk_to_sample.sp
+       and demux.sp, read for stand-ins
