@@ -89,6 +89,11 @@ xph1      c2p c2n s1p s1n vbn_sum vdd 0  held_phase
 .control
 set noaskquit
 
+* The bench runs this deck in parts, each with its own share of the codes.
+set vga_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
+set ctle_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set write_levels = 1
+
 * ------------------------------------------------------------------------------
 * Common modes
 * ------------------------------------------------------------------------------
@@ -111,9 +116,11 @@ let c2cm = (v(c2p) + v(c2n))/2
 set fecm = "$&fecm"
 set c1cm = "$&c1cm"
 set c2cm = "$&c2cm"
-echo ".param frontend_cm = $fecm" > model_levels.spice
-echo ".param ctle1_cm = $c1cm" >> model_levels.spice
-echo ".param ctle2_cm = $c2cm" >> model_levels.spice
+if $write_levels = 1
+  echo ".param frontend_cm = $fecm" > model_levels.spice
+  echo ".param ctle1_cm = $c1cm" >> model_levels.spice
+  echo ".param ctle2_cm = $c2cm" >> model_levels.spice
+end
 destroy all
 
 * ------------------------------------------------------------------------------
@@ -121,7 +128,7 @@ destroy all
 * ------------------------------------------------------------------------------
 * The grid is 500 linear points from 100 MHz to 50 GHz in 100 MHz steps, so it
 * starts at its own spacing and serves an FFT directly.
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+foreach code $vga_codes
   let level4 = floor($code/16)*$supply
   let level3 = (floor($code/8) - 2*floor($code/16))*$supply
   let level2 = (floor($code/4) - 2*floor($code/8))*$supply
@@ -155,7 +162,7 @@ end
 * ------------------------------------------------------------------------------
 * Every CTLE code, gain code 31
 * ------------------------------------------------------------------------------
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code $ctle_codes
   let level3 = floor($code/8)*$supply
   let level2 = (floor($code/4) - 2*floor($code/8))*$supply
   let level1 = (floor($code/2) - 2*floor($code/4))*$supply

@@ -90,6 +90,10 @@ xq3ph0    q3p q3n q3s0p q3s0n vbn_sum vdd 0  held_phase
 
 .control
 set noaskquit
+
+* The bench runs this deck in parts, each with its own share of the codes.
+set ctle_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set summer_runs = 1
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -99,7 +103,7 @@ destroy all
 * Every CTLE code
 * ------------------------------------------------------------------------------
 * Same grid as model_chain.sp: 500 points from 100 MHz to 50 GHz.
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code $ctle_codes
   let level3 = floor($code/8)*$supply
   let level2 = (floor($code/4) - 2*floor($code/8))*$supply
   let level1 = (floor($code/2) - 2*floor($code/4))*$supply
@@ -124,19 +128,25 @@ end
 * Summer noise and stage curves, CTLE code 15
 * ------------------------------------------------------------------------------
 * At DC the CTLE code only switches capacitors, so one curve serves every code.
-noise v(q3s0p,q3s0n) vstage lin 500 100meg 50g
-setplot previous
-write model_noise_summer.raw onoise_spectrum
-destroy all
+if $summer_runs = 1
+  alter vctle3 dc = $supply
+  alter vctle2 dc = $supply
+  alter vctle1 dc = $supply
+  alter vctle0 dc = $supply
+  noise v(q3s0p,q3s0n) vstage lin 500 100meg 50g
+  setplot previous
+  write model_noise_summer.raw onoise_spectrum
+  destroy all
 
-dc vstage -0.5 0.5 0.01
-let ctle1_in   = v(q1p) - v(q1n)
-let ctle1_out  = v(q1c1p) - v(q1c1n)
-let ctle2_in   = v(q2p) - v(q2n)
-let ctle2_out  = v(q2c2p) - v(q2c2n)
-let summer_in  = v(q3p) - v(q3n)
-let summer_out = v(q3s0p) - v(q3s0n)
-write model_dc_stages.raw ctle1_in ctle1_out ctle2_in ctle2_out summer_in summer_out
+  dc vstage -0.5 0.5 0.01
+  let ctle1_in   = v(q1p) - v(q1n)
+  let ctle1_out  = v(q1c1p) - v(q1c1n)
+  let ctle2_in   = v(q2p) - v(q2n)
+  let ctle2_out  = v(q2c2p) - v(q2c2n)
+  let summer_in  = v(q3p) - v(q3n)
+  let summer_out = v(q3s0p) - v(q3s0n)
+  write model_dc_stages.raw ctle1_in ctle1_out ctle2_in ctle2_out summer_in summer_out
+end
 quit
 .endc
 .end

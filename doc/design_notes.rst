@@ -372,9 +372,9 @@ was made.
      - Seeds and step maps doubled.
      - The doubled-wire step map runs in full at 0.53 V, where the step is larger, the second end's search starts from the first end's result, and residual brackets are +-4 mV, widened on a miss (325 to 359 s).
    * - model decks
-     - The model decks took 7 minutes at tt and set the length of the blocks, lane and logic benches.
-     - Every operating point met a singular matrix at the StrongARMs' floating trim plates and needed gmin stepping.
-     - FIXME
+     - The model decks took 7.3 minutes at tt and set the length of the blocks, lane and logic benches.
+     - Both decks sweep every code one after the other, on one thread. A shunt of 1e12 ohm on every node did not spare the gmin stepping at the StrongARMs' floating trim plates and took longer.
+     - Each deck runs in two parts side by side, each with half of the codes, and the stage parts start when the first chain part has written the levels (3.4 minutes, with raw files equal to the last bit).
 
 2. Budgets Not Met
 ==================

@@ -284,3 +284,22 @@ def test_dfe_loop_counts_from_the_sampling_instant():
 def test_dfe_loop_refuses_missing_settling():
     with pytest.raises(MeasurementError):
         receiver.dfe_loop_ps({key: value for key, value in FIGURES.items() if key != "tap_settle_ps"})
+
+
+def test_model_parts_cover_every_code_once():
+    vga = [code for part in receiver.CHAIN_PARTS for code in part["vga_codes"]]
+    ctle_ac = [code for part in receiver.CHAIN_PARTS for code in part["ctle_codes"]]
+    ctle_noise = [code for part in receiver.STAGE_PARTS for code in part["ctle_codes"]]
+    assert sorted(vga) == list(VGA_CODES)
+    assert sorted(ctle_ac) == list(CTLE_CODES)
+    assert sorted(ctle_noise) == list(CTLE_CODES)
+    assert [part["write_levels"] for part in receiver.CHAIN_PARTS].count(1) == 1
+    assert receiver.CHAIN_PARTS[0]["write_levels"] == 1
+    assert [part["summer_runs"] for part in receiver.STAGE_PARTS].count(1) == 1
+
+
+def test_model_decks_take_their_parts():
+    for deck, parts in (("model_chain", receiver.CHAIN_PARTS), ("model_stages", receiver.STAGE_PARTS)):
+        text = (spice.ROOT / "benches" / f"{deck}.sp").read_text()
+        for part in parts:
+            spice.set_variables(text, part)

@@ -307,3 +307,19 @@ def test_set_params_leaves_text_alone_without_params():
 def test_set_params_refuses_a_missing_or_doubled_line(text):
     with pytest.raises(spice.SimulationError, match="start_phase"):
         spice.set_params(text, {"start_phase": 1})
+
+
+CONTROL = ".control\nset codes = ( 0 1 2 )\nset flag = 1\nforeach code $codes\nend\n.endc\n"
+
+
+def test_set_variables_writes_lists_and_words():
+    text = spice.set_variables(CONTROL, {"codes": [4, 5], "flag": 0})
+    assert "set codes = ( 4 5 )\n" in text
+    assert "set flag = 0\n" in text
+    assert spice.set_variables(CONTROL, {"codes": []}).count("set codes = (  )") == 1
+
+
+@pytest.mark.parametrize("text", [CONTROL.replace("set flag = 1\n", ""), CONTROL + "set flag = 2\n"])
+def test_set_variables_refuses_a_missing_or_doubled_line(text):
+    with pytest.raises(spice.SimulationError, match="flag"):
+        spice.set_variables(text, {"flag": 0})

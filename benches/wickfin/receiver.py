@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # receiver.py              receiver blocks measured for the link model
 # ------------------------------------------------------------------------------
+from concurrent.futures import ThreadPoolExecutor
 import math
 import re
 import sys
@@ -13,7 +14,12 @@ from . import spice
 sys.path.insert(0, str(spice.ROOT))
 from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Receiver  # noqa: E402
 
-DECKS     = ("model_chain", "model_stages")
+# Parts of the model decks that run side by side: each gain and CTLE code once, the levels and the summer
+# curves from one part only.
+CHAIN_PARTS = ({"vga_codes": list(range(0, 16)), "ctle_codes": [], "write_levels": 1},
+               {"vga_codes": list(range(16, 32)), "ctle_codes": list(range(16)), "write_levels": 0})
+STAGE_PARTS = ({"ctle_codes": list(range(0, 8)), "summer_runs": 0},
+               {"ctle_codes": list(range(8, 16)), "summer_runs": 1})
 GRID_STEP = 100e6                                # Hz, same as the decks' ac lin
 GRID      = np.arange(1, 501) * GRID_STEP        # 100 MHz to 50 GHz
 
@@ -277,13 +283,27 @@ def run_model_decks(corner, folder, changes=None):
     for stale in [*folder.glob("model_*.raw"), folder / "model_levels.spice"]:
         stale.unlink(missing_ok=True)
 
-    for name in DECKS:
-        log = spice.run((spice.ROOT / "benches" / f"{name}.sp").read_text(), folder, name)
-        solvers = set(re.findall(r"Using (\S+)", log))
-        if solvers != {"SPARSE"}:
-            raise MeasurementError(f"{name} ran on {', '.join(sorted(solvers)) or 'no solver it named'}, "
-                                   "not Sparse alone, so its noise cannot be trusted")
+    # Both chain parts start at once; the stage parts need the levels that the first chain part writes.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        chain = [pool.submit(run_model_part, folder, "model_chain", index, variables)
+                 for index, variables in enumerate(CHAIN_PARTS)]
+        chain[0].result()
+        stages = [pool.submit(run_model_part, folder, "model_stages", index, variables)
+                  for index, variables in enumerate(STAGE_PARTS)]
+        for job in chain[1:] + stages:
+            job.result()
     return folder
+
+
+def run_model_part(folder, deck, index, variables):
+    """One part of a model deck, with its share of the codes, in the shared folder."""
+    name = f"{deck}_{index}"
+    text = spice.set_variables((spice.ROOT / "benches" / f"{deck}.sp").read_text(), variables)
+    log = spice.run(text, folder, name)
+    solvers = set(re.findall(r"Using (\S+)", log))
+    if solvers != {"SPARSE"}:
+        raise MeasurementError(f"{name} ran on {', '.join(sorted(solvers)) or 'no solver it named'}, "
+                               "not Sparse alone, so its noise cannot be trusted")
 
 
 def measure_receiver(corner, folder, changes=None, figures=None):

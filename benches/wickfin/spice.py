@@ -151,6 +151,18 @@ def run_deck(path, corner, folder, changes=None, params=None):
     return figures(run(set_params(Path(path).read_text(), params or {}), folder, Path(path).stem))
 
 
+def set_variables(text, variables):
+    """Deck text with each named control-language set line given a new value: a list or tuple as a
+    parenthesised list, anything else as one word. A name the deck does not set once is an error."""
+    for name, value in variables.items():
+        line = re.compile(rf"(?m)^[ \t]*set[ \t]+{re.escape(name)}[ \t]*=.*$")
+        if len(line.findall(text)) != 1:
+            raise SimulationError(f"the deck sets {name} {len(line.findall(text))} times, not once")
+        words = f"( {' '.join(str(item) for item in value)} )" if isinstance(value, (list, tuple)) else str(value)
+        text = line.sub(f"set {name} = {words}", text)
+    return text
+
+
 def set_params(text, params):
     """Deck text with each named top-level .param line set to the given value; a name the deck does not
     set is an error."""
