@@ -131,7 +131,7 @@ while end_index < 2
   meas tran clk_to_q_fall_s trig v(clk_src) val=$&half td=330p rise=1 targ v(q) val=$&half td=330p fall=1 > /dev/null
   set value_rise = "$&clk_to_q_rise_s"
   set value_fall = "$&clk_to_q_fall_s"
-  if end_index eq 0
+  if end_index = 0
     meas tran ck_rise_s trig v(ck) val=$&low  td=170p rise=1 targ v(ck) val=$&high td=170p rise=1 > /dev/null
     meas tran ck_fall_s trig v(ck) val=$&high td=250p fall=1 targ v(ck) val=$&low  td=250p fall=1 > /dev/null
     meas tran ck_high_s trig v(ck) val=$&half td=170p rise=1 targ v(ck) val=$&half td=250p fall=1 > /dev/null

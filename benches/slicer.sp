@@ -203,11 +203,11 @@ while end_index < 2
       let difference = v(outp)[last] - v(outn)[last]
       set value_difference = "$&difference"
       destroy all
-      if runs eq 0
+      if runs = 0
         let low_difference = $value_difference
         let trial = above
       else
-        if runs eq 1
+        if runs = 1
           let high_difference = $value_difference
         else
           let below = above
