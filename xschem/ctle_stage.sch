@@ -48,10 +48,10 @@ C {lab_pin.sym} 720 -130 0 1 {name=l18 lab=sn}
 C {lab_pin.sym} 720 -100 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 720 -70 0 1 {name=l20 lab=vss}
 T {tail: as N3, one per side so no bias current flows in R3} 810 -110 0 0 0.2 0.2 {}
-C {res.sym} 1400 -260 0 0 {name=R3 value="'600*rscale'" m=1}
+C {res.sym} 1400 -260 0 0 {name=R3 value="'500*rscale'" m=1}
 C {lab_pin.sym} 1400 -290 0 1 {name=l21 lab=sp}
 C {lab_pin.sym} 1400 -230 0 1 {name=l22 lab=sn}
-T {degeneration: sets 10 MHz gain and the boost ceiling} 1420 -270 0 0 0.2 0.2 {}
+T {degeneration: 500 ohm, -1.9 dB a stage at 10 MHz at tt, 9.4 dB of boost a stage} 1420 -270 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 0 80 0 0 {name=N5 nfin=12 nf=1}
 C {lab_pin.sym} -20 80 0 0 {name=l23 lab=code0}
 C {lab_pin.sym} 20 50 0 1 {name=l24 lab=sp}

@@ -7,7 +7,8 @@ path is half rate: a tapped common-gate termination with a Gilbert-style gain
 steering quad, two source-degenerated CTLE stages, and for each clock phase a
 current summer with a one-tap direct DFE, StrongARM data and error slicers, SR
 latches and a 1:4 transistor demultiplexer. The slice hands 8 data and 8 error
-bits to the logic at 1.5625 GHz. The SystemVerilog logic calibrates the
+bits to the logic at 1.5625 GHz. Each summer holds its output common mode
+with a servoed replica of its loads and tail. The SystemVerilog logic calibrates the
 slicers, sweeps the CTLE, adapts the gain and the DFE tap by sign-sign LMS and
 checks PRBS7 or PRBS31. A bit-by-bit link model, built from the blocks' own
 simulations at each corner, trains the logic in Icarus, gives the transistor
@@ -29,7 +30,8 @@ board and package teams.
 
 Every figure below comes from one `signoff run signoff/wickfin.toml` of the
 committed design (the run that `.ci/run` makes), at wscale = 1. Block and lane figures are
-transistor-level simulations of the schematic netlists in ngspice; the channel
+transistor-level simulations of the schematic netlists in ngspice, every device with
+the junction area and perimeter of its source and drain; the channel
 rows are an ngspice AC analysis of the passive channel subcircuit; rows marked
 model come from the link model built from that corner's block simulations.
 The lane compares the bits it names, so a transistor run proves no error rate
