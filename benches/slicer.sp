@@ -276,6 +276,10 @@ echo "trim_zero_mv = $&trim_zero_mv"
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "trim_range_pos_mv = $&trim_range_pos_mv"
 echo "trim_range_neg_mv = $&trim_range_neg_mv"
+let trim_cm_low_v  = commons[0]
+let trim_cm_high_v = commons[1]
+echo "trim_cm_low_v = $&trim_cm_low_v"
+echo "trim_cm_high_v = $&trim_cm_high_v"
 echo "trim_zero_cm_low_mv = $&zero_low"
 echo "trim_zero_cm_high_mv = $&zero_high"
 echo "trim_lsb_cm_low_mv = $&lsb_low"

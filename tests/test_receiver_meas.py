@@ -303,3 +303,50 @@ def test_model_decks_take_their_parts():
         text = (spice.ROOT / "benches" / f"{deck}.sp").read_text()
         for part in parts:
             spice.set_variables(text, part)
+
+
+# Slicer figures at both ends of the summer's window, as the slicer deck prints them
+ENDS = {"trim_cm_low_v": 0.47, "trim_cm_high_v": 0.53,
+        "trim_zero_cm_low_mv": -0.9, "trim_zero_cm_high_mv": -1.5,
+        "trim_lsb_cm_low_mv": 1.4, "trim_lsb_cm_high_mv": 1.8,
+        "trim_range_pos_cm_low_mv": 90.0, "trim_range_pos_cm_high_mv": 114.0,
+        "trim_range_neg_cm_low_mv": -94.0, "trim_range_neg_cm_high_mv": -118.0}
+
+
+@pytest.mark.parametrize("cm, lsb, zero", [(0.47, 1.4, -0.9), (0.53, 1.8, -1.5), (0.50, 1.6, -1.2),
+                                           (0.485, 1.5, -1.05)])
+def test_trim_taken_at_the_summer_common_mode(cm, lsb, zero):
+    figures = dict(FIGURES, **ENDS, summer_out_cm_v=cm)
+    found_zero, found_lsb, (bottom, top) = receiver.trim_figures(figures)
+    assert found_lsb == pytest.approx(lsb * 1e-3)
+    assert found_zero == pytest.approx(zero * 1e-3)
+    weight = (cm - 0.47) / 0.06
+    assert top == pytest.approx((90.0 + weight * 24.0) * 1e-3)
+    assert bottom == pytest.approx((-94.0 - weight * 24.0) * 1e-3)
+
+
+def test_trim_common_mode_outside_the_window_takes_the_nearer_end():
+    low = receiver.trim_figures(dict(FIGURES, **ENDS, summer_out_cm_v=0.40))
+    high = receiver.trim_figures(dict(FIGURES, **ENDS, summer_out_cm_v=0.60))
+    assert low[1] == pytest.approx(1.4e-3) and high[1] == pytest.approx(1.8e-3)
+
+
+def test_trim_without_ends_keeps_the_single_set():
+    assert receiver.trim_figures(FIGURES)[1] == pytest.approx(FIGURES["trim_lsb_mv"] * 1e-3)
+
+
+@pytest.mark.parametrize("change", [{"summer_out_cm_v": None}, {"trim_cm_low_v": 0.53, "trim_cm_high_v": 0.47},
+                                    {"trim_lsb_cm_high_mv": "wide"}])
+def test_trim_ends_refuse_a_garbled_set(change):
+    figures = dict(FIGURES, **ENDS, summer_out_cm_v=0.5)
+    figures.update(change)
+    figures = {key: value for key, value in figures.items() if value is not None}
+    with pytest.raises(MeasurementError):
+        receiver.trim_figures(figures)
+
+
+def test_trim_ends_refuse_a_partial_set():
+    figures = dict(FIGURES, **ENDS, summer_out_cm_v=0.5)
+    figures.pop("trim_range_neg_cm_low_mv")
+    with pytest.raises(MeasurementError, match="trim_range_neg_cm_low_mv"):
+        receiver.trim_figures(figures)

@@ -110,12 +110,45 @@ def dfe_loop_ps(figures):
     return (tap_delay + tap_tau * math.log(10)) * 1e12
 
 
+TRIM_NAMES = ("trim_zero", "trim_lsb", "trim_range_pos", "trim_range_neg")
+
+
+def at_summer_common_mode(figures):
+    """The slicer's trim figures at the summer's measured output common mode, interpolated between the two
+    input common modes at which the slicer deck characterised them. Figures from a deck that gave one
+    common mode only are returned as they are."""
+    ends = [f"{name}_cm_{end}_mv" for name in TRIM_NAMES for end in ("low", "high")] + ["trim_cm_low_v",
+                                                                                         "trim_cm_high_v"]
+    missing = [name for name in ends if name not in figures]
+    if len(missing) == len(ends):
+        return figures
+    if missing:
+        raise MeasurementError(f"slicer figures {', '.join(missing)} are missing while others of their set are given")
+    values = {}
+    for name in ends + ["summer_out_cm_v"]:
+        value = figures.get(name)
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"figure {name} is {value!r}")
+        values[name] = float(value)
+    low, high = values["trim_cm_low_v"], values["trim_cm_high_v"]
+    if not 0 < low < high < 1:
+        raise MeasurementError(f"slicer common modes {low:g} and {high:g} V are not two rising levels inside the supply")
+    weight = min(1.0, max(0.0, (values["summer_out_cm_v"] - low) / (high - low)))
+    found = dict(figures)
+    for name in TRIM_NAMES:
+        below, above = values[f"{name}_cm_low_mv"], values[f"{name}_cm_high_mv"]
+        found[f"{name}_mv"] = below + weight * (above - below)
+    return found
+
+
 def trim_figures(figures):
-    """(slicer_zero, slicer_lsb, slicer_range) in volts from the slicer deck's threshold search.
+    """(slicer_zero, slicer_lsb, slicer_range) in volts from the slicer deck's threshold search, at the
+    summer's output common mode where the deck gives two.
 
     slicer_lsb keeps its measured sign, positive when a higher code raises the threshold, so that a
     trim acting the wrong way reaches the model and the logic; slicer_range is (lowest, highest).
     """
+    figures = at_summer_common_mode(figures)
     zero = figure(figures, "trim_zero_mv")
     lsb = figure(figures, "trim_lsb_mv")
     top = figure(figures, "trim_range_pos_mv")
