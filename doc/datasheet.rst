@@ -13,19 +13,24 @@ Wickfin is a 12.5 Gb/s NRZ receive lane on ASAP7 low-threshold FinFETs at
 0.70 V, for the host-facing side of a four-lane optical-module retimer. The
 data path is half rate. A tapped common-gate termination carries the pad
 current into a Gilbert-style steering quad, which sets the gain without moving
-any operating point, so the input resistance holds across gain codes. Two
+any operating point, so the input resistance holds across gain codes. The tap
+sees 0.11 of the pad swing, and a bleed at the common gate's drain keeps the
+quad and its loads at their level, so every front-end device stays saturated
+on a 7-bit run. Two
 source-degenerated CTLE stages with switched capacitors follow. Each clock
 phase has a current summer with a one-tap direct DFE, whose tap is switched by
-the other phase's data latch, a data and an error StrongARM slicer, SR latches
+the other phase's data latch and whose output common mode is held by a servoed
+replica, a data and an error StrongARM slicer, SR latches
 and a 1:4 transistor demultiplexer. The slice delivers 8 data and 8 error bits
 at 1.5625 GHz. The analog slice is pre-layout, so every analog figure below
-comes from schematic netlists with 0.15 fF on every local net and the stated
-long-net loads. The front-end gain steps by 0.9 dB over 25 dB. A bit-by-bit link model
+comes from schematic netlists with junction areas on every device, 0.15 fF on
+every local net and the stated long-net loads. The front-end gain steps by
+0.9 dB over 24 dB or more. A bit-by-bit link model
 built from the blocks' own simulations at each corner gives the error-rate
 estimate, and the SystemVerilog logic, trained beat by beat on that model,
 finds the codes that the transistor lane runs with. The logic is routed by the
-kit's stock OpenROAD flow, and board teams get an IBIS-AMI view whose eye lies
-within 1 % of the transistor lane's at tt.
+kit's stock OpenROAD flow, and board teams get an IBIS-AMI view held against
+the transistor lane's eye at tt.
 
 2. Ports
 ========
@@ -1195,7 +1200,7 @@ Each block deck was run once outside CI at the crossings that the
 specification's ranges allow: slow devices cold (ss at -5 C), fast devices hot
 at the lowest supply (ff at 0.665 V and 85 C), and the passives against the
 devices (ss with rscale 0.8 and cscale 0.9, ff with rscale 1.2 and cscale 1.1).
-Two rows failed there on the first cut of this revision and were mended: the
+Two rows failed there on an earlier cut of the design and were mended: the
 gain range (0 dB at the fast hot crossing and at slow devices with low
 resistors, because the top gain codes left saturation) and the CTLE boost
 (9.1 dB at slow devices with low resistors, because the CTLE tails fell into
@@ -1222,13 +1227,15 @@ from that CI run.
      - ss, rscale 0.8, cscale 0.9
      - 11.8 dB
 
-In the runs outside CI, at every crossing the input resistance stays within 80.5 to 119.2 ohm with at
-most 0.60 % spread, the return loss within -11.9 dB, the demux margins above
-59 ps and the slicer decision within 27 ps. Two plan budgets are missed there:
-the common-gate device is 10 mV out of saturation at the operating point with
-slow devices and low resistors, and the summer's tap full scale falls to
-117.6 mV (fast hot crossing) and 101.1 mV (slow devices with low resistors)
-against 120 mV. The lane's taps use codes 9 to 14 (about 19 to 29 mV).
+The other crossings were not run again after the junction areas and the
+repairs of the front end, the CTLE, the summer and the slicer load. The block
+decks were run once at the two crossings that once failed, outside CI, while
+those blocks were repaired (``python3 benches/blocks.py --only frontend`` and
+``--only ctle`` with ``--at``). At the fast hot crossing the gain range is
+25.6 dB with every front-end device saturated on the 7-bit run. With slow
+devices and low resistors the gain range is 26.3 dB, the common gate keeps
+3 mV above its saturation voltage on the run, and CTLE2's tail keeps 22 mV,
+under the 50 mV that the tails hold at ss itself.
 
 12. Doubled Wire Loads
 ======================
