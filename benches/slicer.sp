@@ -195,6 +195,7 @@ while end_index < 2
     let trial = below
     let runs  = 0
     let done  = 0
+    let halving = 0
     while done eq 0
       alterparam vofs = $&trial
       reset
@@ -203,27 +204,62 @@ while end_index < 2
       let difference = v(outp)[last] - v(outn)[last]
       set value_difference = "$&difference"
       destroy all
-      if runs = 0
-        let low_difference = $value_difference
-        let trial = above
-      else
-        if runs = 1
-          let high_difference = $value_difference
+      let result = $value_difference
+      if halving = 0
+        if runs = 0
+          let low_difference = result
+          let trial = above
         else
-          let below = above
-          let low_difference = high_difference
-          let above = trial
-          let high_difference = $value_difference
+          if runs = 1
+            let high_difference = result
+          else
+            let below = above
+            let low_difference = high_difference
+            let above = trial
+            let high_difference = result
+          end
+          let trial = above - high_difference*(above - below)/(high_difference - low_difference)
+          if abs(trial - above) < 0.02e-3
+            let done = 1
+          end
         end
-        let trial = above - high_difference*(above - below)/(high_difference - low_difference)
-        if abs(trial - above) < 0.02e-3
+      else
+        if halving = 1
+          let low_difference = result
+          let trial = above
+        end
+        if halving = 2
+          let high_difference = result
+          if low_difference*high_difference > 0
+            echo "Error: no trim threshold found at code $&value"
+            let done = 1
+          end
+        end
+        if halving > 2
+          if result*low_difference > 0
+            let below = trial
+          else
+            let above = trial
+          end
+        end
+        let halving = halving + 1
+        if halving > 2
+          let trial = (below + above)/2
+        end
+        if halving > 14
           let done = 1
         end
       end
       let runs = runs + 1
-      if runs > 8 & done eq 0
-        echo "Error: no trim threshold found at code $&value"
-        let done = 1
+
+      * Where the output already regenerates 30 ps after the clock (ff with
+      * doubled wires) the secant can wander, so the search falls back to
+      * halving +-20 mV about the guess, 12 steps to 0.01 mV.
+      if runs > 8 & done eq 0 & halving = 0
+        let halving = 1
+        let below = guess - 20e-3
+        let above = guess + 20e-3
+        let trial = below
       end
     end
     let thresholds[5*end_index + index] = trial
