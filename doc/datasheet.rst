@@ -1385,7 +1385,17 @@ bench's seeds at 2x needed one retry with a quarter of the time step (seed
 13. Open Items
 ==============
 
-Every row of the specification is met in the CI run, and signoff/pending is
-empty. The short lane runs prove no error rate: the rates above are estimates
-of the link model at its stated noise and jitter. The routed logic is not
-checked by LVS, because the flow's ``make lvs`` fails as installed.
+The phase interpolator is not built yet, so its five rows (pi_step_min,
+pi_step_max, pi_inl, pi_half_period and pi_min_pulse), the part itself and its
+circuit fault stand in signoff/pending, and CI runs without the release bars.
+The eye rows and the model's agreement are still taken at the eye's best
+phase, not at the instant that the slicers sample, and the aggressors are
+still one pattern correlated with the victim. The short lane runs prove no
+error rate: the rates above are estimates of the link model at its stated
+noise and jitter. The slicer offset bench loads its latch with 6 fF in place
+of the real summer and demux, because the offset is taken before the latch
+acts and the real loads would take its run time to about four times. The
+front-end deck's measurements of the input resistance at signal level and of
+the gain-code settling have no test on a circuit with a known answer. The
+routed logic is not checked by LVS, because the flow's ``make lvs`` fails as
+installed.

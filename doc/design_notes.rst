@@ -371,6 +371,18 @@ was made.
      - At both common modes the bench took 457 s at tt, over half its time-out.
      - Seeds and step maps doubled.
      - The doubled-wire step map runs in full at 0.53 V, where the step is larger, the second end's search starts from the first end's result, and residual brackets are +-4 mV, widened on a miss (325 to 359 s).
+   * - slicer bench
+     - At ff with doubled wire loads the deck stopped with no trim threshold found at code 16.
+     - The output difference 30 ps after the clock already regenerates there, so it is no longer linear in the input and the secant wandered for eight runs.
+     - After eight runs without convergence the search halves a bracket of +-20 mV about its guess, 12 steps to 0.01 mV, and fails if the bracket holds no threshold.
+   * - link model
+     - At ss the gain code found on the 16 dB channel left 5.4 dB of gain above it, under the 6 dB row.
+     - The model took the slicer's trim step at 0.53 V, 20 % larger than at the summer's own 0.477 V, so the logic's target of 37 steps asked for 1.7 dB too much gain.
+     - The model takes the trim figures at the summer's measured common mode, between the two ends the slicer deck characterises (7.0 dB above at ss).
+   * - ctle_stage
+     - With the tails saturated, the two-stage DC gain fell by 1.9 dB, and the gain code at tt left 5.6 dB above it.
+     - The tails no longer shunted the degeneration.
+     - Degeneration of 500 ohm in place of 600, giving -3.9 dB at tt and 18.6 dB of boost at ss.
    * - model decks
      - The model decks took 7.3 minutes at tt and set the length of the blocks, lane and logic benches.
      - Both decks sweep every code one after the other, on one thread. A shunt of 1e12 ohm on every node did not spare the gmin stepping at the StrongARMs' floating trim plates and took longer.
