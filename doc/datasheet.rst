@@ -1244,8 +1244,10 @@ Nothing analog is drawn, so every wire load is doubled in place of a layout.
 ``make -j4 wires2`` reruns the blocks bench (with the logic trained on each
 corner's model), the slicer bench with all 20 seeds, the lane and the logic
 bench at wscale = 2. The table below gives each margin at 1x, from the CI
-run, and at 2x, from ``make wires2``, as 1x / 2x. Every figure is from
-transistors unless it names the model or the logic.
+run, and at 2x, from ``make wires2``, as 1x / 2x. The blocks bench at ff and
+2x ran again (``python3 benches/blocks.py --corner ff --at wscale=2``) after
+the slicer's trim search gained its fallback (design notes). Every figure is
+from transistors unless it names the model or the logic.
 
 .. list-table::
    :header-rows: 1
@@ -1371,16 +1373,17 @@ transistors unless it names the model or the logic.
      - -39.6 / -27.9
      - -20.3 / -17.1
 
-The logic bench at 2x (tt model, all 13 cases) ends with no failed check and
-no unknown output, as at 1x. The doubled wires weaken every trim step by
-about 19 %, so the logic's target of 36 steps falls from 73 to 60 mV at tt
-and the main cursor, the eye and the estimate fall with it. The margins that
-move most are the summer bandwidth and tap settling, the SR latch delay at ss
-(12.9 ps, over the plan's 12 ps), the trim range and the demux hold margin at
-ss. The lane stays error-free at every corner, because the model measures the
-blocks again at the doubled load and the logic trains on it. The slicer
-bench's seeds at 2x needed one retry with a quarter of the time step (seed
-107 at ss), which the bench does by itself.
+The lane stays error-free at every corner at 2x, because the model measures
+the blocks again at the doubled load and the logic trains on it. The DFE loop
+from the sampling instant takes 62.0 ps of the 80 ps UI at ss with doubled
+wires, so 18 ps remain. The margins that move most are the summer bandwidth
+and tap settling, the SR latch delay and the demux hold margin at ss. The
+logic bench at 2x (tt model, all 13 cases, ``make wires2-logic``) ends with
+one failed check and no unknown output. In case nominal_seed2 the CTLE sweep
+chose code 8, whose model eye of 54.2 mV is under 90 % of the best code's
+65.7 mV. The case stays in the bench as a listed miss, since the bench at 2x
+is outside CI, and the same case at 1x on the tt model of the lane run chose
+code 12 at 92 % of the best.
 
 13. Open Items
 ==============
