@@ -1094,9 +1094,11 @@ Init's 4.5 % under it.
 10. Block Margins
 =================
 
-The figures below come from the block decks on transistors (``make blocks
-CORNER=C``) in the same run. Setup and hold are the worst over every demux
-flop and both divider start phases, with 10 mV and 200 mV slicer inputs.
+The figures below come from the block decks on transistors in the blocks
+bench of the CI run (``make blocks CORNER=C`` gives the same). Setup and hold
+are the worst over every demux flop and both divider start phases, with 10 mV
+and 200 mV slicer inputs. Each latch drives the other phase's summer and its
+demux, and each summer drives its real slicers.
 
 .. list-table::
    :header-rows: 1
@@ -1189,9 +1191,13 @@ flop and both divider start phases, with 10 mV and 200 mV slicer inputs.
 
 The untrimmed offset comes from the slicer bench (``make slicer``), whose
 mismatch draws delvtrand for every StrongARM device with 30 mV divided by the
-square root of its fin count times fingers. The last two rows and the summer
-common mode at ss and ff miss the plan's budgets. They are not rows of the
-specification, and the design notes give their causes.
+square root of its fin count times fingers. The slicer decision and the SR
+latch delay at ss miss the plan's budgets of 30 ps and 12 ps, now that the
+latch drives the other phase's real tap pair and demux and every device has
+its junctions. They are not rows of the specification, and the DFE loop that
+they belong to keeps its margin in the row dfe_loop. The slicer's trim range
+falls short of +-120 mV at 0.47 V of input common mode. The design notes give
+the causes.
 
 11. Crossed Corners
 ===================
