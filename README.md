@@ -91,8 +91,11 @@ installed on the machine. `signoff run signoff/wickfin.toml` runs every bench
 at the tt, ss and ff corners, the logic's flow and the faults, and holds each
 figure to the specification. Only a last line of `SIGNOFF PASS` is signed off.
 `signoff/pending` lists every row not yet met and every part not yet built, and
-`.ci/run` prints it. It is empty, so `.ci/run` applies the release bars
+`.ci/run` prints it. While it holds rows, the last line of a passing run is
+`SIGNOFF OPEN`, and only when it is empty does `.ci/run` apply the release bars
 (`signoff run signoff/wickfin.toml --release`), under which an open item fails.
+It now holds the phase interpolator's rows, its cell and its fault, which are
+not built yet.
 
 Other targets: `make blocks`, `make slicer` and `make reach` at `CORNER=C`,
 `make logic` for the logic bench, `make plots CORNER=C` after a lane run,
