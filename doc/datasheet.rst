@@ -190,81 +190,99 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - source
    * - PRBS7 errors, aggressors on
      - 0
-     - 0 of 160 bits
+     - 0 of 152 bits
      - 0 of 152 bits
      - 0 of 160 bits
      - transistors, lane
    * - inner eye height, data slicer input
      - >= 35 mV at ss
-     - 102.2 mV
-     - 115.8 mV
-     - 106.8 mV
+     - 78.6 mV
+     - 76.6 mV
+     - 72.3 mV
      - transistors, lane
    * - inner eye width
      - >= 0.30 UI
-     - 0.84 UI
-     - 0.81 UI
-     - 0.87 UI
+     - 0.88 UI
+     - 0.88 UI
+     - 0.85 UI
+     - transistors, lane
+   * - sampling instant less the eye centre
+     - within +-0.05 UI
+     - 0.007 UI
+     - 0.006 UI
+     - 0.007 UI
      - transistors, lane
    * - energy per bit, clock buffers included
      - <= 1.5 pJ/b at tt
-     - 0.70 pJ/b
-     - 0.54 pJ/b
-     - 0.94 pJ/b
+     - 0.78 pJ/b
+     - 0.65 pJ/b
+     - 1.05 pJ/b
      - transistors, lane
    * - model against transistors, inner eye height
      - <= 20 %
-     - 0.6 %
-     - 2.5 %
-     - 1.3 %
+     - 1.2 %
+     - 5.8 %
+     - 2.0 %
      - model and transistors, lane
    * - input resistance, lowest
      - >= 75 ohm
-     - 98.4 ohm
-     - 121.2 ohm
-     - 77.7 ohm
+     - 97.7 ohm
+     - 117.6 ohm
+     - 77.9 ohm
      - transistors, blocks
    * - input resistance, highest
      - <= 125 ohm
-     - 98.8 ohm
-     - 121.8 ohm
-     - 77.9 ohm
+     - 97.7 ohm
+     - 117.8 ohm
+     - 78.0 ohm
+     - transistors, blocks
+   * - input resistance at +-0.4 V, lowest
+     - >= 75 ohm
+     - 97.7 ohm
+     - 117.6 ohm
+     - 78.0 ohm
+     - transistors, blocks
+   * - input resistance at +-0.4 V, highest
+     - <= 125 ohm
+     - 97.8 ohm
+     - 117.8 ohm
+     - 78.0 ohm
      - transistors, blocks
    * - input resistance spread over the gain range
      - <= 5 %
-     - 0.36 %
-     - 0.53 %
-     - 0.27 %
+     - 0.07 %
+     - 0.15 %
+     - 0.06 %
      - transistors, blocks
    * - gain range of that spread
      - >= 12 dB
-     - 25.5 dB
-     - 25.7 dB
-     - 25.4 dB
+     - 24.6 dB
+     - 25.3 dB
+     - 24.5 dB
      - transistors, blocks
    * - return loss to 6.25 GHz, minimum gain
      - <= -8 dB
+     - -14.0 dB
+     - -12.0 dB
      - -13.9 dB
-     - -11.7 dB
-     - -13.8 dB
      - transistors, blocks
    * - return loss to 6.25 GHz, maximum gain
      - <= -8 dB
      - -13.9 dB
-     - -11.7 dB
-     - -13.8 dB
+     - -12.0 dB
+     - -13.9 dB
      - transistors, blocks
    * - CTLE boost at 6.25 GHz, top code
      - >= 10 dB at ss
-     - 20.0 dB
-     - 19.4 dB
-     - 18.0 dB
+     - 18.9 dB
+     - 18.6 dB
+     - 17.1 dB
      - transistors, blocks
    * - slicer offset after trim, 20 mismatch seeds
      - <= 8 mV
-     - 1.05 mV
-     - 1.30 mV
-     - 0.95 mV
+     - 0.83 mV
+     - 0.98 mV
+     - 0.70 mV
      - transistors, slicer
    * - mismatch seeds
      - >= 20
@@ -274,16 +292,28 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - slicer
    * - estimated BER, aggressors on (stretch)
      - <= 1e-12
-     - 1e-29.6
-     - 1e-39.6
-     - 1e-20.3
+     - 1e-25.4
+     - 1e-33.4
+     - 1e-21.1
      - model, blocks
    * - DFE and gain settled after the CTLE sweep (stretch)
      - <= 10 us
-     - 0.66 us
-     - 1.32 us
      - 0.50 us
+     - 0.25 us
+     - 0.74 us
      - model and logic, blocks
+   * - channel loss at 6.25 GHz
+     - >= 16 dB
+     - 16.25 dB
+     - 16.25 dB
+     - 16.25 dB
+     - ngspice AC, blocks
+   * - weaker aggressor FEXT at 6.25 GHz
+     - >= -35 dB
+     - -34.68 dB
+     - -34.68 dB
+     - -34.68 dB
+     - ngspice AC, blocks
    * - failed checks of the logic bench
      - 0
      - 0
@@ -304,7 +334,7 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - logic
    * - IBIS-AMI against transistors, inner eye height
      - <= 20 % at tt
-     - 0.7 %
+     - 1.4 %
      -
      -
      - AMI view and transistors, lane
@@ -326,18 +356,6 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      -
      -
      - OpenSTA on the routed logic, flow
-   * - channel loss at 6.25 GHz
-     - >= 16 dB
-     - 16.25 dB
-     - 16.25 dB
-     - 16.25 dB
-     - ngspice AC, blocks
-   * - weaker aggressor FEXT at 6.25 GHz
-     - >= -35 dB
-     - -34.68 dB
-     - -34.68 dB
-     - -34.68 dB
-     - ngspice AC, blocks
 
 The lane compares 152 to 160 PRBS7 bits, and a transistor run of that length
 proves no error rate. The error rate is an estimate of the link model at the
@@ -365,26 +383,104 @@ The design's own rows below are held in CI beside the specification's.
      - <= 1 dB
      - 0.89 dB
      - 0.89 dB
-     - 0.90 dB
+     - 0.89 dB
      - transistors, frontend
    * - dB-linear gain span ending at code 31
      - >= 24 dB
-     - 25.5 dB
-     - 25.7 dB
-     - 25.4 dB
+     - 24.6 dB
+     - 25.3 dB
+     - 24.5 dB
      - transistors, frontend
-   * - gain above / below the code found
-     - >= 6 dB each
-     - 7.9 / 17.6 dB
-     - 6.4 / 19.3 dB
-     - 7.8 / 17.7 dB
-     - transistors measured for the model, lane
+   * - common gate above saturation on a 7-bit run
+     - >= 0 V
+     - 0.092 V
+     - 0.031 V
+     - 0.137 V
+     - transistors, frontend
+   * - quad above saturation on a 7-bit run
+     - >= 0 V
+     - 0.024 V
+     - 0.009 V
+     - 0.052 V
+     - transistors, frontend
+   * - common-gate current over bias, lowest
+     - >= 0.5
+     - 0.64
+     - 0.67
+     - 0.67
+     - transistors, frontend
+   * - common-gate current over bias, highest
+     - <= 1.5
+     - 1.43
+     - 1.39
+     - 1.39
+     - transistors, frontend
+   * - front-end compression, staging code
+     - <= 5 %
+     - 4.6 %
+     - 3.9 %
+     - 3.6 %
+     - transistors, frontend
+   * - quad gate settling after a gain-code step
+     - <= 3.4 ns
+     - 2.12 ns
+     - 2.66 ns
+     - 1.50 ns
+     - transistors, frontend
+   * - CTLE1 tail above saturation
+     - >= 0.05 V at ss
+     - 0.103 V
+     - 0.097 V
+     - 0.105 V
+     - transistors, ctle
+   * - CTLE2 tail above saturation
+     - >= 0.05 V at ss
+     - 0.099 V
+     - 0.064 V
+     - 0.127 V
+     - transistors, ctle
+   * - summer tail above saturation
+     - >= 0.05 V at ss
+     - 0.095 V
+     - 0.068 V
+     - 0.115 V
+     - transistors, blocks
+   * - tap DAC above saturation, worst code
+     - >= 0.05 V at ss
+     - 0.125 V
+     - 0.066 V
+     - 0.168 V
+     - transistors, blocks
+   * - summer output common mode, lowest
+     - >= 0.47 V
+     - 0.500 V
+     - 0.477 V
+     - 0.521 V
+     - transistors, blocks
+   * - summer output common mode, highest
+     - <= 0.53 V
+     - 0.504 V
+     - 0.481 V
+     - 0.524 V
+     - transistors, blocks
+   * - DFE loop from the sampling instant
+     - <= 80 ps
+     - 39.0 ps
+     - 50.8 ps
+     - 30.4 ps
+     - transistors, blocks
    * - largest trim step, doubled wire loads
      - <= 6 mV
-     - 4.18 mV
-     - 4.88 mV
-     - 3.89 mV
+     - 3.79 mV
+     - 3.65 mV
+     - 3.87 mV
      - transistors, slicer
+   * - gain above / below the code found
+     - >= 6 dB each
+     - 9.8 / 14.9 dB
+     - 7.0 / 18.2 dB
+     - 11.3 / 13.2 dB
+     - transistors measured for the model, lane
 
 5. Lane
 =======
@@ -417,53 +513,54 @@ the CI run.
      - ss
      - ff
    * - gain, CTLE, tap codes (tap_sign 0), logic on the model
-     - 21, 10, 8
-     - 23, 9, 9
-     - 21, 15, 8
+     - 18, 11, 3
+     - 22, 8, 0
+     - 16, 15, 5
    * - trims d0, d1, e0, e1, logic on the model
+     - 0, 1, 36, 37
      - 1, 1, 37, 37
-     - 1, 1, 37, 37
-     - 1, 1, 36, 37
+     - 0, 0, 36, 36
    * - model bits until READY
-     - 154,304
-     - 162,368
-     - 152,192
+     - 152,128
+     - 149,312
+     - 155,104
    * - main cursor / first post-cursor at the summer, model
-     - 68.9 / -17.9 mV
-     - 80.8 / -17.1 mV
-     - 73.5 / -25.4 mV
+     - 54.6 / -9.7 mV
+     - 56.4 / -3.1 mV
+     - 49.5 / -11.2 mV
    * - aggressor start phases, model
      - 0.516, 0.516 UI
-     - 0.531, 0.531 UI
-     - 0.500, 0.500 UI
+     - 0.484, 0.484 UI
+     - 0.516, 0.516 UI
    * - crosstalk peak, aggressor 1 / 2, model
-     - 11.8 / 11.3 mV
-     - 12.8 / 12.3 mV
-     - 13.5 / 13.0 mV
+     - 8.2 / 7.9 mV
+     - 7.4 / 7.1 mV
+     - 8.0 / 7.6 mV
    * - clock-to-sample delay, transistors
-     - 20.3 ps
-     - 25.5 ps
-     - 16.4 ps
+     - 24.3 ps
+     - 30.2 ps
+     - 19.7 ps
    * - sampling instant less transistor eye centre
-     - +0.014 UI
-     - +0.017 UI
+     - +0.007 UI
+     - +0.006 UI
      - +0.007 UI
    * - mean differential pad voltage, one PRBS7 period
      - 1.5 mV
      - 1.6 mV
      - 1.3 mV
    * - model eye height / width
-     - 101.6 mV / 0.83 UI
-     - 118.7 mV / 0.83 UI
-     - 105.5 mV / 0.86 UI
+     - 77.7 mV / 0.87 UI
+     - 81.0 mV / 0.86 UI
+     - 70.9 mV / 0.85 UI
    * - pulse check, largest difference over the transistor peak
-     - 3.0 %
      - 3.6 %
-     - 2.7 %
+     - 2.8 %
+     - 3.4 %
 
 The gain loop holds the median of the decided ones at the error slicers'
-target, 36 trim steps above their zero (73, 82 and 65 mV at tt, ss and ff),
-so the main cursor follows the trim step of the corner. The tap is the loop's
+target, 36 trim steps above their zero (52, 53 and 49 mV at tt, ss and ff,
+with the trim step taken at the summer's own common mode), so the main cursor
+follows the trim step of the corner. The tap is the loop's
 last code at READY, within 5 steps of the first post-cursor in every nominal
 case of the logic bench.
 
@@ -499,25 +596,25 @@ stated figures.
      - ss
      - ff
    * - circuit noise at the summer output, rms
-     - 3.31 mV
-     - 3.03 mV
-     - 3.65 mV
+     - 2.72 mV
+     - 2.33 mV
+     - 3.05 mV
    * - total noise with 1 mV rms slicer noise
-     - 3.46 mV
-     - 3.19 mV
-     - 3.79 mV
+     - 2.90 mV
+     - 2.54 mV
+     - 3.21 mV
    * - jitter, tx_rj 0.5 ps and clk_rj 0.3 ps rms
      - 0.58 ps
      - 0.58 ps
      - 0.58 ps
    * - slicer offset, half a trim step
-     - 1.02 mV
-     - 1.14 mV
-     - 0.91 mV
+     - 0.72 mV
+     - 0.74 mV
+     - 0.68 mV
    * - estimated log10 BER at the best phase, codes of the logic
-     - -29.6
-     - -39.6
-     - -20.3
+     - -25.4
+     - -33.4
+     - -21.1
 
 The bathtub at ss is shown in doc/bathtub_ss.png. ``make reach CORNER=C``
 sweeps the host trace length on the model and lets the model's own search find
@@ -746,52 +843,52 @@ outcome in the CI run. Slicer offsets are each slicer's own threshold offset
    * - nominal
      - 16.25 dB channel, PRBS7, offsets +12, -18, +7, -25 mV
      - READY, zero errors, CTLE eye within 10 % of the best, tap within 5 steps of h1
-     - READY, 152,256 bits; gain 20, CTLE 12 (97 % of the best model eye), tap 9
+     - READY, 153,120 bits; gain 18, CTLE 9 (92 % of the best model eye), tap 1
    * - nominal_seed2
      - as nominal, offsets -21, +9, +16, -4 mV, other noise seed
      - as nominal
-     - READY, 150,016 bits; 18, 13 (93 %), 9
+     - READY, 151,072 bits; gain 18, CTLE 12 (97 % of the best model eye), tap 3
    * - nominal_seed3
      - as nominal, offsets +3, +24, -13, +19 mV, other noise seed
      - as nominal
-     - READY, 152,064 bits; 21, 11 (98 %), 10
+     - READY, 150,016 bits; gain 16, CTLE 12 (97 % of the best model eye), tap 4
    * - prbs31
      - PRBS31 sent and checked
      - READY, zero errors
-     - READY, 153,216 bits; 20, 13, 11
+     - READY, 155,072 bits; 18, 11, 3
    * - offset_beyond_trim
      - error slicer e1 offset +180 mV, beyond the trim range
      - time-out in OFFSET_CAL naming e1
-     - FAILED in OFFSET_CAL, e1 named, 6,272 bits
+     - FAILED in OFFSET_CAL, 6,272 bits
    * - beyond_reach
      - host trace 0.60 m, 34.1 dB, model estimate 1e-6.6
      - time-out, never READY
-     - FAILED in ADAPT (gain 31), 148,192 bits
+     - FAILED in ADAPT, 148,736 bits
    * - far_beyond_reach
      - host trace 1.00 m, 55.2 dB, model estimate 1e-0.9
      - time-out, never READY
-     - FAILED in ADAPT (gain above 28), 131,808 bits
+     - FAILED in CTLE_SWEEP, 65,216 bits
    * - driver_stuck
      - driver stuck at zero from the start
      - time-out in CTLE_SWEEP
-     - FAILED in CTLE_SWEEP (no ones, score 0), 129,184 bits
+     - FAILED in CTLE_SWEEP, 129,184 bits
    * - stuck_at_zero
      - slice outputs stuck at zero from CHECK on
      - time-out in CHECK
-     - FAILED in CHECK (the checker never seeds), 168,576 bits
+     - FAILED in CHECK, 166,400 bits
    * - prbs_mismatch
      - PRBS31 sent, PRBS7 checked
      - time-out in CHECK
-     - FAILED in CHECK, 168,384 bits
+     - FAILED in CHECK, 174,400 bits
    * - reset_mid_adaptation
      - rst_n low for 20 ns during the CTLE sweep
      - all outputs known and at reset in reset, then READY
-     - READY, 163,328 bits, the second training 154,184
+     - READY, 170,112 bits
    * - register_override
      - CTLE code 11 written to OVERRIDE before training, then gain held at
        READY
      - sweep skipped, READY with code 11, codes and trims read back
-     - READY, 81,280 bits
+     - READY, 88,448 bits
    * - reset_unknowns
      - rst_n low with clk_word stopped, then 256 clk_word cycles
      - no X or Z on any output, OFFSET_CAL reached
@@ -802,13 +899,13 @@ logic bench of the CI run: calibration, the sweep of the 16 CTLE codes with
 the error slicers' threshold scans, ADAPT and CHECK. The gain rails at code 31
 at the lowest CTLE codes, whose DC gain is lowest, and the tap crosses from
 positive to negative as the CTLE boost rises. The settling time of the stretch
-row is counted in the blocks bench, on the training at each corner: 0.66,
-1.32 and 0.50 us at tt, ss and ff (model, bits of the model).
+row is counted in the blocks bench, on the training at each corner: 0.50,
+0.25 and 0.74 us at tt, ss and ff (model, bits of the model).
 
-The same 13 cases also pass on the models of the ss and ff corners
-(``python3 benches/logic.py --corner ss`` and ``ff``, run outside CI), where
-the nominal seeds choose CTLE codes whose model eyes are 95 to 97 % and 90 to
-100 % of the best. One seed at ff sits on the 90 % line.
+The 13 cases passed on the models of the ss and ff corners of the release
+before the repairs (``python3 benches/logic.py --corner ss`` and ``ff``, run
+outside CI). They were not run on those corners' models since. At doubled wire
+loads one nominal seed now misses (section 12).
 
 The logic's unit benches (tests/test_rtl.py and tests/test_rtl_loops.py, run
 by ``make test``) check the gearbox bit by bit against the beat map, the PRBS
@@ -1070,26 +1167,31 @@ The table below compares the three views at tt, from the CI run.
      - model
      - AMI
    * - inner eye height
-     - 102.2 mV
-     - 101.6 mV
-     - 101.5 mV
+     - 78.6 mV
+     - 77.7 mV
+     - 77.5 mV
    * - inner eye width
-     - 0.84 UI
-     - 0.83 UI
-     - 0.83 UI
+     - 0.88 UI
+     - 0.87 UI
+     - 0.75 UI
    * - eye height error against transistors (limit 20 %)
      -
-     - 0.6 %
-     - 0.7 %
+     - 1.2 %
+     - 1.4 %
    * - pulse peak, tap at 0
-     - 141.8 mV
+     - 112.9 mV
      -
      - 139.2 mV (GetWave), 135.5 mV (Init)
 
 doc/ami_pulse_tt.png draws the AMI pulse from GetWave and from Init over the
 transistor pulse of the lane's pulse check at tt (``make ami-plot``, from the
-lane run at tt). GetWave's pulse lies 1.8 % under the transistor peak and
-Init's 4.5 % under it.
+lane run at tt of the CI run). The AMI library still runs the tables that
+``make ami-tables`` wrote from the blocks before the junction areas and the
+repairs, at the codes of that release, so its pulse peaks lie 23 % and 20 %
+above the transistor pulse at this run's codes. The eye heights still agree
+within 1.4 % while the pulses do not, so the agreement row alone does not show
+that the AMI view follows the blocks. The tables are not regenerated from the
+lane's own blocks yet.
 
 10. Block Margins
 =================
@@ -1110,84 +1212,124 @@ demux, and each summer drives its real slicers.
      - ff
    * - demux setup / hold margin
      - >= 25 ps
-     - 77.5 / 64.9 ps
-     - 76.2 / 60.3 ps
-     - 79.4 / 66.8 ps
+     - 74.4 / 61.9 ps
+     - 72.8 / 54.6 ps
+     - 76.4 / 65.3 ps
    * - one-hot UI map errors
      - 0
      - 0
      - 0
      - 0
-   * - slicer decision, 10 mV input
+   * - slicer decision, 10 mV input, slower polarity, 0.47 V
      - <= 30 ps at ss
-     - 20.7 ps
-     - 27.0 ps
-     - 16.1 ps
-   * - SR latch delay
+     - 28.3 ps
+     - 36.5 ps
+     - 22.0 ps
+   * - SR latch delay, slower polarity, real loads
      - <= 12 ps at ss
-     - 7.8 ps
-     - 9.8 ps
-     - 6.1 ps
+     - 11.5 ps
+     - 15.3 ps
+     - 8.9 ps
    * - DFE tap settling to 90 %
      - <= 18 ps at ss
-     - 7.0 ps
-     - 8.6 ps
-     - 6.0 ps
+     - 9.6 ps
+     - 12.2 ps
+     - 7.7 ps
+   * - DFE loop from the sampling instant
+     - <= 80 ps (1 UI)
+     - 39.0 ps
+     - 50.8 ps
+     - 30.4 ps
    * - DFE tap full scale / step
      - 120 mV / 2 mV
-     - 132.4 / 2.10 mV
-     - 129.8 / 2.06 mV
-     - 129.4 / 2.05 mV
-   * - slicer trim range / step
-     - +-120 mV / 2 mV
-     - +137 / -141, 2.04 mV
-     - +154 / -158, 2.27 mV
-     - +121 / -124, 1.82 mV
+     - 129.1 / 2.05 mV
+     - 129.3 / 2.05 mV
+     - 126.8 / 2.01 mV
+   * - slicer trim range at 0.47 V / 0.53 V
+     - +-120 mV
+     - +83 -86 / +101 -105 mV
+     - +93 -96 / +112 -116 mV
+     - +73 -76 / +89 -92 mV
+   * - slicer trim step at 0.47 V / 0.53 V
+     - 2 mV
+     - 1.30 / 1.58 mV
+     - 1.44 / 1.75 mV
+     - 1.15 / 1.39 mV
    * - untrimmed slicer offset, worst of 20 seeds
-     - 
-     - 22.0 mV
-     - 24.1 mV
-     - 21.0 mV
+     -
+     - 22.1 mV
+     - 23.8 mV
+     - 21.3 mV
    * - CTLE two-stage DC gain / output common mode
-     - 0.45 V +- 0.05
-     - -4.1 dB / 0.464 V
-     - -4.0 dB / 0.442 V
-     - -4.0 dB / 0.484 V
+     -
+     - -3.9 dB / 0.496 V
+     - -4.3 dB / 0.470 V
+     - -3.6 dB / 0.520 V
+   * - CTLE1 / CTLE2 tail above saturation
+     - >= 50 mV at ss
+     - 0.103 / 0.099 V
+     - 0.097 / 0.064 V
+     - 0.105 / 0.127 V
    * - summer output common mode over tap codes
-     - 0.45 to 0.55 V
-     - 0.461 to 0.528 V
-     - 0.430 to 0.496 V
-     - 0.498 to 0.563 V
+     - 0.47 to 0.53 V
+     - 0.500 to 0.504 V
+     - 0.477 to 0.481 V
+     - 0.521 to 0.524 V
+   * - summer tail / tap DAC above saturation
+     - >= 50 mV at ss
+     - 0.095 / 0.125 V
+     - 0.068 / 0.066 V
+     - 0.115 / 0.168 V
+   * - summer gain / bandwidth
+     -
+     - 0.54 dB / 50.1 GHz
+     - -0.31 dB / 42.3 GHz
+     - 0.91 dB / 60.8 GHz
    * - front-end top gain / code 1
      - about -2.5 dB
-     - -2.39 / -27.9 dB
-     - -3.23 / -28.9 dB
-     - -1.97 / -27.4 dB
-   * - clock edge at the slicers (20-80 %)
+     - -2.48 / -27.1 dB
+     - -3.24 / -28.5 dB
+     - -2.00 / -26.5 dB
+   * - clock edge at the slicers
      - 15 ps
-     - 7.1 ps
-     - 9.3 ps
-     - 5.8 ps
+     - 7.3 ps
+     - 9.9 ps
+     - 6.0 ps
    * - clock duty cycle
      - 48 to 52 %
      - 50.4 %
-     - 50.4 %
+     - 50.5 %
      - 50.4 %
    * - vdd less vbcg
      - >= 0.1 V at ss
-     - 0.199 V
-     - 0.159 V
-     - 0.235 V
+     - 0.369 V
+     - 0.328 V
+     - 0.402 V
    * - common-gate current on a 7-bit run
      - 50 to 150 %
-     - 32 to 180 %
-     - 31 to 184 %
-     - 37 to 172 %
+     - 0.64 to 1.43
+     - 0.67 to 1.39
+     - 0.67 to 1.39
    * - front-end compression at the staging code
      - < 5 %
-     - 7.6 %
-     - 8.2 %
-     - 5.8 %
+     - 4.6 %
+     - 3.9 %
+     - 3.6 %
+   * - common gate / quad above saturation on the run
+     - > 0
+     - 0.092 / 0.024 V
+     - 0.031 / 0.009 V
+     - 0.137 / 0.052 V
+   * - common-gate / replica drain voltage
+     - equal
+     - 0.242 / 0.237 V
+     - 0.202 / 0.198 V
+     - 0.278 / 0.271 V
+   * - quad gate settling after a gain-code step
+     - <= 3.4 ns
+     - 2.12 ns
+     - 2.66 ns
+     - 1.50 ns
 
 The untrimmed offset comes from the slicer bench (``make slicer``), whose
 mismatch draws delvtrand for every StrongARM device with 30 mV divided by the
@@ -1263,121 +1405,125 @@ from transistors unless it names the model or the logic.
      - ss 1x / 2x
      - ff 1x / 2x
    * - return loss, maximum gain
-     - -13.9 / -13.5 dB
-     - -11.7 / -11.4 dB
-     - -13.8 / -13.5 dB
+     - -13.9 dB / -13.6 dB
+     - -12.0 dB / -11.7 dB
+     - -13.9 dB / -13.6 dB
    * - input resistance, lowest / highest
-     - 98.4 / 98.8 ohm, unchanged
-     - 121.2 / 121.8 ohm, unchanged
-     - 77.7 / 77.9 ohm, unchanged
+     - 97.7 / 97.7 ohm, unchanged
+     - 117.6 / 117.8 ohm, unchanged
+     - 77.9 / 78.0 ohm, unchanged
+   * - input resistance at +-0.4 V, lowest / highest
+     - 97.7 / 97.8 ohm, unchanged
+     - 117.6 / 117.8 ohm, unchanged
+     - 78.0 / 78.0 ohm, unchanged
    * - input resistance spread
-     - 0.36 %, unchanged
-     - 0.53 %, unchanged
-     - 0.27 %, unchanged
+     - 0.07 %, unchanged
+     - 0.15 %, unchanged
+     - 0.06 %, unchanged
    * - gain range, largest gain step
-     - 25.5 dB, 0.89 dB, unchanged
-     - 25.7 dB, 0.89 dB, unchanged
-     - 25.4 dB, 0.90 dB, unchanged
+     - 24.6 dB, 0.89 dB, unchanged
+     - 25.3 dB, 0.89 dB, unchanged
+     - 24.5 dB, 0.89 dB, unchanged
    * - CTLE boost, top code
-     - 20.0 / 19.8 dB
-     - 19.4 / 19.3 dB
-     - 18.0 / 17.9 dB
+     - 18.9 dB / 18.7 dB
+     - 18.6 dB / 18.4 dB
+     - 17.1 dB / 17.0 dB
    * - summer bandwidth
-     - 63.3 / 40.6 GHz
-     - 53.1 / 33.8 GHz
-     - 78.5 / 50.5 GHz
+     - 50.1 GHz / 35.2 GHz
+     - 42.3 GHz / 29.6 GHz
+     - 60.8 GHz / 43.1 GHz
    * - DFE tap settling
-     - 7.0 / 9.3 ps
-     - 8.6 / 12.3 ps
-     - 6.0 / 8.0 ps
-   * - slicer decision, 10 mV
-     - 20.7 / 22.5 ps
-     - 27.0 / 29.2 ps
-     - 16.1 / 17.4 ps
-   * - SR latch delay
-     - 7.8 / 9.7 ps
-     - 9.8 / 12.9 ps
-     - 6.1 / 7.6 ps
-   * - slicer trim range
-     - +137 -141 / +107 -110 mV
-     - +153 -158 / +119 -123 mV
-     - +121 -124 / +94 -97 mV
-   * - slicer trim step, mean
-     - 2.04 / 1.66 mV
-     - 2.27 / 1.87 mV
-     - 1.82 / 1.47 mV
-   * - slicer trim step, largest
-     - 2.91 / 4.18 mV
-     - 3.38 / 4.88 mV
-     - 2.45 / 3.89 mV
+     - 9.6 ps / 12.0 ps
+     - 12.2 ps / 15.3 ps
+     - 7.7 ps / 9.4 ps
+   * - slicer decision, 10 mV, slower polarity and end
+     - 28.3 ps / 29.6 ps
+     - 36.5 ps / 37.7 ps
+     - 22.0 ps / 23.1 ps
+   * - SR latch delay, slower polarity
+     - 11.5 ps / 15.6 ps
+     - 15.3 ps / 21.2 ps
+     - 8.9 ps / 11.8 ps
+   * - clock-to-q / clock-to-sample
+     - 53.7 / 24.3 ps / 62.0 / 26.8 ps
+     - 68.8 / 30.2 ps / 80.4 / 33.8 ps
+     - 42.4 / 19.7 ps / 48.4 / 21.5 ps
+   * - DFE loop from the sampling instant
+     - 39.0 ps / 47.2 ps
+     - 50.8 ps / 62.0 ps
+     - 30.4 ps / 36.4 ps
+   * - slicer trim range (model's end)
+     - +101 -105 mV / +84 -87 mV
+     - +112 -116 mV / +93 -96 mV
+     - +89 -92 mV / +73 -76 mV
+   * - slicer trim step, mean (model's end)
+     - 1.58 mV / 1.34 mV
+     - 1.75 mV / 1.48 mV
+     - 1.39 mV / 1.18 mV
    * - slicer offset after trim, 20 seeds
-     - 1.05 / 1.14 mV
-     - 1.30 / 1.33 mV
-     - 0.95 / 1.80 mV
-   * - clock-to-sample delay
-     - 20.3 / 22.5 ps
-     - 25.5 / 29.0 ps
-     - 16.4 / 17.9 ps
+     - 0.83 mV / 0.89 mV
+     - 0.98 mV / 1.36 mV
+     - 0.70 mV / 1.05 mV
    * - demux setup / hold margin
-     - 77.5 / 80.4, 64.9 / 58.8 ps
-     - 76.2 / 80.5, 60.3 / 51.3 ps
-     - 79.4 / 81.2, 66.8 / 62.9 ps
+     - 74.4, 61.9 ps / 77.2, 55.1 ps
+     - 72.8, 54.6 ps / 77.2, 44.7 ps
+     - 76.4, 65.3 ps / 78.4, 60.6 ps
    * - clock edge at the slicers
-     - 7.1 / 10.0 ps
-     - 9.3 / 13.6 ps
-     - 5.7 / 8.0 ps
+     - 7.3 ps / 10.4 ps
+     - 9.9 ps / 14.2 ps
+     - 6.0 ps / 8.3 ps
+   * - summer output common mode, lowest / highest
+     - 0.500 / 0.504 V, unchanged
+     - 0.477 / 0.481 V, unchanged
+     - 0.521 / 0.524 V, unchanged
    * - logic's codes, gain, CTLE, tap (sign 0)
-     - 21, 10, 8 / 18, 12, 8
-     - 23, 9, 9 / 20, 9, 4
-     - 21, 15, 8 / 20, 12, 8
+     - 18, 11, 3 / 17, 10, 1
+     - 22, 8, 0 / 21, 7, 1
+     - 16, 15, 5 / 15, 15, 2
    * - logic's trims d0, d1, e0, e1
+     - 0, 1, 36, 37 / 0, 0, 36, 36
      - 1, 1, 37, 37 / 0, 0, 36, 36
-     - 1, 1, 37, 37 / 0, 0, 36, 36
-     - 1, 1, 36, 37 / 0, 0, 36, 36
-   * - model bits until READY, lane
-     - 154,304 / 165,440
-     - 162,368 / 152,032
-     - 152,192 / 161,376
+     - 0, 0, 36, 36 / 0, 0, 35, 36
    * - settling after the CTLE sweep, blocks, model
-     - 0.66 / 1.56 us
-     - 1.32 / 0.50 us
-     - 0.50 / 1.23 us
+     - 0.50 us / 0.25 us
+     - 0.25 us, unchanged
+     - 0.74 us / 0.50 us
    * - lane PRBS7 errors
-     - 0 of 160 / 0 of 152 bits
-     - 0 of 152 / 0 of 152 bits
-     - 0 of 160 / 0 of 160 bits
+     - 0 of 152, unchanged
+     - 0 of 152, unchanged
+     - 0 of 160 / 0 of 152
    * - lane inner eye height
-     - 102.2 / 86.9 mV
-     - 115.8 / 89.0 mV
-     - 106.8 / 73.7 mV
+     - 78.6 mV / 64.5 mV
+     - 76.6 mV / 62.5 mV
+     - 72.3 mV / 63.5 mV
    * - lane inner eye width
-     - 0.84 / 0.81 UI
-     - 0.81 / 0.87 UI
-     - 0.87 / 0.79 UI
+     - 0.88 UI / 0.89 UI
+     - 0.88 UI, unchanged
+     - 0.85 UI / 0.90 UI
    * - lane energy per bit
-     - 0.70 / 0.72 pJ/b
-     - 0.54 / 0.55 pJ/b
-     - 0.94 / 0.96 pJ/b
+     - 0.78 pJ/b / 0.80 pJ/b
+     - 0.65 pJ/b / 0.66 pJ/b
+     - 1.05 pJ/b / 1.07 pJ/b
    * - model against transistors, eye height
-     - 0.6 / 2.7 %
-     - 2.5 / 2.6 %
-     - 1.3 / 0.4 %
+     - 1.2 % / 1.6 %
+     - 5.8 % / 7.5 %
+     - 2.0 % / 1.1 %
    * - pulse check
-     - 3.0 / 3.1 %
-     - 3.6 / 3.3 %
-     - 2.7 / 2.9 %
+     - 3.6 % / 3.4 %
+     - 2.8 % / 3.0 %
+     - 3.4 % / 3.3 %
    * - main cursor at the summer, model
-     - 68.9 / 59.2 mV
-     - 80.8 / 59.3 mV
-     - 73.5 / 53.7 mV
+     - 54.6 mV / 45.4 mV
+     - 56.4 mV / 46.2 mV
+     - 49.5 mV / 44.4 mV
    * - gain above / below the code found
-     - 7.9, 17.6 / 10.5, 15.0 dB
-     - 6.4, 19.3 / 8.9, 16.7 dB
-     - 7.8, 17.7 / 8.7, 16.8 dB
+     - 9.8, 14.9 dB / 10.6, 14.0 dB
+     - 7.0, 18.2 dB / 7.9, 17.4 dB
+     - 11.3, 13.2 dB / 12.2, 12.3 dB
    * - estimated log10 BER, model
-     - -29.6 / -23.2
-     - -39.6 / -27.9
-     - -20.3 / -17.1
+     - -25.4 / -22.4
+     - -33.4 / -29.9
+     - -21.1 / -15.7
 
 The lane stays error-free at every corner at 2x, because the model measures
 the blocks again at the doubled load and the logic trains on it. The DFE loop

@@ -41,33 +41,35 @@ beyond that count; the error rate is an estimate of the model at the stated nois
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 errors, aggressors on | 0 | 0 of 160 bits | 0 of 152 bits | 0 of 160 bits | transistors, lane |
-| inner eye height at the data slicer input | ≥ 35 mV at ss | 102.2 mV | 115.8 mV | 106.8 mV | transistors, lane |
-| inner eye width | ≥ 0.30 UI | 0.84 UI | 0.81 UI | 0.87 UI | transistors, lane |
-| energy per bit, clock buffers included | ≤ 1.5 pJ/b at tt | 0.70 pJ/b | 0.54 pJ/b | 0.94 pJ/b | transistors, lane |
-| model against transistors, inner eye height | ≤ 20 % | 0.6 % | 2.5 % | 1.3 % | model and transistors, lane |
-| input resistance, lowest / highest | 75 to 125 ohm | 98.4 / 98.8 ohm | 121.2 / 121.8 ohm | 77.7 / 77.9 ohm | transistors, blocks |
-| input resistance spread over the gain range | ≤ 5 % | 0.36 % | 0.53 % | 0.27 % | transistors, blocks |
-| gain range | ≥ 12 dB | 25.5 dB | 25.7 dB | 25.4 dB | transistors, blocks |
-| return loss at min / max gain | ≤ -8 dB | -13.9 / -13.9 dB | -11.7 / -11.7 dB | -13.8 / -13.8 dB | transistors, blocks |
-| CTLE boost at 6.25 GHz, top code | ≥ 10 dB at ss | 20.0 dB | 19.4 dB | 18.0 dB | transistors, blocks |
-| slicer offset after trim, 20 mismatch seeds | ≤ 8 mV | 1.05 mV | 1.30 mV | 0.95 mV | transistors, slicer |
-| estimated BER, aggressors on (stretch) | ≤ 1e-12 | 1e-29.6 | 1e-39.6 | 1e-20.3 | model, blocks |
+| PRBS7 errors, aggressors on | 0 | 0 of 152 bits | 0 of 152 bits | 0 of 160 bits | transistors, lane |
+| inner eye height at the data slicer input | ≥ 35 mV at ss | 78.6 mV | 76.6 mV | 72.3 mV | transistors, lane |
+| inner eye width | ≥ 0.30 UI | 0.88 UI | 0.88 UI | 0.85 UI | transistors, lane |
+| sampling instant less the eye centre | ±0.05 UI | 0.007 UI | 0.006 UI | 0.007 UI | transistors, lane |
+| energy per bit, clock buffers included | ≤ 1.5 pJ/b at tt | 0.78 pJ/b | 0.65 pJ/b | 1.05 pJ/b | transistors, lane |
+| model against transistors, inner eye height | ≤ 20 % | 1.2 % | 5.8 % | 2.0 % | model and transistors, lane |
+| input resistance, lowest / highest | 75 to 125 ohm | 97.7 / 97.7 ohm | 117.6 / 117.8 ohm | 77.9 / 78.0 ohm | transistors, blocks |
+| input resistance at ±0.4 V, lowest / highest | 75 to 125 ohm | 97.7 / 97.8 ohm | 117.6 / 117.8 ohm | 78.0 / 78.0 ohm | transistors, blocks |
+| input resistance spread over the gain range | ≤ 5 % | 0.07 % | 0.15 % | 0.06 % | transistors, blocks |
+| gain range | ≥ 12 dB | 24.6 dB | 25.3 dB | 24.5 dB | transistors, blocks |
+| return loss at min / max gain | ≤ -8 dB | -14.0 / -13.9 dB | -12.0 / -12.0 dB | -13.9 / -13.9 dB | transistors, blocks |
+| CTLE boost at 6.25 GHz, top code | ≥ 10 dB at ss | 18.9 dB | 18.6 dB | 17.1 dB | transistors, blocks |
+| slicer offset after trim, 20 mismatch seeds | ≤ 8 mV | 0.83 mV | 0.98 mV | 0.70 mV | transistors, slicer |
+| estimated BER, aggressors on (stretch) | ≤ 1e-12 | 1e-25.4 | 1e-33.4 | 1e-21.1 | model, blocks |
 | channel loss at 6.25 GHz | ≥ 16 dB | 16.25 dB | 16.25 dB | 16.25 dB | ngspice AC, blocks |
 | weaker aggressor FEXT at 6.25 GHz | ≥ -35 dB | -34.68 dB | -34.68 dB | -34.68 dB | ngspice AC, blocks |
-| adaptation settling after the CTLE sweep (stretch) | ≤ 10 us | 0.66 us | 1.32 us | 0.50 us | model and logic, blocks |
+| adaptation settling after the CTLE sweep (stretch) | ≤ 10 us | 0.50 us | 0.25 us | 0.74 us | model and logic, blocks |
 | failed checks of the logic bench | 0 | 0 of 13 cases |  |  | logic on the model at tt, logic |
 | outputs unknown after reset | 0 | 0 |  |  | Icarus, logic |
-| IBIS-AMI against transistors, inner eye height | ≤ 20 % | 0.7 % |  |  | AMI view and transistors, lane |
+| IBIS-AMI against transistors, inner eye height | ≤ 20 % | 1.4 % |  |  | AMI view and transistors, lane |
 | routing violations of the logic | 0 | 0 |  |  | stock OpenROAD flow, flow |
 | worst setup slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.212 / 0.403 ns |  |  | OpenSTA on the routed logic, flow |
 | worst hold slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.024 / 0.022 ns |  |  | OpenSTA on the routed logic, flow |
 
 The lane's codes are the ones the logic holds at READY after training on the
-link model of that corner: gain, CTLE and tap of 21, 10, 8 at tt, 23, 9, 9 at
-ss and 21, 15, 8 at ff, each tap with sign 0, the data trims at 1 and the
-error trims 36 or 37 steps above them. Each aggressor starts at the phase that
-the model finds worst at those codes (0.516, 0.531 and 0.500 UI). The
+link model of that corner: gain, CTLE and tap of 18, 11, 3 at tt, 22, 8, 0 at
+ss and 16, 15, 5 at ff, each tap with sign 0, and the error trims 36 steps
+above the data trims. Each aggressor starts at the phase that the model finds
+worst at those codes (0.516, 0.484 and 0.516 UI). The
 datasheet (doc/datasheet.rst) gives the logic, its bench cases, the block
 margins, the crossed corners and the doubled wire loads, the logic's layout
 and the IBIS-AMI view. The flow and AMI rows have no slice corner: the flow
