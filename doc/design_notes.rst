@@ -408,7 +408,10 @@ the corner named, run alone when the block was last changed.
      - A clean-clone run of the design with junction areas and real loads stopped
        on the blocks bench at 20 minutes and the slicer bench at 15, so the
        sign-off runs with patience = 3 (time-outs three times the benches'
-       minutes). The run times are in the closing record of the CI run.
+       minutes). In the next clean-clone run the spec rows took 39 minutes:
+       blocks 21 to 25, lane 37 to 39, slicer 10 to 22, logic 10, flow 27 and
+       frontend and ctle about 1 minute each, every bench within half of its
+       time-out at patience 3 but blocks and slicer over their own minutes.
      - The flow now starts first, beside three blocks, three lane and one
        slicer run, so 35 threads share 8 cores for the first half hour. With
        junction areas and real next stages the transistor benches take about
