@@ -1365,25 +1365,25 @@ from that CI run.
    * - gain range, every step <= 1 dB
      - >= 12 dB
      - ff, 0.665 V, 85 C
-     - 25.9 dB (largest step 0.90 dB)
+     - 25.5 dB (largest step 0.89 dB)
    * - gain range, every step <= 1 dB
      - >= 12 dB
      - ss, rscale 0.8, cscale 0.9
-     - 25.9 dB (largest step 0.89 dB)
+     - 26.3 dB (largest step 0.98 dB)
    * - CTLE boost, top code
      - >= 10 dB
      - ss, rscale 0.8, cscale 0.9
-     - 11.8 dB
+     - 13.3 dB
 
 The other crossings were not run again after the junction areas and the
 repairs of the front end, the CTLE, the summer and the slicer load. The block
 decks were run once at the two crossings that once failed, outside CI, while
 those blocks were repaired (``python3 benches/blocks.py --only frontend`` and
-``--only ctle`` with ``--at``). At the fast hot crossing the gain range is
-25.6 dB with every front-end device saturated on the 7-bit run. With slow
-devices and low resistors the gain range is 26.3 dB, the common gate keeps
-3 mV above its saturation voltage on the run, and CTLE2's tail keeps 22 mV,
-under the 50 mV that the tails hold at ss itself.
+``--only ctle`` with ``--at``). At the fast hot crossing every front-end
+device stays saturated on the 7-bit run. With slow devices and low resistors
+the common gate keeps 3 mV above its saturation voltage on the run, and
+CTLE2's tail keeps 22 mV in the CI run, under the 50 mV that the tails hold at
+ss itself.
 
 12. Doubled Wire Loads
 ======================
