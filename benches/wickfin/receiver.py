@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
 # receiver.py              receiver blocks measured for the link model
 # ------------------------------------------------------------------------------
-from concurrent.futures import ThreadPoolExecutor
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
