@@ -360,14 +360,15 @@ let comp_worst = (comp_top + comp_stage + abs(comp_top - comp_stage))/2
 * ------------------------------------------------------------------------------
 * Gain-code step
 * ------------------------------------------------------------------------------
-* Code 16 steps to the staging code at 0.5 ns and back at 8.5 ns, with 20 ps
-* edges. Each settling time is measured against the operating points of the
-* code sweep, to 10 % of the step in the differential gate voltage, for the
-* difference and for each gate.
+* Code 16 steps to code 26 at 0.5 ns and back at 8.5 ns, with 20 ps edges.
+* Both codes are fixed, so a gain law gone wrong cannot shrink the step. Each
+* settling time is measured against the operating points of the code sweep,
+* to 10 % of the step in the differential gate voltage, for the difference and
+* for each gate.
 alter rdrvp = 1e12
 alter rdrvn = 1e12
 let from_code = 16
-let to_code   = stage_code
+let to_code   = 26
 let t_up      = 0.5n
 let t_down    = 8.5n
 let edge      = 20p
@@ -428,7 +429,7 @@ if unsettled > 0
   echo "error: the gain-code step has not settled within its window"
 end
 if step_size < 1m
-  echo "error: codes 16 and $&stage_code differ by under 1 mV at the quad gates, too little to time a step"
+  echo "error: codes 16 and 26 differ by under 1 mV at the quad gates, too little to time a step"
 end
 echo "vbcg_headroom_v = $&headroom"
 echo "tap_dc_v = $&tap_dc"

@@ -367,7 +367,10 @@ measured. The IBIS-AMI view is built from the blocks at tt, so its row has
 tt alone. The flow's rows have no slice corner, since the flow times its own
 slow and fast libraries (section 8).
 
-The design's own rows below are held in CI beside the specification's.
+The design's own rows below are held in CI beside the specification's. The
+gain-code settling row is from the frontend deck run alone at each corner
+(``python3 benches/blocks.py --only frontend``) after its step was fixed at
+codes 16 and 26, since the CI run stepped to the staging code.
 
 .. list-table::
    :header-rows: 1
@@ -423,9 +426,9 @@ The design's own rows below are held in CI beside the specification's.
      - transistors, frontend
    * - quad gate settling after a gain-code step
      - <= 3.4 ns
-     - 2.12 ns
+     - 2.20 ns
      - 2.66 ns
-     - 1.50 ns
+     - 1.62 ns
      - transistors, frontend
    * - CTLE1 tail above saturation
      - >= 0.05 V at ss
@@ -1327,13 +1330,15 @@ demux, and each summer drives its real slicers.
      - 0.278 / 0.271 V
    * - quad gate settling after a gain-code step
      - <= 3.4 ns
-     - 2.12 ns
+     - 2.20 ns
      - 2.66 ns
-     - 1.50 ns
+     - 1.62 ns
 
 The untrimmed offset comes from the slicer bench (``make slicer``), whose
 mismatch draws delvtrand for every StrongARM device with 30 mV divided by the
-square root of its fin count times fingers. The slicer decision and the SR
+square root of its fin count times fingers. The gain-code settling row is from
+the frontend deck run alone after its step was fixed at codes 16 and 26. The
+slicer decision and the SR
 latch delay at ss miss the plan's budgets of 30 ps and 12 ps, now that the
 latch drives the other phase's real tap pair and demux and every device has
 its junctions. They are not rows of the specification, and the DFE loop that

@@ -383,6 +383,10 @@ was made.
      - With the tails saturated, the two-stage DC gain fell by 1.9 dB, and the gain code at tt left 5.6 dB above it.
      - The tails no longer shunted the degeneration.
      - Degeneration of 500 ohm in place of 600, giving -3.9 dB at tt and 18.6 dB of boost at ss.
+   * - frontend bench
+     - With the quad's drain fault planted, the deck stopped at ff with the gain-code step not settled, and a crash is no catch for the fault.
+     - The step ran from code 16 to the staging code, and the collapsed gain law put the staging code at 16, so the step was zero.
+     - The step runs between the fixed codes 16 and 26, so the fault now fails gain_law_span by value (5.6 dB at ff).
    * - model decks
      - The model decks took 7.3 minutes at tt and set the length of the blocks, lane and logic benches.
      - Both decks sweep every code one after the other, on one thread. A shunt of 1e12 ohm on every node did not spare the gmin stepping at the StrongARMs' floating trim plates and took longer.
