@@ -246,19 +246,24 @@ while end_index < 2
         if halving > 2
           let trial = (below + above)/2
         end
-        if halving > 14
+        if halving > 17
           let done = 1
         end
       end
       let runs = runs + 1
 
       * Where the output already regenerates 30 ps after the clock (ff with
-      * doubled wires) the secant can wander, so the search falls back to
-      * halving +-20 mV about the guess, 12 steps to 0.01 mV.
+      * doubled wires) or the trim acts the wrong way, the secant can wander,
+      * so the search falls back to halving +-160 mV about the code-0
+      * threshold, 15 steps to 0.01 mV.
       if runs > 8 & done eq 0 & halving = 0
         let halving = 1
-        let below = guess - 20e-3
-        let above = guess + 20e-3
+        let centre = 0
+        if index > 0
+          let centre = thresholds[5*end_index]
+        end
+        let below = centre - 160e-3
+        let above = centre + 160e-3
         let trial = below
       end
     end

@@ -374,7 +374,11 @@ was made.
    * - slicer bench
      - At ff with doubled wire loads the deck stopped with no trim threshold found at code 16.
      - The output difference 30 ps after the clock already regenerates there, so it is no longer linear in the input and the secant wandered for eight runs.
-     - After eight runs without convergence the search halves a bracket of +-20 mV about its guess, 12 steps to 0.01 mV, and fails if the bracket holds no threshold.
+     - After eight runs without convergence the search halves a bracket of +-160 mV about the code-0 threshold, 15 steps to 0.01 mV, and fails if the bracket holds no threshold.
+   * - slicer bench
+     - With the trim capacitors swapped (the fault trim_caps_swapped), the deck stopped with no trim threshold found at code 16, and a crash is no catch for the fault.
+     - A reversed trim puts the code-16 threshold about 24 mV below the code-0 one, far outside the secant's guess and the first fallback's +-20 mV about it.
+     - The fallback bracket is +-160 mV about the code-0 threshold, wider than the trim range, so a reversed trim is measured and reaches the logic.
    * - link model
      - At ss the gain code found on the 16 dB channel left 5.4 dB of gain above it, under the 6 dB row.
      - The model took the slicer's trim step at 0.53 V, 20 % larger than at the summer's own 0.477 V, so the logic's target of 37 steps asked for 1.7 dB too much gain.
