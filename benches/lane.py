@@ -57,19 +57,34 @@ def pulse_plan(lead):
 
 def aggressor_drives(plan):
     """(bits, ui, first_edge) of each aggressor, as the transistor lane drives them."""
-    return [(measure.prbs7(plan.ui_count + 4, state), UI * (1 + ppm), edge)
-            for (_, state, ppm), edge in zip(lane.AGGRESSORS, lane.aggressor_edges(plan))]
+    return [(bits, UI * (1 + ppm), edge)
+            for (*_, ppm), bits, edge in zip(lane.AGGRESSORS, lane.aggressor_bits(plan), lane.aggressor_edges(plan))]
 
 
 def model_eye(receiver, codes, sent, plan, sample):
     """Eye of the link model on the lane's bits, UIs and aggressors, noise off, measured as on transistors.
 
-    Returns (height, width, time, summer0, summer1).
+    Returns ((phases, heights), time, summer0, summer1).
     """
     time, summer0, summer1 = link.simulate(receiver, codes, sent, plan.start, aggressor_drives(plan), plan.stop,
                                            sample)
-    height, _, width, _ = lane.summer_eye(time, summer0, summer1, sent, plan, sample)
-    return height, width, time, summer0, summer1
+    heights = lane.eye_scan(time, summer0, summer1, sent, plan, sample)[0]
+    return heights, time, summer0, summer1
+
+
+def eye_figures(prefix, heights, transistor_mv):
+    """Height at the sampling instant, tallest height, its phase and the error against transistors."""
+    height = measure.height_at(*heights, lane.SAMPLE_PHASE) * 1e3
+    return {f"{prefix}_eye_height_mv": height,
+            f"{prefix}_eye_height_best_mv": float(np.max(heights[1])) * 1e3,
+            f"{prefix}_eye_peak_phase_ui": measure.peak_phase(*heights),
+            f"{prefix}_eye_error_pct": staging.eye_error_pct(height, transistor_mv)}
+
+
+def worst_aligned_eye(receiver, found):
+    """Model eye with both aggressors at their worst alignment on the sample, kickback included, V."""
+    dip = receiver.kick_depth * link.kick_shape(receiver, np.array([found.sample]), found.sample, 0)[0]
+    return found.figures["eye_crosstalk_mv"] * 1e-3 * (1 - dip)
 
 
 def main():
@@ -108,9 +123,10 @@ def main():
         stage("comparison")
         model_time, model_pulse = link.pulse(receiver, codes)
         figures["pulse_error_pct"] = staging.pulse_error_pct(model_time, model_pulse, pulse_time, pulse)
-        height, width, time, summer0, summer1 = model_eye(receiver, codes, sent, plan, sample)
-        figures |= {"model_eye_height_mv": height * 1e3, "model_eye_width_ui": width}
-        figures["model_eye_error_pct"] = staging.eye_error_pct(height * 1e3, figures["eye_height_mv"])
+        heights, time, summer0, summer1 = model_eye(receiver, codes, sent, plan, sample)
+        figures |= eye_figures("model", heights, figures["eye_height_mv"])
+        figures["model_peak_distance_ui"] = abs(figures["model_eye_peak_phase_ui"] - figures["eye_peak_phase_ui"])
+        figures["model_eye_worst_aggressors_mv"] = worst_aligned_eye(receiver, found) * 1e3
 
         # model record of this run for benches/plot_eye.py
         phases, rates = stateye.estimate(receiver, found).bathtub
@@ -123,9 +139,8 @@ def main():
         if args.corner == AMI_CORNER:
             stage("IBIS-AMI view")
             ami_time, ami_wave, _ = ami_view.run_lane(codes, sent, plan.start, aggressor_drives(plan), plan.stop)
-            ami_height, ami_width = ami_view.lane_eye(ami_time, ami_wave, sent, plan, sample)
-            figures |= {"ami_eye_height_mv": ami_height * 1e3, "ami_eye_width_ui": ami_width}
-            figures["ami_eye_error_pct"] = staging.eye_error_pct(ami_height * 1e3, figures["eye_height_mv"])
+            ami_heights = lane.eye_scan(ami_time, ami_wave, ami_wave, sent, plan, sample)[0]
+            figures |= eye_figures("ami", ami_heights, figures["eye_height_mv"])
             np.savez(folder / "ami_eye.npz", time=ami_time, wave=ami_wave, sent=sent, start=plan.start,
                      sample=sample)
     except (spice.SimulationError, logic.LogicError, ami_view.AmiError, ValueError) as error:

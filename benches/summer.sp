@@ -263,6 +263,74 @@ set figure_tap_settle_ps = "$&settle"
 set figure_tap_settle_fall_ps = "$&fallps"
 
 * ------------------------------------------------------------------------------
+* Kickback of both slicers on the summer output, code 0
+* ------------------------------------------------------------------------------
+* When the slicer clock rises, the input pairs of both slicers turn on and draw
+* charge from the summer output in proportion to its level, so the output dips
+* for a few picoseconds about the sampling instant. The dip is read as a
+* fraction of the output just before the clock, at +-120 mV at the CTLE input,
+* and timed from the source clock edge at 232.5 ps, as clk_to_sample is.
+alter vcode dc = 0
+alter vinp dc = 0.56
+alter vinn dc = 0.44
+tran 0.25p 330p
+let outdiff = v(outp) - v(outn)
+meas tran kickbase find outdiff at=232p > /dev/null
+let kickfrac = (outdiff - kickbase)/kickbase
+meas tran kickmin min kickfrac from=232p to=300p > /dev/null
+meas tran kickminat min_at kickfrac from=232p to=300p > /dev/null
+let onsetlevel = kickmin*0.1
+let endlevel = kickmin*0.37
+meas tran kickstart when kickfrac=$&onsetlevel fall=1 from=232p > /dev/null
+meas tran kickstop when kickfrac=$&endlevel rise=1 from=$&kickminat > /dev/null
+let kickdepth = -kickmin
+let kickonset = (kickstart - 232.5e-12)*1e12
+let kickpeak = (kickminat - 232.5e-12)*1e12
+let kickend = (kickstop - 232.5e-12)*1e12
+let kicklevel = abs(kickbase)*1000
+set depth0 = "$&kickdepth"
+set onset0 = "$&kickonset"
+set peak0 = "$&kickpeak"
+set end0 = "$&kickend"
+set level0 = "$&kicklevel"
+
+alter vinp dc = 0.44
+alter vinn dc = 0.56
+tran 0.25p 330p
+let outdiff = v(outp) - v(outn)
+meas tran kickbase find outdiff at=232p > /dev/null
+let kickfrac = (outdiff - kickbase)/kickbase
+meas tran kickmin min kickfrac from=232p to=300p > /dev/null
+meas tran kickminat min_at kickfrac from=232p to=300p > /dev/null
+let onsetlevel = kickmin*0.1
+let endlevel = kickmin*0.37
+meas tran kickstart when kickfrac=$&onsetlevel fall=1 from=232p > /dev/null
+meas tran kickstop when kickfrac=$&endlevel rise=1 from=$&kickminat > /dev/null
+let kickdepth = -kickmin
+let kickonset = (kickstart - 232.5e-12)*1e12
+let kickpeak = (kickminat - 232.5e-12)*1e12
+let kickend = (kickstop - 232.5e-12)*1e12
+let kicklevel = abs(kickbase)*1000
+set depth1 = "$&kickdepth"
+set onset1 = "$&kickonset"
+set peak1 = "$&kickpeak"
+set end1 = "$&kickend"
+set level1 = "$&kicklevel"
+
+let depth = ($depth0 + $depth1)/2
+let onset = ($onset0 + $onset1)/2
+let peak  = ($peak0 + $peak1)/2
+let ended = ($end0 + $end1)/2
+let level = ($level0 + $level1)/2
+set figure_kick_depth = "$&depth"
+set figure_kick_onset_ps = "$&onset"
+set figure_kick_peak_ps = "$&peak"
+set figure_kick_end_ps = "$&ended"
+set figure_kick_level_mv = "$&level"
+alter vinp dc = 0.5
+alter vinn dc = 0.5
+
+* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 * Figures are printed together after the last analysis. Earlier echoes can be
@@ -289,6 +357,11 @@ echo "tap_settle_fall_ps = $figure_tap_settle_fall_ps"
 echo "summer_tail_margin_v = $figure_summer_tail_margin_v"
 echo "summer_dac_margin_v = $figure_summer_dac_margin_v"
 echo "summer_compression_span_v = $figure_summer_compression_span_v"
+echo "kick_depth = $figure_kick_depth"
+echo "kick_onset_ps = $figure_kick_onset_ps"
+echo "kick_peak_ps = $figure_kick_peak_ps"
+echo "kick_end_ps = $figure_kick_end_ps"
+echo "kick_level_mv = $figure_kick_level_mv"
 quit
 .endc
 .end

@@ -171,8 +171,9 @@ class Crosstalk:
     points:   int               # rows per UI
     phase:    np.ndarray        # UI, first edge
     pace:     np.ndarray        # UI between launches, 1 + ppm
-    windows:  np.ndarray        # (aggressor, 127, launch), symbols of launches back from the latest
+    windows:  np.ndarray        # (aggressor, period, launch), symbols of launches back from the latest
     reach:    int               # launches in one row
+    periods:  np.ndarray        # symbols in each aggressor's pattern, (aggressor, 1)
 
 
 def crosstalk(pulses, streams):
@@ -188,13 +189,18 @@ def crosstalk(pulses, streams):
         lags = (np.arange(rows)[:, None] / points + launches[None, :] * pace) * UI
         tables.append(np.interp(lags, time, response / 2, left=0.0, right=0.0))
 
-        # Window o holds symbol (126 - o - m) mod 127 at m, so the latest launch L reads window (126 - L) mod 127.
+        # Window o holds symbol (P - 1 - o - m) mod P at m, so the latest launch L reads window (P - 1 - L) mod P.
         period = symbols.size
         backward = symbols[(period - 1 - np.arange(period + reach - 1)) % period]
         windows.append(np.lib.stride_tricks.sliding_window_view(backward, reach)[:period])
+
+    # streams of shorter period leave rows that are never read
+    periods = np.array([window.shape[0] for window in windows])
+    padded = [np.pad(window, ((0, periods.max() - window.shape[0]), (0, 0))) for window in windows]
     return Crosstalk(np.concatenate(tables), rows * np.arange(len(tables))[:, None], points,
                      np.array([stream[2] for stream in streams])[:, None],
-                     np.array([stream[1] for stream in streams])[:, None], np.stack(windows), reach)
+                     np.array([stream[1] for stream in streams])[:, None], np.stack(padded), reach,
+                     periods[:, None])
 
 
 class BitLink:
@@ -237,8 +243,8 @@ class BitLink:
         self._pulses = None
         self._muted = None
         self._positions = np.arange(BEAT, dtype=float)
-        self._streams = [(2.0 * measure.prbs7(measure.PRBS7_PERIOD, stream_state) - 1, 1 + ppm, phase)
-                         for (_, stream_state, ppm), phase in zip(lane.AGGRESSORS, AGGRESSOR_PHASES)]
+        self._streams = [(2.0 * measure.prbs((1 << order) - 1, order, stream_state) - 1, 1 + ppm, phase)
+                         for (_, order, stream_state, ppm), phase in zip(lane.AGGRESSORS, AGGRESSOR_PHASES)]
 
         # tap weights on the other phase's decisions
         span = int(math.ceil((receiver.tap_delay + SETTLED_TAUS * receiver.tap_tau) / UI)) + 2
@@ -317,7 +323,7 @@ class BitLink:
             fraction = (place - row)[:, :, None]
             row += cross.rows
             levels = cross.table[row] * (1 - fraction) + cross.table[row + 1] * fraction
-            window = (measure.PRBS7_PERIOD - 1 - latest.astype(int)) % measure.PRBS7_PERIOD
+            window = (cross.periods - 1 - latest.astype(int)) % cross.periods
             symbols = cross.windows[np.arange(latest.shape[0])[:, None], window]
             if latest.min() < cross.reach:
                 symbols = np.where(latest[:, :, None] - np.arange(cross.reach) >= 0, symbols, 0.0)

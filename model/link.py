@@ -549,9 +549,23 @@ def dfe(receiver, codes, time, common, start, sample, ui=UI):
         decisions[k] = 1.0 if np.interp(instant, time, common) + step * level > 0 else -1.0
         events[1 - phase].append(instant + receiver.tap_delay)
         targets[1 - phase].append(decisions[k])
-    summers = [common + step * tap_levels(time, events[phase], targets[phase], -1.0, receiver.tap_tau)
+    summers = [(common + step * tap_levels(time, events[phase], targets[phase], -1.0, receiver.tap_tau))
+               * (1 - receiver.kick_depth * kick_shape(receiver, time, start + sample, phase, ui))
                for phase in (0, 1)]
     return summers[0], summers[1], decisions
+
+
+def kick_shape(receiver, time, first_sample, phase, ui=UI):
+    """Kickback of one phase's slicers as a fraction of kick_depth: from kick_onset to kick_peak after each
+    of that phase's sampling instants it deepens linearly, then recovers with kick_tau."""
+    if receiver.kick_depth == 0:
+        return np.zeros_like(time)
+    period = 2 * ui
+    # time after the latest clock of the phase whose dip has begun
+    since = (time - first_sample - phase * ui - receiver.kick_onset) % period + receiver.kick_onset
+    rise = receiver.kick_peak - receiver.kick_onset
+    return np.where(since < receiver.kick_peak, (since - receiver.kick_onset) / rise,
+                    np.exp(-(since - receiver.kick_peak) / receiver.kick_tau))
 
 
 def simulate(receiver, codes, victim_bits, start, aggressors, stop, sample, step=STEP,

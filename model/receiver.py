@@ -108,6 +108,8 @@ class Receiver:
     after that phase's sampling instant and settles with time constant tap_tau.
     A slicer trim code c moves its threshold to slicer_zero + c x slicer_lsb, clipped to slicer_range.
     clk_to_sample is the delay from a clock edge at its source to the instant the slicer samples.
+    When its slicers clock, a summer's output dips by kick_depth of its level: the dip starts kick_onset
+    from the sampling instant, is deepest at kick_peak and then recovers with time constant kick_tau.
     """
     corner:           str
     freq:             np.ndarray
@@ -135,6 +137,10 @@ class Receiver:
     slicer_noise:     float
     tx_rj:            float
     clk_rj:           float
+    kick_depth:       float = 0.0
+    kick_onset:       float = 0.0
+    kick_peak:        float = 1e-12
+    kick_tau:         float = 1e-12
 
     def __post_init__(self):
         freq = np.asarray(self.freq, dtype=float) if self.freq is not None else None
@@ -164,7 +170,15 @@ class Receiver:
             "slicer_noise":   _positive("slicer_noise", self.slicer_noise),
             "tx_rj":          _positive("tx_rj", self.tx_rj),
             "clk_rj":         _positive("clk_rj", self.clk_rj),
+            "kick_depth":     _finite("kick_depth", self.kick_depth),
+            "kick_onset":     _finite("kick_onset", self.kick_onset),
+            "kick_peak":      _finite("kick_peak", self.kick_peak),
+            "kick_tau":       _positive("kick_tau", self.kick_tau),
         }
+        if not 0 <= fixed["kick_depth"] < 0.5:
+            raise MeasurementError(f"kick_depth must lie in [0, 0.5), not {fixed['kick_depth']:g}")
+        if not fixed["kick_onset"] < fixed["kick_peak"]:
+            raise MeasurementError("kick_onset must come before kick_peak")
         for name in ("noise_frontend", "noise_ctle1", "noise_ctle2"):
             if any(np.any(psd < 0) for psd in fixed[name].values()):
                 raise MeasurementError(f"{name} holds a negative density")

@@ -139,8 +139,8 @@ def circuit_noise(receiver, codes):
 @dataclass
 class Estimate:
     """An estimated error rate from the statistical eye, never a measured one."""
-    log10_ber:  float          # estimated, at the best phase
-    phase:      float          # UI, best phase less the found sampling instant
+    log10_ber:  float          # estimated, at the found sampling instant
+    phase:      float          # UI, phase of the lowest rate less the found sampling instant
     bathtub:    tuple          # (phase in UI from the found instant, estimated log10 BER)
     assumed:    dict           # noise, jitter and offset that the estimate takes
 
@@ -163,10 +163,18 @@ def bathtub(receiver, codes, victim, aggressors, sample, sigma, jitter, offset, 
     lags, table = link.cursor_table(*victim, sample + phases * ui, ui)
     table = link.residual(receiver, lags, table, np.full(phases.size, link.tap_step(receiver, codes.tap,
                                                                                        codes.tap_sign)))
+    # The slicers' kickback scales the summer output, crosstalk included, about the sampling instant.
+    scales = 1 - receiver.kick_depth * link.kick_shape(receiver, sample + phases * ui, sample, 0, ui)
+    scaled = {}
     rates = np.empty(phases.size)
-    for index, row in enumerate(table):
-        spread = combine(distribution(row[lags != 0]), crosstalk)
-        rates[index] = log_error_rate(row[lags == 0][0], spread, sigma, offset)
+    for index, (row, scale) in enumerate(zip(table, scales)):
+        if scale != 1 and scale not in scaled:
+            scaled[scale] = distribution([])
+            for time, response, instant in aggressors:
+                scaled[scale] = combine(scaled[scale],
+                                        distribution(scale * link.cursors(time, response, instant, ui)[1]))
+        spread = combine(distribution(scale * row[lags != 0]), scaled.get(scale, crosstalk))
+        rates[index] = log_error_rate(scale * row[lags == 0][0], spread, sigma, offset)
 
     rates = jittered(phases, rates, jitter / ui)
     core = slice(margin, phases.size - margin)
@@ -191,7 +199,8 @@ def estimate(receiver, found, sections=channel.SECTIONS, start=link.UI):
     offset = abs(receiver.slicer_lsb) / 2
     phases, rates = bathtub(receiver, found, victim, aggressors, found.sample, sigma, jitter, offset)
     best = int(np.argmin(rates))
+    at_sample = int(np.argmin(np.abs(phases)))
     assumed = {"noise_rms_v": sigma, "circuit_noise_rms_v": circuit, "slicer_noise_v": receiver.slicer_noise,
                "jitter_rms_s": jitter, "tx_rj_s": receiver.tx_rj, "clk_rj_s": receiver.clk_rj,
                "offset_v": offset}
-    return Estimate(float(rates[best]), float(phases[best]), (phases, rates), assumed)
+    return Estimate(float(rates[at_sample]), float(phases[best]), (phases, rates), assumed)

@@ -246,15 +246,17 @@ def test_aggressors_add_their_bits_at_their_phase_and_rate(shaped):
     model = receiver()
     codes = SliceCodes(20, 10, 0, 0, QUIET)
     quiet, noisy = BitLink(model, noise=False, aggressors=False), BitLink(model, noise=False)
-    first = symbols(measure.prbs7(measure.PRBS7_PERIOD, lane.AGGRESSORS[0][1]))
-    second = symbols(measure.prbs7(measure.PRBS7_PERIOD, lane.AGGRESSORS[1][1]))
-    assert [ppm for _, _, ppm in lane.AGGRESSORS] == [100e-6, -100e-6]
+    (_, order1, state1, _), (_, order2, state2, _) = lane.AGGRESSORS
+    first = symbols(measure.prbs((1 << order1) - 1, order1, state1))
+    second = symbols(measure.prbs((1 << order2) - 1, order2, state2))
+    assert [ppm for *_, ppm in lane.AGGRESSORS] == [100e-6, -100e-6]
+    assert (first.size, second.size) == (511, 2047)
 
     # at first the launches line up with the victim bits
     _, alone = run(quiet, codes, 100)
     _, crossed = run(noisy, codes, 100)
     uis = np.arange(800)
-    assert crossed - alone == pytest.approx(0.01 * first[uis % 127] - 0.004 * second[uis % 127], abs=1e-9)
+    assert crossed - alone == pytest.approx(0.01 * first[uis % 511] - 0.004 * second[uis % 2047], abs=1e-9)
 
     # near UI 50,000 agg1 has slipped 5 launches behind and agg2 run 5 ahead
     run(quiet, codes, 6150)
@@ -262,8 +264,8 @@ def test_aggressors_add_their_bits_at_their_phase_and_rate(shaped):
     _, alone = run(quiet, codes, 100)
     _, crossed = run(noisy, codes, 100)
     uis = 8 * 6250 + np.arange(800)
-    late = (0.01 * first[np.rint(uis / 1.0001).astype(int) % 127]
-            - 0.004 * second[np.rint(uis / 0.9999).astype(int) % 127])
+    late = (0.01 * first[np.rint(uis / 1.0001).astype(int) % 511]
+            - 0.004 * second[np.rint(uis / 0.9999).astype(int) % 2047])
     assert crossed - alone == pytest.approx(late, abs=1e-9)
     assert np.count_nonzero(np.rint(uis / 1.0001) != uis - 5) == 0
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from wickfin import lane, stimulus  # noqa: E402
+from wickfin import lane, measure, stimulus  # noqa: E402
 
 UI = lane.UI
 
@@ -193,3 +193,113 @@ def test_composite_takes_even_uis_from_the_first_phase():
     assert np.all(merged[index % 2 == 1] == -1)
     swapped = lane.composite(time, second, first, UI, UI)
     assert np.all(swapped == -merged)
+
+
+# ------------------------------------------------------------------------------
+# Analysis of a lane run
+# ------------------------------------------------------------------------------
+SAMPLE_TIME = 2.2e-9
+MAIN, POST = 0.040, 0.010            # V, summer level of a bit and of the bit before it
+AMPS, VDD = 1.5e-3, 0.7
+
+
+def synthetic_lane(flips=(), slip=0, latency=lane.WORD_LATENCY_UI + 0.1):
+    """Raw vectors of a lane run with a known eye, word latency, supply current and wrong bits.
+
+    Both summers hold MAIN d[k] + POST d[k - 1] through the window of bit k and ramp over 10 ps
+    between windows. flips are the indices of sent bits that reach the outputs inverted; slip moves
+    every word by that many bits.
+    """
+    plan = lane.Plan(ui_count=220)
+    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    step = 0.5e-12
+    time = np.arange(0.0, plan.stop, step)
+    first = plan.start + SAMPLE_TIME
+
+    # summers: level of bit k from half a UI before its sampling instant
+    symbols = 2.0 * sent - 1
+    levels = MAIN * symbols + POST * np.concatenate(([-1.0], symbols[:-1]))
+    edges = first - UI / 2 + np.arange(sent.size) * UI
+    corners_t = np.ravel(np.column_stack((edges - 5e-12, edges + 5e-12)))
+    corners_v = np.ravel(np.column_stack((np.concatenate(([0.0], levels[:-1])), levels)))
+    summer = np.interp(time, corners_t, corners_v)
+
+    # clk_word rises latency UI after the last bit of each word is sampled
+    received = sent.copy()
+    received[list(flips)] ^= 1
+    rises = first + (np.arange(-3, 30) * 8 + 7 + latency) * UI
+    clock = np.where(((time[:, None] - rises[None, :]) % (8 * UI) < 4 * UI).any(axis=1)
+                     & (time >= rises[0]), VDD, 0.0)
+    raw = {"time": time, "v(clk_word)": clock, "i(vdd)": np.full(time.size, -AMPS),
+           "v(rxp)": np.full(time.size, 0.5005), "v(rxn)": np.full(time.size, 0.4995),
+           "v(xslice.xph0.sump)": 0.5 + summer / 2, "v(xslice.xph0.sumn)": 0.5 - summer / 2,
+           "v(xslice.xph1.sump)": 0.5 + summer / 2, "v(xslice.xph1.sumn)": 0.5 - summer / 2}
+
+    # each output changes 4 UI before the edge that takes it
+    for slot, name in enumerate(measure.UI_MAP):
+        word_firsts = np.rint((rises - first) / UI - latency - 7).astype(int) + slip
+        index = np.clip(word_firsts + slot, 0, sent.size - 1)
+        value = np.where((word_firsts + slot >= 0) & (word_firsts + slot < sent.size), received[index], 0)
+        held = np.interp(time, rises - 4 * UI, np.arange(rises.size), left=-1)
+        level = np.where(held >= 0, value[np.clip(np.floor(held).astype(int), 0, rises.size - 1)], 0)
+        raw[f"v({name.replace('[', '_').rstrip(']')})"] = VDD * level.astype(float)
+    return raw, sent, plan
+
+
+def test_analyse_counts_every_word_at_the_expected_latency():
+    raw, sent, plan = synthetic_lane(flips=(40, 41, 150))
+    figures = lane.analyse(raw, sent, plan, VDD, SAMPLE_TIME)
+    assert figures["errors"] == 3
+    assert figures["word_slip_ui"] == 0
+    assert figures["word_latency_ui"] == pytest.approx(lane.WORD_LATENCY_UI + 0.1, abs=0.01)
+    # every whole word whose bits were sent and taken before the run stops
+    last_rise = (plan.stop - plan.start - SAMPLE_TIME) / UI - lane.WORD_LATENCY_UI - 0.1 - 7
+    assert figures["bits"] == 8 * (int(last_rise // 8) + 1)
+    assert figures["bits"] >= 180
+
+
+def test_analyse_eye_at_the_sampling_instant_energy_and_pad_mean():
+    raw, sent, plan = synthetic_lane()
+    figures = lane.analyse(raw, sent, plan, VDD, SAMPLE_TIME)
+    assert figures["eye_height_mv"] == pytest.approx(2 * (MAIN - POST) * 1e3, abs=0.05)
+    assert figures["eye_centre_ui"] == pytest.approx(0.5, abs=0.01)
+    assert figures["sample_offset_ui"] == pytest.approx(0.0, abs=0.01)
+    assert figures["energy_pj_per_bit"] == pytest.approx(VDD * AMPS * UI * 1e12, rel=1e-6)
+    assert figures["pad_mean_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_analyse_takes_the_height_at_the_sample_not_the_best():
+    raw, sent, plan = synthetic_lane()
+    # a dip of 10 mV towards zero for 8 ps about every sampling instant
+    time = raw["time"]
+    since = (time - plan.start - SAMPLE_TIME + 4e-12) % UI
+    dip = np.where(since < 8e-12, 0.010, 0.0)
+    for phase in "01":
+        difference = raw[f"v(xslice.xph{phase}.sump)"] - raw[f"v(xslice.xph{phase}.sumn)"]
+        shrunk = difference - np.sign(difference) * dip
+        raw[f"v(xslice.xph{phase}.sump)"], raw[f"v(xslice.xph{phase}.sumn)"] = 0.5 + shrunk / 2, 0.5 - shrunk / 2
+    figures = lane.analyse(raw, sent, plan, VDD, SAMPLE_TIME)
+    assert figures["eye_height_mv"] == pytest.approx(2 * (MAIN - POST - 0.010) * 1e3, abs=0.05)
+    assert figures["eye_height_best_mv"] == pytest.approx(2 * (MAIN - POST) * 1e3, abs=0.05)
+    assert abs(figures["eye_peak_phase_ui"] - 0.5) > 0.05
+
+
+def test_analyse_reads_a_slipped_word_as_errors():
+    raw, sent, plan = synthetic_lane(slip=1)
+    figures = lane.analyse(raw, sent, plan, VDD, SAMPLE_TIME)
+    assert figures["word_slip_ui"] == 1
+    assert figures["errors"] > figures["bits"] // 4
+    raw, sent, plan = synthetic_lane(slip=-2)
+    assert lane.analyse(raw, sent, plan, VDD, SAMPLE_TIME)["word_slip_ui"] == -2
+
+
+def test_analyse_refuses_a_garbled_run():
+    raw, sent, plan = synthetic_lane()
+    with pytest.raises(KeyError):
+        lane.analyse({name: value for name, value in raw.items() if name != "v(clk_word)"}, sent, plan, VDD,
+                     SAMPLE_TIME)
+    flat = dict(raw, **{"v(clk_word)": np.zeros(raw["time"].size)})
+    with pytest.raises(ValueError, match="clk_word"):
+        lane.analyse(flat, sent, plan, VDD, SAMPLE_TIME)
+    with pytest.raises(ValueError, match="supply"):
+        lane.analyse(dict(raw, **{"i(vdd)": -raw["i(vdd)"]}), sent, plan, VDD, SAMPLE_TIME)

@@ -310,8 +310,8 @@ def test_simulated_stream_is_the_sum_of_pulses(synthetic):
 def test_simulated_lane_eye_is_centred_on_the_sample(synthetic, found):
     plan = lane.Plan(ui_count=160)
     sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
-    aggressors = [(measure.prbs7(plan.ui_count + 4, state), UI * (1 + ppm), phase * UI)
-                  for (_, state, ppm), phase in zip(lane.AGGRESSORS, found.aggressor_phases)]
+    aggressors = [(bits, UI * (1 + ppm), phase * UI)
+                  for (*_, ppm), bits, phase in zip(lane.AGGRESSORS, lane.aggressor_bits(plan), found.aggressor_phases)]
     time, summer0, summer1 = link.simulate(synthetic, found, sent, plan.start, aggressors, plan.stop, found.sample)
     assert time[-1] == pytest.approx(plan.stop, abs=1e-12)
     first = plan.start + found.sample - UI / 2 + 12 * UI
@@ -366,3 +366,36 @@ def test_flat_curve_is_refused_by_the_model():
     model = receiver(**garbled("flat curve"))
     with pytest.raises(rx.MeasurementError):
         link.pulse(model, link.Codes(vga=10, ctle=5))
+
+
+def test_kickback_dips_each_phase_at_its_own_instants():
+    model = receiver(kick_depth=0.1, kick_onset=-10e-12, kick_peak=-5e-12, kick_tau=10e-12)
+    start, sample = UI, 30e-12
+    time = np.arange(0, 2e-9, 0.25e-12)
+    first = start + sample
+    for phase in (0, 1):
+        shape = link.kick_shape(model, time, first, phase)
+        instant = first + phase * UI + 4 * UI
+        assert np.interp(instant - 10e-12, time, shape) == pytest.approx(0.0, abs=1e-9)
+        assert np.interp(instant - 7.5e-12, time, shape) == pytest.approx(0.5, abs=1e-3)
+        assert np.interp(instant - 5e-12, time, shape) == pytest.approx(1.0, abs=1e-3)
+        assert np.interp(instant + 5e-12, time, shape) == pytest.approx(math.exp(-1), abs=1e-3)
+        # the other phase's instant, one UI away, sees only the tail
+        assert np.interp(instant + UI - 5e-12, time, shape) < 1e-3
+    assert not link.kick_shape(receiver(), time, first, 0).any()
+
+
+def test_kickback_scales_both_summers_at_the_sampling_instant(synthetic, found):
+    plan = lane.Plan(ui_count=60)
+    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    kicked = replace(synthetic, kick_depth=0.1, kick_onset=-10e-12, kick_peak=-5e-12, kick_tau=10e-12)
+    _, plain0, plain1 = link.simulate(synthetic, found, sent, plan.start, [], plan.stop, found.sample)
+    time, dip0, dip1 = link.simulate(kicked, found, sent, plan.start, [], plan.stop, found.sample)
+    for k in range(10, 26):
+        # the grid point nearest the deepest dip, which need not fall on the grid
+        index = int(np.argmin(np.abs(time - (plan.start + k * UI + found.sample - 5e-12))))
+        assert time[index] < plan.stop
+        plain, dipped = (plain0, dip0) if k % 2 == 0 else (plain1, dip1)
+        assert dipped[index] / plain[index] == pytest.approx(0.9, abs=2e-3)
+        other, alone = (dip1, plain1) if k % 2 == 0 else (dip0, plain0)
+        assert other[index] / alone[index] == pytest.approx(1.0, abs=1e-4)

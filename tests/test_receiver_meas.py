@@ -26,6 +26,10 @@ FIGURES = {
     "trim_lsb_mv":         2.0813,
     "trim_range_pos_mv":   141.162,
     "trim_range_neg_mv":   -143.311,
+    "kick_depth":          0.0906,
+    "kick_onset_ps":       14.70,
+    "kick_peak_ps":        17.63,
+    "kick_end_ps":         27.25,
 }
 
 
@@ -158,6 +162,22 @@ def test_wrong_tap_sign_is_caught():
         receiver.tap_figures(dict(FIGURES, tap_code32_sign0_mv=65.6124))
     with pytest.raises(MeasurementError, match="32"):
         receiver.tap_figures(dict(FIGURES, tap_code32_sign0_mv=-2 * 65.6124))
+
+
+def test_kickback_timed_from_the_sampling_instant():
+    depth, onset, peak, tau = receiver.kick_figures(FIGURES)
+    assert depth == pytest.approx(0.0906)
+    assert onset == pytest.approx((14.70 - 18.9185) * 1e-12)
+    assert peak == pytest.approx((17.63 - 18.9185) * 1e-12)
+    assert tau == pytest.approx((27.25 - 17.63) * 1e-12)
+    with pytest.raises(MeasurementError, match="out of order"):
+        receiver.kick_figures(dict(FIGURES, kick_onset_ps=17.63, kick_peak_ps=14.70))
+    with pytest.raises(MeasurementError, match="out of order"):
+        receiver.kick_figures(dict(FIGURES, kick_end_ps=16.0))
+    with pytest.raises(MeasurementError, match="outside"):
+        receiver.kick_figures(dict(FIGURES, kick_depth=-0.09))
+    with pytest.raises(MeasurementError, match="missing"):
+        receiver.kick_figures({name: value for name, value in FIGURES.items() if name != "kick_peak_ps"})
 
 
 def test_tap_delay_and_time_constant():

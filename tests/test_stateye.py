@@ -5,6 +5,8 @@ import math
 import sys
 from pathlib import Path
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -131,7 +133,9 @@ def test_estimate_states_what_it_assumed(estimate):
     assert assumed["noise_rms_v"] == pytest.approx(math.hypot(assumed["circuit_noise_rms_v"], synthetic.slicer_noise))
     assert abs(result.phase) < 0.15
     phases, rates = result.bathtub
-    assert result.log10_ber == pytest.approx(rates.min())
+    # the rate at the sampling instant, which the lowest need not be
+    assert result.log10_ber == pytest.approx(rates[np.argmin(np.abs(phases))])
+    assert result.log10_ber >= rates.min()
     assert result.log10_ber < stateye.TARGET
 
 
@@ -166,3 +170,14 @@ def test_longer_host_trace_loses_more():
     nominal = reach.loss_db(reach.with_host_trace(0.2535))
     assert short < nominal < long
     assert 16.0 <= nominal <= 16.5
+
+
+def test_kickback_raises_the_rate_at_the_sampling_instant(estimate):
+    synthetic, found, plain = estimate
+    kicked = replace(synthetic, kick_depth=0.3, kick_onset=-10e-12, kick_peak=-2e-12, kick_tau=10e-12)
+    dipped = stateye.estimate(kicked, found)
+    phases, rates = dipped.bathtub
+    far = np.abs(phases) > 0.3
+    assert dipped.log10_ber > plain.log10_ber + 1
+    # only the jitter average reaches out to these
+    assert rates[far] == pytest.approx(plain.bathtub[1][far], abs=0.1)

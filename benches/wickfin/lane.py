@@ -9,12 +9,18 @@ from . import measure, spice, stimulus
 
 UI = stimulus.UI
 SENT_STATE = 0x7F
-AGGRESSORS = (("agg1", 0x35, +100e-6), ("agg2", 0x4A, -100e-6))
+# Each aggressor runs its own generator, seed and frequency offset, so neither is a copy or a sum of the
+# victim's PRBS7 or of the other.
+AGGRESSORS = (("agg1", 9, 0x0A5, +100e-6), ("agg2", 11, 0x59B, -100e-6))    # label, PRBS order, state, ppm
 CHANNEL = "$ROOT/spice/channel.sp"
 # Keep the lane's step at 2 ps or less. With 4 ps at ff, or 5 ps at tt, the clock buffers and slicers
 # stop converging on a clock edge, because the default chgtol leaves their femtofarad nodes outside
 # the step control.
 MAX_STEP = 2e-12
+# A word reaches its clk_word edge 6.50, 6.64 and 6.87 UI after its last bit is sampled at ff, tt and
+# ss, so a word taken a UI earlier or later than 6.7 UI is a slip of the demultiplexer.
+WORD_LATENCY_UI = 6.7
+SAMPLE_PHASE = 0.5          # sampling instant within an eye window, UI
 OUTPUTS = [f"data{phase}_{bit}" for phase in (0, 1) for bit in (3, 2, 1, 0)] + \
           [f"err{phase}_{bit}" for phase in (0, 1) for bit in (3, 2, 1, 0)]
 
@@ -77,6 +83,11 @@ class Plan:
         return self.start + self.ui_count * UI + self.settle
 
 
+def aggressor_bits(plan):
+    """Bits of each aggressor, a few more than the victim's, since one of them runs faster."""
+    return [measure.prbs(plan.ui_count + 4, order, state) for _, order, state, _ in AGGRESSORS]
+
+
 def aggressor_edges(plan):
     """First edge of each aggressor: its phase after the victim's first edge, so every PWL time is positive."""
     return [plan.start + phase * UI for phase in plan.aggressor_phases]
@@ -110,8 +121,7 @@ def fixture(codes, plan, channel, pulse_bits=None):
         sent = measure.prbs7(plan.ui_count, SENT_STATE)
         parts += ["* victim driver, legs at the common mode for the first UI",
                   stimulus.driver("tx", "txp", "txn", sent, UI, plan.start, plan.stop), "", "* aggressors"]
-        for (label, state, ppm), edge in zip(AGGRESSORS, aggressor_edges(plan)):
-            bits = measure.prbs7(plan.ui_count + 4, state)
+        for (label, *_, ppm), bits, edge in zip(AGGRESSORS, aggressor_bits(plan), aggressor_edges(plan)):
             parts.append(stimulus.driver(label, f"{label}p", f"{label}n", bits, UI * (1 + ppm), edge, plan.stop))
         parts += ["", "* clocks", stimulus.clock("ck0", "ck0", plan.clock_delay),
                   stimulus.clock("ck180", "ck180", plan.clock_delay + UI)]
@@ -247,25 +257,56 @@ def summer_eye(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
     return height, centre, width, uis
 
 
+def word_starts(edges, first_sample):
+    """Index of the first bit of the word that each clk_word edge takes, from the expected latency."""
+    return np.rint((np.asarray(edges) - first_sample) / UI - WORD_LATENCY_UI - 7).astype(int)
+
+
+def compare_words(time, outputs, clock, vdd, sent, first_sample):
+    """(errors, bits, latency, slip): every whole word of sent bits compared at the offset the latency sets.
+
+    latency is the delay from the sampling instant of a word's last bit to the clk_word edge that takes
+    it, UI. slip is the offset, relative to the expected one, at which the bits match best.
+    """
+    edges = measure.rising_edges(time, clock, vdd / 2)
+    starts = word_starts(edges, first_sample)
+    taken = np.flatnonzero((starts >= 0) & (starts + 8 <= len(sent)))
+    if taken.size == 0:
+        raise ValueError("no clk_word edge takes a whole word of the bits sent")
+    if np.any(np.diff(starts[taken]) != 8):
+        raise ValueError("clk_word edges are not 8 UI apart")
+    first = int(starts[taken[0]])
+    received = measure.sample_words(time, outputs, clock, vdd, skip=int(taken[0]))[:8 * taken.size]
+    expected = np.asarray(sent[first:first + received.size])
+    errors = int(np.count_nonzero(received != expected))
+    latency = float((edges[taken[0]] - first_sample) / UI - first - 7)
+
+    # The best match within a word either side shows a slip. The first and last words are left out, so
+    # that every shift reads bits that were sent.
+    inner = received[8:-8]
+    if inner.size < measure.PRBS7_PERIOD:
+        raise ValueError(f"{received.size} bits compared, too few to tell a slip")
+    shifts = range(-7, 8)
+    counts = [np.count_nonzero(inner != sent[first + 8 + shift:first + 8 + shift + inner.size]) for shift in shifts]
+    slip = shifts[int(np.argmin(counts))] if min(counts) < counts[7] else 0
+    return errors, int(received.size), latency, slip
+
+
 def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
     """Bits, errors and the eye of one lane run.
 
-    sample_time is the delay from a bit's launch at the driver to the instant the slicer samples it.
+    sample_time is the delay from a bit's launch at the driver to the instant the slicer samples it, so
+    the eye's height is taken at phase 0.5 of its UI window, with the tallest height beside it.
     """
     time = raw["time"].real
     outputs = {name: raw[f"v({name.replace('[', '_').rstrip(']')})"].real for name in measure.UI_MAP}
     first_sample = plan.start + sample_time
-    pipeline = 2.5e-9
-    clock = raw["v(clk_word)"].real
-    edges = measure.rising_edges(time, clock, vdd / 2)
-    skip = int(np.count_nonzero(edges < first_sample + skip_ui * UI + pipeline))
-    received = measure.sample_words(time, outputs, clock, vdd, skip=skip)
-    errors, bits, offset = measure.align_errors(received, sent)
+    errors, bits, latency, slip = compare_words(time, outputs, raw["v(clk_word)"].real, vdd, sent, first_sample)
 
-    # eye over the UIs that were compared
+    # eye over the UIs after the first skip_ui
     phase0 = raw["v(xslice.xph0.sump)"].real - raw["v(xslice.xph0.sumn)"].real
     phase1 = raw["v(xslice.xph1.sump)"].real - raw["v(xslice.xph1.sumn)"].real
-    height, centre, width, chosen = summer_eye(time, phase0, phase1, sent, plan, sample_time, skip_ui)
+    heights, centre, width, chosen = eye_scan(time, phase0, phase1, sent, plan, sample_time, skip_ui)
 
     # energy and pad mean over the same span
     t_start = plan.start + sample_time - UI / 2 + chosen[0] * UI
@@ -274,7 +315,19 @@ def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
     # a whole PRBS7 period, so that the pattern's own imbalance is one bit in 127
     periods = max(1, chosen.size // measure.PRBS7_PERIOD) * measure.PRBS7_PERIOD
     pad = measure.mean_in_window(time, raw["v(rxp)"].real - raw["v(rxn)"].real, t_start, t_start + periods * UI)
-    return {"errors": errors, "bits": bits, "offset": offset,
-            "eye_height_mv": height * 1e3, "eye_width_ui": width, "eye_centre_ui": centre,
-            "sample_offset_ui": measure.sampling_offset_ui(0.5, centre),
+    return {"errors": errors, "bits": bits, "word_latency_ui": latency, "word_slip_ui": slip,
+            "eye_height_mv": measure.height_at(*heights, SAMPLE_PHASE) * 1e3,
+            "eye_height_best_mv": float(np.max(heights[1])) * 1e3,
+            "eye_peak_phase_ui": measure.peak_phase(*heights),
+            "eye_width_ui": width, "eye_centre_ui": centre,
+            "sample_offset_ui": measure.sampling_offset_ui(SAMPLE_PHASE, centre),
             "energy_pj_per_bit": energy * 1e12, "pad_mean_mv": pad * 1e3, "eye_uis": chosen.size}
+
+
+def eye_scan(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
+    """((phases, heights), centre, width, uis) of both phases' summers, the sampling instant at phase 0.5."""
+    waveform, start, uis = eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui)
+    time = np.asarray(time, dtype=float)
+    bits = np.asarray(sent)[uis]
+    _, centre, width = measure.eye(time, waveform, UI, start, bits)
+    return measure.eye_heights(time, waveform, UI, start, bits), centre, width, uis

@@ -94,19 +94,32 @@ def _trapezoid(times, values):
 # Pattern
 # ------------------------------------------------------------------------------
 
-def prbs7(count, state=0x7F):
-    """PRBS7 (x^7 + x^6 + 1): x[n] = x[n-7] xor x[n-6], with x[n-1] in bit 0 of the state."""
+# ITU-T O.150 generators x^order + x^tap + 1
+PRBS_TAPS = {7: 6, 9: 5, 11: 9, 15: 14, 23: 18}
+
+
+def prbs(count, order, state):
+    """PRBS of the given order: x[n] = x[n-order] xor x[n-tap], with x[n-1] in bit 0 of the state."""
     count = _count("count", count, least=1)
+    if order not in PRBS_TAPS:
+        raise ValueError(f"no PRBS generator of order {order!r}; orders are {sorted(PRBS_TAPS)}")
     state = _count("state", state, least=1)
-    if state > 0x7F:
-        raise ValueError(f"state must fit in 7 bits, not {state:#x}")
+    mask = (1 << order) - 1
+    if state > mask:
+        raise ValueError(f"state must fit in {order} bits, not {state:#x}")
+    tap = PRBS_TAPS[order]
 
     bits = np.empty(count, dtype=np.uint8)
     for index in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | bit) & mask
         bits[index] = bit
     return bits
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1)."""
+    return prbs(count, 7, state)
 
 
 # ------------------------------------------------------------------------------
@@ -162,8 +175,8 @@ def align_errors(received, sent, min_bits=PRBS7_PERIOD):
 # Eye
 # ------------------------------------------------------------------------------
 
-def eye(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
-    """Inner eye: (eye_height in the unit of vdiff, eye_centre in UI, eye_width in UI)."""
+def eye_heights(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
+    """(phases, heights): the inner eye's height at steps phases in the UI, phase 0 at t_first."""
     time = _time(time)
     vdiff = _vector("vdiff", vdiff, time.size)
     ui = _positive("ui", ui)
@@ -173,16 +186,18 @@ def eye(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
     if bits.all() or not bits.any():
         raise ValueError("bits must hold both ones and zeros")
 
-    # Height at every phase
     phases = np.arange(steps) / steps
     starts = t_first + np.arange(bits.size) * ui
     if starts[0] < time[0] or starts[-1] + phases[-1] * ui > time[-1]:
         raise ValueError("the bits run outside the waveform")
     samples = np.interp(starts[:, None] + phases[None, :] * ui, time, vdiff)
-    ones = samples[bits == 1].min(axis=0)
-    zeros = samples[bits == 0].max(axis=0)
-    height = ones - zeros
+    return phases, samples[bits == 1].min(axis=0) - samples[bits == 0].max(axis=0)
 
+
+def eye(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
+    """Inner eye: (eye_height in the unit of vdiff, eye_centre in UI, eye_width in UI)."""
+    phases, height = eye_heights(time, vdiff, ui, t_first, bits, steps)
+    steps = phases.size
     best = int(np.argmax(height))
     if height[best] <= 0:
         return float(height[best]), float(phases[best]), 0.0
@@ -204,6 +219,22 @@ def eye(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
     if right < steps - 1:
         closing += height[right] / (height[right] - height[right + 1]) / steps
     return float(height[best]), float((opening + closing) / 2), float(closing - opening)
+
+
+def height_at(phases, heights, phase):
+    """Inner eye height at phase (UI, within the scanned UI), interpolated between scanned phases."""
+    phases = _vector("phases", phases)
+    heights = _vector("heights", heights, phases.size)
+    phase = _number("phase", phase)
+    if not phases[0] <= phase <= phases[-1]:
+        raise ValueError(f"phase {phase:g} UI lies outside the scan, {phases[0]:g} to {phases[-1]:g} UI")
+    return float(np.interp(phase, phases, heights))
+
+
+def peak_phase(phases, heights):
+    """Phase of the tallest inner eye, UI."""
+    heights = _vector("heights", heights)
+    return float(_vector("phases", phases, heights.size)[int(np.argmax(heights))])
 
 
 def sampling_offset_ui(sample_phase_ui, eye_centre_ui):

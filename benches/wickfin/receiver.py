@@ -39,6 +39,10 @@ RANGES = {
     "trim_lsb_mv":         (0.2,     20.0),      # magnitude
     "trim_range_pos_mv":   (10.0,    700.0),     # magnitude, threshold at code +63
     "trim_range_neg_mv":   (10.0,    700.0),     # magnitude, threshold at code -64
+    "kick_depth":          (0.0,     0.4),       # fraction of the summer output
+    "kick_onset_ps":       (0.0,     60.0),      # from the source clock edge
+    "kick_peak_ps":        (0.0,     80.0),
+    "kick_end_ps":         (0.0,     120.0),
 }
 SIGNED = {"tap_lsb_mv", "trim_lsb_mv", "trim_range_pos_mv", "trim_range_neg_mv"}
 STATED = {
@@ -108,6 +112,18 @@ def dfe_loop_ps(figures):
     latch and wire (clk_to_q_ps less clk_to_sample_ps, from one clock edge) and the summer's tap settling."""
     _, tap_delay, tap_tau = timing_figures(figures)
     return (tap_delay + tap_tau * math.log(10)) * 1e12
+
+
+def kick_figures(figures):
+    """(kick_depth, kick_onset, kick_peak, kick_tau): the slicers' kickback on the summer output, its times
+    in seconds from the sampling instant. The summer deck times the dip from the source clock edge, as the
+    clock-to-sample deck times the sampling instant, and gives its end where 37 % of the dip is left."""
+    depth = figure(figures, "kick_depth")
+    onset, peak, end = (figure(figures, f"kick_{name}_ps") for name in ("onset", "peak", "end"))
+    if not onset < peak < end:
+        raise MeasurementError(f"kickback times out of order: onset {onset:g}, peak {peak:g}, end {end:g} ps")
+    clk_to_sample = figure(figures, "clk_to_sample_ps")
+    return depth, (onset - clk_to_sample) * 1e-12, (peak - clk_to_sample) * 1e-12, (end - peak) * 1e-12
 
 
 TRIM_NAMES = ("trim_zero", "trim_lsb", "trim_range_pos", "trim_range_neg")
@@ -293,6 +309,7 @@ def build_receiver(corner, folder, figures, params, grid=GRID):
     tap_lsb, tap_sign_factor = tap_figures(figures)
     clk_to_sample, tap_delay, tap_tau = timing_figures(figures)
     slicer_zero, slicer_lsb, slicer_range = trim_figures(figures)
+    kick_depth, kick_onset, kick_peak, kick_tau = kick_figures(figures)
     slicer_noise, tx_rj, clk_rj = stated_figures(params)
 
     # v(sum)/v(c2) does not depend on the CTLE code, so the last run's serves
@@ -304,7 +321,8 @@ def build_receiver(corner, folder, figures, params, grid=GRID):
         curve_frontend=curve_frontend, curve_ctle1=curve_ctle1, curve_ctle2=curve_ctle2, curve_summer=curve_summer,
         tap_lsb=tap_lsb, tap_sign_factor=tap_sign_factor, tap_delay=tap_delay, tap_tau=tap_tau,
         slicer_zero=slicer_zero, slicer_lsb=slicer_lsb, slicer_range=slicer_range,
-        clk_to_sample=clk_to_sample, slicer_noise=slicer_noise, tx_rj=tx_rj, clk_rj=clk_rj)
+        clk_to_sample=clk_to_sample, slicer_noise=slicer_noise, tx_rj=tx_rj, clk_rj=clk_rj,
+        kick_depth=kick_depth, kick_onset=kick_onset, kick_peak=kick_peak, kick_tau=kick_tau)
 
 
 def run_model_decks(corner, folder, changes=None):
@@ -345,7 +363,7 @@ def measure_receiver(corner, folder, changes=None, figures=None):
     figures are the blocks figures of the same run: the summer, slicer and clock-to-sample decks'.
     """
     figures = figures or {}
-    for check in (tap_figures, timing_figures, trim_figures):
+    for check in (tap_figures, timing_figures, trim_figures, kick_figures):
         check(figures)
     folder = run_model_decks(corner, folder, changes)
     return build_receiver(corner, folder, figures, spice.corner_params(corner, changes))
