@@ -42,7 +42,7 @@ class Case:
     pattern:    str = "prbs7"
     prbs31:     bool = False
     offsets:    tuple = (0.0, 0.0, 0.0, 0.0)     # V, d0 d1 e0 e1
-    host:       float | None = None              # m of host trace, None for the nominal channel
+    host:       float | str | None = None        # m of host trace, a channel of the reach file, or None
     amplitude:  float = link.AMPLITUDE           # V, open-circuit differential drive of a one
     seed:       int = 1
     expect:     tuple = (READY,)                 # READY, or the states whose time-out may end the case
@@ -60,6 +60,9 @@ CASES = {
     "offset_beyond_trim": Case(offsets=(0.0, 0.0, 0.0, +0.180), expect=(OFFSET_CAL,), failed=0b1000),
     "beyond_reach":       Case(host=0.60, expect=(CTLE_SWEEP, ADAPT, CHECK)),
     "far_beyond_reach":   Case(host=1.00, expect=(CTLE_SWEEP, ADAPT, CHECK)),
+    "reach_inside":       Case(host="reach_inside", offsets=(-0.010, +0.015, -0.020, +0.006), seed=7,
+                               reference=True),
+    "reach_beyond":       Case(host="reach_beyond", seed=8, expect=(CTLE_SWEEP, ADAPT, CHECK)),
     "driver_stuck":       Case(pattern="zeros", expect=(CTLE_SWEEP,)),
     "stuck_at_zero":      Case(stuck_in=CHECK, expect=(CHECK,)),
     "prbs_mismatch":      Case(pattern="prbs31", prbs31=False, expect=(CHECK,)),
@@ -85,8 +88,23 @@ def results_folder():
     return folder
 
 
+def reach_channels():
+    path = os.environ.get("WICKFIN_REACH")
+    if not path or not Path(path).is_file():
+        raise RuntimeError(f"WICKFIN_REACH names no file: {path!r}")
+    return json.loads(Path(path).read_text())["cases"]
+
+
+def host_of(case):
+    """m of host trace, or None for the nominal channel."""
+    if isinstance(case.host, str):
+        return float(reach_channels()[case.host]["host_m"])
+    return case.host
+
+
 def sections_of(case):
-    return channel.SECTIONS if case.host is None else reach.with_host_trace(case.host)
+    host = host_of(case)
+    return channel.SECTIONS if host is None else reach.with_host_trace(host)
 
 
 # ------------------------------------------------------------------------------
@@ -189,9 +207,12 @@ async def train(dut, name, case, before=None, during=None):
 def outcome(name, rx, case, slice_, codes, registers):
     status = registers["status"]
     entered = slice_.trace.entered
-    settle = None
+    settle = ready = None
     if ADAPT in entered and CHECK in entered:
         settle = (entered[CHECK] - entered[ADAPT]) * link.UI * 1e6
+    if READY in entered:
+        ready = (entered[READY] - slice_.begin) * link.UI * 1e6
+    sections = sections_of(case)
     return {
         "case": name, "corner": rx.corner, "ui": slice_.model.ui, "training_ui": slice_.model.ui - slice_.begin,
         "state": STATES[status & 7], "ready_seen": slice_.trace.ready,
@@ -203,7 +224,8 @@ def outcome(name, rx, case, slice_, codes, registers):
         "registers": registers, "target_codes": registers["ctrl"] >> 8 & 0x7F,
         "errors": registers["errors"], "bits": registers["bits"],
         "entered_ui": {STATES[state]: ui for state, ui in entered.items()},
-        "settle_us": settle,
+        "settle_us": settle, "ready_us": ready,
+        "host_m": host_of(case), "loss_db": reach.loss_db(sections),
         "trace": slice_.trace.rows,
     }
 
@@ -328,6 +350,16 @@ async def beyond_reach(dut):
 @cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
 async def far_beyond_reach(dut):
     await run_case(dut, "far_beyond_reach")
+
+
+@cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
+async def reach_inside(dut):
+    await run_case(dut, "reach_inside")
+
+
+@cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
+async def reach_beyond(dut):
+    await run_case(dut, "reach_beyond")
 
 
 @cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")

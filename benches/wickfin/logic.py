@@ -5,9 +5,12 @@ import json
 import pickle
 import re
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from . import spice
 
@@ -20,9 +23,17 @@ TRAIN  = "train_at_corner"
 RESET  = "reset_unknowns"
 PACKAGE = "wickfin_pkg"
 
+# Reach search for the cases at its edge
+REACH_LENGTHS = np.round(np.arange(0.10, 0.801, 0.10), 3)     # m of host trace
+REACH_MARGIN  = 1.0                                          # dB of Nyquist loss either side of the edge
+REACH_CASES   = {"reach_inside": -REACH_MARGIN, "reach_beyond": +REACH_MARGIN}
+
 for path in (str(TB), str(ROOT), str(ROOT / "benches")):
     if path not in sys.path:
         sys.path.insert(0, path)
+
+from model import reach  # noqa: E402
+from model.receiver import Receiver  # noqa: E402
 
 
 class LogicError(RuntimeError):
@@ -66,6 +77,41 @@ def save_receiver(receiver, folder):
     return path
 
 
+def load_receiver(path):
+    """A receiver pickled by save_receiver."""
+    try:
+        with open(path, "rb") as handle:
+            receiver = pickle.load(handle)
+    except (OSError, pickle.UnpicklingError, EOFError, AttributeError, ImportError, IndexError, ValueError) as error:
+        raise LogicError(f"no receiver could be read from {path}: {error}") from error
+    if not isinstance(receiver, Receiver):
+        raise LogicError(f"{path} holds a {type(receiver).__name__}, not a model.receiver.Receiver")
+    return receiver
+
+
+def reach_edge(receiver, folder, lengths=REACH_LENGTHS):
+    """The model's reach and the channels either side of it, written to folder/reach.json for the cases."""
+    try:
+        edge = reach.edge(lambda length: reach.point(receiver, length), lengths)
+        channels = {}
+        for name, margin in REACH_CASES.items():
+            host = reach.host_for_loss(edge.reach_db + margin)
+            channels[name] = {"host_m": host, "loss_db": reach.loss_db(reach.with_host_trace(host))}
+    except reach.ReachError as error:
+        raise LogicError(f"reach at {receiver.corner}: {error}") from error
+    found = edge.covered.found
+    result = {"corner": receiver.corner, "reach_db": edge.reach_db, "reach_host_m": edge.covered.length,
+              "beyond_db": edge.beyond.loss_db, "beyond_host_m": edge.beyond.length,
+              "codes": {"vga": found.vga, "ctle": found.ctle, "tap": found.tap, "tap_sign": found.tap_sign},
+              "log10_ber": edge.covered.estimate.log10_ber, "cases": channels,
+              "points": [{"host_m": item.length, "loss_db": item.loss_db, "covered": item.covered}
+                         for item in edge.points]}
+    path = Path(folder) / "reach.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))
+    return result, path
+
+
 def test_results(path):
     """(passed, failed) test names from a cocotb results file."""
     try:
@@ -79,12 +125,14 @@ def test_results(path):
     return passed, failed
 
 
-def run_tests(build_dir, folder, receiver_path, names):
+def run_tests(build_dir, folder, receiver_path, names, reach_path=None):
     """Run the named tests in one Icarus process in folder; returns (passed, failed, results by case)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     pattern = r"\.(" + "|".join(re.escape(name) for name in names) + r")$"
     environment = {"WICKFIN_RECEIVER": str(Path(receiver_path).resolve()), "WICKFIN_RESULTS": str(folder)}
+    if reach_path is not None:
+        environment["WICKFIN_REACH"] = str(Path(reach_path).resolve())
     try:
         results = runner().test(test_module=MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
                                 build_dir=build_dir, test_dir=folder,
@@ -104,11 +152,16 @@ def run_tests(build_dir, folder, receiver_path, names):
     return passed, failed, outcomes
 
 
-def run_groups(build_dir, folder, receiver_path, groups):
-    """Each group of tests in its own Icarus process, side by side."""
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        jobs = [pool.submit(run_tests, build_dir, Path(folder) / f"group{index}", receiver_path, names)
-                for index, names in enumerate(groups)]
+def run_groups(build_dir, folder, receiver_path, groups, reach_path=None, workers=None):
+    """Each group of tests in its own Icarus process, workers of them side by side (all by default)."""
+    def timed(index, names):
+        begin = time.monotonic()
+        result = run_tests(build_dir, Path(folder) / f"group{index}", receiver_path, names, reach_path)
+        print(f"logic group{index}: {len(names)} cases in {time.monotonic() - begin:.1f} s", file=sys.stderr)
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers or len(groups)) as pool:
+        jobs = [pool.submit(timed, index, names) for index, names in enumerate(groups) if names]
         passed, failed, outcomes = [], [], {}
         for job in jobs:
             group_passed, group_failed, group_outcomes = job.result()
