@@ -109,16 +109,18 @@ def main():
             if name not in outcomes:
                 print(f"logic case {name}: failed before writing its outcome", file=sys.stderr)
 
-        # reach cases in full
+        # reach cases in full, with the model's estimate at the logic's codes
         for name in logic.REACH_CASES:
             outcome = outcomes.get(name)
             if outcome is None:
                 continue
+            figures[f"{name}_ber_log10"] = logic.estimate_at(receiver, outcome)
             codes = " ".join(f"{code} {outcome['codes'][code]}" for code in REACH_CODES)
             ready = "never" if outcome["ready_us"] is None else f"{outcome['ready_us']:.3f} us"
             print(f"logic {name}: {outcome['loss_db']:.2f} dB, host {outcome['host_m']:.4f} m, "
                   f"{outcome['state']} (time-out {outcome['timeout']} in {outcome['timeout_state']}), "
-                  f"{codes}, READY {ready}", file=sys.stderr)
+                  f"{codes}, READY {ready}, estimated log10 BER {figures[f'{name}_ber_log10']:.2f} at these "
+                  f"codes", file=sys.stderr)
     except (spice.SimulationError, MeasurementError, logic.LogicError, ValueError) as error:
         errors.append(str(error))
     spice.print_figures(figures)

@@ -161,3 +161,24 @@ def test_reach_cases_take_their_host_from_the_file(monkeypatch, tmp_path):
     assert sections[0].name == "host trace" and sections[0].length == 0.4539
     assert test_wickfin.host_of(test_wickfin.CASES["reach_inside"]) == 0.4148
     assert np.isclose(reach.loss_db(sections), 26.54, atol=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Estimate at the logic's codes
+# ------------------------------------------------------------------------------
+def outcome_at(host, **codes):
+    found = {"vga": 20, "ctle": 10, "tap": 5, "tap_sign": 1, "trim_d0": 0, "trim_d1": 0, "trim_e0": 36,
+             "trim_e1": 36} | codes
+    return {"codes": found, "host_m": host}
+
+
+def test_estimate_at_the_codes_of_an_outcome():
+    from test_model import receiver
+    synthetic = receiver()
+    nominal = logic.estimate_at(synthetic, outcome_at(None))
+    assert nominal == pytest.approx(logic.estimate_at(synthetic, outcome_at(channel.SECTIONS[0].length)), abs=1e-6)
+    assert logic.estimate_at(synthetic, outcome_at(0.60)) > nominal + 2
+    garbled = outcome_at(None)
+    del garbled["codes"]["tap_sign"]
+    with pytest.raises(KeyError):
+        logic.estimate_at(synthetic, garbled)

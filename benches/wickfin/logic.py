@@ -32,7 +32,7 @@ for path in (str(TB), str(ROOT), str(ROOT / "benches")):
     if path not in sys.path:
         sys.path.insert(0, path)
 
-from model import reach  # noqa: E402
+from model import channel, link, reach, stateye  # noqa: E402
 from model.receiver import Receiver  # noqa: E402
 
 
@@ -110,6 +110,15 @@ def reach_edge(receiver, folder, lengths=REACH_LENGTHS):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1))
     return result, path
+
+
+def estimate_at(receiver, outcome):
+    """Estimated log10 BER of the model at the codes and on the channel of a case outcome."""
+    codes = codes_of(outcome)
+    host = outcome.get("host_m")
+    sections = channel.SECTIONS if host is None else reach.with_host_trace(host)
+    found = link.place(receiver, link.Codes(codes["vga"], codes["ctle"], codes["tap"], codes["tap_sign"]), sections)
+    return stateye.estimate(receiver, found, sections).log10_ber
 
 
 def test_results(path):
