@@ -24,8 +24,9 @@ vbench   vdd         0  {vdd}
 * ------------------------------------------------------------------------------
 * The source edge at 50% is at 27.5 ps, 187.5 ps and 347.5 ps. Only the later
 * edges are measured, because the first one starts from the operating point
-* and its sampling instant falls 2 ps later at ss.
-vclk     clk_src  0  pulse(0 {vdd} 20p 15p 15p 65p 160p)
+* and its sampling instant falls 2 ps later at ss. The edges take 15 ps from
+* 20 to 80 %, as the lane's clocks do, because the buffer's delay follows them.
+vclk     clk_src  0  pulse(0 {vdd} 15p 25p 25p 55p 160p)
 rclk     clk_src  clk_in  50
 xbuffer  clk_in ck ckb vdd_buffer 0  clk_buf
 cck      ck   0  '10f*wscale'

@@ -84,8 +84,9 @@ xsummer  inp inn outp outn fbp fbn tap5 tap4 tap3 tap2 tap1 tap0 tap_sign vbn vd
 * Slicers, latches and their clock buffer
 * ------------------------------------------------------------------------------
 * Rising clock edges come about 45 ps before each fbp edge, as in the DFE
-* loop, so the kickback of each decision is over before the tap moves.
-vclk       clk_src   0      pulse(0 {vdd} 65p 15p 15p 65p 160p)
+* loop, so the kickback of each decision is over before the tap moves. The
+* edges take 15 ps from 20 to 80 %, as the lane's clocks do.
+vclk       clk_src   0      pulse(0 {vdd} 60p 25p 25p 55p 160p)
 rclk       clk_src   clk_in 50
 xbuffer    clk_in ck ckb vdd 0 clk_buf
 cck        ck        0      '10f*wscale'

@@ -451,3 +451,42 @@ def test_sampling_offset_stays_below_half():
 def test_sampling_offset_refuses(sample, centre):
     with pytest.raises(ValueError):
         measure.sampling_offset_ui(sample, centre)
+
+
+# ------------------------------------------------------------------------------
+# Height against phase
+# ------------------------------------------------------------------------------
+
+def twin_humps(tilt):
+    """A broad top at 75 mV about 0.48 UI with a 3 mV dip at 0.46 UI, so two humps either side of it;
+    tilt (V a UI) makes the early hump taller when negative and the late one when positive."""
+    phases = np.arange(256) / 256
+    heights = 0.075 * (1 - ((phases - 0.46) / 0.3) ** 2) + tilt * (phases - 0.46)
+    return phases, heights - 0.003 * np.exp(-((phases - 0.46) / 0.02) ** 2)
+
+
+def test_peak_phase_is_the_middle_of_the_top_whichever_hump_is_taller():
+    phases, early = twin_humps(-0.02)
+    late = twin_humps(+0.02)[1]
+    assert phases[np.argmax(early)] < 0.46 < phases[np.argmax(late)]
+    middle = measure.peak_phase(phases, early)
+    # the tallest phase jumps by more than 0.05 UI, the middle of the top by less than 0.03 UI
+    assert phases[np.argmax(late)] - phases[np.argmax(early)] > 0.05
+    assert measure.peak_phase(phases, late) == pytest.approx(middle, abs=0.03)
+    assert 0.44 < middle < 0.52
+    # one hump alone: its own phase
+    single = np.exp(-((phases - 0.31) / 0.08) ** 2)
+    assert measure.peak_phase(phases, single) == pytest.approx(0.31, abs=1 / 256)
+
+
+def test_height_at_reads_between_phases_and_refuses_outside():
+    phases = np.arange(256) / 256
+    heights = 0.1 - 0.2 * np.abs(phases - 0.5)
+    assert measure.height_at(phases, heights, 0.5) == pytest.approx(0.1)
+    assert measure.height_at(phases, heights, 0.25) == pytest.approx(0.05)
+    with pytest.raises(ValueError, match="outside"):
+        measure.height_at(phases, heights, 1.2)
+    with pytest.raises(ValueError, match="closed"):
+        measure.peak_phase(phases, heights - 1)
+    with pytest.raises(ValueError):
+        measure.peak_phase(phases, heights[:10])
