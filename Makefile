@@ -64,14 +64,20 @@ AMI_KIT := build/ami
 ami: $(AMI_KIT)/wickfin_rx_x86_64.so
 	cp ami/wickfin_rx.ami ami/wickfin_rx.ibs $(AMI_KIT)/
 
-$(AMI_KIT)/wickfin_rx_x86_64.so: ami/wickfin_rx.cpp ami/wickfin_rx_tables.h
+$(AMI_KIT)/wickfin_rx_x86_64.so: ami/wickfin_rx.cpp ami/wickfin_rx_tables.h ami/wickfin_rx.ami
 	@mkdir -p $(AMI_KIT)
 	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -o $@ ami/wickfin_rx.cpp
 
-# Tables of the AMI model from the blocks and the logic's codes at tt (minutes: the
-# blocks are measured and the logic trained)
+# Tables and parameter file of the AMI model from the blocks and the logic's codes at
+# tt (minutes: the blocks are measured and the logic trained). AMI_RECEIVER names a
+# pickled receiver and AMI_CODES the codes (vga=18,ctle=11,tap=3,tap_sign=0) to skip
+# those steps.
+AMI_RECEIVER ?=
+AMI_CODES ?=
+
 ami-tables: setup netlists channel
-	$(PYTHON) ami/gen_tables.py --corner tt --dir $(RUNDIR)/ami-tables
+	$(PYTHON) ami/gen_tables.py --corner tt --dir $(RUNDIR)/ami-tables \
+	    $(if $(AMI_RECEIVER),--receiver $(AMI_RECEIVER)) $(if $(AMI_CODES),--codes $(AMI_CODES))
 
 # Model eye over the transistor eye and the bathtub, from a lane run (LANE names
 # another run's folder)

@@ -76,10 +76,10 @@ def main():
     args = parser.parse_args()
     try:
         codes = gen_tables.parse_codes(args.codes) if args.codes else default_codes(gen_tables.OUTPUT)
-        chosen = link.Codes(codes["vga"], codes["ctle"], codes["tap"], codes["tap_sign"])
+        held = link.Codes(codes["vga"], codes["ctle"], 0, codes["tap_sign"])
         base = reference(args, codes)
-        wave_time, wave = ami_view.pulse(chosen, library=args.library, ibs=args.ibs)
-        init_time, init = ami_view.init_pulse(chosen, library=args.library, ibs=args.ibs)
+        wave_time, wave = ami_view.pulse(held, library=args.library, ibs=args.ibs)
+        init_time, init = ami_view.init_pulse(held, library=args.library, ibs=args.ibs)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

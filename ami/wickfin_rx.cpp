@@ -34,6 +34,9 @@ constexpr int    DIRECT_LIMIT = 64;       // samples per call below which filter
 constexpr int    VGA_CODES    = 32;
 constexpr int    CTLE_CODES   = 16;
 constexpr int    TAP_CODES    = 64;
+constexpr double CTLE_TIE     = 0.01;     // scores this close to the best count as equal
+constexpr double SWING_LOW    = 0.05;     // V peak-to-peak differential
+constexpr double SWING_HIGH   = 2.0;
 const char       ROOT_NAME[]  = "wickfin_rx";
 
 struct Failure : std::runtime_error {
@@ -261,7 +264,7 @@ struct Block {
     const char *name;
     Filter filter;
     Shape shape;
-    double gain;            // large-signal gain that Init applies
+    double gain;            // chord gain at the operating level, applied by Init
 };
 
 // -----------------------------------------------------------------------------
@@ -272,6 +275,12 @@ struct Codes {
     int ctle = tables::default_ctle;
     int tap = tables::default_tap;
     int tap_sign = tables::default_tap_sign;
+};
+
+struct Settings {
+    Codes codes;
+    bool adapt = true;
+    double tx_swing = tables::default_tx_swing;
 };
 
 struct Token {
@@ -323,8 +332,36 @@ int integer_of(const std::string &name, const Token &token, int low, int high)
     return value;
 }
 
-// (root (name value) ...) with the four codes as the only names; any other shape fails
-Codes parse_parameters(const char *text, std::string &root)
+bool boolean_of(const std::string &name, const Token &token)
+{
+    if (token.kind == Token::Word && (token.text == "True" || token.text == "true"))
+        return true;
+    if (token.kind == Token::Word && (token.text == "False" || token.text == "false"))
+        return false;
+    throw Failure(name + " must be True or False, not '" + token.text + "'");
+}
+
+double float_of(const std::string &name, const Token &token, double low, double high)
+{
+    const std::string &text = token.text;
+    size_t used = 0;
+    double value = std::numeric_limits<double>::quiet_NaN();
+    if (token.kind == Token::Word && !text.empty() && text.size() <= 32) {
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception &) {
+            used = 0;
+        }
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw Failure(name + " must be a number, not '" + text + "'");
+    if (value < low || value > high)
+        throw Failure(name + " " + text + format(" is outside %g", low) + format(" to %g", high));
+    return value;
+}
+
+// (root (name value) ...) with the codes, adapt and tx_swing as the only names; any other shape fails
+Settings parse_parameters(const char *text, std::string &root)
 {
     if (text == nullptr)
         throw Failure("no parameter string");
@@ -343,7 +380,8 @@ Codes parse_parameters(const char *text, std::string &root)
         throw Failure("the parameter string lacks its root name");
     root = name.text;
 
-    Codes codes;
+    Settings settings;
+    Codes &codes = settings.codes;
     std::vector<std::string> seen;
     while (true) {
         const Token &token = next("')'");
@@ -371,12 +409,16 @@ Codes parse_parameters(const char *text, std::string &root)
             codes.tap = integer_of(key.text, value, 0, TAP_CODES - 1);
         else if (key.text == "tap_sign")
             codes.tap_sign = integer_of(key.text, value, 0, 1);
+        else if (key.text == "adapt")
+            settings.adapt = boolean_of(key.text, value);
+        else if (key.text == "tx_swing")
+            settings.tx_swing = float_of(key.text, value, SWING_LOW, SWING_HIGH);
         else
             throw Failure("unknown parameter " + key.text);
     }
     if (at != tokens.size())
         throw Failure("text follows the closing ')' of the parameter string");
-    return codes;
+    return settings;
 }
 
 // -----------------------------------------------------------------------------
@@ -419,6 +461,21 @@ private:
 // -----------------------------------------------------------------------------
 // Model
 // -----------------------------------------------------------------------------
+enum Stage { FRONTEND, CTLE1, CTLE2, SUMMER, STAGES };
+
+const char *const STAGE_NAMES[STAGES] = {"frontend", "ctle1", "ctle2", "summer"};
+
+// One code setting on the operating copy of the impulse: its gains and its one-tap eye
+struct Trial {
+    Codes codes;
+    double gains[STAGES] = {1, 1, 1, 1};
+    double sample = 0;      // s into the record, the main cursor's instant
+    double main = 0;        // V
+    double post = 0;        // V, first post-cursor before the tap
+    double height = 0;      // V, 2 (main - sum of the other cursors' magnitudes), the tap applied
+    double score = -std::numeric_limits<double>::infinity();
+};
+
 struct Model {
     bool ready = false;
     std::string root = ROOT_NAME;
@@ -427,11 +484,20 @@ struct Model {
 
     double step = 0;
     double ui = 0;
+    Settings settings;
     Codes codes;
     std::vector<Block> blocks;
     double latency = 0;         // s from input to output, LOOKAHEAD per block
     double phase = 0;           // s after a UI boundary at which the data is sampled
     double tap_step = 0;        // V at the summer per unit tap level
+    double scale = 0;           // operating copy over the given impulse
+    Trial chosen;
+
+    // Init state
+    std::vector<double> operating;
+    std::map<std::pair<int, int>, std::unique_ptr<Filter>> filters;
+    std::map<int, std::pair<std::vector<double>, double>> fronts;
+    std::map<std::pair<int, int>, Trial> trials;
 
     // GetWave state
     long long sample = 0;       // index of the next input sample
@@ -441,24 +507,42 @@ struct Model {
 
     double instant(long long index) const { return phase + double(index) * ui; }
 
-    void build(double sample_interval, double bit_time, const Codes &chosen)
+    // Blocks by stage and code
+    static const double (*transfer_of(int stage, int code))[2]
     {
-        step = sample_interval;
-        ui = bit_time;
-        codes = chosen;
-        size_t ahead = 0;
-        auto add = [&](const char *name, const double (*transfer)[2], const tables::Curve &curve) {
-            blocks.push_back({name, Filter(block_taps(transfer, step, ahead)), Shape{curve}, 1.0});
-            latency += double(ahead) * step;
-        };
-        add("frontend", tables::frontend[codes.vga], tables::curve_frontend[codes.vga]);
-        add("ctle1", tables::ctle1[codes.ctle], tables::curve_ctle1);
-        add("ctle2", tables::ctle2[codes.ctle], tables::curve_ctle2);
-        add("summer", tables::summer, tables::curve_summer);
+        switch (stage) {
+        case FRONTEND: return tables::frontend[code];
+        case CTLE1:    return tables::ctle1[code];
+        case CTLE2:    return tables::ctle2[code];
+        default:       return tables::summer;
+        }
+    }
 
-        double polarity = codes.tap_sign ? tables::tap_sign_factor : -tables::tap_sign_factor;
-        tap_step = polarity * codes.tap * tables::tap_lsb;
-        taps.assign(2, Tap(tables::tap_tau));
+    static Shape shape_of(int stage, int code)
+    {
+        switch (stage) {
+        case FRONTEND: return Shape{tables::curve_frontend[code]};
+        case CTLE1:    return Shape{tables::curve_ctle1};
+        case CTLE2:    return Shape{tables::curve_ctle2};
+        default:       return Shape{tables::curve_summer};
+        }
+    }
+
+    static int code_of(int stage, const Codes &given)
+    {
+        return stage == FRONTEND ? given.vga : stage == SUMMER ? 0 : given.ctle;
+    }
+
+    Filter &filter(int stage, int code)
+    {
+        auto key = std::make_pair(stage, code);
+        auto found = filters.find(key);
+        if (found == filters.end()) {
+            size_t ahead = 0;
+            auto made = std::make_unique<Filter>(block_taps(transfer_of(stage, code), step, ahead));
+            found = filters.emplace(key, std::move(made)).first;
+        }
+        return *found->second;
     }
 
     // pulse of one UI from an impulse response in 1/s
@@ -476,55 +560,57 @@ struct Model {
         return pulse;
     }
 
-    // Each block's gain is the chord of its curve from the level of a steady -1 stream to the peak of an
-    // isolated one in it, both from the impulse that reaches the curve. That is the level the block sees
-    // in the lane: ahead of the CTLE the stream's level is well above the pulse peak and sets the compression.
-    void equalise(double *victim, long row_size)
+    // The chord of the block's curve from the level of a steady -1 stream to the peak of an isolated one
+    // in it, both from the filtered impulse. Ahead of the CTLE the stream's level is well above the pulse
+    // peak, and it sets the compression there.
+    double chord(const Shape &shape, const std::vector<double> &filtered) const
     {
-        std::vector<double> signal(victim, victim + row_size);
-        for (auto &block : blocks) {
-            signal = block.filter.apply(signal);
-            std::vector<double> pulse = pulse_of(signal);
-            auto peak = std::max_element(pulse.begin(), pulse.end(),
-                                         [](double a, double b) { return std::fabs(a) < std::fabs(b); });
-            double rise = 2 * *peak;
-            double steady = 0;
-            for (double value : signal)
-                steady -= value * step;
-            block.gain = std::fabs(rise) > 1e-15 ? (block.shape(steady + rise) - block.shape(steady)) / rise : 1.0;
-            for (auto &value : signal)
-                value *= block.gain;
-        }
-        std::copy(signal.begin(), signal.end(), victim);
+        std::vector<double> pulse = pulse_of(filtered);
+        auto peak = std::max_element(pulse.begin(), pulse.end(),
+                                     [](double a, double b) { return std::fabs(a) < std::fabs(b); });
+        double rise = 2 * *peak;
+        double steady = 0;
+        for (double value : filtered)
+            steady -= value * step;
+        return std::fabs(rise) > 1e-15 ? (shape(steady + rise) - shape(steady)) / rise : 1.0;
     }
 
-    void follow(double *column, long row_size)
+    // one block on the operating copy: filtered, then its chord gain applied
+    double through(int stage, int code, std::vector<double> &signal)
     {
-        std::vector<double> signal(column, column + row_size);
-        for (auto &block : blocks) {
-            signal = block.filter.apply(signal);
-            for (auto &value : signal)
-                value *= block.gain;
+        signal = filter(stage, code).apply(signal);
+        double gain = chord(shape_of(stage, code), signal);
+        for (auto &value : signal)
+            value *= gain;
+        return gain;
+    }
+
+    // Init works on a copy of the impulse scaled so that a long run of ones reaches tx_swing / 2 at the
+    // pads (the step response's peak). Every gain is taken on that copy, so the returned impulse is
+    // linear in the given one.
+    void set_operating(const double *victim, long row_size)
+    {
+        double sum = 0, peak = 0;
+        for (long n = 0; n < row_size; ++n) {
+            sum += victim[n] * step;
+            peak = std::max(peak, std::fabs(sum));
         }
-        std::copy(signal.begin(), signal.end(), column);
+        if (!(peak > 0) || !std::isfinite(peak))
+            throw Failure(format("the impulse's step response must rise from zero, its peak is %g", peak));
+        scale = settings.tx_swing / 2 / peak;
+        operating.assign(victim, victim + row_size);
+        for (auto &value : operating)
+            value *= scale;
     }
 
     // The clock samples where the main cursor less the sum of |cursors| other than the main cursor and
     // the first post-cursor (the DFE's) is largest, over one UI about the middle of the span where the
-    // pulse is above 90 % of its peak; a flat top is sampled in its middle.
-    void place_clock(const std::vector<double> &impulse)
+    // pulse is above 90 % of its peak; a flat top is sampled in its middle. Returns s into the record.
+    double sample_time(const std::vector<double> &pulse) const
     {
-        std::vector<double> pulse = pulse_of(impulse);
         long count = long(pulse.size());
         double end = double(count - 1) * step;
-        auto at = [&](double time) {
-            if (time < 0 || time > end)
-                return 0.0;
-            double position = time / step;
-            long i = std::min(long(position), count - 2);
-            double w = position - double(i);
-            return pulse[size_t(i)] + w * (pulse[size_t(i + 1)] - pulse[size_t(i)]);
-        };
+        auto at = [&](double time) { return read(pulse, time); };
         double peak = *std::max_element(pulse.begin(), pulse.end());
         if (!(peak > 0))
             throw Failure("the equalised pulse never rises above zero");
@@ -554,8 +640,177 @@ struct Model {
             --low;
         while (high + 1 < long(metric.size()) && metric[size_t(high + 1)] >= top - tolerance)
             ++high;
-        double time = double(first) * step + 0.5 * double(low + high) * step;
-        phase = std::fmod(time, ui);
+        return double(first) * step + 0.5 * double(low + high) * step;
+    }
+
+    // pulse at a time, linear between samples, 0 outside the record
+    double read(const std::vector<double> &pulse, double time) const
+    {
+        long count = long(pulse.size());
+        if (time < 0 || time > double(count - 1) * step)
+            return 0.0;
+        double position = time / step;
+        long i = std::min(long(position), count - 2);
+        double w = position - double(i);
+        return pulse[size_t(i)] + w * (pulse[size_t(i + 1)] - pulse[size_t(i)]);
+    }
+
+    // Fraction of the tap that decision d[k - lag] puts on sample k. Each phase's tap follows the other
+    // phase's decisions and moves tap_delay after them, so only odd lags carry it.
+    double settling(long lag) const
+    {
+        auto risen = [&](double time) { return time > 0 ? -std::expm1(-time / tables::tap_tau) : 0.0; };
+        if (lag <= 0 || lag % 2 == 0)
+            return 0.0;
+        return risen(double(lag) * ui - tables::tap_delay) - risen(double(lag - 2) * ui - tables::tap_delay);
+    }
+
+    static double step_of(int tap, int tap_sign)
+    {
+        double polarity = tap_sign ? tables::tap_sign_factor : -tables::tap_sign_factor;
+        return polarity * tap * tables::tap_lsb;
+    }
+
+    // tap code and sign that cancel a first post-cursor, as the LMS loop leaves them
+    static void cancel(double post, Codes &given)
+    {
+        given.tap = int(std::clamp<long>(std::lround(std::fabs(post) / tables::tap_lsb), 0, TAP_CODES - 1));
+        int wanted = post >= 0 ? -1 : 1;
+        given.tap_sign = tables::tap_sign_factor == wanted ? 1 : 0;
+    }
+
+    void measure(Trial &trial, const std::vector<double> &equalised, bool follow_tap) const
+    {
+        std::vector<double> pulse = pulse_of(equalised);
+        trial.sample = sample_time(pulse);
+        trial.main = read(pulse, trial.sample);
+        trial.post = read(pulse, trial.sample + ui);
+        if (follow_tap)
+            cancel(trial.post, trial.codes);
+        double tap = step_of(trial.codes.tap, trial.codes.tap_sign);
+        long lags = long(std::ceil(double(pulse.size()) * step / ui)) + 1;
+        double spread = 0;
+        for (long lag = -lags; lag <= lags; ++lag)
+            if (lag != 0)
+                spread += std::fabs(read(pulse, trial.sample + double(lag) * ui) + tap * settling(lag));
+        trial.height = 2 * (trial.main - spread);
+        trial.score = trial.main > 0 ? trial.height / trial.main : -std::numeric_limits<double>::infinity();
+    }
+
+    // Code search
+    Trial evaluate(const Codes &given, bool follow_tap)
+    {
+        auto front = fronts.find(given.vga);
+        if (front == fronts.end()) {
+            std::vector<double> signal = operating;
+            double gain = through(FRONTEND, given.vga, signal);
+            front = fronts.emplace(given.vga, std::make_pair(std::move(signal), gain)).first;
+        }
+        Trial trial;
+        trial.codes = given;
+        trial.gains[FRONTEND] = front->second.second;
+        std::vector<double> signal = front->second.first;
+        for (int stage = CTLE1; stage < STAGES; ++stage)
+            trial.gains[stage] = through(stage, code_of(stage, given), signal);
+        measure(trial, signal, follow_tap);
+        return trial;
+    }
+
+    // gain and CTLE codes with the tap that the LMS loop would leave, each pair run once
+    const Trial &adapted(int vga, int ctle)
+    {
+        auto key = std::make_pair(vga, ctle);
+        auto known = trials.find(key);
+        if (known == trials.end())
+            known = trials.emplace(key, evaluate(Codes{vga, ctle, 0, 0}, true)).first;
+        return known->second;
+    }
+
+    // gain code whose main cursor is nearest the logic's target; the main cursor rises with the code
+    const Trial &gain_for_target(int ctle)
+    {
+        auto trial = [&](int vga) -> const Trial & { return adapted(vga, ctle); };
+        int low = 1, high = VGA_CODES - 1;
+        while (low < high) {
+            int middle = (low + high) / 2;
+            if (trial(middle).main < tables::main_target)
+                low = middle + 1;
+            else
+                high = middle;
+        }
+        int best = low;
+        if (low - 1 >= 1 && std::fabs(trial(low - 1).main - tables::main_target) <=
+                                std::fabs(trial(low).main - tables::main_target))
+            best = low - 1;
+        return trial(best);
+    }
+
+    // every CTLE code at its own gain code; the highest code within CTLE_TIE of the best score
+    Trial search()
+    {
+        std::vector<Trial> found;
+        for (int ctle = 0; ctle < CTLE_CODES; ++ctle)
+            found.push_back(gain_for_target(ctle));
+        double top = -std::numeric_limits<double>::infinity();
+        for (const auto &trial : found)
+            top = std::max(top, trial.score);
+        if (!std::isfinite(top))
+            throw Failure("no CTLE code opens a main cursor");
+        double floor = top - CTLE_TIE * std::fabs(top);
+        for (int ctle = CTLE_CODES - 1; ctle >= 0; --ctle)
+            if (found[size_t(ctle)].score >= floor)
+                return found[size_t(ctle)];
+        return found.back();
+    }
+
+    void build(double sample_interval, double bit_time, const Settings &given, const double *victim, long row_size)
+    {
+        step = sample_interval;
+        ui = bit_time;
+        settings = given;
+        set_operating(victim, row_size);
+        chosen = settings.adapt ? search() : evaluate(settings.codes, false);
+        codes = chosen.codes;
+
+        for (int stage = FRONTEND; stage < STAGES; ++stage) {
+            size_t ahead = 0;
+            int code = code_of(stage, codes);
+            blocks.push_back({STAGE_NAMES[stage], Filter(block_taps(transfer_of(stage, code), step, ahead)),
+                              shape_of(stage, code), chosen.gains[stage]});
+            latency += double(ahead) * step;
+        }
+        phase = std::fmod(chosen.sample, ui);
+        tap_step = step_of(codes.tap, codes.tap_sign);
+        taps.assign(2, Tap(tables::tap_tau));
+
+        // the search's filters and records are not needed by GetWave
+        filters.clear();
+        fronts.clear();
+        trials.clear();
+        operating.clear();
+        operating.shrink_to_fit();
+    }
+
+    void follow(double *column, long row_size)
+    {
+        std::vector<double> signal(column, column + row_size);
+        for (auto &block : blocks) {
+            signal = block.filter.apply(signal);
+            for (auto &value : signal)
+                value *= block.gain;
+        }
+        std::copy(signal.begin(), signal.end(), column);
+    }
+
+    // The DFE's settled tap goes into the victim's impulse as one UI of level centred one UI after the
+    // main cursor, scaled back from the operating copy, so the returned pulse's first post-cursor is h1
+    // less the tap. Its other cursors are left as they are.
+    void add_tap(double *victim, long row_size) const
+    {
+        long width = std::max<long>(1, std::lround(ui / step));
+        long at = std::lround((chosen.sample + ui) / step - 0.5 * double(width - 1));
+        if (at >= 0 && at < row_size)
+            victim[at] += tap_step * settling(1) / scale / step;
     }
 
     long get_wave(double *wave, long count, double *clock_times)
@@ -596,13 +851,23 @@ struct Model {
         return clocks;
     }
 
+    std::string outputs() const
+    {
+        return "(" + root + format(" (latency %.9g)", latency) + " (chosen_vga_code " + std::to_string(codes.vga) +
+               ") (chosen_ctle_code " + std::to_string(codes.ctle) + ") (chosen_tap_code " +
+               std::to_string(codes.tap) + ") (chosen_tap_sign " + std::to_string(codes.tap_sign) + "))";
+    }
+
     std::string describe() const
     {
-        std::string text = std::string(ROOT_NAME) + " at " + tables::corner + ": vga " + std::to_string(codes.vga) +
-                           ", ctle " + std::to_string(codes.ctle) + ", tap " + std::to_string(codes.tap) +
-                           ", tap_sign " + std::to_string(codes.tap_sign) + "; large-signal gains";
+        std::string text = std::string(ROOT_NAME) + " at " + tables::corner + (settings.adapt ? ", adapted" : ", given") +
+                           ": vga " + std::to_string(codes.vga) + ", ctle " + std::to_string(codes.ctle) + ", tap " +
+                           std::to_string(codes.tap) + ", tap_sign " + std::to_string(codes.tap_sign) +
+                           format("; chord gains at tx_swing %.4g V", settings.tx_swing);
         for (const auto &block : blocks)
             text += std::string(" ") + block.name + format(" %.4f", block.gain);
+        text += format("; main cursor %.4g V", chosen.main) + format(", h1 %.4g V", chosen.post) +
+                format(" before the tap at tx_swing, score %.4f", chosen.score);
         text += format("; sampled %.4f UI after the bit boundary", phase / ui);
         text += format("; latency %.4g s", latency);
         text += format("; no noise added, slicer noise %.3g V rms is left to the simulator", tables::slicer_noise);
@@ -627,20 +892,19 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     if (AMI_memory_handle)
         *AMI_memory_handle = model;
     try {
-        Codes codes = parse_parameters(AMI_parameters_in, model->root);
+        Settings settings = parse_parameters(AMI_parameters_in, model->root);
         if (impulse_matrix == nullptr || row_size < 2 || aggressors < 0)
             throw Failure("the impulse matrix is missing or has fewer than two rows");
         if (!(sample_interval > 0) || !std::isfinite(sample_interval) || !(bit_time >= 2 * sample_interval) ||
             !std::isfinite(bit_time))
             throw Failure(format("bit_time must hold two samples or more, sample_interval %g s", sample_interval));
 
-        model->build(sample_interval, bit_time, codes);
-        model->equalise(impulse_matrix, row_size);
-        for (long column = 1; column <= aggressors; ++column)
+        model->build(sample_interval, bit_time, settings, impulse_matrix, row_size);
+        for (long column = 0; column <= aggressors; ++column)
             model->follow(impulse_matrix + column * row_size, row_size);
-        model->place_clock(std::vector<double>(impulse_matrix, impulse_matrix + row_size));
+        model->add_tap(impulse_matrix, row_size);
 
-        model->parameters_out = "(" + model->root + format(" (latency %.9g)", model->latency) + ")";
+        model->parameters_out = model->outputs();
         model->message = model->describe();
         model->ready = true;
     } catch (const std::exception &error) {

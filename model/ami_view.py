@@ -3,8 +3,12 @@
 # ------------------------------------------------------------------------------
 import math
 import re
+import shutil
+import subprocess
 import sys
+import time as clock
 from ctypes import c_double
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +24,10 @@ from wickfin import lane, stimulus  # noqa: E402
 KIT          = ROOT / "build" / "ami"
 LIBRARY      = KIT / "wickfin_rx_x86_64.so"
 IBS          = KIT / "wickfin_rx.ibs"
+SOURCES      = ROOT / "ami"
 ROOT_NAME    = "wickfin_rx"
+TX_SWING     = stimulus.SWING   # V peak-to-peak differential into 100 ohm
+COMPILE_TIME = 300          # s allowed to g++
 UI           = link.UI
 BAND         = 50e9         # Hz, top of the blocks' measured grid, above which the model passes nothing
 IMPULSE_SPAN = 20e-9        # s of pad impulse response given to AMI_Init
@@ -29,6 +36,82 @@ CALL_BITS    = 32           # UIs of waveform per AMI_GetWave call
 
 class AmiError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Kit from a receiver
+# ------------------------------------------------------------------------------
+@dataclass
+class Kit:
+    folder:   Path
+    header:   Path
+    library:  Path
+    ami:      Path
+    ibs:      Path
+    seconds:  float         # g++ run time
+
+
+def code_values(codes):
+    """Codes as the dict gen_tables takes, from a dict or an object with vga, ctle, tap and tap_sign."""
+    names = ("vga", "ctle", "tap", "tap_sign")
+    if isinstance(codes, dict):
+        return {name: codes[name] for name in names}
+    return {name: getattr(codes, name) for name in names}
+
+
+def tables_module():
+    if str(SOURCES) not in sys.path:
+        sys.path.insert(0, str(SOURCES))
+    import gen_tables
+    return gen_tables
+
+
+def compile_library(source, header, library):
+    """The model library built against header; seconds taken. A failed build raises AmiError with g++'s
+    first lines."""
+    compiler = shutil.which("g++")
+    if compiler is None:
+        raise AmiError("g++ is missing")
+    command = [compiler, "-std=c++17", "-O2", "-fPIC", "-shared", f'-DWICKFIN_TABLES="{Path(header).resolve()}"',
+               "-o", str(library), str(source)]
+    started = clock.monotonic()
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_TIME)
+    except subprocess.TimeoutExpired as error:
+        raise AmiError(f"g++ took over {COMPILE_TIME} s on {header}") from error
+    if result.returncode != 0:
+        lines = [line for line in result.stderr.splitlines() if "error" in line][:3] or result.stderr.splitlines()[:3]
+        raise AmiError(f"the model library does not build from {header}: " + " | ".join(lines))
+    return clock.monotonic() - started
+
+
+def build_kit(receiver, codes, folder, source="the lane's own blocks"):
+    """Tables header from receiver, the library built from it, and the .ami and .ibs beside them in folder."""
+    gen_tables = tables_module()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / gen_tables.HEADER
+    header.write_text(gen_tables.header_text(receiver, code_values(codes), source))
+    library = folder / LIBRARY.name
+    seconds = compile_library(SOURCES / "wickfin_rx.cpp", header, library)
+    ami = folder / gen_tables.AMI_OUTPUT.name
+    ami.write_text(gen_tables.ami_text(receiver, code_values(codes)))
+    ibs = folder / IBS.name
+    shutil.copy(SOURCES / IBS.name, ibs)
+    return Kit(folder, header, library, ami, ibs, seconds)
+
+
+def tables_difference_pct(receiver, committed=None):
+    """Largest difference, %, of the committed tables from tables written now from receiver."""
+    gen_tables = tables_module()
+    committed = Path(committed or gen_tables.OUTPUT)
+    if not committed.is_file():
+        raise AmiError(f"{committed} is missing")
+    text = committed.read_text()
+    found = gen_tables.read_header(text)
+    codes = {name: found[f"default_{name}"] for name in ("vga", "ctle", "tap", "tap_sign")}
+    fresh = gen_tables.header_text(receiver, codes, "comparison")
+    return 100 * gen_tables.largest_difference(text, fresh)
 
 
 # ------------------------------------------------------------------------------
@@ -92,20 +175,38 @@ def reserved_parameters(library):
     return reserved
 
 
-def initialise(codes, pin, step, library=LIBRARY, sections=channel.SECTIONS):
-    """AMIModel initialised on the victim's pad impulse response; returns (model, latency in s).
+def init_parameters(codes, tx_swing=TX_SWING):
+    """AMI parameters for pyibisami: the given codes with adaptation off, or adaptation when codes is None."""
+    parameters = {"root_name": ROOT_NAME, "adapt": codes is None, "tx_swing": float(tx_swing)}
+    if codes is not None:
+        parameters |= {"vga_code": int(codes.vga), "ctle_code": int(codes.ctle), "tap_code": int(codes.tap),
+                       "tap_sign": int(codes.tap_sign)}
+    return parameters
 
-    AMI_Init's message begins with "error: " when it fails.
+
+def chosen_codes(text):
+    """The codes AMI_Init reports in its output parameters."""
+    found = {name: re.search(rf"\(chosen_{name}\s+(\d+)\)", text) for name in
+             ("vga_code", "ctle_code", "tap_code", "tap_sign")}
+    missing = [name for name, match in found.items() if match is None]
+    if missing:
+        raise AmiError(f"AMI_Init reported no chosen {', '.join(missing)} in {text!r}")
+    return link.Codes(*(int(match.group(1)) for match in found.values()))
+
+
+def initialise(codes, pin, step, library=LIBRARY, sections=channel.SECTIONS, impulse=None, tx_swing=TX_SWING):
+    """AMIModel initialised on the victim's pad impulse response, or on impulse when given.
+
+    codes None lets AMI_Init choose them. Returns (model, latency in s, codes in use). AMI_Init's
+    message begins with "error: " when it fails.
     """
     from pyibisami.ami.model import AMIModel, AMIModelInitializer
     library = Path(library)
     if not library.is_file():
         raise AmiError(f"{library} is missing; make ami builds it")
-    parameters = {"root_name": ROOT_NAME, "vga_code": int(codes.vga), "ctle_code": int(codes.ctle),
-                  "tap_code": int(codes.tap), "tap_sign": int(codes.tap_sign)}
-    initializer = AMIModelInitializer(parameters, info_params=reserved_parameters(library),
+    initializer = AMIModelInitializer(init_parameters(codes, tx_swing), info_params=reserved_parameters(library),
                                       sample_interval=c_double(step), bit_time=c_double(UI))
-    initializer.channel_response = victim_impulse(pin, step, sections)
+    initializer.channel_response = victim_impulse(pin, step, sections) if impulse is None else impulse
     model = AMIModel(str(library))
     model.initialize(initializer)
     message = (model.msg or b"").decode(errors="replace")
@@ -114,7 +215,7 @@ def initialise(codes, pin, step, library=LIBRARY, sections=channel.SECTIONS):
     found = re.search(r"\(latency\s+([^()\s]+)\)", model.ami_params_out)
     if found is None:
         raise AmiError(f"AMI_Init returned no latency in {model.ami_params_out!r}")
-    return model, float(found.group(1))
+    return model, float(found.group(1)), chosen_codes(model.ami_params_out)
 
 
 # ------------------------------------------------------------------------------
@@ -124,7 +225,7 @@ def run_lane(codes, victim_bits, start, aggressors, stop, step=link.STEP, librar
              sections=channel.SECTIONS):
     """Slicer input of the AMI model for the lane's drives, the same drives as link.simulate.
 
-    aggressors holds (bits, ui, first_edge) for agg1 and agg2 in that order. Returns (time, wave,
+    codes None lets AMI_Init choose them for the channel. aggressors holds (bits, ui, first_edge) for agg1 and agg2 in that order. Returns (time, wave,
     clock_times) on a grid of step from 0 to stop. The model's latency is taken out of wave and
     clock_times, and clock_times keep the IBIS meaning: each is half a UI ahead of its sampling instant.
     """
@@ -132,7 +233,7 @@ def run_lane(codes, victim_bits, start, aggressors, stop, step=link.STEP, librar
         raise ValueError(f"the channel has two aggressors, not {len(aggressors)}")
     per_ui = samples_per_ui(step)
     pin = pin_of(ibs)
-    model, latency = initialise(codes, pin, step, library, sections)
+    model, latency, _ = initialise(codes, pin, step, library, sections)
     lag = round(latency / step)
     if abs(latency / step - lag) > 1e-6:
         raise AmiError(f"the latency {latency:g} s is not a whole number of steps")
@@ -196,7 +297,7 @@ def pulse(codes, lead=link.PULSE_LEAD, start=UI, step=link.STEP, library=LIBRARY
 def init_pulse(codes, step=link.STEP, library=LIBRARY, ibs=IBS, sections=channel.SECTIONS):
     """AMI_Init's equalised pulse on the same footing as pulse(): twice the impulse over one UI, time from
     the launch with the latency taken out."""
-    model, latency = initialise(codes, pin_of(ibs), step, library, sections)
+    model, latency, _ = initialise(codes, pin_of(ibs), step, library, sections)
     impulse = np.asarray(model.initOut)
     response = 2 * np.convolve(impulse, np.ones(samples_per_ui(step)))[:impulse.size] * step
     return np.arange(impulse.size) * step - latency, response

@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT), str(ROOT / "ami")]
 import gen_tables  # noqa: E402
-from model import ami_view, link  # noqa: E402
+from model import ami_view, channel, link, reach  # noqa: E402
 from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError  # noqa: E402
 from wickfin import lane, measure  # noqa: E402
 
@@ -60,29 +60,16 @@ def flat_receiver(corner="tt"):
         summer=ones.copy(),
         curve_frontend={code: linear for code in VGA_CODES},
         curve_ctle1=linear, curve_ctle2=linear, curve_summer=clipped,
-        tap_lsb=TAP_LSB, tap_sign_factor=-1, tap_delay=TAP_DELAY, tap_tau=TAP_TAU, slicer_noise=1e-3)
+        tap_lsb=TAP_LSB, tap_sign_factor=-1, tap_delay=TAP_DELAY, tap_tau=TAP_TAU, slicer_noise=1e-3,
+        slicer_lsb=1e-3)
 
 
 DEFAULTS = {"vga": 31, "ctle": 15, "tap": 0, "tap_sign": 0}
 
 
-def compile_library(folder, header_text):
-    if shutil.which("g++") is None:
-        pytest.fail("g++ is missing")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "tables.h"
-    header.write_text(header_text)
-    library = folder / "wickfin_rx_x86_64.so"
-    subprocess.run(["g++", "-std=c++17", "-O2", "-fPIC", "-shared", f'-DWICKFIN_TABLES="{header}"',
-                    "-o", str(library), str(SOURCE)], check=True, capture_output=True, timeout=300)
-    shutil.copy(AMI_FILE, folder / AMI_FILE.name)
-    return library
-
-
 @pytest.fixture(scope="module")
 def flat_library(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ami_flat")
-    return compile_library(folder, gen_tables.header_text(flat_receiver(), DEFAULTS, "test tables"))
+    return ami_view.build_kit(flat_receiver(), DEFAULTS, tmp_path_factory.mktemp("ami_flat"), "test tables").library
 
 
 @pytest.fixture(scope="module")
@@ -134,8 +121,9 @@ class Raw:
             self.handle = None
 
 
-def parameters(vga=31, ctle=15, tap=0, tap_sign=0):
-    return f"(wickfin_rx (vga_code {vga})(ctle_code {ctle})(tap_code {tap})(tap_sign {tap_sign}))".encode()
+def parameters(vga=31, ctle=15, tap=0, tap_sign=0, adapt=False, tx_swing=0.8):
+    return (f"(wickfin_rx (adapt {adapt})(tx_swing {tx_swing})(vga_code {vga})(ctle_code {ctle})(tap_code {tap})"
+            f"(tap_sign {tap_sign}))").encode()
 
 
 def smooth_impulse(count=1024, peak=0.2):
@@ -172,18 +160,80 @@ def test_codes_pick_their_own_transfers(flat_library, vga, ctle, gain):
     assert result[0][LATENCY + 120] == pytest.approx(gain * impulse[120], rel=1e-9)
 
 
-def test_init_gain_is_the_chord_of_a_clipping_curve(flat_library):
-    # One UI of 1 V pulse over a tail that brings a steady stream's level to -0.25 V. The summer clips
-    # at +-1 V, so the chord from -0.25 V to +1.75 V is 1.25 V / 2 V, where the secant at the peak is 1.
+@pytest.mark.parametrize("tx_swing, gain", [(1.0, 1.0), (1.6, 0.75), (2.0, 0.625)])
+@pytest.mark.parametrize("size", [1.0, 0.01])
+def test_init_gain_is_the_chord_of_a_clipping_curve_at_the_swing(flat_library, tx_swing, gain, size):
+    # One UI of pulse, which peaks the step response, over a tail that brings a steady stream to a quarter
+    # of it. Init scales the step's peak to tx_swing / 2 = s, so the summer (clipped at +-1 V) sees a stream
+    # at -s / 4 and an isolated one rising 2 s from it: the chord is 1 to s = 0.5, 1.2 / 1.6 at 0.8 and
+    # 1.25 / 2 at 1, whatever the size of the given impulse.
     impulse = np.zeros(1024)
-    impulse[100:100 + PER_UI] = 1.0 / (PER_UI * STEP)
-    impulse[100 + PER_UI:300 + PER_UI] = -0.75 / (200 * STEP)
+    impulse[100:100 + PER_UI] = size / (PER_UI * STEP)
+    impulse[100 + PER_UI:300 + PER_UI] = -0.75 * size / (200 * STEP)
     model = Raw(flat_library)
-    status, result, _, message = model.init(parameters(), impulse)
+    status, result, _, message = model.init(parameters(tx_swing=tx_swing), impulse)
     model.close()
     assert status == 1, message
-    assert "summer 0.6250" in message
-    assert result[0][LATENCY + 100] == pytest.approx(0.625 * impulse[100], rel=1e-9)
+    assert f"summer {gain:.4f}" in message
+    assert result[0][LATENCY + 100] == pytest.approx(gain * impulse[100], rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [b"(wickfin_rx (adapt False)(tx_swing 0.8))", b"(wickfin_rx (tx_swing 0.8))"])
+def test_init_is_linear_in_the_impulse(flat_library, text):
+    # a pulse that drives the clipping summer hard at 1, far below it at 0.01, were the gains taken from it
+    impulse = smooth_impulse(peak=3.0)
+    results = []
+    for size in (1.0, 0.8, 0.1, 0.01):
+        model = Raw(flat_library)
+        status, result, out, message = model.init(text, size * impulse)
+        model.close()
+        assert status == 1, message
+        results.append((result[0] / size, out))
+    for result, out in results[1:]:
+        assert np.max(np.abs(result - results[0][0])) < 1e-6 * np.max(np.abs(results[0][0]))
+        assert out == results[0][1]
+
+
+def test_kit_init_is_linear_through_pyibisami(kit):
+    impulse = ami_view.victim_impulse(StubPin(), link.STEP)
+    areas, outputs = [], []
+    for size in (1.0, 0.8, 0.1, 0.01):
+        model, _, codes = ami_view.initialise(link.Codes(18, 11, 3, 0), StubPin(), link.STEP, kit,
+                                              impulse=size * impulse)
+        output = np.asarray(model.initOut) / size
+        outputs.append(output)
+        areas.append(np.sum(output) * link.STEP)
+    for output in outputs[1:]:
+        assert np.max(np.abs(output - outputs[0])) < 1e-6 * np.max(np.abs(outputs[0]))
+    assert areas == pytest.approx([areas[0]] * 4, rel=1e-6)
+
+
+@pytest.mark.parametrize("tx_swing, tap, cursors", [(0.26, 0, [0, 0.1, 0.03, 0, 0]), (0.26, 30, [0, 0.1, 0, 0, 0]),
+                                                     (0.26, 20, [0, 0.1, 0.01, 0, 0]),
+                                                     (0.52, 30, [0, 0.1, 0.015, 0, 0])])
+def test_tap_enters_the_init_impulse_one_ui_after_the_main_cursor(flat_library, tx_swing, tap, cursors):
+    # Pulse 100 mV then 30 mV, so the step peaks at 130 mV. At a swing of 0.26 V the operating copy is the
+    # impulse itself and a tap of 30 mV against the last decision cancels the 30 mV; at 0.52 V the copy is
+    # twice the impulse and the same tap takes 15 mV off the returned one.
+    start = 5
+    impulse = np.zeros(800)
+    impulse[start] = 0.1 / STEP
+    impulse[start + PER_UI] = 0.03 / STEP
+    model = Raw(flat_library)
+    status, result, _, message = model.init(parameters(tap=tap, tap_sign=1, tx_swing=tx_swing), impulse)
+    model.close()
+    assert status == 1, message
+    pulse = np.convolve(result[0], np.ones(PER_UI))[:result.shape[1]] * STEP
+    sampled = (LATENCY + start + 3.5) * STEP
+    found = np.interp(sampled + np.arange(-1, 4) * UI, np.arange(pulse.size) * STEP, pulse)
+    assert found == pytest.approx(cursors, abs=1e-12)
+
+
+def test_init_refuses_an_impulse_whose_step_never_rises(flat_library):
+    model = Raw(flat_library)
+    status, result, _, message = model.init(parameters(), np.zeros(800))
+    model.close()
+    assert status == 0 and message.startswith("error: ") and "step response" in message
 
 
 def test_clock_is_placed_mid_flat_top_of_a_known_pulse(flat_library):
@@ -293,7 +343,7 @@ def test_getwave_in_one_call_equals_getwave_in_many(kit):
     wave = pad_like_wave(30000)
     whole, pieces = Raw(kit), Raw(kit)
     for model in (whole, pieces):
-        status, _, _, message = model.init(parameters(21, 10, 8, 0), impulse, step=step)
+        status, _, _, message = model.init(parameters(18, 11, 3, 0), impulse, step=step)
         assert status == 1, message
     _, one, one_clocks = whole.get_wave(wave)
     outs, clocks, first = [], [], 0
@@ -322,7 +372,9 @@ def test_getwave_in_one_call_equals_getwave_in_many(kit):
     b"(wickfin_rx (vga_code abc))", b'(wickfin_rx (vga_code "21"))', b"(wickfin_rx (gain_code 3))",
     b"(wickfin_rx (vga_code 21)(vga_code 20))", b"(wickfin_rx (vga_code 21 22))", b"(wickfin_rx (vga_code))",
     b"(wickfin_rx (Model_Specific (vga_code 21)))", b"(wickfin_rx) (vga_code 21)", b"(wickfin_rx (vga_code 21)",
-    b'(wickfin_rx (vga_code "21))', b"(wickfin_rx (vga_code 99999999999))", None])
+    b'(wickfin_rx (vga_code "21))', b"(wickfin_rx (vga_code 99999999999))", b"(wickfin_rx (adapt yes))",
+    b"(wickfin_rx (adapt 1))", b"(wickfin_rx (tx_swing 5))", b"(wickfin_rx (tx_swing 0))", b"(wickfin_rx (tx_swing abc))",
+    b"(wickfin_rx (tx_swing nan))", b"(wickfin_rx (tx_swing 0.8V))", b'(wickfin_rx (tx_swing "0.8"))', None])
 def test_garbled_or_out_of_range_parameters_fail(kit, text):
     model = Raw(kit)
     status, result, _, message = model.init(text, smooth_impulse())
@@ -332,7 +384,8 @@ def test_garbled_or_out_of_range_parameters_fail(kit, text):
     assert np.array_equal(result[0], smooth_impulse())
 
 
-@pytest.mark.parametrize("text", [b"(wickfin_rx)", b" ( wickfin_rx ( vga_code +21 ) ) ",
+@pytest.mark.parametrize("text", [b"(wickfin_rx (adapt False))", b" ( wickfin_rx ( adapt False)( vga_code +21 ) ) ",
+                                  b"(wickfin_rx (adapt false)(tx_swing 1.2e0))",
                                   b"(wickfin_rx (tap_sign 1)(tap_code 63)(ctle_code 0)(vga_code 0))",
                                   b"(wickfin_rx\n  (vga_code 31)\n  (ctle_code 15))"])
 def test_well_formed_parameters_pass(kit, text):
@@ -373,27 +426,37 @@ def test_pyibisami_reads_the_parameter_file_and_its_defaults_match_the_tables():
     header = TABLES.read_text()
     defaults = {name: int(value) for name, value in re.findall(r"constexpr int\s+default_(\w+)\s*=\s*(\d+);", header)}
     sent = AMIParamConfigurator(AMI_FILE.read_text()).input_ami_params
-    assert sent == {"root_name": "wickfin_rx", "vga_code": defaults["vga"], "ctle_code": defaults["ctle"],
-                    "tap_code": defaults["tap"], "tap_sign": defaults["tap_sign"]}
+    swing = float(re.search(r"constexpr double default_tx_swing\s*=\s*(\S+);", header).group(1))
+    assert sent == {"root_name": "wickfin_rx", "adapt": True, "tx_swing": swing, "vga_code": defaults["vga"],
+                    "ctle_code": defaults["ctle"], "tap_code": defaults["tap"], "tap_sign": defaults["tap_sign"]}
+    assert swing == pytest.approx(0.8, rel=1e-12)
     noise = float(re.search(r"constexpr double slicer_noise\s*=\s*(\S+);", header).group(1))
     assert reserved["Rx_GaussianNoise"].pvalue == pytest.approx(noise, rel=1e-9)
 
 
+def test_committed_parameter_file_is_the_generators():
+    found = gen_tables.read_header(TABLES.read_text())
+    receiver = SimpleNamespace(corner=found["corner"], slicer_noise=found["slicer_noise"], tap_lsb=found["tap_lsb"])
+    codes = {name: found[f"default_{name}"] for name in ("vga", "ctle", "tap", "tap_sign")}
+    assert AMI_FILE.read_text() == gen_tables.ami_text(receiver, codes)
+
+
 def test_pyibisami_initialises_the_kit_and_reads_its_impulse(kit):
-    codes = link.Codes(21, 10, 8, 0)
-    model, latency = ami_view.initialise(codes, StubPin(), link.STEP, kit)
+    codes = link.Codes(18, 11, 3, 0)
+    model, latency, used = ami_view.initialise(codes, StubPin(), link.STEP, kit)
     assert latency == pytest.approx(4e-9, rel=1e-12)
+    assert used == codes
     impulse = np.asarray(model.initOut)
     assert impulse.size == model.row_size and np.all(np.isfinite(impulse))
     time, response = ami_view.init_pulse(codes, library=kit, ibs=StubPin())
     peak = int(np.argmax(response))
-    # twice the main cursor, near 135 mV about 2.19 ns after launch at the logic's gain code
+    # twice the main cursor, near 107 mV about 2.20 ns after launch at the logic's codes
     assert 2.0e-9 < time[peak] < 2.4e-9
-    assert 0.110 < response[peak] < 0.165
+    assert 0.090 < response[peak] < 0.130
 
 
 def test_init_pulse_is_within_a_few_percent_of_the_getwave_pulse(kit):
-    codes = link.Codes(21, 10, 8, 0)
+    codes = link.Codes(18, 11, 0, 0)
     init_time, init = ami_view.init_pulse(codes, library=kit, ibs=StubPin())
     time, wave = ami_view.pulse(codes, library=kit, ibs=StubPin())
     assert np.max(wave) == pytest.approx(np.max(init), rel=0.05)
@@ -405,7 +468,7 @@ def test_init_pulse_is_within_a_few_percent_of_the_getwave_pulse(kit):
 def test_run_lane_returns_the_grid_and_clocks_one_ui_apart(kit):
     plan = lane.Plan(ui_count=60)
     sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
-    time, wave, clocks = ami_view.run_lane(link.Codes(21, 10, 8, 0), sent, plan.start, [], plan.stop,
+    time, wave, clocks = ami_view.run_lane(link.Codes(18, 11, 3, 0), sent, plan.start, [], plan.stop,
                                            library=kit, ibs=StubPin())
     assert time[0] == 0 and time[-1] == pytest.approx(plan.stop, abs=link.STEP)
     assert wave.shape == time.shape and np.all(np.isfinite(wave))
@@ -432,14 +495,14 @@ def test_step_that_does_not_divide_the_ui_fails():
 # ------------------------------------------------------------------------------
 # Against the link model
 # ------------------------------------------------------------------------------
-def synthetic_receiver():
+def synthetic_receiver(boost_db=6):
     """Single-pole front end, CTLE stages with a zero and two poles, tanh curves, 100 ohm || 100 fF input."""
     freq = np.arange(1, 401) * 100e6
     s = 2j * np.pi * freq
     gains = {code: 10 ** ((-2.5 - (31 - code) * 0.8) / 20) for code in VGA_CODES}
 
     def ctle(code):
-        boost = 10 ** (code / 15 * 6 / 20)
+        boost = 10 ** (code / 15 * boost_db / 20)
         zero = 2 * np.pi * 2e9
         return 1.6 / boost * (1 + s / zero) / (1 + s / (zero * boost)) / (1 + s / (2 * np.pi * 25e9))
 
@@ -471,8 +534,7 @@ class SyntheticPin:
 def test_lane_eye_and_pulse_agree_with_the_link_model(tmp_path):
     receiver = synthetic_receiver()
     codes = link.Codes(vga=20, ctle=10, tap=11, tap_sign=1)
-    library = compile_library(tmp_path, gen_tables.header_text(
-        receiver, {"vga": codes.vga, "ctle": codes.ctle, "tap": codes.tap, "tap_sign": codes.tap_sign}, "test"))
+    library = ami_view.build_kit(receiver, codes, tmp_path, "test").library
     found = link.place(receiver, codes)
     plan = lane.Plan(ui_count=160, aggressor_phases=found.aggressor_phases)
     sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
@@ -491,6 +553,138 @@ def test_lane_eye_and_pulse_agree_with_the_link_model(tmp_path):
     wave_time, wave = ami_view.pulse(codes, lead=256, library=library, ibs=SyntheticPin())
     at = pulse_time[np.argmax(response)]
     assert np.interp(at, wave_time, wave) == pytest.approx(response.max(), rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Adaptation
+# ------------------------------------------------------------------------------
+NOMINAL     = channel.SECTIONS
+SHORT_TRACE = 0.0881        # m of host trace for 8 dB at the Nyquist frequency
+
+
+@pytest.fixture(scope="module")
+def strong_kit(tmp_path_factory):
+    """Kit of the synthetic receiver with 18 dB of CTLE boost, enough to move the code with the channel."""
+    receiver = synthetic_receiver(boost_db=18)
+    kit = ami_view.build_kit(receiver, link.Codes(20, 10, 0, 0), tmp_path_factory.mktemp("ami_strong"), "test")
+    return receiver, kit
+
+
+def model_choice(receiver, sections):
+    """The model's codes by the logic's criteria: gain target, tap on h1 and the CTLE score."""
+    target = gen_tables.target_code() * receiver.slicer_lsb
+    reference = link.ctle_reference(receiver, target, sections)
+    ctle = link.pick_ctle({code: trial.score for code, trial in reference.items()})
+    eye = reference[ctle].eye
+    return link.Codes(reference[ctle].vga, ctle, eye.tap, eye.tap_sign)
+
+
+def test_short_trace_is_the_8_db_channel():
+    assert reach.loss_db(reach.with_host_trace(SHORT_TRACE)) == pytest.approx(8.0, abs=0.05)
+    assert reach.loss_db(NOMINAL) == pytest.approx(16.3, abs=0.1)
+
+
+def test_adaptation_follows_the_model_and_the_channel(strong_kit):
+    receiver, kit = strong_kit
+    chosen = {}
+    for name, sections in (("nominal", NOMINAL), ("short", reach.with_host_trace(SHORT_TRACE))):
+        _, _, used = ami_view.initialise(None, SyntheticPin(), link.STEP, kit.library, sections)
+        expected = model_choice(receiver, sections)
+        assert (used.vga, used.ctle, used.tap_sign) == (expected.vga, expected.ctle, expected.tap_sign)
+        assert abs(used.tap - expected.tap) <= 1
+        chosen[name] = used
+    assert chosen["short"].ctle < chosen["nominal"].ctle
+
+
+def test_adapted_eye_on_the_8_db_channel_agrees_with_the_link_model(strong_kit):
+    receiver, kit = strong_kit
+    sections = reach.with_host_trace(SHORT_TRACE)
+    _, _, codes = ami_view.initialise(None, SyntheticPin(), link.STEP, kit.library, sections)
+    found = link.place(receiver, codes, sections)
+    plan = lane.Plan(ui_count=160, aggressor_phases=found.aggressor_phases)
+    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    aggressors = [(measure.prbs7(plan.ui_count + 4, state), UI * (1 + ppm), edge)
+                  for (_, state, ppm), edge in zip(lane.AGGRESSORS, lane.aggressor_edges(plan))]
+    time, summer0, summer1 = link.simulate(receiver, codes, sent, plan.start, aggressors, plan.stop, found.sample,
+                                           sections=sections)
+    expected = lane.summer_eye(time, summer0, summer1, sent, plan, found.sample)[0]
+    time, wave, _ = ami_view.run_lane(None, sent, plan.start, aggressors, plan.stop, library=kit.library,
+                                      ibs=SyntheticPin(), sections=sections)
+    height, _ = ami_view.lane_eye(time, wave, sent, plan, found.sample)
+    assert expected > 0.02
+    assert height == pytest.approx(expected, rel=0.02)
+
+
+def test_committed_kit_adapts_on_the_nominal_channel(kit):
+    # The model's choice on the pickled tt receiver by the logic's criteria (model_choice) is vga 16, ctle 13,
+    # tap 5. The logic itself settles at 18, 11 and 3: its scan scores carry crosstalk and slicer noise,
+    # which bring the higher CTLE codes below its tie.
+    _, _, used = ami_view.initialise(None, ami_view.pin_of(ROOT / "ami" / "wickfin_rx.ibs"), link.STEP, kit)
+    assert used == link.Codes(16, 13, 5, 0)
+
+
+# ------------------------------------------------------------------------------
+# Kit from a receiver
+# ------------------------------------------------------------------------------
+def test_kit_from_a_receiver_builds_and_loads(tmp_path):
+    kit = ami_view.build_kit(flat_receiver(), DEFAULTS, tmp_path / "kit")
+    assert kit.header.parent == kit.library.parent == kit.ami.parent == kit.ibs.parent == tmp_path / "kit"
+    assert "Generated by ami/gen_tables.py" in kit.header.read_text()
+    assert "(Default 31)" in kit.ami.read_text() and kit.ibs.read_bytes() == (ROOT / "ami" / "wickfin_rx.ibs").read_bytes()
+    assert kit.seconds > 0
+    model = Raw(kit.library)
+    impulse = smooth_impulse()
+    status, result, _, message = model.init(parameters(), impulse)
+    model.close()
+    assert status == 1, message
+    assert result[0][LATENCY + 120] == pytest.approx(impulse[120], rel=1e-9)
+
+
+def test_corrupted_header_fails_to_build_clearly(tmp_path):
+    text = gen_tables.header_text(flat_receiver(), DEFAULTS, "test")
+    header = tmp_path / "broken.h"
+    header.write_text(text.replace("constexpr double summer[freq_count][2] = {", "constexpr double summer[freq_count][2] = {{"))
+    with pytest.raises(ami_view.AmiError, match="does not build from .*broken.h: .*error"):
+        ami_view.compile_library(SOURCE, header, tmp_path / "wickfin_rx_x86_64.so")
+    assert not (tmp_path / "wickfin_rx_x86_64.so").exists()
+
+
+def test_tables_difference_is_the_largest_relative_change():
+    receiver = flat_receiver()
+    text = gen_tables.header_text(receiver, DEFAULTS, "test")
+    assert gen_tables.largest_difference(text, text) == 0
+    for scale in (1.03, 0.97):
+        changed = flat_receiver()
+        changed.ctle2 = {code: value * (scale if code == 4 else 1) for code, value in receiver.ctle2.items()}
+        fresh = gen_tables.header_text(changed, {"vga": 0, "ctle": 0, "tap": 0, "tap_sign": 1}, "other run")
+        assert gen_tables.largest_difference(text, fresh) == pytest.approx(0.03, rel=1e-6)
+        assert gen_tables.largest_difference(fresh, text) == pytest.approx(0.03 / scale, rel=1e-6)
+    changed = flat_receiver()
+    changed.tap_lsb = TAP_LSB * 1.5
+    assert gen_tables.largest_difference(text, gen_tables.header_text(changed, DEFAULTS, "x")) == pytest.approx(0.5)
+
+
+def test_tables_difference_fails_on_unlike_headers():
+    text = gen_tables.header_text(flat_receiver(), DEFAULTS, "test")
+    with pytest.raises(ValueError, match="corner"):
+        gen_tables.largest_difference(text, gen_tables.header_text(flat_receiver("ss"), DEFAULTS, "test"))
+    shorter = flat_receiver()
+    shorter.curve_ctle1 = Curve(np.linspace(-10, 10, 41), np.linspace(-10, 10, 41))
+    with pytest.raises(ValueError, match="values in one header"):
+        gen_tables.largest_difference(text, gen_tables.header_text(shorter, DEFAULTS, "test"))
+    with pytest.raises(ValueError):
+        gen_tables.largest_difference(text, text.replace("constexpr double tap_lsb", "constexpr double tap_step"))
+
+
+def test_tables_difference_of_a_receiver_against_a_header(tmp_path):
+    header = tmp_path / "tables.h"
+    header.write_text(gen_tables.header_text(flat_receiver(), {"vga": 18, "ctle": 11, "tap": 3, "tap_sign": 0}, "test"))
+    assert ami_view.tables_difference_pct(flat_receiver(), header) == 0
+    changed = flat_receiver()
+    changed.summer = changed.summer * 1.02
+    assert ami_view.tables_difference_pct(changed, header) == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(ami_view.AmiError, match="missing"):
+        ami_view.tables_difference_pct(flat_receiver(), tmp_path / "absent.h")
 
 
 # ------------------------------------------------------------------------------
