@@ -296,7 +296,7 @@ def pulse(codes, lead=link.PULSE_LEAD, start=UI, step=link.STEP, library=LIBRARY
 
 def init_pulse(codes, step=link.STEP, library=LIBRARY, ibs=IBS, sections=channel.SECTIONS):
     """AMI_Init's equalised pulse on the same footing as pulse(): twice the impulse over one UI, time from
-    the launch with the latency taken out."""
+    the launch with the latency taken out. The tap of codes is in it, one UI after the main cursor."""
     model, latency, _ = initialise(codes, pin_of(ibs), step, library, sections)
     impulse = np.asarray(model.initOut)
     response = 2 * np.convolve(impulse, np.ones(samples_per_ui(step)))[:impulse.size] * step

@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 import ctypes
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
