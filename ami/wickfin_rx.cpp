@@ -35,6 +35,9 @@ constexpr int    VGA_CODES    = 32;
 constexpr int    CTLE_CODES   = 16;
 constexpr int    TAP_CODES    = 64;
 constexpr double CTLE_TIE     = 0.01;     // scores this close to the best count as equal
+constexpr int    PHASES       = 64;       // instants per UI in an eye scan
+constexpr int    TAP_ROUNDS   = 4;        // tap and sample settled together
+constexpr double ISI_SPAN     = 8e-9;     // s of post-cursors an eye counts
 constexpr double SWING_LOW    = 0.05;     // V peak-to-peak differential
 constexpr double SWING_HIGH   = 2.0;
 const char       ROOT_NAME[]  = "wickfin_rx";
@@ -603,46 +606,6 @@ struct Model {
             value *= scale;
     }
 
-    // The clock samples where the main cursor less the sum of |cursors| other than the main cursor and
-    // the first post-cursor (the DFE's) is largest, over one UI about the middle of the span where the
-    // pulse is above 90 % of its peak; a flat top is sampled in its middle. Returns s into the record.
-    double sample_time(const std::vector<double> &pulse) const
-    {
-        long count = long(pulse.size());
-        double end = double(count - 1) * step;
-        auto at = [&](double time) { return read(pulse, time); };
-        double peak = *std::max_element(pulse.begin(), pulse.end());
-        if (!(peak > 0))
-            throw Failure("the equalised pulse never rises above zero");
-        long rise = 0, fall = count - 1;
-        while (pulse[size_t(rise)] < 0.9 * peak)
-            ++rise;
-        while (pulse[size_t(fall)] < 0.9 * peak)
-            --fall;
-        double width = ui / step;
-        long first = std::max<long>(0, long(std::ceil(0.5 * double(rise + fall) - width / 2)));
-        long last = std::min(count - 1, first + std::max<long>(1, std::lround(width)) - 1);
-        long lags = long(std::ceil(end / ui)) + 1;
-
-        std::vector<double> metric;
-        for (long i = first; i <= last; ++i) {
-            double time = double(i) * step;
-            double spread = 0;
-            for (long lag = -lags; lag <= lags; ++lag)
-                if (lag != 0 && lag != 1)
-                    spread += std::fabs(at(time + double(lag) * ui));
-            metric.push_back(pulse[size_t(i)] - spread);
-        }
-        long best = long(std::max_element(metric.begin(), metric.end()) - metric.begin());
-        double top = metric[size_t(best)], tolerance = 1e-12 * std::max(1e-30, std::fabs(top));
-        long low = best, high = best;
-        while (low > 0 && metric[size_t(low - 1)] >= top - tolerance)
-            --low;
-        while (high + 1 < long(metric.size()) && metric[size_t(high + 1)] >= top - tolerance)
-            ++high;
-        return double(first) * step + 0.5 * double(low + high) * step;
-    }
-
     // pulse at a time, linear between samples, 0 outside the record
     double read(const std::vector<double> &pulse, double time) const
     {
@@ -679,22 +642,67 @@ struct Model {
         given.tap_sign = tables::tap_sign_factor == wanted ? 1 : 0;
     }
 
-    void measure(Trial &trial, const std::vector<double> &equalised, bool follow_tap) const
+    // Main cursor, first post-cursor and inner eye at one instant. A following tap cancels h1 there as
+    // the LMS loop would, a held one keeps the trial's codes.
+    void judge(const std::vector<double> &pulse, double instant, bool follow_tap, Trial &trial) const
     {
-        std::vector<double> pulse = pulse_of(equalised);
-        trial.sample = sample_time(pulse);
-        trial.main = read(pulse, trial.sample);
-        trial.post = read(pulse, trial.sample + ui);
+        trial.sample = instant;
+        trial.main = read(pulse, instant);
+        trial.post = read(pulse, instant + ui);
         if (follow_tap)
             cancel(trial.post, trial.codes);
         double tap = step_of(trial.codes.tap, trial.codes.tap_sign);
         long lags = long(std::ceil(double(pulse.size()) * step / ui)) + 1;
+        long last = std::min(lags, long(std::lround(ISI_SPAN / ui)));
         double spread = 0;
-        for (long lag = -lags; lag <= lags; ++lag)
+        for (long lag = -lags; lag <= last; ++lag)
             if (lag != 0)
-                spread += std::fabs(read(pulse, trial.sample + double(lag) * ui) + tap * settling(lag));
+                spread += std::fabs(read(pulse, instant + double(lag) * ui) + tap * settling(lag));
         trial.height = 2 * (trial.main - spread);
         trial.score = trial.main > 0 ? trial.height / trial.main : -std::numeric_limits<double>::infinity();
+    }
+
+    // The one-tap eye is scanned at PHASES instants over one UI about the middle of the span where the
+    // pulse is above 90 % of its peak, so a flat top is centred. The sample is the middle of the open span
+    // around the best instant, its crossings interpolated, or the best instant when the eye is closed.
+    void measure(Trial &trial, const std::vector<double> &equalised, bool follow_tap) const
+    {
+        std::vector<double> pulse = pulse_of(equalised);
+        long count = long(pulse.size());
+        double peak = *std::max_element(pulse.begin(), pulse.end());
+        if (!(peak > 0))
+            throw Failure("the equalised pulse never rises above zero");
+        long rise = 0, fall = count - 1;
+        while (pulse[size_t(rise)] < 0.9 * peak)
+            ++rise;
+        while (pulse[size_t(fall)] < 0.9 * peak)
+            --fall;
+        double middle = 0.5 * double(rise + fall) * step;
+
+        std::vector<double> instants, heights;
+        for (int k = 0; k < PHASES; ++k) {
+            Trial probe = trial;
+            instants.push_back(middle + (double(k) / PHASES - 0.5) * ui);
+            judge(pulse, instants.back(), follow_tap, probe);
+            heights.push_back(probe.height);
+        }
+        long best = long(std::max_element(heights.begin(), heights.end()) - heights.begin());
+        double centre = instants[size_t(best)];
+        if (heights[size_t(best)] > 0) {
+            double spacing = ui / PHASES;
+            long left = best, right = best;
+            while (left > 0 && heights[size_t(left - 1)] > 0)
+                --left;
+            while (right < PHASES - 1 && heights[size_t(right + 1)] > 0)
+                ++right;
+            double opening = instants[size_t(left)], closing = instants[size_t(right)];
+            if (left > 0)
+                opening -= heights[size_t(left)] / (heights[size_t(left)] - heights[size_t(left - 1)]) * spacing;
+            if (right < PHASES - 1)
+                closing += heights[size_t(right)] / (heights[size_t(right)] - heights[size_t(right + 1)]) * spacing;
+            centre = 0.5 * (opening + closing);
+        }
+        judge(pulse, centre, follow_tap, trial);
     }
 
     // Code search
@@ -745,7 +753,8 @@ struct Model {
         return trial(best);
     }
 
-    // every CTLE code at its own gain code; the highest code within CTLE_TIE of the best score
+    // Every CTLE code at its own gain code; the highest code within CTLE_TIE of the best score. The tap
+    // and the sample depend on each other, so the tap is then held and corrected until it stays.
     Trial search()
     {
         std::vector<Trial> found;
@@ -757,10 +766,21 @@ struct Model {
         if (!std::isfinite(top))
             throw Failure("no CTLE code opens a main cursor");
         double floor = top - CTLE_TIE * std::fabs(top);
-        for (int ctle = CTLE_CODES - 1; ctle >= 0; --ctle)
-            if (found[size_t(ctle)].score >= floor)
-                return found[size_t(ctle)];
-        return found.back();
+        int ctle = CTLE_CODES - 1;
+        while (ctle > 0 && !(found[size_t(ctle)].score >= floor))
+            --ctle;
+
+        Codes held = found[size_t(ctle)].codes;
+        Trial trial;
+        for (int round = 0; round < TAP_ROUNDS; ++round) {
+            trial = evaluate(held, false);
+            Codes wanted = held;
+            cancel(trial.post, wanted);
+            if (wanted.tap == held.tap && wanted.tap_sign == held.tap_sign)
+                break;
+            held = wanted;
+        }
+        return trial;
     }
 
     void build(double sample_interval, double bit_time, const Settings &given, const double *victim, long row_size)
@@ -779,7 +799,7 @@ struct Model {
                               shape_of(stage, code), chosen.gains[stage]});
             latency += double(ahead) * step;
         }
-        phase = std::fmod(chosen.sample, ui);
+        phase = std::fmod(std::fmod(chosen.sample, ui) + ui, ui);
         tap_step = step_of(codes.tap, codes.tap_sign);
         taps.assign(2, Tap(tables::tap_tau));
 
