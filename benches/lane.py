@@ -21,6 +21,7 @@ from wickfin import lane, logic, measure, spice  # noqa: E402
 UI = lane.UI
 PULSE_AFTER = 20             # UI kept after the isolated one reaches the pads
 AMI_CORNER  = "tt"           # the IBIS-AMI view is built from the blocks at this corner
+AMI_TABLES_PCT = 1.0         # committed AMI tables against this run's blocks
 
 
 def arguments():
@@ -81,6 +82,18 @@ def eye_figures(prefix, heights, transistor_mv):
             f"{prefix}_eye_error_pct": staging.eye_error_pct(height, transistor_mv)}
 
 
+def ami_sampling_delay(clock_times, start, sample):
+    """Delay from a bit's launch to the AMI model's own sampling instant, taken as the one within half a UI
+    of sample. Its clock times are half a UI ahead of its instants, all at one phase of the UI."""
+    instants = np.asarray(clock_times, float) + UI / 2
+    if instants.size < 16:
+        raise ami_view.AmiError(f"the AMI model returned {instants.size} clock times")
+    offsets = (instants - start - sample + UI / 2) % UI - UI / 2
+    if np.ptp(offsets) > 0.01 * UI:
+        raise ami_view.AmiError(f"the AMI clock times wander over {np.ptp(offsets) / UI:.3f} UI")
+    return sample + float(np.median(offsets))
+
+
 def worst_aligned_eye(receiver, found):
     """Model eye with both aggressors at their worst alignment on the sample, kickback included, V."""
     dip = receiver.kick_depth * link.kick_shape(receiver, np.array([found.sample]), found.sample, 0)[0]
@@ -138,9 +151,17 @@ def main():
         # IBIS-AMI view on the same channel, bits and codes, eye taken as on transistors
         if args.corner == AMI_CORNER:
             stage("IBIS-AMI view")
-            ami_time, ami_wave, _ = ami_view.run_lane(codes, sent, plan.start, aggressor_drives(plan), plan.stop)
-            ami_heights = lane.eye_scan(ami_time, ami_wave, ami_wave, sent, plan, sample)[0]
+            kit = ami_view.build_kit(receiver, codes, folder / "ami", f"blocks measured in {folder}")
+            figures["ami_tables_difference_pct"] = ami_view.tables_difference_pct(receiver)
+            ami_time, ami_wave, ami_clocks = ami_view.run_lane(codes, sent, plan.start, aggressor_drives(plan),
+                                                               plan.stop, library=kit.library, ibs=kit.ibs)
+            ami_sample = ami_sampling_delay(ami_clocks, plan.start, sample)
+            ami_heights = lane.eye_scan(ami_time, ami_wave, ami_wave, sent, plan, ami_sample)[0]
             figures |= eye_figures("ami", ami_heights, figures["eye_height_mv"])
+            figures["ami_sample_offset_ui"] = (ami_sample - sample) / UI
+            if figures["ami_tables_difference_pct"] > AMI_TABLES_PCT:
+                failures.append(f"the committed AMI tables differ from this run's blocks by "
+                                f"{figures['ami_tables_difference_pct']:.2f} %, more than {AMI_TABLES_PCT} %")
             np.savez(folder / "ami_eye.npz", time=ami_time, wave=ami_wave, sent=sent, start=plan.start,
                      sample=sample)
     except (spice.SimulationError, logic.LogicError, ami_view.AmiError, ValueError) as error:
