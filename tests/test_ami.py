@@ -633,8 +633,8 @@ def test_adapted_eye_on_the_8_db_channel_agrees_with_the_link_model(strong_kit):
     found = link.place(receiver, codes, sections)
     plan = lane.Plan(ui_count=160, aggressor_phases=found.aggressor_phases)
     sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
-    aggressors = [(measure.prbs7(plan.ui_count + 4, state), UI * (1 + ppm), edge)
-                  for (_, state, ppm), edge in zip(lane.AGGRESSORS, lane.aggressor_edges(plan))]
+    aggressors = [(bits, UI * (1 + ppm), edge)
+                  for (*_, ppm), bits, edge in zip(lane.AGGRESSORS, lane.aggressor_bits(plan), lane.aggressor_edges(plan))]
     time, summer0, summer1 = link.simulate(receiver, codes, sent, plan.start, aggressors, plan.stop, found.sample,
                                            sections=sections)
     expected = lane.summer_eye(time, summer0, summer1, sent, plan, found.sample)[0]
