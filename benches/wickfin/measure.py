@@ -232,22 +232,15 @@ def height_at(phases, heights, phase):
 
 
 def peak_phase(phases, heights, within=0.05):
-    """Middle of the top of the eye, UI: the span around the tallest height that stays within a fraction
-    within of it. The slicers' kickback leaves two humps on the top a millivolt or two apart, so the
-    tallest phase alone jumps from one to the other."""
+    """Middle of the top of the eye, UI: halfway between the first and the last phase whose height is
+    within a fraction within of the tallest. The slicers' kickback cuts a dip into the top and leaves a
+    hump either side, a millivolt or two apart, so the tallest phase alone jumps from one to the other."""
     heights = _vector("heights", heights)
     phases = _vector("phases", phases, heights.size)
-    best = int(np.argmax(heights))
-    if heights[best] <= 0:
+    if heights.max() <= 0:
         raise ValueError("the eye is closed at every phase")
-    floor = heights[best] * (1 - within)
-    left = best
-    while left > 0 and heights[left - 1] >= floor:
-        left -= 1
-    right = best
-    while right < heights.size - 1 and heights[right + 1] >= floor:
-        right += 1
-    return float((phases[left] + phases[right]) / 2)
+    top = np.flatnonzero(heights >= heights.max() * (1 - within))
+    return float((phases[top[0]] + phases[top[-1]]) / 2)
 
 
 def sampling_offset_ui(sample_phase_ui, eye_centre_ui):
