@@ -281,7 +281,8 @@ def test_analyse_takes_the_height_at_the_sample_not_the_best():
     figures = lane.analyse(raw, sent, plan, VDD, SAMPLE_TIME)
     assert figures["eye_height_mv"] == pytest.approx(2 * (MAIN - POST - 0.010) * 1e3, abs=0.05)
     assert figures["eye_height_best_mv"] == pytest.approx(2 * (MAIN - POST) * 1e3, abs=0.05)
-    assert abs(figures["eye_peak_phase_ui"] - 0.5) > 0.05
+    # the top's middle, halfway between the humps either side of the dip
+    assert figures["eye_peak_phase_ui"] == pytest.approx(0.5, abs=0.02)
 
 
 def test_analyse_reads_a_slipped_word_as_errors():
