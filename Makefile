@@ -8,7 +8,7 @@ RUNDIR  ?= build/run
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists channel lane blocks slicer logic flow reach ibis ami ami-tables plots trace ami-plot layout-png wires2 wires2-logic test clean
+.PHONY: all setup netlists channel lane blocks slicer logic reach-edge flow reach ibis ami ami-tables plots trace ami-plot layout-png wires2 wires2-logic test clean
 
 all: netlists channel ami
 
@@ -44,6 +44,15 @@ slicer: setup netlists
 # Logic on the link model at tt, every bench case and the reset test
 logic: setup netlists channel
 	$(PYTHON) benches/logic.py --dir $(RUNDIR)/logic
+
+# Reach cases of the logic bench at ss and ff on receivers pickled by an earlier
+# run (RECEIVERS names the lane folder of a sign-off run; not in CI)
+RECEIVERS ?= build/signoff/wickfin/spec/lane
+reach-edge: setup
+	for corner in ss ff; do \
+	    $(PYTHON) benches/logic.py --receiver $(RECEIVERS)/$$corner/logic/receiver.pkl --corner $$corner \
+	        --cases reach_inside,reach_beyond --jobs 2 --dir $(RUNDIR)/reach-edge/$$corner || exit 1; \
+	done
 
 # Logic through the stock OpenROAD flow, timed at its slow and fast corners
 flow: setup
