@@ -67,12 +67,14 @@ module ctle_sweep
     assign counting   = state == SCAN && word_valid && word_count >= WORD_BITS'(SKIP_WORDS);
     assign last_word  = state == SCAN && word_valid && word_count == WORD_BITS'(LAST_WORD);
 
-    // A trial with no ones at all never counts as reached
+    // A trial with no ones at all never counts as reached. The inner trial passes with one of its ones below the
+    // level, because a single noise sample among the 64 or so ones then sets the inner eye, and that scatter
+    // outweighs the ISI that separates the codes near the edge of reach.
     always_comb begin
         if (ones_total == '0)
             reached = 1'b0;
         else if (inner_pass)
-            reached = hits_total == ones_total;
+            reached = hits_total + COUNT_BITS'(1) >= ones_total;
         else
             reached = {hits_total, 1'b0} >= {1'b0, ones_total};
     end

@@ -137,12 +137,14 @@ class CodeEye:
     (-1, 0, 0, 1), so the threshold scan finds main and inner exactly. Both scale with the gain of the code.
     """
 
-    def __init__(self, eyes, gains=None, noise=0.05, seed=1, stuck=None):
+    def __init__(self, eyes, gains=None, noise=0.05, seed=1, stuck=None, outlier_every=None):
         self.eyes = eyes
         self.gains = gains or [1] * 16
         self.noise = noise
         self.stuck = stuck
         self.random = random.Random(seed)
+        self.outlier_every = outlier_every      # words; the first one of such a word lands at level 0
+        self.count = 0
 
     def levels(self, code):
         main, inner = self.eyes[code]
@@ -160,6 +162,8 @@ class CodeEye:
             word = 0xFFFFFFFF if self.stuck else 0
             return word, word
         main, inner = self.levels(code)
+        self.count += 1
+        outlier = self.outlier_every is not None and self.count % self.outlier_every == 0
         data, error = [], []
         for _ in range(WORD_BITS):
             one = self.random.getrandbits(1)
@@ -167,6 +171,8 @@ class CodeEye:
             if one:
                 spread = self.random.choice((-1, 0, 0, 1))
                 sample = main + 0.5 + spread * (main - inner) + self.random.gauss(0.0, self.noise)
+                if outlier:
+                    sample, outlier = 0.0, False
                 error.append(int(sample > level))
             else:
                 error.append(0)

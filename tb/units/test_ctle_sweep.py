@@ -144,6 +144,20 @@ async def scores_within_tie_take_the_higher_code(dut):
 
 
 @cocotb.test()
+async def one_low_sample_in_a_trial_leaves_the_inner_eye(dut):
+    await start(dut)
+    eyes = flat_eyes(RISE_AND_FALL)
+    plain = await sweep(dut, CodeEye(eyes, seed=9))
+    assert (plain["code"], plain["score"]) == expected(CodeEye(eyes)) == (9, 175)
+
+    # One one at level 0 in every 4 words is one a trial, and one in every 2 words is two
+    single = await sweep(dut, CodeEye(eyes, seed=9, outlier_every=4))
+    assert (single["code"], single["score"]) == (plain["code"], plain["score"])
+    double = await sweep(dut, CodeEye(eyes, seed=9, outlier_every=2))
+    assert double["score"] < plain["score"] and double["fail"] == 1
+
+
+@cocotb.test()
 async def gain_does_not_move_the_choice(dut):
     await start(dut)
     inner = [6, 8, 10, 12, 14, 15, 16, 17, 18, 21, 18, 17, 16, 15, 14, 12]
