@@ -118,8 +118,7 @@ def main():
             codes = " ".join(f"{code} {outcome['codes'][code]}" for code in REACH_CODES)
             ready = "never" if outcome["ready_us"] is None else f"{outcome['ready_us']:.3f} us"
             print(f"logic {name}: {outcome['loss_db']:.2f} dB, host {outcome['host_m']:.4f} m, "
-                  f"{outcome['state']} (time-out {outcome['timeout']} in {outcome['timeout_state']}, margin runs "
-                  f"failed {outcome['margin_failed']}), "
+                  f"{outcome['state']} (time-out {outcome['timeout']} in {outcome['timeout_state']}), "
                   f"{codes}, READY {ready}, estimated log10 BER {figures[f'{name}_ber_log10']:.2f} at these "
                   f"codes", file=sys.stderr)
     except (spice.SimulationError, MeasurementError, logic.LogicError, ValueError) as error:

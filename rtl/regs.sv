@@ -2,14 +2,7 @@
 // regs.sv                  control and status register bank
 // -----------------------------------------------------------------------------
 module regs #(
-    parameter logic [6:0] TARGET_RESET = 7'd36,
-
-    // The margin runs of CHECK move both data thresholds this many steps (about 19 mV) up and then down. A run of
-    // 32,768 bits without error shows each PRBS7 pattern 258 times, so each sits at a Q of 2.3 or more there. With
-    // the 3.3 mV rms of noise at the edge of reach (1 mV slicer beside the model's circuit noise) the calibrated
-    // threshold then sits at a Q of 7.9 or more, the 7.03 of a 1e-12 BER with one sigma held back for ISI longer
-    // than the pattern's memory.
-    parameter logic [4:0] MARGIN_RESET = 5'd13
+    parameter logic [6:0] TARGET_RESET = 7'd36
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,7 +13,6 @@ module regs #(
     output logic        prbs31,
     output logic        restart,
     output logic [6:0]  target,
-    output logic [4:0]  margin,
     // The pinned port name is a C++ keyword, which Verilator renames itself
     /* verilator lint_off SYMRSVDWORD */
     output logic [31:0] override,
@@ -47,14 +39,14 @@ module regs #(
     // Field masks and reset values
     localparam logic [31:0] OVERRIDE_MASK = 32'h7F0F_1F0F;
     localparam logic [31:0] TRIMS_MASK    = 32'h7F7F_7F7F;
-    localparam logic [31:0] LIMITS_RESET  = {8'd48, 8'd32, 8'd60, 8'd16};
+    localparam logic [31:0] LIMITS_RESET  = {8'd40, 8'd32, 8'd60, 8'd16};
 
     logic [31:0] read_value;
 
     // Read multiplexer
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:     read_value = {11'd0, margin, 1'b0, target, 7'd0, prbs31};
+            ADDR_CTRL:     read_value = {17'd0, target, 7'd0, prbs31};
             ADDR_OVERRIDE: read_value = override;
             ADDR_CODES:    read_value = codes;
             ADDR_TRIMS:    read_value = trims;
@@ -72,7 +64,6 @@ module regs #(
             prbs31         <= 1'b0;
             restart        <= 1'b0;
             target         <= TARGET_RESET;
-            margin         <= MARGIN_RESET;
             override       <= 32'd0;
             trims_override <= 32'd0;
             limits         <= LIMITS_RESET;
@@ -84,7 +75,6 @@ module regs #(
                     ADDR_CTRL: begin
                         prbs31 <= reg_wdata[0];
                         target <= reg_wdata[14:8];
-                        margin <= reg_wdata[20:16];
                     end
                     ADDR_OVERRIDE: override       <= reg_wdata & OVERRIDE_MASK;
                     ADDR_TRIMS:    trims_override <= reg_wdata & TRIMS_MASK;

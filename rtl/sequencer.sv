@@ -23,9 +23,6 @@ module sequencer (
     output logic        mute,
     output logic        checker_enable,
     output logic        reseed,
-    output logic        margin_up,
-    output logic        margin_down,
-    output logic [1:0]  margin_failed,
     output logic [2:0]  state,
     output logic        ready,
     output logic        timeout,
@@ -41,13 +38,7 @@ module sequencer (
     localparam logic [2:0]  FAILED       = 3'd6;
 
     localparam logic [13:0] RESET_CYCLES = 14'd16;
-    localparam logic [11:0] CLEAN_WORDS  = 12'd256;
-    localparam logic [11:0] MARGIN_WORDS = 12'd1024;
-
-    // Runs of CHECK: clean words at the calibrated thresholds, then the data thresholds moved up and down
-    localparam logic [1:0]  CENTRE       = 2'd0;
-    localparam logic [1:0]  UPPER        = 2'd1;
-    localparam logic [1:0]  LOWER        = 2'd2;
+    localparam logic [11:0] CLEAN_WORDS  = 12'd2048;
 
     // Cycles in the state, saturating
     logic [13:0] elapsed;
@@ -66,11 +57,6 @@ module sequencer (
     // Words judged by the checker, one cycle behind the word
     logic        judged;
     logic [11:0] clean;
-    logic [1:0]  run;
-    logic        moved, run_done;
-
-    assign moved    = run != CENTRE;
-    assign run_done = judged && clean == (moved ? MARGIN_WORDS : CLEAN_WORDS) - 12'd1;
 
     // Next state
     logic [2:0]  next;
@@ -107,9 +93,7 @@ module sequencer (
                 else if (expired)
                     give_up = 1'b1;
             CHECK:
-                if (moved && prbs_error)
-                    give_up = 1'b1;
-                else if (run == LOWER && run_done)
+                if (clean == CLEAN_WORDS - 12'd1 && judged && prbs_locked && !prbs_error)
                     next = READY;
                 else if (expired)
                     give_up = 1'b1;
@@ -133,8 +117,6 @@ module sequencer (
             reseed        <= 1'b0;
             judged        <= 1'b0;
             clean         <= 12'd0;
-            run           <= CENTRE;
-            margin_failed <= 2'b00;
         end else begin
             state       <= next;
             cal_start   <= 1'b0;
@@ -158,26 +140,17 @@ module sequencer (
             if (restart) begin
                 timeout       <= 1'b0;
                 timeout_state <= 3'd0;
-                margin_failed <= 2'b00;
             end else if (give_up) begin
                 timeout       <= 1'b1;
                 timeout_state <= state;
-                margin_failed <= {run == LOWER, run == UPPER} & {2{prbs_error}};
             end
 
-            // Clean words after lock, counted again after an error at the calibrated thresholds. An error with the
-            // thresholds moved fails the lane at once, because it bounds the eye and no second try is allowed.
-            if (state != CHECK || next != CHECK) begin
-                clean <= 12'd0;
-                run   <= CENTRE;
-            end else if (!moved && prbs_error) begin
+            // Clean words after lock, counted again after any error
+            if (state == CHECK && next == CHECK && prbs_error) begin
                 clean  <= 12'd0;
                 reseed <= 1'b1;
-            end else if (!prbs_locked) begin
+            end else if (state != CHECK || next != CHECK || !prbs_locked) begin
                 clean <= 12'd0;
-            end else if (run_done) begin
-                clean <= 12'd0;
-                run   <= run + 2'd1;
             end else if (judged) begin
                 clean <= clean + 12'd1;
             end
@@ -188,7 +161,5 @@ module sequencer (
     assign mute           = state == RESET || state == OFFSET_CAL;
     assign lms_enable     = state == ADAPT || state == CHECK || state == READY;
     assign checker_enable = state == CHECK || state == READY;
-    assign margin_up      = state == CHECK && run == UPPER;
-    assign margin_down    = state == CHECK && run == LOWER;
 
 endmodule

@@ -55,7 +55,6 @@ module wickfin_logic #(
     logic        prbs31;
     logic        restart;
     logic [6:0]  target;
-    logic [4:0]  margin;
     logic [31:0] limits;
     logic [31:0] codes_value;
     logic [31:0] trims_value;
@@ -71,9 +70,6 @@ module wickfin_logic #(
     logic        mute;
     logic        checker_enable;
     logic        reseed;
-    logic        margin_up;
-    logic        margin_down;
-    logic [1:0]  margin_failed;
     logic [2:0]  timeout_state;
 
     // The sequencer works from done and fail, so the sweep's busy flag is left unused
@@ -121,7 +117,6 @@ module wickfin_logic #(
     logic [6:0]  override_tap;
     logic [6:0]  tap_weight;
     logic [6:0]  error_offset;
-    logic [7:0]  data_offset;
     logic [6:0]  zero_d0, zero_d1, zero_e0, zero_e1;
 
     // Signed trim plus a non-negative offset, clipped at the top code
@@ -129,17 +124,6 @@ module wickfin_logic #(
         logic [8:0] sum;
         sum = {{2{code[6]}}, code} + {2'b00, offset};
         return (!sum[8] && sum[7:6] != 2'b00) ? 7'd63 : sum[6:0];
-    endfunction
-
-    // Signed trim plus a signed offset, clipped at both ends
-    function automatic logic [6:0] trim_moved(input logic [6:0] code, input logic [7:0] offset);
-        logic [8:0] sum;
-        sum = {{2{code[6]}}, code} + {offset[7], offset};
-        if (!sum[8] && sum[7:6] != 2'b00)
-            return 7'd63;
-        if (sum[8] && sum[7:6] != 2'b11)
-            return 7'h40;
-        return sum[6:0];
     endfunction
 
     // Tap magnitude, -64 clipped to 63
@@ -187,7 +171,6 @@ module wickfin_logic #(
         .prbs31         (prbs31),
         .restart        (restart),
         .target         (target),
-        .margin         (margin),
         .override       (override_word),
         .trims_override (trims_override),
         .limits         (limits),
@@ -229,9 +212,6 @@ module wickfin_logic #(
         .mute           (mute),
         .checker_enable (checker_enable),
         .reseed         (reseed),
-        .margin_up      (margin_up),
-        .margin_down    (margin_down),
-        .margin_failed  (margin_failed),
         .state          (state),
         .ready          (ready),
         .timeout        (timeout),
@@ -333,20 +313,19 @@ module wickfin_logic #(
     // The error slicers calibrate at their own zero, so no level is added while calibration runs.
     // Trims written over the register bus stand in for the calibration codes.
     assign error_offset = cal_busy ? 7'd0 : (scanning ? scan_level : target);
-    assign data_offset  = margin_up ? {3'd0, margin} : (margin_down ? 8'd0 - {3'd0, margin} : 8'd0);
     assign zero_d0      = hold_trims ? trims_override[6:0]   : cal_d0;
     assign zero_d1      = hold_trims ? trims_override[14:8]  : cal_d1;
     assign zero_e0      = hold_trims ? trims_override[22:16] : cal_e0;
     assign zero_e1      = hold_trims ? trims_override[30:24] : cal_e1;
-    assign trim_d0      = trim_moved(zero_d0, data_offset);
-    assign trim_d1      = trim_moved(zero_d1, data_offset);
+    assign trim_d0      = zero_d0;
+    assign trim_d1      = zero_d1;
     assign trim_e0      = trim_sum(zero_e0, error_offset);
     assign trim_e1      = trim_sum(zero_e1, error_offset);
 
     // Read-only register words
     assign codes_value  = {7'd0, tap_sign, 2'd0, tap, 4'd0, ctle_code, 3'd0, vga_code};
     assign trims_value  = {1'b0, trim_e1, 1'b0, trim_e0, 1'b0, trim_d1, 1'b0, trim_d0};
-    assign status_value = {2'd0, margin_failed, cal_failed, best_score, best_code, 1'b0, prbs_locked, settled,
-                           cal_fail, timeout_state, timeout, ready, state};
+    assign status_value = {4'd0, cal_failed, best_score, best_code, 1'b0, prbs_locked, settled, cal_fail,
+                           timeout_state, timeout, ready, state};
 
 endmodule

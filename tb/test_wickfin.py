@@ -22,9 +22,9 @@ from logic_bus import (ADAPT, BITS, CHECK, CK0_PS, CODES, CTLE_SWEEP, CTRL, ERRO
 # ------------------------------------------------------------------------------
 # Slice and logic constants
 # ------------------------------------------------------------------------------
-MAX_BITS          = 240_000             # model bits of one training, from its reset or restart
+MAX_BITS          = 200_000             # model bits of one training, from its reset or restart
 TEST_LIMIT_US     = 40                  # simulated time a test may take, a guard against hangs
-CHECK_BITS        = 73_728              # clean words and both margin runs of CHECK
+CHECK_BITS        = 65_536
 AFTER_READY_WORDS = 64
 EYE_SHARE         = 0.9                 # chosen CTLE eye against the best
 TRIM_SLACK        = 1.0                 # codes
@@ -32,7 +32,6 @@ TAP_SLACK         = 5.0                 # tap LSBs, sign-sign dither and its bia
 SKIPPED_UI        = 64                  # a skipped state lasts one clk_logic cycle
 
 TRIM_PINS = ("trim_d0", "trim_d1", "trim_e0", "trim_e1")
-MARGIN_RUNS = ("none", "up", "down", "up and down")     # STATUS bits 29:28
 
 
 # ------------------------------------------------------------------------------
@@ -205,11 +204,6 @@ async def train(dut, name, case, before=None, during=None):
     return outcome(name, rx, case, slice_, codes, registers)
 
 
-def margin_runs(status):
-    """Margin runs of CHECK that saw an error, from STATUS bits 29:28."""
-    return MARGIN_RUNS[status >> 28 & 3]
-
-
 def outcome(name, rx, case, slice_, codes, registers):
     status = registers["status"]
     entered = slice_.trace.entered
@@ -223,8 +217,7 @@ def outcome(name, rx, case, slice_, codes, registers):
         "case": name, "corner": rx.corner, "ui": slice_.model.ui, "training_ui": slice_.model.ui - slice_.begin,
         "state": STATES[status & 7], "ready_seen": slice_.trace.ready,
         "timeout": bool(status >> 4 & 1), "timeout_state": STATES[status >> 5 & 7],
-        "failed_slicers": status >> 24 & 0xF, "margin_failed": margin_runs(status),
-        "best_code": status >> 12 & 0xF, "best_score": status >> 16 & 0xFF,
+        "failed_slicers": status >> 24 & 0xF, "best_code": status >> 12 & 0xF, "best_score": status >> 16 & 0xFF,
         "codes": {"vga": codes.vga, "ctle": codes.ctle, "tap": codes.tap, "tap_sign": codes.tap_sign,
                   "trim_d0": codes.trims[0], "trim_d1": codes.trims[1], "trim_e0": codes.trims[2],
                   "trim_e1": codes.trims[3]},
@@ -251,8 +244,6 @@ def judge(rx, case, result):
             failures.append(f"{result['errors']} errors counted in READY")
         if result["bits"] < CHECK_BITS:
             failures.append(f"only {result['bits']} bits checked")
-        if result["margin_failed"] != "none":
-            failures.append(f"READY with the {result['margin_failed']} margin run failed")
         failures += judge_codes(rx, case, result)
     else:
         expected = [STATES[state] for state in case.expect]

@@ -75,11 +75,3 @@ def test_bench_groups_hold_every_case_once():
     assert len(names) == len(set(names))
     cases = set(test_wickfin.CASES) - {"train_at_corner"}
     assert set(names) == cases | {logic.RESET}
-
-
-@pytest.mark.parametrize("status, runs", [(0, "none"), (1 << 28, "up"), (2 << 28, "down"), (3 << 28, "up and down"),
-                                          (0xCFFF_FFFF, "none"), (0x1F00_0000, "up"), (0xEF00_0006, "down")])
-def test_margin_runs_read_from_status_bits_29_and_28(status, runs):
-    sys.path.insert(0, str(ROOT / "tb"))
-    import test_wickfin
-    assert test_wickfin.margin_runs(status) == runs

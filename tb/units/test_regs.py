@@ -11,8 +11,7 @@ FULL          = 0xFFFF_FFFF
 CTRL, OVERRIDE, CODES, TRIMS, STATUS, ERRORS, BITS, LIMITS = range(8)
 
 TARGET_RESET    = 36
-MARGIN_RESET    = 13
-LIMITS_RESET    = 48 << 24 | 32 << 16 | 60 << 8 | 16
+LIMITS_RESET    = 40 << 24 | 32 << 16 | 60 << 8 | 16
 OVERRIDE_FIELDS = 0x7F0F_1F0F
 TRIMS_FIELDS    = 0x7F7F_7F7F
 
@@ -30,11 +29,11 @@ def level(handle):
 
 def outputs(dut):
     return {name: level(getattr(dut, name)) for name in
-            ("prbs31", "restart", "target", "margin", "override", "trims_override", "limits")}
+            ("prbs31", "restart", "target", "override", "trims_override", "limits")}
 
 
-RESET_OUTPUTS = {"prbs31": 0, "restart": 0, "target": TARGET_RESET, "margin": MARGIN_RESET, "override": 0,
-                 "trims_override": 0, "limits": LIMITS_RESET}
+RESET_OUTPUTS = {"prbs31": 0, "restart": 0, "target": TARGET_RESET, "override": 0, "trims_override": 0,
+                 "limits": LIMITS_RESET}
 
 
 async def start(dut):
@@ -76,7 +75,7 @@ async def read(dut, address):
 @cocotb.test(timeout_time=TIME_LIMIT_US, timeout_unit="us")
 async def reset_values(dut):
     clock = await start(dut)
-    assert await read(dut, CTRL) == MARGIN_RESET << 16 | TARGET_RESET << 8
+    assert await read(dut, CTRL) == TARGET_RESET << 8
     assert await read(dut, OVERRIDE) == 0
     assert await read(dut, LIMITS) == LIMITS_RESET
     for address, name in READ_ONLY.items():
@@ -89,11 +88,11 @@ async def read_back(dut):
     """Every writable field reads back; unmapped bits read zero; the outputs follow."""
     clock = await start(dut)
     await write(dut, CTRL, FULL & ~0b10)
-    assert await read(dut, CTRL) == 0x1F_7F01
-    assert outputs(dut)["prbs31"] == 1 and outputs(dut)["target"] == 0x7F and outputs(dut)["margin"] == 0x1F
-    await write(dut, CTRL, 6 << 16 | 37 << 8)
-    assert await read(dut, CTRL) == 6 << 16 | 37 << 8
-    assert outputs(dut)["prbs31"] == 0 and outputs(dut)["target"] == 37 and outputs(dut)["margin"] == 6
+    assert await read(dut, CTRL) == 0x7F01
+    assert outputs(dut)["prbs31"] == 1 and outputs(dut)["target"] == 0x7F
+    await write(dut, CTRL, 37 << 8)
+    assert await read(dut, CTRL) == 37 << 8
+    assert outputs(dut)["prbs31"] == 0 and outputs(dut)["target"] == 37
 
     await write(dut, OVERRIDE, FULL)
     assert await read(dut, OVERRIDE) == OVERRIDE_FIELDS
@@ -158,7 +157,6 @@ async def restart_pulse(dut):
         pulse.append(outputs(dut)["restart"])
     assert pulse == [1, 0, 0, 0, 0]
     assert await read(dut, CTRL) == 1 | 50 << 8
-    assert outputs(dut)["margin"] == 0
 
     # held write: one pulse a write cycle, none with reg_write low
     dut.reg_wdata.value = 0b10
@@ -180,7 +178,7 @@ async def read_only_words(dut):
     assert outputs(dut) == before
     for address, name in READ_ONLY.items():
         assert await read(dut, address) == INPUTS[name], f"address {address}"
-    assert await read(dut, CTRL) == MARGIN_RESET << 16 | TARGET_RESET << 8
+    assert await read(dut, CTRL) == TARGET_RESET << 8
     assert await read(dut, OVERRIDE) == 0
     assert await read(dut, LIMITS) == LIMITS_RESET
     clock.stop()
@@ -190,7 +188,7 @@ async def read_only_words(dut):
 async def reset_while_running(dut):
     """Reset returns every register to its reset value without a clock edge."""
     clock = await start(dut)
-    await write(dut, CTRL, 0x0A_3F01)
+    await write(dut, CTRL, 0x3F01)
     await write(dut, OVERRIDE, FULL)
     await write(dut, TRIMS, FULL)
     await write(dut, LIMITS, 0x0102_0304)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_sequencer.py        sequencer states, time-outs and the CHECK runs
+# test_sequencer.py        sequencer states, time-outs and the clean-word count
 # ------------------------------------------------------------------------------
 import cocotb
 from cocotb.triggers import FallingEdge
@@ -8,11 +8,9 @@ from loop_slices import bring_up
 
 RESET, OFFSET_CAL, CTLE_SWEEP, ADAPT, CHECK, READY, FAILED = range(7)
 NAMES = ("RESET", "OFFSET_CAL", "CTLE_SWEEP", "ADAPT", "CHECK", "READY", "FAILED")
-CLEAN_WORDS  = 256
-MARGIN_WORDS = 1024
-CHECK_WORDS  = CLEAN_WORDS + 2 * MARGIN_WORDS
+CLEAN_WORDS = 2048
 OUTPUTS = ("cal_start", "sweep_start", "lms_load", "lms_enable", "mute", "checker_enable", "reseed", "ready",
-           "timeout", "margin_up", "margin_down")
+           "timeout")
 
 
 def limits(offset_cal=16, ctle_sweep=60, adapt=32, check=48):
@@ -129,7 +127,6 @@ async def normal_path_reaches_ready(dut):
         assert outputs["checker_enable"] == int(state in (CHECK, READY))
         assert outputs["ready"] == int(state == READY)
         assert outputs["reseed"] == 0 and outputs["timeout"] == 0
-        assert state == CHECK or not (outputs["margin_up"] or outputs["margin_down"])
 
     # One start pulse on entry to each loop, a load on entry to the sweep and to ADAPT
     pulses = {name: [state for state, outputs in slice_.trace if outputs[name]] for name in
@@ -141,13 +138,8 @@ async def normal_path_reaches_ready(dut):
     assert slice_.cycles_in(CTLE_SWEEP) == slice_.sweep_cycles + 1
     assert slice_.cycles_in(ADAPT) == slice_.settle_cycles + 1
 
-    # Lock after 20 words, clean words, then the thresholds up and down for a margin run each
-    assert slice_.cycles_in(CHECK) in range(20 + CHECK_WORDS, 20 + CHECK_WORDS + 4)
-    runs = [(outputs["margin_up"], outputs["margin_down"]) for state, outputs in slice_.trace if state == CHECK]
-    assert runs.count((1, 0)) == MARGIN_WORDS and runs.count((0, 1)) == MARGIN_WORDS and (1, 1) not in runs
-    assert runs.index((0, 1)) == runs.index((1, 0)) + MARGIN_WORDS
-    assert runs[-1] == (0, 1) and runs.index((1, 0)) in range(20 + CLEAN_WORDS, 20 + CLEAN_WORDS + 4)
-    assert int(dut.margin_failed.value) == 0
+    # Lock after 20 words, then 2048 clean words
+    assert slice_.cycles_in(CHECK) in range(20 + CLEAN_WORDS, 20 + CLEAN_WORDS + 4)
 
 
 @cocotb.test()
@@ -209,58 +201,24 @@ async def loop_failures_end_at_once(dut):
 async def error_in_check_reseeds_and_counts_again(dut):
     await start(dut, limits(check=255))
     slice_ = Slice(dut)
-    slice_.errors = {100}
+    slice_.errors = {1000}
     await slice_.run_until({READY}, 8000)
     reseeds = [index for index, (_, outputs) in enumerate(slice_.trace) if outputs["reseed"]]
     assert len(reseeds) == 1
     after = len(slice_.trace) - reseeds[0]
     # Relock after 20 words, then the whole count again
-    assert after in range(20 + CHECK_WORDS, 20 + CHECK_WORDS + 5)
+    assert after in range(20 + CLEAN_WORDS, 20 + CLEAN_WORDS + 5)
 
 
 @cocotb.test()
 async def error_restarts_the_count_while_lock_holds(dut):
     await start(dut, limits(check=255))
     slice_ = Slice(dut, keeps_lock=True)
-    slice_.errors = {100}
+    slice_.errors = {1000}
     await slice_.run_until({READY}, 8000)
     reseeds = [index for index, (_, outputs) in enumerate(slice_.trace) if outputs["reseed"]]
     assert len(reseeds) == 1
-    assert len(slice_.trace) - reseeds[0] in range(CHECK_WORDS, CHECK_WORDS + 3)
-
-
-@cocotb.test()
-async def error_in_a_margin_run_fails_at_once(dut):
-    for run, flag in ((0, "margin_up"), (1, "margin_down")):
-        await start(dut, limits(check=255))
-        slice_ = Slice(dut)
-        await slice_.run_until({CHECK}, 400)
-        while not int(getattr(dut, flag).value):
-            await slice_.cycle()
-        for _ in range(500):
-            await slice_.cycle()
-        slice_.errors = {slice_.words + 1}
-        await slice_.run_until({FAILED}, 20)
-        assert dut.timeout.value == 1 and int(dut.timeout_state.value) == CHECK
-        assert int(dut.margin_failed.value) == 1 << run, f"error in the {flag} run"
-        assert not any(outputs["reseed"] for _, outputs in slice_.trace)
-        assert dut.margin_up.value == 0 and dut.margin_down.value == 0
-
-        # a restart clears the flags
-        await FallingEdge(dut.clk)
-        dut.restart.value = 1
-        await FallingEdge(dut.clk)
-        dut.restart.value = 0
-        assert int(dut.margin_failed.value) == 0 and dut.timeout.value == 0
-
-
-@cocotb.test()
-async def time_out_in_a_margin_run_shows_no_margin_failure(dut):
-    await start(dut, limits(check=8))
-    slice_ = Slice(dut)
-    await slice_.run_until({FAILED}, 2000)
-    assert int(dut.timeout_state.value) == CHECK and int(dut.margin_failed.value) == 0
-    assert any(outputs["margin_up"] for _, outputs in slice_.trace)
+    assert len(slice_.trace) - reseeds[0] in range(CLEAN_WORDS, CLEAN_WORDS + 3)
 
 
 @cocotb.test()

@@ -16,7 +16,6 @@ from logic_bus import unknown_bits as unknown_outputs  # noqa: E402
 
 TIME_LIMIT_US = 50
 TARGET_RESET  = 36
-MARGIN_RESET  = 13
 RESET_CYCLES  = 16
 
 
@@ -105,7 +104,7 @@ async def error_trims_saturate(dut):
         (-5, 40, 12, 1, 23),
     ]
     for number, (cal_e0, cal_e1, target, scanning, scan_level) in enumerate(cases):
-        await write(dut, CTRL, MARGIN_RESET << 16 | target << 8)
+        await write(dut, CTRL, target << 8)
         nets.force(cal_e0=code(cal_e0), cal_e1=code(cal_e1), cal_d0=code(number - 30), cal_d1=code(21 - number),
                    scanning=scanning, scan_level=scan_level, cal_busy=0)
         await FallingEdge(dut.clk_logic)
@@ -213,45 +212,21 @@ async def status_and_counters(dut):
     """STATUS, ERRORS and BITS carry their sources at the documented bits."""
     clock = await start(dut)
     nets = Nets(dut)
-    nets.force(margin_failed=0b01, cal_failed=0b0101, best_score=0xA7, best_code=0xC, prbs_locked=1, settled=0,
-               cal_fail=1, timeout_state=0b011, timeout=1, ready=0, state=0b110, error_count=0x1234_5678,
+    nets.force(cal_failed=0b0101, best_score=0xA7, best_code=0xC, prbs_locked=1, settled=0, cal_fail=1,
+               timeout_state=0b011, timeout=1, ready=0, state=0b110, error_count=0x1234_5678,
                bit_count=0x9ABC_DEF0)
     await FallingEdge(dut.clk_logic)
     status = await read(dut, STATUS)
-    assert status == (0b01 << 28 | 0b0101 << 24 | 0xA7 << 16 | 0xC << 12 | 1 << 10 | 1 << 8 | 0b011 << 5 | 1 << 4
-                      | 0b110), f"STATUS {status:08x}"
-    nets.force(margin_failed=0b10, cal_failed=0b1010, prbs_locked=0, settled=1, cal_fail=0, timeout_state=0b100,
-               timeout=0, ready=1, state=0b101)
+    assert status == 0b0101 << 24 | 0xA7 << 16 | 0xC << 12 | 1 << 10 | 1 << 8 | 0b011 << 5 | 1 << 4 | 0b110, \
+        f"STATUS {status:08x}"
+    nets.force(cal_failed=0b1010, prbs_locked=0, settled=1, cal_fail=0, timeout_state=0b100, timeout=0, ready=1,
+               state=0b101)
     await FallingEdge(dut.clk_logic)
     status = await read(dut, STATUS)
-    assert status == (0b10 << 28 | 0b1010 << 24 | 0xA7 << 16 | 0xC << 12 | 1 << 9 | 0b100 << 5 | 1 << 3
-                      | 0b101), f"STATUS {status:08x}"
+    assert status == 0b1010 << 24 | 0xA7 << 16 | 0xC << 12 | 1 << 9 | 0b100 << 5 | 1 << 3 | 0b101, \
+        f"STATUS {status:08x}"
     assert await read(dut, ERRORS) == 0x1234_5678
     assert await read(dut, BITS) == 0x9ABC_DEF0
-    assert await read(dut, CTRL) == MARGIN_RESET << 16 | TARGET_RESET << 8
-    nets.release()
-    clock.stop()
-
-
-@cocotb.test(timeout_time=TIME_LIMIT_US, timeout_unit="us")
-async def margin_runs_move_the_data_trims(dut):
-    """The margin runs move both data trims up and then down by the MARGIN field of CTRL, clipped at both ends,
-    and leave the error trims where they are."""
-    clock = await start(dut)
-    nets = Nets(dut)
-    cases = [  # cal_d0, cal_d1, steps
-        (7, -10, MARGIN_RESET), (-3, 4, 1), (60, -60, 13), (-64, 63, 31), (0, 0, 0), (50, -51, 20), (-20, 25, 5)]
-    for cal_d0, cal_d1, steps in cases:
-        await write(dut, CTRL, steps << 16 | TARGET_RESET << 8)
-        nets.force(cal_d0=code(cal_d0), cal_d1=code(cal_d1), cal_e0=code(2), cal_e1=code(-2), scanning=0,
-                   cal_busy=0)
-        for up, down, sign in ((0, 0, 0), (1, 0, +1), (0, 1, -1)):
-            nets.force(margin_up=up, margin_down=down)
-            await FallingEdge(dut.clk_logic)
-            expected = (clamp(cal_d0 + sign * steps), clamp(cal_d1 + sign * steps))
-            found = (signed(level(dut.trim_d0)), signed(level(dut.trim_d1)))
-            assert found == expected, f"cal {cal_d0}, {cal_d1}, {steps} steps, sign {sign}: {found}"
-            assert (signed(level(dut.trim_e0)), signed(level(dut.trim_e1))) == (2 + TARGET_RESET, -2 + TARGET_RESET)
-    assert await read(dut, CTRL) == 5 << 16 | TARGET_RESET << 8
+    assert await read(dut, CTRL) == TARGET_RESET << 8
     nets.release()
     clock.stop()
