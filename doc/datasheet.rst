@@ -710,12 +710,9 @@ running, until reset or a restart.
    * - 4
      - CHECK
      - the PRBS checker seeds itself from the received bits (never from an
-       all-zero seed), locks after 64 clean bits, and must then see 256
-       clean words at the calibrated thresholds (an error re-seeds it and
-       restarts the count), then 1,024 words with both data thresholds
-       raised by CTRL[20:16] trim steps and 1,024 words with them lowered
-     - READY, an error in either margin run (FAILED at once), or 3,072
-       cycles
+       all-zero seed), locks after 64 clean bits, and must then see 2,048
+       clean words (65,536 bits); an error re-seeds it and restarts the count
+     - READY, or 2,560 cycles
    * - 5
      - READY
      - LMS and checker running; ready is set
@@ -733,15 +730,7 @@ words add up until 64 or more samples, then the gain steps by one against
 the sign of its sum and the tap by one with the sign of its sum. The tap is kept signed, -63 to 63, and the slice gets
 its magnitude and tap_sign = 1 for a positive weight. A gain that needs more
 than code 28 leaves under 2.5 dB for drift, so ADAPT then waits for its
-time-out.
-
-The margin runs in CHECK set the logic's reach (section 6). A run of 32,768
-bits without error at a threshold moved by 13 trim steps (about 19 mV) shows
-each PRBS7 pattern 258 times, so the eye's edge lies at least 2.3 sigma beyond
-the moved threshold. With 3.3 mV rms of noise at the edge of reach the
-calibrated threshold then sits at 7.9 sigma or more, the 7.03 sigma of a
-1e-12 error rate and one sigma held for ISI longer than the pattern's
-memory.
+time-out: this is the logic's only judgement of reach (section 6).
 
 The ports of wickfin_logic are listed below. The codes go to the slice pins of
 the same names.
@@ -798,8 +787,7 @@ The registers are listed below (word addresses, reset values in brackets).
      - CTRL
      - RW
      - [0] PRBS31 checker (0: PRBS7), [1] restart (write 1, reads 0),
-       [14:8] target level in trim steps above the error slicers' zero (36),
-       [20:16] threshold move of the margin runs in trim steps (13)
+       [14:8] target level in trim steps above the error slicers' zero (36)
    * - 1
      - OVERRIDE
      - RW
@@ -822,9 +810,7 @@ The registers are listed below (word addresses, reset values in brackets).
      - RO
      - [2:0] state, [3] ready, [4] timeout, [7:5] timeout_state, [8]
        cal_fail, [9] LMS settled, [10] checker locked, [15:12] chosen CTLE
-       code, [23:16] best score, [27:24] failed slicers d0, d1, e0, e1,
-       [28] error in the raised margin run, [29] error in the lowered margin
-       run
+       code, [23:16] best score, [27:24] failed slicers d0, d1, e0, e1
    * - 5
      - ERRORS
      - RO
@@ -837,7 +823,7 @@ The registers are listed below (word addresses, reset values in brackets).
      - LIMITS
      - RW
      - time-outs in units of 64 clk_logic cycles: [7:0] OFFSET_CAL (16),
-       [15:8] CTLE_SWEEP (60), [23:16] ADAPT (32), [31:24] CHECK (48)
+       [15:8] CTLE_SWEEP (60), [23:16] ADAPT (32), [31:24] CHECK (40)
 
 The logic bench (``signoff sim signoff/wickfin.toml logic`` or ``make
 logic``) measures the blocks at tt itself, builds the link model from them
@@ -845,7 +831,7 @@ and drives wickfin_logic in Icarus through cocotb, one beat of the model per
 clk_word, every loop closed through the model's slicers, tap and codes. The
 bench top makes clk_word from a behavioural divide-by-4 of ck0 that stops
 while rst_n is low, as the slice's clk_div does. Each training runs at most
-240,000 model bits from its reset, with fixed seeds, and the reset case runs
+200,000 model bits from its reset, with fixed seeds, and the reset case runs
 two. The table below gives every case and its
 outcome in the CI run. Slicer offsets are each slicer's own threshold offset
 (d0, d1, e0, e1).
