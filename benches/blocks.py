@@ -18,6 +18,7 @@ from wickfin.receiver import build_receiver, dfe_loop_ps, measure_receiver, run_
 DECKS = ["channel_ac", "frontend", "ctle", "summer", "slicer", "clk_to_sample", "demux", "model"]
 MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]     # block decks whose figures the model needs
 LONGEST     = ["demux"]                                 # run on a thread of its own
+DECK_WORKERS = 3                                        # other block decks at once, one ngspice thread each
 
 # Decks run once for each set of their own parameters, with the figures merged by merge_runs.
 VARIANTS = {"demux": [{"start_phase": 0}, {"start_phase": 1}]}
@@ -57,25 +58,38 @@ def merge_runs(runs, rules):
     return merged
 
 
+def deck_figures(name, corner, folder, changes):
+    """Figures of one deck, its variants merged; raises SimulationError."""
+    deck = spice.ROOT / "benches" / f"{name}.sp"
+    if not deck.exists():
+        raise spice.SimulationError(f"{deck.relative_to(spice.ROOT)} is missing")
+    variants = VARIANTS.get(name, [{}])
+    places = [Path(folder) / (name if len(variants) == 1 else f"{name}{index}") for index in range(len(variants))]
+    with ThreadPoolExecutor(max_workers=len(variants)) as pool:
+        runs = list(pool.map(lambda place, params: spice.run_deck(deck, corner, place, changes, params),
+                             places, variants))
+    figures = merge_runs(runs, MERGE) if len(runs) > 1 else runs[0]
+    if not figures:
+        raise spice.SimulationError(f"{name} printed no figure")
+    return figures
+
+
 def run_decks(names, corner, folder, changes):
-    """Figures of the named decks. A name printed by two decks is dropped, and fails where a row judges it."""
+    """Figures of the named decks, DECK_WORKERS at a time. A name printed by two decks is dropped, and fails
+    where a row judges it."""
+    def attempt(name):
+        try:
+            return deck_figures(name, corner, folder, changes), None
+        except spice.SimulationError as error:
+            return None, f"{name}: {error}"
+
     found, failures, twice = {}, [], set()
     judged = row_figures()
-    for name in names:
-        deck = spice.ROOT / "benches" / f"{name}.sp"
-        try:
-            if not deck.exists():
-                raise spice.SimulationError(f"{deck.relative_to(spice.ROOT)} is missing")
-            variants = VARIANTS.get(name, [{}])
-            places = [Path(folder) / (name if len(variants) == 1 else f"{name}{index}") for index in range(len(variants))]
-            with ThreadPoolExecutor(max_workers=len(variants)) as pool:
-                runs = list(pool.map(lambda place, params: spice.run_deck(deck, corner, place, changes, params),
-                                     places, variants))
-            figures = merge_runs(runs, MERGE) if len(runs) > 1 else runs[0]
-            if not figures:
-                raise spice.SimulationError(f"{name} printed no figure")
-        except spice.SimulationError as error:
-            failures.append(f"{name}: {error}")
+    with ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
+        results = list(pool.map(attempt, names))
+    for figures, failure in results:
+        if failure:
+            failures.append(failure)
             continue
         for key, value in figures.items():
             if key in found:

@@ -162,6 +162,12 @@ end
 * ------------------------------------------------------------------------------
 * Every CTLE code, gain code 31
 * ------------------------------------------------------------------------------
+* The gain code is set here, since a part may end its gain loop below code 31.
+alter vvga4 dc = $supply
+alter vvga3 dc = $supply
+alter vvga2 dc = $supply
+alter vvga1 dc = $supply
+alter vvga0 dc = $supply
 foreach code $ctle_codes
   let level3 = floor($code/8)*$supply
   let level2 = (floor($code/4) - 2*floor($code/8))*$supply

@@ -305,6 +305,59 @@ def test_model_decks_take_their_parts():
             spice.set_variables(text, part)
 
 
+def test_model_parts_declare_every_file_once():
+    declared = [name for deck, parts in (("model_chain", receiver.CHAIN_PARTS), ("model_stages", receiver.STAGE_PARTS))
+                for part in parts for name in receiver.part_outputs(deck, part)]
+    wanted = [f"model_{kind}{code}.raw" for code in VGA_CODES for kind in ("ac_vga", "noise_frontend", "dc_frontend")]
+    wanted += [f"model_ac_ctle{code}.raw" for code in CTLE_CODES]
+    wanted += [f"model_noise_ctle{stage}_{code}.raw" for code in CTLE_CODES for stage in (1, 2)]
+    wanted += ["model_noise_summer.raw", "model_dc_stages.raw", "model_levels.spice"]
+    assert sorted(declared) == sorted(wanted)
+    assert receiver.part_outputs("model_chain", receiver.CHAIN_PARTS[0]) == ["model_levels.spice"]
+
+
+def test_model_part_outputs_are_lines_of_their_deck():
+    for deck, parts in (("model_chain", receiver.CHAIN_PARTS), ("model_stages", receiver.STAGE_PARTS)):
+        text = (spice.ROOT / "benches" / f"{deck}.sp").read_text()
+        for part in parts:
+            spice.check_outputs(spice.set_variables(text, part), receiver.part_outputs(deck, part))
+    with pytest.raises(spice.SimulationError):
+        spice.check_outputs((spice.ROOT / "benches" / "model_stages.sp").read_text(), ["model_ac_vga3.raw"])
+
+
+def test_model_parts_run_once_with_levels_first(tmp_path, monkeypatch):
+    """A part another bench holds is passed over, then waited for; the stage parts follow the levels."""
+    monkeypatch.setattr(receiver.spice, "prepare", lambda folder, *args: Path(folder))
+    monkeypatch.setenv("WICKFIN_MODEL_WORKERS", "3")
+    calls = []
+    held = {"model_chain_2", "model_stages_1"}
+
+    def run(text, folder, name, outputs=None, wait=True):
+        if name.startswith("model_stages"):
+            assert "model_chain_0" in [call[0] for call in calls if call[1]]
+        if name in held and not wait:
+            calls.append((name, False))
+            return None
+        calls.append((name, True))
+        return "Using SPARSE 1.3 as Direct Linear Solver\n"
+    monkeypatch.setattr(receiver.spice, "run", run)
+    receiver.run_model_decks("tt", tmp_path)
+    done = sorted(name for name, ran in calls if ran)
+    expected = sorted([f"model_chain_{index}" for index in range(len(receiver.CHAIN_PARTS))] +
+                      [f"model_stages_{index}" for index in range(len(receiver.STAGE_PARTS))])
+    assert done == expected
+    assert sorted(name for name, ran in calls if not ran) == sorted(held)
+
+
+def test_model_workers_refuse_a_bad_count(monkeypatch):
+    monkeypatch.delenv("WICKFIN_MODEL_WORKERS", raising=False)
+    assert receiver.model_workers() == receiver.MODEL_WORKERS
+    for bad in ("0", "two", "-1"):
+        monkeypatch.setenv("WICKFIN_MODEL_WORKERS", bad)
+        with pytest.raises(MeasurementError, match="WICKFIN_MODEL_WORKERS"):
+            receiver.model_workers()
+
+
 # Slicer figures at both ends of the summer's window, as the slicer deck prints them
 ENDS = {"trim_cm_low_v": 0.47, "trim_cm_high_v": 0.53,
         "trim_zero_cm_low_mv": -0.9, "trim_zero_cm_high_mv": -1.5,

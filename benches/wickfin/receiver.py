@@ -2,9 +2,10 @@
 # receiver.py              receiver blocks measured for the link model
 # ------------------------------------------------------------------------------
 import math
+import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +15,20 @@ from . import spice
 sys.path.insert(0, str(spice.ROOT))
 from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Receiver  # noqa: E402
 
-# Parts of the model decks that run side by side: each gain and CTLE code once, the levels and the summer
-# curves from one part only.
-CHAIN_PARTS = ({"vga_codes": list(range(0, 16)), "ctle_codes": [], "write_levels": 1},
-               {"vga_codes": list(range(16, 32)), "ctle_codes": list(range(16)), "write_levels": 0})
-STAGE_PARTS = ({"ctle_codes": list(range(0, 8)), "summer_runs": 0},
-               {"ctle_codes": list(range(8, 16)), "summer_runs": 1})
+# Parts of the model decks, each run on one ngspice thread. The first chain part only finds the common
+# modes and writes the levels that the stage parts include, so the stage parts can start after seconds.
+# Every gain and CTLE code runs once, and the summer curves in the last stage part.
+CHAIN_PARTS = ({"vga_codes": [],                 "ctle_codes": [],               "write_levels": 1},
+               {"vga_codes": list(range(0, 8)),   "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(range(8, 16)),  "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(range(16, 24)), "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(range(24, 32)), "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": [],                 "ctle_codes": list(range(16)),  "write_levels": 0})
+STAGE_PARTS = ({"ctle_codes": list(range(0, 4)),   "summer_runs": 0},
+               {"ctle_codes": list(range(4, 8)),   "summer_runs": 0},
+               {"ctle_codes": list(range(8, 12)),  "summer_runs": 0},
+               {"ctle_codes": list(range(12, 16)), "summer_runs": 1})
+MODEL_WORKERS = 8                                # ngspice runs at once for one bench
 GRID_STEP = 100e6                                # Hz, same as the decks' ac lin
 GRID      = np.arange(1, 501) * GRID_STEP        # 100 MHz to 50 GHz
 
@@ -307,6 +316,46 @@ def build_receiver(corner, folder, figures, params, grid=GRID):
         clk_to_sample=clk_to_sample, slicer_noise=slicer_noise, tx_rj=tx_rj, clk_rj=clk_rj)
 
 
+def part_outputs(deck, variables):
+    """Files one part of a model deck writes, by the names build_receiver reads."""
+    if deck == "model_chain":
+        names = [f"model_{kind}{code}.raw" for code in variables["vga_codes"]
+                 for kind in ("ac_vga", "noise_frontend", "dc_frontend")]
+        names += [f"model_ac_ctle{code}.raw" for code in variables["ctle_codes"]]
+        names += ["model_levels.spice"] if variables["write_levels"] == 1 else []
+    elif deck == "model_stages":
+        names = [f"model_noise_{stage}_{code}.raw" for code in variables["ctle_codes"] for stage in ("ctle1", "ctle2")]
+        names += ["model_noise_summer.raw", "model_dc_stages.raw"] if variables["summer_runs"] == 1 else []
+    else:
+        raise MeasurementError(f"no model deck {deck}")
+    return names
+
+
+def model_workers():
+    """Parts run at once: MODEL_WORKERS, or WICKFIN_MODEL_WORKERS on a machine shared with other work."""
+    given = os.environ.get("WICKFIN_MODEL_WORKERS", str(MODEL_WORKERS))
+    if not given.isdigit() or int(given) < 1:
+        raise MeasurementError(f"WICKFIN_MODEL_WORKERS={given} is not a positive count")
+    return int(given)
+
+
+def start_parts(pool, folder, parts):
+    """Submit parts that no other bench holds at the moment; the held ones return None at once."""
+    return {pool.submit(run_model_part, folder, deck, index, variables, False): (deck, index, variables)
+            for deck, index, variables in parts}
+
+
+def finish_parts(pool, folder, jobs):
+    """Wait for the parts, and run again with waiting those another bench held. With the deck cache their
+    results then come from the cache."""
+    later = []
+    for job in as_completed(jobs):
+        if job.result() is None:
+            later.append(pool.submit(run_model_part, folder, *jobs[job], True))
+    for job in later:
+        job.result()
+
+
 def run_model_decks(corner, folder, changes=None):
     """Run the model decks in folder at corner; build_receiver reads what they write."""
     stated_figures(spice.corner_params(corner, changes))
@@ -316,27 +365,31 @@ def run_model_decks(corner, folder, changes=None):
     for stale in [*folder.glob("model_*.raw"), folder / "model_levels.spice"]:
         stale.unlink(missing_ok=True)
 
-    # Both chain parts start at once; the stage parts need the levels that the first chain part writes.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        chain = [pool.submit(run_model_part, folder, "model_chain", index, variables)
-                 for index, variables in enumerate(CHAIN_PARTS)]
-        chain[0].result()
-        stages = [pool.submit(run_model_part, folder, "model_stages", index, variables)
-                  for index, variables in enumerate(STAGE_PARTS)]
-        for job in chain[1:] + stages:
-            job.result()
+    # The stage parts include the levels that the first chain part writes.
+    chain = [("model_chain", index, variables) for index, variables in enumerate(CHAIN_PARTS)]
+    stages = [("model_stages", index, variables) for index, variables in enumerate(STAGE_PARTS)]
+    with ThreadPoolExecutor(max_workers=model_workers()) as pool:
+        levels = pool.submit(run_model_part, folder, *chain[0])
+        jobs = start_parts(pool, folder, chain[1:])
+        levels.result()
+        jobs |= start_parts(pool, folder, stages)
+        finish_parts(pool, folder, jobs)
     return folder
 
 
-def run_model_part(folder, deck, index, variables):
-    """One part of a model deck, with its share of the codes, in the shared folder."""
+def run_model_part(folder, deck, index, variables, wait=True):
+    """One part of a model deck, with its share of the codes, in the shared folder. Returns None when
+    wait is off and another bench holds the part."""
     name = f"{deck}_{index}"
     text = spice.set_variables((spice.ROOT / "benches" / f"{deck}.sp").read_text(), variables)
-    log = spice.run(text, folder, name)
+    log = spice.run(text, folder, name, outputs=part_outputs(deck, variables), wait=wait)
+    if log is None:
+        return None
     solvers = set(re.findall(r"Using (\S+)", log))
     if solvers != {"SPARSE"}:
         raise MeasurementError(f"{name} ran on {', '.join(sorted(solvers)) or 'no solver it named'}, "
                                "not Sparse alone, so its noise cannot be trusted")
+    return log
 
 
 def measure_receiver(corner, folder, changes=None, figures=None):
