@@ -136,6 +136,7 @@ def run(deck_text, folder, name="deck", timeout=3600, outputs=None, wait=True):
             return None
         restored = restore(store, key, folder, name)
         if restored is not None:
+            print(f"{name}: restored from the deck cache, entry {key[:12]}", file=sys.stderr)
             return restored
         stdout = simulate(deck, timeout)
         save(store, key, folder, name, outputs, stdout)
