@@ -17,17 +17,17 @@ from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Recei
 
 # Parts of the model decks, each run on one ngspice thread. The first chain part only finds the common
 # modes and writes the levels that the stage parts include, so the stage parts can start after seconds.
-# Every gain and CTLE code runs once, and the summer curves in the last stage part.
+# Every gain and CTLE code runs once, and the summer curves in the last stage part. The DC sweep at gain
+# code 2 takes about ten times the Newton iterations of its neighbours, so its part is the shortest.
 CHAIN_PARTS = ({"vga_codes": [],                 "ctle_codes": [],               "write_levels": 1},
-               {"vga_codes": list(range(0, 8)),   "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(8, 16)),  "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(16, 24)), "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(24, 32)), "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(range(0, 4)),   "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(range(4, 13)),  "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(range(13, 22)), "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(range(22, 32)), "ctle_codes": [],               "write_levels": 0},
                {"vga_codes": [],                 "ctle_codes": list(range(16)),  "write_levels": 0})
-STAGE_PARTS = ({"ctle_codes": list(range(0, 4)),   "summer_runs": 0},
-               {"ctle_codes": list(range(4, 8)),   "summer_runs": 0},
-               {"ctle_codes": list(range(8, 12)),  "summer_runs": 0},
-               {"ctle_codes": list(range(12, 16)), "summer_runs": 1})
+STAGE_PARTS = ({"ctle_codes": list(range(0, 6)),   "summer_runs": 0},
+               {"ctle_codes": list(range(6, 11)),  "summer_runs": 0},
+               {"ctle_codes": list(range(11, 16)), "summer_runs": 1})
 MODEL_WORKERS = 8                                # ngspice runs at once for one bench
 GRID_STEP = 100e6                                # Hz, same as the decks' ac lin
 GRID      = np.arange(1, 501) * GRID_STEP        # 100 MHz to 50 GHz
