@@ -50,3 +50,24 @@ def test_the_demux_rules_cover_its_margins():
                  "beats_checked"):
         assert name in blocks.MERGE
     assert blocks.MERGE["setup_margin_ps"] is min and blocks.MERGE["map_errors"] is sum
+
+
+def test_shared_decks_write_nothing_but_their_log():
+    for name, outputs in blocks.SHARED.items():
+        spice.check_outputs((spice.ROOT / "benches" / f"{name}.sp").read_text(), outputs)
+    with pytest.raises(spice.SimulationError, match="declares no output"):
+        spice.check_outputs((spice.ROOT / "benches" / "ctle.sp").read_text(), [])
+
+
+def test_decks_run_side_by_side_keep_every_figure_and_failure(monkeypatch):
+    printed = {"frontend": {"gain_db": 3.0}, "summer": {"tap_lsb_mv": 2.0, "gain_db": 4.0}, "slicer": {"trim_lsb_mv": 1.5}}
+
+    def figures(name, corner, folder, changes):
+        if name == "clk_to_sample":
+            raise spice.SimulationError("no crossing")
+        return printed[name]
+    monkeypatch.setattr(blocks, "deck_figures", figures)
+    monkeypatch.setattr(blocks, "row_figures", lambda: {"gain_db"})
+    found, failures = blocks.run_decks(["frontend", "summer", "slicer", "clk_to_sample"], "tt", "unused", {})
+    assert found == {"tap_lsb_mv": 2.0, "trim_lsb_mv": 1.5}
+    assert sorted(failures) == ["clk_to_sample: no crossing", "figure gain_db is printed by two decks"]

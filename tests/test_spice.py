@@ -516,3 +516,17 @@ def test_two_processes_run_one_deck_once(cache_case, tmp_path):
     assert count.read_text().split() == ["run"]
     for name in CACHED:
         assert (folder / name).read_bytes() == (second / name).read_bytes()
+
+
+def test_deck_that_writes_only_its_log(cache_case, monkeypatch):
+    folder, _, text = cache_case
+    quiet = text.replace("write cache_rc.raw v(in) v(out)\n", "").replace(
+        'echo "vend_again = $&vend" > cache_rc.txt', 'echo "vend_again = $&vend"')
+    runs = count_runs(monkeypatch)
+    first = spice.run(quiet, folder, "quiet", outputs=[])
+    (folder / "quiet.log").unlink()
+    assert spice.run(quiet, folder, "quiet", outputs=[]) == first
+    assert len(runs) == 1
+    assert "vend_again" in (folder / "quiet.log").read_text()
+    with pytest.raises(spice.SimulationError, match="declares no output"):
+        spice.run(text, folder, "cache_rc", outputs=[])

@@ -182,10 +182,11 @@ def print_figures(found):
         print(f"{name} = {value:.6g}")
 
 
-def run_deck(path, corner, folder, changes=None, params=None):
-    """Figures of one deck; params set the deck's own .param lines by name."""
+def run_deck(path, corner, folder, changes=None, params=None, outputs=None):
+    """Figures of one deck; params set the deck's own .param lines by name. outputs, the files the deck
+    writes, let the deck cache serve it."""
     folder = prepare(folder, corner, changes)
-    return figures(run(set_params(Path(path).read_text(), params or {}), folder, Path(path).stem))
+    return figures(run(set_params(Path(path).read_text(), params or {}), folder, Path(path).stem, outputs=outputs))
 
 
 def set_variables(text, variables):
@@ -217,7 +218,7 @@ def set_params(text, params):
 # log. Each key has a lock file of its own, so two benches that want one deck run it once.
 
 INCLUDE = re.compile(r"(?im)^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(.*)$")
-WRITTEN = re.compile(r"(?im)^[ \t]*(?:write|wrdata|wrs2p)[ \t]+(\S+)|>>?[ \t]*([^\s>|;]+)[ \t]*$")
+WRITTEN = re.compile(r"(?im)^[ \t]*(?:write|wrdata|wrs2p)[ \t]+(\S+)|^[ \t]*(?:echo|print|meas\w*)\b.*>>?[ \t]*([^\s>]+)[ \t]*$")
 OSDI    = re.compile(r"(?im)^[ \t]*osdi[ \t]+(\S+)")
 COMMENT = re.compile(r"(?m)^[ \t]*\*.*\n?")
 
@@ -331,10 +332,11 @@ def written_patterns(text):
 
 
 def check_outputs(text, outputs):
-    """Each declared output must be a plain name in the run folder that the deck can write."""
-    if not outputs:
-        raise SimulationError("a cached deck must declare the files it writes")
+    """Each declared output must be a plain name in the run folder that the deck can write. A deck
+    declared to write nothing but its log must have no write line."""
     patterns = written_patterns(text)
+    if not outputs and patterns:
+        raise SimulationError(f"the deck writes {', '.join(sorted(patterns))} but declares no output")
     for name in outputs:
         if Path(name).name != name or name.startswith("."):
             raise SimulationError(f"output {name} is not a plain file name in the run folder")
