@@ -20,10 +20,6 @@ MODEL_DECKS = ["clk_to_sample", "summer", "slicer"]     # block decks whose figu
 LONGEST     = ["demux"]                                 # run on a thread of its own
 DECK_WORKERS = 3                                        # other block decks at once, one ngspice thread each
 
-# Decks that the blocks, lane, logic and short benches each run at one corner, with the files they write
-# beside their log. The deck cache serves them to every bench but the first.
-SHARED = {"frontend": [], "summer": [], "slicer": [], "clk_to_sample": []}
-
 # Decks run once for each set of their own parameters, with the figures merged by merge_runs.
 VARIANTS = {"demux": [{"start_phase": 0}, {"start_phase": 1}]}
 
@@ -70,8 +66,7 @@ def deck_figures(name, corner, folder, changes):
     variants = VARIANTS.get(name, [{}])
     places = [Path(folder) / (name if len(variants) == 1 else f"{name}{index}") for index in range(len(variants))]
     with ThreadPoolExecutor(max_workers=len(variants)) as pool:
-        runs = list(pool.map(lambda place, params: spice.run_deck(deck, corner, place, changes, params,
-                                                                  SHARED.get(name)),
+        runs = list(pool.map(lambda place, params: spice.run_deck(deck, corner, place, changes, params),
                              places, variants))
     figures = merge_runs(runs, MERGE) if len(runs) > 1 else runs[0]
     if not figures:

@@ -52,13 +52,6 @@ def test_the_demux_rules_cover_its_margins():
     assert blocks.MERGE["setup_margin_ps"] is min and blocks.MERGE["map_errors"] is sum
 
 
-def test_shared_decks_write_nothing_but_their_log():
-    for name, outputs in blocks.SHARED.items():
-        spice.check_outputs((spice.ROOT / "benches" / f"{name}.sp").read_text(), outputs)
-    with pytest.raises(spice.SimulationError, match="declares no output"):
-        spice.check_outputs((spice.ROOT / "benches" / "ctle.sp").read_text(), [])
-
-
 def test_decks_run_side_by_side_keep_every_figure_and_failure(monkeypatch):
     printed = {"frontend": {"gain_db": 3.0}, "summer": {"tap_lsb_mv": 2.0, "gain_db": 4.0}, "slicer": {"trim_lsb_mv": 1.5}}
 

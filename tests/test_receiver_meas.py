@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 import math
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -325,28 +327,41 @@ def test_model_part_outputs_are_lines_of_their_deck():
         spice.check_outputs((spice.ROOT / "benches" / "model_stages.sp").read_text(), ["model_ac_vga3.raw"])
 
 
-def test_model_parts_run_once_with_levels_first(tmp_path, monkeypatch):
-    """A part another bench holds is passed over, then waited for; the stage parts follow the levels."""
+def test_model_parts_run_once_on_the_pool_with_levels_first(tmp_path, monkeypatch):
     monkeypatch.setattr(receiver.spice, "prepare", lambda folder, *args: Path(folder))
     monkeypatch.setenv("WICKFIN_MODEL_WORKERS", "3")
-    calls = []
-    held = {"model_chain_2", "model_stages_1"}
+    done, running, most = [], set(), [0]
+    lock = threading.Lock()
 
-    def run(text, folder, name, outputs=None, wait=True):
-        if name.startswith("model_stages"):
-            assert "model_chain_0" in [call[0] for call in calls if call[1]]
-        if name in held and not wait:
-            calls.append((name, False))
-            return None
-        calls.append((name, True))
+    def run(text, folder, name, outputs=()):
+        with lock:
+            if name.startswith("model_stages"):
+                assert "model_chain_0" in done
+            running.add(name)
+            most[0] = max(most[0], len(running))
+        time.sleep(0.05)
+        with lock:
+            running.discard(name)
+            done.append(name)
         return "Using SPARSE 1.3 as Direct Linear Solver\n"
     monkeypatch.setattr(receiver.spice, "run", run)
     receiver.run_model_decks("tt", tmp_path)
-    done = sorted(name for name, ran in calls if ran)
-    expected = sorted([f"model_chain_{index}" for index in range(len(receiver.CHAIN_PARTS))] +
-                      [f"model_stages_{index}" for index in range(len(receiver.STAGE_PARTS))])
-    assert done == expected
-    assert sorted(name for name, ran in calls if not ran) == sorted(held)
+    expected = [f"model_chain_{index}" for index in range(len(receiver.CHAIN_PARTS))]
+    expected += [f"model_stages_{index}" for index in range(len(receiver.STAGE_PARTS))]
+    assert sorted(done) == sorted(expected)
+    assert most[0] == 3
+
+
+def test_a_failed_model_part_fails_the_decks(tmp_path, monkeypatch):
+    monkeypatch.setattr(receiver.spice, "prepare", lambda folder, *args: Path(folder))
+
+    def run(text, folder, name, outputs=()):
+        if name == "model_chain_3":
+            raise spice.SimulationError(f"{name} did not write {outputs[0]}")
+        return "Using SPARSE 1.3 as Direct Linear Solver\n"
+    monkeypatch.setattr(receiver.spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="model_chain_3 did not write model_ac_vga13.raw"):
+        receiver.run_model_decks("tt", tmp_path)
 
 
 def test_model_workers_refuse_a_bad_count(monkeypatch):

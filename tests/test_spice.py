@@ -326,207 +326,40 @@ def test_set_variables_refuses_a_missing_or_doubled_line(text):
 
 
 # ------------------------------------------------------------------------------
-# Deck cache
+# Expected outputs
 # ------------------------------------------------------------------------------
-CACHED = ["cache_rc.raw", "cache_rc.txt"]
+RC_OUTPUTS = ["rc_step.raw", "rc_step_ascii.raw"]
 
 
-@pytest.fixture
-def cache_case(tmp_path, monkeypatch):
-    """Run folder with the cache case, its header and a model card of its own, and an empty cache."""
-    folder = tmp_path / "run"
-    folder.mkdir()
-    for name in ("cache_load.spice", "cache_cap.spice"):
-        shutil.copy(CASES / name, folder)
-    card = tmp_path / "card.pm"
-    card.write_text(".param cardscale = 1\n")
-    (folder / "header.spice").write_text(f".include {card}\n.param vdd = 0.7\n")
-    spice.spiceinit(folder)
-    monkeypatch.setenv("WICKFIN_CACHE", str(tmp_path / "cache"))
-    return folder, card, (CASES / "cache_rc.sp").read_text()
+def test_run_checks_its_outputs(tmp_path):
+    spice.run((CASES / "rc_step.sp").read_text(), tmp_path, "rc_step", outputs=RC_OUTPUTS)
+    for name in RC_OUTPUTS:
+        vectors = spice.read_raw(tmp_path / name)
+        assert np.max(np.abs(vectors["v(out)"] - rc_response(vectors["time"]))) < 3e-4
 
 
-def count_runs(monkeypatch):
-    """Runs of ngspice itself, counted while spice.simulate still runs them."""
-    runs = []
-    simulate = spice.simulate
-
-    def counted(*args, **kwargs):
-        runs.append(args[0])
-        return simulate(*args, **kwargs)
-    monkeypatch.setattr(spice, "simulate", counted)
-    return runs
+def test_a_stale_output_does_not_pass(tmp_path):
+    text = (CASES / "rc_step.sp").read_text().replace("write rc_step_ascii.raw", "if 1 = 0\n  write rc_step_ascii.raw\nend")
+    (tmp_path / "rc_step_ascii.raw").write_text("left by an earlier run\n")
+    with pytest.raises(spice.SimulationError, match="did not write rc_step_ascii.raw"):
+        spice.run(text, tmp_path, "rc_step", outputs=RC_OUTPUTS)
+    assert not (tmp_path / "rc_step_ascii.raw").exists()
 
 
-def entries(folder):
-    return sorted(path for path in (folder / "entries").glob("*/*") if path.is_dir()) if folder.exists() else []
+@pytest.mark.parametrize("name, message", [("other.raw", "no line of the deck"),
+                                           ("sub/rc_step.raw", "plain file name"),
+                                           (".rc_step.raw", "plain file name")])
+def test_outputs_must_be_written_by_the_deck(tmp_path, name, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.run((CASES / "rc_step.sp").read_text(), tmp_path, "rc_step", outputs=[name])
+    assert not (tmp_path / "rc_step.log").exists()
 
 
-def test_key_follows_the_deck_and_every_included_level(cache_case):
-    folder, card, text = cache_case
-    first = spice.deck_key(text, folder)
-    assert spice.deck_key(text, folder) == first
-    assert spice.deck_key(text.replace("r1 in out 1k", "r1 in out 2k"), folder) != first
-
-    level2 = folder / "cache_cap.spice"
-    level2.write_text(level2.read_text().replace("10f", "20f"))
-    second = spice.deck_key(text, folder)
-    assert second != first
-
-    card.write_text(".param cardscale = 2\n")
-    third = spice.deck_key(text, folder)
-    assert third not in (first, second)
-
-    (folder / ".spiceinit").write_text((folder / ".spiceinit").read_text() + "set numdgt=8\n")
-    assert spice.deck_key(text, folder) not in (first, second, third)
-
-
-def test_key_ignores_comment_lines_of_included_files(cache_case):
-    folder, _, text = cache_case
-    first = spice.deck_key(text, folder)
-    level1 = folder / "cache_load.spice"
-    level1.write_text("* The cells of another bench\n" + level1.read_text())
-    assert spice.deck_key(text, folder) == first
-    level1.write_text(level1.read_text().replace("100k", "100.1k"))
-    assert spice.deck_key(text, folder) != first
-
-
-def test_key_refuses_a_missing_include(cache_case):
-    folder, _, text = cache_case
-    (folder / "cache_cap.spice").unlink()
-    with pytest.raises(spice.SimulationError, match="cache_cap.spice"):
-        spice.deck_key(text, folder)
-
-
-def test_hit_restores_outputs_and_log_byte_for_byte(cache_case, monkeypatch):
-    folder, _, text = cache_case
-    runs = count_runs(monkeypatch)
-    stdout = spice.run(text, folder, "cache_rc", outputs=CACHED)
-    written = {name: (folder / name).read_bytes() for name in CACHED + ["cache_rc.log"]}
-    # 0.7 V ramp into 1 kohm against 100 kohm and 10 fF: 0.6931 V through 990 ohm, tau 9.9 ps
-    assert spice.figures(stdout)["vend"] == pytest.approx(0.67199, abs=1e-4)
-    for name in written:
-        (folder / name).unlink()
-
-    assert spice.run(text, folder, "cache_rc", outputs=CACHED) == stdout
-    assert len(runs) == 1
-    assert {name: (folder / name).read_bytes() for name in written} == written
-
-    (folder / "cache_cap.spice").write_text("c1 out 0 20f\n")
-    spice.run(text, folder, "cache_rc", outputs=CACHED)
-    assert len(runs) == 2
-
-
-@pytest.mark.parametrize("damage", ["changed", "missing file", "missing manifest", "garbled manifest"])
-def test_damaged_entry_is_a_miss(cache_case, monkeypatch, damage):
-    folder, _, text = cache_case
-    runs = count_runs(monkeypatch)
-    spice.run(text, folder, "cache_rc", outputs=CACHED)
-    entry, = entries(Path(os.environ["WICKFIN_CACHE"]))
-    raw = entry / "files" / "cache_rc.raw"
-    if damage == "changed":
-        raw.write_bytes(raw.read_bytes()[:-8] + bytes(8))
-    elif damage == "missing file":
-        raw.unlink()
-    elif damage == "missing manifest":
-        (entry / "manifest.json").unlink()
-    else:
-        (entry / "manifest.json").write_text('{"files": ')
-    spice.run(text, folder, "cache_rc", outputs=CACHED)
-    assert len(runs) == 2
-    spice.run(text, folder, "cache_rc", outputs=CACHED)
-    assert len(runs) == 2
-
-
-def test_failed_deck_is_not_stored(cache_case, monkeypatch):
-    folder, _, text = cache_case
-    runs = count_runs(monkeypatch)
-    failing = text.replace("meas tran vend find v(out) at=40p", "meas tran vend when v(out)=2")
-    for _ in range(2):
-        with pytest.raises(spice.SimulationError):
-            spice.run(failing, folder, "cache_rc", outputs=CACHED)
-    assert len(runs) == 2
-    assert entries(Path(os.environ["WICKFIN_CACHE"])) == []
-
-
-def test_declared_outputs_must_be_written(cache_case, monkeypatch):
-    folder, _, text = cache_case
-    line = 'echo "vend_again = $&vend" > cache_rc.txt'
-    skipped = text.replace(line, f"if 1 = 0\n  {line}\nend")
-    with pytest.raises(spice.SimulationError, match="no line of the deck"):
-        spice.run(text, folder, "cache_rc", outputs=CACHED + ["other.raw"])
-    with pytest.raises(spice.SimulationError, match="did not write"):
-        spice.run(skipped, folder, "cache_rc", outputs=CACHED)
-    assert entries(Path(os.environ["WICKFIN_CACHE"])) == []
-    monkeypatch.delenv("WICKFIN_CACHE")
-    with pytest.raises(spice.SimulationError, match="did not write"):
-        spice.run(skipped, folder, "cache_rc", outputs=CACHED)
-
-
-def test_without_a_cache_folder_every_run_simulates(cache_case, monkeypatch):
-    folder, _, text = cache_case
-    monkeypatch.delenv("WICKFIN_CACHE")
-    runs = count_runs(monkeypatch)
-    for _ in range(2):
-        spice.run(text, folder, "cache_rc", outputs=CACHED)
-    assert len(runs) == 2
-    monkeypatch.setenv("WICKFIN_CACHE", "build/cache")
-    with pytest.raises(spice.SimulationError, match="absolute"):
-        spice.run(text, folder, "cache_rc", outputs=CACHED)
-
-
-def test_held_deck_is_passed_over_without_waiting(cache_case):
-    folder, _, text = cache_case
-    store = Path(os.environ["WICKFIN_CACHE"])
-    with spice.deck_lock(store, spice.deck_key(text, folder)) as held:
-        assert held
-        assert spice.run(text, folder, "cache_rc", outputs=CACHED, wait=False) is None
-    assert spice.run(text, folder, "cache_rc", outputs=CACHED, wait=False) is not None
-
-
-CONCURRENT = """
-import sys
-sys.path.insert(0, {benches!r})
-from wickfin import spice
-print(spice.figures(spice.run(open({deck!r}).read(), sys.argv[1], "cache_rc", outputs={outputs!r}))["vend"])
-"""
-
-
-def test_two_processes_run_one_deck_once(cache_case, tmp_path):
-    folder, _, _ = cache_case
-    second = tmp_path / "second"
-    shutil.copytree(folder, second)
-
-    # ngspice behind a wrapper that counts its batch runs and holds each one a second
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    count = tmp_path / "runs.txt"
-    wrapper = tools / "ngspice"
-    wrapper.write_text(f'#!/bin/sh\n[ "$1" = -b ] && echo run >> {count} && sleep 1\nexec {shutil.which("ngspice")} "$@"\n')
-    wrapper.chmod(0o755)
-    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
-
-    script = CONCURRENT.format(benches=str(Path(spice.__file__).parents[1]), deck=str(CASES / "cache_rc.sp"),
-                               outputs=CACHED)
-    started = [subprocess.Popen([sys.executable, "-c", script, str(place)], env=environment, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.PIPE) for place in (folder, second)]
-    results = [job.communicate(timeout=120) for job in started]
-    assert [job.returncode for job in started] == [0, 0], results
-    assert results[0][0] == results[1][0]
-    assert count.read_text().split() == ["run"]
-    for name in CACHED:
-        assert (folder / name).read_bytes() == (second / name).read_bytes()
-
-
-def test_deck_that_writes_only_its_log(cache_case, monkeypatch):
-    folder, _, text = cache_case
-    quiet = text.replace("write cache_rc.raw v(in) v(out)\n", "").replace(
-        'echo "vend_again = $&vend" > cache_rc.txt', 'echo "vend_again = $&vend"')
-    runs = count_runs(monkeypatch)
-    first = spice.run(quiet, folder, "quiet", outputs=[])
-    (folder / "quiet.log").unlink()
-    assert spice.run(quiet, folder, "quiet", outputs=[]) == first
-    assert len(runs) == 1
-    assert "vend_again" in (folder / "quiet.log").read_text()
-    with pytest.raises(spice.SimulationError, match="declares no output"):
-        spice.run(text, folder, "cache_rc", outputs=[])
+def test_written_patterns_take_variables_as_wildcards():
+    text = ("write model_ac_vga{$code}.raw v(out)\n"
+            "echo \".param level = $&level\" > model_levels.spice\n"
+            "print v(out) > /dev/null\n")
+    assert spice.written_patterns(text) == {"model_ac_vga*.raw", "model_levels.spice"}
+    spice.check_outputs(text, ["model_ac_vga17.raw", "model_levels.spice"])
+    with pytest.raises(spice.SimulationError, match="model_ac_ctle3.raw"):
+        spice.check_outputs(text, ["model_ac_ctle3.raw"])

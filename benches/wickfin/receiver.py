@@ -5,7 +5,7 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,16 +19,20 @@ from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Recei
 # modes and writes the levels that the stage parts include, so the stage parts can start after seconds.
 # Every gain and CTLE code runs once, and the summer curves in the last stage part. The DC sweep at gain
 # code 2 takes about ten times the Newton iterations of its neighbours, so its part is the shortest.
-CHAIN_PARTS = ({"vga_codes": [],                 "ctle_codes": [],               "write_levels": 1},
+CHAIN_PARTS = ({"vga_codes": [],                  "ctle_codes": [],               "write_levels": 1},
                {"vga_codes": list(range(0, 4)),   "ctle_codes": [],               "write_levels": 0},
                {"vga_codes": list(range(4, 13)),  "ctle_codes": [],               "write_levels": 0},
                {"vga_codes": list(range(13, 22)), "ctle_codes": [],               "write_levels": 0},
                {"vga_codes": list(range(22, 32)), "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": [],                 "ctle_codes": list(range(16)),  "write_levels": 0})
+               {"vga_codes": [],                  "ctle_codes": list(range(16)),  "write_levels": 0})
 STAGE_PARTS = ({"ctle_codes": list(range(0, 6)),   "summer_runs": 0},
                {"ctle_codes": list(range(6, 11)),  "summer_runs": 0},
                {"ctle_codes": list(range(11, 16)), "summer_runs": 1})
-MODEL_WORKERS = 8                                # ngspice runs at once for one bench
+
+# Parts at once for one bench. In CI about eight benches start together on the eight cores, so a larger
+# pool only queues on the cores, while two let a bench take up the cores that the short benches free.
+MODEL_WORKERS = 2
+
 GRID_STEP = 100e6                                # Hz, same as the decks' ac lin
 GRID      = np.arange(1, 501) * GRID_STEP        # 100 MHz to 50 GHz
 
@@ -339,23 +343,6 @@ def model_workers():
     return int(given)
 
 
-def start_parts(pool, folder, parts):
-    """Submit parts that no other bench holds at the moment; the held ones return None at once."""
-    return {pool.submit(run_model_part, folder, deck, index, variables, False): (deck, index, variables)
-            for deck, index, variables in parts}
-
-
-def finish_parts(pool, folder, jobs):
-    """Wait for the parts, and run again with waiting those another bench held. With the deck cache their
-    results then come from the cache."""
-    later = []
-    for job in as_completed(jobs):
-        if job.result() is None:
-            later.append(pool.submit(run_model_part, folder, *jobs[job], True))
-    for job in later:
-        job.result()
-
-
 def run_model_decks(corner, folder, changes=None):
     """Run the model decks in folder at corner; build_receiver reads what they write."""
     stated_figures(spice.corner_params(corner, changes))
@@ -366,25 +353,23 @@ def run_model_decks(corner, folder, changes=None):
         stale.unlink(missing_ok=True)
 
     # The stage parts include the levels that the first chain part writes.
-    chain = [("model_chain", index, variables) for index, variables in enumerate(CHAIN_PARTS)]
-    stages = [("model_stages", index, variables) for index, variables in enumerate(STAGE_PARTS)]
     with ThreadPoolExecutor(max_workers=model_workers()) as pool:
-        levels = pool.submit(run_model_part, folder, *chain[0])
-        jobs = start_parts(pool, folder, chain[1:])
+        levels = pool.submit(run_model_part, folder, "model_chain", 0, CHAIN_PARTS[0])
+        jobs = [pool.submit(run_model_part, folder, "model_chain", index, variables)
+                for index, variables in enumerate(CHAIN_PARTS) if index > 0]
         levels.result()
-        jobs |= start_parts(pool, folder, stages)
-        finish_parts(pool, folder, jobs)
+        jobs += [pool.submit(run_model_part, folder, "model_stages", index, variables)
+                 for index, variables in enumerate(STAGE_PARTS)]
+        for job in jobs:
+            job.result()
     return folder
 
 
-def run_model_part(folder, deck, index, variables, wait=True):
-    """One part of a model deck, with its share of the codes, in the shared folder. Returns None when
-    wait is off and another bench holds the part."""
+def run_model_part(folder, deck, index, variables):
+    """One part of a model deck, with its share of the codes, in the shared folder."""
     name = f"{deck}_{index}"
     text = spice.set_variables((spice.ROOT / "benches" / f"{deck}.sp").read_text(), variables)
-    log = spice.run(text, folder, name, outputs=part_outputs(deck, variables), wait=wait)
-    if log is None:
-        return None
+    log = spice.run(text, folder, name, outputs=part_outputs(deck, variables))
     solvers = set(re.findall(r"Using (\S+)", log))
     if solvers != {"SPARSE"}:
         raise MeasurementError(f"{name} ran on {', '.join(sorted(solvers)) or 'no solver it named'}, "

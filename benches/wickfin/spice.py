@@ -1,18 +1,12 @@
 # ------------------------------------------------------------------------------
 # spice.py                 ngspice runs, corner headers and raw files
 # ------------------------------------------------------------------------------
-import fcntl
 import fnmatch
-import hashlib
-import json
 import os
 import re
 import shutil
 import subprocess
-import sys
-import threading
 import tomllib
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -109,43 +103,17 @@ def prepare(folder, corner, changes=None):
     return folder
 
 
-def run(deck_text, folder, name="deck", timeout=3600, outputs=None, wait=True):
-    """Run one deck in folder; return the log text. Any ngspice error raises.
-
-    outputs names every file the deck writes into folder. With them, and a cache folder in WICKFIN_CACHE,
-    a deck whose inputs match an earlier run's is restored from the cache instead of run. wait=False
-    returns None at once when another run holds the same deck.
-    """
+def run(deck_text, folder, name="deck", timeout=3600, outputs=()):
+    """Run one deck in folder; return the log text. Any ngspice error, or a file named in outputs that
+    the run did not write, raises."""
     folder = Path(folder)
     text = deck_text.replace("$ROOT", str(ROOT))
+    check_outputs(text, outputs)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    store = cache_folder()
-    if outputs is not None:
-        check_outputs(text, outputs)
-    if outputs is None or store is None:
-        stdout = simulate(deck, timeout)
-        for output in outputs or []:
-            if not (folder / output).is_file():
-                raise SimulationError(f"{deck} did not write {output}")
-        return stdout
-
-    key = deck_key(text, folder)
-    with deck_lock(store, key, wait) as held:
-        if not held:
-            return None
-        restored = restore(store, key, folder, name)
-        if restored is not None:
-            print(f"{name}: restored from the deck cache, entry {key[:12]}", file=sys.stderr)
-            return restored
-        stdout = simulate(deck, timeout)
-        save(store, key, folder, name, outputs, stdout)
-        return stdout
-
-
-def simulate(deck, timeout):
-    folder = deck.parent
-    log = folder / f"{deck.stem}.log"
+    log = folder / f"{name}.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, timeout=timeout,
@@ -154,7 +122,35 @@ def simulate(deck, timeout):
         raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from error
     log.write_text(done.stdout + "\n" + done.stderr)
     check_log(done.stdout + "\n" + done.stderr, done.returncode, str(deck))
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"{deck} did not write {output}")
     return done.stdout
+
+
+# Written files
+
+WRITTEN = re.compile(r"(?im)^[ \t]*(?:write|wrdata|wrs2p)[ \t]+(\S+)|^[ \t]*(?:echo|print|meas\w*)\b.*>>?[ \t]*([^\s>]+)[ \t]*$")
+
+
+def written_patterns(text):
+    """Glob patterns of the files a deck's control lines write, with variables as wildcards."""
+    patterns = set()
+    for written, redirected in WRITTEN.findall(text):
+        name = written or redirected
+        if name and name != "/dev/null":
+            patterns.add(re.sub(r"\{?\$&?\w+\}?", "*", name))
+    return patterns
+
+
+def check_outputs(text, outputs):
+    """Each expected output must be a plain name in the run folder that a line of the deck writes."""
+    patterns = written_patterns(text)
+    for name in outputs:
+        if Path(name).name != name or name.startswith("."):
+            raise SimulationError(f"output {name} is not a plain file name in the run folder")
+        if not any(fnmatch.fnmatchcase(name, pattern) for pattern in patterns):
+            raise SimulationError(f"output {name} is written by no line of the deck")
 
 
 def check_log(text, returncode, where="ngspice"):
@@ -182,11 +178,10 @@ def print_figures(found):
         print(f"{name} = {value:.6g}")
 
 
-def run_deck(path, corner, folder, changes=None, params=None, outputs=None):
-    """Figures of one deck; params set the deck's own .param lines by name. outputs, the files the deck
-    writes, let the deck cache serve it."""
+def run_deck(path, corner, folder, changes=None, params=None):
+    """Figures of one deck; params set the deck's own .param lines by name."""
     folder = prepare(folder, corner, changes)
-    return figures(run(set_params(Path(path).read_text(), params or {}), folder, Path(path).stem, outputs=outputs))
+    return figures(run(set_params(Path(path).read_text(), params or {}), folder, Path(path).stem))
 
 
 def set_variables(text, variables):
@@ -210,211 +205,6 @@ def set_params(text, params):
             raise SimulationError(f"the deck sets .param {name} {len(line.findall(text))} times, not once")
         text = line.sub(f".param {name} = {value}", text)
     return text
-
-
-# Deck cache
-
-# An entry is keyed by the SHA-256 of all that decides the deck's result and holds its output files and
-# log. Each key has a lock file of its own, so two benches that want one deck run it once.
-
-INCLUDE = re.compile(r"(?im)^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(.*)$")
-WRITTEN = re.compile(r"(?im)^[ \t]*(?:write|wrdata|wrs2p)[ \t]+(\S+)|^[ \t]*(?:echo|print|meas\w*)\b.*>>?[ \t]*([^\s>]+)[ \t]*$")
-OSDI    = re.compile(r"(?im)^[ \t]*osdi[ \t]+(\S+)")
-COMMENT = re.compile(r"(?m)^[ \t]*\*.*\n?")
-
-digests = {}
-digests_lock = threading.Lock()
-
-
-def cache_folder():
-    """The cache folder named by WICKFIN_CACHE, or None without one."""
-    given = os.environ.get("WICKFIN_CACHE")
-    if not given:
-        return None
-    folder = Path(given)
-    if not folder.is_absolute():
-        raise SimulationError(f"WICKFIN_CACHE={given} is not an absolute path")
-    return folder
-
-
-def ngspice_version():
-    with digests_lock:
-        if "ngspice" not in digests:
-            done = subprocess.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                  errors="replace", stdin=subprocess.DEVNULL)
-            version = re.search(r"ngspice-\S+", done.stdout)
-            if done.returncode != 0 or not version:
-                raise SimulationError("ngspice -v names no version")
-            digests["ngspice"] = done.stdout
-        return digests["ngspice"]
-
-
-def file_digest(path):
-    """SHA-256 of a large file such as the OSDI library, once per path, size and time."""
-    path = Path(path)
-    try:
-        stat = path.stat()
-    except OSError as error:
-        raise SimulationError(f"{path} cannot be read for the deck cache: {error}") from error
-    mark = (str(path), stat.st_size, stat.st_mtime_ns)
-    with digests_lock:
-        if mark not in digests:
-            digests[mark] = hashlib.sha256(path.read_bytes()).hexdigest()
-        return digests[mark]
-
-
-def resolve_include(name, within, folder):
-    """An included file as ngspice finds it: absolute as written, else beside the file that includes it,
-    else in the run folder."""
-    path = Path(os.path.expanduser(name))
-    if path.is_absolute():
-        return path if path.is_file() else None
-    for base in (within, folder):
-        if (base / path).is_file():
-            return base / path
-    return None
-
-
-def included_files(text, folder, within=None, seen=None):
-    """(name as written, text without comment lines) of every file the text includes, depth first."""
-    folder = Path(folder)
-    within = within or folder
-    seen = set() if seen is None else seen
-    found = []
-    for kind, name, rest in INCLUDE.findall(text):
-        name = name.strip("\"'")
-        if kind.lower() == "lib" and not rest.strip() and resolve_include(name, within, folder) is None:
-            continue                                # a section of the library file itself
-        path = resolve_include(name, within, folder)
-        if path is None:
-            raise SimulationError(f"{name}, included by a deck in {folder}, is missing")
-        if path.resolve() in seen:
-            continue
-        seen.add(path.resolve())
-        body = path.read_text(errors="replace")
-        found.append((name, COMMENT.sub("", body)))
-        found += included_files(body, folder, path.parent, seen)
-    return found
-
-
-def deck_key(text, folder):
-    """Key of a deck run in folder: the deck text, every file it includes, the .spiceinit with its OSDI
-    libraries, and the ngspice version. Comment lines of included files are left out, so a netlist
-    whose title names another bench still matches."""
-    folder = Path(folder)
-    digest = hashlib.sha256()
-
-    def add(label, value):
-        data = value.encode() if isinstance(value, str) else value
-        digest.update(f"{label}\0{len(data)}\0".encode() + data)
-
-    add("ngspice", ngspice_version())
-    add("deck", text)
-    init = folder / ".spiceinit"
-    init_text = init.read_text() if init.is_file() else ""
-    add("spiceinit", init_text)
-    for library in OSDI.findall(init_text):
-        add(f"osdi {library}", file_digest(library))
-    for name, body in included_files(text, folder):
-        add(f"include {name}", body)
-    return digest.hexdigest()
-
-
-def written_patterns(text):
-    """Glob patterns of the files a deck's control lines write, with variables as wildcards."""
-    patterns = set()
-    for written, redirected in WRITTEN.findall(text):
-        name = written or redirected
-        if name in ("/dev/null",) or not name:
-            continue
-        patterns.add(re.sub(r"\{?\$&?\w+\}?", "*", name))
-    return patterns
-
-
-def check_outputs(text, outputs):
-    """Each declared output must be a plain name in the run folder that the deck can write. A deck
-    declared to write nothing but its log must have no write line."""
-    patterns = written_patterns(text)
-    if not outputs and patterns:
-        raise SimulationError(f"the deck writes {', '.join(sorted(patterns))} but declares no output")
-    for name in outputs:
-        if Path(name).name != name or name.startswith("."):
-            raise SimulationError(f"output {name} is not a plain file name in the run folder")
-        if not any(fnmatch.fnmatchcase(name, pattern) for pattern in patterns):
-            raise SimulationError(f"output {name} is written by no line of the deck")
-
-
-@contextmanager
-def deck_lock(store, key, wait=True):
-    """Exclusive lock of one key, across processes and threads; yields False when wait is off and
-    another run holds it."""
-    locks = store / "locks"
-    locks.mkdir(parents=True, exist_ok=True)
-    with open(locks / f"{key}.lock", "a") as handle:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
-        except BlockingIOError:
-            yield False
-            return
-        try:
-            yield True
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-def entry_folder(store, key):
-    return store / "entries" / key[:2] / key
-
-
-def restore(store, key, folder, name):
-    """Copy a whole, unchanged entry into folder and return its stdout; None for a missing or damaged
-    one, which is removed."""
-    entry = entry_folder(store, key)
-    if not entry.exists():
-        return None
-    try:
-        manifest = json.loads((entry / "manifest.json").read_text())
-        files = manifest["files"]
-        contents = {}
-        for output, expected in files.items():
-            data = (entry / "files" / output).read_bytes()
-            if hashlib.sha256(data).hexdigest() != expected:
-                raise ValueError(f"{output} differs from its digest")
-            contents[output] = data
-        stdout, log = manifest["stdout"], manifest["log"]
-        if not isinstance(stdout, str) or not isinstance(log, str):
-            raise ValueError("no log text")
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        print(f"deck cache: entry {key[:12]} is damaged ({error}), running {name} again", file=sys.stderr)
-        shutil.rmtree(entry, ignore_errors=True)
-        return None
-    for output, data in contents.items():
-        partial = folder / f".{output}.{os.getpid()}.{threading.get_ident()}"
-        partial.write_bytes(data)
-        os.replace(partial, folder / output)
-    (folder / f"{name}.log").write_text(log)
-    return stdout
-
-
-def save(store, key, folder, name, outputs, stdout):
-    """Store a finished run's outputs and log under key, whole or not at all."""
-    files = {}
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise SimulationError(f"{folder / name}.sp did not write {output}")
-    entry = entry_folder(store, key)
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    partial = entry.parent / f".{key}.{os.getpid()}.{threading.get_ident()}"
-    shutil.rmtree(partial, ignore_errors=True)
-    (partial / "files").mkdir(parents=True)
-    for output in outputs:
-        data = (folder / output).read_bytes()
-        (partial / "files" / output).write_bytes(data)
-        files[output] = hashlib.sha256(data).hexdigest()
-    manifest = {"deck": name, "files": files, "stdout": stdout, "log": (folder / f"{name}.log").read_text()}
-    (partial / "manifest.json").write_text(json.dumps(manifest))
-    shutil.rmtree(entry, ignore_errors=True)
-    os.rename(partial, entry)
 
 
 # Raw files
