@@ -16,7 +16,7 @@ sys.path.insert(0, str(spice.ROOT))
 from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Receiver  # noqa: E402
 
 # Parts of the model decks, each run on one ngspice thread. The first chain part only finds the common
-# modes and writes the levels that the stage parts include, so the stage parts can start after seconds.
+# modes and writes the levels that the stage parts include, so it is short and goes first.
 # Every gain and CTLE code runs once, and the summer curves in the last stage part. The DC sweep at gain
 # code 2 takes about ten times the Newton iterations of its neighbours, so its part is the shortest.
 CHAIN_PARTS = ({"vga_codes": [],                  "ctle_codes": [],               "write_levels": 1},
