@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 import math
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -323,6 +325,72 @@ def test_model_decks_take_their_parts():
         text = (spice.ROOT / "benches" / f"{deck}.sp").read_text()
         for part in parts:
             spice.set_variables(text, part)
+
+
+def test_model_parts_declare_every_file_once():
+    declared = [name for deck, parts in (("model_chain", receiver.CHAIN_PARTS), ("model_stages", receiver.STAGE_PARTS))
+                for part in parts for name in receiver.part_outputs(deck, part)]
+    wanted = [f"model_{kind}{code}.raw" for code in VGA_CODES for kind in ("ac_vga", "noise_frontend", "dc_frontend")]
+    wanted += [f"model_ac_ctle{code}.raw" for code in CTLE_CODES]
+    wanted += [f"model_noise_ctle{stage}_{code}.raw" for code in CTLE_CODES for stage in (1, 2)]
+    wanted += ["model_noise_summer.raw", "model_dc_stages.raw", "model_levels.spice"]
+    assert sorted(declared) == sorted(wanted)
+    assert receiver.part_outputs("model_chain", receiver.CHAIN_PARTS[0]) == ["model_levels.spice"]
+
+
+def test_model_part_outputs_are_lines_of_their_deck():
+    for deck, parts in (("model_chain", receiver.CHAIN_PARTS), ("model_stages", receiver.STAGE_PARTS)):
+        text = (spice.ROOT / "benches" / f"{deck}.sp").read_text()
+        for part in parts:
+            spice.check_outputs(spice.set_variables(text, part), receiver.part_outputs(deck, part))
+    with pytest.raises(spice.SimulationError):
+        spice.check_outputs((spice.ROOT / "benches" / "model_stages.sp").read_text(), ["model_ac_vga3.raw"])
+
+
+def test_model_parts_run_once_on_the_pool_with_levels_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(receiver.spice, "prepare", lambda folder, *args: Path(folder))
+    monkeypatch.setenv("WICKFIN_MODEL_WORKERS", "3")
+    done, running, most = [], set(), [0]
+    lock = threading.Lock()
+
+    def run(text, folder, name, outputs=()):
+        with lock:
+            if name.startswith("model_stages"):
+                assert "model_chain_0" in done
+            running.add(name)
+            most[0] = max(most[0], len(running))
+        time.sleep(0.05)
+        with lock:
+            running.discard(name)
+            done.append(name)
+        return "Using SPARSE 1.3 as Direct Linear Solver\n"
+    monkeypatch.setattr(receiver.spice, "run", run)
+    receiver.run_model_decks("tt", tmp_path)
+    expected = [f"model_chain_{index}" for index in range(len(receiver.CHAIN_PARTS))]
+    expected += [f"model_stages_{index}" for index in range(len(receiver.STAGE_PARTS))]
+    assert sorted(done) == sorted(expected)
+    assert most[0] == 3
+
+
+def test_a_failed_model_part_fails_the_decks(tmp_path, monkeypatch):
+    monkeypatch.setattr(receiver.spice, "prepare", lambda folder, *args: Path(folder))
+
+    def run(text, folder, name, outputs=()):
+        if name == "model_chain_3":
+            raise spice.SimulationError(f"{name} did not write {outputs[0]}")
+        return "Using SPARSE 1.3 as Direct Linear Solver\n"
+    monkeypatch.setattr(receiver.spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="model_chain_3 did not write model_ac_vga13.raw"):
+        receiver.run_model_decks("tt", tmp_path)
+
+
+def test_model_workers_refuse_a_bad_count(monkeypatch):
+    monkeypatch.delenv("WICKFIN_MODEL_WORKERS", raising=False)
+    assert receiver.model_workers() == receiver.MODEL_WORKERS
+    for bad in ("0", "two", "-1"):
+        monkeypatch.setenv("WICKFIN_MODEL_WORKERS", bad)
+        with pytest.raises(MeasurementError, match="WICKFIN_MODEL_WORKERS"):
+            receiver.model_workers()
 
 
 # Slicer figures at both ends of the summer's window, as the slicer deck prints them

@@ -323,3 +323,43 @@ def test_set_variables_writes_lists_and_words():
 def test_set_variables_refuses_a_missing_or_doubled_line(text):
     with pytest.raises(spice.SimulationError, match="flag"):
         spice.set_variables(text, {"flag": 0})
+
+
+# ------------------------------------------------------------------------------
+# Expected outputs
+# ------------------------------------------------------------------------------
+RC_OUTPUTS = ["rc_step.raw", "rc_step_ascii.raw"]
+
+
+def test_run_checks_its_outputs(tmp_path):
+    spice.run((CASES / "rc_step.sp").read_text(), tmp_path, "rc_step", outputs=RC_OUTPUTS)
+    for name in RC_OUTPUTS:
+        vectors = spice.read_raw(tmp_path / name)
+        assert np.max(np.abs(vectors["v(out)"] - rc_response(vectors["time"]))) < 3e-4
+
+
+def test_a_stale_output_does_not_pass(tmp_path):
+    text = (CASES / "rc_step.sp").read_text().replace("write rc_step_ascii.raw", "if 1 = 0\n  write rc_step_ascii.raw\nend")
+    (tmp_path / "rc_step_ascii.raw").write_text("left by an earlier run\n")
+    with pytest.raises(spice.SimulationError, match="did not write rc_step_ascii.raw"):
+        spice.run(text, tmp_path, "rc_step", outputs=RC_OUTPUTS)
+    assert not (tmp_path / "rc_step_ascii.raw").exists()
+
+
+@pytest.mark.parametrize("name, message", [("other.raw", "no line of the deck"),
+                                           ("sub/rc_step.raw", "plain file name"),
+                                           (".rc_step.raw", "plain file name")])
+def test_outputs_must_be_written_by_the_deck(tmp_path, name, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.run((CASES / "rc_step.sp").read_text(), tmp_path, "rc_step", outputs=[name])
+    assert not (tmp_path / "rc_step.log").exists()
+
+
+def test_written_patterns_take_variables_as_wildcards():
+    text = ("write model_ac_vga{$code}.raw v(out)\n"
+            "echo \".param level = $&level\" > model_levels.spice\n"
+            "print v(out) > /dev/null\n")
+    assert spice.written_patterns(text) == {"model_ac_vga*.raw", "model_levels.spice"}
+    spice.check_outputs(text, ["model_ac_vga17.raw", "model_levels.spice"])
+    with pytest.raises(spice.SimulationError, match="model_ac_ctle3.raw"):
+        spice.check_outputs(text, ["model_ac_ctle3.raw"])

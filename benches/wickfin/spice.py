@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # spice.py                 ngspice runs, corner headers and raw files
 # ------------------------------------------------------------------------------
+import fnmatch
 import os
 import re
 import shutil
@@ -102,10 +103,14 @@ def prepare(folder, corner, changes=None):
     return folder
 
 
-def run(deck_text, folder, name="deck", timeout=3600):
-    """Run one deck in folder; return the log text. Any ngspice error raises."""
+def run(deck_text, folder, name="deck", timeout=3600, outputs=()):
+    """Run one deck in folder; return the log text. Any ngspice error, or a file named in outputs that
+    the run did not write, raises."""
     folder = Path(folder)
     text = deck_text.replace("$ROOT", str(ROOT))
+    check_outputs(text, outputs)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -117,7 +122,35 @@ def run(deck_text, folder, name="deck", timeout=3600):
         raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from error
     log.write_text(done.stdout + "\n" + done.stderr)
     check_log(done.stdout + "\n" + done.stderr, done.returncode, str(deck))
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"{deck} did not write {output}")
     return done.stdout
+
+
+# Written files
+
+WRITTEN = re.compile(r"(?im)^[ \t]*(?:write|wrdata|wrs2p)[ \t]+(\S+)|^[ \t]*(?:echo|print|meas\w*)\b.*>>?[ \t]*([^\s>]+)[ \t]*$")
+
+
+def written_patterns(text):
+    """Glob patterns of the files a deck's control lines write, with variables as wildcards."""
+    patterns = set()
+    for written, redirected in WRITTEN.findall(text):
+        name = written or redirected
+        if name and name != "/dev/null":
+            patterns.add(re.sub(r"\{?\$&?\w+\}?", "*", name))
+    return patterns
+
+
+def check_outputs(text, outputs):
+    """Each expected output must be a plain name in the run folder that a line of the deck writes."""
+    patterns = written_patterns(text)
+    for name in outputs:
+        if Path(name).name != name or name.startswith("."):
+            raise SimulationError(f"output {name} is not a plain file name in the run folder")
+        if not any(fnmatch.fnmatchcase(name, pattern) for pattern in patterns):
+            raise SimulationError(f"output {name} is written by no line of the deck")
 
 
 def check_log(text, returncode, where="ngspice"):
