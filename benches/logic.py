@@ -87,6 +87,7 @@ def main():
                                                     reach_path, args.jobs)
 
         figures["failures"] = len(failed)
+        figures["failures_off_reach_edge"] = len([name for name in failed if name not in logic.REACH_CASES])
         figures["cases"] = len(passed) + len(failed)
         if any(logic.RESET in group for group in groups):
             reset = outcomes.get(logic.RESET)
