@@ -395,6 +395,54 @@ was made.
      - The model decks took 7.3 minutes at tt and set the length of the blocks, lane and logic benches.
      - Both decks sweep every code one after the other, on one thread. A shunt of 1e12 ohm on every node did not spare the gmin stepping at the StrongARMs' floating trim plates and took longer.
      - Each deck runs in two parts side by side, each with half of the codes, and the stage parts start when the first chain part has written the levels (3.4 minutes, with raw files equal to the last bit).
+   * - link model
+     - At the instant the slicers sample, the transistor eye was 6 to 10 % under the model's, and its tallest phase lay about 0.1 UI earlier.
+     - When the slicer clock rises, the input pairs of both slicers draw charge from the summer output in proportion to its level. The output dips by 6.7 to 11.9 % for about 10 ps, deepest 5 to 8 ps before the sampling instant, and the model had no such dip.
+     - The summer deck measures the dip on the real summer, slicers and clock buffer, and the model applies it to each phase's summer at that phase's instants (model error 1.0 % at tt).
+   * - lane
+     - With the dip in the model, the transistor dip still came 0.022 UI later than the model's.
+     - The clock-to-sample and summer decks drove the clock buffer with 9 ps edges (20 to 80 %), the lane with 15 ps. The buffer is 1.75 ps slower on the lane's edges, so the lane sampled 1.75 ps late.
+     - Both decks take the lane's 15 ps edges (clock-to-sample 26.0 ps at tt, from 24.3).
+   * - lane
+     - The phase of the tallest eye jumped between 0.39 and 0.55 UI from run to run, and the model's 0.07 to 0.16 UI from the transistors'.
+     - The dip leaves a hump either side of it within 1 to 2 mV of each other, so a millivolt decides which is tallest.
+     - The eye's peak is taken halfway between the first and last phase within 5 % of the tallest height (0.008 UI from the model's at every corner).
+   * - link model
+     - With aggressors on their own generators, the logic's slice model stopped with a shape error.
+     - The crosstalk windows were stacked on the assumption that every aggressor repeats every 127 bits.
+     - Each aggressor keeps its own period (511 and 2,047 bits), the shorter windows padded.
+   * - lane
+     - The slip check found a slip of +4 bits in a synthetic run slipped by -2.
+     - The search read the first word against bits before the pattern started, so the true shift was never tried.
+     - The first and last words are left out of the slip search.
+   * - ctle_sweep
+     - Near the edge of reach the sweep chose a CTLE code whose model eye was 74 % of the best (ss), and on the nominal channel with a tie of 1 it chose code 8 (70 against 81 mV).
+     - Each code's inner level was the lowest of about 64 noisy PRBS7 samples, so one noise sample set the score.
+     - An inner trial passes with one of its ones below the level, and the tie stays at 8.
+   * - logic
+     - A channel 1 dB beyond the model's 1e-12 reach trained to READY at tt, ss and ff.
+     - The logic judges reach only by its gain ceiling at code 28, set for a 73 mV target. CHECK's 65,536 bits cannot see an error rate near 1e-10.
+     - Not fixed after three attempts (gain ceiling 23, margin runs at 13 trim steps in CHECK, which failed the nominal training at tt). The case stands as a listed miss.
+   * - reach search
+     - The model's reach at tt was set by gain code 31 at 25.4 dB, where the logic trains at codes 20 to 23.
+     - The search put the main cursor at 75 mV, 3.2 dB above the logic's target of 36 trim steps.
+     - The search uses the logic's target, so every corner's edge is set by the error rate.
+   * - IBIS-AMI model
+     - AMI_Init returned an impulse whose area per unit input changed with the input's size.
+     - Each block's gain was taken at the level of the impulse it received.
+     - The gains come from a copy scaled to the declared tx_swing; compression stays in GetWave.
+   * - IBIS-AMI model
+     - Normalising the impulse by its area failed on pulses whose net area is zero.
+     - An AC-coupled shape has no net area.
+     - The copy is scaled by the peak of its step response.
+   * - IBIS-AMI model
+     - The AMI eye at the lane's sampling instant was 20 % under the transistors'.
+     - The AMI model placed its clock by its own ISI metric, about 0.36 UI from the model's eye centre.
+     - Init places the clock at the centre of the one-tap eye, as the link model does, and the lane takes the AMI eye at the AMI model's own clock times.
+   * - model decks
+     - Gain code 2's DC sweep took 34 s against 3 s for its neighbours.
+     - 5,520 Newton iterations against 480 at code 3.
+     - Not fixed. The parts are balanced by measured cost, with code 2 in the shortest.
 
 2. Budgets Not Met
 ==================
