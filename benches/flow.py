@@ -23,11 +23,12 @@ DRC_REPORT = Path("orfs") / "reports" / DESIGN / "5_route_drc.rpt"
 ROUTE_METRICS = Path("orfs") / "logs" / DESIGN / "5_2_route.json"
 FINAL_METRICS = Path("orfs") / "logs" / DESIGN / "6_report.json"
 
+
 TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)\s*$", re.M)
 PATH_TYPE = re.compile(r"^Path Type: (max|min)\s*$", re.M)
-UNTIMED = re.compile(r"^Warning: There (?:is|are) (\d+ (?:unclocked register/latch pin|"
-                     r"register/latch pins? with multiple clock|combinational loop|generated clock)[^\n]*)", re.M)
+SETUP_CHECK = re.compile(r"^setup check\n(.*?)^setup check end$", re.M | re.S)
+SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+ [^\n]*?)\.?$")
 
 
 class FlowError(Exception):
@@ -79,14 +80,32 @@ def time_unit_ns(report):
     return TIME_UNITS_NS[found.group(1)]
 
 
+def setup_problems(report):
+    """check_setup's warnings, each with the pins or clocks it names, from between the report's markers."""
+    found = SETUP_CHECK.search(report)
+    if not found:
+        raise FlowError("timing report holds no setup check")
+    problems = []
+    for line in found.group(1).splitlines():
+        warning = SETUP_WARNING.match(line)
+        if warning:
+            problems.append([warning.group(1)])
+        elif line.startswith(" ") and problems:
+            problems[-1].append(line.strip())
+        elif line.strip():
+            raise FlowError(f"setup check garbled near: {line.strip()}")
+    return [f"{head} ({', '.join(names[:6])}{', ...' if len(names) > 6 else ''})" if names else head
+            for head, *names in problems]
+
+
 def worst_slacks(report, corner):
     """Worst setup (max) and hold (min) slack of one corner's report_checks listing, in ns."""
     if not re.match(rf"corner {corner}\n", report):
         raise FlowError(f"timing report is not the {corner} corner's")
     scale = time_unit_ns(report)
-    problems = UNTIMED.findall(report)
+    problems = setup_problems(report)
     if problems:
-        raise FlowError("timing setup: " + " ".join(problems))
+        raise FlowError("timing setup: " + "; ".join(problems))
 
     worst = {}
     for block in re.split(r"^Startpoint: ", report, flags=re.M)[1:]:

@@ -23,6 +23,18 @@ create_clock -name clk_word -period $word_period [get_ports clk_word]
 create_generated_clock -name clk_div4 -source [get_ports clk_word] -divide_by 4 \
     [get_pins gearbox.divider_buffer.driver/Y]
 
+# clk_logic leaves its port from the root of clk_div4's tree, and the outside
+# master clocks the register bus and takes the codes on it. It is declared once
+# the tree is built, because the tree builder refuses a second clock on the
+# root net (CTS-0114). Before the tree both clocks are ideal and equal.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    create_generated_clock -name clk_logic -source [get_pins gearbox.divider_buffer.driver/Y] \
+        -master_clock clk_div4 -divide_by 1 [get_ports clk_logic]
+    set logic_edge [list -clock clk_logic -reference_pin [get_ports clk_logic]]
+} else {
+    set logic_edge [list -clock clk_div4]
+}
+
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
@@ -48,7 +60,6 @@ set_load $port_load [all_outputs]
 # Port budgets from the mean clock arrival at the registers
 source /opt/signoff/sdc.tcl
 set word_edge [at_mean_arrival clk_word]
-set div4_edge [at_mean_arrival clk_div4]
 
 # The slice's demux launches data0/1 and err0/1 on clk_word, so its clock to
 # output delay and the wires take about a third of the word period.
@@ -58,16 +69,24 @@ set_input_delay {*}$word_edge -min $demux_min $slice_inputs
 
 # Register bus and codes, on clk_logic outside
 set bus_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
-set_input_delay {*}$div4_edge -max $bus_max $bus_inputs
-set_input_delay {*}$div4_edge -min $bus_min $bus_inputs
+set_input_delay {*}$logic_edge -max $bus_max $bus_inputs
+set_input_delay {*}$logic_edge -min $bus_min $bus_inputs
 
 set div4_outputs [get_ports {vga_code[*] ctle_code[*] tap[*] tap_sign trim_d0[*] trim_d1[*]
                               trim_e0[*] trim_e1[*] word[*] word_valid reg_rdata[*]
                               ready timeout state[*]}]
-set_output_delay {*}$div4_edge -max $output_max $div4_outputs
-set_output_delay {*}$div4_edge -min $output_min $div4_outputs
+set_output_delay {*}$logic_edge -max $output_max $div4_outputs
+set_output_delay {*}$logic_edge -min $output_min $div4_outputs
+
+# clk_logic carries no data and has no budget of its own. OpenSTA still counts
+# an output without a clocked output delay as an unconstrained endpoint, even
+# one that a clock is defined on, so the port gets a zero delay on its master
+# clock. No data path reaches the port, so this times nothing.
+set_output_delay 0 -clock clk_div4 [get_ports clk_logic]
 
 # rst_n only reaches the reset synchroniser, whose release is on clk_word, so
-# its assertion keeps a bound of one word period and no removal check.
+# its assertion keeps a bound of one word period and no removal check. The
+# outside master drives it from clk_logic, and the bound is the only budget.
+set_input_delay 0 {*}[lrange $logic_edge 0 1] [get_ports rst_n]
 set_max_delay $word_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -29,7 +29,9 @@ set_timing_derate -late  1.05 -net_delay
 sta::redirect_file_begin $report
 puts "corner $corner"
 report_units
+puts "setup check"
 check_setup -verbose
+puts "setup check end"
 report_checks -path_delay max -group_path_count 3 -digits 2 -fields {slew cap fanout}
 report_checks -path_delay min -group_path_count 3 -digits 2 -fields {slew cap fanout}
 sta::redirect_file_end

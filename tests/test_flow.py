@@ -18,6 +18,7 @@ import flow  # noqa: E402
 DRC_SIX = (CASES / "flow_drc_6.txt").read_text()
 MET = (CASES / "flow_timing_met.txt").read_text()
 VIOLATED = (CASES / "flow_timing_violated.txt").read_text()
+RELEASE_SETUP = (CASES / "flow_setup_warnings.txt").read_text()
 
 
 def route_metrics(count):
@@ -102,10 +103,63 @@ def test_report_of_the_other_corner_fails():
     (lambda text: text.replace("212.27   slack (MET)", "212,27   slack (MET)"), "garbled"),
     (lambda text: text.replace("Path Type: min", "Path Type: max"), "no min path"),
     (lambda text: text.split("Startpoint: ")[0] + "No paths found.\n", "no max path"),
-    (lambda text: text.replace("Warning: There is 1 unconstrained endpoint.",
-                               "Warning: There are 12 unclocked register/latch pins."), "12 unclocked"),
+    (lambda text: text.replace("setup check end", "Warning: There are 12 unclocked register/latch pins.\n"
+                               "  regs.limits[4]$_DFFE_PN1P_/CLK\nsetup check end"), "12 unclocked"),
 ])
 def test_garbled_or_untimed_report_fails(change, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.worst_slacks(change(MET), "slow")
+
+
+# ------------------------------------------------------------------------------
+# Setup check
+# ------------------------------------------------------------------------------
+def with_setup_check(report, lines):
+    return report.replace("setup check\nsetup check end\n", "setup check\n" + lines + "setup check end\n")
+
+
+def test_clean_setup_check_passes():
+    assert flow.setup_problems(MET) == []
+    assert flow.setup_problems(VIOLATED) == []
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("Warning: There is 1 unconstrained endpoint.\n  clk_logic\n", r"1 unconstrained endpoint \(clk_logic\)"),
+    ("Warning: There is 1 input port missing set_input_delay.\n  rst_n\n",
+     r"1 input port missing set_input_delay \(rst_n\)"),
+    ("Warning: There are 2 output ports missing set_output_delay.\n  clk_logic\n  ready\n",
+     r"2 output ports missing set_output_delay \(clk_logic, ready\)"),
+])
+def test_unconstrained_endpoint_or_port_without_delay_fails(lines, message):
+    report = with_setup_check(MET, lines)
+    assert report != MET
+    with pytest.raises(flow.FlowError, match=message):
+        flow.worst_slacks(report, "slow")
+
+
+def test_release_setup_check_names_every_warning():
+    problems = flow.setup_problems(RELEASE_SETUP)
+    assert problems == ["1 input port missing set_input_delay (rst_n)",
+                        "1 output port missing set_output_delay (clk_logic)",
+                        "1 unconstrained endpoint (clk_logic)"]
+
+
+def test_long_pin_lists_are_cut_short():
+    pins = "".join(f"  reg_wdata[{bit}]\n" for bit in range(9))
+    problems = flow.setup_problems(f"setup check\nWarning: There are 9 input ports missing set_input_delay.\n"
+                                   f"{pins}setup check end\n")
+    assert problems == ["9 input ports missing set_input_delay (reg_wdata[0], reg_wdata[1], reg_wdata[2], "
+                        "reg_wdata[3], reg_wdata[4], reg_wdata[5], ...)"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("setup check\nsetup check end\n", ""), "no setup check"),
+    (lambda text: text.replace("setup check end\n", ""), "no setup check"),
+    (lambda text: text.replace("setup check\n", "setup\n", 1), "no setup check"),
+    (lambda text: with_setup_check(text, "Error: no clocks defined\n"), "setup check garbled"),
+    (lambda text: with_setup_check(text, "  clk_logic\n"), "setup check garbled"),
+])
+def test_missing_or_garbled_setup_check_fails(change, message):
     with pytest.raises(flow.FlowError, match=message):
         flow.worst_slacks(change(MET), "slow")
 
@@ -207,6 +261,18 @@ def test_constraints_keep_the_slice_periods_in_ps():
     assert "set_false_path -setup" not in text
 
 
+def test_bus_and_codes_count_from_the_port_clock():
+    text = (FLOW / "constraint.sdc").read_text()
+    assert re.search(r"create_generated_clock -name clk_logic .*\n?.*\[get_ports clk_logic\]", text)
+    for command in ("set_input_delay {*}$logic_edge -max $bus_max $bus_inputs",
+                    "set_input_delay {*}$logic_edge -min $bus_min $bus_inputs",
+                    "set_output_delay {*}$logic_edge -max $output_max $div4_outputs",
+                    "set_output_delay {*}$logic_edge -min $output_min $div4_outputs"):
+        assert command in text
+    assert "div4_edge" not in text
+    assert re.search(r"(?m)^set bus_min\s+20$", text)
+
+
 def test_timing_derates_five_per_cent_on_cells_and_nets():
     text = (FLOW / "timing.tcl").read_text()
     for side, factor in (("early", "0.95"), ("late", "1.05")):
@@ -226,3 +292,4 @@ def test_layout_picture_is_scaled_down_to_a_palette(tmp_path):
     assert picture.size == (600, 545)
     assert picture.mode == "P"
     assert len(picture.getcolors()) <= layout_png.COLOURS
+
