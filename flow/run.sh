@@ -5,8 +5,13 @@
 set -euo pipefail
 
 FLOW="$(cd "$(dirname "$0")" && pwd)"
-OUT="$(mkdir -p "${1:?usage: run.sh OUTPUT_DIR}" && cd "$1" && pwd)"
+OUT="$(mkdir -p "${1:?usage: run.sh OUTPUT_DIR [route|timing]}" && cd "$1" && pwd)"
+STEP="${2:-all}"
 : "${FLOW_HOME:?FLOW_HOME names the stock flow}"
+case "$STEP" in
+    all|route|timing) ;;
+    *) echo "usage: run.sh OUTPUT_DIR [route|timing]" >&2; exit 2 ;;
+esac
 # The sign-off runner sets OMP_NUM_THREADS=1, which nproc obeys, and the router
 # then takes three times as long, so every processor is counted instead.
 CORES="${NUM_CORES:-$(nproc --all)}"
@@ -15,10 +20,16 @@ ORFS=(make -C "$FLOW_HOME" DESIGN_CONFIG="$FLOW/config.mk" WORK_HOME="$OUT/orfs"
 REPORTS="$OUT/orfs/reports/asap7/wickfin_logic/base"
 
 # Place and route
-rm -rf "$OUT/orfs" "$OUT"/timing_* "$OUT/layout_logic.png"
-"${ORFS[@]}" finish > "$OUT/flow.log" 2>&1
+if [[ $STEP != timing ]]; then
+    rm -rf "$OUT/orfs" "$OUT"/timing_* "$OUT/layout_logic.png"
+    "${ORFS[@]}" finish > "$OUT/flow.log" 2>&1
+fi
+if [[ $STEP == route ]]; then
+    exit 0
+fi
 
 # One session for each corner
+rm -f "$OUT"/timing_* "$OUT/layout_logic.png"
 for corner in slow fast; do
     TIMING_CORNER=$corner TIMING_REPORT="$OUT/timing_$corner.rpt" \
         "${ORFS[@]}" run RUN_SCRIPT="$FLOW/timing.tcl" RUN_LOG_NAME_STEM="timing_$corner" \

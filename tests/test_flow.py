@@ -242,6 +242,13 @@ def test_run_script_parses_and_names_both_corners():
     assert set(flow.CORNERS) == {"slow", "fast"}
 
 
+def test_run_script_refuses_an_unknown_step(tmp_path):
+    result = subprocess.run(["bash", str(FLOW / "run.sh"), str(tmp_path), "place"], capture_output=True,
+                            text=True, env={"FLOW_HOME": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 2
+    assert "usage" in result.stderr
+
+
 def test_config_sets_corners_margins_and_sources():
     text = (FLOW / "config.mk").read_text()
     settings = dict(re.findall(r"(?m)^export (\w+)\s*=[ \t]*(.*)$", text))
@@ -293,3 +300,204 @@ def test_layout_picture_is_scaled_down_to_a_palette(tmp_path):
     assert picture.mode == "P"
     assert len(picture.getcolors()) <= layout_png.COLOURS
 
+
+# ------------------------------------------------------------------------------
+# Route cache
+# ------------------------------------------------------------------------------
+VERSIONS = ["26Q2", "Yosys 0.69"]
+
+
+@pytest.fixture
+def trees(tmp_path, monkeypatch):
+    root, flow_home = tmp_path / "project", tmp_path / "orfs"
+    for path, text in [(root / "rtl" / "wickfin_logic.sv", "module wickfin_logic; endmodule\n"),
+                       (root / "flow" / "config.mk", "export CORE_UTILIZATION = 45\n"),
+                       (root / "flow" / "constraint.sdc", "set bus_min 20\n"),
+                       (root / "flow" / "timing.tcl", "set_timing_derate -early 0.95\n"),
+                       (root / "flow" / "run.sh", "make finish\n"),
+                       (flow_home / "Makefile", "finish:\n"),
+                       (flow_home / "scripts" / "global_route.tcl", "global_route\n"),
+                       (flow_home / "platforms" / "asap7" / "config.mk", "export PLACE_SITE = asap7sc7p5t\n"),
+                       (flow_home / "platforms" / "nokit" / "config.mk", "export PLACE_SITE = other\n"),
+                       (tmp_path / "signoff" / "sdc.tcl", "proc at_mean_arrival {clock} {}\n")]:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    (flow_home / "util").mkdir()
+    monkeypatch.setattr(flow, "SIGNOFF_SDC", tmp_path / "signoff" / "sdc.tcl")
+    return root, flow_home
+
+
+@pytest.mark.parametrize("path, text", [
+    ("project/rtl/wickfin_logic.sv", "module wickfin_logic(input clk); endmodule\n"),
+    ("project/rtl/extra.sv", "module extra; endmodule\n"),
+    ("project/flow/config.mk", "export CORE_UTILIZATION = 46\n"),
+    ("project/flow/constraint.sdc", "set bus_min 21\n"),
+    ("project/flow/run.sh", "make route\n"),
+    ("orfs/scripts/global_route.tcl", "global_route -verbose\n"),
+    ("orfs/platforms/asap7/config.mk", "export PLACE_SITE = other\n"),
+    ("signoff/sdc.tcl", "proc at_mean_arrival {clock} {return}\n"),
+])
+def test_route_key_follows_every_route_input(trees, path, text):
+    root, flow_home = trees
+    before = flow.route_key(root, flow_home, VERSIONS)
+    (root.parent / path).write_text(text)
+    assert flow.route_key(root, flow_home, VERSIONS) != before
+
+
+def test_route_key_follows_the_tool_versions(trees):
+    root, flow_home = trees
+    before = flow.route_key(root, flow_home, VERSIONS)
+    assert flow.route_key(root, flow_home, ["26Q3", "Yosys 0.69"]) != before
+    assert flow.route_key(root, flow_home, ["26Q2", "Yosys 0.70"]) != before
+
+
+def test_route_key_ignores_the_timing_script_other_platforms_and_the_path(trees, tmp_path):
+    root, flow_home = trees
+    before = flow.route_key(root, flow_home, VERSIONS)
+    (root / "flow" / "timing.tcl").write_text("set_timing_derate -early 0.90\n")
+    (flow_home / "platforms" / "nokit" / "config.mk").write_text("export PLACE_SITE = changed\n")
+    assert flow.route_key(root, flow_home, VERSIONS) == before
+    copy = tmp_path / "copy"
+    subprocess.run(["cp", "-r", str(root), str(copy)], check=True)
+    assert flow.route_key(copy, flow_home, VERSIONS) == before
+
+
+def test_route_key_fails_on_a_missing_flow(trees, tmp_path):
+    root, _ = trees
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.route_key(root, tmp_path / "nowhere", VERSIONS)
+
+
+def write_route(folder, seed=b"route"):
+    for number, path in enumerate(flow.ROUTE_FILES):
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        (folder / path).write_bytes(seed + bytes([number]) * 300)
+
+
+def test_stored_route_comes_back_exactly(tmp_path):
+    write_route(tmp_path / "first")
+    flow.store_route(tmp_path / "cache", "ab" * 32, tmp_path / "first")
+    assert [path.name for path in (tmp_path / "cache").iterdir()] == ["ab" * 32 + ".tar"]
+    assert flow.restore_route(tmp_path / "cache", "ab" * 32, tmp_path / "second") is None
+    for path in flow.ROUTE_FILES:
+        assert (tmp_path / "second" / path).read_bytes() == (tmp_path / "first" / path).read_bytes()
+    assert flow.restore_route(tmp_path / "cache", "cd" * 32, tmp_path / "third") == "no entry"
+    assert not (tmp_path / "third").exists()
+
+
+def test_store_fails_on_a_missing_output_and_leaves_nothing(tmp_path):
+    write_route(tmp_path / "first")
+    (tmp_path / "first" / flow.ROUTE_FILES[1]).unlink()
+    with pytest.raises(flow.FlowError, match="6_final.spef"):
+        flow.store_route(tmp_path / "cache", "ab" * 32, tmp_path / "first")
+    assert list((tmp_path / "cache").iterdir()) == []
+
+
+def damage_flipped(entry):
+    data = bytearray(entry.read_bytes())
+    data[data.index(b"route\x01") + 100] ^= 0x01
+    entry.write_bytes(bytes(data))
+
+
+def damage_truncated(entry):
+    entry.write_bytes(entry.read_bytes()[:1500])
+
+
+def damage_garbage(entry):
+    entry.write_bytes(b"not an archive\n")
+
+
+def damage_empty(entry):
+    entry.write_bytes(b"")
+
+
+def damage_other_key(entry):
+    entry.rename(entry.with_name("ab" * 32 + ".tar"))
+    flow.store_route(entry.parent, "ef" * 32, entry.parent.parent / "first")
+    (entry.parent / ("ef" * 32 + ".tar")).rename(entry)
+
+
+@pytest.mark.parametrize("damage, reason", [(damage_flipped, "does not match its hash"),
+                                            (damage_truncated, "unreadable"),
+                                            (damage_garbage, "unreadable"),
+                                            (damage_empty, "unreadable"),
+                                            (damage_other_key, "does not match its key")])
+def test_damaged_entry_is_a_miss(tmp_path, damage, reason):
+    write_route(tmp_path / "first")
+    flow.store_route(tmp_path / "cache", "cd" * 32, tmp_path / "first")
+    entry = tmp_path / "cache" / ("cd" * 32 + ".tar")
+    damage(entry)
+    assert reason in flow.restore_route(tmp_path / "cache", "cd" * 32, tmp_path / "second")
+    assert not (tmp_path / "second" / "orfs").exists()
+
+
+def cached_run(tmp_path, monkeypatch, folder):
+    """A fake run.sh that records its steps, routes by copying a finished route and times by copying reports."""
+    template = tmp_path / "template"
+    if not template.exists():
+        write_route(template)
+        write_outputs(template)
+    script = tmp_path / "run.sh"
+    script.write_text(f'set -e\nOUT="$1"\necho "$2" >> "$OUT.steps"\n'
+                      f'if [ "$2" = route ]; then rm -rf "$OUT/orfs"; mkdir -p "$OUT"; cp -r {template}/orfs "$OUT"/; fi\n'
+                      f'if [ "$2" = timing ]; then cp {template}/timing_*.rpt "$OUT"/; fi\n')
+    monkeypatch.setattr(flow, "SCRIPT", script)
+    monkeypatch.setattr(flow, "tool_versions", lambda flow_home: VERSIONS)
+    monkeypatch.setattr(sys, "argv", ["flow.py", "--dir", str(tmp_path / folder)])
+    return (tmp_path / f"{folder}.steps")
+
+
+def test_bench_routes_once_then_times_the_stored_route(tmp_path, monkeypatch, capsys, trees):
+    _, flow_home = trees
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    monkeypatch.setenv("WICKFIN_CACHE", str(tmp_path / "cache"))
+
+    steps = cached_run(tmp_path, monkeypatch, "clean")
+    assert flow.main() == 0
+    first = capsys.readouterr()
+    assert steps.read_text().split() == ["route", "timing"]
+    assert "flow: routed in" in first.err and "stored the route" in first.err
+    assert len(list((tmp_path / "cache").glob("*.tar"))) == 1
+
+    steps = cached_run(tmp_path, monkeypatch, "fault")
+    assert flow.main() == 0
+    second = capsys.readouterr()
+    assert steps.read_text().split() == ["timing"]
+    assert "flow: reused the stored route" in second.err
+    assert second.out.replace(re.search(r"flow_minutes = .*", second.out)[0], "") == \
+        first.out.replace(re.search(r"flow_minutes = .*", first.out)[0], "")
+
+
+def test_bench_routes_again_over_a_damaged_entry(tmp_path, monkeypatch, capsys, trees):
+    _, flow_home = trees
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    monkeypatch.setenv("WICKFIN_CACHE", str(tmp_path / "cache"))
+    cached_run(tmp_path, monkeypatch, "clean")
+    assert flow.main() == 0
+    (entry,) = (tmp_path / "cache").glob("*.tar")
+    damage_truncated(entry)
+    capsys.readouterr()
+
+    steps = cached_run(tmp_path, monkeypatch, "again")
+    assert flow.main() == 0
+    err = capsys.readouterr().err
+    assert steps.read_text().split() == ["route", "timing"]
+    assert "unreadable" in err and "flow: routed in" in err
+    assert flow.restore_route(tmp_path / "cache", entry.stem, tmp_path / "check") is None
+
+
+def test_bench_without_a_cache_routes_and_stores_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("WICKFIN_CACHE", raising=False)
+    steps = cached_run(tmp_path, monkeypatch, "plain")
+    assert flow.main() == 0
+    assert steps.read_text().split() == ["route", "timing"]
+    assert "stored" not in capsys.readouterr().err
+    assert not (tmp_path / "cache").exists()
+
+
+def test_relative_cache_folder_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("WICKFIN_CACHE", "build/cache")
+    steps = cached_run(tmp_path, monkeypatch, "plain")
+    assert flow.main() == 1
+    assert "absolute path" in capsys.readouterr().err
+    assert not steps.exists()
