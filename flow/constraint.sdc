@@ -24,15 +24,21 @@ create_generated_clock -name clk_div4 -source [get_ports clk_word] -divide_by 4 
     [get_pins gearbox.divider_buffer.driver/Y]
 
 # clk_logic leaves its port from the root of clk_div4's tree, and the outside
-# master clocks the register bus and takes the codes on it. It is declared once
-# the tree is built, because the tree builder refuses a second clock on the
-# root net (CTS-0114). Before the tree both clocks are ideal and equal.
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+# master clocks the register bus and takes the codes on it. The tree builder
+# refuses a second clock on the root net (CTS-0114), so clk_logic is declared
+# only once the tree is built, and before it both clocks are ideal and equal.
+# With several corners in one session OpenSTA takes a generated clock's source
+# latency across all of them and credits no common path from clk_logic to
+# clk_div4, so the flow's repair counts the budgets from clk_div4 as it reaches
+# the port, which is the same edge. Sign-off times one corner a session.
+if {!([info exists ::clock_tree_built] && $::clock_tree_built)} {
+    set logic_edge [list -clock clk_div4]
+} elseif {[llength [get_scenes]] > 1} {
+    set logic_edge [list -clock clk_div4 -reference_pin [get_ports clk_logic]]
+} else {
     create_generated_clock -name clk_logic -source [get_pins gearbox.divider_buffer.driver/Y] \
         -master_clock clk_div4 -divide_by 1 [get_ports clk_logic]
     set logic_edge [list -clock clk_logic -reference_pin [get_ports clk_logic]]
-} else {
-    set logic_edge [list -clock clk_div4]
 }
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
