@@ -307,8 +307,11 @@ def run_flow(folder):
         run_step(folder, "route", deadline)
         print(f"flow: routed in {(time.monotonic() - start) / 60:.1f} minutes", file=sys.stderr, flush=True)
         if cache:
-            store_route(cache, key, folder)
-            print(f"flow: stored the route as {key[:16]} in {cache}", file=sys.stderr, flush=True)
+            try:
+                store_route(cache, key, folder)
+                print(f"flow: stored the route as {key[:16]} in {cache}", file=sys.stderr, flush=True)
+            except OSError as error:
+                print(f"flow: route not stored: {error}", file=sys.stderr, flush=True)
 
     run_step(folder, "timing", deadline)
     return (time.monotonic() - start) / 60

@@ -501,3 +501,15 @@ def test_relative_cache_folder_fails(tmp_path, monkeypatch, capsys):
     assert flow.main() == 1
     assert "absolute path" in capsys.readouterr().err
     assert not steps.exists()
+
+
+def test_cache_that_cannot_be_written_still_gives_the_figures(tmp_path, monkeypatch, capsys, trees):
+    _, flow_home = trees
+    (tmp_path / "cache").write_text("a file where the folder should be\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    monkeypatch.setenv("WICKFIN_CACHE", str(tmp_path / "cache"))
+    cached_run(tmp_path, monkeypatch, "clean")
+    assert flow.main() == 0
+    captured = capsys.readouterr()
+    assert "route not stored" in captured.err
+    assert "hold_slack_fast_ns = -0.04772" in captured.out
