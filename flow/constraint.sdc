@@ -84,11 +84,15 @@ set div4_outputs [get_ports {vga_code[*] ctle_code[*] tap[*] tap_sign trim_d0[*]
 set_output_delay {*}$logic_edge -max $output_max $div4_outputs
 set_output_delay {*}$logic_edge -min $output_min $div4_outputs
 
-# clk_logic carries no data and has no budget of its own. OpenSTA still counts
-# an output without a clocked output delay as an unconstrained endpoint, even
-# one that a clock is defined on, so the port gets a zero delay on its master
-# clock. No data path reaches the port, so this times nothing.
-set_output_delay 0 -clock clk_div4 [get_ports clk_logic]
+# clk_logic carries no data and has no budget of its own, but OpenSTA's setup
+# check counts every output without a clocked output delay as unconstrained,
+# even one that a clock is declared on. Sign-off, one corner a session, gives
+# the port a zero delay on its master clock. With clk_logic declared this
+# times nothing, and without it the clock itself is timed as data. The flow's
+# repair sessions leave the port out, because they would try to mend that.
+if {[llength [get_scenes]] == 1} {
+    set_output_delay 0 -clock clk_div4 [get_ports clk_logic]
+}
 
 # rst_n only reaches the reset synchroniser, whose release is on clk_word, so
 # its assertion keeps a bound of one word period and no removal check. The
