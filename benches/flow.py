@@ -241,6 +241,7 @@ def store_route(cache, key, folder):
                 manifest["files"][str(path)] = hashlib.sha256(data).hexdigest()
                 add_member(archive, str(path), data)
             add_member(archive, "manifest.json", json.dumps(manifest, indent=1).encode())
+        os.chmod(temporary, 0o644)
         os.replace(temporary, cache / f"{key}.tar")
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
