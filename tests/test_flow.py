@@ -385,6 +385,24 @@ def test_stored_route_comes_back_exactly(tmp_path):
     assert not (tmp_path / "third").exists()
 
 
+def test_second_store_of_a_key_replaces_the_first_whole(tmp_path):
+    write_route(tmp_path / "first", b"first")
+    write_route(tmp_path / "second", b"second")
+    flow.store_route(tmp_path / "cache", "ab" * 32, tmp_path / "first")
+    flow.store_route(tmp_path / "cache", "ab" * 32, tmp_path / "second")
+    assert [path.name for path in (tmp_path / "cache").iterdir()] == ["ab" * 32 + ".tar"]
+    assert flow.restore_route(tmp_path / "cache", "ab" * 32, tmp_path / "third") is None
+    assert (tmp_path / "third" / flow.ROUTE_FILES[0]).read_bytes().startswith(b"second")
+
+
+def test_half_written_entry_under_its_temporary_name_is_a_miss(tmp_path):
+    write_route(tmp_path / "first")
+    flow.store_route(tmp_path / "cache", "ab" * 32, tmp_path / "first")
+    entry = tmp_path / "cache" / ("ab" * 32 + ".tar")
+    entry.rename(tmp_path / "cache" / (".abababababababab.x1y2z3.tar"))
+    assert flow.restore_route(tmp_path / "cache", "ab" * 32, tmp_path / "second") == "no entry"
+
+
 def test_store_fails_on_a_missing_output_and_leaves_nothing(tmp_path):
     write_route(tmp_path / "first")
     (tmp_path / "first" / flow.ROUTE_FILES[1]).unlink()
