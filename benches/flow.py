@@ -3,16 +3,12 @@
 # flow.py                  Wickfin logic through the stock OpenROAD flow
 # ------------------------------------------------------------------------------
 import argparse
-import hashlib
-import io
 import json
 import os
 import re
 import signal
 import subprocess
 import sys
-import tarfile
-import tempfile
 import time
 from pathlib import Path
 
@@ -20,20 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 TIME_LIMIT_S = 45 * 60
-PLATFORM = "asap7"
-SIGNOFF_SDC = Path("/opt/signoff/sdc.tcl")
 
 # Flow outputs under the run folder
 DESIGN = Path("asap7") / "wickfin_logic" / "base"
 DRC_REPORT = Path("orfs") / "reports" / DESIGN / "5_route_drc.rpt"
 ROUTE_METRICS = Path("orfs") / "logs" / DESIGN / "5_2_route.json"
 FINAL_METRICS = Path("orfs") / "logs" / DESIGN / "6_report.json"
-
-# Routed result that the timing step and the bench read
-ROUTE_FILES = (Path("orfs") / "results" / DESIGN / "6_final.odb",
-               Path("orfs") / "results" / DESIGN / "6_final.spef",
-               Path("orfs") / "reports" / DESIGN / "final_routing.webp.png",
-               DRC_REPORT, ROUTE_METRICS, FINAL_METRICS)
 
 TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)\s*$", re.M)
@@ -142,136 +130,6 @@ def design_size(final_metrics):
 
 
 # ------------------------------------------------------------------------------
-# Route cache
-# ------------------------------------------------------------------------------
-def tree_files(top, skip=()):
-    """Files under top, without compiled Python and without the names in skip."""
-    top = Path(top)
-    if top.is_file():
-        return [top]
-    if not top.is_dir():
-        raise FlowError(f"route input {top} is missing")
-    return sorted(path for path in top.rglob("*") if path.is_file() and path.name not in skip
-                  and "__pycache__" not in path.relative_to(top).parts)
-
-
-def tool_version(command):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise FlowError(f"no version from {command[0]}: {error}") from None
-    if result.returncode != 0 or not result.stdout.strip():
-        raise FlowError(f"no version from {command[0]}: exit {result.returncode}")
-    return result.stdout.strip()
-
-
-def tool_versions(flow_home):
-    tools = Path(flow_home).parent / "tools" / "install"
-    return [tool_version([str(tools / "OpenROAD" / "bin" / "openroad"), "-version"]),
-            tool_version([str(tools / "yosys" / "bin" / "yosys"), "-V"])]
-
-
-def route_key(root, flow_home, versions):
-    """Hash of every input that placement and routing read: RTL, the flow folder
-    except the timing script, the port budget helper, the stock flow and its
-    platform, and the tool versions. Paths count relative to their tree, so a
-    copy of the project keys the same. The core count is left out, because a
-    route made with any count is a valid route of the same inputs."""
-    digest = hashlib.sha256()
-    groups = [("project", Path(root), ["rtl", "flow"]),
-              ("flow_home", Path(flow_home), ["Makefile", "scripts", "util", f"platforms/{PLATFORM}"]),
-              ("signoff", SIGNOFF_SDC.parent, [SIGNOFF_SDC.name])]
-    for label, top, parts in groups:
-        for part in parts:
-            for path in tree_files(top / part, skip={"timing.tcl"} if part == "flow" else ()):
-                data = path.read_bytes()
-                digest.update(f"{label}:{path.relative_to(top)}:{len(data)}\n".encode())
-                digest.update(data)
-    for version in versions:
-        digest.update(f"version:{version}\n".encode())
-    return digest.hexdigest()
-
-
-def cache_folder():
-    value = os.environ.get("WICKFIN_CACHE")
-    if not value:
-        return None
-    if not os.path.isabs(value):
-        raise FlowError(f"WICKFIN_CACHE must be an absolute path, not {value}")
-    return Path(value)
-
-
-def restore_route(cache, key, folder):
-    """Unpack a stored route into the run folder; the reason it can't be used, or None."""
-    entry = cache / f"{key}.tar"
-    if not entry.exists():
-        return "no entry"
-    try:
-        with tarfile.open(entry) as archive:
-            manifest = json.loads(archive.extractfile("manifest.json").read())
-            if manifest.get("key") != key or set(manifest["files"]) != {str(path) for path in ROUTE_FILES}:
-                return "entry does not match its key"
-            contents = {}
-            for name, digest in manifest["files"].items():
-                data = archive.extractfile(name).read()
-                if hashlib.sha256(data).hexdigest() != digest:
-                    return f"{name} does not match its hash"
-                contents[name] = data
-    except (OSError, tarfile.TarError, KeyError, AttributeError, TypeError, ValueError) as error:
-        return f"entry unreadable: {error}"
-
-    clear_folder(folder)
-    for name, data in contents.items():
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        (folder / name).write_bytes(data)
-    return None
-
-
-def store_route(cache, key, folder):
-    """Add the routed result under its key. It is written under a temporary
-    name and renamed, so a bench running beside this one never reads half an
-    entry, and the last of two equal writes wins."""
-    cache.mkdir(parents=True, exist_ok=True)
-    manifest = {"key": key, "files": {}}
-    handle, temporary = tempfile.mkstemp(prefix=f".{key[:16]}.", suffix=".tar", dir=cache)
-    try:
-        with os.fdopen(handle, "wb") as stream, tarfile.open(fileobj=stream, mode="w") as archive:
-            for path in ROUTE_FILES:
-                data = read_bytes(folder / path)
-                manifest["files"][str(path)] = hashlib.sha256(data).hexdigest()
-                add_member(archive, str(path), data)
-            add_member(archive, "manifest.json", json.dumps(manifest, indent=1).encode())
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, cache / f"{key}.tar")
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-
-
-def read_bytes(path):
-    try:
-        return Path(path).read_bytes()
-    except OSError as error:
-        raise FlowError(f"missing route output {path}: {error.strerror}") from None
-
-
-def add_member(archive, name, data):
-    member = tarfile.TarInfo(name)
-    member.size = len(data)
-    archive.addfile(member, io.BytesIO(data))
-
-
-def clear_folder(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("orfs", "flow.log"):
-        target = folder / name
-        if target.is_dir():
-            subprocess.run(["rm", "-rf", str(target)], check=True)
-        elif target.exists():
-            target.unlink()
-
-
-# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 def run_step(folder, step, deadline):
@@ -288,32 +146,11 @@ def run_step(folder, step, deadline):
 
 
 def run_flow(folder):
-    """Route, or take the route from the cache, then time it; the minutes taken."""
+    """Route, then time the route; the minutes taken."""
     start = time.monotonic()
     deadline = start + TIME_LIMIT_S
-    cache = cache_folder()
-    key = None
-    if cache:
-        flow_home = os.environ.get("FLOW_HOME")
-        if not flow_home:
-            raise FlowError("FLOW_HOME names no stock flow, so the route has no key")
-        key = route_key(ROOT, flow_home, tool_versions(flow_home))
-
-    reason = restore_route(cache, key, folder) if cache else "no cache"
-    if reason is None:
-        print(f"flow: reused the stored route {key[:16]} from {cache}", file=sys.stderr, flush=True)
-    else:
-        if cache:
-            print(f"flow: no stored route {key[:16]} ({reason})", file=sys.stderr, flush=True)
-        run_step(folder, "route", deadline)
-        print(f"flow: routed in {(time.monotonic() - start) / 60:.1f} minutes", file=sys.stderr, flush=True)
-        if cache:
-            try:
-                store_route(cache, key, folder)
-                print(f"flow: stored the route as {key[:16]} in {cache}", file=sys.stderr, flush=True)
-            except OSError as error:
-                print(f"flow: route not stored: {error}", file=sys.stderr, flush=True)
-
+    run_step(folder, "route", deadline)
+    print(f"flow: routed in {(time.monotonic() - start) / 60:.1f} minutes", file=sys.stderr, flush=True)
     run_step(folder, "timing", deadline)
     return (time.monotonic() - start) / 60
 
