@@ -443,6 +443,30 @@ was made.
      - Gain code 2's DC sweep took 34 s against 3 s for its neighbours.
      - 5,520 Newton iterations against 480 at code 3.
      - Not fixed. The parts are balanced by measured cost, with code 2 in the shortest.
+   * - flow
+     - The clock tree step stopped with CTS-0114, clk_logic overlaps a previous clock.
+     - A generated clock on the clk_logic port sits on clk_div4's root net, which the tree builder takes for a second clock.
+     - clk_logic is declared once the tree is built. Before it both clocks are ideal and equal, so the budgets count from clk_div4.
+   * - flow
+     - The hold repair after the clock tree ran away, to -334 ps of bus hold with 880 buffers after 210 iterations.
+     - A session holding both corners takes a generated clock's source delay across the corners (fast at launch, slow at capture) and gives no shared-path credit from clk_logic to clk_div4.
+     - The repair sessions count the same budgets from clk_div4 as it reaches the clk_logic port, the same edge. The sign-off timing, one corner a session, declares clk_logic.
+   * - flow
+     - check_setup listed clk_logic as missing an output delay and as unconstrained, with a clock declared on it.
+     - OpenSTA's output check does not pass over clock ports, while its input check does.
+     - A zero output delay on clk_div4 at the port, which times nothing while clk_logic is declared, set only in one-corner sessions.
+   * - flow
+     - With that delay in every session the repair reported an unfixable hold of -217 ps at clk_logic.
+     - Where clk_logic is not declared, the zero delay times clk_div4 itself as data.
+     - The delay is set only in the one-corner sessions that declare clk_logic.
+   * - flow
+     - rst_n had no input delay, and the timing report's warnings about it passed silently.
+     - The port budgets named only the register bus and the codes, and the bench did not read check_setup.
+     - rst_n takes a zero input delay on the port clock under its existing maximum delay, and the bench fails on any check_setup warning.
+   * - CI
+     - A content-addressed deck cache cut the model decks to one run a corner, and a stored route cut the layout fault to half a minute.
+     - Benches of this project share no results and write no cache, so both were taken out again.
+     - Each bench runs every deck it needs. The model decks run in nine parts on a pool of two, and the lane's transients on KLU.
 
 2. Budgets Not Met
 ==================
