@@ -355,3 +355,138 @@ eased.
        time to about four times.
      - benches/frontend.sp, ctle.sp, summer.sp, slicer.sp, clk_to_sample.sp
        and demux.sp, read for stand-ins
+
+4. Review of the Release Figures
+================================
+
+The release's figures were read again against the logs and raw files of a
+sign-off run on a clean clone, and the AMI library was driven through
+pyibis-ami. The findings below concern what each figure measures. Each was
+repaired at its cause with no limit eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - The eye height was the best of 256 phases in the UI. At the instant
+       the slicers sample (clock edge plus clock-to-sample delay) the
+       transistor eye was 6 to 10 % lower, its tallest phase lay about
+       0.1 UI earlier, and the model's error there was 5 to 9 % where the
+       printed one was 1 to 3 %.
+     - degrades trust
+     - The lane takes eye_height_mv and model_eye_error_pct at the sampling
+       instant and prints the tallest height and its phase beside them. The
+       cause of the gap was kickback: when the slicer clock rises, the input
+       pairs of both slicers draw charge from the summer output in
+       proportion to its level, so the output dips by 6.7 to 11.9 % of its level,
+       deepest 5 to 8 ps before the sampling instant. The summer deck now
+       measures the dip and its timing on the real summer, slicers and
+       clock buffer, and the link model applies it to each phase's summer
+       at that phase's instants. The clock-to-sample and summer decks take
+       the lane's 15 ps clock edges, which had put the lane's sampling
+       instant 1.75 ps late. The top of the height-against-phase curve has
+       two humps about the dip, within 2 mV of each other, so its peak is
+       taken as the middle of the span within 5 % of the tallest height.
+     - lane figures eye_height_mv, model_eye_error_pct and
+       model_peak_distance_ui at tt, ss and ff; tests test_lane.py
+       (synthetic run with a dip at the sampling instant), test_model.py
+       (kickback at each phase's instants), test_measure.py
+   * - R26
+     - The aggressors were PRBS7 from 0x35 and 0x4A, whose states XOR to the
+       victim's 0x7F, so the second aggressor was the first XOR the victim,
+       and both started at one phase.
+     - degrades trust
+     - The aggressors run PRBS9 (x^9 + x^5 + 1) from 0x0A5 at +100 ppm and
+       PRBS11 (x^11 + x^9 + 1) from 0x59B at -100 ppm against the victim's
+       PRBS7, each at the phase of its own largest crosstalk peak on the
+       model. The lane prints the model's eye with both aggressors at their
+       worst alignment beside the eye rows.
+     - lane deck and figure model_eye_worst_aggressors_mv; test_bitlink.py
+       (each aggressor's bits at its own period and rate)
+   * - R27
+     - The AMI library was built from committed tables that an earlier make
+       target wrote, so a change to the blocks did not move
+       ami_eye_error_pct.
+     - degrades trust
+     - The lane at tt writes the tables from its own block measurements,
+       builds the library from them in its run folder and compares that
+       library's eye. It prints the largest difference between the committed
+       tables and its own and fails above 1 %.
+     - lane at tt, figures ami_eye_error_pct and ami_tables_difference_pct;
+       test_ami.py (a kit from a given receiver, a corrupted header)
+   * - R28
+     - The lane accepted any alignment of the received bits and compared 152
+       to 160 of the 184 to 192 bits available. lane.analyse had no test.
+     - cosmetic
+     - Each clk_word edge takes the word whose last bit was sampled
+       6.7 +- 0.5 UI earlier (6.50, 6.64 and 6.87 UI measured at ff, tt and
+       ss), every whole word of sent bits is compared at that offset, and a
+       better match at another offset is printed as word_slip_ui and counts
+       as errors.
+     - test_lane.py on a synthetic run with known errors, latency, eye,
+       slip and supply current, and a garbled run
+   * - R29
+     - The register bus and the code outputs were timed from clk_div4's
+       arrival at the registers, about 420 ps into the routed tree, while
+       clk_logic leaves the tree's root about 170 ps earlier, so an outside
+       master's hold check was about 140 ps optimistic. The timing report's
+       own warnings (clk_logic unconstrained, no output delay on it, no input
+       delay on rst_n) passed silently.
+     - breaks a flow row if constrained honestly
+     - clk_logic is a generated clock on its port, and the budgets of the
+       register bus, the codes and rst_n count from it. The flow's hold
+       repair buffers the bus (bus hold -91.7 ps slow and -42.4 ps fast on
+       the release route before repair). The flow bench fails on any
+       check_setup warning, naming the pins.
+     - rows flow_hold_slow and flow_hold_fast with clk_logic as a clock;
+       test_flow.py (an unconstrained endpoint, missing input and output
+       delays and the release's own three warnings each fail)
+   * - R30
+     - The logic bench never ran at the edge of reach: its channels were
+       16 dB and 7 and 28 dB beyond the model's reach, so a gain ceiling a
+       few codes lower would have passed every case.
+     - degrades trust
+     - The bench finds the model's 1e-12 reach at its corner, at the logic's
+       own main-cursor target and to 0.1 dB, and runs reach_inside (1 dB
+       inside, must reach READY and pass a nominal case's checks) and
+       reach_beyond (1 dB beyond, must time out). reach_beyond trains to
+       READY at tt, ss and ff, because the logic judges reach only by its
+       gain ceiling. It stands as a listed miss after three attempts (a
+       ceiling of 23, and margin runs of 13 trim steps in CHECK, which failed
+       the nominal training at tt). The CTLE sweep's inner trial now passes
+       with one sample below the level, so one noisy sample does not set a
+       code's score.
+     - logic bench at tt in CI (logic_bench, open; logic_off_reach_edge);
+       make reach-edge at ss and ff; test_reach_edge.py
+   * - R31
+     - AMI_Init was not linear: it returned an impulse of area 0.029 for an
+       input of area 1.0 and 0.8, and 0.196 per unit for 0.1 and 0.01,
+       because each block's gain was taken at the level of the impulse it
+       received.
+     - wrong results in other tools
+     - Init scales a copy of the impulse so that its step response peaks at
+       half of tx_swing (0.8 V peak-to-peak differential by default, as the
+       lane's driver sends), takes each block's chord gain on that copy and
+       applies the fixed gains to the given impulse. Compression stays in
+       GetWave.
+     - test_ami.py (the impulse scaled by 1, 0.8, 0.1 and 0.01 through
+       pyibis-ami, output area per unit input equal to 1e-6; a known chord
+       gain at three swings)
+   * - R32
+     - The AMI view did not adapt: its codes were fixed inputs trained on the
+       16 dB channel at tt, and Init left the DFE out.
+     - degrades trust
+     - With adapt (default True), Init chooses the gain code for the logic's
+       main-cursor target, the CTLE code by the score of the model's
+       CTLE choice and the tap that cancels h1, and reports them as Out
+       parameters. Its returned impulse carries the settled tap as one UI of
+       level one UI after the main cursor, so h1 is cancelled at the
+       sampling instant. GetWave runs the DFE on its own decisions.
+     - test_ami.py (codes on the nominal and 8 dB channels; on the 8 dB
+       channel the AMI eye within 2 % of the link model's)
