@@ -392,7 +392,8 @@ repaired at its cause with no limit eased.
        the lane's 15 ps clock edges, which had put the lane's sampling
        instant 1.75 ps late. The top of the height-against-phase curve has
        two humps about the dip, within 2 mV of each other, so its peak is
-       taken as the middle of the span within 5 % of the tallest height.
+       taken halfway between the first and the last phase within 5 % of the
+       tallest height.
      - lane figures eye_height_mv, model_eye_error_pct and
        model_peak_distance_ui at tt, ss and ff; tests test_lane.py
        (synthetic run with a dip at the sampling instant), test_model.py
