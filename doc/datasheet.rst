@@ -489,15 +489,32 @@ codes 16 and 26, since the CI run stepped to the staging code.
 =======
 
 The lane runs the whole transistor slice with the channel, pads and both
-aggressors for 220 UI, with the time step held at 2 ps or less. Before the
-transient it measures every block for the link model at that corner and
-trains the logic on that model in Icarus (the logic bench's case
-train_at_corner, with no slicer offset), until the logic is READY. The lane
-applies every code that the logic holds then: gain, CTLE, tap and its sign,
-and the four trims. The bench clock is placed at the centre of the model's
-one-tap eye at those codes, less the clock-to-sample delay measured at that
-corner. Each aggressor starts at the phase, of 64 in one UI, that puts the
-most crosstalk on that sampling instant.
+aggressors for 220 UI, with the time step held at 2 ps or less, on the KLU
+solver. The victim sends PRBS7 (x^7 + x^6 + 1) from state 0x7F. The first
+aggressor sends PRBS9 (x^9 + x^5 + 1) from 0x0A5 at +100 ppm and the second
+PRBS11 (x^11 + x^9 + 1) from 0x59B at -100 ppm, so neither follows the victim
+or the other. Before the transient the lane measures every block for the link
+model at that corner and trains the logic on that model in Icarus (the logic
+bench's case train_at_corner, with no slicer offset), until the logic is
+READY. The lane applies every code that the logic holds then: gain, CTLE, tap
+and its sign, and the four trims. The bench clock is placed at the centre of
+the model's one-tap eye at those codes, less the clock-to-sample delay
+measured at that corner with the lane's 15 ps clock edges. Each aggressor
+starts at the phase, of 64 in one UI, that puts the most crosstalk on that
+sampling instant.
+
+The received words are compared bit for bit with the sent bits. Each clk_word
+edge takes the word whose last bit was sampled 6.7 UI earlier, within half a
+UI (6.50 to 6.87 UI was measured over the corners), and every whole word of
+sent bits that the run captures is compared at that offset. A better match at
+another offset is printed as a slip and counts as errors. The eye is measured
+on both phases' summer outputs, each UI taken from the phase that samples it,
+over the bits after the first 12. Its height is taken at the instant the
+slicers sample, the clock edge plus the clock-to-sample delay, with the
+tallest height over the UI and the peak of the eye printed beside it. The
+peak is the phase halfway between the first and the last phase within 5 % of
+the tallest height, because the slicers' kickback (section 6) cuts a dip into
+the top of the eye and leaves two humps of nearly equal height.
 
 Beside the lane transient, a pulse check runs the same slice with the clocks
 held and the tap at 0, sending one isolated one in a stream of zeros. Its
@@ -583,8 +600,27 @@ level each block sees. The tap enters with its measured step, delay and
 settling, the slicer with its measured trim transfer, and the sampling instant
 with the measured clock-to-sample delay.
 
+When the slicer clock rises, the input pairs of the data and error slicers
+draw charge from the summer output in proportion to its level, so the output
+dips for about 10 ps about the sampling instant. The summer deck measures the
+dip on the real summer, slicers and clock buffer at +-79 mV of output, and the
+model scales each phase's summer output by it at that phase's sampling
+instants, deepening linearly from its onset to its deepest point and then
+recovering with the measured time constant. The table below gives the dip at
+each corner, timed from the sampling instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+@KICKTABLE@
+
 The error-rate estimate is taken at the codes that the logic found on the
-model at that corner (section 7). It convolves the ISI left after the tap, both
+model at that corner (section 7), at the sampling instant, with the kickback
+scaling the signal, ISI and crosstalk there. It convolves the ISI left after the tap, both
 aggressors' crosstalk at their worst phase, Gaussian noise and Gaussian jitter
 into a statistical eye. The table below gives what it assumes at each corner.
 The circuit noise is the output noise of every block at its code, cascaded
@@ -619,36 +655,26 @@ stated figures.
      - -33.4
      - -21.1
 
-The bathtub at ss is shown in doc/bathtub_ss.png. ``make reach CORNER=C``
-sweeps the host trace length on the model and lets the model's own search find
-the codes at each length (each CTLE code at the gain that brings the main
-cursor to 75 mV, the best one-tap eye over main cursor), in steps of about
-2 dB of loss. The gain and CTLE ranges keep
-the codes clear of their ends with an estimated BER of 1e-12 or better from
-4.6 dB of channel loss at 6.25 GHz (the shortest trace swept) up to the loss
-below.
+The bathtub at ss is shown in doc/bathtub_ss.png. The logic bench finds the
+model's reach at its corner: the host trace is lengthened until the model's
+estimated error rate, at the codes its own search finds with the main cursor
+at the logic's target of 36 trim steps, rises above 1e-12 with the codes
+clear of their ends, and the edge is found to 0.1 dB by bisection. The table
+below gives the reach at each corner, at tt from the logic bench of the CI run
+and at ss and ff from ``make reach-edge`` on the receivers of that run.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - longest loss covered
-     - next loss swept, estimated log10 BER
-   * - tt
-     - 26.9 dB
-     - 28.9 dB, -11.2
-   * - ss
-     - 26.9 dB
-     - 28.9 dB, -11.97
-   * - ff
-     - 24.8 dB
-     - 26.9 dB, -11.3
+     - model reach at 1e-12, loss at 6.25 GHz
+     - 1 dB inside, logic
+     - 1 dB beyond, logic
+@REACHTABLE@
 
-The logic's own reach is set by its gain ceiling (section 7). In the same
-``make reach CORNER=tt`` run the model's search needs gain code 27 at 26.9 dB,
-the last loss covered, and code 29 at 28.9 dB (estimate 1e-11.2), so the
-logic, which accepts no gain above code 28, stops between the two, at the
-model's 1e-12 reach.
+The logic judges reach only by its gain ceiling at code 28 (section 7), and a
+channel 1 dB beyond the model's reach still trains to READY at every corner.
+This is open (section 13).
 
 7. Logic
 ========
@@ -942,8 +968,20 @@ rooted at a register output. That buffer is instantiated only in synthesis
 The flow's own buffer on the clk_logic port is removed before the trees are
 built, so that the tree builder does not take it for a finished tree.
 
-The table below gives the port budgets. Each counts from the mean clock
-arrival at the registers of its clock.
+clk_logic is a generated clock of clk_div4 on its output port, so the
+register bus and the code outputs are timed against the clock as an outside
+master sees it leave the port, not as it reaches the registers about 420 ps
+into the tree. It is declared once the tree is built, because the tree
+builder takes a second clock on clk_div4's root net for an overlap. Before
+the tree both clocks are ideal and equal. The flow's repair sessions, which
+hold both corners at once, count the same budgets from clk_div4 as it reaches
+the clk_logic port, because such a session takes a generated clock's source
+delay across the two corners. The sign-off timing, one corner a session,
+declares clk_logic, and the flow bench fails on any warning of OpenSTA's
+check_setup (an unconstrained endpoint or a port without a delay).
+
+The table below gives the port budgets. The slice inputs count from the mean
+arrival of clk_word at its registers, the rest from clk_logic at its port.
 
 .. list-table::
    :header-rows: 1
@@ -955,14 +993,14 @@ arrival at the registers of its clock.
      - clk_word
      - 200 / 40 ps
    * - reg_write, reg_addr, reg_wdata
-     - clk_div4
+     - clk_logic
      - 768 / 20 ps
    * - codes, trims, word, word_valid, reg_rdata, ready, timeout, state
-     - clk_div4
+     - clk_logic
      - 768 / 0 ps
    * - rst_n
-     - none
-     - at most 640 ps to the reset synchroniser, no removal check
+     - clk_logic
+     - 0 ps, at most 640 ps to the reset synchroniser, no removal check
 
 The word holding registers load two clk_word edges before clk_div4 rises and
 hold for four, and the reset synchroniser releases two edges before the
@@ -1084,22 +1122,32 @@ small coupling between them is not in the view.
 The model is the link model's receiver in C++. Each block (front end, CTLE1,
 CTLE2, summer) is its measured transfer at tt followed by its measured DC
 curve, and the summer output carries the one-tap DFE with the tap's measured
-step, delay and settling. The tables in ami/wickfin_rx_tables.h are written
-by ``make ami-tables`` (ami/gen_tables.py), which measures the blocks at tt and
-trains the logic on them, so the model's default codes are the logic's.
+step, delay and settling. The tables in ami/wickfin_rx_tables.h and the .ami
+file are written by ``make ami-tables`` (ami/gen_tables.py) from the blocks
+measured at tt and the logic's codes. The lane at tt writes them again from
+its own blocks, builds the library from them in its run folder and compares
+that library, and it fails when the committed tables differ from its own by
+more than 1 %.
 
-AMI_Init builds each block's filter at the simulator's sample interval and
-returns the equalised impulse response. Init is linear, so each block's gain
-there is the chord of its DC curve from the level of a steady stream to the
-peak of an isolated bit, both taken from the impulse that Init is given.
-The impulse must therefore include the transmitter's swing. Init also places
-the sampling clock, within one UI about the middle of the pulse's top, where
-the main cursor less every other cursor but the DFE's is largest.
-AMI_GetWave runs the whole cascade with the DC curves and the DFE, and returns
-the slicer input and the clock times. Each block's filter keeps 1 ns of its
-response ahead of its centre, because the measured transfers ring ahead of
-t = 0, so GetWave's output lags its input by 4 ns (50 UI), which the model
-returns as the parameter latency.
+AMI_Init is linear. It scales a copy of the impulse it is given so that the
+copy's step response peaks at half of tx_swing, the transmitter's swing
+(0.8 V peak-to-peak differential into 100 ohm by default, as the lane's driver
+sends it, with the channel's DC loss left out), takes each block's gain as the
+chord of its DC curve at the level of that copy, and applies those gains to
+the given impulse and its aggressors. With adapt true, Init chooses the codes
+for the channel it is given by the logic's own criteria: the gain code that
+brings the main cursor nearest the logic's target of 36 trim steps, the
+highest CTLE code whose inner eye over main cursor lies within 1 % of the
+best, as the link model's search does, and the tap that cancels h1. It
+reports them as Out parameters. Init places the sampling clock at the centre
+of the one-tap eye, as the link model does, and returns the equalised impulse
+with the settled tap added as one UI of level one UI after the main cursor, so
+h1 is cancelled at the sampling instant. AMI_GetWave runs the whole cascade
+with the DC curves, so compression is there alone, and the DFE on its own
+decisions, and returns the slicer input and the clock times. Each block's
+filter keeps 1 ns of its response ahead of its centre, because the measured
+transfers ring ahead of t = 0, so GetWave's output lags its input by 4 ns
+(50 UI), which the model returns as the parameter latency.
 
 The model's parameters are listed in the table below.
 
@@ -1111,21 +1159,31 @@ The model's parameters are listed in the table below.
      - range
      - default
      - meaning
+   * - adapt
+     - In
+     - True, False
+     - True
+     - Init chooses the codes for the channel; False uses the codes below
+   * - tx_swing
+     - In
+     - 0.05 to 2.0 V
+     - 0.8 V
+     - transmitter swing, peak-to-peak differential into 100 ohm
    * - vga_code
      - In
      - 0 to 31
-     - 21
-     - front-end gain code, 0 mutes the front end
+     - 16
+     - front-end gain code with adapt False, 0 mutes the front end
    * - ctle_code
      - In
      - 0 to 15
-     - 10
-     - code of both CTLE stages
+     - 13
+     - code of both CTLE stages with adapt False
    * - tap_code
      - In
      - 0 to 63
-     - 8
-     - DFE tap, 2.10 mV per code at the summer output
+     - 5
+     - DFE tap with adapt False
    * - tap_sign
      - In
      - 0 or 1
@@ -1141,6 +1199,11 @@ The model's parameters are listed in the table below.
      -
      -
      - delay of the GetWave output, s
+   * - chosen_vga_code, chosen_ctle_code, chosen_tap_code, chosen_tap_sign
+     - Out
+     -
+     -
+     - codes that Init used
    * - Rx_GaussianNoise
      - Info
      -
@@ -1155,47 +1218,26 @@ The model's parameters are listed in the table below.
 9.3 Agreement with the Transistors
 ----------------------------------
 
-The lane bench at tt runs the AMI view on its own channel and bits. The
-channel from model/channel.py is loaded at the pads by the .ibs pin at typ,
-both aggressors drive it at the lane's phases, and AMI_GetWave runs at the
-logic's codes of that run. The AMI eye is measured as the transistor eye is,
-at the same sampling instant and on the same UIs.
+The lane bench at tt runs the AMI view, built from its own blocks, on its own
+channel and bits. The channel from model/channel.py is loaded at the pads by
+the .ibs pin at typ, both aggressors drive it at the lane's phases, and
+AMI_GetWave runs at the logic's codes of that run. The AMI eye is measured as
+the transistor eye is, on the same UIs, at the AMI model's own sampling
+instant (its clock times), which lies within 0.02 UI of the lane's.
 
 The table below compares the three views at tt, from the CI run.
 
-.. list-table::
-   :header-rows: 1
+@AMITABLE@
 
-   * - figure
-     - transistors
-     - model
-     - AMI
-   * - inner eye height
-     - 78.6 mV
-     - 77.7 mV
-     - 77.5 mV
-   * - inner eye width
-     - 0.88 UI
-     - 0.87 UI
-     - 0.75 UI
-   * - eye height error against transistors (limit 20 %)
-     -
-     - 1.2 %
-     - 1.4 %
-   * - pulse peak, tap at 0
-     - 112.9 mV
-     -
-     - 139.2 mV (GetWave), 135.5 mV (Init)
-
-doc/ami_pulse_tt.png draws the AMI pulse from GetWave and from Init over the
-transistor pulse of the lane's pulse check at tt (``make ami-plot``, from the
-lane run at tt of the CI run). The AMI library still runs the tables that
-``make ami-tables`` wrote from the blocks before the junction areas and the
-repairs, at the codes of that release, so its pulse peaks lie 23 % and 20 %
-above the transistor pulse at this run's codes. The eye heights still agree
-within 1.4 % while the pulses do not, so the agreement row alone does not show
-that the AMI view follows the blocks. The tables are not regenerated from the
-lane's own blocks yet.
+The AMI view has no slicer kickback, which the link model carries (section 6),
+so its height at the sampling instant stands above the transistors'. Driven
+through pyibis-ami with adapt true, Init chooses gain, CTLE and tap codes of
+16, 12 and 5 on the nominal channel from the committed tables (test_ami.py
+under make test), against the logic's codes in section 5, because
+CTLE codes 10 to 13 score within 0.6 % of each other on a noise-free pulse
+while the logic's scan carries crosstalk and slicer noise. On the 8 dB
+channel its codes are 11, 11 and 13 and its eye lies within 0.3 % of the link
+model's (test_ami.py).
 
 10. Block Margins
 =================
@@ -1549,14 +1591,23 @@ code 12 at 92 % of the best.
 The phase interpolator is not built yet, so its five rows (pi_step_min,
 pi_step_max, pi_inl, pi_half_period and pi_min_pulse), the part itself and its
 circuit fault stand in signoff/pending, and CI runs without the release bars.
-The eye rows and the model's agreement are still taken at the eye's best
-phase, not at the instant that the slicers sample, and the aggressors are
-still one pattern correlated with the victim. The short lane runs prove no
-error rate: the rates above are estimates of the link model at its stated
-noise and jitter. The slicer offset bench loads its latch with 6 fF in place
-of the real summer and demux, because the offset is taken before the latch
-acts and the real loads would take its run time to about four times. The
-front-end deck's measurements of the input resistance at signal level and of
-the gain-code settling have no test on a circuit with a known answer. The
-routed logic is not checked by LVS, because the flow's ``make lvs`` fails as
+
+The row logic_bench stands open with one failure. A channel 1 dB beyond the
+model's 1e-12 reach trains to READY at tt, ss and ff, because the logic judges
+reach only by its gain ceiling. A gain ceiling of 23 separated the two reach
+cases at tt alone, and margin runs of 13 trim steps in CHECK separated them
+only within the noise of a 32,768-bit run and failed the nominal training at
+tt, so both were taken out. Every other case of the bench is held by the row
+logic_off_reach_edge.
+
+@CITIME@
+
+The short lane runs prove no error rate: the rates above are estimates of the
+link model at its stated noise and jitter. The AMI view has no slicer
+kickback. The slicer offset bench loads its latch with 6 fF in place of the
+real summer and demux, because the offset is taken before the latch acts and
+the real loads would take its run time to about four times. The front-end
+deck's measurements of the input resistance at signal level and of the
+gain-code settling have no test on a circuit with a known answer. The routed
+logic is not checked by LVS, because the flow's ``make lvs`` fails as
 installed.
