@@ -190,26 +190,26 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - source
    * - PRBS7 errors, aggressors on
      - 0
-     - 0 of 152 bits
-     - 0 of 152 bits
-     - 0 of 160 bits
+     - 0 of 184 bits
+     - 0 of 184 bits
+     - 0 of 192 bits
      - transistors, lane
-   * - inner eye height, data slicer input
+   * - inner eye height at the sampling instant (tallest)
      - >= 35 mV at ss
-     - 78.6 mV
-     - 76.6 mV
-     - 72.3 mV
+     - 67.0 mV (67.0 mV)
+     - 64.5 mV (65.0 mV)
+     - 57.5 mV (60.0 mV)
      - transistors, lane
    * - inner eye width
      - >= 0.30 UI
-     - 0.88 UI
-     - 0.88 UI
+     - 0.83 UI
+     - 0.87 UI
      - 0.85 UI
      - transistors, lane
    * - sampling instant less the eye centre
      - within +-0.05 UI
-     - 0.007 UI
-     - 0.006 UI
+     - 0.001 UI
+     - 0.005 UI
      - 0.007 UI
      - transistors, lane
    * - energy per bit, clock buffers included
@@ -218,11 +218,11 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - 0.65 pJ/b
      - 1.05 pJ/b
      - transistors, lane
-   * - model against transistors, inner eye height
+   * - model against transistors, eye height at the sampling instant
      - <= 20 %
-     - 1.2 %
-     - 5.8 %
-     - 2.0 %
+     - 3.6 %
+     - 4.7 %
+     - 3.4 %
      - model and transistors, lane
    * - input resistance, lowest
      - >= 75 ohm
@@ -290,17 +290,17 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - 20
      - 20
      - slicer
-   * - estimated BER, aggressors on (stretch)
+   * - estimated BER at the sampling instant, aggressors on (stretch)
      - <= 1e-12
-     - 1e-25.4
-     - 1e-33.4
-     - 1e-21.1
+     - 1e-18.9
+     - 1e-23.3
+     - 1e-17.1
      - model, blocks
    * - DFE and gain settled after the CTLE sweep (stretch)
      - <= 10 us
-     - 0.50 us
-     - 0.25 us
-     - 0.74 us
+     - 0.33 us
+     - 0.82 us
+     - 1.07 us
      - model and logic, blocks
    * - channel loss at 6.25 GHz
      - >= 16 dB
@@ -316,13 +316,13 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - ngspice AC, blocks
    * - failed checks of the logic bench
      - 0
-     - 0
+     - 1 (reach_beyond, open)
      -
      -
      - logic on the model at tt, logic
    * - logic bench cases
      - >= 4
-     - 13
+     - 15
      -
      -
      - logic
@@ -332,9 +332,9 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      -
      -
      - logic
-   * - IBIS-AMI against transistors, inner eye height
+   * - IBIS-AMI against transistors, eye height at the sampling instant
      - <= 20 % at tt
-     - 1.4 %
+     - 2.1 %
      -
      -
      - AMI view and transistors, lane
@@ -346,13 +346,13 @@ simulations. The same figures come from ``make blocks``, ``make lane`` and
      - stock OpenROAD flow, flow
    * - worst setup slack, slow / fast corner, 5 % derate
      - >= 0 ns
-     - 0.212 / 0.403 ns
+     - 0.263 / 0.403 ns
      -
      -
      - OpenSTA on the routed logic, flow
    * - worst hold slack, slow / fast corner, 5 % derate
      - >= 0 ns
-     - 0.024 / 0.022 ns
+     - 0.025 / 0.024 ns
      -
      -
      - OpenSTA on the routed logic, flow
@@ -468,7 +468,7 @@ codes 16 and 26, since the CI run stepped to the staging code.
      - transistors, blocks
    * - DFE loop from the sampling instant
      - <= 80 ps
-     - 39.0 ps
+     - 39.1 ps
      - 50.8 ps
      - 30.4 ps
      - transistors, blocks
@@ -478,11 +478,17 @@ codes 16 and 26, since the CI run stepped to the staging code.
      - 3.65 mV
      - 3.87 mV
      - transistors, slicer
+   * - trim step, in the direction the logic's calibration takes
+     - >= 0.2 mV
+     - 1.58 mV
+     - 1.75 mV
+     - 1.39 mV
+     - transistors, trim
    * - gain above / below the code found
      - >= 6 dB each
-     - 9.8 / 14.9 dB
-     - 7.0 / 18.2 dB
-     - 11.3 / 13.2 dB
+     - 11.5 / 13.1 dB
+     - 8.7 / 16.6 dB
+     - 12.2 / 12.3 dB
      - transistors measured for the model, lane
 
 5. Lane
@@ -533,48 +539,64 @@ the CI run.
      - ss
      - ff
    * - gain, CTLE, tap codes (tap_sign 0), logic on the model
-     - 18, 11, 3
-     - 22, 8, 0
-     - 16, 15, 5
+     - 16, 13, 5
+     - 20, 9, 1
+     - 15, 15, 5
    * - trims d0, d1, e0, e1, logic on the model
      - 0, 1, 36, 37
      - 1, 1, 37, 37
      - 0, 0, 36, 36
    * - model bits until READY
-     - 152,128
-     - 149,312
-     - 155,104
+     - 150,048
+     - 156,384
+     - 159,232
    * - main cursor / first post-cursor at the summer, model
-     - 54.6 / -9.7 mV
-     - 56.4 / -3.1 mV
-     - 49.5 / -11.2 mV
+     - 51.2 / -12.1 mV
+     - 51.0 / -4.6 mV
+     - 44.9 / -10.2 mV
    * - aggressor start phases, model
-     - 0.516, 0.516 UI
+     - 0.531, 0.531 UI
      - 0.484, 0.484 UI
      - 0.516, 0.516 UI
    * - crosstalk peak, aggressor 1 / 2, model
-     - 8.2 / 7.9 mV
-     - 7.4 / 7.1 mV
-     - 8.0 / 7.6 mV
+     - 7.9 / 7.6 mV
+     - 6.8 / 6.5 mV
+     - 7.2 / 6.9 mV
    * - clock-to-sample delay, transistors
-     - 24.3 ps
-     - 30.2 ps
-     - 19.7 ps
+     - 26.0 ps
+     - 32.3 ps
+     - 21.3 ps
+   * - bits compared / word latency, transistors
+     - 184 / 6.62 UI
+     - 184 / 6.85 UI
+     - 192 / 6.48 UI
    * - sampling instant less transistor eye centre
-     - +0.007 UI
-     - +0.006 UI
+     - +0.001 UI
+     - +0.005 UI
      - +0.007 UI
    * - mean differential pad voltage, one PRBS7 period
      - 1.5 mV
      - 1.6 mV
      - 1.3 mV
-   * - model eye height / width
-     - 77.7 mV / 0.87 UI
-     - 81.0 mV / 0.86 UI
-     - 70.9 mV / 0.85 UI
+   * - eye height at the sampling instant / tallest, transistors
+     - 67.0 / 67.0 mV
+     - 64.5 / 65.0 mV
+     - 57.5 / 60.0 mV
+   * - eye height at the sampling instant / tallest, model
+     - 64.5 / 65.0 mV
+     - 67.5 / 68.5 mV
+     - 59.4 / 61.4 mV
+   * - peak of the eye, transistors / model
+     - 0.520 / 0.471 UI
+     - 0.469 / 0.482 UI
+     - 0.500 / 0.502 UI
+   * - model eye with both aggressors worst aligned
+     - 39.3 mV
+     - 37.7 mV
+     - 39.2 mV
    * - pulse check, largest difference over the transistor peak
-     - 3.6 %
-     - 2.8 %
+     - 3.7 %
+     - 3.0 %
      - 3.4 %
 
 The gain loop holds the median of the decided ones at the error slicers'
@@ -616,7 +638,14 @@ each corner, timed from the sampling instant.
      - tt
      - ss
      - ff
-@KICKTABLE@
+   * - depth, fraction of the summer output
+     - 9.0 %
+     - 6.7 %
+     - 11.9 %
+   * - onset / deepest / 37 % left, from the sampling instant
+     - -9.5 / -6.7 / +3.0 ps
+     - -12.0 / -8.2 / +2.6 ps
+     - -7.6 / -5.1 / +2.5 ps
 
 The error-rate estimate is taken at the codes that the logic found on the
 model at that corner (section 7), at the sampling instant, with the kickback
@@ -635,13 +664,13 @@ stated figures.
      - ss
      - ff
    * - circuit noise at the summer output, rms
-     - 2.72 mV
-     - 2.33 mV
-     - 3.05 mV
+     - 2.85 mV
+     - 2.38 mV
+     - 3.04 mV
    * - total noise with 1 mV rms slicer noise
-     - 2.90 mV
-     - 2.54 mV
-     - 3.21 mV
+     - 3.02 mV
+     - 2.58 mV
+     - 3.20 mV
    * - jitter, tx_rj 0.5 ps and clk_rj 0.3 ps rms
      - 0.58 ps
      - 0.58 ps
@@ -650,10 +679,10 @@ stated figures.
      - 0.72 mV
      - 0.74 mV
      - 0.68 mV
-   * - estimated log10 BER at the best phase, codes of the logic
-     - -25.4
-     - -33.4
-     - -21.1
+   * - estimated log10 BER at the sampling instant, codes of the logic
+     - -18.9
+     - -23.3
+     - -17.1
 
 The bathtub at ss is shown in doc/bathtub_ss.png. The logic bench finds the
 model's reach at its corner: the host trace is lengthened until the model's
@@ -873,31 +902,39 @@ outcome in the CI run. Slicer offsets are each slicer's own threshold offset
    * - nominal
      - 16.25 dB channel, PRBS7, offsets +12, -18, +7, -25 mV
      - READY, zero errors, CTLE eye within 10 % of the best, tap within 5 steps of h1
-     - READY, 153,120 bits; gain 18, CTLE 9 (92 % of the best model eye), tap 1
+     - READY, 158,208 bits; gain 17, CTLE 12 (97 % of the best model eye), tap 6
    * - nominal_seed2
      - as nominal, offsets -21, +9, +16, -4 mV, other noise seed
      - as nominal
-     - READY, 151,072 bits; gain 18, CTLE 12 (97 % of the best model eye), tap 3
+     - READY, 158,208 bits; gain 18, CTLE 11 (100 % of the best model eye), tap 5
    * - nominal_seed3
      - as nominal, offsets +3, +24, -13, +19 mV, other noise seed
      - as nominal
-     - READY, 150,016 bits; gain 16, CTLE 12 (97 % of the best model eye), tap 4
+     - READY, 158,208 bits; gain 16, CTLE 13 (94 % of the best model eye), tap 5
    * - prbs31
      - PRBS31 sent and checked
      - READY, zero errors
-     - READY, 155,072 bits; 18, 11, 3
+     - READY, 155,072 bits; 16, 12, 5
    * - offset_beyond_trim
      - error slicer e1 offset +180 mV, beyond the trim range
      - time-out in OFFSET_CAL naming e1
      - FAILED in OFFSET_CAL, 6,272 bits
    * - beyond_reach
-     - host trace 0.60 m, 34.1 dB, model estimate 1e-6.6
+     - host trace 0.60 m, 34.1 dB
      - time-out, never READY
-     - FAILED in ADAPT, 148,736 bits
+     - FAILED in ADAPT, 145,248 bits
    * - far_beyond_reach
-     - host trace 1.00 m, 55.2 dB, model estimate 1e-0.9
+     - host trace 1.00 m, 55.2 dB
      - time-out, never READY
-     - FAILED in CTLE_SWEEP, 65,216 bits
+     - FAILED in CTLE_SWEEP, 65,120 bits
+   * - reach_inside
+     - host trace 0.413 m, 24.46 dB, 1 dB inside the model's 1e-12 reach of 25.46 dB at tt
+     - READY, as nominal
+     - READY, 150,144 bits; gain 22, CTLE 13 (100 % of the best model eye), tap 4; model estimate 1e-10.8 at these codes
+   * - reach_beyond
+     - host trace 0.452 m, 26.46 dB, 1 dB beyond the model's reach
+     - time-out, never READY
+     - missed: READY, 154,496 bits; gain 22, CTLE 15, tap 4; model estimate 1e-9.4 at these codes
    * - driver_stuck
      - driver stuck at zero from the start
      - time-out in CTLE_SWEEP
@@ -905,20 +942,20 @@ outcome in the CI run. Slicer offsets are each slicer's own threshold offset
    * - stuck_at_zero
      - slice outputs stuck at zero from CHECK on
      - time-out in CHECK
-     - FAILED in CHECK, 166,400 bits
+     - FAILED in CHECK, 164,320 bits
    * - prbs_mismatch
      - PRBS31 sent, PRBS7 checked
      - time-out in CHECK
-     - FAILED in CHECK, 174,400 bits
+     - FAILED in CHECK, 166,432 bits
    * - reset_mid_adaptation
      - rst_n low for 20 ns during the CTLE sweep
      - all outputs known and at reset in reset, then READY
-     - READY, 170,112 bits
+     - READY, 160,896 bits
    * - register_override
      - CTLE code 11 written to OVERRIDE before training, then gain held at
        READY
      - sweep skipped, READY with code 11, codes and trims read back
-     - READY, 88,448 bits
+     - READY, 87,424 bits
    * - reset_unknowns
      - rst_n low with clk_word stopped, then 256 clk_word cycles
      - no X or Z on any output, OFFSET_CAL reached
@@ -929,13 +966,13 @@ logic bench of the CI run: calibration, the sweep of the 16 CTLE codes with
 the error slicers' threshold scans, ADAPT and CHECK. The gain rails at code 31
 at the lowest CTLE codes, whose DC gain is lowest, and the tap crosses from
 positive to negative as the CTLE boost rises. The settling time of the stretch
-row is counted in the blocks bench, on the training at each corner: 0.50,
-0.25 and 0.74 us at tt, ss and ff (model, bits of the model).
+row is counted in the blocks bench, on the training at each corner: 0.33,
+0.82 and 1.07 us at tt, ss and ff (model, bits of the model).
 
-The 13 cases passed on the models of the ss and ff corners of the release
-before the repairs (``python3 benches/logic.py --corner ss`` and ``ff``, run
-outside CI). They were not run on those corners' models since. At doubled wire
-loads one nominal seed now misses (section 12).
+The two reach cases run at ss and ff outside CI (``make reach-edge``, on the
+receivers of the CI run); their outcomes are in section 6. The other cases
+were last run on the ss and ff models of the release before the repairs, and
+at doubled wire loads one nominal seed then missed (section 12).
 
 The logic's unit benches (tests/test_rtl.py and tests/test_rtl_loops.py, run
 by ``make test``) check the gearbox bit by bit against the beat map, the PRBS
@@ -1024,32 +1061,32 @@ The figures below come from the flow bench of the CI run.
      - 0
    * - worst setup slack, slow corner, 5 % derate
      - >= 0 ns
-     - 0.212 ns
+     - 0.263 ns
    * - worst hold slack, slow corner, 5 % derate
      - >= 0 ns
-     - 0.024 ns
+     - 0.025 ns
    * - worst setup slack, fast corner, 5 % derate
      - >= 0 ns
      - 0.403 ns
    * - worst hold slack, fast corner, 5 % derate
      - >= 0 ns
-     - 0.022 ns
+     - 0.024 ns
    * - standard cells, fill excluded
      -
-     - 9,161
+     - 9,285
    * - cell area
      -
-     - 1,124 um2
+     - 1,135 um2
    * - core utilisation
      -
-     - 48.5 %
+     - 49.4 %
 
-Flip-flops make up 910 of the 7,920 cells after synthesis. The cell count
-above includes 446 tap cells and 912 tie cells. The worst setup path at the
-slow corner is the gearbox's load enable into the word holding registers
-(clk_word), and the worst clk_div4 path is the PRBS error counter, 311 ps
-clear. The hold slacks, 22 to 24 ps, are on input ports and on register bus
-paths that the flow padded. The kit's full-adder cells come in one weak drive
+The hold slacks, 24 and 25 ps, are on input ports and on register bus paths
+that the flow's repair padded, with the bus timed from clk_logic at its port.
+The flow took 31.5 minutes under sign-off, beside the transistor benches. The
+synthesis and path details of the release before clk_logic became a clock
+(7,920 cells after synthesis, 910 of them flip-flops, the gearbox's load enable
+the worst setup path at the slow corner) were not read again. The kit's full-adder cells come in one weak drive
 that the resizer cannot change, so the adders are left to ABC, which cleared
 166 ps on the error counter for 17 % more cells. doc/layout_logic.png shows
 the routed logic, from the flow's routing image of the CI run (flow/run.sh
@@ -1227,7 +1264,29 @@ instant (its clock times), which lies within 0.02 UI of the lane's.
 
 The table below compares the three views at tt, from the CI run.
 
-@AMITABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - transistors
+     - model
+     - AMI
+   * - inner eye height at the sampling instant
+     - 67.0 mV
+     - 64.5 mV
+     - 68.3 mV
+   * - tallest inner eye height
+     - 67.0 mV
+     - 65.0 mV
+     - 70.0 mV
+   * - eye height error against transistors (limit 20 %)
+     -
+     - 3.6 %
+     - 2.1 %
+   * - committed tables against this run's blocks (limit 1 %)
+     -
+     -
+     - 0.00 %
 
 The AMI view has no slicer kickback, which the link model carries (section 6),
 so its height at the sampling instant stands above the transistors'. Driven
@@ -1278,12 +1337,12 @@ demux, and each summer drives its real slicers.
      - 8.9 ps
    * - DFE tap settling to 90 %
      - <= 18 ps at ss
-     - 9.6 ps
+     - 9.7 ps
      - 12.2 ps
      - 7.7 ps
    * - DFE loop from the sampling instant
      - <= 80 ps (1 UI)
-     - 39.0 ps
+     - 39.1 ps
      - 50.8 ps
      - 30.4 ps
    * - DFE tap full scale / step
@@ -1440,7 +1499,11 @@ Nothing analog is drawn, so every wire load is doubled in place of a layout.
 ``make -j4 wires2`` reruns the blocks bench (with the logic trained on each
 corner's model), the slicer bench with all 20 seeds, the lane and the logic
 bench at wscale = 2. The table below gives each margin at 1x, from the CI
-run, and at 2x, from ``make wires2``, as 1x / 2x. The blocks bench at ff and
+run, and at 2x, from ``make wires2``, as 1x / 2x, both from the release before
+the eye was taken at the sampling instant, the model carried the slicers'
+kickback and the clock-to-sample deck took the lane's clock edges. They were
+not run again for this release, so the eye figures here are tallest heights
+and the lane and logic rows carry the older aggressors and codes. The blocks bench at ff and
 2x ran again (``python3 benches/blocks.py --corner ff --at wscale=2``) after
 the slicer's trim search gained its fallback (design notes). Every figure is
 from transistors unless it names the model or the logic.

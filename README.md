@@ -41,12 +41,12 @@ beyond that count; the error rate is an estimate of the model at the stated nois
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 errors, aggressors on | 0 | 0 of 152 bits | 0 of 152 bits | 0 of 160 bits | transistors, lane |
-| inner eye height at the data slicer input | ≥ 35 mV at ss | 78.6 mV | 76.6 mV | 72.3 mV | transistors, lane |
-| inner eye width | ≥ 0.30 UI | 0.88 UI | 0.88 UI | 0.85 UI | transistors, lane |
-| sampling instant less the eye centre | ±0.05 UI | 0.007 UI | 0.006 UI | 0.007 UI | transistors, lane |
+| PRBS7 errors, aggressors on | 0 | 0 of 184 bits | 0 of 184 bits | 0 of 192 bits | transistors, lane |
+| inner eye height at the sampling instant (tallest) | ≥ 35 mV at ss | 67.0 mV (67.0 mV) | 64.5 mV (65.0 mV) | 57.5 mV (60.0 mV) | transistors, lane |
+| inner eye width | ≥ 0.30 UI | 0.83 UI | 0.87 UI | 0.85 UI | transistors, lane |
+| sampling instant less the eye centre | ±0.05 UI | 0.001 UI | 0.005 UI | 0.007 UI | transistors, lane |
 | energy per bit, clock buffers included | ≤ 1.5 pJ/b at tt | 0.78 pJ/b | 0.65 pJ/b | 1.05 pJ/b | transistors, lane |
-| model against transistors, inner eye height | ≤ 20 % | 1.2 % | 5.8 % | 2.0 % | model and transistors, lane |
+| model against transistors, eye height at the sampling instant | ≤ 20 % | 3.6 % | 4.7 % | 3.4 % | model and transistors, lane |
 | input resistance, lowest / highest | 75 to 125 ohm | 97.7 / 97.7 ohm | 117.6 / 117.8 ohm | 77.9 / 78.0 ohm | transistors, blocks |
 | input resistance at ±0.4 V, lowest / highest | 75 to 125 ohm | 97.7 / 97.8 ohm | 117.6 / 117.8 ohm | 78.0 / 78.0 ohm | transistors, blocks |
 | input resistance spread over the gain range | ≤ 5 % | 0.07 % | 0.15 % | 0.06 % | transistors, blocks |
@@ -54,22 +54,24 @@ beyond that count; the error rate is an estimate of the model at the stated nois
 | return loss at min / max gain | ≤ -8 dB | -14.0 / -13.9 dB | -12.0 / -12.0 dB | -13.9 / -13.9 dB | transistors, blocks |
 | CTLE boost at 6.25 GHz, top code | ≥ 10 dB at ss | 18.9 dB | 18.6 dB | 17.1 dB | transistors, blocks |
 | slicer offset after trim, 20 mismatch seeds | ≤ 8 mV | 0.83 mV | 0.98 mV | 0.70 mV | transistors, slicer |
-| estimated BER, aggressors on (stretch) | ≤ 1e-12 | 1e-25.4 | 1e-33.4 | 1e-21.1 | model, blocks |
+| estimated BER at the sampling instant, aggressors on (stretch) | ≤ 1e-12 | 1e-18.9 | 1e-23.3 | 1e-17.1 | model, blocks |
 | channel loss at 6.25 GHz | ≥ 16 dB | 16.25 dB | 16.25 dB | 16.25 dB | ngspice AC, blocks |
 | weaker aggressor FEXT at 6.25 GHz | ≥ -35 dB | -34.68 dB | -34.68 dB | -34.68 dB | ngspice AC, blocks |
-| adaptation settling after the CTLE sweep (stretch) | ≤ 10 us | 0.50 us | 0.25 us | 0.74 us | model and logic, blocks |
-| failed checks of the logic bench | 0 | 0 of 13 cases |  |  | logic on the model at tt, logic |
+| adaptation settling after the CTLE sweep (stretch) | ≤ 10 us | 0.33 us | 0.82 us | 1.07 us | model and logic, blocks |
+| failed checks of the logic bench | 0 | 1 of 15 cases (reach_beyond, open) |  |  | logic on the model at tt, logic |
 | outputs unknown after reset | 0 | 0 |  |  | Icarus, logic |
-| IBIS-AMI against transistors, inner eye height | ≤ 20 % | 1.4 % |  |  | AMI view and transistors, lane |
+| IBIS-AMI against transistors, eye height at the sampling instant | ≤ 20 % | 2.1 % |  |  | AMI view and transistors, lane |
 | routing violations of the logic | 0 | 0 |  |  | stock OpenROAD flow, flow |
-| worst setup slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.212 / 0.403 ns |  |  | OpenSTA on the routed logic, flow |
-| worst hold slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.024 / 0.022 ns |  |  | OpenSTA on the routed logic, flow |
+| worst setup slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.263 / 0.403 ns |  |  | OpenSTA on the routed logic, flow |
+| worst hold slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.025 / 0.024 ns |  |  | OpenSTA on the routed logic, flow |
 
 The lane's codes are the ones the logic holds at READY after training on the
-link model of that corner: gain, CTLE and tap of 18, 11, 3 at tt, 22, 8, 0 at
-ss and 16, 15, 5 at ff, each tap with sign 0, and the error trims 36 steps
-above the data trims. Each aggressor starts at the phase that the model finds
-worst at those codes (0.516, 0.484 and 0.516 UI). The
+link model of that corner: gain, CTLE and tap of 16, 13, 5 at tt, 20, 9, 1 at
+ss and 15, 15, 5 at ff, each tap with sign 0, and the error trims 36 steps
+above the data trims. The aggressors run PRBS9 and PRBS11 against the victim's
+PRBS7, each from the phase that the model finds worst at those codes (0.531,
+0.484 and 0.516 UI). The eye height is taken at the instant the slicers sample,
+with the tallest height over the UI in brackets. The
 datasheet (doc/datasheet.rst) gives the logic, its bench cases, the block
 margins, the crossed corners and the doubled wire loads, the logic's layout
 and the IBIS-AMI view. The flow and AMI rows have no slice corner: the flow
@@ -97,11 +99,12 @@ figure to the specification. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN`, and only when it is empty does `.ci/run` apply the release bars
 (`signoff run signoff/wickfin.toml --release`), under which an open item fails.
 It now holds the phase interpolator's rows, its cell and its fault, which are
-not built yet.
+not built yet, and the logic bench's miss at the edge of reach: a channel 1 dB
+beyond the model's 1e-12 reach still trains to READY.
 
 Other targets: `make blocks`, `make slicer` and `make reach` at `CORNER=C`,
 `make logic` for the logic bench, `make plots CORNER=C` after a lane run,
-`make trace` after a logic run, `make -j4 wires2` for every bench at
+`make trace` after a logic run, `make reach-edge` for the logic's reach cases at ss and ff, `make -j4 wires2` for every bench at
 doubled wire loads, `make flow` for the logic's layout and timing, `make ami`
 for the IBIS-AMI kit in build/ami, `make ibis` and `make ami-tables` to
 regenerate the pin model and the model's tables from transistors, and
