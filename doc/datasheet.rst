@@ -699,11 +699,24 @@ and at ss and ff from ``make reach-edge`` on the receivers of that run.
      - model reach at 1e-12, loss at 6.25 GHz
      - 1 dB inside, logic
      - 1 dB beyond, logic
-@REACHTABLE@
+   * - tt
+     - 25.46 dB
+     - READY at gain, CTLE and tap 22, 13, 4 (model estimate 1e-10.8 at those codes)
+     - READY at 22, 15, 4 (1e-9.4), missed
+   * - ss
+     - 26.82 dB
+     - READY at 28, 11, 6 (1e-13.7)
+     - time-out in ADAPT at gain code 28, as required
+   * - ff
+     - 22.58 dB
+     - READY at 20, 15, 1 (1e-12.8)
+     - READY at 21, 15, 3 (1e-9.3), missed
 
-The logic judges reach only by its gain ceiling at code 28 (section 7), and a
-channel 1 dB beyond the model's reach still trains to READY at every corner.
-This is open (section 13).
+The logic judges reach only by its gain ceiling at code 28 (section 7), so a
+channel 1 dB beyond the model's reach still trains to READY at tt and ff.
+This is open (section 13). At tt the logic's own codes 1 dB inside the reach
+give an estimate of 1e-10.8, so the logic's training, not the equaliser's
+range, sets the lane's reach there.
 
 7. Logic
 ========
@@ -1656,14 +1669,19 @@ pi_step_max, pi_inl, pi_half_period and pi_min_pulse), the part itself and its
 circuit fault stand in signoff/pending, and CI runs without the release bars.
 
 The row logic_bench stands open with one failure. A channel 1 dB beyond the
-model's 1e-12 reach trains to READY at tt, ss and ff, because the logic judges
+model's 1e-12 reach trains to READY at tt and ff (at ss it times out in ADAPT), because the logic judges
 reach only by its gain ceiling. A gain ceiling of 23 separated the two reach
 cases at tt alone, and margin runs of 13 trim steps in CHECK separated them
 only within the noise of a 32,768-bit run and failed the nominal training at
 tt, so both were taken out. Every other case of the bench is held by the row
 logic_off_reach_edge.
 
-@CITIME@
+CI does not fit its 30-minute aim. A clean-clone run of .ci/run took 68.4
+minutes on 8 cores (spec rows 41.8, faults 23.7), and the blocks and slicer
+benches at tt ran past half of their time-outs. The times and the three
+attempts are in the design notes. The peak of the model's eye lies 0.049 UI
+from the transistors' at tt, over the 0.03 UI aimed for (0.014 and 0.002 UI
+at ss and ff).
 
 The short lane runs prove no error rate: the rates above are estimates of the
 link model at its stated noise and jitter. The AMI view has no slicer

@@ -467,6 +467,10 @@ was made.
      - A content-addressed deck cache cut the model decks to one run a corner, and a stored route cut the layout fault to half a minute.
      - Benches of this project share no results and write no cache, so both were taken out again.
      - Each bench runs every deck it needs. The model decks run in nine parts on a pool of two, and the lane's transients on KLU.
+   * - trim fault
+     - With the trim capacitors swapped, the trim bench's slicer deck stopped at ff (transient operating point failed, timestep too small), and the fault run was no catch.
+     - The reversed trim drives the search to thresholds where the patched slicer's operating point does not converge, and a run that gives no value catches nothing.
+     - The fault is aimed at the logic bench at tt (logic_off_reach_edge), whose offset calibration the reversed trim defeats. The trim bench and its row trim_direction stay in the spec run.
 
 2. Budgets Not Met
 ==================
@@ -485,17 +489,27 @@ the corner named, run alone when the block was last changed.
      - reason
    * - CI
      - the whole of .ci/run within 30 minutes, every bench within half its time-out
-     - A clean-clone run of the design with junction areas and real loads stopped
-       on the blocks bench at 20 minutes and the slicer bench at 15, so the
-       sign-off runs with patience = 3 (time-outs three times the benches'
-       minutes). In the next clean-clone run the spec rows took 39 minutes:
-       blocks 21 to 25, lane 37 to 39, slicer 10 to 22, logic 10, flow 27 and
-       frontend and ctle about 1 minute each, every bench within half of its
-       time-out at patience 3 but blocks and slicer over their own minutes.
-     - The flow now starts first, beside three blocks, three lane and one
-       slicer run, so 35 threads share 8 cores for the first half hour. With
-       junction areas and real next stages the transistor benches take about
-       twice their earlier CPU time.
+     - A clean-clone run of .ci/run took 68.4 minutes, of which the tests took 2.3, the spec rows 41.8 and the faults 23.7 (the layout fault reroutes the logic). The spec rows took 41.8 minutes: lane 34.5 to 36.2, blocks
+       30.0 to 32.0, slicer 34.2 at tt (10 at ss and ff, which started after
+       the first wave), flow 31.5, logic 10.3, frontend 1.2 to 2.3, trim 2.0
+       to 2.7 and ctle 0.1 to 0.2 minutes. blocks at tt (32.0 of 60) and
+       slicer at tt (34.2 of 50) ran past half of their time-outs.
+     - Nine benches start together with the flow, each with its own pools,
+       so the load stood above 30 on 8 cores for the first half hour. The
+       three attempts: the model decks in nine parts on a pool of two, the
+       lane's transients on KLU, and the trim fault on a two-minute bench.
+       A deck cache and a stored route would have cut the repeated model
+       decks and the layout fault's second route, but benches of this
+       project share no results and write no cache.
+   * - link model
+     - peak of the model's eye within 0.03 UI of the transistors'
+     - 0.049 UI at tt, 0.014 UI at ss and 0.002 UI at ff, CI run
+     - The top of the eye at tt is flat to 0.1 mV from 0.46 to 0.58 UI on
+       transistors, and the model's right side falls about 4 mV faster, so
+       the model's top ends earlier. Attempts: the slicers' kickback in the
+       model (the tallest phases had stood 0.05 to 0.09 UI apart), the
+       decks clocked with the lane's edges, and the peak taken halfway
+       across the top.
    * - dfe_summer
      - tap range 0 to 120 mV
      - 126.8 mV at ff (129 mV at tt and ss); not measured again at the crossed corners

@@ -457,7 +457,7 @@ repaired at its cause with no limit eased.
        own main-cursor target and to 0.1 dB, and runs reach_inside (1 dB
        inside, must reach READY and pass a nominal case's checks) and
        reach_beyond (1 dB beyond, must time out). reach_beyond trains to
-       READY at tt, ss and ff, because the logic judges reach only by its
+       READY at tt and ff (on the models of the CI run), because the logic judges reach only by its
        gain ceiling. It stands as a listed miss after three attempts (a
        ceiling of 23, and margin runs of 13 trim steps in CHECK, which failed
        the nominal training at tt). The CTLE sweep's inner trial now passes
