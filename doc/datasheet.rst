@@ -629,7 +629,8 @@ dip on the real summer, slicers and clock buffer at +-79 mV of output, and the
 model scales each phase's summer output by it at that phase's sampling
 instants, deepening linearly from its onset to its deepest point and then
 recovering with the measured time constant. The table below gives the dip at
-each corner, timed from the sampling instant.
+each corner, timed from the sampling instant, from the blocks bench of the CI
+run (transistors).
 
 .. list-table::
    :header-rows: 1
