@@ -511,7 +511,7 @@ sampling instant.
 
 The received words are compared bit for bit with the sent bits. Each clk_word
 edge takes the word whose last bit was sampled 6.7 UI earlier, within half a
-UI (6.50 to 6.87 UI was measured over the corners), and every whole word of
+UI (6.48 to 6.85 UI over the corners in the CI run), and every whole word of
 sent bits that the run captures is compared at that offset. A better match at
 another offset is printed as a slip and counts as errors. The eye is measured
 on both phases' summer outputs, each UI taken from the phase that samples it,

@@ -426,8 +426,8 @@ repaired at its cause with no limit eased.
        to 160 of the 184 to 192 bits available. lane.analyse had no test.
      - cosmetic
      - Each clk_word edge takes the word whose last bit was sampled
-       6.7 +- 0.5 UI earlier (6.50, 6.64 and 6.87 UI measured at ff, tt and
-       ss), every whole word of sent bits is compared at that offset, and a
+       6.7 +- 0.5 UI earlier (6.48, 6.62 and 6.85 UI at ff, tt and ss in the
+       CI run), every whole word of sent bits is compared at that offset, and a
        better match at another offset is printed as word_slip_ui and counts
        as errors.
      - test_lane.py on a synthetic run with known errors, latency, eye,
