@@ -395,7 +395,8 @@ repaired at its cause with no limit eased.
        taken halfway between the first and the last phase within 5 % of the
        tallest height.
      - lane figures eye_height_mv, model_eye_error_pct and
-       model_peak_distance_ui at tt, ss and ff; tests test_lane.py
+       model_peak_distance_ui at tt, ss and ff (0.049, 0.014 and 0.002 UI
+       in the CI run, so tt misses the 0.03 UI aimed for); tests test_lane.py
        (synthetic run with a dip at the sampling instant), test_model.py
        (kickback at each phase's instants), test_measure.py
    * - R26
