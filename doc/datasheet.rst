@@ -1677,9 +1677,10 @@ only within the noise of a 32,768-bit run and failed the nominal training at
 tt, so both were taken out. Every other case of the bench is held by the row
 logic_off_reach_edge.
 
-CI does not fit its 30-minute aim. A clean-clone run of .ci/run took 68.4
-minutes on 8 cores (spec rows 41.8, faults 23.7), and the blocks and slicer
-benches at tt ran past half of their time-outs. The times and the three
+CI does not fit its 30-minute aim. The clean-clone run of .ci/run on the
+final code took 64.2 minutes on 8 cores (spec rows 40.0, faults 20.8), and in
+the run before it the blocks and slicer benches at tt ran past half of their
+time-outs. The times and the three
 attempts are in the design notes. The peak of the model's eye lies 0.049 UI
 from the transistors' at tt, over the 0.03 UI aimed for (0.014 and 0.002 UI
 at ss and ff).
