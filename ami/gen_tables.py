@@ -345,8 +345,10 @@ def largest_difference(committed, fresh):
 # Command line
 # ------------------------------------------------------------------------------
 def shown(path):
+    """A path as the header records it: relative to the project, or only its file name when it lies
+    outside, so that no folder of the machine that made it is written into the committed file."""
     path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else f"{path.name}, outside the project"
 
 
 def arguments():

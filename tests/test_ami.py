@@ -822,3 +822,9 @@ def test_codes_text_must_be_whole(text):
 def test_codes_text_in_any_order():
     assert gen_tables.parse_codes("tap_sign=1, tap=63,ctle=0,vga=31") == {"vga": 31, "ctle": 0, "tap": 63,
                                                                          "tap_sign": 1}
+
+
+def test_header_names_no_folder_outside_the_project(tmp_path):
+    assert gen_tables.shown(tmp_path / "receiver.pkl") == "receiver.pkl, outside the project"
+    assert gen_tables.shown(gen_tables.ROOT / "ami" / "wickfin_rx.ami") == "ami/wickfin_rx.ami"
+    assert str(tmp_path) not in gen_tables.shown(tmp_path / "receiver.pkl")
