@@ -86,8 +86,10 @@ def test_crossings_of_a_clock_in_order():
 def test_crossings_refuse():
     time = np.arange(0, 1e-9, GRID)
     ck = clock(time, np.array([100e-12, 260e-12]))
+    backwards = np.where(time > 5e-10, time[0], time)
+    repeated = np.where(time == time[9], time[10], time)
     bad = [(time, ck[:-1], LEVEL, 1), (time[:1], ck[:1], LEVEL, 1), (time[::-1], ck, LEVEL, 1),
-           (np.where(time > 5e-10, time[0], time), ck, LEVEL, 1), (time, np.where(time > 3e-10, np.nan, ck), LEVEL, 1),
+           (backwards, ck, LEVEL, 1), (repeated, ck, LEVEL, 1), (time, np.where(time > 3e-10, np.nan, ck), LEVEL, 1),
            (time, np.where(time > 3e-10, np.inf, ck), LEVEL, 1), (time, ck, 0.8, 1), (time, ck, -0.1, 1),
            (time, np.zeros_like(time), LEVEL, 1), (time, ck, math.nan, 1), (time, ck, LEVEL, 0),
            (time, ck, LEVEL, 2), (time, ck, LEVEL, True), (time, ck, LEVEL, "rise"), ([], [], LEVEL, 1),
@@ -130,13 +132,15 @@ def test_code_phases_inverted_clock_is_half_a_period_away():
     assert swapped == pytest.approx(np.add(delays[1:], PERIOD_PS / 2), abs=1e-6)
 
 
-def test_code_phases_average_across_the_reference_edge():
-    # Edges 0.2 ps either side of the reference edge average to 0, not to 80 ps
+@pytest.mark.parametrize("first_ps, second_ps, expected", [(-0.2, 0.2, 0.0), (0.1, -0.3, 159.9), (-0.3, 0.1, 159.9)])
+def test_code_phases_average_across_the_reference_edge(first_ps, second_ps, expected):
+    # Edges either side of the reference edge average next to it, never half a period away
     time = np.arange(0, 6 * PERIOD, GRID)
     reference = clock(time, PERIOD * np.arange(1, 6))
-    ck = clock(time, np.array([2 * PERIOD - 0.2e-12, 3 * PERIOD + 0.2e-12]))
+    ck = clock(time, np.array([2 * PERIOD + first_ps * 1e-12, 3 * PERIOD + second_ps * 1e-12]))
     _, phases = phase.code_phases(time, reference, ck, LEVEL, [(0, 1.5 * PERIOD, 3.5 * PERIOD)], PERIOD)
-    assert min(phases[0], PERIOD_PS - phases[0]) < 1e-6
+    assert 0 <= phases[0] < PERIOD_PS
+    assert min(abs(phases[0] - expected), PERIOD_PS - abs(phases[0] - expected)) < 1e-6
 
 
 @pytest.mark.parametrize("shift_ps, settled", [(0.4, True), (-0.4, True), (0.6, False), (-0.6, False)])
@@ -282,6 +286,7 @@ def test_transfer_inl_in_either_order(first, second):
 def test_transfer_non_monotonic_step_is_negative():
     steps = linear_steps()
     steps[[50, 51]] = [-0.5, 3.0]
+    steps[[10, 11]] = [0.3, 2.2]
     result = phase.transfer(np.arange(128), phases_from_steps(steps), PERIOD_PS)
     assert (result["step_min_ps"], result["step_min_code"]) == (pytest.approx(-0.5, abs=1e-9), 50)
     assert (result["step_max_ps"], result["step_max_code"]) == (pytest.approx(3.0, abs=1e-9), 51)
@@ -343,11 +348,13 @@ def test_half_period_error_worst_code_in_either_order(errors, worst, code):
     assert found_code == code
 
 
-def test_half_period_error_worst_edge_within_a_window():
+@pytest.mark.parametrize("first_ps, second_ps", [(0.4, -0.7), (-0.7, 0.4)])
+def test_half_period_error_worst_edge_within_a_window(first_ps, second_ps):
     time, ck0, _, windows = clock_pair([0.0, 0.0])
-    rises = np.array([PERIOD + 100e-12, 2 * PERIOD + 100.7e-12, 3 * PERIOD + 101.25e-12, 4 * PERIOD + 101.15e-12])
+    rises = np.array([PERIOD + 100e-12 + first_ps * 1e-12, 2 * PERIOD + 100e-12 + second_ps * 1e-12,
+                      3 * PERIOD + 101.25e-12, 4 * PERIOD + 101.75e-12])
     ck180 = clock(time, rises)
-    assert phase.half_period_error(time, ck0, ck180, LEVEL, windows, PERIOD) == (pytest.approx(0.7, abs=1e-6), 0)
+    assert phase.half_period_error(time, ck0, ck180, LEVEL, windows, PERIOD) == (pytest.approx(-0.7, abs=1e-6), 0)
 
 
 def test_half_period_error_of_ck0_against_itself_is_half_a_period():
@@ -380,25 +387,30 @@ def test_half_period_error_refuses():
 # min_pulse
 # ------------------------------------------------------------------------------
 
-def pulses(time, short_ps, high):
-    """A 160 ps clock from 100 ps with one high or low pulse of short_ps at the third cycle."""
-    edges = list(100e-12 + 80e-12 * np.arange(12))
-    if high:
-        edges[5] = edges[4] + short_ps * 1e-12
-    else:
-        edges[6] = edges[5] + short_ps * 1e-12
-    return wave(time, np.array(edges))
+def pulses(time, widths_ps):
+    """Twelve pulses from 100 ps, high at even and low at odd places, 80 ps wide unless widths_ps
+    gives another width for a place."""
+    widths = [widths_ps.get(place, 80.0) for place in range(12)]
+    return wave(time, 1e-12 * (100 + np.cumsum([0.0] + widths)))
 
 
-@pytest.mark.parametrize("first, second, expected", [((65, True), (70, False), (65, "a high")),
-                                                     ((70, False), (65, True), (65, "b high")),
-                                                     ((64, False), (65, True), (64, "a low")),
-                                                     ((66, True), (63, False), (63, "b low"))])
-def test_min_pulse_in_either_order(first, second, expected):
+@pytest.mark.parametrize("first, second, expected", [({4: 65}, {7: 70}, (65, "a high")),
+                                                     ({7: 70}, {4: 65}, (65, "b high")),
+                                                     ({3: 64}, {4: 65}, (64, "a low")),
+                                                     ({4: 66}, {7: 63}, (63, "b low"))])
+def test_min_pulse_over_waves_in_either_order(first, second, expected):
     time = np.arange(0, 1.2e-9, GRID)
-    waves = {"a": pulses(time, *first), "b": pulses(time, *second)}
+    waves = {"a": pulses(time, first), "b": pulses(time, second)}
     width, name = phase.min_pulse(time, waves, LEVEL, 50e-12, 1.1e-9)
     assert (width, name) == (pytest.approx(expected[0], abs=1e-6), expected[1])
+
+
+@pytest.mark.parametrize("widths, expected", [({4: 65, 7: 62}, "ckp low"), ({4: 62, 7: 65}, "ckp high"),
+                                              ({3: 62, 6: 65}, "ckp low"), ({3: 65, 6: 62}, "ckp high")])
+def test_min_pulse_within_a_wave_in_either_order(widths, expected):
+    time = np.arange(0, 1.2e-9, GRID)
+    width, name = phase.min_pulse(time, {"ckp": pulses(time, widths)}, LEVEL, 50e-12, 1.1e-9)
+    assert (width, name) == (pytest.approx(62, abs=1e-6), expected)
 
 
 def test_min_pulse_counts_only_pulses_inside_the_window():
@@ -415,7 +427,7 @@ def test_min_pulse_counts_only_pulses_inside_the_window():
 
 def test_min_pulse_refuses():
     time = np.arange(0, 1.2e-9, GRID)
-    ck = pulses(time, 70, True)
+    ck = pulses(time, {4: 70})
     for arguments in [(time, {}, LEVEL, 50e-12, 1e-9), (time, [ck], LEVEL, 50e-12, 1e-9),
                       (time, None, LEVEL, 50e-12, 1e-9), (time, {"a": ck, "b": ck[:-1]}, LEVEL, 50e-12, 1e-9),
                       (time, {"a": ck, "b": np.zeros_like(ck)}, LEVEL, 50e-12, 1e-9),
