@@ -83,6 +83,16 @@ def test_crossings_of_a_clock_in_order():
     assert phase.crossings(time, VDD - ck, LEVEL, +1) == pytest.approx(rises + PERIOD / 2, abs=1e-18)
 
 
+def test_crossings_on_an_uneven_grid():
+    # Steps of 0.2 to 2 ps, as a simulator takes them, still land every
+    # crossing exactly, because both neighbours of a crossing lie on its ramp.
+    time = np.cumsum(np.random.default_rng(3).uniform(0.2e-12, 2e-12, 800))
+    rises = np.array([100e-12, 260e-12, 420e-12, 580e-12])
+    ck = clock(time, rises)
+    assert phase.crossings(time, ck, LEVEL, +1) == pytest.approx(rises, abs=1e-18)
+    assert phase.crossings(time, ck, LEVEL, -1) == pytest.approx(rises + PERIOD / 2, abs=1e-18)
+
+
 def test_crossings_refuse():
     time = np.arange(0, 1e-9, GRID)
     ck = clock(time, np.array([100e-12, 260e-12]))
