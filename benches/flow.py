@@ -15,7 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
-TIME_LIMIT_S = 45 * 60
+# Three minutes inside sign-off's own 65 for this bench, so that a flow that runs
+# long on a loaded machine stops with its step named and its logs kept.
+TIME_LIMIT_S = 62 * 60
 
 # Flow outputs under the run folder
 DESIGN = Path("asap7") / "wickfin_logic" / "base"

@@ -471,6 +471,10 @@ was made.
      - With the trim capacitors swapped, the trim bench's slicer deck stopped at ff (transient operating point failed, timestep too small), and the fault run was no catch.
      - The reversed trim drives the search to thresholds where the patched slicer's operating point does not converge, and a run that gives no value catches nothing.
      - The fault is aimed at the logic bench at tt (logic_off_reach_edge), whose offset calibration the reversed trim defeats. The trim bench and its row trim_direction stay in the spec run.
+   * - flow bench
+     - CI's sign-off run of the release failed flow_hold_fast, and with it the timing_without_tree fault, while two clean-clone runs of the same logic here gave 0.024 ns. CI printed only the tail of its log, so the flow's own error was not seen.
+     - CI's spec part took about 46 minutes against 40 here, which matches the flow bench's own 45-minute stop. Here the flow took 31.5 minutes beside the transistor benches, 18 of them in detailed routing on about 3.6 cores.
+     - The flow now stops itself at 62 minutes, three inside sign-off's time-out for the bench, so that a loaded machine no longer cuts a route that sign-off would wait for.
 
 2. Budgets Not Met
 ==================
