@@ -1462,6 +1462,13 @@ they belong to keeps its margin in the row dfe_loop. The slicer's trim range
 falls short of +-120 mV at 0.47 V of input common mode. The design notes give
 the causes.
 
+A step of 2 interpolator codes, the largest the clock recovery will make, moves
+one slicer clock edge by 2.5 ps, so the DFE loop must close within 77.5 ps in
+that half period. At ss the loop takes 50.8 ps in the CI run and 62.0 ps with
+doubled wire loads (section 12, from the release run), which leaves 26.7 ps
+and 15.5 ps. Both figures come from the bench's clock source, because the
+lane is not yet clocked through the interpolator.
+
 11. Crossed Corners
 ===================
 
