@@ -8,7 +8,7 @@ RUNDIR  ?= build/run
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists channel lane blocks slicer logic reach-edge flow reach ibis ami ami-tables plots trace ami-plot layout-png wires2 wires2-logic test clean
+.PHONY: all setup netlists channel lane blocks slicer pi logic reach-edge flow reach ibis ami ami-tables plots trace ami-plot layout-png wires2 wires2-logic test clean
 
 all: netlists channel ami
 
@@ -40,6 +40,9 @@ lane: setup netlists channel
 
 slicer: setup netlists
 	$(PYTHON) benches/slicer_offset.py --corner $(CORNER) --dir $(RUNDIR)/slicer-$(CORNER)
+
+pi: setup netlists
+	$(PYTHON) benches/pi.py --corner $(CORNER) --dir $(RUNDIR)/pi-$(CORNER)
 
 # Logic on the link model at tt, every bench case and the reset test
 logic: setup netlists channel

@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pi.py                    phase interpolator bench at one corner
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent)]
+from wickfin import phase, spice  # noqa: E402
+
+DECK      = HERE / "pi.sp"
+PERIOD    = 160e-12
+CODES     = 128
+BITS      = 7
+WORKERS   = 4               # sweep decks, and decks at once, one ngspice thread each
+
+# ------------------------------------------------------------------------------
+# Timing of the decks
+# ------------------------------------------------------------------------------
+HOLD       = 2 * PERIOD     # each code of the sweep
+SETTLE     = 7 * PERIOD     # first code of a sweep deck, mixing node settling
+FIRST_LOAD = 100e-12        # bench clock's first sample
+WINDOW     = 220e-12        # sweep window starts this long after the sample
+BIT_EDGE   = 10e-12
+WORD       = 4 * PERIOD     # clk_word, as the divider makes it
+SKEW       = 30e-12
+BOUNDARIES = (32, 64, 96, 0)
+
+# The divider leaves reset at 320 ps, and its word clock settles into rising
+# edges at WORD_RISE plus whole words, which follow the phase of the first
+# code. They were found at tt and move by a few ps over the corners. The
+# logic's code bits change LAUNCH after a rising edge, and the bank samples on
+# the falling edge half a word later. pulse_checks fails the run if a bit
+# moves within GUARD of a sample.
+WORD_RISE  = {32: 1435.5e-12, 64: 1467.0e-12, 96: 1507.7e-12, 0: 1393.7e-12}
+LAUNCH     = 100e-12
+GUARD      = 150e-12
+
+
+WAVES = ["time", "v(src0)", "v(cks0)", "v(cks1)", "v(bank_clock)"] + [f"v(code{index})" for index in range(BITS)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="Phase interpolator transfer, half period, pulses and power.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/run/pi"))
+    parser.add_argument("--at", default="", help="changes such as wscale=2")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="decks at once, at most 4")
+    parser.add_argument("--only", default="sweep,pulse", help="sweep, pulse or both")
+    return parser.parse_args()
+
+
+# ------------------------------------------------------------------------------
+# Code sources
+# ------------------------------------------------------------------------------
+
+def bit(code, index):
+    return (code >> index) & 1
+
+
+def code_sources(changes, vdd, skews=None):
+    """PWL sources d6 to d0 for [(time, code)], the first at time 0; skews[j] is {bit: seconds} added to
+    change j."""
+    if not changes or changes[0][0] != 0:
+        raise BenchError("the code list must start at time 0")
+    lines = []
+    for index in range(BITS - 1, -1, -1):
+        level = bit(changes[0][1], index)
+        points = [(0.0, level)]
+        for number, (when, code) in enumerate(changes[1:], start=1):
+            new = bit(code, index)
+            if new == level:
+                continue
+            at = when + (skews or {}).get(number, {}).get(index, 0.0)
+            if at - BIT_EDGE / 2 <= points[-1][0]:
+                raise BenchError(f"bit {index} changes twice within {BIT_EDGE * 1e12:.0f} ps near {at * 1e9:.3f} ns")
+            points += [(at - BIT_EDGE / 2, level), (at + BIT_EDGE / 2, new)]
+            level = new
+        text = " ".join(f"{when * 1e12:.3f}p {{{value}*vdd}}" for when, value in points)
+        lines.append(f"vd{index} d{index} 0 pwl({text})")
+    return "\n".join(lines) + "\n"
+
+
+def bench_clock(falls, stop):
+    """PWL bench clock for the bank, high at the start and falling at each of falls for half a hold."""
+    points = [(0.0, 1)]
+    for when in falls:
+        points += [(when - BIT_EDGE / 2, 1), (when + BIT_EDGE / 2, 0),
+                   (when + HOLD / 2 - BIT_EDGE / 2, 0), (when + HOLD / 2 + BIT_EDGE / 2, 1)]
+    if points[-1][0] >= stop:
+        raise BenchError("the bench clock runs past the end of the deck")
+    text = " ".join(f"{when * 1e12:.3f}p {{{value}*vdd}}" for when, value in points)
+    return f"vclock bank_clock 0 pwl({text})\n"
+
+
+# ------------------------------------------------------------------------------
+# Sweep of every code
+# ------------------------------------------------------------------------------
+
+def sweep_plan(codes):
+    """Sources, windows [(code, start, end)], samples [(time, code)] and times of a deck stepping codes."""
+    samples = [SETTLE + (index - 1) * HOLD for index in range(len(codes))]
+    changes = [(0.0, codes[0])] + [(when - HOLD / 2, code) for when, code in zip(samples[1:], codes[1:])]
+    windows = [(code, when + WINDOW, when + WINDOW + PERIOD) for code, when in zip(codes, samples)]
+    stop = windows[-1][2] + 20e-12
+    start = samples[0]
+    whole = np.floor((stop - start) / PERIOD) * PERIOD
+    checks = [(when + WINDOW, code) for code, when in zip(codes, samples)]
+    return {"changes": changes, "falls": [FIRST_LOAD] + samples[1:], "windows": windows, "checks": checks,
+            "tfrom": start, "tstop": start + whole, "stop": stop}
+
+
+def split(codes, parts):
+    size = -(-len(codes) // parts)
+    return [codes[at:at + size] for at in range(0, len(codes), size)]
+
+
+# ------------------------------------------------------------------------------
+# Code steps across the quadrant boundaries
+# ------------------------------------------------------------------------------
+
+def pulse_plan(boundary):
+    """Steps by 1 and 2, up and down, across boundary, with the bits skewed both ways at the bank input.
+    The code moves on every word clock here, four times as often as the loop moves it."""
+    below, above = (boundary - 1) % CODES, (boundary + 1) % CODES
+    sequence = [below, boundary, below, above, below]
+    launches = [WORD_RISE[boundary] + number * WORD + LAUNCH for number in range(1, len(sequence))]
+    changes = [(0.0, below)] + list(zip(launches, sequence[1:]))
+    skews = {}
+    for number in range(1, len(sequence)):
+        early = 0 if number % 2 else 1
+        skews[number] = {index: -SKEW if index % 2 == early else SKEW for index in range(BITS)}
+    start = launches[0] - SKEW
+    stop = launches[-1] - LAUNCH + WORD / 2 + 4 * PERIOD
+    return {"sequence": sequence, "changes": changes, "skews": skews, "start": start, "stop": stop,
+            "tfrom": start, "tstop": start + np.floor((stop - start) / PERIOD) * PERIOD}
+
+
+# ------------------------------------------------------------------------------
+# Runs and their checks
+# ------------------------------------------------------------------------------
+
+def deck_text(plan):
+    text = spice.set_variables(DECK.read_text(), {"tfrom": f"{plan['tfrom']:.6e}", "tstop": f"{plan['tstop']:.6e}"})
+    return text
+
+
+def run_part(name, folder, corner, changes, sources):
+    """Log figures and waves of one deck; raises SimulationError or BenchError."""
+    folder = spice.prepare(folder, corner, changes)
+    (folder / "codes.spice").write_text(sources["codes"])
+    started = time.monotonic()
+    log = spice.run(deck_text(sources["plan"]), folder, "pi", outputs=("pi.raw",))
+    seconds = time.monotonic() - started
+    found = log_figures(log, sources["plan"]["tstop"])
+    waves = spice.read_raw(folder / "pi.raw")
+    missing = [key for key in WAVES if key not in waves]
+    if missing:
+        raise BenchError(f"pi.raw lacks {', '.join(missing)}")
+    return found, waves, seconds
+
+
+def log_figures(log, tstop):
+    """Power figures and end time of one run's log; a missing figure or a short run is an error."""
+    found = spice.figures(log)
+    for key in ("interp_power_uw", "bank_power_uw", "end_s"):
+        if key not in found:
+            raise BenchError(f"the deck printed no {key}")
+    if found["end_s"] < tstop - 1e-12:
+        raise BenchError(f"the transient stopped at {found['end_s'] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
+    return found
+
+
+def retimed_code(waves, when, vdd):
+    """The bank's output code at one instant; a bit between 20 and 80 % of vdd is an error."""
+    code = 0
+    for index in range(BITS):
+        level = np.interp(when, waves["time"], waves[f"v(code{index})"])
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise BenchError(f"retimed bit {index} at {level:.3f} V at {when * 1e9:.3f} ns")
+        code |= int(level > vdd / 2) << index
+    return code
+
+
+def check_codes(waves, checks, vdd):
+    """Each (time, code) must be the bank's output code at that time."""
+    for when, code in checks:
+        found = retimed_code(waves, when, vdd)
+        if found != code:
+            raise BenchError(f"retimed code {found} at {when * 1e9:.3f} ns, expected {code}")
+
+
+def pulse_checks(waves, plan, vdd):
+    """Bit changes far from every bank sample, and the retimed code of every word as launched."""
+    samples = phase.crossings(waves["time"], waves["v(bank_clock)"], vdd / 2, -1)
+    samples = np.asarray(samples)
+    if len(samples) < len(plan["sequence"]):
+        raise BenchError(f"{len(samples)} word clock falls for {len(plan['sequence'])} codes")
+    for number, (when, _) in enumerate(plan["changes"][1:], start=1):
+        for offset in set(plan["skews"][number].values()):
+            nearest = np.min(np.abs(samples - (when + offset)))
+            if nearest < GUARD:
+                raise BenchError(f"a code bit moves {nearest * 1e12:.0f} ps from a bank sample")
+    checks = []
+    for when in samples:
+        if when < plan["changes"][1][0] - 2 * WORD or when > plan["stop"] - 2 * PERIOD:
+            continue
+        launched = [code for start, code in plan["changes"] if start < when][-1]
+        checks.append((when + 2 * PERIOD, launched))
+    if len(checks) < len(plan["sequence"]) - 1:
+        raise BenchError("too few bank samples inside the deck")
+    check_codes(waves, checks, vdd)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def sweep_figures(parts, vdd):
+    """Transfer, half period and power from the sweep decks' (plan, figures, waves)."""
+    phases, half = {}, []
+    energy, span = 0.0, 0.0
+    for plan, found, waves in parts:
+        check_codes(waves, plan["checks"], vdd)
+        codes, values = phase.code_phases(waves["time"], waves["v(src0)"], waves["v(cks0)"], vdd / 2,
+                                          plan["windows"], PERIOD)
+        for code, value in zip(codes, values):
+            phases[int(code)] = float(value)
+        half.append(phase.half_period_error(waves["time"], waves["v(cks0)"], waves["v(cks1)"], vdd / 2,
+                                            plan["windows"], PERIOD))
+        length = plan["tstop"] - plan["tfrom"]
+        energy += found["interp_power_uw"] * length
+        span += length
+    if sorted(phases) != list(range(CODES)):
+        raise BenchError(f"phases of {len(phases)} codes, not {CODES}")
+    ordered = [phases[code] for code in range(CODES)]
+    result = phase.transfer(list(range(CODES)), ordered, PERIOD * 1e12)
+    worst, code = max(half, key=lambda item: abs(item[0]))
+    return {"step_min_ps": result["step_min_ps"], "step_min_code": result["step_min_code"],
+            "step_max_ps": result["step_max_ps"], "step_max_code": result["step_max_code"],
+            "inl_ps": result["inl_ps"], "inl_code": result["inl_code"],
+            "half_period_error_ps": abs(worst), "half_period_signed_ps": worst, "half_period_code": code,
+            "power_uw": energy / span}, ordered
+
+
+def pulse_figures(parts, vdd):
+    """Shortest pulse at the slicer clocks for each boundary, and the bank's power."""
+    found, worst = {}, None
+    power = []
+    for boundary, plan, figures, waves in parts:
+        pulse_checks(waves, plan, vdd)
+        shortest, which = phase.min_pulse(waves["time"], {"ck0": waves["v(cks0)"], "ck180": waves["v(cks1)"]}, vdd / 2,
+                                          plan["start"], plan["stop"])
+        name = "wrap" if boundary == 0 else str(boundary)
+        found[f"min_pulse_{name}_ps"] = shortest
+        if worst is None or shortest < worst[0]:
+            worst = (shortest, boundary)
+        power.append(figures["bank_power_uw"])
+    found["min_pulse_ps"] = worst[0]
+    found["min_pulse_boundary"] = worst[1]
+    found["retime_power_uw"] = float(np.mean(power))
+    return found
+
+
+def main():
+    args = arguments()
+    changes = spice.parse_changes(args.at)
+    parts = [name for name in args.only.split(",") if name]
+    if not parts or set(parts) - {"sweep", "pulse"}:
+        print(f"failed: --only takes sweep, pulse or both, not {args.only}", file=sys.stderr)
+        return 1
+    jobs = max(1, min(args.jobs, WORKERS))
+    vdd = spice.corner_params(args.corner, changes)["vdd"]
+    folder = Path(args.dir)
+
+    # deck list
+    work = []
+    if "sweep" in parts:
+        for number, codes in enumerate(split(list(range(CODES)), WORKERS)):
+            plan = sweep_plan(codes)
+            sources = code_sources(plan["changes"], vdd) + bench_clock(plan["falls"], plan["stop"])
+            work.append(("sweep", number, {"plan": plan, "codes": sources}))
+    if "pulse" in parts:
+        for boundary in BOUNDARIES:
+            plan = pulse_plan(boundary)
+            sources = code_sources(plan["changes"], vdd, plan["skews"]) + "vclock bank_clock clk_word 0\n"
+            work.append(("pulse", boundary, {"plan": plan, "codes": sources}))
+
+    def attempt(item):
+        kind, key, sources = item
+        name = f"{kind}{key}"
+        try:
+            found, waves, seconds = run_part(name, folder / name, args.corner, changes, sources)
+            return item, (found, waves, seconds), None
+        except (spice.SimulationError, BenchError, phase.PhaseError) as error:
+            return item, None, f"{name}: {error}"
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(attempt, work))
+
+    failures = [failure for _, _, failure in results if failure]
+    timings = {f"{kind}{key}": done[2] for (kind, key, _), done, _ in results if done}
+    found = {}
+    if not failures:
+        try:
+            if "sweep" in parts:
+                sweep = [(sources["plan"], done[0], done[1]) for (kind, _, sources), done, _ in results
+                         if kind == "sweep"]
+                figures, ordered = sweep_figures(sweep, vdd)
+                found |= figures
+                (folder / "phases_ps.txt").write_text("".join(f"{code} {value:.4f}\n"
+                                                              for code, value in enumerate(ordered)))
+            if "pulse" in parts:
+                pulse = [(key, sources["plan"], done[0], done[1]) for (kind, key, sources), done, _ in results
+                         if kind == "pulse"]
+                found |= pulse_figures(pulse, vdd)
+        except (BenchError, phase.PhaseError, KeyError, ValueError) as error:
+            failures.append(str(error))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "timings.txt").write_text("".join(f"{name} {seconds:.0f} s\n" for name, seconds in timings.items()))
+    spice.print_figures(found)
+    for name, seconds in timings.items():
+        print(f"deck {name}: {seconds:.0f} s", file=sys.stderr)
+    for line in failures:
+        print(f"failed: {line}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

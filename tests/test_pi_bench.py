@@ -1,0 +1,198 @@
+# ------------------------------------------------------------------------------
+# test_pi_bench.py         interpolator bench decks, sources and checks
+# ------------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches")]
+import pi  # noqa: E402
+from wickfin import spice  # noqa: E402
+
+VDD = 0.7
+
+
+def pwl_points(text, name):
+    """(times, levels in vdd) of one PWL source line of codes.spice."""
+    line = re.search(rf"(?m)^v{name} {name} 0 pwl\((.*)\)$", text)
+    assert line, f"no source for {name}"
+    words = line[1].split()
+    times = np.array([float(word[:-1]) * 1e-12 for word in words[0::2]])
+    levels = np.array([float(re.match(r"\{(\d)\*vdd\}", word)[1]) for word in words[1::2]])
+    return times, levels
+
+
+def code_at(text, when):
+    code = 0
+    for index in range(7):
+        times, levels = pwl_points(text, f"d{index}")
+        code |= int(np.interp(when, times, levels) > 0.5) << index
+    return code
+
+
+def crossing(text, name, after):
+    times, levels = pwl_points(text, name)
+    for start in range(len(times) - 1):
+        if times[start] >= after and levels[start] != levels[start + 1]:
+            return (times[start] + times[start + 1]) / 2
+    raise AssertionError(f"{name} does not change after {after}")
+
+
+# ------------------------------------------------------------------------------
+# Code sources
+# ------------------------------------------------------------------------------
+
+def test_sources_hold_each_code():
+    changes = [(0.0, 5), (1e-9, 96), (2e-9, 31), (3e-9, 127)]
+    text = pi.code_sources(changes, VDD)
+    assert [code_at(text, when) for when in (0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9)] == [5, 96, 31, 127]
+
+
+def test_skew_moves_even_and_odd_bits_apart_both_ways():
+    plan = pi.pulse_plan(64)
+    assert plan["sequence"] == [63, 64, 63, 65, 63]
+    text = pi.code_sources(plan["changes"], VDD, plan["skews"])
+    first, second = plan["changes"][1][0], plan["changes"][2][0]
+
+    # 63 to 64 moves every bit: even ones 30 ps early, odd ones 30 ps late
+    assert crossing(text, "d0", first - 1e-10) == pytest.approx(first - 30e-12)
+    assert crossing(text, "d1", first - 1e-10) == pytest.approx(first + 30e-12)
+    assert crossing(text, "d6", first - 1e-10) == pytest.approx(first - 30e-12)
+
+    # and back, reversed
+    assert crossing(text, "d0", second - 1e-10) == pytest.approx(second + 30e-12)
+    assert crossing(text, "d1", second - 1e-10) == pytest.approx(second - 30e-12)
+
+
+def test_sources_must_start_at_zero():
+    with pytest.raises(pi.BenchError):
+        pi.code_sources([(1e-9, 3)], VDD)
+    with pytest.raises(pi.BenchError):
+        pi.code_sources([], VDD)
+
+
+# ------------------------------------------------------------------------------
+# Plans
+# ------------------------------------------------------------------------------
+
+def test_split_covers_every_code_once():
+    for parts in (1, 3, 4):
+        chunks = pi.split(list(range(128)), parts)
+        assert len(chunks) == parts
+        assert sorted(code for chunk in chunks for code in chunk) == list(range(128))
+
+
+def test_sweep_windows_follow_the_samples():
+    codes = [10, 11, 12, 13]
+    plan = pi.sweep_plan(codes)
+    text = pi.code_sources(plan["changes"], VDD)
+    assert [code for code, _, _ in plan["windows"]] == codes
+    for (code, start, end), (when, checked) in zip(plan["windows"], plan["checks"]):
+        assert end - start == pytest.approx(pi.PERIOD)
+        assert checked == code
+        assert code_at(text, start - pi.WINDOW) == code
+    widths = np.diff([start for _, start, _ in plan["windows"]])
+    assert widths == pytest.approx(np.full(3, pi.HOLD))
+    whole = (plan["tstop"] - plan["tfrom"]) / pi.PERIOD
+    assert whole == pytest.approx(round(whole)) and plan["tstop"] <= plan["stop"]
+
+
+def test_pulse_steps_cross_the_boundary():
+    for boundary in pi.BOUNDARIES:
+        sequence = pi.pulse_plan(boundary)["sequence"]
+        steps = [(after - before + 64) % 128 - 64 for before, after in zip(sequence, sequence[1:])]
+        assert sorted(steps) == [-2, -1, 1, 2]
+        assert (boundary - 1) % 128 in sequence and boundary in sequence
+
+
+def test_bench_clock_falls_at_each_sample():
+    text = pi.bench_clock([1e-10, 1e-9], 2e-9)
+    times, levels = pwl_points(text.replace("vclock bank_clock", "vbank_clock bank_clock"), "bank_clock")
+    assert np.interp(0.5e-10, times, levels) == 1
+    assert np.interp(1.2e-10, times, levels) == 0
+    assert np.interp(1.1e-9, times, levels) == 0
+    assert np.interp(1.2e-9, times, levels) == 1
+    with pytest.raises(pi.BenchError):
+        pi.bench_clock([1e-10, 1e-9], 1.1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Log and wave checks
+# ------------------------------------------------------------------------------
+
+LOG = "interp_power_uw = 412.5\nbank_power_uw = 21.25\nend_s = 2.000000e-09\n"
+
+
+def test_log_figures():
+    found = pi.log_figures(LOG, 2e-9)
+    assert found["interp_power_uw"] == 412.5 and found["bank_power_uw"] == 21.25
+
+
+@pytest.mark.parametrize("log", [LOG.replace("bank_power_uw = 21.25\n", ""),
+                                 LOG.replace("412.5", "nan"),
+                                 LOG.replace("end_s = 2.000000e-09", "end_s = 1.5e-09"),
+                                 ""])
+def test_log_figures_missing_or_short(log):
+    with pytest.raises((pi.BenchError, spice.SimulationError)):
+        pi.log_figures(log, 2e-9)
+
+
+def code_waves(times, codes, vdd=VDD):
+    """Retimed code bits holding codes[k] from times[k]."""
+    grid = np.linspace(0, times[-1] + 1e-9, 4001)
+    waves = {"time": grid}
+    for index in range(7):
+        levels = np.zeros_like(grid)
+        for start, code in zip(times, codes):
+            levels[grid >= start] = vdd * ((code >> index) & 1)
+        waves[f"v(code{index})"] = levels
+    return waves
+
+
+def test_check_codes():
+    waves = code_waves([0, 1e-9], [63, 64])
+    pi.check_codes(waves, [(0.5e-9, 63), (1.5e-9, 64)], VDD)
+    with pytest.raises(pi.BenchError):
+        pi.check_codes(waves, [(0.5e-9, 64)], VDD)
+    waves["v(code3)"] = np.full_like(waves["time"], VDD / 2)
+    with pytest.raises(pi.BenchError):
+        pi.check_codes(waves, [(0.5e-9, 63)], VDD)
+
+
+def word_clock(grid, falls):
+    clock = np.full_like(grid, VDD)
+    for when in falls:
+        clock[(grid >= when) & (grid < when + pi.WORD / 2)] = 0
+    return clock
+
+
+def pulse_waves(plan, falls):
+    launched = [code for _, code in plan["changes"]]
+    starts = [0.0] + [when for when in falls[1:len(launched)]]
+    waves = code_waves([when + 50e-12 for when in falls[:len(launched)]], launched)
+    waves["v(bank_clock)"] = word_clock(waves["time"], falls)
+    return waves
+
+
+def test_pulse_checks_pass_and_catch_a_close_sample():
+    plan = pi.pulse_plan(32)
+    falls = [when - pi.LAUNCH + pi.WORD / 2 for when, _ in plan["changes"][1:]]
+    falls = [falls[0] - pi.WORD] + falls + [falls[-1] + pi.WORD]
+    waves = pulse_waves(plan, falls)
+    pi.pulse_checks(waves, plan, VDD)
+
+    # a sample 100 ps after a launch is inside the guard
+    moved = [when - pi.WORD / 2 + pi.LAUNCH for when in falls]
+    with pytest.raises(pi.BenchError):
+        pi.pulse_checks(pulse_waves(plan, moved), plan, VDD)
+
+
+def test_deck_times_are_set_once():
+    plan = pi.sweep_plan([0, 1])
+    text = pi.deck_text(plan)
+    assert re.search(r"(?m)^set tfrom = 8\.000000e-10$", text)
+    assert f"set tstop = {plan['tstop']:.6e}" in text
