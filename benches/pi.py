@@ -28,6 +28,13 @@ HOLD       = 2 * PERIOD     # each code of the sweep
 SETTLE     = 7 * PERIOD     # first code of a sweep deck, mixing node settling
 FIRST_LOAD = 100e-12        # bench clock's first sample
 WINDOW     = 220e-12        # sweep window starts this long after the sample
+
+# The bench clock's samples move 1.25 ps a code, as the interpolator's own
+# clock would, so each code reaches the units at one point of the output cycle
+# (about 100 ps after the sample). SAMPLE_PHASE puts the window's ck0 edge
+# about 280 ps after the sample at tt and its ck180 edge 80 ps later, both a
+# period or more after the new code arrives and ahead of the next one.
+SAMPLE_PHASE = 20e-12
 BIT_EDGE   = 10e-12
 WORD       = 4 * PERIOD     # clk_word, as the divider makes it
 SKEW       = 30e-12
@@ -110,15 +117,19 @@ def bench_clock(falls, stop):
 
 def sweep_plan(codes):
     """Sources, windows [(code, start, end)], samples [(time, code)] and times of a deck stepping codes."""
-    samples = [SETTLE + (index - 1) * HOLD for index in range(len(codes))]
+    samples = [SETTLE + (index - 1) * HOLD + SAMPLE_PHASE + code * PERIOD / CODES
+               for index, code in enumerate(codes)]
     changes = [(0.0, codes[0])] + [(when - HOLD / 2, code) for when, code in zip(samples[1:], codes[1:])]
     windows = [(code, when + WINDOW, when + WINDOW + PERIOD) for code, when in zip(codes, samples)]
     stop = windows[-1][2] + 20e-12
-    start = samples[0]
-    whole = np.floor((stop - start) / PERIOD) * PERIOD
     checks = [(when + WINDOW, code) for code, when in zip(codes, samples)]
     return {"changes": changes, "falls": [FIRST_LOAD] + samples[1:], "windows": windows, "checks": checks,
-            "tfrom": start, "tstop": start + whole, "stop": stop}
+            "tfrom": whole_periods(samples[0], stop), "tstop": stop, "stop": stop}
+
+
+def whole_periods(start, stop):
+    """The latest start of a whole number of periods ending at stop and beginning at or after start."""
+    return stop - np.floor((stop - start) / PERIOD + 1e-9) * PERIOD
 
 
 def split(codes, parts):
@@ -144,7 +155,7 @@ def pulse_plan(boundary):
     start = launches[0] - SKEW
     stop = launches[-1] - LAUNCH + WORD / 2 + 4 * PERIOD
     return {"sequence": sequence, "changes": changes, "skews": skews, "start": start, "stop": stop,
-            "tfrom": start, "tstop": start + np.floor((stop - start) / PERIOD) * PERIOD}
+            "tfrom": whole_periods(start, stop), "tstop": stop}
 
 
 # ------------------------------------------------------------------------------

@@ -96,9 +96,10 @@ def test_sweep_windows_follow_the_samples():
         assert checked == code
         assert code_at(text, start - pi.WINDOW) == code
     widths = np.diff([start for _, start, _ in plan["windows"]])
-    assert widths == pytest.approx(np.full(3, pi.HOLD))
+    assert widths == pytest.approx(np.full(3, pi.HOLD + pi.PERIOD / 128))
     whole = (plan["tstop"] - plan["tfrom"]) / pi.PERIOD
-    assert whole == pytest.approx(round(whole)) and plan["tstop"] <= plan["stop"]
+    assert whole == pytest.approx(round(whole)) and plan["tstop"] == plan["stop"] == plan["windows"][-1][2] + 20e-12
+    assert plan["tfrom"] >= plan["falls"][1] - pi.HOLD
 
 
 def test_pulse_steps_cross_the_boundary():
@@ -194,5 +195,5 @@ def test_pulse_checks_pass_and_catch_a_close_sample():
 def test_deck_times_are_set_once():
     plan = pi.sweep_plan([0, 1])
     text = pi.deck_text(plan)
-    assert re.search(r"(?m)^set tfrom = 8\.000000e-10$", text)
+    assert f"set tfrom = {plan['tfrom']:.6e}" in text
     assert f"set tstop = {plan['tstop']:.6e}" in text
