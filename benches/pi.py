@@ -49,6 +49,7 @@ BOUNDARIES = (32, 64, 96, 0)
 WORD_RISE  = {32: 1435.5e-12, 64: 1467.0e-12, 96: 1507.7e-12, 0: 1393.7e-12}
 LAUNCH     = 100e-12
 GUARD      = 150e-12
+LONGEST    = 0.75           # of a period, the longest pulse before an edge counts as lost
 
 
 WAVES = ["time", "v(src0)", "v(cks0)", "v(cks1)", "v(bank_clock)"] + [f"v(code{index})" for index in range(BITS)]
@@ -265,6 +266,15 @@ def sweep_figures(parts, vdd):
             "power_uw": energy / span}, ordered
 
 
+def longest_pulse(time, wave, level, start, stop):
+    """Longest time in s between consecutive crossings of level inside the window."""
+    edges = np.sort(np.concatenate([phase.crossings(time, wave, level, +1), phase.crossings(time, wave, level, -1)]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise BenchError("fewer than two clock edges in the pulse window")
+    return float(np.max(np.diff(edges)))
+
+
 def pulse_figures(parts, vdd):
     """Shortest pulse at the slicer clocks for each boundary, and the bank's power."""
     found, worst = {}, None
@@ -273,6 +283,11 @@ def pulse_figures(parts, vdd):
         pulse_checks(waves, plan, vdd)
         shortest, which = phase.min_pulse(waves["time"], {"ck0": waves["v(cks0)"], "ck180": waves["v(cks1)"]}, vdd / 2,
                                           plan["start"], plan["stop"])
+        for label in ("cks0", "cks1"):
+            longest = longest_pulse(waves["time"], waves[f"v({label})"], vdd / 2, plan["start"], plan["stop"])
+            if longest > LONGEST * PERIOD:
+                raise BenchError(f"{label} holds one level for {longest * 1e12:.1f} ps across boundary {boundary}, "
+                                 "so a clock pulse was lost")
         name = "wrap" if boundary == 0 else str(boundary)
         found[f"min_pulse_{name}_ps"] = shortest
         if worst is None or shortest < worst[0]:
@@ -323,21 +338,22 @@ def main():
     failures = [failure for _, _, failure in results if failure]
     timings = {f"{kind}{key}": done[2] for (kind, key, _), done, _ in results if done}
     found = {}
-    if not failures:
+
+    # each part's figures when all of its decks ran
+    for part in parts:
+        runs = [(key, sources["plan"], done) for (kind, key, sources), done, _ in results if kind == part]
+        if any(done is None for _, _, done in runs):
+            continue
         try:
-            if "sweep" in parts:
-                sweep = [(sources["plan"], done[0], done[1]) for (kind, _, sources), done, _ in results
-                         if kind == "sweep"]
-                figures, ordered = sweep_figures(sweep, vdd)
-                found |= figures
+            if part == "sweep":
+                figures, ordered = sweep_figures([(plan, done[0], done[1]) for _, plan, done in runs], vdd)
                 (folder / "phases_ps.txt").write_text("".join(f"{code} {value:.4f}\n"
                                                               for code, value in enumerate(ordered)))
-            if "pulse" in parts:
-                pulse = [(key, sources["plan"], done[0], done[1]) for (kind, key, sources), done, _ in results
-                         if kind == "pulse"]
-                found |= pulse_figures(pulse, vdd)
+            else:
+                figures = pulse_figures([(key, plan, done[0], done[1]) for key, plan, done in runs], vdd)
+            found |= figures
         except (BenchError, phase.PhaseError, KeyError, ValueError) as error:
-            failures.append(str(error))
+            failures.append(f"{part}: {error}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "timings.txt").write_text("".join(f"{name} {seconds:.0f} s\n" for name, seconds in timings.items()))
     spice.print_figures(found)

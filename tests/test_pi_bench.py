@@ -197,3 +197,13 @@ def test_deck_times_are_set_once():
     text = pi.deck_text(plan)
     assert f"set tfrom = {plan['tfrom']:.6e}" in text
     assert f"set tstop = {plan['tstop']:.6e}" in text
+
+
+def test_longest_pulse_finds_a_lost_edge():
+    grid = np.linspace(0, 1.6e-9, 16001)
+    clock = np.where((grid % pi.PERIOD) < pi.PERIOD / 2, VDD, 0.0)
+    assert pi.longest_pulse(grid, clock, VDD / 2, 0.1e-9, 1.5e-9) == pytest.approx(pi.PERIOD / 2, abs=0.5e-12)
+    clock[(grid > 0.71e-9) & (grid < 0.81e-9)] = VDD
+    assert pi.longest_pulse(grid, clock, VDD / 2, 0.1e-9, 1.5e-9) == pytest.approx(1.5 * pi.PERIOD, abs=0.5e-12)
+    with pytest.raises(pi.BenchError):
+        pi.longest_pulse(grid, clock, VDD / 2, 0.66e-9, 0.86e-9)

@@ -17,6 +17,7 @@ DRIVE_P, DRIVE_N   = 12, 9      # output driver into one clk_buf
 UNITS              = 32
 MIX_CAP            = "'60f*cscale'"
 SETTLE_RES         = "'5k*rscale'"
+FILTER_CAP         = "'3f*cscale'"
 
 WIRE       = "'0.15f*wscale'"
 BUS_WIRE   = "'1f*wscale'"
@@ -212,6 +213,8 @@ def phase_interp():
 
     # quadrant selects: the in-phase bus takes ckq180 when code6 xor code5
     sheet.select("code5", "code5_b", "code6", "code6_b", "select_i", "quadrant select, code6 xor code5")
+    sheet.passive("capa", "CFILTERI", "select_i", "vss", FILTER_CAP,
+                  "slows the select so an xor glitch cannot swap the in-phase bus")
     sheet.inverter("select_i", "select_i_b", 1, 1, "in-phase select complement")
     sheet.break_row()
 
@@ -255,6 +258,8 @@ def phase_interp():
         row, column = divmod(unit, 8)
         note = "unit select" if unit == 0 else ""
         sheet.and_or_invert(f"row_equal{row}", f"column{column}", f"row_above{row}", f"unit_b{unit}", note)
+        sheet.passive("capa", f"CFILTER{unit}", f"unit_b{unit}", "vss", FILTER_CAP,
+                      "slows the select so a decoder glitch cannot flip the unit" if unit == 0 else "as CFILTER0")
         sheet.inverter(f"unit_b{unit}", f"unit{unit}", 1, 1, note)
     sheet.break_row()
 
