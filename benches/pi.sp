@@ -9,6 +9,10 @@ phase interpolator testbench
 * source of bank_clock, which is either a bench clock or the divider's clk_word.
 .include codes.spice
 
+* Each slicer trim plate sits between its capacitor and an off switch. Without
+* a shunt the matrix is singular there and the transient can stop on a step.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
