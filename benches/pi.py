@@ -35,6 +35,10 @@ WINDOW     = 220e-12        # sweep window starts this long after the sample
 # about 280 ps after the sample at tt and its ck180 edge 80 ps later, both a
 # period or more after the new code arrives and ahead of the next one.
 SAMPLE_PHASE = 20e-12
+
+# Code bits move this long before the bench clock falls. Moving them with the
+# clock's rising edge stopped one tt run on a too small time step.
+SETUP      = 100e-12
 BIT_EDGE   = 10e-12
 WORD       = 4 * PERIOD     # clk_word, as the divider makes it
 SKEW       = 30e-12
@@ -120,7 +124,7 @@ def sweep_plan(codes):
     """Sources, windows [(code, start, end)], samples [(time, code)] and times of a deck stepping codes."""
     samples = [SETTLE + (index - 1) * HOLD + SAMPLE_PHASE + code * PERIOD / CODES
                for index, code in enumerate(codes)]
-    changes = [(0.0, codes[0])] + [(when - HOLD / 2, code) for when, code in zip(samples[1:], codes[1:])]
+    changes = [(0.0, codes[0])] + [(when - SETUP, code) for when, code in zip(samples[1:], codes[1:])]
     windows = [(code, when + WINDOW, when + WINDOW + PERIOD) for code, when in zip(codes, samples)]
     stop = windows[-1][2] + 20e-12
     checks = [(when + WINDOW, code) for code, when in zip(codes, samples)]
