@@ -17,7 +17,7 @@ DRIVE_P, DRIVE_N   = 12, 9      # output driver into one clk_buf
 UNITS              = 32
 MIX_CAP            = "'60f*cscale'"
 SETTLE_RES         = "'5k*rscale'"
-FILTER_CAP         = "'3f*cscale'"
+FILTER_CAP         = "'8f*cscale'"
 
 WIRE       = "'0.15f*wscale'"
 BUS_WIRE   = "'1f*wscale'"
