@@ -492,3 +492,84 @@ repaired at its cause with no limit eased.
        sampling instant. GetWave runs the DFE on its own decisions.
      - test_ami.py (codes on the nominal and 8 dB channels; on the 8 dB
        channel the AMI eye within 2 % of the link model's)
+
+5. Review of the Clock-Recovery Plan
+====================================
+
+The clock-recovery plan (architecture section 10) was reviewed before any of
+its design work by a reviewer who had no part in it, given the
+specification, the whole plan and the transistor pulse of the release's
+lane. Five faults were found, and the plan was changed for each. Only the
+phase interpolator and its retiming bank are built so far, so the loop's
+findings are open until the loop exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - At the start codes (gain 16, tap 0, a low CTLE code) almost every
+       decided one lies under the target, so every phase vote is -1 and a
+       word's vote sum can only be -1, 0 or +1, while 300 ppm slides the
+       sample by 1 UI every 267 ns.
+     - blocks the loop
+     - The loop state adapts the gain first at a middle CTLE code, and votes
+       count only while a quarter to three quarters of the decided ones lie
+       above the threshold in use.
+     - open: acquisition from the reset codes at -300 and +300 ppm, once the
+       loop is built
+   * - R34
+     - After the CTLE the precursor is 0.5 to 2.2 mV at the eye centre and
+       under 0.6 mV for 10 to 60 ps before it, so a detector that drives the
+       precursor less the residual to zero has fixed points over 35 ps,
+       along which the tap follows h1 and the main cursor drops by up to
+       7 dB.
+     - blocks the loop
+     - The detector locks where the precursor less the residual equals a
+       signed register level that defaults to the tap, with the error
+       slicers at target plus and minus that level on alternate words, and
+       the centring step scans it.
+     - open: the model's vote curve at each corner and the logic bench's
+       cases, once the loop is built
+   * - R35
+     - pi_code leaves the logic as binary with no bound between its bits, so
+       a step such as 63 to 64 or 127 to 0 passes through codes 40 or 80 ps
+       away, which gives a runt slicer clock, a bad sample or a double
+       divider toggle.
+     - bit errors
+     - pi_code is retimed in the slice by pi_retime, clocked from the word
+       clock that the divider makes from the interpolator's own output, on
+       its falling edge half a word after the logic launches the code. The
+       interpolator decodes only the retimed code.
+     - row pi_min_pulse at tt, ss and ff (pi bench, code steps of 1 and 2
+       both ways across each quadrant boundary and the wrap, bits skewed by
+       +-30 ps at the bank's input)
+   * - R36
+     - Clock-recovery cases that start from reset cost 150,000 to 170,000
+       model bits of bring-up each, and the pi bench's transient over 128
+       codes is twice the lane's.
+     - breaks the CI budget
+     - Clock-recovery cases will start from trained codes. The pi bench
+       splits its sweep over four decks and runs its code steps in decks of
+       their own, and the interpolator's fault is aimed at a row taken at
+       tt alone.
+     - CI time on a clean clone (design notes, section 2)
+   * - R37
+     - At 500 ppm the step reaches 3 codes, a far end that stops drives the
+       frequency register to its rail, a 2-code step shortens one clock
+       period by 2.5 ps, and READY never drops.
+     - degrades a margin
+     - The frequency register is clamped at +-480 ppm, so the code moves by
+       at most 2 a word. The DFE loop's budget counts the 2.5 ps step, and
+       READY will drop on a lost lock.
+     - DFE loop with a 2-code step in the datasheet's block margins (62.0
+       of 77.5 ps at ss with doubled wires); the far-end-stops cases are
+       open until the loop is built
+
+The review also found that the lane's centring row had loosened the
+earlier 0.05 UI to 0.1 UI. The locked row sampling_centred holds 0.05 UI.
