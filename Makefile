@@ -8,7 +8,7 @@ RUNDIR  ?= build/run
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists channel lane blocks slicer pi logic reach-edge flow reach ibis ami ami-tables plots trace ami-plot layout-png wires2 wires2-logic test clean
+.PHONY: all setup netlists channel lane blocks slicer pi logic reach-edge flow reach ibis ami ami-tables plots trace ami-plot pi-plot layout-png wires2 wires2-logic test clean
 
 all: netlists channel ami
 
@@ -111,6 +111,10 @@ FLOWRUN ?= $(RUNDIR)/flow
 
 layout-png:
 	cp $(FLOWRUN)/layout_logic.png doc/layout_logic.png
+
+# Interpolator delay and INL over the turn, from a pi bench run (make pi)
+pi-plot:
+	$(PYTHON) benches/plot_pi.py $(CORNER)=$(RUNDIR)/pi-$(CORNER)/phases_ps.txt --out doc/pi_transfer_$(CORNER).png
 
 # AMI pulse over the transistor pulse, from a lane run at tt (LANE as for plots)
 ami-plot:

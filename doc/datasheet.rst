@@ -715,7 +715,7 @@ and at ss and ff from ``make reach-edge`` on the receivers of that run.
 
 The logic judges reach only by its gain ceiling at code 28 (section 7), so a
 channel 1 dB beyond the model's reach still trains to READY at tt and ff.
-This is open (section 13). At tt the logic's own codes 1 dB inside the reach
+This is open (section 14). At tt the logic's own codes 1 dB inside the reach
 give an estimate of 1e-10.8, so the logic's training, not the equaliser's
 range, sets the lane's reach there.
 
@@ -1669,12 +1669,130 @@ chose code 8, whose model eye of 54.2 mV is under 90 % of the best code's
 is outside CI, and the same case at 1x on the tt model of the lane run chose
 code 12 at 92 % of the best.
 
-13. Open Items
+13. Phase Interpolator
+======================
+
+The phase interpolator turns four phases of a 6.25 GHz reference (ckq0,
+ckq90, ckq180, ckq270) into the slicer clocks at the phase set by pi_code.
+Code 0 puts ckp on ckq0, each code adds 1.25 ps, and the 128 codes turn once
+round the 160 ps period. code[6:5] select a quadrant, and code[4:0] set 32
+equal units between the two phase buses, decoded inside the leaf, so a code
+step moves one unit. A quadrant changes only where the bus whose phase is
+swapped carries no weight. Two identical halves make ckp and ckn, the ckn
+half from the opposite phases, so no inverter skews one clock against the
+other. Each bus is driven by a 4-fin tristate from its reference pin, which
+is both the quadrant switch and the slowing stage, and the 32 units of each
+half ramp a 60 fF mixing node. Every unit select and the in-phase bus select
+carry 8 fF, which filters the decoder's glitches at a quadrant change.
+
+The logic's pi_code is retimed in pi_retime, seven master-slave flops
+clocked on the falling edge of clk_word, half a word from the edge that
+launches the code, so that the bits' skew never reaches the interpolator. The
+pi bench launches the bits 100 ps after the rising edge. The interpolator
+decodes only the retimed code. Neither leaf is in the lane yet, whose slicer
+clocks still come from the bench.
+
+The ports of the two leaves are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - leaf
+     - direction
+     - function
+   * - ckq0, ckq90, ckq180, ckq270
+     - phase_interp
+     - in
+     - reference phases, 6.25 GHz, rail to rail
+   * - code6 to code0
+     - phase_interp
+     - in
+     - retimed pi_code
+   * - ckp, ckn
+     - phase_interp
+     - out
+     - slicer clocks into the ck0 and ck180 clock buffers
+   * - d6 to d0
+     - pi_retime
+     - in
+     - pi_code from the logic
+   * - ck
+     - pi_retime
+     - in
+     - clk_word from the divider, sampled on its falling edge
+   * - q6 to q0
+     - pi_retime
+     - out
+     - retimed code to phase_interp
+   * - vdd, vss
+     - both
+     - supply
+     - 0.70 V
+
+``make pi CORNER=C`` runs the interpolator in the slice's loads: the four
+phases from 50 ohm sources with 15 ps edges, ckp and ckn into the two clock
+buffers, each driving its data and error slicers with their latches and the
+divider. One sweep steps every code, two periods a code, in four decks,
+with the bank clocked by a bench clock whose sample follows the code's phase.
+Four more decks step the code by 1 and by 2, up and down, across each quadrant
+boundary and the wrap, with the code bits skewed by +-30 ps at the bank's
+input and the bank on the divider's own clk_word. The figures below are from
+transistors at tt. The sweep was run with 3 fF select filters, which sit on
+static nodes while a code is held, and the code steps at 32, 64 and the wrap
+with the committed 8 fF (boundary 96 with 3 fF only). ss and ff are not
+measured: at ss the slicer clocks stop in the code-step decks after 0.7 ns,
+for a cause not yet found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+   * - smallest step
+     - >= 0.3 ps
+     - 0.356 ps (code 127)
+   * - largest step
+     - <= 2.5 ps
+     - 1.72 ps (code 112)
+   * - INL, end-point line over the turn
+     - <= 4 ps
+     - 4.31 ps (code 53), missed
+   * - ck180 edge against half a period after ck0's
+     - <= 2.5 ps
+     - 0.60 ps (code 24)
+   * - shortest slicer clock pulse, boundaries 32 / 64 / 96 / wrap
+     - >= 60 ps
+     - 74.0 / 72.0 / 71.1 / 57.9 ps, missed at the wrap
+   * - interpolator / retiming bank power
+     - <= 1.5 mW
+     - 505 / 15 uW
+
+The delay and INL over the turn at tt are plotted in pi_transfer_tt.png. The
+last codes of each quadrant compress to steps of about 0.7 ps, which sets the
+INL, and the wrap's short pulse is a ck180 low pulse while code6 and code5
+change together. One tt corner takes about 27 minutes on three cores (sweep
+decks 11 to 13 minutes each, code-step decks about 5), so the bench is not
+yet part of sign-off. The first design's sweep decks at tt, run again with the
+largest time step at 3 ps in place of 1 ps, took 2.3 times less time and moved
+every figure by 0.05 ps or less.
+
+.. image:: pi_transfer_tt.png
+
+14. Open Items
 ==============
 
-The phase interpolator is not built yet, so its five rows (pi_step_min,
-pi_step_max, pi_inl, pi_half_period and pi_min_pulse), the part itself and its
-circuit fault stand in signoff/pending, and CI runs without the release bars.
+The phase interpolator's five rows (pi_step_min, pi_step_max, pi_inl,
+pi_half_period and pi_min_pulse), the part and its circuit fault stand in
+signoff/pending, and CI runs without the release bars. The leaves and their
+bench are built (section 13), but INL and the pulse at the wrap miss at tt,
+the code-step decks lose the clock at ss, ff is not run, and the bench is not
+yet part of sign-off. The lane is not yet clocked through the interpolator,
+and the model does not yet take its measured phase. The fault
+(tests/faults/pi_unit_shared_column.patch, two units on one column line) gives
+steps of 2.91 and -0.12 ps at tt on a patched copy, and becomes a [[fault]] of
+sign-off with the bench.
 
 The row logic_bench stands open with one failure. A channel 1 dB beyond the
 model's 1e-12 reach trains to READY at tt and ff (at ss it times out in ADAPT), because the logic judges

@@ -475,6 +475,30 @@ was made.
      - CI's sign-off run of the release failed flow_hold_fast, and with it the timing_without_tree fault, while two clean-clone runs of the same logic here gave 0.024 ns. CI printed only the tail of its log, so the flow's own error was not seen.
      - CI's spec part took about 46 minutes against 40 here, which matches the flow bench's own 45-minute stop. Here the flow took 31.5 minutes beside the transistor benches, 18 of them in detailed routing on about 3.6 cores.
      - The flow now stops itself at 62 minutes, three inside sign-off's time-out for the bench, so that a loaded machine no longer cuts a route that sign-off would wait for.
+   * - phase interpolator
+     - A phase bus driven by a 2-fin stacked tristate swung only 0.07 to 0.49 V, and the phase against code was far from linear.
+     - A 2-fin driver cannot swing the 64 unit gates of a bus within 80 ps.
+     - 4-fin bus drivers, and a 60 fF mixing node that the units' currents ramp, held at the first inverter's threshold by a 5 kohm resistor.
+   * - phase interpolator
+     - With 2-fin unit pull-ups the clock stopped at code 16.
+     - The units' contention held the mixing node at the inverter's threshold.
+     - 1-fin units in both directions.
+   * - phase interpolator
+     - A ck0 pulse was lost at 63 to 64 and a ck180 pulse at the wrap, and the divider slipped.
+     - code6 and code5 change together there, and the XOR decode glitches the unit and bus selects.
+     - 8 fF filters on every unit select and the in-phase bus select. The wrap still gives a 57.9 ps pulse at tt, and at ss the clocks stop in the code-step decks (open).
+   * - pi bench
+     - The first sweep gave a half-period error of -6.4 ps.
+     - The window's ck0 edge was the one just after the code change, still moving.
+     - The bench clock's sample follows the code's phase, so each window starts 180 ps or more after the change.
+   * - pi bench
+     - A sweep deck stopped with timestep too small at 10.70 ns.
+     - The code bits changed on the bench clock's rising edge, inside the bank's flops' transition.
+     - The bits move 100 ps before the bench clock falls.
+   * - pi bench
+     - A lost slicer clock pulse passed the shortest-pulse figure.
+     - A missing edge makes a long pulse, not a short one.
+     - A pulse longer than 0.75 of a period counts as a lost pulse and fails the run.
 
 2. Budgets Not Met
 ==================

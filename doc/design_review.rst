@@ -544,21 +544,22 @@ findings are open until the loop exists.
      - bit errors
      - pi_code is retimed in the slice by pi_retime, clocked from the word
        clock that the divider makes from the interpolator's own output, on
-       its falling edge half a word after the logic launches the code. The
+       its falling edge, half a word from the edge that launches the code. The
        interpolator decodes only the retimed code.
-     - row pi_min_pulse at tt, ss and ff (pi bench, code steps of 1 and 2
-       both ways across each quadrant boundary and the wrap, bits skewed by
-       +-30 ps at the bank's input)
+     - row pi_min_pulse (make pi, code steps of 1 and 2 both ways across
+       each quadrant boundary and the wrap, bits skewed by +-30 ps at the
+       bank's input). Open: 57.9 ps at the wrap at tt, clocks lost at ss,
+       and the bench is not yet in sign-off
    * - R36
      - Clock-recovery cases that start from reset cost 150,000 to 170,000
        model bits of bring-up each, and the pi bench's transient over 128
        codes is twice the lane's.
      - breaks the CI budget
      - Clock-recovery cases will start from trained codes. The pi bench
-       splits its sweep over four decks and runs its code steps in decks of
-       their own, and the interpolator's fault is aimed at a row taken at
-       tt alone.
-     - CI time on a clean clone (design notes, section 2)
+       splits its sweep over four decks and runs each boundary's code steps
+       in a deck of its own.
+     - open: one tt corner of the pi bench still takes about 27 minutes on
+       three cores, so the bench is not yet in sign-off
    * - R37
      - At 500 ppm the step reaches 3 codes, a far end that stops drives the
        frequency register to its rail, a 2-code step shortens one clock
