@@ -1803,9 +1803,9 @@ tt, so both were taken out. Every other case of the bench is held by the row
 logic_off_reach_edge.
 
 CI does not fit its 30-minute aim. The clean-clone run of .ci/run on the
-final code took 64.2 minutes on 8 cores (spec rows 40.0, faults 20.8), and in
-the run before it the blocks and slicer benches at tt ran past half of their
-time-outs. The times and the three
+final code took 66.4 minutes on 8 cores (spec rows 39.3, faults 23.9), and the
+blocks and slicer benches at tt ran past half of their time-outs (30.5 of 60
+and 31.8 of 50 minutes). The times and the three
 attempts are in the design notes. The peak of the model's eye lies 0.049 UI
 from the transistors' at tt, over the 0.03 UI aimed for (0.014 and 0.002 UI
 at ss and ff).
