@@ -19,7 +19,8 @@ DECK      = HERE / "pi.sp"
 PERIOD    = 160e-12
 CODES     = 128
 BITS      = 7
-WORKERS   = 4               # sweep decks, and decks at once, one ngspice thread each
+SWEEP_DECKS = 8             # the sweep in parts of 16 codes
+WORKERS   = 4               # decks at once, one ngspice thread each
 
 # ------------------------------------------------------------------------------
 # Timing of the decks
@@ -68,7 +69,7 @@ def arguments():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/run/pi"))
     parser.add_argument("--at", default="", help="changes such as wscale=2")
-    parser.add_argument("--jobs", type=int, default=WORKERS, help="decks at once, at most 4")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="decks at once, at most 8")
     parser.add_argument("--only", default="sweep,pulse", help="sweep, pulse or both")
     return parser.parse_args()
 
@@ -310,14 +311,14 @@ def main():
     if not parts or set(parts) - {"sweep", "pulse"}:
         print(f"failed: --only takes sweep, pulse or both, not {args.only}", file=sys.stderr)
         return 1
-    jobs = max(1, min(args.jobs, WORKERS))
+    jobs = max(1, min(args.jobs, SWEEP_DECKS))
     vdd = spice.corner_params(args.corner, changes)["vdd"]
     folder = Path(args.dir)
 
     # deck list
     work = []
     if "sweep" in parts:
-        for number, codes in enumerate(split(list(range(CODES)), WORKERS)):
+        for number, codes in enumerate(split(list(range(CODES)), SWEEP_DECKS)):
             plan = sweep_plan(codes)
             sources = code_sources(plan["changes"], vdd) + bench_clock(plan["falls"], plan["stop"])
             work.append(("sweep", number, {"plan": plan, "codes": sources}))

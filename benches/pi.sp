@@ -102,10 +102,11 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Transient and supply power
 * ------------------------------------------------------------------------------
-* pi.py sets both times, a whole number of reference periods apart.
+* pi.py sets both times, a whole number of reference periods apart. A 3 ps
+* maximum step moved no code's phase by more than 0.05 ps against 1 ps.
 set tfrom = 1e-9
 set tstop = 2e-9
-tran 0.25p $tstop 0 1p
+tran 0.25p $tstop 0 3p
 meas tran interp_a avg i(vinterp) from=$tfrom to=$tstop
 meas tran bank_a   avg i(vbank)   from=$tfrom to=$tstop
 let interp_uw = -interp_a*vdd_interp[0]*1e6
