@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
 # measure.py               lane bit streams, eye, energy and means
 # ------------------------------------------------------------------------------
-import math
 import numbers
 from collections.abc import Mapping
 
 import numpy as np
+
+from . import checks
 
 # Demux outputs in UI order within one clk_word beat, earliest first
 UI_MAP = ("data0[0]", "data1[0]", "data0[1]", "data1[1]",
@@ -28,41 +29,19 @@ def _count(name, value, least=0):
 
 
 def _number(name, value):
-    if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a real number, not {value!r}")
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, not {value}")
-    return float(value)
+    return checks.number(name, value)
 
 
 def _positive(name, value):
-    value = _number(name, value)
-    if value <= 0:
-        raise ValueError(f"{name} must be positive, not {value}")
-    return value
+    return checks.positive(name, value)
 
 
 def _vector(name, value, length=None):
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not numeric") from error
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name} must be a non-empty 1-D array, not of shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds values that are not finite")
-    if length is not None and array.size != length:
-        raise ValueError(f"{name} has {array.size} points, the time axis {length}")
-    return array
+    return checks.vector(name, value, length)
 
 
 def _time(value):
-    time = _vector("time", value)
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise ValueError("time must hold two or more strictly increasing points")
-    return time
+    return checks.time_axis(value)
 
 
 def _bits(name, value):

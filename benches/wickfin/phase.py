@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
 # phase.py                 interpolator phase, steps, INL and pulses
 # ------------------------------------------------------------------------------
-import math
 import numbers
 from collections import Counter
 from collections.abc import Mapping
 
 import numpy as np
+
+from . import checks
 
 CODES            = 128
 SETTLED_PS       = 0.5     # widest spread of one window's edges
@@ -23,18 +24,11 @@ class PhaseError(ValueError):
 # ------------------------------------------------------------------------------
 
 def _number(name, value):
-    if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise PhaseError(f"{name} must be a real number, not {value!r}")
-    if not math.isfinite(value):
-        raise PhaseError(f"{name} must be finite, not {value}")
-    return float(value)
+    return checks.number(name, value, PhaseError)
 
 
 def _positive(name, value):
-    value = _number(name, value)
-    if value <= 0:
-        raise PhaseError(f"{name} must be positive, not {value}")
-    return value
+    return checks.positive(name, value, PhaseError)
 
 
 def _code(name, value):
@@ -44,28 +38,11 @@ def _code(name, value):
 
 
 def _vector(name, value, length=None):
-    if value is None or isinstance(value, (str, bytes, Mapping)):
-        raise PhaseError(f"{name} must be an array, not {value!r}")
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise PhaseError(f"{name} is not numeric") from error
-    if array.ndim != 1 or array.size == 0:
-        raise PhaseError(f"{name} must be a non-empty 1-D array, not of shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise PhaseError(f"{name} holds values that are not finite")
-    if length is not None and array.size != length:
-        raise PhaseError(f"{name} has {array.size} points, the time axis {length}")
-    return array
+    return checks.vector(name, value, length, PhaseError)
 
 
 def _time(value):
-    time = _vector("time", value)
-    if time.size < 2:
-        raise PhaseError("time must hold two or more points")
-    if np.any(np.diff(time) <= 0):
-        raise PhaseError("time must be strictly increasing")
-    return time
+    return checks.time_axis(value, PhaseError)
 
 
 def _wave(name, value, time, level):
