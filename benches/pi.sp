@@ -40,7 +40,7 @@ cq270    ckq270  0  '4f*wscale'
 * ------------------------------------------------------------------------------
 * Code retiming and interpolator
 * ------------------------------------------------------------------------------
-xbank    d6 d5 d4 d3 d2 d1 d0 bank_clock code6 code5 code4 code3 code2 code1 code0 vdd_bank 0  pi_retime
+xbank    d6 d5 d4 d3 d2 d1 d0 bank_clock code6 code5 code4 code3 code2 code1 code0 select_i vdd_bank 0  pi_retime
 ccode6   code6  0  '2f*wscale'
 ccode5   code5  0  '2f*wscale'
 ccode4   code4  0  '2f*wscale'
@@ -48,9 +48,10 @@ ccode3   code3  0  '2f*wscale'
 ccode2   code2  0  '2f*wscale'
 ccode1   code1  0  '2f*wscale'
 ccode0   code0  0  '2f*wscale'
+cselect  select_i  0  '2f*wscale'
 cclock   bank_clock  0  '4f*wscale'
 
-xinterp  ckq0 ckq90 ckq180 ckq270 code6 code5 code4 code3 code2 code1 code0 ck0 ck180 vdd_interp 0  phase_interp
+xinterp  ckq0 ckq90 ckq180 ckq270 code6 code5 code4 code3 code2 code1 code0 select_i ck0 ck180 vdd_interp 0  phase_interp
 cck0     ck0    0  '4f*wscale'
 cck180   ck180  0  '4f*wscale'
 

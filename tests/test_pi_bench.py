@@ -207,3 +207,39 @@ def test_longest_pulse_finds_a_lost_edge():
     assert pi.longest_pulse(grid, clock, VDD / 2, 0.1e-9, 1.5e-9) == pytest.approx(1.5 * pi.PERIOD, abs=0.5e-12)
     with pytest.raises(pi.BenchError):
         pi.longest_pulse(grid, clock, VDD / 2, 0.66e-9, 0.86e-9)
+
+
+# ------------------------------------------------------------------------------
+# Deck wiring against the generated symbols
+# ------------------------------------------------------------------------------
+
+def symbol_pins(cell):
+    text = (ROOT / "xschem" / f"{cell}.sym").read_text()
+    return re.findall(r"(?m)^B 5 .*\{name=(\w+) dir=\w+\}$", text)
+
+
+def instance_nets(deck, name):
+    """{pin: net} of one subcircuit instance of the deck, checked against its symbol's pin count."""
+    line = re.search(rf"(?m)^{name}\s+(.*)$", deck)
+    assert line, f"no instance {name}"
+    words = line[1].split()
+    pins = symbol_pins(words[-1])
+    assert len(words) - 1 == len(pins), f"{name} wires {len(words) - 1} nets to {len(pins)} pins"
+    return dict(zip(pins, words[:-1]))
+
+
+def test_deck_wires_the_retimed_code_and_select_into_the_interpolator():
+    deck = pi.DECK.read_text()
+    bank = instance_nets(deck, "xbank")
+    interp = instance_nets(deck, "xinterp")
+    for bit in range(7):
+        assert bank[f"d{bit}"] == f"d{bit}"
+        assert interp[f"code{bit}"] == bank[f"q{bit}"]
+    assert interp["select_i"] == bank["select_i"]
+    assert (bank["ck"], bank["vdd"], interp["vdd"]) == ("bank_clock", "vdd_bank", "vdd_interp")
+
+
+def test_instance_nets_refuse_a_short_line():
+    deck = "xbank  d6 d5 d4 bank_clock  pi_retime\n"
+    with pytest.raises(AssertionError):
+        instance_nets(deck, "xbank")

@@ -23,6 +23,7 @@ B 5 77.5 -12.5 82.5 -7.5 {name=q3 dir=out}
 B 5 77.5 7.5 82.5 12.5 {name=q2 dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=q1 dir=out}
 B 5 77.5 47.5 82.5 52.5 {name=q0 dir=out}
+B 5 77.5 67.5 82.5 72.5 {name=select_i dir=out}
 B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout}
 B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
 T {d6} -75 -76 0 0 0.15 0.15 {}
@@ -40,6 +41,7 @@ T {q3} 75 -16 0 1 0.15 0.15 {}
 T {q2} 75 4 0 1 0.15 0.15 {}
 T {q1} 75 24 0 1 0.15 0.15 {}
 T {q0} 75 44 0 1 0.15 0.15 {}
+T {select_i} 75 64 0 1 0.15 0.15 {}
 T {vdd} -8 -86 0 0 0.15 0.15 {}
 T {vss} -8 74 0 0 0.15 0.15 {}
 T {@symname} -30 -6 0 0 0.2 0.2 {}
