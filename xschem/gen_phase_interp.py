@@ -12,11 +12,11 @@ HERE = Path(__file__).resolve().parent
 # ------------------------------------------------------------------------------
 BUS_P, BUS_N       = 4, 4       # phase bus tristate, stacked
 UNIT_P, UNIT_N     = 1, 1       # mixing unit tristate, stacked
-FIRST_P, FIRST_N   = 4, 3       # first output inverter
+FIRST_P, FIRST_N   = 16, 12     # first output inverter
 DRIVE_P, DRIVE_N   = 12, 9      # output driver into one clk_buf
 UNITS              = 32
 MIX_CAP            = "'60f*cscale'"
-SETTLE_RES         = "'5k*rscale'"
+SETTLE_RES         = "'2.5k*rscale'"
 FILTER_CAP         = "'8f*cscale'"
 
 WIRE       = "'0.15f*wscale'"
@@ -279,6 +279,11 @@ def phase_interp():
             sheet.tristate(f"quadrature_{half}", f"mix_{half}", f"unit{unit}", f"unit_b{unit}", UNIT_P, UNIT_N, note,
                            f"quadrature{unit}")
         sheet.break_row()
+        # The first inverter must outweigh the settling resistor. At 4/3 fins
+        # against 5 kohm its gain fell below one at ss and ck0 stopped short of
+        # the clk_buf threshold. The resistor is kept low because the units' net
+        # current at ss, from bus edges that do not finish, flows through it and
+        # moves the duty cycle by about that current times the resistance.
         sheet.passive("capa", f"C{half.upper()}MIX", f"mix_{half}", "vss", MIX_CAP,
                       "mixing cap, the units' currents ramp it")
         sheet.passive("res", f"R{half.upper()}MIX", f"mix_{half}", f"first_{half}", SETTLE_RES,
