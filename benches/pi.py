@@ -28,13 +28,17 @@ WORKERS   = 4               # decks at once, one ngspice thread each
 HOLD       = 2 * PERIOD     # each code of the sweep
 SETTLE     = 7 * PERIOD     # first code of a sweep deck, mixing node settling
 FIRST_LOAD = 100e-12        # bench clock's first sample
-WINDOW     = 220e-12        # sweep window starts this long after the sample
+WINDOW     = 340e-12        # ck0 window starts this long after the sample
+CHECK      = PERIOD         # retimed code checked this long after the sample
 
 # The bench clock's samples move 1.25 ps a code, as the interpolator's own
-# clock would, so each code reaches the units at one point of the output cycle
-# (about 100 ps after the sample). SAMPLE_PHASE puts the window's ck0 edge
-# about 280 ps after the sample at tt and its ck180 edge 80 ps later, both a
-# period or more after the new code arrives and ahead of the next one.
+# clock would, so each code reaches the units at one point of the output cycle.
+# The new code steers the mixing ramps from about 280 ps after the sample at
+# ss (260 at tt). The ck0 edge of the window, 400 to 440 ps after the sample
+# over the corners, and the ck180 edge 80 ps before it both ramp after that
+# and cross ahead of the next code, about 100 ps clear of each. The window's
+# ck180 edge is compared with the ck0 edge after it, since the one before it
+# still belongs to the previous code.
 SAMPLE_PHASE = 20e-12
 
 # Code bits move this long before the bench clock falls. Moving them with the
@@ -46,17 +50,21 @@ SKEW       = 30e-12
 BOUNDARIES = (32, 64, 96, 0)
 
 # The divider leaves reset at 320 ps, and its word clock settles into rising
-# edges at WORD_RISE plus whole words, which follow the phase of the first
-# code. They were found at tt and move by a few ps over the corners. The
-# logic's code bits change LAUNCH after a rising edge, and the bank samples on
-# the falling edge half a word later. pulse_checks fails the run if a bit
-# moves within GUARD of a sample.
-WORD_RISE  = {32: 1435.5e-12, 64: 1467.0e-12, 96: 1507.7e-12, 0: 1393.7e-12}
+# edges whose phase follows the first code and may land a slicer period away
+# at another corner, since the reset release is not timed to the slicer
+# clocks. A probe deck holds the first code of each code-step deck and finds
+# its first word rise from PROBE_FROM on, and the logic's code bits change
+# LAUNCH after the rises that follow. The bank samples on the falling edge
+# half a word later, and pulse_checks fails the run if a bit moves within
+# GUARD of a sample.
+PROBE_FROM = 1300e-12
+PROBE_STOP = PROBE_FROM + WORD + PERIOD
 LAUNCH     = 100e-12
 GUARD      = 150e-12
 LONGEST    = 0.75           # of a period, the longest pulse before an edge counts as lost
 
 
+WORD_CLOCK = "vclock bank_clock clk_word 0\n"
 WAVES = ["time", "v(src0)", "v(cks0)", "v(cks1)", "v(bank_clock)"] + [f"v(code{index})" for index in range(BITS)]
 
 
@@ -128,7 +136,7 @@ def sweep_plan(codes):
     changes = [(0.0, codes[0])] + [(when - SETUP, code) for when, code in zip(samples[1:], codes[1:])]
     windows = [(code, when + WINDOW, when + WINDOW + PERIOD) for code, when in zip(codes, samples)]
     stop = windows[-1][2] + 20e-12
-    checks = [(when + WINDOW, code) for code, when in zip(codes, samples)]
+    checks = [(when + CHECK, code) for code, when in zip(codes, samples)]
     return {"changes": changes, "falls": [FIRST_LOAD] + samples[1:], "windows": windows, "checks": checks,
             "tfrom": whole_periods(samples[0], stop), "tstop": stop, "stop": stop}
 
@@ -147,12 +155,31 @@ def split(codes, parts):
 # Code steps across the quadrant boundaries
 # ------------------------------------------------------------------------------
 
-def pulse_plan(boundary):
-    """Steps by 1 and 2, up and down, across boundary, with the bits skewed both ways at the bank input.
-    The code moves on every word clock here, four times as often as the loop moves it."""
+def probe_plan(boundary):
+    """The first code of a code-step deck held, to find where its word clock rises."""
+    below = (boundary - 1) % CODES
+    return {"changes": [(0.0, below)], "tfrom": whole_periods(PROBE_FROM, PROBE_STOP), "tstop": PROBE_STOP}
+
+
+def word_rise(waves, vdd):
+    """First rising edge of the probe's word clock from PROBE_FROM on."""
+    rises = np.asarray(phase.crossings(waves["time"], waves["v(bank_clock)"], vdd / 2, +1))
+    rises = rises[rises >= PROBE_FROM]
+    if rises.size == 0:
+        raise BenchError(f"the word clock does not rise between {PROBE_FROM * 1e9:.2f} and "
+                         f"{PROBE_STOP * 1e9:.2f} ns")
+    return float(rises[0])
+
+
+def pulse_plan(boundary, rise):
+    """Steps by 1 and 2, up and down, across boundary, with the bits skewed both ways at the bank input,
+    launched from the word clock's rise found by the probe. The code moves on every word clock here, four
+    times as often as the loop moves it."""
+    if not PROBE_FROM <= rise < PROBE_STOP:
+        raise BenchError(f"a word rise at {rise * 1e9:.3f} ns is outside the probe")
     below, above = (boundary - 1) % CODES, (boundary + 1) % CODES
     sequence = [below, boundary, below, above, below]
-    launches = [WORD_RISE[boundary] + number * WORD + LAUNCH for number in range(1, len(sequence))]
+    launches = [rise + number * WORD + LAUNCH for number in range(1, len(sequence))]
     changes = [(0.0, below)] + list(zip(launches, sequence[1:]))
     skews = {}
     for number in range(1, len(sequence)):
@@ -244,6 +271,14 @@ def pulse_checks(waves, plan, vdd):
 # Figures
 # ------------------------------------------------------------------------------
 
+def half_period(waves, windows, vdd):
+    """(error in ps, code): the ck180 edge less half a period before the window's ck0 edge, signed, the
+    largest by magnitude, so a late ck180 edge reads positive."""
+    error, code = phase.half_period_error(waves["time"], waves["v(cks1)"], waves["v(cks0)"], vdd / 2, windows,
+                                          PERIOD)
+    return -error, code
+
+
 def sweep_figures(parts, vdd):
     """Transfer, half period and power from the sweep decks' (plan, figures, waves)."""
     phases, half = {}, []
@@ -254,8 +289,7 @@ def sweep_figures(parts, vdd):
                                           plan["windows"], PERIOD)
         for code, value in zip(codes, values):
             phases[int(code)] = float(value)
-        half.append(phase.half_period_error(waves["time"], waves["v(cks0)"], waves["v(cks1)"], vdd / 2,
-                                            plan["windows"], PERIOD))
+        half.append(half_period(waves, plan["windows"], vdd))
         length = plan["tstop"] - plan["tfrom"]
         energy += found["interp_power_uw"] * length
         span += length
@@ -315,25 +349,31 @@ def main():
     vdd = spice.corner_params(args.corner, changes)["vdd"]
     folder = Path(args.dir)
 
-    # deck list
+    # deck list, code steps first since each waits for its probe
     work = []
+    if "pulse" in parts:
+        work += [("pulse", boundary, None) for boundary in BOUNDARIES]
     if "sweep" in parts:
         for number, codes in enumerate(split(list(range(CODES)), SWEEP_DECKS)):
             plan = sweep_plan(codes)
             sources = code_sources(plan["changes"], vdd) + bench_clock(plan["falls"], plan["stop"])
             work.append(("sweep", number, {"plan": plan, "codes": sources}))
-    if "pulse" in parts:
-        for boundary in BOUNDARIES:
-            plan = pulse_plan(boundary)
-            sources = code_sources(plan["changes"], vdd, plan["skews"]) + "vclock bank_clock clk_word 0\n"
-            work.append(("pulse", boundary, {"plan": plan, "codes": sources}))
+
+    def pulse_sources(boundary):
+        probe = probe_plan(boundary)
+        _, waves, _ = run_part(f"probe{boundary}", folder / f"probe{boundary}", args.corner, changes,
+                               {"plan": probe, "codes": code_sources(probe["changes"], vdd) + WORD_CLOCK})
+        plan = pulse_plan(boundary, word_rise(waves, vdd))
+        return {"plan": plan, "codes": code_sources(plan["changes"], vdd, plan["skews"]) + WORD_CLOCK}
 
     def attempt(item):
         kind, key, sources = item
         name = f"{kind}{key}"
         try:
+            if kind == "pulse":
+                sources = pulse_sources(key)
             found, waves, seconds = run_part(name, folder / name, args.corner, changes, sources)
-            return item, (found, waves, seconds), None
+            return (kind, key, sources), (found, waves, seconds), None
         except (spice.SimulationError, BenchError, phase.PhaseError) as error:
             return item, None, f"{name}: {error}"
 

@@ -14,6 +14,7 @@ import pi  # noqa: E402
 from wickfin import spice  # noqa: E402
 
 VDD = 0.7
+RISE = 1.4e-9
 
 
 def pwl_points(text, name):
@@ -53,7 +54,7 @@ def test_sources_hold_each_code():
 
 
 def test_skew_moves_even_and_odd_bits_apart_both_ways():
-    plan = pi.pulse_plan(64)
+    plan = pi.pulse_plan(64, RISE)
     assert plan["sequence"] == [63, 64, 63, 65, 63]
     text = pi.code_sources(plan["changes"], VDD, plan["skews"])
     first, second = plan["changes"][1][0], plan["changes"][2][0]
@@ -94,6 +95,7 @@ def test_sweep_windows_follow_the_samples():
     for (code, start, end), (when, checked) in zip(plan["windows"], plan["checks"]):
         assert end - start == pytest.approx(pi.PERIOD)
         assert checked == code
+        assert when == pytest.approx(start - pi.WINDOW + pi.CHECK)
         assert code_at(text, start - pi.WINDOW) == code
     widths = np.diff([start for _, start, _ in plan["windows"]])
     assert widths == pytest.approx(np.full(3, pi.HOLD + pi.PERIOD / 128))
@@ -104,10 +106,60 @@ def test_sweep_windows_follow_the_samples():
 
 def test_pulse_steps_cross_the_boundary():
     for boundary in pi.BOUNDARIES:
-        sequence = pi.pulse_plan(boundary)["sequence"]
+        sequence = pi.pulse_plan(boundary, RISE)["sequence"]
         steps = [(after - before + 64) % 128 - 64 for before, after in zip(sequence, sequence[1:])]
         assert sorted(steps) == [-2, -1, 1, 2]
         assert (boundary - 1) % 128 in sequence and boundary in sequence
+
+
+def test_word_rise_is_the_first_after_the_probe_start():
+    grid = np.linspace(0, pi.PROBE_STOP, 20001)
+    for first in (1.35e-9, 1.62e-9):
+        clock = np.where(((grid - first) % pi.WORD) < pi.WORD / 2, VDD, 0.0)
+        clock[grid < 0.4e-9] = 0.0
+        assert pi.word_rise({"time": grid, "v(bank_clock)": clock}, VDD) == pytest.approx(first, abs=0.2e-12)
+
+
+def test_word_rise_fails_without_a_rise():
+    grid = np.linspace(0, pi.PROBE_STOP, 2001)
+    clock = np.where(grid < 1.0e-9, VDD * (grid > 0.5e-9), VDD)
+    with pytest.raises(pi.BenchError):
+        pi.word_rise({"time": grid, "v(bank_clock)": clock}, VDD)
+
+
+def test_pulse_plan_follows_the_rise_and_refuses_one_outside_the_probe():
+    early, late = pi.pulse_plan(32, 1.35e-9), pi.pulse_plan(32, 1.55e-9)
+    assert late["changes"][1][0] - early["changes"][1][0] == pytest.approx(0.2e-9)
+    assert early["changes"][1][0] == pytest.approx(1.35e-9 + pi.WORD + pi.LAUNCH)
+    for rise in (1.0e-9, pi.PROBE_STOP + 1e-12):
+        with pytest.raises(pi.BenchError):
+            pi.pulse_plan(32, rise)
+
+
+def clocks(grid, ck0_first, ck180_shift):
+    ck0 = np.where(((grid - ck0_first) % pi.PERIOD) < pi.PERIOD / 2, VDD, 0.0)
+    ck180 = np.where(((grid - ck0_first - pi.PERIOD / 2 - ck180_shift) % pi.PERIOD) < pi.PERIOD / 2, VDD, 0.0)
+    return {"time": grid, "v(cks0)": ck0, "v(cks1)": ck180}
+
+
+@pytest.mark.parametrize("shift", [2e-12, -3e-12])
+def test_half_period_is_signed_late_positive(shift):
+    grid = np.linspace(0, 2e-9, 400001)
+    waves = clocks(grid, 0.1e-9, shift)
+    plan = pi.sweep_plan([5])
+    windows = [(5, 1.0e-9, 1.0e-9 + pi.PERIOD)]
+    error, code = pi.half_period(waves, windows, VDD)
+    assert code == 5 and error == pytest.approx(shift * 1e12, abs=0.05)
+    assert plan["windows"][0][2] - plan["windows"][0][1] == pytest.approx(pi.PERIOD)
+
+
+def test_half_period_picks_the_worst_window_in_either_order():
+    grid = np.linspace(0, 2e-9, 400001)
+    early, late = clocks(grid, 0.1e-9, -1e-12), clocks(grid, 0.1e-9, 4e-12)
+    waves = {key: np.where(grid < 1.0e-9, early[key], late[key]) for key in early}
+    for windows in ([(1, 0.5e-9, 0.66e-9), (2, 1.3e-9, 1.46e-9)], [(2, 1.3e-9, 1.46e-9), (1, 0.5e-9, 0.66e-9)]):
+        error, code = pi.half_period(waves, windows, VDD)
+        assert (code, round(error, 1)) == (2, 4.0)
 
 
 def test_bench_clock_falls_at_each_sample():
@@ -180,7 +232,7 @@ def pulse_waves(plan, falls):
 
 
 def test_pulse_checks_pass_and_catch_a_close_sample():
-    plan = pi.pulse_plan(32)
+    plan = pi.pulse_plan(32, RISE)
     falls = [when - pi.LAUNCH + pi.WORD / 2 for when, _ in plan["changes"][1:]]
     falls = [falls[0] - pi.WORD] + falls + [falls[-1] + pi.WORD]
     waves = pulse_waves(plan, falls)
