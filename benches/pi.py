@@ -52,13 +52,16 @@ BOUNDARIES = (32, 64, 96, 0)
 # The divider leaves reset at 320 ps, and its word clock settles into rising
 # edges whose phase follows the first code and may land a slicer period away
 # at another corner, since the reset release is not timed to the slicer
-# clocks. A probe deck holds the first code of each code-step deck and finds
-# its first word rise from PROBE_FROM on, and the logic's code bits change
-# LAUNCH after the rises that follow. The bank samples on the falling edge
-# half a word later, and pulse_checks fails the run if a bit moves within
-# GUARD of a sample.
+# clocks. The bank also loads the first code at the first word fall, which
+# moves the clocks by up to a period, and the word clock takes a word or two
+# to space its edges again. A probe deck holds the first code of each
+# code-step deck and takes its last word rise, once two rises lie a word
+# apart, and the logic's code bits change LAUNCH after the rises that follow.
+# The bank samples on the falling edge half a word later, and pulse_checks
+# fails the run if a bit moves within GUARD of a sample.
 PROBE_FROM = 1300e-12
-PROBE_STOP = PROBE_FROM + WORD + PERIOD
+PROBE_STOP = PROBE_FROM + 2 * WORD + PERIOD
+SPACING    = 0.02           # of a word, the settled word clock's spread
 LAUNCH     = 100e-12
 GUARD      = 150e-12
 LONGEST    = 0.75           # of a period, the longest pulse before an edge counts as lost
@@ -162,13 +165,16 @@ def probe_plan(boundary):
 
 
 def word_rise(waves, vdd):
-    """First rising edge of the probe's word clock from PROBE_FROM on."""
+    """Last rising edge of the probe's word clock, a word after the one before it."""
     rises = np.asarray(phase.crossings(waves["time"], waves["v(bank_clock)"], vdd / 2, +1))
     rises = rises[rises >= PROBE_FROM]
-    if rises.size == 0:
-        raise BenchError(f"the word clock does not rise between {PROBE_FROM * 1e9:.2f} and "
+    if rises.size < 2:
+        raise BenchError(f"the word clock rises {rises.size} times between {PROBE_FROM * 1e9:.2f} and "
                          f"{PROBE_STOP * 1e9:.2f} ns")
-    return float(rises[0])
+    spacing = rises[-1] - rises[-2]
+    if abs(spacing - WORD) > SPACING * WORD:
+        raise BenchError(f"the word clock's last rises are {spacing * 1e12:.1f} ps apart, not a word")
+    return float(rises[-1])
 
 
 def pulse_plan(boundary, rise):

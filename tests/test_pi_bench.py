@@ -14,7 +14,7 @@ import pi  # noqa: E402
 from wickfin import spice  # noqa: E402
 
 VDD = 0.7
-RISE = 1.4e-9
+RISE = 2.1e-9
 
 
 def pwl_points(text, name):
@@ -112,25 +112,32 @@ def test_pulse_steps_cross_the_boundary():
         assert (boundary - 1) % 128 in sequence and boundary in sequence
 
 
-def test_word_rise_is_the_first_after_the_probe_start():
-    grid = np.linspace(0, pi.PROBE_STOP, 20001)
-    for first in (1.35e-9, 1.62e-9):
-        clock = np.where(((grid - first) % pi.WORD) < pi.WORD / 2, VDD, 0.0)
-        clock[grid < 0.4e-9] = 0.0
-        assert pi.word_rise({"time": grid, "v(bank_clock)": clock}, VDD) == pytest.approx(first, abs=0.2e-12)
+def word_clock_wave(grid, rises):
+    """A word clock high for half a word from each rise."""
+    clock = np.zeros_like(grid)
+    for rise in rises:
+        clock[(grid >= rise) & (grid < rise + pi.WORD / 2)] = VDD
+    return {"time": grid, "v(bank_clock)": clock}
 
 
-def test_word_rise_fails_without_a_rise():
-    grid = np.linspace(0, pi.PROBE_STOP, 2001)
-    clock = np.where(grid < 1.0e-9, VDD * (grid > 0.5e-9), VDD)
-    with pytest.raises(pi.BenchError):
-        pi.word_rise({"time": grid, "v(bank_clock)": clock}, VDD)
+def test_word_rise_is_the_last_settled_one():
+    grid = np.linspace(0, pi.PROBE_STOP, 40001)
+    for last in (2.35e-9, 2.62e-9):
+        rises = [0.46e-9] + [last - number * pi.WORD for number in (2, 1, 0)]
+        assert pi.word_rise(word_clock_wave(grid, rises), VDD) == pytest.approx(last, abs=0.2e-12)
+
+
+def test_word_rise_fails_on_an_unsettled_or_missing_clock():
+    grid = np.linspace(0, pi.PROBE_STOP, 40001)
+    for rises in ([0.46e-9, 1.32e-9, 1.81e-9, 2.30e-9], [0.46e-9, 2.5e-9], [0.46e-9]):
+        with pytest.raises(pi.BenchError):
+            pi.word_rise(word_clock_wave(grid, rises), VDD)
 
 
 def test_pulse_plan_follows_the_rise_and_refuses_one_outside_the_probe():
-    early, late = pi.pulse_plan(32, 1.35e-9), pi.pulse_plan(32, 1.55e-9)
+    early, late = pi.pulse_plan(32, 2.05e-9), pi.pulse_plan(32, 2.25e-9)
     assert late["changes"][1][0] - early["changes"][1][0] == pytest.approx(0.2e-9)
-    assert early["changes"][1][0] == pytest.approx(1.35e-9 + pi.WORD + pi.LAUNCH)
+    assert early["changes"][1][0] == pytest.approx(2.05e-9 + pi.WORD + pi.LAUNCH)
     for rise in (1.0e-9, pi.PROBE_STOP + 1e-12):
         with pytest.raises(pi.BenchError):
             pi.pulse_plan(32, rise)
