@@ -194,7 +194,7 @@ def pulse_plan(boundary, rise):
     start = launches[0] - SKEW
     stop = launches[-1] - LAUNCH + WORD / 2 + 4 * PERIOD
     return {"sequence": sequence, "changes": changes, "skews": skews, "start": start, "stop": stop,
-            "tfrom": whole_periods(start, stop), "tstop": stop}
+            "tfrom": whole_periods(start, stop + 20e-12), "tstop": stop + 20e-12}
 
 
 # ------------------------------------------------------------------------------

@@ -104,6 +104,13 @@ def test_sweep_windows_follow_the_samples():
     assert plan["tfrom"] >= plan["falls"][1] - pi.HOLD
 
 
+def test_pulse_window_ends_inside_the_deck():
+    plan = pi.pulse_plan(96, RISE)
+    assert plan["start"] < plan["stop"] < plan["tstop"]
+    whole = (plan["tstop"] - plan["tfrom"]) / pi.PERIOD
+    assert whole == pytest.approx(round(whole))
+
+
 def test_pulse_steps_cross_the_boundary():
     for boundary in pi.BOUNDARIES:
         sequence = pi.pulse_plan(boundary, RISE)["sequence"]
