@@ -486,7 +486,19 @@ was made.
    * - phase interpolator
      - A ck0 pulse was lost at 63 to 64 and a ck180 pulse at the wrap, and the divider slipped.
      - code6 and code5 change together there, and the XOR decode glitches the unit and bus selects.
-     - 8 fF filters on every unit select and the in-phase bus select. The wrap still gives a 57.9 ps pulse at tt, and at ss the clocks stop in the code-step decks (open).
+     - 8 fF filters on every unit select and the in-phase bus select. The wrap still gave a 57.9 ps pulse at tt, and at ss the clocks stopped in the code-step decks, both mended in the rows below.
+   * - phase interpolator
+     - At ss the slicer clocks stopped 0.6 to 0.7 ns into every code-step deck, and the divider and the word clock with them.
+     - The 4/3-fin first inverter was about as strong as the 5 kohm settling resistor, so the output stage gained less than one. At ss the bus edges do not finish rising, the units push a net current through the resistor, and the mixing node sat about 60 mV above the threshold. ck0 was high for 60 to 77 % of the period, and its low level drifted up to 0.30 to 0.44 V, which the clk_buf no longer took as low.
+     - A 16/12-fin first inverter and 2.5 kohm, since the duty error scales with that current times the resistance. Every code runs at ss, and the slicer clocks are high for about 57 % of the period there. An 8/6-fin inverter with 5 kohm gave 59.0 ps and one with 10 kohm 55.0 ps, and a 24/18-fin inverter with 1.5 kohm 68.7 ps at a larger load on the mixing node.
+   * - phase interpolator
+     - The ck180 low pulse at the 127 to 0 wrap was 57.9 ps at tt, against 71 to 74 ps at the other boundaries.
+     - code5 left the bank 5 to 10 ps after code6, and the in-phase select, decoded as code6 xor code5 inside the interpolator, made a 0.12 V runt that weakened the in-phase bus driver for about 10 ps.
+     - The bank forms d6 xor d5 ahead of an eighth flop and hands select_i to the interpolator, so the select moves only on the word clock. The wrap then gave 75.9 ps at tt, and 64 to 63 improved as well.
+   * - pi bench
+     - With the new output stage the code-step decks at ss and ff stopped on a code bit moving 43 to 148 ps from a bank sample, and a sweep at ss gave steps of -0.13 and 2.75 ps at the first code of each deck.
+     - The word clock's rises had been tabulated at tt for the old stage, and at ss the divider also starts a slicer period later, since the reset release falls on the first slicer clock edge. In the sweep the window's ck0 edge ramped before the new code reached the units at ss, so every code read its predecessor's phase except the first of each deck.
+     - A probe deck at each corner and boundary finds the word clock's last rise once it is a word after the one before, and the code bits are launched from it. The sweep window sits a period later, where the ck0 edge and the ck180 edge before it both ramp on the new code, and that ck180 edge is compared with the ck0 edge after it.
    * - pi bench
      - The first sweep gave a half-period error of -6.4 ps.
      - The window's ck0 edge was the one just after the code change, still moving.
