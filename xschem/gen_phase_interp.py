@@ -11,11 +11,19 @@ HERE = Path(__file__).resolve().parent
 # Sizes in fins
 # ------------------------------------------------------------------------------
 BUS_P, BUS_N       = 4, 4       # phase bus tristate, stacked
-UNIT_P, UNIT_N     = 1, 1       # mixing unit tristate, stacked
+UNIT_P, UNIT_N     = 1, 1       # mixing unit tristate per weight, stacked
 FIRST_P, FIRST_N   = 4, 3       # first output inverter
 DRIVE_P, DRIVE_N   = 12, 9      # output driver into one clk_buf
 UNITS              = 32
-MIX_CAP            = "'60f*cscale'"
+
+# Unit weights in thermometer order, in fins per device. With 32 equal units
+# the last eight steps of every quadrant were 0.7 to 0.9 ps against 1.4 ps
+# for the others, which bowed the transfer by 3 to 4 ps. Doubling the last
+# four brings the steps to 0.9 to 1.8 ps and the bow under 2 ps.
+UNIT_WEIGHTS       = [1] * 28 + [2] * 4
+
+# The mixing cap follows the total weight, so the ramp keeps its slew.
+MIX_CAP            = f"'{60 * sum(UNIT_WEIGHTS) / 32:g}f*cscale'"
 SETTLE_RES         = "'5k*rscale'"
 FILTER_CAP         = "'8f*cscale'"
 
@@ -274,14 +282,19 @@ def phase_interp():
         sheet.tristate(late, f"quadrature_{half}", "code6", "code6_b", BUS_P, BUS_N, note)
         sheet.break_row()
         for unit in range(UNITS):
-            note = "mixing unit, one of 32 equal weights" if unit == 0 else ""
-            sheet.tristate(f"inphase_{half}", f"mix_{half}", f"unit_b{unit}", f"unit{unit}", UNIT_P, UNIT_N, note,
-                           f"inphase{unit}")
-            sheet.tristate(f"quadrature_{half}", f"mix_{half}", f"unit{unit}", f"unit_b{unit}", UNIT_P, UNIT_N, note,
-                           f"quadrature{unit}")
+            weight = UNIT_WEIGHTS[unit]
+            note = ""
+            if unit == 0:
+                note = "mixing unit, weight 1"
+            elif weight == 2:
+                note = "weight 2, its step was about 0.75 ps at weight 1"
+            sheet.tristate(f"inphase_{half}", f"mix_{half}", f"unit_b{unit}", f"unit{unit}",
+                           UNIT_P * weight, UNIT_N * weight, note, f"inphase{unit}")
+            sheet.tristate(f"quadrature_{half}", f"mix_{half}", f"unit{unit}", f"unit_b{unit}",
+                           UNIT_P * weight, UNIT_N * weight, note, f"quadrature{unit}")
         sheet.break_row()
         sheet.passive("capa", f"C{half.upper()}MIX", f"mix_{half}", "vss", MIX_CAP,
-                      "mixing cap, the units' currents ramp it")
+                      "mixing cap, the units' currents ramp it, scaled with the total weight")
         sheet.passive("res", f"R{half.upper()}MIX", f"mix_{half}", f"first_{half}", SETTLE_RES,
                       "holds the ramp's centre on the inverter's threshold")
         sheet.inverter(f"mix_{half}", f"first_{half}", FIRST_P, FIRST_N, "squares the ramp")
