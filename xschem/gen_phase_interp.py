@@ -27,6 +27,10 @@ MIX_CAP            = f"'{60 * sum(UNIT_WEIGHTS) / 32:g}f*cscale'"
 SETTLE_RES         = "'5k*rscale'"
 FILTER_CAP         = "'8f*cscale'"
 
+# At 8 fF a unit switched about 210 ps after the bank's sample, during the
+# mixing ramp of the next output edge, so that edge moved only half a step.
+UNIT_FILTER_CAP    = "'4f*cscale'"
+
 WIRE       = "'0.15f*wscale'"
 BUS_WIRE   = "'1f*wscale'"
 LINE_WIRE  = "'0.5f*wscale'"
@@ -266,7 +270,7 @@ def phase_interp():
         row, column = divmod(unit, 8)
         note = "unit select" if unit == 0 else ""
         sheet.and_or_invert(f"row_equal{row}", f"column{column}", f"row_above{row}", f"unit_b{unit}", note)
-        sheet.passive("capa", f"CFILTER{unit}", f"unit_b{unit}", "vss", FILTER_CAP,
+        sheet.passive("capa", f"CFILTER{unit}", f"unit_b{unit}", "vss", UNIT_FILTER_CAP,
                       "slows the select so a decoder glitch cannot flip the unit" if unit == 0 else "as CFILTER0")
         sheet.inverter(f"unit_b{unit}", f"unit{unit}", 1, 1, note)
     sheet.break_row()
