@@ -112,9 +112,9 @@ FLOWRUN ?= $(RUNDIR)/flow
 layout-png:
 	cp $(FLOWRUN)/layout_logic.png doc/layout_logic.png
 
-# Interpolator delay and INL over the turn, from a pi bench run (make pi)
+# Interpolator delay and INL over the turn, from pi bench runs at tt, ss and ff (make pi)
 pi-plot:
-	$(PYTHON) benches/plot_pi.py $(CORNER)=$(RUNDIR)/pi-$(CORNER)/phases_ps.txt --out doc/pi_transfer_$(CORNER).png
+	$(PYTHON) benches/plot_pi.py $(foreach corner,tt ss ff,$(corner)=$(RUNDIR)/pi-$(corner)/phases_ps.txt) --out doc/pi_transfer.png
 
 # AMI pulse over the transistor pulse, from a lane run at tt (LANE as for plots)
 ami-plot:

@@ -392,9 +392,9 @@ def main():
 
     # each part's figures when all of its decks ran
     for part in parts:
-        runs = [(key, sources["plan"], done) for (kind, key, sources), done, _ in results if kind == part]
-        if any(done is None for _, _, done in runs):
+        if any(done is None for (kind, _, _), done, _ in results if kind == part):
             continue
+        runs = [(key, sources["plan"], done) for (kind, key, sources), done, _ in results if kind == part]
         try:
             if part == "sweep":
                 figures, ordered = sweep_figures([(plan, done[0], done[1]) for _, plan, done in runs], vdd)

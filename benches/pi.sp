@@ -13,6 +13,10 @@ phase interpolator testbench
 * a shunt the matrix is singular there and the transient can stop on a step.
 .option rshunt=1e12
 
+* With the bank on the word clock, the operating point at ss failed for codes
+* 95 and 127 on the loop through the divider. Its reset holds clk_word low.
+.nodeset v(clk_word)=0
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
