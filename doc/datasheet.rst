@@ -1676,21 +1676,27 @@ The phase interpolator turns four phases of a 6.25 GHz reference (ckq0,
 ckq90, ckq180, ckq270) into the slicer clocks at the phase set by pi_code.
 Code 0 puts ckp on ckq0, each code adds 1.25 ps, and the 128 codes turn once
 round the 160 ps period. code[6:5] select a quadrant, and code[4:0] set 32
-equal units between the two phase buses, decoded inside the leaf, so a code
-step moves one unit. A quadrant changes only where the bus whose phase is
-swapped carries no weight. Two identical halves make ckp and ckn, the ckn
-half from the opposite phases, so no inverter skews one clock against the
-other. Each bus is driven by a 4-fin tristate from its reference pin, which
-is both the quadrant switch and the slowing stage, and the 32 units of each
-half ramp a 60 fF mixing node. Every unit select and the in-phase bus select
-carry 8 fF, which filters the decoder's glitches at a quadrant change.
+units between the two phase buses, decoded inside the leaf, so a code step
+moves one unit. A quadrant changes only where the bus whose phase is swapped
+carries no weight. Two identical halves make ckp and ckn, the ckn half from
+the opposite phases, so no inverter skews one clock against the other. Each
+bus is driven by a 4-fin tristate from its reference pin, which is both the
+quadrant switch and the slowing stage. The units of each half ramp a 67.5 fF
+mixing node, held at the threshold of a 16/12-fin inverter by 2.5 kohm. The
+first 28 units in thermometer order have one fin a device and the last four
+two, because with equal units the mixing node crosses after the later bus
+edge once three quarters of the weight sit on it, and the last eight steps of
+each quadrant fell to 0.7 to 0.9 ps. Every unit select carries 4 fF.
 
-The logic's pi_code is retimed in pi_retime, seven master-slave flops
+The logic's pi_code is retimed in pi_retime, eight master-slave flops
 clocked on the falling edge of clk_word, half a word from the edge that
 launches the code, so that the bits' skew never reaches the interpolator. The
-pi bench launches the bits 100 ps after the rising edge. The interpolator
-decodes only the retimed code. Neither leaf is in the lane yet, whose slicer
-clocks still come from the bench.
+eighth flop holds code6 xor code5, the in-phase bus select, which the
+interpolator takes as select_i beside the seven code bits. Decoded inside the
+interpolator from two flops that do not switch at exactly one instant, it
+made a runt at the wrap and at 63 to 64 that shortened a slicer clock pulse
+to 57.9 ps. The interpolator decodes only the retimed code. Neither leaf is in
+the lane yet, whose slicer clocks still come from the bench.
 
 The ports of the two leaves are listed below.
 
@@ -1709,6 +1715,10 @@ The ports of the two leaves are listed below.
      - phase_interp
      - in
      - retimed pi_code
+   * - select_i
+     - phase_interp
+     - in
+     - retimed code6 xor code5, in-phase bus on ckq180 (ckq0 for ckn) when high
    * - ckp, ckn
      - phase_interp
      - out
@@ -1721,28 +1731,31 @@ The ports of the two leaves are listed below.
      - pi_retime
      - in
      - clk_word from the divider, sampled on its falling edge
-   * - q6 to q0
+   * - q6 to q0, select_i
      - pi_retime
      - out
-     - retimed code to phase_interp
+     - retimed code and in-phase select to phase_interp
    * - vdd, vss
      - both
      - supply
      - 0.70 V
 
-``make pi CORNER=C`` runs the interpolator in the slice's loads: the four
-phases from 50 ohm sources with 15 ps edges, ckp and ckn into the two clock
-buffers, each driving its data and error slicers with their latches and the
-divider. One sweep steps every code, two periods a code, in four decks,
-with the bank clocked by a bench clock whose sample follows the code's phase.
-Four more decks step the code by 1 and by 2, up and down, across each quadrant
-boundary and the wrap, with the code bits skewed by +-30 ps at the bank's
-input and the bank on the divider's own clk_word. The figures below are from
-transistors at tt. The sweep was run with 3 fF select filters, which sit on
-static nodes while a code is held, and the code steps at 32, 64 and the wrap
-with the committed 8 fF (boundary 96 with 3 fF only). ss and ff are not
-measured: at ss the slicer clocks stop in the code-step decks after 0.7 ns,
-for a cause not yet found.
+The pi bench runs the interpolator in the slice's loads at every corner of
+sign-off: the four phases from 50 ohm sources with 15 ps edges, ckp and ckn
+into the two clock buffers, each driving its data and error slicers with
+their latches and the divider. One sweep steps every code, two periods a
+code, in eight decks, with the bank clocked by a bench clock whose sample
+follows the code's phase. Each code's phase is taken from the ck0 edge 400 to
+440 ps after its sample, and the half period from the ck180 edge before it,
+both of which ramp on the new code and cross ahead of the next. Four more
+decks step the code by 1 and by 2, up and down, across each quadrant boundary
+and the wrap, with the code bits skewed by +-30 ps at the bank's input and
+the bank on the divider's own clk_word. A short probe deck for each finds
+where that word clock rises at the corner, and the bits are launched 100 ps
+after its rises. The figures below are from transistors, in `make pi` runs
+of the committed design at each corner (run folder /work/run/lead-pi4, one per corner).
+
+The figures at each corner are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1750,49 +1763,71 @@ for a cause not yet found.
    * - figure
      - limit
      - tt
+     - ss
+     - ff
    * - smallest step
      - >= 0.3 ps
-     - 0.356 ps (code 127)
+     - 0.95 ps (code 123)
+     - 0.93 ps (code 0)
+     - 0.79 ps (code 91)
    * - largest step
      - <= 2.5 ps
-     - 1.72 ps (code 112)
+     - 1.89 ps (code 60)
+     - 2.27 ps (code 124)
+     - 1.73 ps (code 92)
    * - INL, end-point line over the turn
      - <= 4 ps
-     - 4.31 ps (code 53), missed
+     - 1.55 ps (code 124)
+     - 2.85 ps (code 20)
+     - 1.99 ps (code 49)
    * - ck180 edge against half a period after ck0's
      - <= 2.5 ps
-     - 0.60 ps (code 24)
+     - 0.13 ps (code 65)
+     - 1.08 ps (code 113)
+     - 0.14 ps (code 1)
    * - shortest slicer clock pulse, boundaries 32 / 64 / 96 / wrap
      - >= 60 ps
-     - 74.0 / 72.0 / 71.1 / 57.9 ps, missed at the wrap
+     - 75.0 / 75.9 / 77.0 / 75.9 ps
+     - 56.0 / 57.7 / 58.5 / 57.8 ps
+     - 77.7 / 77.4 / 77.9 / 77.5 ps
    * - interpolator / retiming bank power
-     - <= 1.5 mW
-     - 505 / 15 uW
+     - <= 1.5 mW at tt
+     - 598 / 19 uW
+     - 400 / 17 uW
+     - 847 / 22 uW
 
-The delay and INL over the turn at tt are plotted in pi_transfer_tt.png. The
-last codes of each quadrant compress to steps of about 0.7 ps, which sets the
-INL, and the wrap's short pulse is a ck180 low pulse while code6 and code5
-change together. One tt corner takes about 27 minutes on three cores (sweep
-decks 11 to 13 minutes each, code-step decks about 5), so the bench is not
-yet part of sign-off. The first design's sweep decks at tt, run again with the
-largest time step at 3 ps in place of 1 ps, took 2.3 times less time and moved
-every figure by 0.05 ps or less.
+The delay and INL over the turn are plotted in pi_transfer.png. At ss the
+slicer clocks are high for 99.3 ps of the 160 ps period, so the low pulses
+miss the 60 ps row there by up to 4.0 ps. With 32 equal units the same output
+stage gave 65.8 ps at ss. The heavier last units were taken for the INL,
+which was 3.87 ps at tt with equal units, the earlier output stage and the
+earlier sweep window, and the shorter pulse at ss came with them. Its cause in
+the output stage has not been traced. One corner of the bench takes about 50 CPU minutes in sixteen
+decks, four at a time. The first design's sweep decks at tt, run again with
+the largest time step at 3 ps in place of 1 ps, took 2.3 times less time and
+moved every figure by 0.05 ps or less, so the bench runs at 3 ps.
 
-.. image:: pi_transfer_tt.png
+The column-line fault (tests/faults/pi_unit_shared_column.patch, units 12 and
+13 on one column line, so one code adds no unit) is a fault of sign-off aimed
+at the row pi_step_min. On a patched copy at tt, the sweep deck of codes 0 to
+15 gave steps of 2.43 and 0.001 ps at codes 12 and 13.
+
+.. image:: pi_transfer.png
 
 14. Open Items
 ==============
 
-The phase interpolator's five rows (pi_step_min, pi_step_max, pi_inl,
-pi_half_period and pi_min_pulse), the part and its circuit fault stand in
-signoff/pending, and CI runs without the release bars. The leaves and their
-bench are built (section 13), but INL and the pulse at the wrap miss at tt,
-the code-step decks lose the clock at ss, ff is not run, and the bench is not
-yet part of sign-off. The lane is not yet clocked through the interpolator,
-and the model does not yet take its measured phase. The fault
-(tests/faults/pi_unit_shared_column.patch, two units on one column line) gives
-steps of 2.91 and -0.12 ps at tt on a patched copy, and becomes a [[fault]] of
-sign-off with the bench.
+The row pi_min_pulse and the interpolator's part in the lane stand in
+signoff/pending, and CI runs without the release bars. The interpolator meets
+its step, INL, half-period and power rows at every corner in the pi bench
+(section 13), and its shortest slicer clock pulse at ss is 56.0 ps against
+60 ps. The lane is not yet clocked through the interpolator, since rx_slice
+still takes ck0 and ck180 from the bench, so the lane's energy does not yet
+count the interpolator's 598 uW at tt (about 0.05 pJ/b). A lane transient at
+tt with the interpolator and its bank in place of the bench clocks ran in
+1,235 s against 606 s without them, both alone on a quiet machine, so the
+clocked lane doubles the longest transient of CI. The model does not yet take
+the interpolator's measured phase.
 
 The row logic_bench stands open with one failure. A channel 1 dB beyond the
 model's 1e-12 reach trains to READY at tt and ff (at ss it times out in ADAPT), because the logic judges

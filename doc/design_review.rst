@@ -545,21 +545,25 @@ findings are open until the loop exists.
      - pi_code is retimed in the slice by pi_retime, clocked from the word
        clock that the divider makes from the interpolator's own output, on
        its falling edge, half a word from the edge that launches the code. The
-       interpolator decodes only the retimed code.
-     - row pi_min_pulse (make pi, code steps of 1 and 2 both ways across
-       each quadrant boundary and the wrap, bits skewed by +-30 ps at the
-       bank's input). Open: 57.9 ps at the wrap at tt, clocks lost at ss,
-       and the bench is not yet in sign-off
+       interpolator decodes only the retimed code, and the in-phase bus
+       select (code6 xor code5) is formed ahead of the bank and retimed with
+       it.
+     - row pi_min_pulse in sign-off (pi bench, code steps of 1 and 2 both
+       ways across each quadrant boundary and the wrap, bits skewed by
+       +-30 ps at the bank's input): 75.0 and 77.4 ps at tt and ff, no pulse
+       lost at any corner. Open: 56.0 ps at ss, where the clocks are high
+       for 99.3 of 160 ps (make pi runs in /work/run/lead-pi4)
    * - R36
      - Clock-recovery cases that start from reset cost 150,000 to 170,000
        model bits of bring-up each, and the pi bench's transient over 128
        codes is twice the lane's.
      - breaks the CI budget
      - Clock-recovery cases will start from trained codes. The pi bench
-       splits its sweep over four decks and runs each boundary's code steps
-       in a deck of its own.
-     - open: one tt corner of the pi bench still takes about 27 minutes on
-       three cores, so the bench is not yet in sign-off
+       splits its sweep over eight decks, runs each boundary's code steps in
+       a deck of its own and takes its largest time step at 3 ps.
+     - the pi bench in sign-off at every corner, about 50 CPU minutes a
+       corner in sixteen decks; the CI time of that run is in the design
+       notes. The clock-recovery cases are open until the loop is built
    * - R37
      - At 500 ppm the step reaches 3 codes, a far end that stops drives the
        frequency register to its rail, a 2-code step shortens one clock

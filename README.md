@@ -98,15 +98,14 @@ figure to the specification. Only a last line of `SIGNOFF PASS` is signed off.
 `.ci/run` prints it. While it holds rows, the last line of a passing run is
 `SIGNOFF OPEN`, and only when it is empty does `.ci/run` apply the release bars
 (`signoff run signoff/wickfin.toml --release`), under which an open item fails.
-It now holds the phase interpolator's rows, its cell and its fault, and the
-logic bench's miss at the edge of reach: a channel 1 dB beyond the model's
-1e-12 reach still trains to READY. The interpolator (xschem/phase_interp.sch,
-written by xschem/gen_phase_interp.py) and its retiming bank
-(xschem/pi_retime.sch) are drawn, and `make pi CORNER=C` runs their bench in
-the slice's loads. At tt its INL (4.31 ps) and its shortest pulse at the code
-wrap (57.9 ps) miss their rows, at ss the code-step decks lose the clock, and
-the bench is not yet part of sign-off, because one corner takes about 27
-minutes. The lane still takes ck0 and ck180 from the bench.
+It now holds the phase interpolator's part in the lane and the logic bench's
+miss at the edge of reach: a channel 1 dB beyond the model's 1e-12 reach still
+trains to READY. The interpolator (xschem/phase_interp.sch, written by
+xschem/gen_phase_interp.py) and its retiming bank (xschem/pi_retime.sch) are
+drawn, and the pi bench runs them in the slice's clock loads at every corner
+in sign-off, with a circuit fault of two units on one column line. The lane
+still takes ck0 and ck180 from the bench, and the model does not yet take the
+interpolator's measured phase.
 
 Other targets: `make blocks`, `make slicer` and `make reach` at `CORNER=C`,
 `make logic` for the logic bench, `make plots CORNER=C` after a lane run,
