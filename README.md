@@ -65,6 +65,18 @@ beyond that count; the error rate is an estimate of the model at the stated nois
 | worst setup slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.263 / 0.403 ns |  |  | OpenSTA on the routed logic, flow |
 | worst hold slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.025 / 0.024 ns |  |  | OpenSTA on the routed logic, flow |
 
+The phase interpolator's rows were taken, after that run, by `make pi` at each
+corner on the committed design (transistors). They are met at every corner
+except the shortest slicer clock pulse at ss, which is listed below.
+
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| smallest / largest interpolator step | 0.3 to 2.5 ps | 0.95 / 1.89 ps | 0.93 / 2.27 ps | 0.79 / 1.73 ps | transistors, pi |
+| interpolator INL over the turn | ≤ 4 ps | 1.55 ps | 2.85 ps | 1.99 ps | transistors, pi |
+| ck180 against half a period after ck0 | ≤ 2.5 ps | 0.13 ps | 1.08 ps | 0.14 ps | transistors, pi |
+| shortest slicer clock pulse while the code steps | ≥ 60 ps | 75.0 ps | 56.0 ps (open) | 77.4 ps | transistors, pi |
+| interpolator power | ≤ 1.5 mW at tt | 0.60 mW | 0.40 mW | 0.85 mW | transistors, pi |
+
 The lane's codes are the ones the logic holds at READY after training on the
 link model of that corner: gain, CTLE and tap of 16, 13, 5 at tt, 20, 9, 1 at
 ss and 15, 15, 5 at ff, each tap with sign 0, and the error trims 36 steps
