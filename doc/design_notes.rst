@@ -499,6 +499,14 @@ was made.
      - With the new output stage the code-step decks at ss and ff stopped on a code bit moving 43 to 148 ps from a bank sample, and a sweep at ss gave steps of -0.13 and 2.75 ps at the first code of each deck.
      - The word clock's rises had been tabulated at tt for the old stage, and at ss the divider also starts a slicer period later, since the reset release falls on the first slicer clock edge. In the sweep the window's ck0 edge ramped before the new code reached the units at ss, so every code read its predecessor's phase except the first of each deck.
      - A probe deck at each corner and boundary finds the word clock's last rise once it is a word after the one before, and the code bits are launched from it. The sweep window sits a period later, where the ck0 edge and the ck180 edge before it both ramp on the new code, and that ck180 edge is compared with the ck0 edge after it.
+   * - phase interpolator
+     - With 32 equal units the INL over the turn was 3.87 ps at tt, with steps of about 1.4 ps over the first 24 codes of each quadrant and 0.7 to 0.9 ps over the last eight.
+     - Once three quarters of the weight sit on the later bus, the mixing node crosses after that bus's edge, and the earlier bus's last units move the crossing less.
+     - The last four units in thermometer order have two fins a device and the mixing cap follows the total weight (67.5 fF), giving 1.55, 2.85 and 1.99 ps at tt, ss and ff. Weights of 24 x 1 with a mix of ones and twos for the last eight gave 2.69 ps steps at tt, and 22 x 1 with ten mixed gave 2.65 ps. At ss the slicer clocks are high for 99.3 ps of the period with the doubled units, and the shortest pulse there is 56.0 ps (open).
+   * - phase interpolator
+     - At 8 fF on the unit selects, steps around a decoder row change read as a pair such as 0.5 and 2.4 ps, while held six periods each they were 1.22 and 1.23 ps.
+     - A unit switched about 210 ps after the bank's sample, during the mixing ramp of the edge being measured.
+     - 4 fF on the unit selects. The in-phase select keeps 8 fF, since it is now retimed in the bank.
    * - pi bench
      - The first sweep gave a half-period error of -6.4 ps.
      - The window's ck0 edge was the one just after the code change, still moving.
