@@ -502,7 +502,7 @@ was made.
    * - phase interpolator
      - With 32 equal units the INL over the turn was 3.87 ps at tt, with steps of about 1.4 ps over the first 24 codes of each quadrant and 0.7 to 0.9 ps over the last eight.
      - Once three quarters of the weight sit on the later bus, the mixing node crosses after that bus's edge, and the earlier bus's last units move the crossing less.
-     - The last four units in thermometer order have two fins a device and the mixing cap follows the total weight (67.5 fF), giving 1.55, 2.85 and 1.99 ps at tt, ss and ff. Weights of 24 x 1 with a mix of ones and twos for the last eight gave 2.69 ps steps at tt, and 22 x 1 with ten mixed gave 2.65 ps. At ss the slicer clocks are high for 99.3 ps of the period with the doubled units, and the shortest pulse there is 56.0 ps (open).
+     - The last four units in thermometer order have two fins a device and the mixing cap follows the total weight (67.5 fF), giving 1.55, 2.85 and 1.99 ps at tt, ss and ff. Weights of 24 x 1 with a mix of ones and twos for the last eight gave 2.69 ps steps at tt, and 22 x 1 with ten mixed gave 2.65 ps. At ss the slicer clocks are high for 99.3 ps of the period with the doubled units, and the shortest pulse there is 56.0 ps (open). With the doubled units, a 24/18-fin first inverter and 1.5 kohm gave 61.5 and 63.0 ps at ss at boundary 32 and the wrap, while at 64 and 96 the probe found the word clock not yet settled by 2.74 ns, and 16/12 fins with 1.5 kohm gave 42.5 ps (pulse decks only, steps and INL not run).
    * - phase interpolator
      - At 8 fF on the unit selects, steps around a decoder row change read as a pair such as 0.5 and 2.4 ps, while held six periods each they were 1.22 and 1.23 ps.
      - A unit switched about 210 ps after the bank's sample, during the mixing ramp of the edge being measured.
