@@ -1838,9 +1838,10 @@ tt, so both were taken out. Every other case of the bench is held by the row
 logic_off_reach_edge.
 
 CI does not fit its 30-minute aim. The clean-clone run of .ci/run on the
-final code took 66.4 minutes on 8 cores (spec rows 39.3, faults 23.9), and the
-blocks and slicer benches at tt ran past half of their time-outs (30.5 of 60
-and 31.8 of 50 minutes). The times and the three
+final code took 106.9 minutes on 8 cores (spec rows 60.1, faults 42.6), with
+the pi bench and its fault in it, and the blocks bench at tt and ss, the
+slicer bench at tt and the logic bench ran past half of their time-outs
+(31.1 and 30.4 of 60, 33.4 of 50 and 17.1 of 30 minutes). The times and the three
 attempts are in the design notes. The peak of the model's eye lies 0.049 UI
 from the transistors' at tt, over the 0.03 UI aimed for (0.014 and 0.002 UI
 at ss and ff).

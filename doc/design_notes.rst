@@ -537,7 +537,7 @@ the corner named, run alone when the block was last changed.
      - reason
    * - CI
      - the whole of .ci/run within 30 minutes, every bench within half its time-out
-     - A clean-clone run of .ci/run took 68.4 minutes, of which the tests took 2.3, the spec rows 41.8 and the faults 23.7 (the layout fault reroutes the logic). The run of that release's final code took 64.2 minutes (spec rows 40.0, faults 20.8), and the run of the code with the phase interpolator's leaves (commit a1bffe0, pi bench not in sign-off) 66.4 minutes (spec rows 39.3, faults 23.9, the flow 30.4 and its fault's reroute 26). In that last run blocks at tt took 30.5 of 60 minutes and slicer at tt 31.8 of 50. The bench times below are from the first run. The spec rows took 41.8 minutes: lane 34.5 to 36.2, blocks
+     - A clean-clone run of .ci/run took 68.4 minutes, of which the tests took 2.3, the spec rows 41.8 and the faults 23.7 (the layout fault reroutes the logic). The run of that release's final code took 64.2 minutes (spec rows 40.0, faults 20.8), and the run of the code with the phase interpolator's leaves (commit a1bffe0, pi bench not in sign-off) 66.4 minutes (spec rows 39.3, faults 23.9, the flow 30.4 and its fault's reroute 26). In that last run blocks at tt took 30.5 of 60 minutes and slicer at tt 31.8 of 50. With the pi bench and its fault in sign-off (commit 916f8ee) a clean-clone run took 106.9 minutes: tests 3.3, spec rows 60.1 and faults 42.6. The pi bench started after the first wave and took 26.6 to 27.1 of 90 minutes at each corner, and its fault reruns it one corner after another. blocks took 29.6 to 31.1 of 60 minutes, lane 34.4 to 35.5 of 90, slicer 33.4 of 50 at tt, logic 17.1 of 30 and flow 31.1 of 65, so blocks at tt and ss, slicer at tt and logic ran past half of their time-outs. The bench times below are from the first run. The spec rows took 41.8 minutes: lane 34.5 to 36.2, blocks
        30.0 to 32.0, slicer 34.2 at tt (10 at ss and ff, which started after
        the first wave), flow 31.5, logic 10.3, frontend 1.2 to 2.3, trim 2.0
        to 2.7 and ctle 0.1 to 0.2 minutes. blocks at tt (32.0 of 60) and
