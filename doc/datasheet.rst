@@ -1753,7 +1753,8 @@ and the wrap, with the code bits skewed by +-30 ps at the bank's input and
 the bank on the divider's own clk_word. A short probe deck for each finds
 where that word clock rises at the corner, and the bits are launched 100 ps
 after its rises. The figures below are from transistors, in `make pi` runs
-of the committed design at each corner (run folder /work/run/lead-pi4, one per corner).
+of the committed design at each corner, equal to the pi bench of the
+clean-clone sign-off run of that design to the last digit.
 
 The figures at each corner are listed below.
 

@@ -552,7 +552,7 @@ findings are open until the loop exists.
        ways across each quadrant boundary and the wrap, bits skewed by
        +-30 ps at the bank's input): 75.0 and 77.4 ps at tt and ff, no pulse
        lost at any corner. Open: 56.0 ps at ss, where the clocks are high
-       for 99.3 of 160 ps (make pi runs in /work/run/lead-pi4)
+       for 99.3 of 160 ps (the pi bench of the clean-clone sign-off run)
    * - R36
      - Clock-recovery cases that start from reset cost 150,000 to 170,000
        model bits of bring-up each, and the pi bench's transient over 128
