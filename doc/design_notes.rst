@@ -508,6 +508,10 @@ was made.
      - A unit switched about 210 ps after the bank's sample, during the mixing ramp of the edge being measured.
      - 4 fF on the unit selects. The in-phase select keeps 8 fF, since it is now retimed in the bank.
    * - pi bench
+     - At ss the probe decks of boundaries 0 and 96 stopped at the operating point (gmin and source stepping failed, trouble at bank_clock).
+     - With the bank on clk_word, the operating point solves a loop through the divider, the bank and the interpolator, and for codes 95 and 127 it found no solution.
+     - clk_word is set low as a nodeset, as the divider's reset holds it. Codes 31, 63, 95 and 127 then reach the transient at tt, ss and ff.
+   * - pi bench
      - The first sweep gave a half-period error of -6.4 ps.
      - The window's ck0 edge was the one just after the code change, still moving.
      - The bench clock's sample follows the code's phase, so each window starts 180 ps or more after the change.
