@@ -176,6 +176,7 @@ def main():
             found["dfe_loop_ps"] = dfe_loop_ps(found)
         except ValueError as error:
             failures.append(f"dfe loop: {error}")
+    found["cpu_minutes"] = spice.cpu_minutes()
     spice.print_figures(found)
     for line in failures:
         print(f"failed: {line}", file=sys.stderr)

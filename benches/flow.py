@@ -13,6 +13,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from wickfin.spice import cpu_minutes  # noqa: E402
+
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 # Three minutes inside sign-off's own 65 for this bench, so that a flow that runs
@@ -184,6 +187,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     figures["flow_minutes"] = minutes
+    figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -166,6 +166,7 @@ def main():
                      sample=sample)
     except (spice.SimulationError, logic.LogicError, ami_view.AmiError, ValueError) as error:
         failures.append(str(error))
+    figures["cpu_minutes"] = spice.cpu_minutes()
     spice.print_figures(figures)
     for line in failures:
         print(f"error: {line}", file=sys.stderr)

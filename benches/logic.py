@@ -124,6 +124,7 @@ def main():
                   f"codes", file=sys.stderr)
     except (spice.SimulationError, MeasurementError, logic.LogicError, ValueError) as error:
         errors.append(str(error))
+    figures["cpu_minutes"] = spice.cpu_minutes()
     spice.print_figures(figures)
     for line in errors:
         print(f"error: {line}", file=sys.stderr)

@@ -407,6 +407,7 @@ def main():
             failures.append(f"{part}: {error}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "timings.txt").write_text("".join(f"{name} {seconds:.0f} s\n" for name, seconds in timings.items()))
+    found["cpu_minutes"] = spice.cpu_minutes()
     spice.print_figures(found)
     for name, seconds in timings.items():
         print(f"deck {name}: {seconds:.0f} s", file=sys.stderr)

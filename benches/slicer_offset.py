@@ -392,6 +392,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    figures["cpu_minutes"] = spice.cpu_minutes()
     spice.print_figures(figures)
     return 0
 

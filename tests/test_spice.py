@@ -363,3 +363,23 @@ def test_written_patterns_take_variables_as_wildcards():
     spice.check_outputs(text, ["model_ac_vga17.raw", "model_levels.spice"])
     with pytest.raises(spice.SimulationError, match="model_ac_ctle3.raw"):
         spice.check_outputs(text, ["model_ac_ctle3.raw"])
+
+
+# ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+
+SPIN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
+
+
+def test_cpu_minutes_count_a_waited_child():
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", SPIN.format(seconds=0.6)], check=True)
+    spent = (spice.cpu_minutes() - before) * 60
+    assert 0.6 <= spent < 1.0
+
+
+def test_cpu_minutes_never_fall():
+    first = spice.cpu_minutes()
+    assert first > 0
+    assert spice.cpu_minutes() >= first

@@ -4,6 +4,7 @@
 import fnmatch
 import os
 import re
+import resource
 import shutil
 import subprocess
 import tomllib
@@ -170,6 +171,13 @@ def figures(text):
             raise SimulationError(f"figure {name} is {value}")
         found[name] = number
     return found
+
+
+def cpu_minutes():
+    """User and system time of this process and of every process it has waited for, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def print_figures(found):
