@@ -87,7 +87,8 @@ def main():
                                                     reach_path, args.jobs)
 
         figures["failures"] = len(failed)
-        figures["failures_off_reach_edge"] = len([name for name in failed if name not in logic.REACH_CASES])
+        # reach_beyond stays open until CHECK can see a margin, so a row of its own holds the rest
+        figures["failures_but_reach_beyond"] = len([name for name in failed if name != "reach_beyond"])
         figures["cases"] = len(passed) + len(failed)
         if any(logic.RESET in group for group in groups):
             reset = outcomes.get(logic.RESET)
