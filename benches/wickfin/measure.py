@@ -1,12 +1,11 @@
 # ------------------------------------------------------------------------------
 # measure.py               lane bit streams, eye, energy and means
 # ------------------------------------------------------------------------------
-import numbers
 from collections.abc import Mapping
 
 import numpy as np
 
-from . import checks
+from model import checks
 
 # Demux outputs in UI order within one clk_word beat, earliest first
 UI_MAP = ("data0[0]", "data1[0]", "data0[1]", "data1[1]",
@@ -21,11 +20,7 @@ EYE_STEPS    = 256
 # ------------------------------------------------------------------------------
 
 def _count(name, value, least=0):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise ValueError(f"{name} must be an integer, not {value!r}")
-    if value < least:
-        raise ValueError(f"{name} must be at least {least}, not {value}")
-    return int(value)
+    return checks.count(name, value, least)
 
 
 def _number(name, value):
@@ -45,10 +40,7 @@ def _time(value):
 
 
 def _bits(name, value):
-    array = _vector(name, value)
-    if np.any((array != 0) & (array != 1)):
-        raise ValueError(f"{name} must hold only 0 and 1")
-    return array.astype(np.uint8)
+    return checks.bits(name, value)
 
 
 def _window(time, value, t_start, t_stop):

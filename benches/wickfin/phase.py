@@ -7,7 +7,7 @@ from collections.abc import Mapping
 
 import numpy as np
 
-from . import checks
+from model import checks
 
 CODES            = 128
 SETTLED_PS       = 0.5     # widest spread of one window's edges

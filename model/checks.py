@@ -8,6 +8,14 @@ from collections.abc import Mapping
 import numpy as np
 
 
+def count(name, value, least=0, error=ValueError):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise error(f"{name} must be an integer, not {value!r}")
+    if value < least:
+        raise error(f"{name} must be at least {least}, not {value}")
+    return int(value)
+
+
 def number(name, value, error=ValueError):
     if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise error(f"{name} must be a real number, not {value!r}")
@@ -46,3 +54,10 @@ def time_axis(value, error=ValueError):
     if time.size < 2 or np.any(np.diff(time) <= 0):
         raise error("time must hold two or more strictly increasing points")
     return time
+
+
+def bits(name, value, error=ValueError):
+    array = vector(name, value, error=error)
+    if np.any((array != 0) & (array != 1)):
+        raise error(f"{name} must hold only 0 and 1")
+    return array.astype(np.uint8)
