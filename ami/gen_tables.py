@@ -13,9 +13,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [path for path in (str(ROOT), str(ROOT / "benches")) if path not in sys.path]
-from model import link  # noqa: E402
+from model import link, stimulus  # noqa: E402
 from model.receiver import CTLE_CODES, VGA_CODES, MeasurementError  # noqa: E402
-from wickfin import stimulus  # noqa: E402
 
 OUTPUT = ROOT / "ami" / "wickfin_rx_tables.h"
 HEADER = OUTPUT.name

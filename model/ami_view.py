@@ -15,8 +15,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [path for path in (str(ROOT), str(ROOT / "benches")) if path not in sys.path]
-from model import channel, link  # noqa: E402
-from wickfin import lane, stimulus  # noqa: E402
+from model import channel, link, stimulus  # noqa: E402
+from wickfin import lane  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Constants

@@ -3,17 +3,12 @@
 # ------------------------------------------------------------------------------
 import math
 import numbers
-import sys
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [path for path in (str(ROOT), str(ROOT / "benches")) if path not in sys.path]
-from model import channel, link, stateye  # noqa: E402
-from model.receiver import CTLE_CODES, VGA_CODES, Receiver  # noqa: E402
-from wickfin import lane, measure  # noqa: E402
+from model import channel, link, stateye, stimulus
+from model.receiver import CTLE_CODES, VGA_CODES, Receiver
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -72,7 +67,7 @@ class SliceCodes:
 # Patterns
 # ------------------------------------------------------------------------------
 def prbs31_state_bits(state):
-    """The state as x[n-31] .. x[n-1], x[n-1] taken from bit 0 as in measure.prbs7."""
+    """The state as x[n-31] .. x[n-1], x[n-1] taken from bit 0 as in stimulus.prbs7."""
     return np.array([(state >> shift) & 1 for shift in range(30, -1, -1)], np.uint8)
 
 
@@ -105,7 +100,7 @@ class Victim:
             raise ValueError("a driver stuck at zero takes no generator state")
         self.pattern = pattern
         if pattern == "prbs7":
-            self._period = measure.prbs7(measure.PRBS7_PERIOD, lane.SENT_STATE if state is None else state)
+            self._period = stimulus.prbs7(stimulus.PRBS7_PERIOD, stimulus.SENT_STATE if state is None else state)
         elif pattern == "prbs31":
             self._history = prbs31_state_bits(_integer("state", PRBS31_STATE if state is None else state,
                                                        range(1, 1 << 31)))
@@ -129,7 +124,7 @@ class Victim:
             return
         more = max(CHUNK, count - self.made, self.made)
         if self.pattern == "prbs7":
-            fresh = self._period[np.arange(self.made, self.made + more) % measure.PRBS7_PERIOD]
+            fresh = self._period[np.arange(self.made, self.made + more) % stimulus.PRBS7_PERIOD]
         elif self.pattern == "prbs31":
             fresh = prbs31_extend(self._history, more)
             self._history = fresh[-31:]
@@ -243,8 +238,8 @@ class BitLink:
         self._pulses = None
         self._muted = None
         self._positions = np.arange(BEAT, dtype=float)
-        self._streams = [(2.0 * measure.prbs((1 << order) - 1, order, stream_state) - 1, 1 + ppm, phase)
-                         for (_, order, stream_state, ppm), phase in zip(lane.AGGRESSORS, AGGRESSOR_PHASES)]
+        self._streams = [(2.0 * stimulus.prbs((1 << order) - 1, order, stream_state) - 1, 1 + ppm, phase)
+                         for (_, order, stream_state, ppm), phase in zip(stimulus.AGGRESSORS, AGGRESSOR_PHASES)]
 
         # tap weights on the other phase's decisions
         span = int(math.ceil((receiver.tap_delay + SETTLED_TAUS * receiver.tap_tau) / UI)) + 2

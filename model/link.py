@@ -2,17 +2,12 @@
 # link.py                  channel, receiver cascade, DFE and code search
 # ------------------------------------------------------------------------------
 import math
-import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [path for path in (str(ROOT), str(ROOT / "benches")) if path not in sys.path]
-from model import channel  # noqa: E402
-from model.receiver import CTLE_CODES, MeasurementError  # noqa: E402
-from wickfin import stimulus  # noqa: E402
+from model import channel, stimulus
+from model.receiver import CTLE_CODES, MeasurementError
 
 # ------------------------------------------------------------------------------
 # Constants

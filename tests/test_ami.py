@@ -13,9 +13,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT), str(ROOT / "ami")]
 import gen_tables  # noqa: E402
-from model import ami_view, channel, link, reach  # noqa: E402
+from model import ami_view, channel, link, reach, stimulus  # noqa: E402
 from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError  # noqa: E402
-from wickfin import lane, measure  # noqa: E402
+from wickfin import lane  # noqa: E402
 
 UI       = link.UI
 SOURCE   = ROOT / "ami" / "wickfin_rx.cpp"
@@ -297,7 +297,7 @@ def dfe_run(library, tap, tap_sign, h0=0.1, h1=0.03, bits=300):
     model = Raw(library)
     status, _, _, message = model.init(parameters(tap=tap, tap_sign=tap_sign), dfe_impulse(h0, h1))
     assert status == 1, message
-    symbols = 2.0 * measure.prbs7(bits, 0x5A) - 1
+    symbols = 2.0 * stimulus.prbs7(bits, 0x5A) - 1
     wave = np.repeat(symbols * h0 + np.concatenate(([-1.0], symbols[:-1])) * h1, PER_UI)
     status, out, clocks = model.get_wave(wave)
     model.close()
@@ -359,7 +359,7 @@ def test_getwave_applies_the_static_curve(flat_library):
 
 
 def pad_like_wave(count, seed=3):
-    symbols = 2.0 * measure.prbs7(count // 160 + 2, 0x11) - 1
+    symbols = 2.0 * stimulus.prbs7(count // 160 + 2, 0x11) - 1
     wave = np.repeat(symbols, 160)[:count] * 0.3
     kernel = np.exp(-np.arange(400) / 60.0)
     return np.convolve(wave, kernel / kernel.sum())[:count] + 0.001 * np.random.default_rng(seed).standard_normal(count)
@@ -495,7 +495,7 @@ def test_init_pulse_is_within_a_few_percent_of_the_getwave_pulse(kit):
 
 def test_run_lane_returns_the_grid_and_clocks_one_ui_apart(kit):
     plan = lane.Plan(ui_count=60)
-    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    sent = stimulus.prbs7(plan.ui_count, lane.SENT_STATE)
     time, wave, clocks = ami_view.run_lane(link.Codes(18, 11, 3, 0), sent, plan.start, [], plan.stop,
                                            library=kit, ibs=StubPin())
     assert time[0] == 0 and time[-1] == pytest.approx(plan.stop, abs=link.STEP)
@@ -565,7 +565,7 @@ def test_lane_eye_and_pulse_agree_with_the_link_model(tmp_path):
     library = ami_view.build_kit(receiver, codes, tmp_path, "test").library
     found = link.place(receiver, codes)
     plan = lane.Plan(ui_count=160, aggressor_phases=found.aggressor_phases)
-    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    sent = stimulus.prbs7(plan.ui_count, lane.SENT_STATE)
     aggressors = [(bits, UI * (1 + ppm), edge)
                   for (*_, ppm), bits, edge in zip(lane.AGGRESSORS, lane.aggressor_bits(plan), lane.aggressor_edges(plan))]
     time, summer0, summer1 = link.simulate(receiver, codes, sent, plan.start, aggressors, plan.stop, found.sample)
@@ -632,7 +632,7 @@ def test_adapted_eye_on_the_8_db_channel_agrees_with_the_link_model(strong_kit):
     _, _, codes = ami_view.initialise(None, SyntheticPin(), link.STEP, kit.library, sections)
     found = link.place(receiver, codes, sections)
     plan = lane.Plan(ui_count=160, aggressor_phases=found.aggressor_phases)
-    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    sent = stimulus.prbs7(plan.ui_count, lane.SENT_STATE)
     aggressors = [(bits, UI * (1 + ppm), edge)
                   for (*_, ppm), bits, edge in zip(lane.AGGRESSORS, lane.aggressor_bits(plan), lane.aggressor_edges(plan))]
     time, summer0, summer1 = link.simulate(receiver, codes, sent, plan.start, aggressors, plan.stop, found.sample,
@@ -723,7 +723,7 @@ def test_tables_difference_of_a_receiver_against_a_header(tmp_path):
 @pytest.mark.parametrize("main, post", [(0.05, 0.01), (0.05, -0.01), (0.02, 0.005), (0.005, 0.02)])
 def test_eye_of_a_known_waveform(main, post):
     plan = lane.Plan(ui_count=200)
-    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    sent = stimulus.prbs7(plan.ui_count, lane.SENT_STATE)
     symbols = 2.0 * sent - 1
     sample = 0.5 * UI
     time = np.arange(0, plan.stop, link.STEP)
@@ -738,7 +738,7 @@ def test_eye_of_a_known_waveform(main, post):
 
 def test_eye_of_a_garbled_waveform_fails():
     plan = lane.Plan(ui_count=200)
-    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    sent = stimulus.prbs7(plan.ui_count, lane.SENT_STATE)
     time = np.arange(0, plan.stop, link.STEP)
     with pytest.raises(ValueError):
         ami_view.lane_eye(time, np.zeros(time.size - 3), sent, plan, 0.5 * UI)

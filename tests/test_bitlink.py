@@ -9,11 +9,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-from model import bitlink, link  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model import bitlink, link, stimulus  # noqa: E402
 from model.bitlink import BitLink, SliceCodes  # noqa: E402
 from test_model import LOSSLESS, bumps, poles_receiver, receiver  # noqa: E402
-from wickfin import lane, measure  # noqa: E402
 
 UI = link.UI
 QUIET = (0, 0, 0, 0)
@@ -73,7 +72,7 @@ def test_clean_channel_decides_the_sent_bits_by_the_beat_map():
     received = stream(beats)
     assert model.ui == received.size == 1600
     assert np.array_equal(received, model.sent)
-    assert np.array_equal(model.sent, measure.prbs7(1600, lane.SENT_STATE))
+    assert np.array_equal(model.sent, stimulus.prbs7(1600, stimulus.SENT_STATE))
 
     # data0 and data1 exchanged no longer read the sent bits
     swapped = stream([(data1, data0, err0, err1) for data0, data1, err0, err1 in beats])
@@ -246,10 +245,10 @@ def test_aggressors_add_their_bits_at_their_phase_and_rate(shaped):
     model = receiver()
     codes = SliceCodes(20, 10, 0, 0, QUIET)
     quiet, noisy = BitLink(model, noise=False, aggressors=False), BitLink(model, noise=False)
-    (_, order1, state1, _), (_, order2, state2, _) = lane.AGGRESSORS
-    first = symbols(measure.prbs((1 << order1) - 1, order1, state1))
-    second = symbols(measure.prbs((1 << order2) - 1, order2, state2))
-    assert [ppm for *_, ppm in lane.AGGRESSORS] == [100e-6, -100e-6]
+    (_, order1, state1, _), (_, order2, state2, _) = stimulus.AGGRESSORS
+    first = symbols(stimulus.prbs((1 << order1) - 1, order1, state1))
+    second = symbols(stimulus.prbs((1 << order2) - 1, order2, state2))
+    assert [ppm for *_, ppm in stimulus.AGGRESSORS] == [100e-6, -100e-6]
     assert (first.size, second.size) == (511, 2047)
 
     # at first the launches line up with the victim bits
@@ -305,7 +304,7 @@ def test_prbs31_pattern_follows_its_recurrence():
 def test_prbs7_state_and_a_driver_stuck_at_zero():
     model = BitLink(poles_receiver(), sections=LOSSLESS, state=0x35)
     run(model, SliceCodes(9, 4, 0, 0, QUIET), 20)
-    assert np.array_equal(model.sent, measure.prbs7(160, 0x35))
+    assert np.array_equal(model.sent, stimulus.prbs7(160, 0x35))
 
     stuck = BitLink(poles_receiver(), sections=LOSSLESS, pattern="zeros")
     beats, samples = run(stuck, SliceCodes(9, 4, 0, 0, QUIET), 20)

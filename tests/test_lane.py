@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
+from model.stimulus import prbs7  # noqa: E402
 from wickfin import lane, measure, stimulus  # noqa: E402
 
 UI = lane.UI
@@ -211,7 +213,7 @@ def synthetic_lane(flips=(), slip=0, latency=lane.WORD_LATENCY_UI + 0.1):
     every word by that many bits.
     """
     plan = lane.Plan(ui_count=220)
-    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    sent = prbs7(plan.ui_count, lane.SENT_STATE)
     step = 0.5e-12
     time = np.arange(0.0, plan.stop, step)
     first = plan.start + SAMPLE_TIME

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
+from model import stimulus  # noqa: E402
 from wickfin import measure  # noqa: E402
 
 VDD  = 0.7
@@ -36,17 +38,17 @@ def test_prbs7_first_bits_worked_by_hand():
     # Seed 0x7F holds seven ones, so x[0..5] = 1 xor 1 = 0, x[6] = x[-1] xor x[0] = 1,
     # x[7..11] = 0 and x[12] = x[5] xor x[6] = 1, x[13] = x[6] xor x[7] = 1.
     expected = [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0]
-    assert list(measure.prbs7(16)) == expected
+    assert list(stimulus.prbs7(16)) == expected
     assert by_recurrence(16, 0x7F) == expected
 
 
 @pytest.mark.parametrize("state", [0x01, 0x40, 0x5A, 0x7E])
 def test_prbs7_other_seeds_follow_the_recurrence(state):
-    assert list(measure.prbs7(300, state)) == by_recurrence(300, state)
+    assert list(stimulus.prbs7(300, state)) == by_recurrence(300, state)
 
 
 def test_prbs7_period_and_balance():
-    bits = measure.prbs7(3 * 127)
+    bits = stimulus.prbs7(3 * 127)
     assert np.array_equal(bits[:127], bits[127:254])
     assert np.array_equal(bits[:127], bits[254:])
     assert bits.min() == 0 and bits.max() == 1
@@ -60,8 +62,8 @@ def test_prbs7_period_and_balance():
 
 
 def test_prbs7_every_seed_is_a_shift_of_one_sequence():
-    base = "".join(map(str, measure.prbs7(127))) * 2
-    shifts = {base.index("".join(map(str, measure.prbs7(127, state)))) for state in range(1, 128)}
+    base = "".join(map(str, stimulus.prbs7(127))) * 2
+    shifts = {base.index("".join(map(str, stimulus.prbs7(127, state)))) for state in range(1, 128)}
     assert shifts == set(range(127))
 
 
@@ -69,7 +71,7 @@ def test_prbs7_every_seed_is_a_shift_of_one_sequence():
                                           (10, 0), (10, 0x80), (10, -3), (10, None), (10, 1.0)])
 def test_prbs7_refuses(count, state):
     with pytest.raises(ValueError):
-        measure.prbs7(count, state)
+        stimulus.prbs7(count, state)
 
 
 # ------------------------------------------------------------------------------
@@ -78,7 +80,7 @@ def test_prbs7_refuses(count, state):
 
 def lane_outputs(beats, low=0.0, high=VDD, delay=150e-12, clock_ramp=15e-12):
     """Demux outputs that change delay after each clk_word edge, and the stream they carry."""
-    stream = measure.prbs7(8 * beats, 0x35)
+    stream = stimulus.prbs7(8 * beats, 0x35)
     step = 1e-12
     time = np.arange(0, (beats + 1) * BEAT, step)
     edges = (np.arange(beats) + 0.5) * BEAT
@@ -194,19 +196,19 @@ def test_sample_words_refuses_garbled_input():
 # ------------------------------------------------------------------------------
 
 def test_align_errors_known_latency_and_two_flips():
-    sent = measure.prbs7(400)
+    sent = stimulus.prbs7(400)
     received = sent[37:37 + 200].copy()
     received[[10, 150]] ^= 1
     assert measure.align_errors(received, sent) == (2, 200, 37)
 
 
 def test_align_errors_clean_stream_takes_the_earliest_period():
-    sent = measure.prbs7(400)
+    sent = stimulus.prbs7(400)
     assert measure.align_errors(sent[140:300], sent) == (0, 160, 13)
 
 
 def test_align_errors_inverted_stream_is_all_errors():
-    sent = measure.prbs7(400)
+    sent = stimulus.prbs7(400)
     errors, compared, _ = measure.align_errors(1 - sent[37:37 + 200], sent)
     assert compared == 200
     assert errors > 80
@@ -226,7 +228,7 @@ def test_align_errors_picks_the_better_of_two_matches(order):
 
 
 def test_align_errors_refuses():
-    sent = measure.prbs7(400)
+    sent = stimulus.prbs7(400)
     with pytest.raises(ValueError):
         measure.align_errors(sent[:100], sent)
     with pytest.raises(ValueError):
@@ -263,7 +265,7 @@ def nrz(bits, shifts=(0.0,), ramp=0.2, level=0.05, isi=0.0, weak=None):
 
 def test_eye_trapezoid():
     # Edges alternately 0.2 UI late and early, so the eye opens from 0.2 to 0.8 UI
-    bits = measure.prbs7(200)
+    bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(0.2, -0.2))
     height, centre, width = measure.eye(time, vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(0.100, abs=1e-9)
@@ -273,7 +275,7 @@ def test_eye_trapezoid():
 
 @pytest.mark.parametrize("late, early, centre", [(0.2, -0.1, 0.55), (0.1, -0.2, 0.45)])
 def test_eye_lopsided(late, early, centre):
-    bits = measure.prbs7(200)
+    bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(late, early))
     height, found, width = measure.eye(time, vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(0.100, abs=1e-9)
@@ -286,7 +288,7 @@ def test_eye_notch_splits_the_opening(first, last, centre):
     # A lone one dips to -60 mV (10 mV below the zeros) over points first to
     # last of its 200 per UI, so the eye closes there. The opening is the part
     # of 0.2 to 0.8 UI on the far side of the notch, about 0.46 UI wide.
-    bits = measure.prbs7(200)
+    bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(0.2, -0.2))
     lone = [k for k in range(40, 160) if bits[k - 1] == 0 and bits[k] == 1 and bits[k + 1] == 0][0]
     vdiff[200 * lone + first:200 * lone + last + 1] = -0.06
@@ -300,7 +302,7 @@ def test_eye_notch_splits_the_opening(first, last, centre):
 def test_eye_phase_counts_from_t_first(shift, centre, width):
     # Phases past the end of a UI belong to the next bit, so a shift of 0.35 UI
     # leaves the opening from 0 to 0.45 UI.
-    bits = measure.prbs7(200)
+    bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(0.2, -0.2))
     found = measure.eye(time, vdiff, UI, (1 + shift) * UI, bits[1:-2])
     assert found == pytest.approx((0.100, centre, width), abs=1e-9)
@@ -308,14 +310,14 @@ def test_eye_phase_counts_from_t_first(shift, centre, width):
 
 @pytest.mark.parametrize("isi", [0.01, -0.01])
 def test_eye_isi(isi):
-    bits = measure.prbs7(200)
+    bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, level=0.06, isi=isi)
     height, centre, width = measure.eye(time, vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(0.100, abs=1e-9)
 
 
 def test_eye_flipped_sign_is_closed():
-    bits = measure.prbs7(200)
+    bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(0.2, -0.2))
     height, centre, width = measure.eye(time, -vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(-0.100, abs=1e-9)
@@ -329,7 +331,7 @@ def test_eye_worst_bits_in_either_order(ones, zeros):
     # Two weak ones and two weak zeros, each pair in both orders. The worst of
     # each sets the height (20 mV less -30 mV). Every weak bit sits between two
     # bits of the other value, so that its edges are also the worst ones.
-    bits = measure.prbs7(200)
+    bits = stimulus.prbs7(200)
     lone = [k for k in range(40, 160) if bits[k - 1] != bits[k] != bits[k + 1]]
     one_places = [k for k in lone if bits[k] == 1][1::3][:2]
     zero_places = [k for k in lone if bits[k] == 0][1::3][:2]
@@ -340,7 +342,7 @@ def test_eye_worst_bits_in_either_order(ones, zeros):
 
 
 def test_eye_refuses():
-    bits = measure.prbs7(50)
+    bits = stimulus.prbs7(50)
     time, vdiff = nrz(bits)
     good = (time, vdiff, UI, UI, bits[1:-1])
     bad = [(time, vdiff[:-1], UI, UI, bits[1:-1]), (time, vdiff, 0.0, UI, bits[1:-1]),

@@ -11,9 +11,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-from model import channel, link  # noqa: E402
+from model import channel, link, stimulus  # noqa: E402
 from model import receiver as rx  # noqa: E402
-from wickfin import lane, measure, stimulus  # noqa: E402
+from wickfin import lane, measure  # noqa: E402
 
 UI = link.UI
 FREQ = np.arange(1, 401) * 100e6
@@ -230,7 +230,7 @@ def test_dfe_loop_cancels_h1_on_both_phases(factor):
     """Summer samples of a stream with h0 and h1 are h0 x[k] with the right tap and h0 x[k] + 2 h1 x[k-1] without."""
     model = receiver(tap_sign_factor=factor, tap_delay=20e-12, tap_tau=2e-12)
     main, post = 0.06, 0.02
-    bits = measure.prbs7(60, 0x7F).astype(float) * 2 - 1
+    bits = stimulus.prbs7(60, 0x7F).astype(float) * 2 - 1
     start, sample = UI, 30e-12
     time = np.arange(0, start + 64 * UI, 0.5e-12)
     index = np.clip(np.floor((time - start - sample + UI / 2) / UI).astype(int), -1, bits.size - 1)
@@ -297,7 +297,7 @@ def test_simulated_stream_is_the_sum_of_pulses(synthetic):
                       curve_ctle1=straight(1.6), curve_ctle2=straight(1.6), curve_summer=straight(1.5))
     codes = link.Codes(vga=20, ctle=10)
     time, response = link.pulse(linear, codes)
-    bits = measure.prbs7(60, 0x7F)
+    bits = stimulus.prbs7(60, 0x7F)
     start, sample = UI, time[np.argmax(response)]
     wave_time, summer0, _ = link.simulate(linear, codes, bits, start, [], start + 60 * UI, sample)
     symbols = bits.astype(float) * 2 - 1
@@ -309,7 +309,7 @@ def test_simulated_stream_is_the_sum_of_pulses(synthetic):
 
 def test_simulated_lane_eye_is_centred_on_the_sample(synthetic, found):
     plan = lane.Plan(ui_count=160)
-    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    sent = stimulus.prbs7(plan.ui_count, lane.SENT_STATE)
     aggressors = [(bits, UI * (1 + ppm), phase * UI)
                   for (*_, ppm), bits, phase in zip(lane.AGGRESSORS, lane.aggressor_bits(plan), found.aggressor_phases)]
     time, summer0, summer1 = link.simulate(synthetic, found, sent, plan.start, aggressors, plan.stop, found.sample)
@@ -387,7 +387,7 @@ def test_kickback_dips_each_phase_at_its_own_instants():
 
 def test_kickback_scales_both_summers_at_the_sampling_instant(synthetic, found):
     plan = lane.Plan(ui_count=60)
-    sent = measure.prbs7(plan.ui_count, lane.SENT_STATE)
+    sent = stimulus.prbs7(plan.ui_count, lane.SENT_STATE)
     kicked = replace(synthetic, kick_depth=0.1, kick_onset=-10e-12, kick_peak=-5e-12, kick_tau=10e-12)
     _, plain0, plain1 = link.simulate(synthetic, found, sent, plan.start, [], plan.stop, found.sample)
     time, dip0, dip1 = link.simulate(kicked, found, sent, plan.start, [], plan.stop, found.sample)

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from .stimulus import UI
+from model.stimulus import UI
 
 TOP_CODE    = 31
 BOTTOM_CODE = 1                  # code 0 mutes the front end

@@ -5,13 +5,10 @@ import dataclasses
 
 import numpy as np
 
+from model.stimulus import AGGRESSORS, PRBS7_PERIOD, SENT_STATE, UI, prbs, prbs7
+
 from . import measure, spice, stimulus
 
-UI = stimulus.UI
-SENT_STATE = 0x7F
-# Each aggressor runs its own generator, seed and frequency offset, so neither is a copy or a sum of the
-# victim's PRBS7 or of the other.
-AGGRESSORS = (("agg1", 9, 0x0A5, +100e-6), ("agg2", 11, 0x59B, -100e-6))    # label, PRBS order, state, ppm
 CHANNEL = "$ROOT/spice/channel.sp"
 # Keep the lane's step at 2 ps or less. With 4 ps at ff, or 5 ps at tt, the clock buffers and slicers
 # stop converging on a clock edge, because the default chgtol leaves their femtofarad nodes outside
@@ -88,7 +85,7 @@ class Plan:
 
 def aggressor_bits(plan):
     """Bits of each aggressor, a few more than the victim's, since one of them runs faster."""
-    return [measure.prbs(plan.ui_count + 4, order, state) for _, order, state, _ in AGGRESSORS]
+    return [prbs(plan.ui_count + 4, order, state) for _, order, state, _ in AGGRESSORS]
 
 
 def aggressor_edges(plan):
@@ -121,7 +118,7 @@ def fixture(codes, plan, channel, pulse_bits=None):
                   "vck0 ck0 0 0",
                   "vck180 ck180 0 0"]
     else:
-        sent = measure.prbs7(plan.ui_count, SENT_STATE)
+        sent = prbs7(plan.ui_count, SENT_STATE)
         parts += ["* victim driver, legs at the common mode for the first UI",
                   stimulus.driver("tx", "txp", "txn", sent, UI, plan.start, plan.stop), "", "* aggressors"]
         for (label, *_, ppm), bits, edge in zip(AGGRESSORS, aggressor_bits(plan), aggressor_edges(plan)):
@@ -289,7 +286,7 @@ def compare_words(time, outputs, clock, vdd, sent, first_sample):
     # The best match within a word either side shows a slip. The first and last words are left out, so
     # that every shift reads bits that were sent.
     inner = received[8:-8]
-    if inner.size < measure.PRBS7_PERIOD:
+    if inner.size < PRBS7_PERIOD:
         raise ValueError(f"{received.size} bits compared, too few to tell a slip")
     shifts = range(-7, 8)
     counts = [np.count_nonzero(inner != sent[first + 8 + shift:first + 8 + shift + inner.size]) for shift in shifts]
@@ -318,7 +315,7 @@ def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
     t_stop = t_start + chosen.size * UI
     energy = measure.energy_per_bit(time, raw["i(vdd)"].real, vdd, t_start, t_stop, chosen.size)
     # a whole PRBS7 period, so that the pattern's own imbalance is one bit in 127
-    periods = max(1, chosen.size // measure.PRBS7_PERIOD) * measure.PRBS7_PERIOD
+    periods = max(1, chosen.size // PRBS7_PERIOD) * PRBS7_PERIOD
     pad = measure.mean_in_window(time, raw["v(rxp)"].real - raw["v(rxn)"].real, t_start, t_start + periods * UI)
     return {"errors": errors, "bits": bits, "word_latency_ui": latency, "word_slip_ui": slip,
             "eye_height_mv": measure.height_at(*heights, SAMPLE_PHASE) * 1e3,

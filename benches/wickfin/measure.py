@@ -6,12 +6,12 @@ from collections.abc import Mapping
 import numpy as np
 
 from model import checks
+from model.stimulus import PRBS7_PERIOD
 
 # Demux outputs in UI order within one clk_word beat, earliest first
 UI_MAP = ("data0[0]", "data1[0]", "data0[1]", "data1[1]",
           "data0[2]", "data1[2]", "data0[3]", "data1[3]")
 
-PRBS7_PERIOD = 127
 EYE_STEPS    = 256
 
 
@@ -59,38 +59,6 @@ def _window(time, value, t_start, t_stop):
 
 def _trapezoid(times, values):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2)
-
-
-# ------------------------------------------------------------------------------
-# Pattern
-# ------------------------------------------------------------------------------
-
-# ITU-T O.150 generators x^order + x^tap + 1
-PRBS_TAPS = {7: 6, 9: 5, 11: 9, 15: 14, 23: 18}
-
-
-def prbs(count, order, state):
-    """PRBS of the given order: x[n] = x[n-order] xor x[n-tap], with x[n-1] in bit 0 of the state."""
-    count = _count("count", count, least=1)
-    if order not in PRBS_TAPS:
-        raise ValueError(f"no PRBS generator of order {order!r}; orders are {sorted(PRBS_TAPS)}")
-    state = _count("state", state, least=1)
-    mask = (1 << order) - 1
-    if state > mask:
-        raise ValueError(f"state must fit in {order} bits, not {state:#x}")
-    tap = PRBS_TAPS[order]
-
-    bits = np.empty(count, dtype=np.uint8)
-    for index in range(count):
-        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
-        state = ((state << 1) | bit) & mask
-        bits[index] = bit
-    return bits
-
-
-def prbs7(count, state=0x7F):
-    """PRBS7 (x^7 + x^6 + 1)."""
-    return prbs(count, 7, state)
 
 
 # ------------------------------------------------------------------------------

@@ -1,34 +1,10 @@
 # ------------------------------------------------------------------------------
 # stimulus.py              driver, aggressor and clock sources
 # ------------------------------------------------------------------------------
-import numpy as np
+from model.stimulus import RAMP, SWING, UI, nrz_points
 
-UI = 80e-12
-SWING = 0.8                 # Vppd into 100 ohm
-EDGE = 20e-12               # 20-80 %
 CLOCK_EDGE = 15e-12         # 20-80 %
-RAMP = EDGE / 0.6
 CLOCK_RAMP = CLOCK_EDGE / 0.6
-
-
-
-
-def nrz_points(bits, ui, start, ramp, stop):
-    """Corner points of an NRZ waveform of +-1 that sits at 0 until start."""
-    times, levels = [0.0], [0.0]
-    level = 0.0
-    for index, bit in enumerate(bits):
-        edge = start + index * ui
-        if edge + ramp / 2 > stop:
-            break
-        target = 1.0 if bit else -1.0
-        if target != level:
-            times += [edge - ramp / 2, edge + ramp / 2]
-            levels += [level, target]
-            level = target
-    times.append(stop)
-    levels.append(level)
-    return np.array(times), np.array(levels)
 
 
 def pwl(name, node, times, volts):
