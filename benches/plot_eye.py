@@ -10,13 +10,13 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent)]
-from model import plot_link  # noqa: E402
+from model import eye, plot_link  # noqa: E402
 from wickfin import lane, spice  # noqa: E402
 
 
 def summers(time, phase0, phase1, record, plan):
     """(time, one waveform of both phases, start of the eye's first UI, UI count) as the lane's eye takes it."""
-    waveform, start, uis = lane.eye_waveform(time, phase0, phase1, record["sent"], plan, float(record["sample"]))
+    waveform, start, uis = eye.eye_waveform(time, phase0, phase1, record["sent"], plan, float(record["sample"]))
     return time, waveform, start, uis.size
 
 

@@ -13,10 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model import channel, eye, link, stimulus
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [path for path in (str(ROOT), str(ROOT / "benches")) if path not in sys.path]
-from model import channel, link, stimulus  # noqa: E402
-from wickfin import lane  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -269,7 +268,7 @@ def run_lane(codes, victim_bits, start, aggressors, stop, step=link.STEP, librar
 
 def lane_eye(time, wave, sent, plan, sample, skip_ui=12):
     """(height, width) of the inner eye of the model's wave, taken as on the transistor lane."""
-    height, _, width, _ = lane.summer_eye(time, wave, wave, sent, plan, sample, skip_ui)
+    height, _, width, _ = eye.summer_eye(time, wave, wave, sent, plan, sample, skip_ui)
     return height, width
 
 

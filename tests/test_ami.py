@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT), str(ROOT / "ami")]
 import gen_tables  # noqa: E402
-from model import ami_view, channel, link, reach, stimulus  # noqa: E402
+from model import ami_view, channel, eye, link, reach, stimulus  # noqa: E402
 from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError  # noqa: E402
 from wickfin import lane  # noqa: E402
 
@@ -569,7 +569,7 @@ def test_lane_eye_and_pulse_agree_with_the_link_model(tmp_path):
     aggressors = [(bits, UI * (1 + ppm), edge)
                   for (*_, ppm), bits, edge in zip(lane.AGGRESSORS, lane.aggressor_bits(plan), lane.aggressor_edges(plan))]
     time, summer0, summer1 = link.simulate(receiver, codes, sent, plan.start, aggressors, plan.stop, found.sample)
-    expected = lane.summer_eye(time, summer0, summer1, sent, plan, found.sample)[0]
+    expected = eye.summer_eye(time, summer0, summer1, sent, plan, found.sample)[0]
     time, wave, _ = ami_view.run_lane(codes, sent, plan.start, aggressors, plan.stop, library=library,
                                       ibs=SyntheticPin())
     height, _ = ami_view.lane_eye(time, wave, sent, plan, found.sample)
@@ -637,7 +637,7 @@ def test_adapted_eye_on_the_8_db_channel_agrees_with_the_link_model(strong_kit):
                   for (*_, ppm), bits, edge in zip(lane.AGGRESSORS, lane.aggressor_bits(plan), lane.aggressor_edges(plan))]
     time, summer0, summer1 = link.simulate(receiver, codes, sent, plan.start, aggressors, plan.stop, found.sample,
                                            sections=sections)
-    expected = lane.summer_eye(time, summer0, summer1, sent, plan, found.sample)[0]
+    expected = eye.summer_eye(time, summer0, summer1, sent, plan, found.sample)[0]
     time, wave, _ = ami_view.run_lane(None, sent, plan.start, aggressors, plan.stop, library=kit.library,
                                       ibs=SyntheticPin(), sections=sections)
     height, _ = ami_view.lane_eye(time, wave, sent, plan, found.sample)

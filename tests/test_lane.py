@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
+from model import eye  # noqa: E402
 from model.stimulus import prbs7  # noqa: E402
 from wickfin import lane, measure, stimulus  # noqa: E402
 
@@ -155,18 +156,18 @@ def test_summer_eye_takes_each_ui_from_its_own_phase():
     sent = np.array([(k * 7 + k // 3) % 3 == 0 for k in range(60)], np.uint8)
     sample = 2.0e-9 + 0.3 * UI
     time, phase0, phase1 = lane_eye(plan, sample, sent)
-    height, centre, width, uis = lane.summer_eye(time, phase0, phase1, sent, plan, sample)
+    height, centre, width, uis = eye.summer_eye(time, phase0, phase1, sent, plan, sample)
     assert height == pytest.approx(0.1, rel=1e-3)
     assert centre == pytest.approx(0.5, abs=0.01)
     assert width == pytest.approx(1.0, abs=0.02)
     assert uis[0] == 12
 
     # an odd first bit still reads phase 0 in the even UIs
-    height, *_ = lane.summer_eye(time, phase0, phase1, sent, plan, sample, skip_ui=13)
+    height, *_ = eye.summer_eye(time, phase0, phase1, sent, plan, sample, skip_ui=13)
     assert height == pytest.approx(0.1, rel=1e-3)
 
     # swapped phases close the eye
-    height, *_ = lane.summer_eye(time, phase1, phase0, sent, plan, sample)
+    height, *_ = eye.summer_eye(time, phase1, phase0, sent, plan, sample)
     assert height < 1e-9
 
 
@@ -175,13 +176,13 @@ def test_summer_eye_of_bad_input_fails():
     sent = np.array([k % 3 == 0 for k in range(60)], np.uint8)
     time, phase0, phase1 = lane_eye(plan, 2.0e-9, sent)
     with pytest.raises(ValueError):
-        lane.summer_eye(time, phase0, phase1, np.zeros(60, np.uint8), plan, 2.0e-9)
+        eye.summer_eye(time, phase0, phase1, np.zeros(60, np.uint8), plan, 2.0e-9)
     with pytest.raises(ValueError, match="no bit"):
-        lane.summer_eye(time, phase0, phase1, sent, plan, 2.0e-9, skip_ui=70)
+        eye.summer_eye(time, phase0, phase1, sent, plan, 2.0e-9, skip_ui=70)
     broken = phase0.copy()
     broken[::1000] = np.nan
     with pytest.raises(ValueError, match="not finite"):
-        lane.summer_eye(time, broken, phase1, sent, plan, 2.0e-9)
+        eye.summer_eye(time, broken, phase1, sent, plan, 2.0e-9)
 
 
 # Phase composite
@@ -189,11 +190,11 @@ def test_summer_eye_of_bad_input_fails():
 def test_composite_takes_even_uis_from_the_first_phase():
     time = np.arange(0, 8 * UI, UI / 8)
     first, second = np.ones_like(time), -np.ones_like(time)
-    merged = lane.composite(time, first, second, UI, UI)
+    merged = eye.composite(time, first, second, UI, UI)
     index = np.floor((time - UI) / UI).astype(int)
     assert np.all(merged[index % 2 == 0] == 1)
     assert np.all(merged[index % 2 == 1] == -1)
-    swapped = lane.composite(time, second, first, UI, UI)
+    swapped = eye.composite(time, second, first, UI, UI)
     assert np.all(swapped == -merged)
 
 

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
-from model import stimulus  # noqa: E402
+from model import eye, stimulus  # noqa: E402
 from wickfin import measure  # noqa: E402
 
 VDD  = 0.7
@@ -267,7 +267,7 @@ def test_eye_trapezoid():
     # Edges alternately 0.2 UI late and early, so the eye opens from 0.2 to 0.8 UI
     bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(0.2, -0.2))
-    height, centre, width = measure.eye(time, vdiff, UI, UI, bits[1:-1])
+    height, centre, width = eye.eye(time, vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(0.100, abs=1e-9)
     assert centre == pytest.approx(0.5, abs=1e-9)
     assert width == pytest.approx(0.6, abs=1e-9)
@@ -277,7 +277,7 @@ def test_eye_trapezoid():
 def test_eye_lopsided(late, early, centre):
     bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(late, early))
-    height, found, width = measure.eye(time, vdiff, UI, UI, bits[1:-1])
+    height, found, width = eye.eye(time, vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(0.100, abs=1e-9)
     assert found == pytest.approx(centre, abs=1e-9)
     assert width == pytest.approx(0.7, abs=1e-9)
@@ -292,7 +292,7 @@ def test_eye_notch_splits_the_opening(first, last, centre):
     time, vdiff = nrz(bits, shifts=(0.2, -0.2))
     lone = [k for k in range(40, 160) if bits[k - 1] == 0 and bits[k] == 1 and bits[k + 1] == 0][0]
     vdiff[200 * lone + first:200 * lone + last + 1] = -0.06
-    height, found, width = measure.eye(time, vdiff, UI, UI, bits[1:-1])
+    height, found, width = eye.eye(time, vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(0.100, abs=1e-9)
     assert found == pytest.approx(centre, abs=2e-3)
     assert width == pytest.approx(0.46, abs=3e-3)
@@ -304,7 +304,7 @@ def test_eye_phase_counts_from_t_first(shift, centre, width):
     # leaves the opening from 0 to 0.45 UI.
     bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(0.2, -0.2))
-    found = measure.eye(time, vdiff, UI, (1 + shift) * UI, bits[1:-2])
+    found = eye.eye(time, vdiff, UI, (1 + shift) * UI, bits[1:-2])
     assert found == pytest.approx((0.100, centre, width), abs=1e-9)
 
 
@@ -312,14 +312,14 @@ def test_eye_phase_counts_from_t_first(shift, centre, width):
 def test_eye_isi(isi):
     bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, level=0.06, isi=isi)
-    height, centre, width = measure.eye(time, vdiff, UI, UI, bits[1:-1])
+    height, centre, width = eye.eye(time, vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(0.100, abs=1e-9)
 
 
 def test_eye_flipped_sign_is_closed():
     bits = stimulus.prbs7(200)
     time, vdiff = nrz(bits, shifts=(0.2, -0.2))
-    height, centre, width = measure.eye(time, -vdiff, UI, UI, bits[1:-1])
+    height, centre, width = eye.eye(time, -vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(-0.100, abs=1e-9)
     assert width == 0.0
     assert 0.0 <= centre < 1.0
@@ -337,7 +337,7 @@ def test_eye_worst_bits_in_either_order(ones, zeros):
     zero_places = [k for k in lone if bits[k] == 0][1::3][:2]
     weak = dict([*zip(one_places, ones), *zip(zero_places, zeros)])
     time, vdiff = nrz(bits, weak=weak)
-    height, centre, width = measure.eye(time, vdiff, UI, UI, bits[1:-1])
+    height, centre, width = eye.eye(time, vdiff, UI, UI, bits[1:-1])
     assert height == pytest.approx(0.050, abs=1e-9)
 
 
@@ -352,12 +352,12 @@ def test_eye_refuses():
            (time, np.where(time > 20 * UI, np.nan, vdiff), UI, UI, bits[1:-1]),
            (time[::-1], vdiff, UI, UI, bits[1:-1]), (time, vdiff, math.inf, UI, bits[1:-1]),
            (time, None, UI, UI, bits[1:-1])]
-    measure.eye(*good)
+    eye.eye(*good)
     for arguments in bad:
         with pytest.raises(ValueError):
-            measure.eye(*arguments)
+            eye.eye(*arguments)
     with pytest.raises(ValueError):
-        measure.eye(*good, steps=32)
+        eye.eye(*good, steps=32)
 
 
 # ------------------------------------------------------------------------------

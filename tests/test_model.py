@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-from model import channel, link, stimulus  # noqa: E402
+from model import channel, eye, link, stimulus  # noqa: E402
 from model import receiver as rx  # noqa: E402
 from wickfin import lane, measure  # noqa: E402
 
@@ -316,8 +316,8 @@ def test_simulated_lane_eye_is_centred_on_the_sample(synthetic, found):
     assert time[-1] == pytest.approx(plan.stop, abs=1e-12)
     first = plan.start + found.sample - UI / 2 + 12 * UI
     last = 12 + int((time[-1] - first) / UI) - 1
-    waveform = lane.composite(time, summer0, summer1, first, UI)
-    height, centre, width = measure.eye(time, waveform, UI, first, sent[12:last])
+    waveform = eye.composite(time, summer0, summer1, first, UI)
+    height, centre, width = eye.eye(time, waveform, UI, first, sent[12:last])
     assert height > 0.5 * found.figures["eye_crosstalk_mv"] * 1e-3
     assert abs(measure.sampling_offset_ui(0.5, centre)) < 0.05
 

@@ -5,6 +5,7 @@ import dataclasses
 
 import numpy as np
 
+from model import eye
 from model.stimulus import AGGRESSORS, PRBS7_PERIOD, SENT_STATE, UI, prbs, prbs7
 
 from . import measure, spice, stimulus
@@ -225,40 +226,6 @@ def run_pulse(folder, corner, codes, plan, lead, changes=None, channel=CHANNEL, 
     return grid - (plan.start + lead * UI), runs[0] - runs[1]
 
 
-def composite(time, first, second, t_first, ui):
-    """One waveform that is first in even UIs and second in odd ones, counted from t_first."""
-    index = np.floor((time - t_first) / ui).astype(int)
-    return np.where(index % 2 == 0, first, second)
-
-
-def eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
-    """Both phases' summers as one waveform, each UI from the phase that samples it; phase 0 samples the even bits.
-
-    Returns (waveform, start, uis): start is where the first UI of the eye begins, half a UI ahead of its
-    sampling instant, and uis are the indices of the bits from skip_ui on.
-    """
-    time = np.asarray(time, dtype=float)
-    t_first = plan.start + sample_time - UI / 2
-    last = int((time[-1] - t_first) / UI) - 1
-    uis = np.arange(skip_ui, min(last, len(sent)))
-    if uis.size == 0:
-        raise ValueError(f"no bit is left for the eye after the first {skip_ui}")
-    start = t_first + uis[0] * UI
-    first, second = (phase0, phase1) if uis[0] % 2 == 0 else (phase1, phase0)
-    return composite(time, first, second, start, UI), start, uis
-
-
-def summer_eye(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
-    """Inner eye of both phases' summers over the bits from skip_ui on.
-
-    Returns (height, centre, width, uis): height in the summers' unit, centre and width in UI, and the indices
-    of the bits in the eye.
-    """
-    waveform, start, uis = eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui)
-    height, centre, width = measure.eye(np.asarray(time, dtype=float), waveform, UI, start, np.asarray(sent)[uis])
-    return height, centre, width, uis
-
-
 def word_starts(edges, first_sample):
     """Index of the first bit of the word that each clk_word edge takes, from the expected latency."""
     return np.rint((np.asarray(edges) - first_sample) / UI - WORD_LATENCY_UI - 7).astype(int)
@@ -328,8 +295,8 @@ def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
 
 def eye_scan(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
     """((phases, heights), centre, width, uis) of both phases' summers, the sampling instant at phase 0.5."""
-    waveform, start, uis = eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui)
+    waveform, start, uis = eye.eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui)
     time = np.asarray(time, dtype=float)
     bits = np.asarray(sent)[uis]
-    _, centre, width = measure.eye(time, waveform, UI, start, bits)
-    return measure.eye_heights(time, waveform, UI, start, bits), centre, width, uis
+    _, centre, width = eye.eye(time, waveform, UI, start, bits)
+    return eye.eye_heights(time, waveform, UI, start, bits), centre, width, uis

@@ -12,8 +12,6 @@ from model.stimulus import PRBS7_PERIOD
 UI_MAP = ("data0[0]", "data1[0]", "data0[1]", "data1[1]",
           "data0[2]", "data1[2]", "data0[3]", "data1[3]")
 
-EYE_STEPS    = 256
-
 
 # ------------------------------------------------------------------------------
 # Input checks
@@ -113,52 +111,6 @@ def align_errors(received, sent, min_bits=PRBS7_PERIOD):
 # ------------------------------------------------------------------------------
 # Eye
 # ------------------------------------------------------------------------------
-
-def eye_heights(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
-    """(phases, heights): the inner eye's height at steps phases in the UI, phase 0 at t_first."""
-    time = _time(time)
-    vdiff = _vector("vdiff", vdiff, time.size)
-    ui = _positive("ui", ui)
-    t_first = _number("t_first", t_first)
-    bits = _bits("bits", bits)
-    steps = _count("steps", steps, least=64)
-    if bits.all() or not bits.any():
-        raise ValueError("bits must hold both ones and zeros")
-
-    phases = np.arange(steps) / steps
-    starts = t_first + np.arange(bits.size) * ui
-    if starts[0] < time[0] or starts[-1] + phases[-1] * ui > time[-1]:
-        raise ValueError("the bits run outside the waveform")
-    samples = np.interp(starts[:, None] + phases[None, :] * ui, time, vdiff)
-    return phases, samples[bits == 1].min(axis=0) - samples[bits == 0].max(axis=0)
-
-
-def eye(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
-    """Inner eye: (eye_height in the unit of vdiff, eye_centre in UI, eye_width in UI)."""
-    phases, height = eye_heights(time, vdiff, ui, t_first, bits, steps)
-    steps = phases.size
-    best = int(np.argmax(height))
-    if height[best] <= 0:
-        return float(height[best]), float(phases[best]), 0.0
-
-    # Open region around the best phase
-    # The region stops at the ends of the UI, because a phase past them
-    # belongs to the neighbouring bit.
-    left = best
-    while left > 0 and height[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < steps - 1 and height[right + 1] > 0:
-        right += 1
-
-    opening = phases[left]
-    if left > 0:
-        opening -= height[left] / (height[left] - height[left - 1]) / steps
-    closing = phases[right]
-    if right < steps - 1:
-        closing += height[right] / (height[right] - height[right + 1]) / steps
-    return float(height[best]), float((opening + closing) / 2), float(closing - opening)
-
 
 def height_at(phases, heights, phase):
     """Inner eye height at phase (UI, within the scanned UI), interpolated between scanned phases."""
