@@ -11,7 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "spice")]
-from model import channel, channel_check  # noqa: E402
+import channel_check  # noqa: E402
+from model import channel  # noqa: E402
 from wickfin import spice  # noqa: E402
 
 NYQUIST = np.array([channel.NYQUIST])
