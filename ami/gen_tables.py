@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [path for path in (str(ROOT), str(ROOT / "benches")) if path not in sys.path]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 from model import link, stimulus  # noqa: E402
 from model.receiver import CTLE_CODES, VGA_CODES, MeasurementError  # noqa: E402
 
@@ -362,6 +363,10 @@ def arguments():
 
 
 def main():
+    # Benches join the path here, for the measurement and training, and not on import, which the AMI
+    # view does from the model.
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
     args = arguments()
     folder = Path(args.dir)
     try:
