@@ -5,13 +5,11 @@ import dataclasses
 
 import numpy as np
 
+from model import eye
+from model.stimulus import AGGRESSORS, PRBS7_PERIOD, SENT_STATE, UI, prbs, prbs7
+
 from . import measure, spice, stimulus
 
-UI = stimulus.UI
-SENT_STATE = 0x7F
-# Each aggressor runs its own generator, seed and frequency offset, so neither is a copy or a sum of the
-# victim's PRBS7 or of the other.
-AGGRESSORS = (("agg1", 9, 0x0A5, +100e-6), ("agg2", 11, 0x59B, -100e-6))    # label, PRBS order, state, ppm
 CHANNEL = "$ROOT/spice/channel.sp"
 # Keep the lane's step at 2 ps or less. With 4 ps at ff, or 5 ps at tt, the clock buffers and slicers
 # stop converging on a clock edge, because the default chgtol leaves their femtofarad nodes outside
@@ -88,7 +86,7 @@ class Plan:
 
 def aggressor_bits(plan):
     """Bits of each aggressor, a few more than the victim's, since one of them runs faster."""
-    return [measure.prbs(plan.ui_count + 4, order, state) for _, order, state, _ in AGGRESSORS]
+    return [prbs(plan.ui_count + 4, order, state) for _, order, state, _ in AGGRESSORS]
 
 
 def aggressor_edges(plan):
@@ -121,7 +119,7 @@ def fixture(codes, plan, channel, pulse_bits=None):
                   "vck0 ck0 0 0",
                   "vck180 ck180 0 0"]
     else:
-        sent = measure.prbs7(plan.ui_count, SENT_STATE)
+        sent = prbs7(plan.ui_count, SENT_STATE)
         parts += ["* victim driver, legs at the common mode for the first UI",
                   stimulus.driver("tx", "txp", "txn", sent, UI, plan.start, plan.stop), "", "* aggressors"]
         for (label, *_, ppm), bits, edge in zip(AGGRESSORS, aggressor_bits(plan), aggressor_edges(plan)):
@@ -228,40 +226,6 @@ def run_pulse(folder, corner, codes, plan, lead, changes=None, channel=CHANNEL, 
     return grid - (plan.start + lead * UI), runs[0] - runs[1]
 
 
-def composite(time, first, second, t_first, ui):
-    """One waveform that is first in even UIs and second in odd ones, counted from t_first."""
-    index = np.floor((time - t_first) / ui).astype(int)
-    return np.where(index % 2 == 0, first, second)
-
-
-def eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
-    """Both phases' summers as one waveform, each UI from the phase that samples it; phase 0 samples the even bits.
-
-    Returns (waveform, start, uis): start is where the first UI of the eye begins, half a UI ahead of its
-    sampling instant, and uis are the indices of the bits from skip_ui on.
-    """
-    time = np.asarray(time, dtype=float)
-    t_first = plan.start + sample_time - UI / 2
-    last = int((time[-1] - t_first) / UI) - 1
-    uis = np.arange(skip_ui, min(last, len(sent)))
-    if uis.size == 0:
-        raise ValueError(f"no bit is left for the eye after the first {skip_ui}")
-    start = t_first + uis[0] * UI
-    first, second = (phase0, phase1) if uis[0] % 2 == 0 else (phase1, phase0)
-    return composite(time, first, second, start, UI), start, uis
-
-
-def summer_eye(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
-    """Inner eye of both phases' summers over the bits from skip_ui on.
-
-    Returns (height, centre, width, uis): height in the summers' unit, centre and width in UI, and the indices
-    of the bits in the eye.
-    """
-    waveform, start, uis = eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui)
-    height, centre, width = measure.eye(np.asarray(time, dtype=float), waveform, UI, start, np.asarray(sent)[uis])
-    return height, centre, width, uis
-
-
 def word_starts(edges, first_sample):
     """Index of the first bit of the word that each clk_word edge takes, from the expected latency."""
     return np.rint((np.asarray(edges) - first_sample) / UI - WORD_LATENCY_UI - 7).astype(int)
@@ -289,7 +253,7 @@ def compare_words(time, outputs, clock, vdd, sent, first_sample):
     # The best match within a word either side shows a slip. The first and last words are left out, so
     # that every shift reads bits that were sent.
     inner = received[8:-8]
-    if inner.size < measure.PRBS7_PERIOD:
+    if inner.size < PRBS7_PERIOD:
         raise ValueError(f"{received.size} bits compared, too few to tell a slip")
     shifts = range(-7, 8)
     counts = [np.count_nonzero(inner != sent[first + 8 + shift:first + 8 + shift + inner.size]) for shift in shifts]
@@ -318,7 +282,7 @@ def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
     t_stop = t_start + chosen.size * UI
     energy = measure.energy_per_bit(time, raw["i(vdd)"].real, vdd, t_start, t_stop, chosen.size)
     # a whole PRBS7 period, so that the pattern's own imbalance is one bit in 127
-    periods = max(1, chosen.size // measure.PRBS7_PERIOD) * measure.PRBS7_PERIOD
+    periods = max(1, chosen.size // PRBS7_PERIOD) * PRBS7_PERIOD
     pad = measure.mean_in_window(time, raw["v(rxp)"].real - raw["v(rxn)"].real, t_start, t_start + periods * UI)
     return {"errors": errors, "bits": bits, "word_latency_ui": latency, "word_slip_ui": slip,
             "eye_height_mv": measure.height_at(*heights, SAMPLE_PHASE) * 1e3,
@@ -331,8 +295,8 @@ def analyse(raw, sent, plan, vdd, sample_time, skip_ui=12):
 
 def eye_scan(time, phase0, phase1, sent, plan, sample_time, skip_ui=12):
     """((phases, heights), centre, width, uis) of both phases' summers, the sampling instant at phase 0.5."""
-    waveform, start, uis = eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui)
+    waveform, start, uis = eye.eye_waveform(time, phase0, phase1, sent, plan, sample_time, skip_ui)
     time = np.asarray(time, dtype=float)
     bits = np.asarray(sent)[uis]
-    _, centre, width = measure.eye(time, waveform, UI, start, bits)
-    return measure.eye_heights(time, waveform, UI, start, bits), centre, width, uis
+    _, centre, width = eye.eye(time, waveform, UI, start, bits)
+    return eye.eye_heights(time, waveform, UI, start, bits), centre, width, uis

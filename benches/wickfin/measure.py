@@ -1,19 +1,16 @@
 # ------------------------------------------------------------------------------
 # measure.py               lane bit streams, eye, energy and means
 # ------------------------------------------------------------------------------
-import numbers
 from collections.abc import Mapping
 
 import numpy as np
 
-from . import checks
+from model import checks
+from model.stimulus import PRBS7_PERIOD
 
 # Demux outputs in UI order within one clk_word beat, earliest first
 UI_MAP = ("data0[0]", "data1[0]", "data0[1]", "data1[1]",
           "data0[2]", "data1[2]", "data0[3]", "data1[3]")
-
-PRBS7_PERIOD = 127
-EYE_STEPS    = 256
 
 
 # ------------------------------------------------------------------------------
@@ -21,11 +18,7 @@ EYE_STEPS    = 256
 # ------------------------------------------------------------------------------
 
 def _count(name, value, least=0):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise ValueError(f"{name} must be an integer, not {value!r}")
-    if value < least:
-        raise ValueError(f"{name} must be at least {least}, not {value}")
-    return int(value)
+    return checks.count(name, value, least)
 
 
 def _number(name, value):
@@ -45,10 +38,7 @@ def _time(value):
 
 
 def _bits(name, value):
-    array = _vector(name, value)
-    if np.any((array != 0) & (array != 1)):
-        raise ValueError(f"{name} must hold only 0 and 1")
-    return array.astype(np.uint8)
+    return checks.bits(name, value)
 
 
 def _window(time, value, t_start, t_stop):
@@ -67,38 +57,6 @@ def _window(time, value, t_start, t_stop):
 
 def _trapezoid(times, values):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2)
-
-
-# ------------------------------------------------------------------------------
-# Pattern
-# ------------------------------------------------------------------------------
-
-# ITU-T O.150 generators x^order + x^tap + 1
-PRBS_TAPS = {7: 6, 9: 5, 11: 9, 15: 14, 23: 18}
-
-
-def prbs(count, order, state):
-    """PRBS of the given order: x[n] = x[n-order] xor x[n-tap], with x[n-1] in bit 0 of the state."""
-    count = _count("count", count, least=1)
-    if order not in PRBS_TAPS:
-        raise ValueError(f"no PRBS generator of order {order!r}; orders are {sorted(PRBS_TAPS)}")
-    state = _count("state", state, least=1)
-    mask = (1 << order) - 1
-    if state > mask:
-        raise ValueError(f"state must fit in {order} bits, not {state:#x}")
-    tap = PRBS_TAPS[order]
-
-    bits = np.empty(count, dtype=np.uint8)
-    for index in range(count):
-        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
-        state = ((state << 1) | bit) & mask
-        bits[index] = bit
-    return bits
-
-
-def prbs7(count, state=0x7F):
-    """PRBS7 (x^7 + x^6 + 1)."""
-    return prbs(count, 7, state)
 
 
 # ------------------------------------------------------------------------------
@@ -153,52 +111,6 @@ def align_errors(received, sent, min_bits=PRBS7_PERIOD):
 # ------------------------------------------------------------------------------
 # Eye
 # ------------------------------------------------------------------------------
-
-def eye_heights(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
-    """(phases, heights): the inner eye's height at steps phases in the UI, phase 0 at t_first."""
-    time = _time(time)
-    vdiff = _vector("vdiff", vdiff, time.size)
-    ui = _positive("ui", ui)
-    t_first = _number("t_first", t_first)
-    bits = _bits("bits", bits)
-    steps = _count("steps", steps, least=64)
-    if bits.all() or not bits.any():
-        raise ValueError("bits must hold both ones and zeros")
-
-    phases = np.arange(steps) / steps
-    starts = t_first + np.arange(bits.size) * ui
-    if starts[0] < time[0] or starts[-1] + phases[-1] * ui > time[-1]:
-        raise ValueError("the bits run outside the waveform")
-    samples = np.interp(starts[:, None] + phases[None, :] * ui, time, vdiff)
-    return phases, samples[bits == 1].min(axis=0) - samples[bits == 0].max(axis=0)
-
-
-def eye(time, vdiff, ui, t_first, bits, steps=EYE_STEPS):
-    """Inner eye: (eye_height in the unit of vdiff, eye_centre in UI, eye_width in UI)."""
-    phases, height = eye_heights(time, vdiff, ui, t_first, bits, steps)
-    steps = phases.size
-    best = int(np.argmax(height))
-    if height[best] <= 0:
-        return float(height[best]), float(phases[best]), 0.0
-
-    # Open region around the best phase
-    # The region stops at the ends of the UI, because a phase past them
-    # belongs to the neighbouring bit.
-    left = best
-    while left > 0 and height[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < steps - 1 and height[right + 1] > 0:
-        right += 1
-
-    opening = phases[left]
-    if left > 0:
-        opening -= height[left] / (height[left] - height[left - 1]) / steps
-    closing = phases[right]
-    if right < steps - 1:
-        closing += height[right] / (height[right] - height[right + 1]) / steps
-    return float(height[best]), float((opening + closing) / 2), float(closing - opening)
-
 
 def height_at(phases, heights, phase):
     """Inner eye height at phase (UI, within the scanned UI), interpolated between scanned phases."""
