@@ -17,7 +17,7 @@ UNITS = ROOT / "tb" / "units"
 sys.path.insert(0, str(UNITS))
 
 # cocotb cases in each module's file, so that a case that never ran shows
-CASES = {"offset_cal": 7, "lms": 10, "ctle_sweep": 9, "sequencer": 8}
+CASES = {"offset_cal": 7, "lms": 11, "ctle_sweep": 9, "sequencer": 8}
 
 
 def run_loop(tmp_path, module):

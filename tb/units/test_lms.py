@@ -111,6 +111,24 @@ async def gain_and_tap_converge_from_above_and_below(dut):
 
 
 @cocotb.test()
+async def tap_moves_towards_h1_of_either_sign(dut):
+    await start(dut)
+    # The gain is held near its goal so that only the tap's vote moves a code
+    dut.hold_vga.value = 1
+    for seed, h1 in enumerate((H1, -H1)):
+        channel = TapChannel(H0, h1, H2, seed=60 + seed)
+        await load(dut, 20, 0)
+        decisions, _, _ = await run_channel(dut, channel, 400)
+        w_mean = mean_codes(decisions, last=40)[1]
+        w_goal = channel.tap_for_cursor(20)
+        direction = "towards" if abs(w_mean - w_goal) < abs(w_goal) else "away from"
+        dut._log.info("h1 %+.0f mV: tap %.2f (goal %.2f), %d decisions", h1, w_mean, w_goal, len(decisions))
+        assert abs(w_mean - w_goal) <= 1.5, \
+            f"tap went {direction} h1: 0 to {w_mean:.1f} for h1 {h1:+.0f} mV, goal {w_goal:.1f}"
+    dut.hold_vga.value = 0
+
+
+@cocotb.test()
 async def swapped_tap_sign_runs_to_an_end(dut):
     await start(dut)
     # A tap step small enough that the whole tap range never flips a decision, so the loop runs away cleanly
