@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -81,8 +82,20 @@ def arguments():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/run/pi"))
     parser.add_argument("--at", default="", help="changes such as wscale=2")
     parser.add_argument("--jobs", type=int, default=WORKERS, help="decks at once, at most 8")
-    parser.add_argument("--only", default="sweep,pulse", help="sweep, pulse or both")
+    parser.add_argument("--only", default=None, help="sweep, pulse or both (default both)")
+    parser.add_argument("--codes", default=None, help="FIRST:LAST, the sweep decks over these codes alone")
     return parser.parse_args()
+
+
+def code_range(text):
+    """(first, last) of 'FIRST:LAST', two codes of the turn in rising order."""
+    found = re.fullmatch(r"(\d+):(\d+)", text or "", re.ASCII)
+    if not found:
+        raise BenchError(f"--codes takes FIRST:LAST, not {text!r}")
+    first, last = int(found[1]), int(found[2])
+    if not 0 <= first < last < CODES:
+        raise BenchError(f"--codes {text} must run upwards within 0 to {CODES - 1}")
+    return first, last
 
 
 # ------------------------------------------------------------------------------
@@ -142,6 +155,12 @@ def sweep_plan(codes):
     checks = [(when + CHECK, code) for code, when in zip(codes, samples)]
     return {"changes": changes, "falls": [FIRST_LOAD] + samples[1:], "windows": windows, "checks": checks,
             "tfrom": whole_periods(samples[0], stop), "tstop": stop, "stop": stop}
+
+
+def sweep_decks(span=None):
+    """(number, codes) of the sweep decks, only those holding a code of span = (first, last) when given."""
+    decks = enumerate(split(list(range(CODES)), SWEEP_DECKS))
+    return [(number, codes) for number, codes in decks if not span or (codes[0] <= span[1] and codes[-1] >= span[0])]
 
 
 def whole_periods(start, stop):
@@ -287,14 +306,10 @@ def half_period(waves, windows, vdd):
 
 def sweep_figures(parts, vdd):
     """Transfer, half period and power from the sweep decks' (plan, figures, waves)."""
-    phases, half = {}, []
+    phases = range_phases([(plan, waves) for plan, _, waves in parts], vdd)
+    half = []
     energy, span = 0.0, 0.0
     for plan, found, waves in parts:
-        check_codes(waves, plan["checks"], vdd)
-        codes, values = phase.code_phases(waves["time"], waves["v(src0)"], waves["v(cks0)"], vdd / 2,
-                                          plan["windows"], PERIOD)
-        for code, value in zip(codes, values):
-            phases[int(code)] = float(value)
         half.append(half_period(waves, plan["windows"], vdd))
         length = plan["tstop"] - plan["tfrom"]
         energy += found["interp_power_uw"] * length
@@ -309,6 +324,32 @@ def sweep_figures(parts, vdd):
             "inl_ps": result["inl_ps"], "inl_code": result["inl_code"],
             "half_period_error_ps": abs(worst), "half_period_signed_ps": worst, "half_period_code": code,
             "power_uw": energy / span}, ordered
+
+
+def range_figures(phases, first, last):
+    """Steps from code first to code last, phases in ps by code. The INL needs the whole turn's end points,
+    so a range gives its steps and their mean alone."""
+    missing = [code for code in range(first, last + 1) if code not in phases]
+    if missing:
+        raise BenchError(f"no phase for codes {missing}")
+    period = PERIOD * 1e12
+    values = np.array([phases[code] for code in range(first, last + 1)])
+    steps = (np.diff(values) + period / 2) % period - period / 2
+    low, high = int(np.argmin(steps)), int(np.argmax(steps))
+    return {"step_min_ps": float(steps[low]), "step_min_code": first + low,
+            "step_max_ps": float(steps[high]), "step_max_code": first + high,
+            "step_mean_ps": float(steps.mean())}
+
+
+def range_phases(parts, vdd):
+    """Phases in ps by code from the sweep decks' (plan, waves), each deck's retimed codes checked."""
+    phases = {}
+    for plan, waves in parts:
+        check_codes(waves, plan["checks"], vdd)
+        codes, values = phase.code_phases(waves["time"], waves["v(src0)"], waves["v(cks0)"], vdd / 2,
+                                          plan["windows"], PERIOD)
+        phases.update((int(code), float(value)) for code, value in zip(codes, values))
+    return phases
 
 
 def longest_pulse(time, wave, level, start, stop):
@@ -347,10 +388,22 @@ def pulse_figures(parts, vdd):
 def main():
     args = arguments()
     changes = spice.parse_changes(args.at)
-    parts = [name for name in args.only.split(",") if name]
+    only = args.only or "sweep,pulse"
+    parts = [name for name in only.split(",") if name]
     if not parts or set(parts) - {"sweep", "pulse"}:
-        print(f"failed: --only takes sweep, pulse or both, not {args.only}", file=sys.stderr)
+        print(f"failed: --only takes sweep, pulse or both, not {only}", file=sys.stderr)
         return 1
+    span = None
+    if args.codes is not None:
+        try:
+            span = code_range(args.codes)
+        except BenchError as error:
+            print(f"failed: {error}", file=sys.stderr)
+            return 1
+        if args.only is not None and parts != ["sweep"]:
+            print(f"failed: --codes runs sweep decks alone, not {only}", file=sys.stderr)
+            return 1
+        parts = ["sweep"]
     jobs = max(1, min(args.jobs, SWEEP_DECKS))
     vdd = spice.corner_params(args.corner, changes)["vdd"]
     folder = Path(args.dir)
@@ -360,7 +413,7 @@ def main():
     if "pulse" in parts:
         work += [("pulse", boundary, None) for boundary in BOUNDARIES]
     if "sweep" in parts:
-        for number, codes in enumerate(split(list(range(CODES)), SWEEP_DECKS)):
+        for number, codes in sweep_decks(span):
             plan = sweep_plan(codes)
             sources = code_sources(plan["changes"], vdd) + bench_clock(plan["falls"], plan["stop"])
             work.append(("sweep", number, {"plan": plan, "codes": sources}))
@@ -396,7 +449,12 @@ def main():
             continue
         runs = [(key, sources["plan"], done) for (kind, key, sources), done, _ in results if kind == part]
         try:
-            if part == "sweep":
+            if part == "sweep" and span:
+                phases = range_phases([(plan, done[1]) for _, plan, done in runs], vdd)
+                figures = range_figures(phases, *span)
+                (folder / "phases_ps.txt").write_text("".join(f"{code} {phases[code]:.4f}\n"
+                                                              for code in range(span[0], span[1] + 1)))
+            elif part == "sweep":
                 figures, ordered = sweep_figures([(plan, done[0], done[1]) for _, plan, done in runs], vdd)
                 (folder / "phases_ps.txt").write_text("".join(f"{code} {value:.4f}\n"
                                                               for code, value in enumerate(ordered)))

@@ -104,6 +104,91 @@ def test_sweep_windows_follow_the_samples():
     assert plan["tfrom"] >= plan["falls"][1] - pi.HOLD
 
 
+# ------------------------------------------------------------------------------
+# Code range
+# ------------------------------------------------------------------------------
+
+def test_code_range_reads_first_and_last():
+    assert pi.code_range("0:15") == (0, 15)
+    assert pi.code_range("12:13") == (12, 13)
+    assert pi.code_range("100:127") == (100, 127)
+
+
+@pytest.mark.parametrize("text", ["", None, "15", "0-15", "0:", ":15", "a:b", "0:15:2", " 0:15", "0.5:15",
+                                  "-1:15", "15:0", "7:7", "0:128", "\u00b2:15"])
+def test_code_range_refuses_garbled_or_outside(text):
+    with pytest.raises(pi.BenchError):
+        pi.code_range(text)
+
+
+def test_sweep_decks_cover_the_range_alone():
+    assert pi.sweep_decks((0, 15)) == [(0, list(range(16)))]
+    assert [number for number, _ in pi.sweep_decks((12, 20))] == [0, 1]
+    assert [number for number, _ in pi.sweep_decks((16, 31))] == [1]
+    assert [number for number, _ in pi.sweep_decks((112, 127))] == [7]
+    assert [number for number, _ in pi.sweep_decks()] == list(range(pi.SWEEP_DECKS))
+
+
+def ramp(first, last, step=1.25, start=10.0):
+    return {code: (start + (code - first) * step) % 160 for code in range(first, last + 1)}
+
+
+def test_range_steps_of_a_ramp_and_its_double():
+    found = pi.range_figures(ramp(0, 15), 0, 15)
+    assert found["step_min_ps"] == pytest.approx(1.25) and found["step_max_ps"] == pytest.approx(1.25)
+    assert found["step_mean_ps"] == pytest.approx(1.25)
+    assert pi.range_figures(ramp(0, 15, 2.5), 0, 15)["step_mean_ps"] == pytest.approx(2.5)
+
+
+def test_range_steps_find_a_missing_step_in_either_order():
+    # step k runs from code k to code k + 1
+    for short, long in ((13, 12), (5, 9)):
+        phases = ramp(0, 15)
+        for code in range(short + 1, 16):
+            phases[code] -= 1.249
+        for code in range(long + 1, 16):
+            phases[code] += 1.18
+        found = pi.range_figures(phases, 0, 15)
+        assert (found["step_min_code"], round(found["step_min_ps"], 3)) == (short, 0.001)
+        assert (found["step_max_code"], round(found["step_max_ps"], 2)) == (long, 2.43)
+
+
+def test_range_steps_across_the_period_and_reversed():
+    found = pi.range_figures(ramp(120, 127, start=155.0), 120, 127)
+    assert found["step_min_ps"] == pytest.approx(1.25) and found["step_max_ps"] == pytest.approx(1.25)
+    reversed_ = pi.range_figures(ramp(0, 15, -1.25), 0, 15)
+    assert reversed_["step_min_ps"] == pytest.approx(-1.25) and reversed_["step_mean_ps"] == pytest.approx(-1.25)
+
+
+def test_range_steps_over_part_of_the_measured_codes():
+    phases = ramp(0, 15)
+    phases[3] += 2.0
+    found = pi.range_figures(phases, 5, 15)
+    assert found["step_min_ps"] == pytest.approx(1.25) and found["step_max_ps"] == pytest.approx(1.25)
+    assert pi.range_figures(phases, 0, 5)["step_max_code"] == 2
+
+
+def test_range_steps_need_every_code():
+    phases = ramp(0, 15)
+    del phases[7]
+    with pytest.raises(pi.BenchError):
+        pi.range_figures(phases, 0, 15)
+    with pytest.raises(pi.BenchError):
+        pi.range_figures(ramp(0, 15), 0, 16)
+
+
+@pytest.mark.parametrize("words", [["--codes", "0-15"], ["--codes", "0:200"], ["--codes", "9:3"],
+                                   ["--codes", "0:15", "--only", "pulse"],
+                                   ["--codes", "0:15", "--only", "sweep,pulse"]])
+def test_bench_fails_on_a_bad_range_before_any_deck(words, monkeypatch, tmp_path):
+    def refuse(*_, **__):
+        raise AssertionError("a deck was run")
+    monkeypatch.setattr(spice, "run", refuse)
+    monkeypatch.setattr(sys, "argv", ["pi.py", "--dir", str(tmp_path)] + words)
+    assert pi.main() == 1
+    assert not any(tmp_path.iterdir())
+
+
 def test_pulse_window_ends_inside_the_deck():
     plan = pi.pulse_plan(96, RISE)
     assert plan["start"] < plan["stop"] < plan["tstop"]
