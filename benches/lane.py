@@ -22,6 +22,7 @@ UI = lane.UI
 PULSE_AFTER = 20             # UI kept after the isolated one reaches the pads
 AMI_CORNER  = "tt"           # the IBIS-AMI view is built from the blocks at this corner
 AMI_TABLES_PCT = 1.0         # committed AMI tables against this run's blocks
+AMI_PIN_PCT    = 1.0         # committed pin model against this run's zin
 
 
 def arguments():
@@ -153,6 +154,7 @@ def main():
             stage("IBIS-AMI view")
             kit = ami_view.build_kit(receiver, codes, folder / "ami", f"blocks measured in {folder}")
             figures["ami_tables_difference_pct"] = ami_view.tables_difference_pct(receiver)
+            figures["ami_pin_difference_pct"] = ami_view.pin_difference_pct(receiver)
             ami_time, ami_wave, ami_clocks = ami_view.run_lane(codes, sent, plan.start, aggressor_drives(plan),
                                                                plan.stop, library=kit.library, ibs=kit.ibs)
             ami_sample = ami_sampling_delay(ami_clocks, plan.start, sample)
@@ -162,6 +164,9 @@ def main():
             if figures["ami_tables_difference_pct"] > AMI_TABLES_PCT:
                 failures.append(f"the committed AMI tables differ from this run's blocks by "
                                 f"{figures['ami_tables_difference_pct']:.2f} %, more than {AMI_TABLES_PCT} %")
+            if figures["ami_pin_difference_pct"] > AMI_PIN_PCT:
+                failures.append(f"the committed pin model differs from this run's front end by "
+                                f"{figures['ami_pin_difference_pct']:.2f} %, more than {AMI_PIN_PCT} %")
             np.savez(folder / "ami_eye.npz", time=ami_time, wave=ami_wave, sent=sent, start=plan.start,
                      sample=sample)
     except (spice.SimulationError, logic.LogicError, ami_view.AmiError, ValueError) as error:

@@ -114,6 +114,16 @@ def tables_difference_pct(receiver, committed=None):
     return 100 * gen_tables.largest_difference(text, fresh)
 
 
+def pin_difference_pct(receiver, ibs=None):
+    """Largest difference, %, of the committed pin model at typ from the receiver's own zin, every gain code."""
+    from model import ibis_view
+    path = Path(ibs or SOURCES / IBS.name)
+    if not path.is_file():
+        raise AmiError(f"{path} is missing")
+    pin = ibis_view.read(path, "typ")
+    return ibis_view.pin_difference_pct(pin, receiver.freq, [receiver.zin[code] for code in sorted(receiver.zin)])
+
+
 # ------------------------------------------------------------------------------
 # Pads
 # ------------------------------------------------------------------------------

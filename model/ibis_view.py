@@ -405,3 +405,54 @@ def read(path, corner="typ"):
     if not path.is_file():
         raise IbisError(f"{path} is missing")
     return pin_of(parse(path.read_text(), str(path)), corner)
+
+
+# ------------------------------------------------------------------------------
+# Pin against a measured input
+# ------------------------------------------------------------------------------
+C_BAND = (1e9, 6.25e9)               # Hz, the band of the C_comp fit in benches/ibis.py
+
+
+@dataclasses.dataclass(frozen=True)
+class Load:
+    """Resistance and capacitance of one differential input impedance."""
+    resistance:  float   # ohm, Re(zin) at the lowest frequency, both legs
+    capacitance: float   # F per leg, least-squares fit of Im(2 / zin) = 2 pi f C over the band
+
+
+def load_of(freq, zin, band=C_BAND):
+    """Load of a differential impedance zin (ohm) on freq (Hz, rising)."""
+    freq = np.asarray(freq, dtype=float)
+    zin = np.asarray(zin, dtype=complex)
+    if freq.ndim != 1 or zin.shape != freq.shape or freq.size < 2:
+        raise IbisError(f"zin holds {zin.size} points on a grid of {freq.size}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(zin))) or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise IbisError("zin and its grid must be finite, the grid positive and rising")
+    if np.any(zin == 0):
+        raise IbisError("zin is zero at some frequency")
+    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2:
+        raise IbisError(f"fewer than two frequencies from {band[0]:g} to {band[1]:g} Hz")
+    omega = 2 * np.pi * freq[inside]
+    capacitance = float(np.sum(omega * (2 / zin[inside]).imag) / np.sum(omega ** 2))
+    resistance = float(zin[0].real)
+    if not (resistance > 0 and capacitance > 0):
+        raise IbisError(f"zin gives {resistance:g} ohm and {capacitance:g} F, not both positive")
+    return Load(resistance, capacitance)
+
+
+def pin_difference_pct(pin, freq, zins, band=C_BAND):
+    """Largest difference, %, of the pin's resistance and capacitance from those of each measured zin.
+
+    zins holds differential impedances on freq, one for each condition (such as a gain code); each is
+    compared with the pin's own zin on the same grid, relative to the measured value.
+    """
+    if not zins:
+        raise IbisError("no measured zin to compare the pin with")
+    own = load_of(freq, pin.zin(freq), band)
+    worst = 0.0
+    for zin in zins:
+        measured = load_of(freq, zin, band)
+        worst = max(worst, abs(own.resistance / measured.resistance - 1),
+                    abs(own.capacitance / measured.capacitance - 1))
+    return 100 * worst

@@ -717,6 +717,36 @@ def test_tables_difference_of_a_receiver_against_a_header(tmp_path):
         ami_view.tables_difference_pct(flat_receiver(), tmp_path / "absent.h")
 
 
+def front_end(zin, freq=np.arange(1, 501) * 100e6):
+    """Receiver-like object with the given differential zin at every gain code."""
+    return SimpleNamespace(freq=freq, zin={code: zin(freq) for code in VGA_CODES})
+
+
+def test_pin_difference_of_the_committed_pin_model():
+    pin = ami_view.pin_of(ROOT / "ami" / "wickfin_rx.ibs")
+    assert ami_view.pin_difference_pct(front_end(pin.zin)) < 1e-9
+    receiver = front_end(pin.zin)
+    # zin 3 % high at one gain code: its resistance 3 % above the pin's, its capacitance 3 % below
+    receiver.zin[7] = receiver.zin[7] * 1.03
+    assert ami_view.pin_difference_pct(receiver) == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_pin_difference_of_a_front_end_twice_off(factor):
+    pin = ami_view.pin_of(ROOT / "ami" / "wickfin_rx.ibs")
+    assert ami_view.pin_difference_pct(front_end(lambda freq: factor * pin.zin(freq))) > 40
+
+
+def test_pin_difference_of_a_missing_or_garbled_file_fails(tmp_path):
+    receiver = front_end(StubPin().zin)
+    with pytest.raises(ami_view.AmiError, match="missing"):
+        ami_view.pin_difference_pct(receiver, tmp_path / "absent.ibs")
+    garbled = tmp_path / "garbled.ibs"
+    garbled.write_text((ROOT / "ami" / "wickfin_rx.ibs").read_text().replace("[Model]", "[Modle]", 1))
+    with pytest.raises(ValueError):
+        ami_view.pin_difference_pct(receiver, garbled)
+
+
 # ------------------------------------------------------------------------------
 # Eye of a known waveform
 # ------------------------------------------------------------------------------

@@ -135,6 +135,99 @@ def test_missing_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Pin against a measured input
+# ------------------------------------------------------------------------------
+
+GRID = np.arange(1, 501) * 100e6     # the receiver's grid
+
+
+def r_parallel_c(resistance, capacitance, freq=GRID):
+    """Differential zin of two legs of resistance in parallel with capacitance."""
+    return 2 * resistance / (1 + 2j * np.pi * freq * resistance * capacitance)
+
+
+def bare_pin(resistance=48.85, capacitance=210.84e-15):
+    return ibis_view.Pin("typ", c_comp=capacitance, r_term=resistance, v_rest=0.027, r_pkg=0.0, l_pkg=0.0, c_pkg=0.0)
+
+
+def test_load_of_r_parallel_c():
+    load = ibis_view.load_of(GRID, r_parallel_c(48.85, 210.84e-15))
+    omega = 2 * np.pi * GRID[0]
+    assert load.capacitance == pytest.approx(210.84e-15, rel=1e-12, abs=0)
+    assert load.resistance == pytest.approx(2 * 48.85 / (1 + (omega * 48.85 * 210.84e-15) ** 2), rel=1e-12)
+    assert load.resistance == pytest.approx(97.70, rel=1e-3)
+
+
+def test_load_capacitance_comes_from_the_band_alone():
+    # 200 fF below 1 GHz, 220 fF inside the band, 300 fF above it
+    capacitance = np.where(GRID < 1e9, 200e-15, np.where(GRID <= 6.25e9, 220e-15, 300e-15))
+    zin = 2 / (1 / 50 + 2j * np.pi * GRID * capacitance)
+    assert ibis_view.load_of(GRID, zin).capacitance == pytest.approx(220e-15, rel=1e-9, abs=0)
+
+
+def test_pin_matches_its_own_zin():
+    assert ibis_view.pin_difference_pct(bare_pin(), GRID, [r_parallel_c(48.85, 210.84e-15)]) < 1e-9
+    case = ibis_view.read(CASE, "typ")
+    assert ibis_view.pin_difference_pct(case, GRID, [case.zin(GRID)]) < 1e-9
+
+
+@pytest.mark.parametrize("resistance, capacitance, expected", [
+    (1.005, 1.0, 0.5), (1.0, 0.993, 100 * (1 / 0.993 - 1)), (1.003, 1.007, 100 * (1 / 1.007 - 1)),
+    (0.98, 1.0, 100 * (1 / 0.98 - 1)), (1.0, 1.02, 100 * (1 / 1.02 - 1))])
+def test_pin_difference_is_the_larger_of_resistance_and_capacitance(resistance, capacitance, expected):
+    # a pin of 48.85 ohm and 210.84 fF per leg against a measured input changed by the given factors
+    measured = r_parallel_c(48.85 * resistance, 210.84e-15 * capacitance)
+    found = ibis_view.pin_difference_pct(bare_pin(), GRID, [measured])
+    assert found == pytest.approx(abs(expected), rel=0.01)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_pin_difference_takes_the_worst_zin_in_any_order(order):
+    zins = [r_parallel_c(48.85, 210.84e-15), r_parallel_c(48.85, 210.84e-15 / 1.02), r_parallel_c(48.85 / 1.004, 210.84e-15)]
+    found = ibis_view.pin_difference_pct(bare_pin(), GRID, [zins[index] for index in order])
+    assert found == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(2.0, 1.0), (1.0, 2.0), (0.5, 1.0), (1.0, 0.5)])
+def test_a_pin_twice_or_half_the_input_shows(resistance, capacitance):
+    pin = bare_pin(48.85 * resistance, 210.84e-15 * capacitance)
+    assert ibis_view.pin_difference_pct(pin, GRID, [r_parallel_c(48.85, 210.84e-15)]) > 45
+
+
+@pytest.mark.parametrize("old, new", [("C_comp          200fF", "C_comp          400fF"),
+                                      ("   0.6       10.0mA", "   0.6       20.0mA")])
+def test_file_with_c_comp_or_clamp_twice_off_shows(tmp_path, old, new):
+    # the case without its package, so that the pin is 50 ohm per leg in parallel with 200 fF
+    text = CASE.read_text()
+    for line in ("R_pkg           0.1        0.05       0.2", "L_pkg           1nH        0.5nH      2nH",
+                 "C_pkg           0.5pF      0.4pF      0.6pF"):
+        assert line in text
+        text = text.replace(line, line.split()[0] + "  0  0  0")
+    bare = tmp_path / "bare.ibs"
+    bare.write_text(text)
+    assert ibis_view.pin_difference_pct(ibis_view.read(bare, "typ"), GRID, [r_parallel_c(50, 200e-15)]) < 0.01
+    assert old in text
+    doubled = tmp_path / "doubled.ibs"
+    doubled.write_text(text.replace(old, new, 1))
+    assert ibis_view.pin_difference_pct(ibis_view.read(doubled, "typ"), GRID, [r_parallel_c(50, 200e-15)]) > 40
+
+
+@pytest.mark.parametrize("freq, zins", [
+    (GRID, []),
+    (GRID, [r_parallel_c(50, 200e-15)[:-1]]),
+    (GRID, [np.where(GRID == GRID[7], np.nan, r_parallel_c(50, 200e-15))]),
+    (GRID, [np.zeros(GRID.size, complex)]),
+    (GRID, [-r_parallel_c(50, 200e-15)]),
+    (GRID, [np.conj(r_parallel_c(50, 200e-15))]),
+    (GRID[::-1], [r_parallel_c(50, 200e-15, GRID[::-1])]),
+    (GRID[:5], [r_parallel_c(50, 200e-15, GRID[:5])]),
+])
+def test_pin_difference_of_a_garbled_zin_fails(freq, zins):
+    with pytest.raises(ibis_view.IbisError):
+        ibis_view.pin_difference_pct(bare_pin(), freq, zins)
+
+
+# ------------------------------------------------------------------------------
 # Generator functions
 # ------------------------------------------------------------------------------
 
