@@ -645,12 +645,63 @@ def test_adapted_eye_on_the_8_db_channel_agrees_with_the_link_model(strong_kit):
     assert height == pytest.approx(expected, rel=0.02)
 
 
-def test_committed_kit_adapts_on_the_nominal_channel(kit):
-    # The model's choice on the pickled tt receiver by the same criteria (model_choice) is vga 16, ctle 13,
-    # tap 5, where codes 10 to 13 score within 0.6 % of each other. The logic itself settles at 18, 11
-    # and 3, its scan scores carrying crosstalk and slicer noise.
+# Init against the model on the committed tables and pin model at the nominal channel. Both take each CTLE
+# code at its own gain code and the highest code within 1 % of the best score, but Init scores the linear
+# cascade at its chord gains and sets its levels from tx_swing with the channel's DC loss left out, so its
+# main cursors run about 5 % above the model's. The top is flat: on the model ctle 10 to 13 score within
+# 0.7 % of the best, and on Init ctle 13 falls 1.1 % below 12, so Init settles on ctle 12 where the model
+# takes 13. On the model, Init's codes score 0.7 % above the model's own (inner eye over main cursor) and
+# open an eye 5.3 % lower, their main cursor short of the gain loop's target.
+ADAPTED_CODES = 1           # CTLE, gain and tap codes, each
+ADAPTED_SCORE = link.TIE    # fraction of the model's score at its own codes
+ADAPTED_EYE   = 0.06        # fraction of the model's eye at its own codes
+
+
+def committed_receiver():
+    """Receiver of the committed tables, its zin that of the committed pin model at typ, noise quiet."""
+    found = gen_tables.read_header(TABLES.read_text())
+    freq = found["freq"]
+    zin = ami_view.pin_of(ROOT / "ami" / "wickfin_rx.ibs").zin(freq)
+    quiet = np.zeros(freq.size)
+
+    def curve(name):
+        return Curve(found[name]["vin"], found[name]["vout"])
+
+    from model.receiver import Receiver
+    return Receiver(
+        corner=found["corner"], freq=freq, zin={code: zin for code in VGA_CODES},
+        frontend={code: found["frontend"][code] for code in VGA_CODES},
+        ctle1={code: found["ctle1"][code] for code in CTLE_CODES},
+        ctle2={code: found["ctle2"][code] for code in CTLE_CODES}, summer=found["summer"],
+        noise_frontend={code: quiet for code in VGA_CODES}, noise_ctle1={code: quiet for code in CTLE_CODES},
+        noise_ctle2={code: quiet for code in CTLE_CODES}, noise_summer=quiet,
+        curve_frontend={code: curve(f"curve_frontend[{code}]") for code in VGA_CODES},
+        curve_ctle1=curve("curve_ctle1"), curve_ctle2=curve("curve_ctle2"), curve_summer=curve("curve_summer"),
+        tap_lsb=found["tap_lsb"], tap_sign_factor=found["tap_sign_factor"], tap_delay=found["tap_delay"],
+        tap_tau=found["tap_tau"], slicer_zero=0.0, slicer_lsb=found["main_target"] / gen_tables.target_code(),
+        slicer_range=(-0.12, 0.12), clk_to_sample=30e-12, slicer_noise=found["slicer_noise"],
+        tx_rj=0.3e-12, clk_rj=0.3e-12)
+
+
+def test_committed_receiver_holds_the_tables():
+    receiver = committed_receiver()
+    text = gen_tables.read_header(TABLES.read_text())
+    codes = {name: text[f"default_{name}"] for name in ("vga", "ctle", "tap", "tap_sign")}
+    assert gen_tables.largest_difference(TABLES.read_text(), gen_tables.header_text(receiver, codes, "test")) < 1e-8
+
+
+def test_committed_kit_adapts_as_the_model_does(kit):
+    receiver = committed_receiver()
+    target = gen_tables.target_code() * receiver.slicer_lsb
+    expected = link.find_codes(receiver, target=target)
     _, _, used = ami_view.initialise(None, ami_view.pin_of(ROOT / "ami" / "wickfin_rx.ibs"), link.STEP, kit)
-    assert used == link.Codes(16, 12, 5, 0)
+    assert used.tap_sign == expected.tap_sign
+    for name in ("ctle", "vga", "tap"):
+        assert abs(getattr(used, name) - getattr(expected, name)) <= ADAPTED_CODES, name
+    own = expected.figures
+    found = link.place(receiver, used).figures
+    assert found["ctle_score"] >= (1 - ADAPTED_SCORE) * own["ctle_score"]
+    assert found["eye_mv"] >= (1 - ADAPTED_EYE) * own["eye_mv"]
 
 
 # ------------------------------------------------------------------------------
