@@ -22,7 +22,9 @@ UI = lane.UI
 PULSE_AFTER = 20             # UI kept after the isolated one reaches the pads
 AMI_CORNER  = "tt"           # the IBIS-AMI view is built from the blocks at this corner
 AMI_TABLES_PCT = 1.0         # committed AMI tables against this run's blocks
-AMI_PIN_PCT    = 1.0         # committed pin model against this run's zin
+# The pin model made before the front end's repair differed from it by 0.79 %,
+# so the bound sits well under that.
+AMI_PIN_PCT    = 0.5         # committed pin model against this run's zin
 
 
 def arguments():
