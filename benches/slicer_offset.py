@@ -256,8 +256,8 @@ def end_codes(slicer):
 
 
 def nominal(folder, cells, corner_scale, vdd, common):
-    """Step maps at the corner's wires and at doubled wires. At the lower common mode the
-    corner's wires get their end codes only, because the step grows with the common mode."""
+    """Step map at doubled wires and the end codes at the corner's wires. The doubled wires
+    give the larger step, and the offset seeds hold the trim at the corner's wires."""
     name = f"nominal_{round(common * 1e3)}mv"
     session = Session(folder, name, DECK.format(cells=cells, common=common))
     slicer = Slicer(session, vdd, common)
@@ -265,8 +265,7 @@ def nominal(folder, cells, corner_scale, vdd, common):
         table = {}
         for scale in dict.fromkeys([2.0, corner_scale]):
             slicer.wires(scale)
-            full = scale == 2.0 or common == max(COMMON_MODES)
-            table[scale] = step_map(slicer) if full else end_codes(slicer)
+            table[scale] = step_map(slicer) if scale == 2.0 else end_codes(slicer)
     finally:
         session.close()
     return table, slicer.runs
@@ -378,15 +377,12 @@ def main():
                 ends[common] = {"trim_range_pos_mv": table[scale][-1] * 1e3,
                                 "trim_range_neg_mv": table[scale][0] * 1e3,
                                 "trim_step_max_w2_mv": trim.largest_step(table[2.0]) * 1e3}
-                if len(table[scale]) > 2:
-                    ends[common]["trim_step_max_mv"] = trim.largest_step(table[scale]) * 1e3
                 for key, value in ends[common].items():
                     figures[key.replace("_mv", f"_{end_name(common)}_mv")] = value
 
             # The narrower range and the larger step of the two ends
             figures["trim_range_pos_mv"] = min(end["trim_range_pos_mv"] for end in ends.values())
             figures["trim_range_neg_mv"] = max(end["trim_range_neg_mv"] for end in ends.values())
-            figures["trim_step_max_mv"] = max(end.get("trim_step_max_mv", 0.0) for end in ends.values())
             figures["trim_step_max_w2_mv"] = max(end["trim_step_max_w2_mv"] for end in ends.values())
     except (spice.SimulationError, trim.TrimError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -74,3 +74,35 @@ def test_the_common_modes_span_the_summer_window():
     assert min(slicer_offset.COMMON_MODES) == pytest.approx(0.47)
     assert max(slicer_offset.COMMON_MODES) == pytest.approx(0.53)
     assert slicer_offset.end_name(0.47) == "cm_low" and slicer_offset.end_name(0.53) == "cm_high"
+
+
+class MapSession(Session):
+    """Records the wire scales set; nominal builds it in place of an ngspice session."""
+
+    def __init__(self, folder, name, deck_text):
+        super().__init__([])
+        self.scales = []
+
+    def command(self, text):
+        if text.startswith("alterparam wscale"):
+            self.scales.append(float(text.split("=")[1].split()[0]))
+        return ""
+
+    def close(self):
+        pass
+
+
+@pytest.mark.parametrize("common", [0.47, 0.53])
+def test_the_full_map_runs_at_doubled_wires_and_the_corner_wires_get_end_codes(monkeypatch, common):
+    monkeypatch.setattr(slicer_offset, "Session", MapSession)
+    monkeypatch.setattr(slicer_offset, "step_map", lambda slicer: ("map", slicer.session.scales[-1]))
+    monkeypatch.setattr(slicer_offset, "end_codes", lambda slicer: ("ends", slicer.session.scales[-1]))
+    table, _ = slicer_offset.nominal("unused", "cells.spice", 1.0, 0.7, common)
+    assert table == {2.0: ("map", 2.0), 1.0: ("ends", 1.0)}
+
+
+def test_doubled_corner_wires_run_one_full_map(monkeypatch):
+    monkeypatch.setattr(slicer_offset, "Session", MapSession)
+    monkeypatch.setattr(slicer_offset, "step_map", lambda slicer: "map")
+    monkeypatch.setattr(slicer_offset, "end_codes", lambda slicer: "ends")
+    assert slicer_offset.nominal("unused", "cells.spice", 2.0, 0.7, 0.53)[0] == {2.0: "map"}
