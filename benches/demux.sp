@@ -143,9 +143,9 @@ vinn0        inn0      0         pulse({0.5 + swing0} {0.5 - swing0} 38.5p 20p 2
 vinp1        inp1      0         pulse({0.5 - swing1} {0.5 + swing1} 758.5p 20p 20p 140p 1440p)
 vinn1        inn1      0         pulse({0.5 + swing1} {0.5 - swing1} 758.5p 20p 20p 140p 1440p)
 
-* Reset released 80 ps after a ck0 rising edge, one ck0 cycle later at start
-* phase 1.
-vrst         rst       0         pwl(0 0 {502.5p + 160p*start_phase} 0 {522.5p + 160p*start_phase} {vdd})
+* Reset released 80 ps after the first ck0 rising edge, one ck0 cycle later at
+* start phase 1.
+vrst         rst       0         pwl(0 0 {182.5p + 160p*start_phase} 0 {202.5p + 160p*start_phase} {vdd})
 
 * ==============================================================================
 * Slice
@@ -155,8 +155,9 @@ xa src0 src180 inp0 inn0 inp1 inn1 rst vbuf_a vdiv_a vdemux_a vdd 0
 + clocking
 
 * A 2 ps maximum step moves the margins by under 1 ps against a 1 ps step and
-* halves the run time.
-.tran 2p 7.9n 0 2p
+* halves the run time. The run ends 140 ps after the ninth beat of start phase
+* 1, the last one the map reads.
+.tran 2p 7.3n 0 2p
 
 .control
 set num_threads=1
@@ -173,14 +174,15 @@ let vsup        = mean(v(vdd))
 let thr         = vsup/2
 let low         = 0.2*vsup
 let high        = 0.8*vsup
-let margin_from = 1.6e-9
-let margin_to   = 7.8e-9
-let check_from  = 2.0e-9
+let margin_from = 1.28e-9
+let margin_to   = 7.2e-9
+let check_from  = 1.68e-9
 let beats       = 9
 let points      = length(time)
 let t0          = time[0,points-2]
 let t1          = time[1,points-1]
 let dt          = t1 - t0
+let run_end     = time[points-1]
 
 * ------------------------------------------------------------------------------
 * Clock buffer, ten ck0 cycles
@@ -334,7 +336,8 @@ let hold_margin_ps = 1e12*hold_worst
 * ------------------------------------------------------------------------------
 * Word bit j of a beat is data0[j/2] for even j and data1[(j-1)/2] for odd j.
 * Each output is read at the clk_word rising edge, and the beat boundary is the
-* pattern offset with the fewest errors.
+* pattern offset with the fewest errors. Only beats whose clk_word edge falls
+* inside the run are counted as checked.
 set outputs = ( data0_0 data1_0 data0_1 data1_1 data0_2 data1_2 data0_3 data1_3 )
 let map_errors = 0
 let beats_checked = 0
@@ -352,9 +355,13 @@ foreach copy a
   let word_hit = (w0 lt thr)*(w1 ge thr)
   let edge = check_from
   let beat = 0
+  let sampled = 0
   while beat < beats
     let edge = vecmin(word_at*word_hit + 10*(1 - word_hit) + 10*(word_at le edge))
     let sample[beat] = edge
+    if edge lt run_end
+      let sampled = sampled + 1
+    end
     let beat = beat + 1
   end
 
@@ -404,7 +411,7 @@ foreach copy a
     let offset = offset + 1
   end
   let map_errors = map_errors + best
-  let beats_checked = beats_checked + beats
+  let beats_checked = beats_checked + sampled
 end
 let word_hold_ps = 1e12*word_hold
 let word_setup_ps = 1e12*word_setup
