@@ -8,7 +8,7 @@ RUNDIR  ?= build/run
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists channel lane blocks slicer pi logic reach-edge flow reach ibis ami ami-tables plots trace ami-plot pi-plot layout-png wires2 wires2-logic test clean
+.PHONY: all setup netlists channel lane blocks slicer pi logic reach-edge flow flow-tree reach ibis ami ami-tables plots trace ami-plot pi-plot layout-png wires2 wires2-logic test clean
 
 all: netlists channel ami
 
@@ -60,6 +60,10 @@ reach-edge: setup
 # Logic through the stock OpenROAD flow, timed at its slow and fast corners
 flow: setup
 	$(PYTHON) benches/flow.py --dir $(RUNDIR)/flow
+
+# Logic to its clock tree alone, hold timed at the fast corner on estimated wires
+flow-tree: setup
+	$(PYTHON) benches/flow_tree.py --dir $(RUNDIR)/flow-tree
 
 # Channel loss that the gain and CTLE ranges cover, on the link model
 reach: setup netlists channel

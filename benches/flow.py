@@ -137,7 +137,7 @@ def design_size(final_metrics):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-def run_step(folder, step, deadline):
+def run_step(folder, step, deadline, limit_s):
     """One step of flow/run.sh, in a process group of its own so that a time-out stops every tool."""
     process = subprocess.Popen(["bash", str(SCRIPT), str(folder), step], cwd=ROOT, start_new_session=True)
     try:
@@ -145,7 +145,7 @@ def run_step(folder, step, deadline):
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGKILL)
         process.wait()
-        raise FlowError(f"flow not done after {TIME_LIMIT_S / 60:.0f} minutes") from None
+        raise FlowError(f"flow not done after {limit_s / 60:.0f} minutes") from None
     if code != 0:
         raise FlowError(f"flow/run.sh {step} exited {code}; logs in {folder}")
 
@@ -154,9 +154,9 @@ def run_flow(folder):
     """Route, then time the route; the minutes taken."""
     start = time.monotonic()
     deadline = start + TIME_LIMIT_S
-    run_step(folder, "route", deadline)
+    run_step(folder, "route", deadline, TIME_LIMIT_S)
     print(f"flow: routed in {(time.monotonic() - start) / 60:.1f} minutes", file=sys.stderr, flush=True)
-    run_step(folder, "timing", deadline)
+    run_step(folder, "timing", deadline, TIME_LIMIT_S)
     return (time.monotonic() - start) / 60
 
 

@@ -5,12 +5,12 @@
 set -euo pipefail
 
 FLOW="$(cd "$(dirname "$0")" && pwd)"
-OUT="$(mkdir -p "${1:?usage: run.sh OUTPUT_DIR [route|timing]}" && cd "$1" && pwd)"
+OUT="$(mkdir -p "${1:?usage: run.sh OUTPUT_DIR [route|timing|tree]}" && cd "$1" && pwd)"
 STEP="${2:-all}"
 : "${FLOW_HOME:?FLOW_HOME names the stock flow}"
 case "$STEP" in
-    all|route|timing) ;;
-    *) echo "usage: run.sh OUTPUT_DIR [route|timing]" >&2; exit 2 ;;
+    all|route|timing|tree) ;;
+    *) echo "usage: run.sh OUTPUT_DIR [route|timing|tree]" >&2; exit 2 ;;
 esac
 # The sign-off runner sets OMP_NUM_THREADS=1, which nproc obeys, and the router
 # then takes three times as long, so every processor is counted instead.
@@ -18,6 +18,16 @@ CORES="${NUM_CORES:-$(nproc --all)}"
 export OMP_NUM_THREADS="$CORES"
 ORFS=(make -C "$FLOW_HOME" DESIGN_CONFIG="$FLOW/config.mk" WORK_HOME="$OUT/orfs" NUM_CORES="$CORES")
 REPORTS="$OUT/orfs/reports/asap7/wickfin_logic/base"
+
+# Clock tree alone, timed at the fast corner on estimated wires
+if [[ $STEP == tree ]]; then
+    rm -rf "$OUT/orfs" "$OUT"/timing_*
+    "${ORFS[@]}" cts > "$OUT/flow.log" 2>&1
+    TIMING_STAGE=cts TIMING_CORNER=fast TIMING_REPORT="$OUT/timing_tree_fast.rpt" \
+        "${ORFS[@]}" run RUN_SCRIPT="$FLOW/timing.tcl" RUN_LOG_NAME_STEM=timing_tree_fast \
+        > "$OUT/timing_tree_fast.log" 2>&1
+    exit 0
+fi
 
 # Place and route
 if [[ $STEP != timing ]]; then
@@ -31,7 +41,7 @@ fi
 # One session for each corner
 rm -f "$OUT"/timing_* "$OUT/layout_logic.png"
 for corner in slow fast; do
-    TIMING_CORNER=$corner TIMING_REPORT="$OUT/timing_$corner.rpt" \
+    TIMING_STAGE=route TIMING_CORNER=$corner TIMING_REPORT="$OUT/timing_$corner.rpt" \
         "${ORFS[@]}" run RUN_SCRIPT="$FLOW/timing.tcl" RUN_LOG_NAME_STEM="timing_$corner" \
         > "$OUT/timing_$corner.log" 2>&1
 done

@@ -1,23 +1,37 @@
 # ------------------------------------------------------------------------------
-# timing.tcl               routed logic timed at one corner
+# timing.tcl               logic timing at one corner, after tree or route
 # ------------------------------------------------------------------------------
 set corner  $::env(TIMING_CORNER)
 set report  $::env(TIMING_REPORT)
+set stage   $::env(TIMING_STAGE)
 set results $::env(RESULTS_DIR)
 
-# Corner libraries and the routed design
+# Corner libraries and the design
 foreach library $::env([string toupper $corner]_LIB_FILES) {
     read_liberty $library
 }
-read_db $results/6_final.odb
+switch $stage {
+    route {
+        read_db $results/6_final.odb
+        proc load_parasitics {} { read_spef $::results/6_final.spef }
+    }
+    cts {
+        read_db $results/4_cts.odb
+        source $::env(PLATFORM_DIR)/setRC.tcl
+        proc load_parasitics {} { estimate_parasitics -placement }
+    }
+    default {
+        error "TIMING_STAGE is $stage, not route or cts"
+    }
+}
 
-# The SDC picks its reference registers from the routed parasitics, and the
-# SPEF is read again after it because a load set later is timed without it.
-read_spef $results/6_final.spef
+# The SDC picks its reference registers from the parasitics, and they are
+# loaded again after it because a load set later is timed without them.
+load_parasitics
 set ::clock_tree_built 1
 source $::env(WICKFIN_SDC)
 set_propagated_clock [all_clocks]
-read_spef $results/6_final.spef
+load_parasitics
 
 # Five per cent derate
 set_timing_derate -early 0.95 -cell_delay

@@ -5,6 +5,7 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,11 +15,14 @@ CASES = ROOT / "tests" / "cases"
 FLOW = ROOT / "flow"
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 import flow  # noqa: E402
+import flow_tree  # noqa: E402
 
 DRC_SIX = (CASES / "flow_drc_6.txt").read_text()
 MET = (CASES / "flow_timing_met.txt").read_text()
 VIOLATED = (CASES / "flow_timing_violated.txt").read_text()
 RELEASE_SETUP = (CASES / "flow_setup_warnings.txt").read_text()
+TREE = (CASES / "flow_tree_fast.txt").read_text()
+TREE_FAULT = (CASES / "flow_tree_fast_fault.txt").read_text()
 
 
 def route_metrics(count):
@@ -286,6 +290,105 @@ def test_timing_derates_five_per_cent_on_cells_and_nets():
         for kind in ("cell_delay", "net_delay"):
             assert re.search(rf"(?m)^set_timing_derate -{side}\s+{factor} -{kind}$", text)
     assert text.index("set ::clock_tree_built 1") < text.index("source $::env(WICKFIN_SDC)")
+
+
+# ------------------------------------------------------------------------------
+# Hold after the clock tree
+# ------------------------------------------------------------------------------
+def tree_fault():
+    with open(ROOT / "signoff" / "wickfin.toml", "rb") as stream:
+        faults = tomllib.load(stream)["fault"]
+    return next(fault for fault in faults if fault["name"] == "timing_without_tree")
+
+
+def run_tree(tmp_path, monkeypatch, report, body="true\n"):
+    fake_run(tmp_path, monkeypatch, body)
+    monkeypatch.setattr(sys, "argv", ["flow_tree.py", "--dir", str(tmp_path / "run")])
+    (tmp_path / "run").mkdir()
+    if report is not None:
+        (tmp_path / "run" / flow_tree.REPORT).write_text(report)
+    return flow_tree.main()
+
+
+def test_tree_report_gives_fast_setup_and_hold_in_ns():
+    assert flow_tree.tree_slacks(TREE) == pytest.approx({"setup_slack_fast_ns": 0.40110,
+                                                         "hold_slack_fast_ns": 0.02159})
+    assert flow_tree.tree_slacks(TREE_FAULT) == pytest.approx({"setup_slack_fast_ns": 0.45077,
+                                                               "hold_slack_fast_ns": -0.02189})
+
+
+@pytest.mark.parametrize("report, hold", [(TREE, 0.02159), (TREE_FAULT, -0.02189)])
+def test_tree_worst_hold_is_picked_in_either_order(report, hold):
+    assert flow_tree.tree_slacks(paths_reversed(report))["hold_slack_fast_ns"] == pytest.approx(hold)
+
+
+def test_slow_report_is_no_tree_report():
+    with pytest.raises(flow.FlowError, match="not the fast corner's"):
+        flow_tree.tree_slacks(MET)
+
+
+def test_clean_tree_passes_and_prints_its_figures(tmp_path, monkeypatch, capsys):
+    assert run_tree(tmp_path, monkeypatch, TREE) == 0
+    captured = capsys.readouterr()
+    lines = captured.out.splitlines()
+    assert lines[:2] == ["setup_slack_fast_ns = 0.4011", "hold_slack_fast_ns = 0.02159"]
+    assert any(line.startswith("cpu_minutes = ") for line in lines)
+    assert tree_fault()["says"] not in captured.out + captured.err
+
+
+def test_tree_hold_miss_fails_with_the_words_of_the_fault(tmp_path, monkeypatch, capsys):
+    assert run_tree(tmp_path, monkeypatch, TREE_FAULT) == 1
+    captured = capsys.readouterr()
+    assert "hold_slack_fast_ns = -0.02189" in captured.out
+    assert f"{tree_fault()['says']}, fast hold slack -0.02189 ns" in captured.err
+    assert "flow_tree.py" in tree_fault()["command"]
+    assert "fails" not in tree_fault()
+
+
+@pytest.mark.parametrize("slack, code", [("0.00   slack (MET)", 0), ("-0.01   slack (VIOLATED)", 1)])
+def test_tree_hold_of_zero_passes_and_below_fails(tmp_path, monkeypatch, capsys, slack, code):
+    report = TREE.replace("21.59   slack (MET)", slack)
+    assert report != TREE
+    assert run_tree(tmp_path, monkeypatch, report) == code
+    assert (tree_fault()["says"] in capsys.readouterr().err) == bool(code)
+
+
+@pytest.mark.parametrize("report, body, message", [
+    (None, "true\n", "missing report"),
+    (TREE.replace("21.59   slack (MET)", "21.59"), "true\n", "garbled"),
+    (TREE.replace("401.10   slack (MET)", "401.1O   slack (MET)"), "true\n", "garbled"),
+    (TREE.split("Startpoint: ")[0], "true\n", "no max path"),
+    (TREE, "exit 3\n", "exited 3"),
+])
+def test_tree_check_that_cannot_run_fails_without_the_words(tmp_path, monkeypatch, capsys, report, body, message):
+    assert run_tree(tmp_path, monkeypatch, report, body) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+    assert tree_fault()["says"] not in captured.err
+
+
+def test_tree_check_stops_a_flow_that_overruns(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow_tree, "TIME_LIMIT_S", 1)
+    assert run_tree(tmp_path, monkeypatch, TREE, "sleep 30\n") == 1
+    assert "not done after" in capsys.readouterr().err
+
+
+def test_tree_step_times_the_clock_tree_at_the_fast_corner():
+    run = (FLOW / "run.sh").read_text()
+    step = run[run.index("if [[ $STEP == tree ]]"):run.index("# Place and route")]
+    assert '"${ORFS[@]}" cts' in step
+    assert "TIMING_STAGE=cts TIMING_CORNER=fast" in step
+    assert flow_tree.REPORT in step
+    assert "TIMING_STAGE=route" in run[run.index("for corner in slow fast"):]
+
+
+def test_timing_script_declares_the_tree_once_for_both_stages():
+    text = (FLOW / "timing.tcl").read_text()
+    assert re.search(r"(?m)^set stage\s+\$::env\(TIMING_STAGE\)$", text)
+    assert text.count("set ::clock_tree_built 1") == 1
+    assert "read_db $results/6_final.odb" in text and "read_db $results/4_cts.odb" in text
+    assert text.index("read_db $results/4_cts.odb") < text.index("set ::clock_tree_built 1")
 
 
 def test_layout_picture_is_scaled_down_to_a_palette(tmp_path):
