@@ -54,8 +54,9 @@ the plan and the specification.
      - blocks the lane at a corner
      - The phase-0 demux clock is retimed on ck180, so each first level
        captures about 1 UI after its latch output changes.
-     - benches/demux.sp capture margins in the blocks bench at every corner;
-       make demux-margins for ss and ff at 1x and 2x wire loads
+     - benches/demux.sp in the blocks bench at every corner, held by the
+       design rows demux_setup and demux_hold (25 ps), demux_map and
+       demux_beats; make wires2 at doubled wire loads
    * - R4
      - Sampling phase. The bench clock sat at the model eye centre with no
        clock path, so clk_buf and the slicer aperture sampled 0.2 to 0.45 UI
@@ -215,8 +216,11 @@ covering row named here is a row of signoff/wickfin.toml, run by
        logic on that model. A reversed trim then reaches the logic, whose
        calibration walks to an end of the range and times out.
      - fault trim_caps_swapped (every StrongARM trim capacitor on the other
-       internal node), caught by row logic_bench; tests/test_receiver_meas.py
-       keeps a reversed trim's sign
+       internal node), caught at tt by row trim_direction_typical on the
+       slicer deck that gives the model its trim transfer (-1.58 mV a code).
+       The logic bench's calibration timed out on it when the fault was
+       aimed there, and that run is no longer part of sign-off;
+       tests/test_receiver_meas.py keeps a reversed trim's sign
    * - R17
      - CTLE sweep decided by gain dither. The gain sits on either of two codes
        1 to 1.5 dB apart when the sweep scores a code, while the top CTLE
