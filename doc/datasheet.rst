@@ -1143,29 +1143,35 @@ wrote the committed file.
      - ss (min)
      - ff (max)
    * - C_comp
-     - 211.8 fF
-     - 232.0 fF
-     - 191.8 fF
+     - 210.8 fF
+     - 231.0 fF
+     - 190.8 fF
    * - C_comp spread over 1 to 6.25 GHz
-     - 0.06 %
-     - 0.05 %
-     - 0.12 %
+     - 0.08 %
+     - 0.08 %
+     - 0.04 %
    * - termination per leg, slope of the tables at rest
-     - 49.2 ohm
-     - 60.7 ohm
+     - 48.9 ohm
+     - 58.8 ohm
      - 39.0 ohm
    * - rest voltage
-     - 0.109 V
-     - 0.106 V
-     - 0.112 V
+     - 0.027 V
+     - 0.030 V
+     - 0.027 V
 
 The C_comp line lists its min and max by value, as IBIS requires, so ff's
 capacitance stands in the min column. A C Comp Corner line gives each corner's
-own value. C_comp moves by 0.11 % and the termination by 0.35 % from gain code
-1 to 31 at tt, and the generator refuses to write the file past 5 %. The
-termination's slope rises from about 49 ohm at rest to about 70 ohm above
-0.5 V, which the tables hold at DC only. The legs are modelled apart, so the
+own value. C_comp moves by 0.013 % and the termination by 0.059 % from gain
+code 1 to 31 at tt, and the generator refuses to write the file past 5 %. The
+termination's slope at typ stays between 48.9 ohm at rest and 50.7 ohm up to
+0.735 V, which the tables hold at DC only. The legs are modelled apart, so the
 small coupling between them is not in the view.
+
+The lane at tt compares the committed pin model with its own front end over
+every gain code (the resistance at 100 MHz and the capacitance fitted from 1
+to 6.25 GHz) and fails when they differ by more than 0.5 %. The file written
+before the front end's repair differed by 0.79 % and the committed one by
+0.09 % (lane at tt, transistors).
 
 9.2 Receiver Model
 ------------------
@@ -1305,10 +1311,16 @@ The table below compares the three views at tt, from the CI run.
 The AMI view has no slicer kickback, which the link model carries (section 6),
 so its height at the sampling instant stands above the transistors'. Driven
 through pyibis-ami with adapt true, Init chooses gain, CTLE and tap codes of
-16, 12 and 5 on the nominal channel from the committed tables (test_ami.py
-under make test), against the logic's codes in section 5, because
-CTLE codes 10 to 13 score within 0.6 % of each other on a noise-free pulse
-while the logic's scan carries crosstalk and slicer noise. On the 8 dB
+16, 12 and 5 on the nominal channel from the committed tables, where the link
+model's own search on the same receiver chooses 16, 13 and 6 and the logic
+trains to 16, 13 and 5 (section 5). The optimum is flat: the model scores
+CTLE codes 10 to 13 within 0.7 % of each other, Init scores the linear
+cascade at chord gains and sets its levels from tx_swing without the
+channel's DC loss (5.2 % high), so code 13 falls 1.14 % below 12 in Init and
+0.68 % in the model. At Init's codes the model's eye is 71.5 mV against
+75.5 mV at its own (5.3 % lower). test_ami.py holds Init's codes within one
+code of the model's choice, its model score within 1 % and its model eye
+within 6 % (model and AMI view, no transistor run). On the 8 dB
 channel its codes are 11, 11 and 13 and its eye lies within 0.3 % of the link
 model's (test_ami.py).
 
