@@ -1822,8 +1822,11 @@ moved every figure by 0.05 ps or less, so the bench runs at 3 ps.
 
 The column-line fault (tests/faults/pi_unit_shared_column.patch, units 12 and
 13 on one column line, so one code adds no unit) is a fault of sign-off aimed
-at the row pi_step_min. On a patched copy at tt, the sweep deck of codes 0 to
-15 gave steps of 2.43 and 0.001 ps at codes 12 and 13.
+at the row pi_step_min_first_codes of the short bench pi_codes, which runs
+the sweep deck of codes 0 to 15 alone at tt (``python3 benches/pi.py --codes
+0:15``). Clean, its smallest step is 1.10 ps at tt, 0.93 ps at ss and 1.09 ps
+at ff. On a patched copy at tt it gives 2.43 and 0.0014 ps at codes 12 and 13
+(transistors, about 2.4 CPU minutes a run).
 
 .. image:: pi_transfer.png
 
@@ -1847,8 +1850,8 @@ model's 1e-12 reach trains to READY at tt and ff (at ss it times out in ADAPT), 
 reach only by its gain ceiling. A gain ceiling of 23 separated the two reach
 cases at tt alone, and margin runs of 13 trim steps in CHECK separated them
 only within the noise of a 32,768-bit run and failed the nominal training at
-tt, so both were taken out. Every other case of the bench is held by the row
-logic_off_reach_edge.
+tt, so both were taken out. Every other case of the bench, reach_inside
+among them, is held by the row logic_but_reach_beyond.
 
 CI does not fit its 30-minute aim. The clean-clone run of .ci/run on the
 final code took 106.9 minutes on 8 cores (spec rows 60.1, faults 42.6), with

@@ -468,8 +468,9 @@ repaired at its cause with no limit eased.
        the nominal training at tt). The CTLE sweep's inner trial now passes
        with one sample below the level, so one noisy sample does not set a
        code's score.
-     - logic bench at tt in CI (logic_bench, open; logic_off_reach_edge);
-       make reach-edge at ss and ff; test_reach_edge.py
+     - logic bench at tt in CI (logic_bench, open; reach_inside held by
+       logic_but_reach_beyond); make reach-edge at ss and ff;
+       test_reach_edge.py
    * - R31
      - AMI_Init was not linear: it returned an impulse of area 0.029 for an
        input of area 1.0 and 0.8, and 0.196 per unit for 0.1 and 0.01,
