@@ -115,13 +115,22 @@ miss at the edge of reach: a channel 1 dB beyond the model's 1e-12 reach still
 trains to READY. The interpolator (xschem/phase_interp.sch, written by
 xschem/gen_phase_interp.py) and its retiming bank (xschem/pi_retime.sch) are
 drawn, and the pi bench runs them in the slice's clock loads at every corner
-in sign-off, with a circuit fault of two units on one column line. The lane
-still takes ck0 and ck180 from the bench, and the model does not yet take the
-interpolator's measured phase.
+in sign-off. The lane still takes ck0 and ck180 from the bench, and the model
+does not yet take the interpolator's measured phase. The clock-recovery rows
+(acquisition, tracking and jitter tolerance) stand open until the loop is
+built.
+
+Every fault of sign-off runs on a short bench at one corner: the column-line
+fault of the interpolator on one sweep deck of codes 0 to 15 at tt
+(`pi_codes`), the swapped trim capacitors on the trim deck at tt, the swapped
+steering drain on the frontend deck at tt, the LMS tap sign on its unit bench,
+and the timing script without the clock tree on the logic built to its clock
+tree and timed there (`make flow-tree`), with no second route. Every bench
+prints its own CPU minutes (`cpu_minutes`).
 
 Other targets: `make blocks`, `make slicer` and `make reach` at `CORNER=C`,
 `make logic` for the logic bench, `make plots CORNER=C` after a lane run,
-`make pi CORNER=C` for the phase interpolator, `make trace` after a logic run, `make reach-edge` for the logic's reach cases at ss and ff, `make -j4 wires2` for every bench at
+`make pi CORNER=C` for the phase interpolator, `make flow-tree` for the logic timed after its clock tree, `make trace` after a logic run, `make reach-edge` for the logic's reach cases at ss and ff, `make -j4 wires2` for every bench at
 doubled wire loads, `make flow` for the logic's layout and timing, `make ami`
 for the IBIS-AMI kit in build/ami, `make ibis` and `make ami-tables` to
 regenerate the pin model and the model's tables from transistors, and
@@ -133,8 +142,8 @@ regenerate the pin model and the model's tables from transistors, and
 |---|---|
 | xschem/ | leaf schematics and symbols, the ASAP7 device symbols, xschemrc |
 | spice/ | rx_phase.sp, rx_slice.sp, the channel subcircuit and its generator |
-| benches/ | block decks, the model's measurement decks, the blocks, lane, slicer and reach scripts and their Python package |
-| model/ | the channel model, the measured receiver, the link model, the beat-by-beat slice model, the statistical eye and the reach sweep |
+| benches/ | block decks, the model's measurement decks, the blocks, lane, slicer, pi, flow and reach scripts, the channel's pulse check and plot, and their Python package |
+| model/ | the channel model, the bit patterns and aggressors, the measured receiver, the link model, the beat-by-beat slice model, the inner eye, the statistical eye and the reach sweep; it imports nothing from benches/ |
 | rtl/ | the SystemVerilog logic, one module a file, top wickfin_logic |
 | tb/ | the cocotb logic bench against the link model, its Icarus top and the logic's unit benches (tb/units/) |
 | flow/ | the OpenROAD configuration, constraints and the flow script |
