@@ -126,8 +126,10 @@ destroy all
 * ------------------------------------------------------------------------------
 * Every gain code, CTLE at code 15
 * ------------------------------------------------------------------------------
-* The grid is 500 linear points from 100 MHz to 50 GHz in 100 MHz steps, so it
-* starts at its own spacing and serves an FFT directly.
+* The AC grid is 500 linear points from 100 MHz to 50 GHz in 100 MHz steps, so
+* it starts at its own spacing and serves an FFT directly. The noise spectra are
+* flat to a few GHz and bend smoothly above, so 50 linear points serve them and
+* the bench interpolates them onto the AC grid.
 foreach code $vga_codes
   let level4 = floor($code/16)*$supply
   let level3 = (floor($code/8) - 2*floor($code/16))*$supply
@@ -147,7 +149,7 @@ foreach code $vga_codes
   write model_ac_vga{$code}.raw pad ipad fe
   destroy all
 
-  noise v(fep,fen) vsrcp lin 500 100meg 50g
+  noise v(fep,fen) vsrcp lin 50 100meg 50g
   setplot previous
   write model_noise_frontend{$code}.raw onoise_spectrum
   destroy all

@@ -102,7 +102,7 @@ destroy all
 * ------------------------------------------------------------------------------
 * Every CTLE code
 * ------------------------------------------------------------------------------
-* Same grid as model_chain.sp: 500 points from 100 MHz to 50 GHz.
+* Same noise grid as model_chain.sp: 50 points from 100 MHz to 50 GHz.
 foreach code $ctle_codes
   let level3 = floor($code/8)*$supply
   let level2 = (floor($code/4) - 2*floor($code/8))*$supply
@@ -113,12 +113,12 @@ foreach code $ctle_codes
   alter vctle1 dc = $&level1
   alter vctle0 dc = $&level0
 
-  noise v(q1c1p,q1c1n) vstage lin 500 100meg 50g
+  noise v(q1c1p,q1c1n) vstage lin 50 100meg 50g
   setplot previous
   write model_noise_ctle1_{$code}.raw onoise_spectrum
   destroy all
 
-  noise v(q2c2p,q2c2n) vstage lin 500 100meg 50g
+  noise v(q2c2p,q2c2n) vstage lin 50 100meg 50g
   setplot previous
   write model_noise_ctle2_{$code}.raw onoise_spectrum
   destroy all
@@ -133,7 +133,7 @@ if $summer_runs = 1
   alter vctle2 dc = $supply
   alter vctle1 dc = $supply
   alter vctle0 dc = $supply
-  noise v(q3s0p,q3s0n) vstage lin 500 100meg 50g
+  noise v(q3s0p,q3s0n) vstage lin 50 100meg 50g
   setplot previous
   write model_noise_summer.raw onoise_spectrum
   destroy all

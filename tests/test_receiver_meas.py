@@ -95,13 +95,73 @@ def test_stage_file_gives_each_block_over_its_input(tmp_path):
 
 def test_noise_file_is_squared_to_a_power_density(tmp_path):
     noise_file(tmp_path / "noise.raw", 3e-9)
-    assert receiver.read_noise(tmp_path / "noise.raw", GRID) == pytest.approx(np.full(GRID.size, 9e-18), rel=1e-12)
+    found = receiver.read_noise(tmp_path / "noise.raw", GRID, GRID)
+    assert found == pytest.approx(np.full(GRID.size, 9e-18), rel=1e-12)
 
 
 def test_noise_already_squared_fails(tmp_path):
     noise_file(tmp_path / "noise.raw", 9e-18, kind="sqr-voltage-density")
     with pytest.raises(MeasurementError, match="voltage-density"):
-        receiver.read_noise(tmp_path / "noise.raw", GRID)
+        receiver.read_noise(tmp_path / "noise.raw", GRID, GRID)
+
+
+def bending_psd(freq):
+    """A front-end-like output density in V^2/Hz: flat, then two poles and a floor, with a peak near 15 GHz."""
+    return (2e-17 / (1 + (freq / 12e9) ** 2) / (1 + (freq / 40e9) ** 2)
+            + 4e-18 * (freq / 15e9) ** 2 / (1 + (freq / 15e9) ** 4) + 5e-19)
+
+
+def test_known_spectrum_comes_back_from_the_noise_grid(tmp_path):
+    # 50 points in V/sqrt(Hz) as the decks write them, read back on the 500-point grid
+    noise_file(tmp_path / "noise.raw", np.sqrt(bending_psd(receiver.NOISE_GRID)), grid=receiver.NOISE_GRID)
+    found = receiver.read_noise(tmp_path / "noise.raw")
+    wanted = bending_psd(receiver.GRID)
+    assert np.max(np.abs(found / wanted - 1)) < 3e-3
+    assert np.trapezoid(found, receiver.GRID) == pytest.approx(np.trapezoid(wanted, receiver.GRID), rel=2e-4)
+
+    # grid points are kept exactly
+    at = np.isin(receiver.GRID, receiver.NOISE_GRID)
+    assert found[at] == pytest.approx(wanted[at], rel=1e-12)
+
+
+def test_interpolation_keeps_a_slope_and_its_sign():
+    spectrum = np.linspace(1e9, 50e9, 20)
+    rising = receiver.onto_grid(spectrum, 1e-18 * spectrum / 1e9, receiver.GRID[9:])
+    assert rising == pytest.approx(1e-18 * receiver.GRID[9:] / 1e9, rel=1e-9)
+    falling = receiver.onto_grid(spectrum, 1e-18 * (51 - spectrum / 1e9), receiver.GRID[9:])
+    assert falling == pytest.approx(1e-18 * (51 - receiver.GRID[9:] / 1e9), rel=1e-9)
+
+
+def test_short_or_bad_spectra_fail(tmp_path):
+    # a spectrum of ten points is not the decks' noise grid, and too short to interpolate
+    short = np.linspace(receiver.GRID[0], receiver.GRID[-1], 10)
+    noise_file(tmp_path / "short.raw", 3e-9, grid=short)
+    with pytest.raises(MeasurementError, match="50-point grid"):
+        receiver.read_noise(tmp_path / "short.raw")
+    with pytest.raises(MeasurementError, match="too short"):
+        receiver.onto_grid(short, np.full(10, 9e-18))
+
+    # a spectrum that stops below 50 GHz, falling frequencies and negative or missing values
+    low = np.linspace(receiver.GRID[0], 40e9, 50)
+    with pytest.raises(MeasurementError, match="span"):
+        receiver.onto_grid(low, np.full(50, 9e-18))
+    with pytest.raises(MeasurementError, match="rise"):
+        receiver.onto_grid(receiver.NOISE_GRID[::-1], np.full(50, 9e-18))
+    with pytest.raises(MeasurementError, match="negative"):
+        receiver.onto_grid(receiver.NOISE_GRID, np.full(50, -9e-18))
+    with pytest.raises(MeasurementError, match="not finite"):
+        receiver.onto_grid(receiver.NOISE_GRID, np.full(50, np.nan))
+
+    # a garbled header, values overwritten with text, and a file cut short
+    noise_file(tmp_path / "noise.raw", 3e-9, grid=receiver.NOISE_GRID)
+    data = (tmp_path / "noise.raw").read_bytes()
+    (tmp_path / "header.raw").write_bytes(data.replace(b"Variables:", b"Vairables:"))
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    (tmp_path / "values.raw").write_bytes(data[:start] + b"garbled!" * 16 + data[start + 128:])
+    (tmp_path / "cut.raw").write_bytes(data[:-200])
+    for name in ("header.raw", "values.raw", "cut.raw"):
+        with pytest.raises(MeasurementError):
+            receiver.read_noise(tmp_path / name)
 
 
 def test_curve_file_keeps_each_pair(tmp_path):
@@ -114,23 +174,23 @@ def test_curve_file_keeps_each_pair(tmp_path):
 
 def test_missing_truncated_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
-        receiver.read_noise(tmp_path / "absent.raw", GRID)
+        receiver.read_noise(tmp_path / "absent.raw", GRID, GRID)
 
     noise_file(tmp_path / "cut.raw", 3e-9)
     data = (tmp_path / "cut.raw").read_bytes()
     (tmp_path / "cut.raw").write_bytes(data[:-40])
     with pytest.raises(MeasurementError, match="truncated"):
-        receiver.read_noise(tmp_path / "cut.raw", GRID)
+        receiver.read_noise(tmp_path / "cut.raw", GRID, GRID)
 
     (tmp_path / "garbled.raw").write_bytes(b"Title: x\nsome text that is not a raw file\n" + data[-100:])
     with pytest.raises(MeasurementError):
-        receiver.read_noise(tmp_path / "garbled.raw", GRID)
+        receiver.read_noise(tmp_path / "garbled.raw", GRID, GRID)
 
 
 def test_wrong_grid_and_missing_vector_fail(tmp_path):
     noise_file(tmp_path / "noise.raw", 3e-9, grid=GRID * 2)
     with pytest.raises(MeasurementError, match="grid"):
-        receiver.read_noise(tmp_path / "noise.raw", GRID)
+        receiver.read_noise(tmp_path / "noise.raw", GRID, GRID)
 
     write_raw(tmp_path / "ac.raw", {"frequency": GRID.astype(complex), "pad": np.ones(GRID.size, complex),
                                     "fe": np.ones(GRID.size, complex)})
@@ -262,7 +322,7 @@ def test_receiver_from_a_folder_of_files(tmp_path):
     noise_file(tmp_path / "model_noise_summer.raw", 5e-9)
     curve_file(tmp_path / "model_dc_stages.raw", {"ctle1": 1.0, "ctle2": 1.5, "summer": 2.0})
 
-    found = receiver.build_receiver("tt", tmp_path, FIGURES, spice.corner_params("tt"), GRID)
+    found = receiver.build_receiver("tt", tmp_path, FIGURES, spice.corner_params("tt"), GRID, GRID)
     assert found.zin[7][0] == pytest.approx(107)
     assert found.frontend[31][3] == pytest.approx(0.64)
     assert found.ctle2[5][0] == pytest.approx(1.5)
@@ -276,7 +336,7 @@ def test_receiver_from_a_folder_of_files(tmp_path):
 
     (tmp_path / "model_noise_ctle1_4.raw").unlink()
     with pytest.raises(MeasurementError, match="model_noise_ctle1_4.raw is missing"):
-        receiver.build_receiver("tt", tmp_path, FIGURES, spice.corner_params("tt"), GRID)
+        receiver.build_receiver("tt", tmp_path, FIGURES, spice.corner_params("tt"), GRID, GRID)
 
 
 def test_measurement_stops_before_ngspice_without_the_block_figures(tmp_path, monkeypatch):
