@@ -138,7 +138,8 @@ if $summer_runs = 1
   write model_noise_summer.raw onoise_spectrum
   destroy all
 
-  dc vstage -0.5 0.5 0.01
+  * No stage input passes 0.33 V in the link model, even at gain code 31.
+  dc vstage -0.4 0.4 0.01
   let ctle1_in   = v(q1p) - v(q1n)
   let ctle1_out  = v(q1c1p) - v(q1c1n)
   let ctle2_in   = v(q2p) - v(q2n)

@@ -2,6 +2,7 @@
 # test_receiver_meas.py    receiver measurement files and figures
 # ------------------------------------------------------------------------------
 import math
+import re
 import sys
 import threading
 import time
@@ -198,6 +199,30 @@ def test_wrong_grid_and_missing_vector_fail(tmp_path):
         receiver.read_frontend_ac(tmp_path / "ac.raw", GRID)
 
 
+def test_curve_short_of_its_reach_fails(tmp_path):
+    curve_file(tmp_path / "dc.raw", {"ctle1": 1.0, "summer": 2.0})
+    pairs = [("ctle1_in", "ctle1_out"), ("summer_in", "summer_out")]
+    assert len(receiver.read_curves(tmp_path / "dc.raw", pairs, 0.5)) == 2
+    with pytest.raises(MeasurementError, match="ctle1_in spans -0.5 to 0.5 V, short of the 0.52 V"):
+        receiver.read_curves(tmp_path / "dc.raw", pairs, 0.52)
+
+    # short on one side only
+    sweep = np.linspace(-0.3, 0.6, 10)
+    write_raw(tmp_path / "dc.raw", {"v(v-sweep)": sweep, "vin": sweep, "vout": sweep})
+    with pytest.raises(MeasurementError, match="short"):
+        receiver.read_curves(tmp_path / "dc.raw", [("vin", "vout")], receiver.PAD_REACH)
+
+
+def test_decks_sweep_past_the_reach():
+    chain = (spice.ROOT / "benches" / "model_chain.sp").read_text()
+    stages = (spice.ROOT / "benches" / "model_stages.sp").read_text()
+    source = float(re.search(r"^\s*dc vsrcp -(\S+) (\S+) ", chain, re.M).group(2))
+    stage = float(re.search(r"^\s*dc vstage -(\S+) (\S+) ", stages, re.M).group(2))
+    # the pads see about 0.99 of the source at tt and more at ss
+    assert 0.99 * source > receiver.PAD_REACH
+    assert stage > receiver.STAGE_REACH
+
+
 def test_falling_curve_input_fails(tmp_path):
     sweep = np.linspace(-0.5, 0.5, 11)
     write_raw(tmp_path / "dc.raw", {"v(v-sweep)": sweep, "vin": sweep[::-1], "vout": sweep})
@@ -314,7 +339,7 @@ def test_receiver_from_a_folder_of_files(tmp_path):
         noise_file(tmp_path / f"model_noise_frontend{code}.raw", 1e-9 * (code + 1))
         sweep = np.linspace(-0.6, 0.6, 21)
         write_raw(tmp_path / f"model_dc_frontend{code}.raw",
-                  {"v(v-sweep)": sweep, "vin": sweep / 2, "vout": 0.01 * code * sweep})
+                  {"v(v-sweep)": sweep, "vin": 0.9 * sweep, "vout": 0.01 * code * sweep})
     for code in CTLE_CODES:
         stage_file(tmp_path / f"model_ac_ctle{code}.raw", 0.8, 1 + 0.1 * code, 1.1 + 0.01 * code)
         noise_file(tmp_path / f"model_noise_ctle1_{code}.raw", 2e-9)
@@ -330,7 +355,7 @@ def test_receiver_from_a_folder_of_files(tmp_path):
     assert found.noise_frontend[3][0] == pytest.approx(16e-18)
     assert found.noise_ctle2[9][0] == pytest.approx(16e-18)
     assert found.noise_summer[0] == pytest.approx(25e-18)
-    assert found.curve_frontend[10].vin[-1] == pytest.approx(0.3)
+    assert found.curve_frontend[10].vin[-1] == pytest.approx(0.54)
     assert found.curve_summer.vout[-1] == pytest.approx(math.tanh(1.0))
     assert found.tap_sign_factor == -1 and found.tap_lsb == pytest.approx(1.99223e-3)
 

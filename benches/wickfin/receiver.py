@@ -17,8 +17,7 @@ from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Recei
 
 # Parts of the model decks, each run on one ngspice thread. The first chain part only finds the common
 # modes and writes the levels that the stage parts include, so it is short and goes first.
-# Every gain and CTLE code runs once, and the summer curves in the last stage part. The DC sweep at gain
-# code 2 takes about ten times the Newton iterations of its neighbours, so its part is the shortest.
+# Every gain and CTLE code runs once, and the summer curves in the last stage part.
 CHAIN_PARTS = ({"vga_codes": [],                  "ctle_codes": [],               "write_levels": 1},
                {"vga_codes": list(range(0, 4)),   "ctle_codes": [],               "write_levels": 0},
                {"vga_codes": list(range(4, 13)),  "ctle_codes": [],               "write_levels": 0},
@@ -37,6 +36,13 @@ GRID_STEP   = 100e6                                 # Hz, same as the decks' ac 
 GRID        = np.arange(1, 501) * GRID_STEP         # 100 MHz to 50 GHz
 NOISE_GRID  = np.linspace(GRID[0], GRID[-1], 50)    # same as the decks' noise lin
 NOISE_LEAST = 16                                    # fewest spectrum points that build a density
+
+# Inputs that each DC curve must span, V differential. The link model holds a
+# curve's last value beyond its sweep, so a short sweep would clip the signal.
+# The pads reach 0.379 V at tt and 0.416 V at ss, and the stage inputs 0.32 V
+# at gain code 31 and 0.11 V at the lane's codes. Each reach is 15 to 20 % above.
+PAD_REACH   = 0.48
+STAGE_REACH = 0.38
 
 # ------------------------------------------------------------------------------
 # Figure ranges
@@ -308,8 +314,8 @@ def read_noise(path, grid=GRID, spectrum=NOISE_GRID):
         raise MeasurementError(f"{path}: {error}") from error
 
 
-def read_curves(path, pairs):
-    """Curve of each (input, output) pair of a DC sweep."""
+def read_curves(path, pairs, reach=0.0):
+    """Curve of each (input, output) pair of a DC sweep, whose input must span -reach to reach."""
     names = [name for pair in pairs for name in pair]
     vectors = read_vectors(path, names, "v(v-sweep)")
     curves = []
@@ -318,6 +324,10 @@ def read_curves(path, pairs):
             curves.append(Curve(vectors[vin].real, vectors[vout].real))
         except MeasurementError as error:
             raise MeasurementError(f"{path}: {vin}, {vout}: {error}") from error
+        low, high = curves[-1].vin[0], curves[-1].vin[-1]
+        if low > -reach or high < reach:
+            raise MeasurementError(f"{path}: {vin} spans {low:.3g} to {high:.3g} V, short of the "
+                                   f"{reach:g} V either side that the link model reaches")
     return curves
 
 
@@ -334,7 +344,7 @@ def build_receiver(corner, folder, figures, params, grid=GRID, noise_grid=NOISE_
     for code in VGA_CODES:
         zin[code], frontend[code] = read_frontend_ac(folder / f"model_ac_vga{code}.raw", grid)
         noise_frontend[code] = read_noise(folder / f"model_noise_frontend{code}.raw", grid, noise_grid)
-        curve_frontend[code], = read_curves(folder / f"model_dc_frontend{code}.raw", [("vin", "vout")])
+        curve_frontend[code], = read_curves(folder / f"model_dc_frontend{code}.raw", [("vin", "vout")], PAD_REACH)
 
     ctle1, ctle2, noise_ctle1, noise_ctle2 = {}, {}, {}, {}
     summers = []
@@ -346,7 +356,7 @@ def build_receiver(corner, folder, figures, params, grid=GRID, noise_grid=NOISE_
 
     curve_ctle1, curve_ctle2, curve_summer = read_curves(
         folder / "model_dc_stages.raw",
-        [("ctle1_in", "ctle1_out"), ("ctle2_in", "ctle2_out"), ("summer_in", "summer_out")])
+        [("ctle1_in", "ctle1_out"), ("ctle2_in", "ctle2_out"), ("summer_in", "summer_out")], STAGE_REACH)
     tap_lsb, tap_sign_factor = tap_figures(figures)
     clk_to_sample, tap_delay, tap_tau = timing_figures(figures)
     slicer_zero, slicer_lsb, slicer_range = trim_figures(figures)
