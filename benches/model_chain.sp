@@ -154,10 +154,11 @@ foreach code $vga_codes
   write model_noise_frontend{$code}.raw onoise_spectrum
   destroy all
 
-  * The pads reach 0.42 V in the link model at any code, so a source of 0.54 V
-  * a leg, some 0.54 to 0.58 V at the pads, covers them with margin. Past
-  * 0.56 V the sweep at gain code 2 needs ten times the Newton iterations.
-  dc vsrcp -0.54 0.54 0.02
+  * The pads reach 0.42 V in the link model at any code, so a source of 0.58 V
+  * a leg, from 0.51 V at the pads at ff to 0.63 V at ss, covers them with
+  * margin. At 0.6 V the sweep at gain code 2 takes ten times the Newton
+  * iterations at tt.
+  dc vsrcp -0.58 0.58 0.02
   let vin  = v(inp) - v(inn)
   let vout = v(fep) - v(fen)
   write model_dc_frontend{$code}.raw vin vout
