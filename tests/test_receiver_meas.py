@@ -13,7 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-from model.receiver import CTLE_CODES, VGA_CODES, MeasurementError  # noqa: E402
+from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError  # noqa: E402
 from wickfin import receiver, spice  # noqa: E402
 
 GRID = np.arange(1, 17) * 1e9
@@ -333,26 +333,42 @@ def test_stated_noise_and_jitter_of_the_corner():
 # Whole receiver
 # ------------------------------------------------------------------------------
 
-def test_receiver_from_a_folder_of_files(tmp_path):
-    for code in VGA_CODES:
-        frontend_file(tmp_path / f"model_ac_vga{code}.raw", 100 + code, 0.02 * (code + 1))
-        noise_file(tmp_path / f"model_noise_frontend{code}.raw", 1e-9 * (code + 1))
-        sweep = np.linspace(-0.6, 0.6, 21)
-        write_raw(tmp_path / f"model_dc_frontend{code}.raw",
-                  {"v(v-sweep)": sweep, "vin": 0.9 * sweep, "vout": 0.01 * code * sweep})
-    for code in CTLE_CODES:
-        stage_file(tmp_path / f"model_ac_ctle{code}.raw", 0.8, 1 + 0.1 * code, 1.1 + 0.01 * code)
-        noise_file(tmp_path / f"model_noise_ctle1_{code}.raw", 2e-9)
-        noise_file(tmp_path / f"model_noise_ctle2_{code}.raw", 4e-9)
-    noise_file(tmp_path / "model_noise_summer.raw", 5e-9)
-    curve_file(tmp_path / "model_dc_stages.raw", {"ctle1": 1.0, "ctle2": 1.5, "summer": 2.0})
+def gain_code_files(folder, codes, gain_db=0.87, phase_deg=-0.3):
+    """Front-end files of each code with a gain and phase linear in the code, zin and noise geometric in it
+    and a tanh curve of slope 0.02 at code 0 that rises with the gain."""
+    for code in codes:
+        gain = 0.02 * 10 ** (gain_db * code / 20) * np.exp(1j * np.radians(phase_deg * code))
+        frontend_file(folder / f"model_ac_vga{code}.raw", 100 * 1.001 ** code, gain)
+        noise_file(folder / f"model_noise_frontend{code}.raw", 1e-9 * 1.02 ** code)
+        sweep = np.linspace(-0.6, 0.6, 25)
+        scale = 0.02 * 10 ** (0.87 * code / 20)
+        write_raw(folder / f"model_dc_frontend{code}.raw",
+                  {"v(v-sweep)": sweep, "vin": 0.9 * sweep, "vout": scale * np.tanh(0.9 * sweep)})
 
-    found = receiver.build_receiver("tt", tmp_path, FIGURES, spice.corner_params("tt"), GRID, GRID)
-    assert found.zin[7][0] == pytest.approx(107)
-    assert found.frontend[31][3] == pytest.approx(0.64)
+
+def stage_files(folder):
+    for code in CTLE_CODES:
+        stage_file(folder / f"model_ac_ctle{code}.raw", 0.8, 1 + 0.1 * code, 1.1 + 0.01 * code)
+        noise_file(folder / f"model_noise_ctle1_{code}.raw", 2e-9)
+        noise_file(folder / f"model_noise_ctle2_{code}.raw", 4e-9)
+    noise_file(folder / "model_noise_summer.raw", 5e-9)
+    curve_file(folder / "model_dc_stages.raw", {"ctle1": 1.0, "ctle2": 1.5, "summer": 2.0})
+
+
+def build(folder):
+    return receiver.build_receiver("tt", folder, FIGURES, spice.corner_params("tt"), GRID, GRID)
+
+
+def test_receiver_from_a_folder_of_files(tmp_path):
+    gain_code_files(tmp_path, [*receiver.MEASURED_GAIN, receiver.CHECK_GAIN])
+    stage_files(tmp_path)
+
+    found = build(tmp_path)
+    assert found.zin[7][0] == pytest.approx(100 * 1.001 ** 7)
+    assert found.frontend[31][3] == pytest.approx(0.02 * 10 ** (0.87 * 31 / 20) * np.exp(-1j * np.radians(9.3)))
     assert found.ctle2[5][0] == pytest.approx(1.5)
     assert found.summer[0] == pytest.approx(1.25)
-    assert found.noise_frontend[3][0] == pytest.approx(16e-18)
+    assert found.noise_frontend[3][0] == pytest.approx((1e-9 * 1.02 ** 3) ** 2)
     assert found.noise_ctle2[9][0] == pytest.approx(16e-18)
     assert found.noise_summer[0] == pytest.approx(25e-18)
     assert found.curve_frontend[10].vin[-1] == pytest.approx(0.54)
@@ -361,7 +377,118 @@ def test_receiver_from_a_folder_of_files(tmp_path):
 
     (tmp_path / "model_noise_ctle1_4.raw").unlink()
     with pytest.raises(MeasurementError, match="model_noise_ctle1_4.raw is missing"):
-        receiver.build_receiver("tt", tmp_path, FIGURES, spice.corner_params("tt"), GRID, GRID)
+        build(tmp_path)
+
+
+def test_every_gain_code_comes_from_its_neighbours(tmp_path):
+    gain_code_files(tmp_path, [*receiver.MEASURED_GAIN, receiver.CHECK_GAIN])
+    stage_files(tmp_path)
+    found = build(tmp_path)
+    assert sorted(found.frontend) == list(VGA_CODES)
+    for code in VGA_CODES:
+        gain = 0.02 * 10 ** (0.87 * code / 20) * np.exp(-1j * np.radians(0.3 * code))
+        assert found.frontend[code] == pytest.approx(np.full(GRID.size, gain), rel=1e-9)
+        assert found.zin[code] == pytest.approx(np.full(GRID.size, 100 * 1.001 ** code), rel=1e-9)
+        assert found.noise_frontend[code] == pytest.approx(np.full(GRID.size, (1e-9 * 1.02 ** code) ** 2), rel=1e-9)
+        scale = 0.02 * 10 ** (0.87 * code / 20)
+        assert found.curve_frontend[code].vout == pytest.approx(scale * np.tanh(found.curve_frontend[code].vin),
+                                                                rel=1e-6, abs=1e-12)
+
+
+def test_gain_interpolates_in_db_and_phase_between_codes():
+    # 6 dB and 40 degrees over a span of 4 codes: linear magnitude would give -3.5 dB at its middle
+    lower, upper = np.full(3, 1.0 + 0j), np.full(3, 2 * np.exp(1j * np.radians(40)))
+    middle = receiver.geometric(lower, upper, 0.5)
+    assert 20 * np.log10(np.abs(middle)) == pytest.approx(np.full(3, 20 * np.log10(2) / 2))
+    assert np.degrees(np.angle(middle)) == pytest.approx(np.full(3, 20.0))
+    assert receiver.geometric(lower, upper, 0.25) != pytest.approx(receiver.geometric(lower, upper, 0.75))
+
+    # across -180 degrees the phase still takes the short way
+    lower, upper = np.array([np.exp(1j * np.radians(170))]), np.array([np.exp(1j * np.radians(-170))])
+    assert np.degrees(np.angle(receiver.geometric(lower, upper, 0.5)))[0] == pytest.approx(180.0)
+
+    with pytest.raises(MeasurementError, match="zero"):
+        receiver.geometric(np.zeros(3), np.ones(3), 0.5)
+    with pytest.raises(MeasurementError, match="sign"):
+        receiver.geometric(np.ones(3), -np.ones(3), 0.5)
+
+
+def test_neighbours_of_a_gain_code():
+    assert receiver.neighbours(9) == (8, 12, 0.25)
+    assert receiver.neighbours(11) == (8, 12, 0.75)
+    assert receiver.neighbours(2) == (1, 4, pytest.approx(1 / 3))
+    assert receiver.neighbours(16) == (16, 16, 0.0)
+    assert receiver.neighbours(6, (0, 4, 8, 12)) == (4, 8, 0.5)
+    with pytest.raises(MeasurementError, match="outside"):
+        receiver.neighbours(32)
+
+    # training visits codes 14 to 31, which must all be measured
+    assert set(range(14, 32)) <= set(receiver.MEASURED_GAIN)
+    assert receiver.CHECK_GAIN not in receiver.MEASURED_GAIN
+    assert {0, 1, 31} <= set(receiver.MEASURED_GAIN)
+
+
+def test_check_code_off_its_interpolation_fails(tmp_path):
+    stage_files(tmp_path)
+
+    # the check code measured a code away, as a slip of one code would give
+    gain_code_files(tmp_path, receiver.MEASURED_GAIN)
+    (tmp_path / "slip").mkdir()
+    gain_code_files(tmp_path / "slip", [receiver.CHECK_GAIN + 1])
+    for kind in ("ac_vga", "noise_frontend", "dc_frontend"):
+        (tmp_path / "slip" / f"model_{kind}{receiver.CHECK_GAIN + 1}.raw").rename(
+            tmp_path / f"model_{kind}{receiver.CHECK_GAIN}.raw")
+    with pytest.raises(MeasurementError, match=r"gain code 9 differs from its interpolation: gain_db = 0\.87"):
+        build(tmp_path)
+
+    # a gain that bends between measured codes, 0.1 dB off at the check code
+    gain_code_files(tmp_path, [receiver.CHECK_GAIN], gain_db=0.87 + 0.1 / receiver.CHECK_GAIN)
+    with pytest.raises(MeasurementError, match="gain_db = 0.1 "):
+        build(tmp_path)
+
+    # and one just inside the limit
+    gain_code_files(tmp_path, [receiver.CHECK_GAIN], gain_db=0.87 + 0.03 / receiver.CHECK_GAIN)
+    assert build(tmp_path).frontend[receiver.CHECK_GAIN][0] == pytest.approx(
+        0.02 * 10 ** (0.87 * 9 / 20) * np.exp(-1j * np.radians(2.7)), rel=1e-9)
+
+    (tmp_path / f"model_ac_vga{receiver.CHECK_GAIN}.raw").unlink()
+    with pytest.raises(MeasurementError, match="model_ac_vga9.raw is missing"):
+        build(tmp_path)
+
+
+def test_magnitude_interpolated_linearly_fails_the_check():
+    # a front end of 0.87 dB a code: magnitude interpolated linearly between 8 and 12 is 0.14 dB high at 9
+    gain = {code: np.full(4, 0.02 * 10 ** (0.87 * code / 20) + 0j) for code in (8, 9, 12)}
+    linear = 0.75 * gain[8] + 0.25 * gain[12]
+    assert 20 * np.log10(np.abs(linear[0] / gain[9][0])) == pytest.approx(0.14, abs=0.01)
+    curve = Curve(np.linspace(-0.6, 0.6, 25), np.tanh(np.linspace(-0.6, 0.6, 25)))
+    wanted = (np.full(4, 100.0 + 0j), gain[9], np.full(4, 1e-18), curve)
+    with pytest.raises(MeasurementError, match="gain_db"):
+        receiver.check_interpolation({9: (wanted[0], linear, wanted[2], curve)}, wanted, 9)
+    assert receiver.check_interpolation({9: (wanted[0], receiver.geometric(gain[8], gain[12], 0.25), wanted[2],
+                                             curve)}, wanted, 9)["gain_db"] < 1e-9
+
+
+@pytest.mark.parametrize("name, change", [
+    ("phase_deg", {"phase_deg": -0.3 - 1.0 / 9}),
+    ("noise_pct", {"noise": 1.05}),
+    ("curve_pct", {"curve": 1.03}),
+    ("zin_pct", {"zin": 1.005}),
+])
+def test_each_check_limit_trips(tmp_path, name, change):
+    gain_code_files(tmp_path, [*receiver.MEASURED_GAIN, receiver.CHECK_GAIN])
+    tables = receiver.gain_tables({code: receiver.read_gain_code(tmp_path, code, GRID, GRID)
+                                   for code in receiver.MEASURED_GAIN})
+    zin, frontend, noise, curve = receiver.read_gain_code(tmp_path, receiver.CHECK_GAIN, GRID, GRID)
+    assert max(receiver.check_interpolation(tables, (zin, frontend, noise, curve)).values()) < 1e-6
+    if "phase_deg" in change:
+        gain_code_files(tmp_path, [receiver.CHECK_GAIN], phase_deg=change["phase_deg"])
+        zin, frontend, noise, curve = receiver.read_gain_code(tmp_path, receiver.CHECK_GAIN, GRID, GRID)
+    zin = zin * change.get("zin", 1)
+    noise = noise * change.get("noise", 1)
+    curve = Curve(curve.vin, curve.vout * change.get("curve", 1))
+    with pytest.raises(MeasurementError, match=name):
+        receiver.check_interpolation(tables, (zin, frontend, noise, curve))
 
 
 def test_measurement_stops_before_ngspice_without_the_block_figures(tmp_path, monkeypatch):
@@ -397,7 +524,8 @@ def test_model_parts_cover_every_code_once():
     vga = [code for part in receiver.CHAIN_PARTS for code in part["vga_codes"]]
     ctle_ac = [code for part in receiver.CHAIN_PARTS for code in part["ctle_codes"]]
     ctle_noise = [code for part in receiver.STAGE_PARTS for code in part["ctle_codes"]]
-    assert sorted(vga) == list(VGA_CODES)
+    assert sorted(vga) == sorted([*receiver.MEASURED_GAIN, receiver.CHECK_GAIN])
+    assert [part["vga_codes"] for part in receiver.CHAIN_PARTS].count([receiver.CHECK_GAIN]) == 1
     assert sorted(ctle_ac) == list(CTLE_CODES)
     assert sorted(ctle_noise) == list(CTLE_CODES)
     assert [part["write_levels"] for part in receiver.CHAIN_PARTS].count(1) == 1
@@ -415,7 +543,8 @@ def test_model_decks_take_their_parts():
 def test_model_parts_declare_every_file_once():
     declared = [name for deck, parts in (("model_chain", receiver.CHAIN_PARTS), ("model_stages", receiver.STAGE_PARTS))
                 for part in parts for name in receiver.part_outputs(deck, part)]
-    wanted = [f"model_{kind}{code}.raw" for code in VGA_CODES for kind in ("ac_vga", "noise_frontend", "dc_frontend")]
+    wanted = [f"model_{kind}{code}.raw" for code in [*receiver.MEASURED_GAIN, receiver.CHECK_GAIN]
+              for kind in ("ac_vga", "noise_frontend", "dc_frontend")]
     wanted += [f"model_ac_ctle{code}.raw" for code in CTLE_CODES]
     wanted += [f"model_noise_ctle{stage}_{code}.raw" for code in CTLE_CODES for stage in (1, 2)]
     wanted += ["model_noise_summer.raw", "model_dc_stages.raw", "model_levels.spice"]
@@ -465,7 +594,7 @@ def test_a_failed_model_part_fails_the_decks(tmp_path, monkeypatch):
             raise spice.SimulationError(f"{name} did not write {outputs[0]}")
         return "Using SPARSE 1.3 as Direct Linear Solver\n"
     monkeypatch.setattr(receiver.spice, "run", run)
-    with pytest.raises(spice.SimulationError, match="model_chain_3 did not write model_ac_vga13.raw"):
+    with pytest.raises(spice.SimulationError, match="model_chain_3 did not write model_ac_vga24.raw"):
         receiver.run_model_decks("tt", tmp_path)
 
 

@@ -15,18 +15,45 @@ from . import spice
 sys.path.insert(0, str(spice.ROOT))
 from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Receiver  # noqa: E402
 
+# Gain codes that the decks measure. The bench interpolates the others in dB and
+# phase, their noise in log power and their DC curves by shape. The logic's
+# training starts at code 16, rises to 31 and settles, and visits codes 14 to 31
+# at tt, ss and ff. A model 0.03 dB off at codes it visits moved the codes
+# trained at ss from 20/9 to 22/8, so every code from 12 up is measured, and
+# only codes below, where the gain is closest to linear in dB, are
+# interpolated. Code 0 mutes the front end.
+MEASURED_GAIN = (0, 1, 4, 8, *range(12, 32))
+
+# One interpolated code runs at every run and must match its interpolation. It
+# lies off the middle of its span, so reversed weights show as well as a slip of
+# one code.
+CHECK_GAIN = 9
+
+# Differences allowed at CHECK_GAIN, each the largest over the grid. The tt, ss
+# and ff runs gave at most 0.004 dB, 0.009 degrees, 0.001 %, 0.12 % and 0.03 %.
+# A slip of one code moves the gain by 0.87 dB, and interpolating magnitude
+# instead of dB by 0.14 dB.
+#                    limit
+CHECK_LIMITS = {
+    "gain_db":       0.05,        # front end over pad voltage
+    "phase_deg":     0.3,
+    "zin_pct":       0.1,
+    "noise_pct":     1.0,         # front-end output PSD
+    "curve_pct":     0.5,         # of the DC curve's largest output
+}
+
 # Parts of the model decks, each run on one ngspice thread. The first chain part only finds the common
-# modes and writes the levels that the stage parts include, so it is short and goes first.
-# Every gain and CTLE code runs once, and the summer curves in the last stage part.
-CHAIN_PARTS = ({"vga_codes": [],                  "ctle_codes": [],               "write_levels": 1},
-               {"vga_codes": list(range(0, 4)),   "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(4, 13)),  "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(13, 22)), "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(22, 32)), "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": [],                  "ctle_codes": list(range(16)),  "write_levels": 0})
-STAGE_PARTS = ({"ctle_codes": list(range(0, 6)),   "summer_runs": 0},
-               {"ctle_codes": list(range(6, 11)),  "summer_runs": 0},
-               {"ctle_codes": list(range(11, 16)), "summer_runs": 1})
+# modes and writes the levels that the stage parts include, so it is short and goes first. Every
+# measured gain code and every CTLE code runs once, the check code in a part of its own, and the
+# summer curves in the last stage part.
+CHAIN_PARTS = ({"vga_codes": [],                         "ctle_codes": [],               "write_levels": 1},
+               {"vga_codes": list(MEASURED_GAIN[:8]),    "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(MEASURED_GAIN[8:16]),  "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(MEASURED_GAIN[16:]),   "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": [CHECK_GAIN],               "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": [],                         "ctle_codes": list(range(16)),  "write_levels": 0})
+STAGE_PARTS = ({"ctle_codes": list(range(0, 8)),   "summer_runs": 0},
+               {"ctle_codes": list(range(8, 16)),  "summer_runs": 1})
 
 # Parts at once for one bench. In CI about eight benches start together on the eight cores, so a larger
 # pool only queues on the cores, while two let a bench take up the cores that the short benches free.
@@ -332,19 +359,111 @@ def read_curves(path, pairs, reach=0.0):
 
 
 # ------------------------------------------------------------------------------
+# Gain codes between measured ones
+# ------------------------------------------------------------------------------
+
+def small_signal(curve):
+    """Slope of a DC curve at zero from a cubic through the seven points nearest zero."""
+    near = np.sort(np.argsort(np.abs(curve.vin))[:7])
+    slope = float(np.polynomial.Polynomial.fit(curve.vin[near], curve.vout[near], 3).deriv()(0.0))
+    if not math.isfinite(slope) or slope == 0:
+        raise MeasurementError(f"a DC curve has slope {slope} at zero")
+    return slope
+
+
+def neighbours(code, measured=MEASURED_GAIN):
+    """(lower, upper, weight): the measured codes either side of code, and code's place between them."""
+    lower = max((known for known in measured if known <= code), default=None)
+    upper = min((known for known in measured if known >= code), default=None)
+    if lower is None or upper is None:
+        raise MeasurementError(f"gain code {code} lies outside the measured codes {sorted(measured)}")
+    if lower == upper:
+        return lower, upper, 0.0
+    return lower, upper, (code - lower) / (upper - lower)
+
+
+def geometric(lower, upper, weight):
+    """lower (upper / lower)^weight, point by point: dB and phase move linearly for a complex transfer, and
+    log power for a density."""
+    lower, upper = np.asarray(lower), np.asarray(upper)
+    if np.any(lower == 0) or np.any(upper == 0):
+        raise MeasurementError("a gain code's transfer or density is zero, so it cannot be interpolated")
+    ratio = upper / lower
+    if not np.iscomplexobj(ratio) and np.any(ratio < 0):
+        raise MeasurementError("a density changes sign between gain codes")
+    return lower * np.power(ratio, weight)
+
+
+def curve_between(lower, upper, weight):
+    """DC curve between two measured ones: their shapes, each over its own slope, blended linearly on the
+    lower curve's inputs, then scaled by the slope interpolated in dB."""
+    low, high = small_signal(lower), small_signal(upper)
+    if low * high < 0:
+        raise MeasurementError("DC curves of neighbouring gain codes have slopes of opposite sign")
+    shape = (1 - weight) * lower.vout / low + weight * np.interp(lower.vin, upper.vin, upper.vout) / high
+    return Curve(lower.vin, low * (high / low) ** weight * shape)
+
+
+def gain_tables(measured):
+    """(zin, frontend, noise, curve) of every gain code from those of the measured codes, each a dict by
+    code in the same order."""
+    found = {}
+    for code in VGA_CODES:
+        lower, upper, weight = neighbours(code, measured)
+        if weight == 0:
+            found[code] = measured[lower]
+            continue
+        below, above = measured[lower], measured[upper]
+        found[code] = (geometric(below[0], above[0], weight), geometric(below[1], above[1], weight),
+                       geometric(below[2], above[2], weight), curve_between(below[3], above[3], weight))
+    return found
+
+
+def interpolation_errors(found, wanted):
+    """Differences of an interpolated gain code's (zin, frontend, noise, curve) from its own measurement."""
+    zin, frontend, noise, curve = found
+    zin_wanted, frontend_wanted, noise_wanted, curve_wanted = wanted
+    ratio = frontend / frontend_wanted
+    output = np.interp(curve_wanted.vin, curve.vin, curve.vout)
+    return {"gain_db":   float(np.max(np.abs(20 * np.log10(np.abs(ratio))))),
+            "phase_deg": float(np.max(np.abs(np.degrees(np.angle(ratio))))),
+            "zin_pct":   float(np.max(np.abs(zin / zin_wanted - 1))) * 100,
+            "noise_pct": float(np.max(np.abs(noise / noise_wanted - 1))) * 100,
+            "curve_pct": float(np.max(np.abs(output - curve_wanted.vout)) / np.max(np.abs(curve_wanted.vout))) * 100}
+
+
+def check_interpolation(tables, wanted, code=CHECK_GAIN):
+    """Differences at code from its measurement wanted; raises beyond CHECK_LIMITS."""
+    errors = interpolation_errors(tables[code], wanted)
+    over = [f"{name} = {value:.3g} (limit {CHECK_LIMITS[name]:g})" for name, value in errors.items()
+            if not value <= CHECK_LIMITS[name]]
+    if over:
+        raise MeasurementError(f"gain code {code} differs from its interpolation: {', '.join(over)}")
+    return errors
+
+
+def read_gain_code(folder, code, grid=GRID, noise_grid=NOISE_GRID):
+    """(zin, frontend, noise, curve) of one measured gain code."""
+    zin, frontend = read_frontend_ac(folder / f"model_ac_vga{code}.raw", grid)
+    noise = read_noise(folder / f"model_noise_frontend{code}.raw", grid, noise_grid)
+    curve, = read_curves(folder / f"model_dc_frontend{code}.raw", [("vin", "vout")], PAD_REACH)
+    return zin, frontend, noise, curve
+
+
+# ------------------------------------------------------------------------------
 # Receiver
 # ------------------------------------------------------------------------------
 
 def build_receiver(corner, folder, figures, params, grid=GRID, noise_grid=NOISE_GRID):
     """Receiver from the model decks' files in folder, the blocks figures and the corner's parameters.
 
-    Transfers are read on grid and noise spectra on noise_grid, then interpolated onto grid."""
+    Transfers are read on grid and noise spectra on noise_grid, then interpolated onto grid. Gain codes
+    between the measured ones are interpolated, and CHECK_GAIN must match its own measurement."""
     folder = Path(folder)
-    zin, frontend, noise_frontend, curve_frontend = {}, {}, {}, {}
-    for code in VGA_CODES:
-        zin[code], frontend[code] = read_frontend_ac(folder / f"model_ac_vga{code}.raw", grid)
-        noise_frontend[code] = read_noise(folder / f"model_noise_frontend{code}.raw", grid, noise_grid)
-        curve_frontend[code], = read_curves(folder / f"model_dc_frontend{code}.raw", [("vin", "vout")], PAD_REACH)
+    tables = gain_tables({code: read_gain_code(folder, code, grid, noise_grid) for code in MEASURED_GAIN})
+    check_interpolation(tables, read_gain_code(folder, CHECK_GAIN, grid, noise_grid))
+    zin, frontend, noise_frontend, curve_frontend = ({code: tables[code][index] for code in VGA_CODES}
+                                                     for index in range(4))
 
     ctle1, ctle2, noise_ctle1, noise_ctle2 = {}, {}, {}, {}
     summers = []
