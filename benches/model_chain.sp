@@ -126,8 +126,10 @@ destroy all
 * ------------------------------------------------------------------------------
 * Every gain code, CTLE at code 15
 * ------------------------------------------------------------------------------
-* The grid is 500 linear points from 100 MHz to 50 GHz in 100 MHz steps, so it
-* starts at its own spacing and serves an FFT directly.
+* The AC grid is 500 linear points from 100 MHz to 50 GHz in 100 MHz steps, so
+* it starts at its own spacing and serves an FFT directly. The noise spectra are
+* flat to a few GHz and bend smoothly above, so 50 linear points serve them and
+* the bench interpolates them onto the AC grid.
 foreach code $vga_codes
   let level4 = floor($code/16)*$supply
   let level3 = (floor($code/8) - 2*floor($code/16))*$supply
@@ -147,12 +149,16 @@ foreach code $vga_codes
   write model_ac_vga{$code}.raw pad ipad fe
   destroy all
 
-  noise v(fep,fen) vsrcp lin 500 100meg 50g
+  noise v(fep,fen) vsrcp lin 50 100meg 50g
   setplot previous
   write model_noise_frontend{$code}.raw onoise_spectrum
   destroy all
 
-  dc vsrcp -0.6 0.6 0.02
+  * The pads reach 0.42 V in the link model at any code, so a source of 0.58 V
+  * a leg, from 0.51 V at the pads at ff to 0.63 V at ss, covers them with
+  * margin. At 0.6 V the sweep at gain code 2 takes ten times the Newton
+  * iterations at tt.
+  dc vsrcp -0.58 0.58 0.02
   let vin  = v(inp) - v(inn)
   let vout = v(fep) - v(fen)
   write model_dc_frontend{$code}.raw vin vout

@@ -15,26 +15,61 @@ from . import spice
 sys.path.insert(0, str(spice.ROOT))
 from model.receiver import CTLE_CODES, VGA_CODES, Curve, MeasurementError, Receiver  # noqa: E402
 
+# Gain codes that the decks measure. The bench interpolates the others in dB and
+# phase, their noise in log power and their DC curves by shape. The logic's
+# training starts at code 16, rises to 31 and settles, and visits codes 14 to 31
+# at tt, ss and ff. A model 0.03 dB off at codes it visits moved the codes
+# trained at ss from 20/9 to 22/8, so every code from 12 up is measured, and
+# only codes below, where the gain is closest to linear in dB, are
+# interpolated. Code 0 mutes the front end.
+MEASURED_GAIN = (0, 1, 4, 8, *range(12, 32))
+
+# One interpolated code runs at every run and must match its interpolation. It
+# lies off the middle of its span, so reversed weights show as well as a slip of
+# one code.
+CHECK_GAIN = 9
+
+# Differences allowed at CHECK_GAIN, each the largest over the grid. The tt, ss
+# and ff runs gave at most 0.004 dB, 0.009 degrees, 0.001 %, 0.12 % and 0.03 %.
+# A slip of one code moves the gain by 0.87 dB, and interpolating magnitude
+# instead of dB by 0.14 dB.
+#                    limit
+CHECK_LIMITS = {
+    "gain_db":       0.05,        # front end over pad voltage
+    "phase_deg":     0.3,
+    "zin_pct":       0.1,
+    "noise_pct":     1.0,         # front-end output PSD
+    "curve_pct":     0.5,         # of the DC curve's largest output
+}
+
 # Parts of the model decks, each run on one ngspice thread. The first chain part only finds the common
-# modes and writes the levels that the stage parts include, so it is short and goes first.
-# Every gain and CTLE code runs once, and the summer curves in the last stage part. The DC sweep at gain
-# code 2 takes about ten times the Newton iterations of its neighbours, so its part is the shortest.
-CHAIN_PARTS = ({"vga_codes": [],                  "ctle_codes": [],               "write_levels": 1},
-               {"vga_codes": list(range(0, 4)),   "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(4, 13)),  "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(13, 22)), "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": list(range(22, 32)), "ctle_codes": [],               "write_levels": 0},
-               {"vga_codes": [],                  "ctle_codes": list(range(16)),  "write_levels": 0})
-STAGE_PARTS = ({"ctle_codes": list(range(0, 6)),   "summer_runs": 0},
-               {"ctle_codes": list(range(6, 11)),  "summer_runs": 0},
-               {"ctle_codes": list(range(11, 16)), "summer_runs": 1})
+# modes and writes the levels that the stage parts include, so it is short and goes first. Every
+# measured gain code and every CTLE code runs once, the check code in a part of its own, and the
+# summer curves in the last stage part.
+CHAIN_PARTS = ({"vga_codes": [],                         "ctle_codes": [],               "write_levels": 1},
+               {"vga_codes": list(MEASURED_GAIN[:8]),    "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(MEASURED_GAIN[8:16]),  "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": list(MEASURED_GAIN[16:]),   "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": [CHECK_GAIN],               "ctle_codes": [],               "write_levels": 0},
+               {"vga_codes": [],                         "ctle_codes": list(range(16)),  "write_levels": 0})
+STAGE_PARTS = ({"ctle_codes": list(range(0, 8)),   "summer_runs": 0},
+               {"ctle_codes": list(range(8, 16)),  "summer_runs": 1})
 
 # Parts at once for one bench. In CI about eight benches start together on the eight cores, so a larger
 # pool only queues on the cores, while two let a bench take up the cores that the short benches free.
 MODEL_WORKERS = 2
 
-GRID_STEP = 100e6                                # Hz, same as the decks' ac lin
-GRID      = np.arange(1, 501) * GRID_STEP        # 100 MHz to 50 GHz
+GRID_STEP   = 100e6                                 # Hz, same as the decks' ac lin
+GRID        = np.arange(1, 501) * GRID_STEP         # 100 MHz to 50 GHz
+NOISE_GRID  = np.linspace(GRID[0], GRID[-1], 50)    # same as the decks' noise lin
+NOISE_LEAST = 16                                    # fewest spectrum points that build a density
+
+# Inputs that each DC curve must span, V differential. The link model holds a
+# curve's last value beyond its sweep, so a short sweep would clip the signal.
+# The pads reach 0.379 V at tt and 0.416 V at ss, and the stage inputs 0.32 V
+# at gain code 31 and 0.11 V at the lane's codes. Each reach is 15 to 20 % above.
+PAD_REACH   = 0.48
+STAGE_REACH = 0.38
 
 # ------------------------------------------------------------------------------
 # Figure ranges
@@ -269,21 +304,45 @@ def read_stage_ac(path, grid=GRID):
     return first / front, second / first, summer / second
 
 
-def read_noise(path, grid=GRID):
-    """One-sided output PSD in V^2/Hz from an ngspice noise spectrum in V/sqrt(Hz)."""
+def onto_grid(freq, density, grid=GRID):
+    """A one-sided density sampled at freq, interpolated linearly onto grid.
+
+    The measured spectra are flat at low frequency and fall smoothly above a few GHz, so straight lines
+    between 50 points stay within 0.3 % of the 500-point spectrum and within 0.02 % of its integral.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density)
+    if freq.ndim != 1 or freq.size < NOISE_LEAST or density.shape != freq.shape:
+        raise MeasurementError(f"a noise spectrum of {freq.size} points is too short to interpolate; "
+                               f"{NOISE_LEAST} or more are needed")
+    if np.iscomplexobj(density) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasurementError("noise density is complex, negative or not finite")
+    if not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("noise frequencies must rise strictly")
+    if freq[0] > grid[0] * (1 + 1e-9) or freq[-1] < grid[-1] * (1 - 1e-9):
+        raise MeasurementError(f"noise spectrum from {freq[0]:g} to {freq[-1]:g} Hz does not span the grid "
+                               f"from {grid[0]:g} to {grid[-1]:g} Hz")
+    return np.interp(grid, freq, density)
+
+
+def read_noise(path, grid=GRID, spectrum=NOISE_GRID):
+    """One-sided output PSD in V^2/Hz on grid from an ngspice noise spectrum in V/sqrt(Hz) on spectrum."""
     vectors = read_vectors(path, ("onoise_spectrum",), "frequency")
     kind = variable_types(path).get("onoise_spectrum")
     if kind != "voltage-density":
         raise MeasurementError(f"{path}: onoise_spectrum is {kind}, not voltage-density (V/sqrt(Hz))")
-    on_grid(path, vectors, grid)
+    on_grid(path, vectors, spectrum)
     density = vectors["onoise_spectrum"]
     if np.iscomplexobj(density) or np.any(density < 0):
         raise MeasurementError(f"{path}: noise density is complex or negative")
-    return density ** 2
+    try:
+        return onto_grid(vectors["frequency"].real, density ** 2, grid)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from error
 
 
-def read_curves(path, pairs):
-    """Curve of each (input, output) pair of a DC sweep."""
+def read_curves(path, pairs, reach=0.0):
+    """Curve of each (input, output) pair of a DC sweep, whose input must span -reach to reach."""
     names = [name for pair in pairs for name in pair]
     vectors = read_vectors(path, names, "v(v-sweep)")
     curves = []
@@ -292,33 +351,131 @@ def read_curves(path, pairs):
             curves.append(Curve(vectors[vin].real, vectors[vout].real))
         except MeasurementError as error:
             raise MeasurementError(f"{path}: {vin}, {vout}: {error}") from error
+        low, high = curves[-1].vin[0], curves[-1].vin[-1]
+        if low > -reach or high < reach:
+            raise MeasurementError(f"{path}: {vin} spans {low:.3g} to {high:.3g} V, short of the "
+                                   f"{reach:g} V either side that the link model reaches")
     return curves
+
+
+# ------------------------------------------------------------------------------
+# Gain codes between measured ones
+# ------------------------------------------------------------------------------
+
+def small_signal(curve):
+    """Slope of a DC curve at zero from a cubic through the seven points nearest zero."""
+    near = np.sort(np.argsort(np.abs(curve.vin))[:7])
+    slope = float(np.polynomial.Polynomial.fit(curve.vin[near], curve.vout[near], 3).deriv()(0.0))
+    if not math.isfinite(slope) or slope == 0:
+        raise MeasurementError(f"a DC curve has slope {slope} at zero")
+    return slope
+
+
+def neighbours(code, measured=MEASURED_GAIN):
+    """(lower, upper, weight): the measured codes either side of code, and code's place between them."""
+    lower = max((known for known in measured if known <= code), default=None)
+    upper = min((known for known in measured if known >= code), default=None)
+    if lower is None or upper is None:
+        raise MeasurementError(f"gain code {code} lies outside the measured codes {sorted(measured)}")
+    if lower == upper:
+        return lower, upper, 0.0
+    return lower, upper, (code - lower) / (upper - lower)
+
+
+def geometric(lower, upper, weight):
+    """lower (upper / lower)^weight, point by point: dB and phase move linearly for a complex transfer, and
+    log power for a density."""
+    lower, upper = np.asarray(lower), np.asarray(upper)
+    if np.any(lower == 0) or np.any(upper == 0):
+        raise MeasurementError("a gain code's transfer or density is zero, so it cannot be interpolated")
+    ratio = upper / lower
+    if not np.iscomplexobj(ratio) and np.any(ratio < 0):
+        raise MeasurementError("a density changes sign between gain codes")
+    return lower * np.power(ratio, weight)
+
+
+def curve_between(lower, upper, weight):
+    """DC curve between two measured ones: their shapes, each over its own slope, blended linearly on the
+    lower curve's inputs, then scaled by the slope interpolated in dB."""
+    low, high = small_signal(lower), small_signal(upper)
+    if low * high < 0:
+        raise MeasurementError("DC curves of neighbouring gain codes have slopes of opposite sign")
+    shape = (1 - weight) * lower.vout / low + weight * np.interp(lower.vin, upper.vin, upper.vout) / high
+    return Curve(lower.vin, low * (high / low) ** weight * shape)
+
+
+def gain_tables(measured):
+    """(zin, frontend, noise, curve) of every gain code from those of the measured codes, each a dict by
+    code in the same order."""
+    found = {}
+    for code in VGA_CODES:
+        lower, upper, weight = neighbours(code, measured)
+        if weight == 0:
+            found[code] = measured[lower]
+            continue
+        below, above = measured[lower], measured[upper]
+        found[code] = (geometric(below[0], above[0], weight), geometric(below[1], above[1], weight),
+                       geometric(below[2], above[2], weight), curve_between(below[3], above[3], weight))
+    return found
+
+
+def interpolation_errors(found, wanted):
+    """Differences of an interpolated gain code's (zin, frontend, noise, curve) from its own measurement."""
+    zin, frontend, noise, curve = found
+    zin_wanted, frontend_wanted, noise_wanted, curve_wanted = wanted
+    ratio = frontend / frontend_wanted
+    output = np.interp(curve_wanted.vin, curve.vin, curve.vout)
+    return {"gain_db":   float(np.max(np.abs(20 * np.log10(np.abs(ratio))))),
+            "phase_deg": float(np.max(np.abs(np.degrees(np.angle(ratio))))),
+            "zin_pct":   float(np.max(np.abs(zin / zin_wanted - 1))) * 100,
+            "noise_pct": float(np.max(np.abs(noise / noise_wanted - 1))) * 100,
+            "curve_pct": float(np.max(np.abs(output - curve_wanted.vout)) / np.max(np.abs(curve_wanted.vout))) * 100}
+
+
+def check_interpolation(tables, wanted, code=CHECK_GAIN):
+    """Differences at code from its measurement wanted; raises beyond CHECK_LIMITS."""
+    errors = interpolation_errors(tables[code], wanted)
+    over = [f"{name} = {value:.3g} (limit {CHECK_LIMITS[name]:g})" for name, value in errors.items()
+            if not value <= CHECK_LIMITS[name]]
+    if over:
+        raise MeasurementError(f"gain code {code} differs from its interpolation: {', '.join(over)}")
+    return errors
+
+
+def read_gain_code(folder, code, grid=GRID, noise_grid=NOISE_GRID):
+    """(zin, frontend, noise, curve) of one measured gain code."""
+    zin, frontend = read_frontend_ac(folder / f"model_ac_vga{code}.raw", grid)
+    noise = read_noise(folder / f"model_noise_frontend{code}.raw", grid, noise_grid)
+    curve, = read_curves(folder / f"model_dc_frontend{code}.raw", [("vin", "vout")], PAD_REACH)
+    return zin, frontend, noise, curve
 
 
 # ------------------------------------------------------------------------------
 # Receiver
 # ------------------------------------------------------------------------------
 
-def build_receiver(corner, folder, figures, params, grid=GRID):
-    """Receiver from the model decks' files in folder, the blocks figures and the corner's parameters."""
+def build_receiver(corner, folder, figures, params, grid=GRID, noise_grid=NOISE_GRID):
+    """Receiver from the model decks' files in folder, the blocks figures and the corner's parameters.
+
+    Transfers are read on grid and noise spectra on noise_grid, then interpolated onto grid. Gain codes
+    between the measured ones are interpolated, and CHECK_GAIN must match its own measurement."""
     folder = Path(folder)
-    zin, frontend, noise_frontend, curve_frontend = {}, {}, {}, {}
-    for code in VGA_CODES:
-        zin[code], frontend[code] = read_frontend_ac(folder / f"model_ac_vga{code}.raw", grid)
-        noise_frontend[code] = read_noise(folder / f"model_noise_frontend{code}.raw", grid)
-        curve_frontend[code], = read_curves(folder / f"model_dc_frontend{code}.raw", [("vin", "vout")])
+    tables = gain_tables({code: read_gain_code(folder, code, grid, noise_grid) for code in MEASURED_GAIN})
+    check_interpolation(tables, read_gain_code(folder, CHECK_GAIN, grid, noise_grid))
+    zin, frontend, noise_frontend, curve_frontend = ({code: tables[code][index] for code in VGA_CODES}
+                                                     for index in range(4))
 
     ctle1, ctle2, noise_ctle1, noise_ctle2 = {}, {}, {}, {}
     summers = []
     for code in CTLE_CODES:
         ctle1[code], ctle2[code], summer = read_stage_ac(folder / f"model_ac_ctle{code}.raw", grid)
         summers.append(summer)
-        noise_ctle1[code] = read_noise(folder / f"model_noise_ctle1_{code}.raw", grid)
-        noise_ctle2[code] = read_noise(folder / f"model_noise_ctle2_{code}.raw", grid)
+        noise_ctle1[code] = read_noise(folder / f"model_noise_ctle1_{code}.raw", grid, noise_grid)
+        noise_ctle2[code] = read_noise(folder / f"model_noise_ctle2_{code}.raw", grid, noise_grid)
 
     curve_ctle1, curve_ctle2, curve_summer = read_curves(
         folder / "model_dc_stages.raw",
-        [("ctle1_in", "ctle1_out"), ("ctle2_in", "ctle2_out"), ("summer_in", "summer_out")])
+        [("ctle1_in", "ctle1_out"), ("ctle2_in", "ctle2_out"), ("summer_in", "summer_out")], STAGE_REACH)
     tap_lsb, tap_sign_factor = tap_figures(figures)
     clk_to_sample, tap_delay, tap_tau = timing_figures(figures)
     slicer_zero, slicer_lsb, slicer_range = trim_figures(figures)
@@ -330,7 +487,7 @@ def build_receiver(corner, folder, figures, params, grid=GRID):
         corner=corner, freq=grid,
         zin=zin, frontend=frontend, ctle1=ctle1, ctle2=ctle2, summer=summers[-1],
         noise_frontend=noise_frontend, noise_ctle1=noise_ctle1, noise_ctle2=noise_ctle2,
-        noise_summer=read_noise(folder / "model_noise_summer.raw", grid),
+        noise_summer=read_noise(folder / "model_noise_summer.raw", grid, noise_grid),
         curve_frontend=curve_frontend, curve_ctle1=curve_ctle1, curve_ctle2=curve_ctle2, curve_summer=curve_summer,
         tap_lsb=tap_lsb, tap_sign_factor=tap_sign_factor, tap_delay=tap_delay, tap_tau=tap_tau,
         slicer_zero=slicer_zero, slicer_lsb=slicer_lsb, slicer_range=slicer_range,
