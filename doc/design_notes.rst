@@ -523,6 +523,14 @@ was made.
      - A lost slicer clock pulse passed the shortest-pulse figure.
      - A missing edge makes a long pulse, not a short one.
      - A pulse longer than 0.75 of a period counts as a lost pulse and fails the run.
+   * - model decks
+     - The model decks took 4.4 CPU minutes a run at tt and 3.4 at ss, and sign-off runs them nine times (blocks and lane at each corner, the logic bench and, before, its faults).
+     - Every gain and CTLE code ran 500-point noise, and the DC sweeps ran from -0.6 to 0.6 V a leg, where the gain code 2 sweep took ten times the Newton iterations of its neighbours.
+     - Noise runs on 50 linear points and is interpolated onto the 500-point grid (within 0.3 % a point on a known bending spectrum). The front-end sweep stops at +-0.58 V a leg and the stage sweeps at +-0.4 V, and the bench fails a curve that does not span 0.48 V at the pads or 0.38 V at a stage (+-0.54 V missed that at ff, 0.473 V). ber_log10 moved from -18.862 to -18.860 at tt and from -23.2825 to -23.2801 at ss, model_eye_mv by 0.0002 mV, and the logic's codes stayed 16, 13, 5 at tt and 20, 9, 1 at ss. The decks now take 2.27 CPU minutes at tt and 2.05 at ss.
+   * - model decks
+     - With 12 gain codes measured and the rest interpolated (0.03 dB at most), the logic trained at ss to 22, 8, 1 in place of 20, 9, 1, and the estimate moved from -23.28 to -30.98 and the model eye from 65.69 to 75.74 mV.
+     - The training is sensitive to changes of a few hundredths of a dB at the codes it visits (14 to 31 at every corner). Interpolating only the gain changed the CTLE code, and interpolating only the noise flipped the last 20/21 dither.
+     - Codes 12 to 31 are measured, with 0, 1, 4 and 8, and codes 2 to 11 are interpolated in dB and phase, log noise power and curve shape. Code 9 runs in a deck part of its own at every run and fails the bench beyond 0.05 dB, 0.3 degrees, 0.1 % of input impedance, 1 % of noise or 0.5 % of its curve (0.0036 dB, 0.11 % of noise at tt). The lane's agreement figure stayed 3.60 % at tt and 4.74 % at ss, and the logic bench gave the same cases on both receivers. The committed AMI tables were generated again, since their curves had the old sweep's length.
    * - faults
      - The faults reran long benches at every corner of their rows: the pi bench at tt, ss and ff (about 150 CPU minutes) for the column-line fault, the logic bench with its model decks twice (about 45) for the trim and LMS faults, the whole routed flow (45 to 65) for the timing fault, and the frontend deck at three corners for the quad fault.
      - Each fault was aimed at a row of the bench that first showed it, and a fault reruns its row's bench at every corner of that row.
