@@ -10,6 +10,7 @@ import signal
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,10 +18,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 from wickfin.spice import cpu_minutes  # noqa: E402
 
 SCRIPT = ROOT / "flow" / "run.sh"
+CONFIG = ROOT / "signoff" / "wickfin.toml"
 CORNERS = ("slow", "fast")
-# Three minutes inside sign-off's own 65 for this bench, so that a flow that runs
-# long on a loaded machine stops with its step named and its logs kept.
-TIME_LIMIT_S = 62 * 60
+
+
+def signoff_minutes(name):
+    """Sign-off's time-out for one bench of the project's configuration, in minutes."""
+    benches = tomllib.loads(CONFIG.read_text()).get("bench", [])
+    found = [bench.get("minutes") for bench in benches if bench.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0], (int, float)) or found[0] <= 3:
+        raise SystemExit(f"{CONFIG.name} gives bench {name} no time-out of over 3 minutes")
+    return found[0]
+
+
+# Three minutes inside sign-off's own time-out, so that a flow that runs long on
+# a loaded machine stops with its step named and its logs kept.
+TIME_LIMIT_S = (signoff_minutes("flow") - 3) * 60
 
 # Flow outputs under the run folder
 DESIGN = Path("asap7") / "wickfin_logic" / "base"

@@ -402,3 +402,36 @@ def test_layout_picture_is_scaled_down_to_a_palette(tmp_path):
     assert picture.size == (600, 545)
     assert picture.mode == "P"
     assert len(picture.getcolors()) <= layout_png.COLOURS
+
+
+# ------------------------------------------------------------------------------
+# Own time limit
+# ------------------------------------------------------------------------------
+
+def test_flow_stops_three_minutes_inside_its_signoff_time_out():
+    minutes = next(bench["minutes"] for bench in tomllib.loads(flow.CONFIG.read_text())["bench"]
+                   if bench["name"] == "flow")
+    assert flow.signoff_minutes("flow") == minutes
+    assert flow.TIME_LIMIT_S == (minutes - 3) * 60
+
+
+@pytest.mark.parametrize("text", [
+    '[[bench]]\nname = "flow"\nminutes = 22\n[[bench]]\nname = "flow"\nminutes = 30\n',
+    '[[bench]]\nname = "blocks"\nminutes = 30\n',
+    '[[bench]]\nname = "flow"\nminutes = "22"\n',
+    '[[bench]]\nname = "flow"\nminutes = 2\n',
+    '[[bench]]\nname = "flow"\n',
+])
+def test_flow_time_out_that_cannot_be_read_fails(tmp_path, monkeypatch, text):
+    config = tmp_path / "wickfin.toml"
+    config.write_text(text)
+    monkeypatch.setattr(flow, "CONFIG", config)
+    with pytest.raises(SystemExit):
+        flow.signoff_minutes("flow")
+
+
+def test_flow_time_out_read_from_a_small_configuration(tmp_path, monkeypatch):
+    config = tmp_path / "wickfin.toml"
+    config.write_text('[[bench]]\nname = "blocks"\nminutes = 30\n[[bench]]\nname = "flow"\nminutes = 22.5\n')
+    monkeypatch.setattr(flow, "CONFIG", config)
+    assert flow.signoff_minutes("flow") == 22.5
