@@ -28,8 +28,9 @@ board and package teams.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/wickfin.toml` of the
-committed design (the run that `.ci/run` makes), at wscale = 1. Block and lane figures are
+Every figure below comes from the `signoff run signoff/wickfin.toml` that
+`.ci/run` made on a clean clone of 0b75a8b, at wscale = 1. That run took 30.6
+minutes on 8 cores, and its benches used 181 CPU minutes (datasheet section 14). Block and lane figures are
 transistor-level simulations of the schematic netlists in ngspice, every device with
 the junction area and perimeter of its source and drain; the channel
 rows are an ngspice AC analysis of the passive channel subcircuit; rows marked
@@ -60,7 +61,7 @@ beyond that count; the error rate is an estimate of the model at the stated nois
 | adaptation settling after the CTLE sweep (stretch) | ≤ 10 us | 0.33 us | 0.82 us | 1.07 us | model and logic, blocks |
 | failed checks of the logic bench | 0 | 1 of 15 cases (reach_beyond, open) |  |  | logic on the model at tt, logic |
 | outputs unknown after reset | 0 | 0 |  |  | Icarus, logic |
-| IBIS-AMI against transistors, eye height at the sampling instant | ≤ 20 % | 2.1 % |  |  | AMI view and transistors, lane |
+| IBIS-AMI against transistors, eye height at the sampling instant | ≤ 20 % | 1.8 % |  |  | AMI view and transistors, lane |
 | routing violations of the logic | 0 | 0 |  |  | stock OpenROAD flow, flow |
 | worst setup slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.263 / 0.403 ns |  |  | OpenSTA on the routed logic, flow |
 | worst hold slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.025 / 0.024 ns |  |  | OpenSTA on the routed logic, flow |
