@@ -583,3 +583,184 @@ findings are open until the loop exists.
 
 The review also found that the lane's centring row had loosened the
 earlier 0.05 UI to 0.1 UI. The locked row sampling_centred holds 0.05 UI.
+
+6. Review of the Interpolator and the Figure Repairs
+====================================================
+
+The interpolator's first cut, its bench and the figure repairs were read as
+they stood on main, with a clean-clone sign-off run, by reviewers who had no
+part in the work. Each finding below was checked against the code, the notes
+or the run before it was kept. R38, R45 and R48 are closed here. R39 to R44
+belong to the interpolator's redrawing and R47 to the lane clocked through
+it, and R46 waits for the loop, since both change the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R38
+     - A clean-clone CI run took 76.2 minutes and 523 CPU minutes on 8
+       cores, against a 120-minute cut-off. The column-line fault reran the
+       pi bench at three corners, the layout fault rerouted the logic, the
+       two logic faults reran the logic bench with its model decks, the
+       model decks ran 500-point noise on every code nine times, three decks
+       judged no row, and the load stood near 30.
+     - blocks every later stage
+     - Every fault runs on a short bench at one corner or as its own short
+       test. The model decks run noise on 50 points and measure 25 of the 32
+       gain codes, with one interpolated code checked at every run. The
+       demux margins and the lane's pulse check became design rows, and the
+       slicer's map at the corner's own wires left. Each bench prints its CPU
+       minutes, the router runs on four threads and the lane at full
+       priority.
+     - the clean-clone .ci/run of 0b75a8b: 30.6 minutes on 8 cores and
+       181 CPU minutes in the benches, each time-out set at about twice the
+       bench's longest run, and the five faults caught by value on short
+       benches (datasheet section 14); rows cost_flow to cost_ctle hold each
+       bench's CPU minutes
+   * - R39
+     - At ss the slicer clocks are high for 97 to 111 ps of the 160 ps
+       period, so a 2-code step leaves 56.0 ps and the steady low pulse in
+       mid-quadrant is about 50 ps. The phase buses' 4/4-fin drivers are the
+       one unbalanced clock stage.
+     - blocks pi_min_pulse
+     - The mechanism is confirmed on one ss deck before the fix is chosen,
+       and the duty cycle is held within 47 to 53 % at every corner and code.
+     - open: duty rows on the pi bench with the interpolator redrawn
+   * - R40
+     - The bank samples on every clk_word fall, four times per code update,
+       while nothing bounds pi_code's arrival, so a 63 to 64 step can load
+       127 for one word.
+     - bit errors or a divider slip
+     - One sample per update, marked by pi_load, with the code at the pins
+       0.1 to 1.0 ns after its clk_div4 edge.
+     - open: the pi bench's code-step decks launched at the budget's edges,
+       and the flow's rows once the logic drives the code
+   * - R41
+     - Each sweep code's window holds one edge, so the settled check is
+       always zero, and steps of 0.5 and 2.4 ps pass where codes held longer
+       give 1.22 and 1.23 ps.
+     - passes a broken circuit
+     - Boundary and row-change codes held for two edges, failing beyond
+       0.2 ps.
+     - open: pi bench with the interpolator redrawn
+   * - R42
+     - Pulses are counted at mid-supply crossings in the code-step decks
+       only, so a notch passes, and the duty cycle is never printed over the
+       turn.
+     - passes a broken circuit
+     - Fail on any local extremum between 20 and 80 % of the supply, and
+       print the duty cycle and the pulse extremes over the whole sweep.
+     - open: pi bench with the interpolator redrawn
+   * - R43
+     - The largest step at ss is 2.27 ps, so a 2-code step moves an edge by
+       4.5 ps, not the 2.5 ps in the DFE budget.
+     - degrades a margin
+     - The DFE budget at ss with doubled wires counts the measured 2-code
+       step.
+     - open: datasheet section 10 with the interpolator redrawn
+   * - R44
+     - The interpolator and its bank are 1,074 devices written by a
+       generator on a grid of labels, and they would double the lane's
+       transient.
+     - breaks the CI budget
+     - Hand-drawn leaves instanced as bus arrays, 600 devices or fewer.
+     - open: device count of the built netlists and the lane's time
+   * - R45
+     - logic_off_reach_edge left out both reach cases while logic_bench
+       stood open, so nothing held reach_inside.
+     - hides a regression
+     - The row logic_but_reach_beyond leaves out reach_beyond alone.
+     - row logic_but_reach_beyond in sign-off: 0 of 15 cases failed in the
+       CI run of 0b75a8b, reach_inside reached READY at 24.46 dB (gain 22,
+       CTLE 13, tap 4); reach_beyond stays in signoff/pending
+   * - R46
+     - The cases 1 dB inside and beyond the model's reach train to the same
+       gain code and differ by about 1.5 mV of eye, which no gain ceiling
+       and no 32,768-bit run separates.
+     - breaks the time-out requirement at the edge
+     - A margin check in CHECK decided by a table from the model's
+       histograms, training within 0.5 dB of the model's reach, jitter and
+       kickback in the bit model.
+     - open until the loop changes the sequencer; reach_beyond stays in
+       signoff/pending
+   * - R47
+     - The model's eye peak lies 0.049 UI from the transistors' at tt,
+       against 0.03 UI, and no row records it.
+     - degrades trust
+     - A design row at 0.03 UI at every corner, and the model's timing
+       mended at its cause.
+     - open: the lane clocked through the interpolator
+   * - R48
+     - The AMI view's Init picks CTLE 12 where the link model and the logic
+       pick 13, and a test pins the 12 under a comment giving 13. The .ibs
+       file predates the front end's repair (98.4 against 97.7 ohm).
+     - degrades trust
+     - The difference is stated in the datasheet with its size and held by
+       a test against the model's choice on the committed receiver. The pin
+       model is regenerated, and the lane at tt compares it with its own
+       front end.
+     - tests/test_ami.py (Init's codes within one code of the model's
+       choice, its model score within 1 % and its model eye within 6 %; 16,
+       12, 5 against 16, 13, 6, 71.5 against 75.5 mV, stated in datasheet
+       section 9); the lane at tt fails above 0.5 % between the pin model
+       and its own front end, 0.09 % in the CI run of 0b75a8b
+
+7. Review of the Changed Plan
+=============================
+
+The changes to the plan that answer R38 to R48 were reviewed by one reviewer
+with no part in them, by reading and small arithmetic. Five faults were
+found, and the plan was fixed for each. Each stays open until the part it
+concerns is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R49
+     - At +300 ppm with 0.5 UIpp at 10 MHz, a loop of 1 code per update
+       tolerates 0.40 UIpp at 5 updates of latency and 0.30 at 8, under the
+       locked jtol_10mhz row.
+     - blocks a locked row
+     - At most 4 updates from the slicer to the interpolator, the loop's
+       model swept at the built latency before the logic is written, and an
+       integral gain of at most 2 ppm per update.
+     - open: jtol rows and the loop's model sweep
+   * - R50
+     - On a snapshot of the loop's code the sampling instant lies more than
+       0.05 UI from the lock point for 21 to 59 % of updates.
+     - a met row fails by chance
+     - The lane runs at the mean of pi_code over the last 2 us before READY.
+     - open: sampling_centred with the loop
+   * - R51
+     - A 7-bit interpolator does not fit in 500 devices as drawn, and a
+       segmented decoder switches several units at a coarse carry, which no
+       code-step deck crossed.
+     - blocks the device budget, hides a pulse fault
+     - A budget of 600 devices, with code-step decks across a coarse carry
+       in an even and an odd quadrant.
+     - open: device count and pi bench with the interpolator redrawn
+   * - R52
+     - The slice cannot tell which clk_word fall ends an update.
+     - blocks R40
+     - pi_load, launched with pi_code on the same clk_div4 edge.
+     - open: pi bench code-step decks and the flow's rows with the loop
+   * - R53
+     - The cost of sign-off left out decks that the plan requires and
+       priced the pi bench low, so the total came to 390 to 450 CPU
+       minutes.
+     - breaks the CI budget
+     - The blocks bench runs no interpolator deck, the logic bench measures
+       every fourth code, and each bench prints its CPU minutes.
+     - CPU minutes of every bench in report.json (datasheet section 15)
