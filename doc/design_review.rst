@@ -763,4 +763,4 @@ concerns is built.
      - breaks the CI budget
      - The blocks bench runs no interpolator deck, the logic bench measures
        every fourth code, and each bench prints its CPU minutes.
-     - CPU minutes of every bench in report.json (datasheet section 15)
+     - CPU minutes of every bench in report.json (datasheet section 14)
