@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from wickfin.spice import cpu_minutes  # noqa: E402
+from wickfin.spice import cpu_minutes, print_figures  # noqa: E402
 
 SCRIPT = ROOT / "flow" / "run.sh"
 CONFIG = ROOT / "signoff" / "wickfin.toml"
@@ -201,8 +201,7 @@ def main():
         return 1
     figures["flow_minutes"] = minutes
     figures["cpu_minutes"] = cpu_minutes()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

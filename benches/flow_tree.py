@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import flow  # noqa: E402
-from wickfin.spice import cpu_minutes  # noqa: E402
+from wickfin.spice import cpu_minutes, print_figures  # noqa: E402
 
 CORNER = "fast"
 REPORT = "timing_tree_fast.rpt"
@@ -49,8 +49,7 @@ def main():
         return 1
     figures["tree_minutes"] = minutes
     figures["cpu_minutes"] = cpu_minutes()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
     if figures["hold_slack_fast_ns"] < 0:
         print(f"error: hold missed after the clock tree, fast hold slack {figures['hold_slack_fast_ns']:.5f} ns",
