@@ -420,7 +420,7 @@ was made.
      - Each code's inner level was the lowest of about 64 noisy PRBS7 samples, so one noise sample set the score.
      - An inner trial passes with one of its ones below the level, and the tie stays at 8.
    * - logic
-     - A channel 1 dB beyond the model's 1e-12 reach trained to READY at tt, ss and ff.
+     - A channel 1 dB beyond the model's 1e-12 reach trained to READY at tt, ss and ff when the case was first run. On the receivers of the CI run of 0b75a8b (make reach-edge for ss and ff) it reaches READY at tt and ff and times out in ADAPT at ss, as datasheet section 6 gives.
      - The logic judges reach only by its gain ceiling at code 28, set for a 73 mV target. CHECK's 65,536 bits cannot see an error rate near 1e-10.
      - Not fixed after three attempts (gain ceiling 23, margin runs at 13 trim steps in CHECK, which failed the nominal training at tt). The case stands as a listed miss.
    * - reach search
