@@ -172,7 +172,7 @@ channel.
 
 The table below holds the specification's rows. Every figure comes from the
 ``signoff run signoff/wickfin.toml`` that ``.ci/run`` made on a clean clone of
-0b75a8b (the CI run of section 14), at wscale = 1.
+3071941 (the CI run of section 14), at wscale = 1.
 Rows marked transistors are ngspice simulations of the schematic netlists, the
 channel rows are an ngspice AC analysis of the passive channel subcircuit, and
 rows marked model come from the link model built from that corner's own block
@@ -1879,11 +1879,16 @@ with every process it waited for), and the cost rows hold each at about twice
 its largest run, so report.json carries the cost of every bench at every
 corner.
 
-The clean-clone run of .ci/run on 0b75a8b, with HOME empty and nothing else
-on the 8 cores, took 30.6 minutes: 1.3 for the build and the unit tests, 23.2
-for the rows and 6.0 for the faults. The table below gives each bench's CPU
-minutes at each corner and its longest run in that run, with the time-out set
-from it.
+The clean-clone run of .ci/run on 3071941, with HOME empty and nothing else
+on the 8 cores, took 32.9 minutes and 205 CPU minutes (its user and system
+time, 12,094 and 202 s): 1.6 minutes for the build and the unit tests, 24.8
+for the rows and 6.6 for the faults. The load average stood near 32 while the
+first eight runs shared the cores and fell below 8 in the last 8 minutes of
+the rows, when only the pi bench ran. The table below gives each bench's CPU
+minutes at each corner (rows cost_flow to cost_ctle in report.json) and its
+longest run in that run, with the time-out set from it. The run before it, on
+0b75a8b, took 30.6 minutes, and its benches took about 7 % less CPU. Every
+row figure of the two runs is the same.
 
 .. list-table::
    :header-rows: 1
@@ -1893,47 +1898,47 @@ from it.
      - longest run
      - time-out
    * - flow (no corner)
-     - 29.7
-     - 11.1 min
-     - 22 min
+     - 31.3
+     - 11.5 min
+     - 25 min
    * - lane
-     - 10.8 / 10.3 / 11.3
-     - 11.6 min
-     - 24 min
+     - 11.5 / 11.1 / 12.2
+     - 12.5 min
+     - 27 min
    * - blocks
-     - 8.0 / 7.6 / 8.2
-     - 14.5 min
-     - 30 min
+     - 8.6 / 8.2 / 8.8
+     - 15.5 min
+     - 33 min
    * - pi
-     - 22.9 / 21.6 / 25.9
-     - 11.7 min
-     - 24 min
+     - 24.3 / 22.6 / 27.8
+     - 12.8 min
+     - 27 min
    * - slicer
-     - 4.4 / 4.1 / 4.2
+     - 4.5 / 4.3 / 4.4
      - 4.7 min
      - 10 min
    * - logic (model at tt)
-     - 6.7
-     - 5.6 min
-     - 12 min
+     - 7.3
+     - 6.1 min
+     - 13 min
    * - pi_codes (tt)
-     - 1.6
-     - 2.9 min
-     - 6 min
+     - 1.7
+     - 3.3 min
+     - 7 min
    * - trim
-     - 0.5 / 0.6 / 0.8
-     - 1.7 min
+     - 0.5 / 0.6 / 0.9
+     - 1.9 min
      - 4 min
    * - frontend, and the two crossed corners
-     - 0.3 / 0.4 / 0.4, and 0.4, 0.3
-     - 1.2 min
+     - 0.4 / 0.5 / 0.4, and 0.4, 0.3
+     - 1.3 min
      - 3 min
    * - ctle (ss and its crossed corner)
      - 0.05, 0.05
      - 0.1 min
      - 1 min
 
-The benches' own CPU minutes add up to 181 for the rows. Every fault runs on a
+The benches' own CPU minutes add up to 193 for the rows. Every fault runs on a
 short bench at one corner or as its own short test, and each is caught by
 value, as the table below gives from the same run.
 
@@ -1947,23 +1952,23 @@ value, as the table below gives from the same run.
    * - quad_drain_swap
      - gain_law_span_typical, frontend deck at tt
      - 5.66 dB (at least 24)
-     - 0.3 CPU minutes, 17 s
+     - 0.3 CPU minutes, 20 s
    * - trim_caps_swapped
      - trim_direction_typical, trim deck at tt
      - -1.58 mV a code (at least 0.2)
-     - 1.5 CPU minutes, 87 s
+     - 1.6 CPU minutes, 96 s
    * - pi_unit_shared_column
      - pi_step_min_first_codes, pi_codes at tt
      - 0.0014 ps (at least 0.3)
-     - 1.6 CPU minutes, 99 s
+     - 1.8 CPU minutes, 105 s
    * - lms_tap_sign
      - the LMS unit bench (tests/test_rtl_loops.py)
      - tap went away from h1 (0 to -54.5 for h1 +12 mV)
-     - 2 s
+     - 3 s
    * - timing_without_tree
      - benches/flow_tree.py, the logic to its clock tree, timed at fast
      - hold slack -0.022 ns (+0.022 ns clean)
-     - 3.1 CPU minutes, 183 s, and as long again on the clean copy
+     - 3.3 CPU minutes, 198 s, and as long again on the clean copy
 
 15. Open Items
 ==============
@@ -1988,8 +1993,9 @@ only within the noise of a 32,768-bit run and failed the nominal training at
 tt, so both were taken out. Every other case of the bench, reach_inside
 among them, is held by the row logic_but_reach_beyond.
 
-CI took 30.6 minutes on 8 cores, within its 45-minute budget (section 14)
-and just over the specification's 30-minute aim. The peak of the model's eye lies 0.049 UI from the transistors' at
+CI took 32.9 minutes and 205 CPU minutes on 8 cores, within its budget of 45
+minutes and 300 CPU minutes (section 14) and over the specification's
+30-minute aim. The peak of the model's eye lies 0.049 UI from the transistors' at
 tt, over the 0.03 UI aimed for (0.014 and 0.002 UI at ss and ff).
 
 The short lane runs prove no error rate: the rates above are estimates of the

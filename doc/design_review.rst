@@ -618,9 +618,9 @@ it, and R46 waits for the loop, since both change the sequencer.
        slicer's map at the corner's own wires left. Each bench prints its CPU
        minutes, the router runs on four threads and the lane at full
        priority.
-     - the clean-clone .ci/run of 0b75a8b: 30.6 minutes on 8 cores and
-       181 CPU minutes in the benches, each time-out set at about twice the
-       bench's longest run, and the five faults caught by value on short
+     - the clean-clone .ci/run of 3071941: 32.9 minutes and 205 CPU
+       minutes on 8 cores, each time-out set at about twice the bench's
+       longest run in it, and the five faults caught by value on short
        benches (datasheet section 14); rows cost_flow to cost_ctle hold each
        bench's CPU minutes
    * - R39
@@ -677,7 +677,7 @@ it, and R46 waits for the loop, since both change the sequencer.
      - hides a regression
      - The row logic_but_reach_beyond leaves out reach_beyond alone.
      - row logic_but_reach_beyond in sign-off: 0 of 15 cases failed in the
-       CI run of 0b75a8b, reach_inside reached READY at 24.46 dB (gain 22,
+       CI run of 3071941, reach_inside reached READY at 24.46 dB (gain 22,
        CTLE 13, tap 4); reach_beyond stays in signoff/pending
    * - R46
      - The cases 1 dB inside and beyond the model's reach train to the same
@@ -709,7 +709,7 @@ it, and R46 waits for the loop, since both change the sequencer.
        choice, its model score within 1 % and its model eye within 6 %; 16,
        12, 5 against 16, 13, 6, 71.5 against 75.5 mV, stated in datasheet
        section 9); the lane at tt fails above 0.5 % between the pin model
-       and its own front end, 0.09 % in the CI run of 0b75a8b
+       and its own front end, 0.09 % in the CI run of 3071941
 
 7. Review of the Changed Plan
 =============================

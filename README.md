@@ -29,8 +29,8 @@ board and package teams.
 ## Results
 
 Every figure below comes from the `signoff run signoff/wickfin.toml` that
-`.ci/run` made on a clean clone of 0b75a8b, at wscale = 1. That run took 30.6
-minutes on 8 cores, and its benches used 181 CPU minutes (datasheet section 14). Block and lane figures are
+`.ci/run` made on a clean clone of 3071941, at wscale = 1. That run took 32.9
+minutes and 205 CPU minutes on 8 cores (datasheet section 14). Block and lane figures are
 transistor-level simulations of the schematic netlists in ngspice, every device with
 the junction area and perimeter of its source and drain; the channel
 rows are an ngspice AC analysis of the passive channel subcircuit; rows marked
