@@ -482,7 +482,7 @@ codes 16 and 26, since the CI run stepped to the staging code.
    * - trim step, in the direction the logic's calibration takes
      - >= 0.2 mV
      - 1.58 mV
-     - 1.75 mV
+     - 1.75 mV, first decision (section 10)
      - 1.39 mV
      - transistors, trim
    * - gain above / below the code found
@@ -631,9 +631,12 @@ the CI run.
      - 3.4 %
 
 The gain loop holds the median of the decided ones at the error slicers'
-target, 36 trim steps above their zero (52, 53 and 49 mV at tt, ss and ff,
-with the trim step taken at the summer's own common mode), so the main cursor
-follows the trim step of the corner. The tap is the loop's
+target, 36 trim steps above their zero (52 and 49 mV at tt and ff, with the
+trim step taken at the summer's own common mode), so the main cursor follows
+the trim step of the corner. At ss the trim step in steady clocking is smaller
+than the first-decision figure in section 10, so a slice trains its main
+cursor below the model's, and the ss codes, eye and error-rate estimate on the
+logic's codes are optimistic. The tap is the loop's
 last code at READY, within 5 steps of the first post-cursor in every nominal
 case of the logic bench.
 
@@ -1507,7 +1510,8 @@ latch drives the other phase's real tap pair and demux and every device has
 its junctions. They are not rows of the specification, and the DFE loop that
 they belong to keeps its margin in the row dfe_loop. The slicer's trim range
 falls short of +-120 mV at 0.47 V of input common mode. The design notes give
-the causes.
+the causes. The trim step and range are read on the first decision after the
+operating point, and at ss the step in steady clocking is smaller.
 
 A step of 2 interpolator codes, the largest the clock recovery will make, moves
 one slicer clock edge by 2.5 ps, so the DFE loop must close within 77.5 ps in
@@ -1637,7 +1641,7 @@ from transistors unless it names the model or the logic.
      - +89 -92 mV / +73 -76 mV
    * - slicer trim step, mean (model's end)
      - 1.58 mV / 1.34 mV
-     - 1.75 mV / 1.48 mV
+     - 1.75 mV / 1.48 mV, first decision (section 10)
      - 1.39 mV / 1.18 mV
    * - slicer offset after trim, 20 seeds
      - 0.83 mV / 0.89 mV

@@ -764,3 +764,26 @@ concerns is built.
      - The blocks bench runs no interpolator deck, the logic bench measures
        every fourth code, and each bench prints its CPU minutes.
      - CPU minutes of every bench in report.json (datasheet section 14)
+
+8. Findings on the Datasheet
+============================
+
+The finding below concerns what a datasheet figure measures. It was raised
+outside the reviews and stays open until a row holds the trim step in steady
+clocking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The trim step is read on the first decision after the operating point
+       and is smaller in steady clocking at ss.
+     - degrades trust
+     - Sections 5 and 10 of the datasheet say so.
+     - open: no row holds the step
