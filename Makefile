@@ -15,7 +15,7 @@ all: netlists channel ami
 # Leaf netlists
 netlists: $(NETLIST)
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(wildcard xschem/interp/*)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc -o build/xschem $<
 	@test -s $@

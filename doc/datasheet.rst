@@ -1749,6 +1749,38 @@ made a runt at the wrap and at 63 to 64 that shortened a slicer clock pulse
 to 57.9 ps. The interpolator decodes only the retimed code. Neither leaf is in
 the lane yet, whose slicer clocks still come from the bench.
 
+Both cells are drawn in xschem from small leaves in xschem/interp/, instanced
+as arrays. The table below gives each leaf with its transistors and where it
+is used. The interpolator holds 934 transistors and the bank 140, 1,074 in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - transistors
+     - instances
+   * - pi_decoder, of pi_nor2, pi_nor3, pi_nand2, pi_nand3, pi_aoi21, pi_oai21, pi_mux and pi_inv1
+     - 110
+     - 1, the column lines and the row decode
+   * - pi_unit_select (pi_aoi21, 4 fF, pi_inv1)
+     - 8
+     - 32, four rows of eight
+   * - pi_bus_driver, 4-fin tristate
+     - 4
+     - 4 a half
+   * - pi_mix_unit / pi_mix_unit2, 1-fin / 2-fin unit
+     - 8
+     - 28 / 4 a half
+   * - pi_output, mixing node and output stage
+     - 4
+     - 1 a half
+   * - pi_inv1, code complements and select_i_b
+     - 2
+     - 8
+   * - pi_flop, master-slave flop of the bank
+     - 16
+     - 8
+
 The ports of the two leaves are listed below.
 
 .. list-table::

@@ -670,7 +670,8 @@ it, and R46 waits for the loop, since both change the sequencer.
        transient.
      - breaks the CI budget
      - Hand-drawn leaves instanced as bus arrays, 600 devices or fewer.
-     - open: device count of the built netlists and the lane's time
+     - Leaves drawn by hand in xschem/interp/, the same 1,074 devices
+       (design notes); open: 600 devices or fewer and the lane's time
    * - R45
      - logic_off_reach_edge left out both reach cases while logic_bench
        stood open, so nothing held reach_inside.

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -26,28 +25,3 @@ def test_patch_applies_and_says_it_is_a_test_bug(patch, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "fuzz" not in result.stdout
 
-
-def test_interpolator_fault_patch_is_current(tmp_path):
-    """The committed patch equals what its generator writes from the committed sheet."""
-    committed = (ROOT / "tests" / "faults" / "pi_unit_shared_column.patch").read_text()
-    script = ROOT / "tests" / "faults" / "gen_pi_unit_shared_column.py"
-    copy = tmp_path / "tests" / "faults"
-    copy.mkdir(parents=True)
-    shutil.copy(script, copy)
-    (tmp_path / "xschem").mkdir()
-    shutil.copy(ROOT / "xschem" / "phase_interp.sch", tmp_path / "xschem")
-    subprocess.run([sys.executable, str(copy / script.name)], check=True)
-    assert (copy / "pi_unit_shared_column.patch").read_text() == committed
-
-
-def test_interpolator_fault_generator_refuses_a_sheet_without_the_gate(tmp_path):
-    script = ROOT / "tests" / "faults" / "gen_pi_unit_shared_column.py"
-    copy = tmp_path / "tests" / "faults"
-    copy.mkdir(parents=True)
-    shutil.copy(script, copy)
-    (tmp_path / "xschem").mkdir()
-    sheet = (ROOT / "xschem" / "phase_interp.sch").read_text().replace("lab=column5}", "lab=column6}")
-    (tmp_path / "xschem" / "phase_interp.sch").write_text(sheet)
-    result = subprocess.run([sys.executable, str(copy / script.name)], capture_output=True, text=True)
-    assert result.returncode != 0
-    assert not (copy / "pi_unit_shared_column.patch").exists()

@@ -1,0 +1,22 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -50 -40 50 -40 50 40 -50 40 -50 -40 {}
+B 5 -52.5 -22.5 -47.5 -17.5 {name=d dir=in}
+B 5 -52.5 -2.5 -47.5 2.5 {name=sample dir=in}
+B 5 -52.5 17.5 -47.5 22.5 {name=sample_b dir=in}
+B 5 47.5 -2.5 52.5 2.5 {name=q dir=out}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
+T {d} -45 -26 0 0 0.15 0.15 {}
+T {sample} -45 -6 0 0 0.15 0.15 {}
+T {sample_b} -45 14 0 0 0.15 0.15 {}
+T {q} 45 -6 0 1 0.15 0.15 {}
+T {@symname} -40 -36 0 0 0.15 0.15 {}
+T {@name} -40 26 0 0 0.15 0.15 {}

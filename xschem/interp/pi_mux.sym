@@ -1,0 +1,24 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -40 -50 40 -50 40 50 -40 50 -40 -50 {}
+B 5 -42.5 -32.5 -37.5 -27.5 {name=zero dir=in}
+B 5 -42.5 -12.5 -37.5 -7.5 {name=one dir=in}
+B 5 -42.5 7.5 -37.5 12.5 {name=s dir=in}
+B 5 -42.5 27.5 -37.5 32.5 {name=s_b dir=in}
+B 5 37.5 -2.5 42.5 2.5 {name=y dir=out}
+B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
+T {zero} -35 -36 0 0 0.15 0.15 {}
+T {one} -35 -16 0 0 0.15 0.15 {}
+T {s} -35 4 0 0 0.15 0.15 {}
+T {s_b} -35 24 0 0 0.15 0.15 {}
+T {y} 35 -6 0 1 0.15 0.15 {}
+T {@symname} -30 -46 0 0 0.15 0.15 {}
+T {@name} -30 36 0 0 0.15 0.15 {}

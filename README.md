@@ -113,9 +113,9 @@ figure to the specification. Only a last line of `SIGNOFF PASS` is signed off.
 (`signoff run signoff/wickfin.toml --release`), under which an open item fails.
 It now holds the phase interpolator's part in the lane and the logic bench's
 miss at the edge of reach: a channel 1 dB beyond the model's 1e-12 reach still
-trains to READY. The interpolator (xschem/phase_interp.sch, written by
-xschem/gen_phase_interp.py) and its retiming bank (xschem/pi_retime.sch) are
-drawn, and the pi bench runs them in the slice's clock loads at every corner
+trains to READY. The interpolator (xschem/phase_interp.sch) and its retiming
+bank (xschem/pi_retime.sch) are drawn from the small leaves in xschem/interp/,
+and the pi bench runs them in the slice's clock loads at every corner
 in sign-off. The lane still takes ck0 and ck180 from the bench, and the model
 does not yet take the interpolator's measured phase. The clock-recovery rows
 (acquisition, tracking and jitter tolerance) stand open until the loop is
@@ -141,7 +141,7 @@ regenerate the pin model and the model's tables from transistors, and
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, the ASAP7 device symbols, xschemrc |
+| xschem/ | leaf schematics and symbols, the interpolator's small leaves (xschem/interp/), the ASAP7 device symbols, xschemrc |
 | spice/ | rx_phase.sp, rx_slice.sp, the channel subcircuit and its generator |
 | benches/ | block decks, the model's measurement decks, the blocks, lane, slicer, pi, flow and reach scripts, the channel's pulse check and plot, and their Python package |
 | model/ | the channel model, the bit patterns and aggressors, the measured receiver, the link model, the beat-by-beat slice model, the inner eye, the statistical eye and the reach sweep; it imports nothing from benches/ |
