@@ -172,7 +172,7 @@ channel.
 
 The table below holds the specification's rows. Every figure comes from the
 ``signoff run signoff/wickfin.toml`` that ``.ci/run`` made on a clean clone of
-3071941 (the CI run of section 14), at wscale = 1.
+5239b7d (the CI run of section 14), at wscale = 1.
 Rows marked transistors are ngspice simulations of the schematic netlists, the
 channel rows are an ngspice AC analysis of the passive channel subcircuit, and
 rows marked model come from the link model built from that corner's own block
@@ -1915,16 +1915,18 @@ with every process it waited for), and the cost rows hold each at about twice
 its largest run, so report.json carries the cost of every bench at every
 corner.
 
-The clean-clone run of .ci/run on 3071941, with HOME empty and nothing else
-on the 8 cores, took 32.9 minutes and 205 CPU minutes (its user and system
-time, 12,094 and 202 s): 1.6 minutes for the build and the unit tests, 24.8
-for the rows and 6.6 for the faults. The load average stood near 32 while the
-first eight runs shared the cores and fell below 8 in the last 8 minutes of
-the rows, when only the pi bench ran. The table below gives each bench's CPU
+The clean-clone run of .ci/run on 5239b7d, with HOME empty and nothing else
+on the 8 cores, took 34.5 minutes and 222 CPU minutes (its user and system
+time, 13,096 and 204 s): 1.5 minutes for the build and the unit tests, 27.0
+for the rows and 6.0 for the faults. The table below gives each bench's CPU
 minutes at each corner (rows cost_flow to cost_ctle in report.json) and its
-longest run in that run, with the time-out set from it. The run before it, on
-0b75a8b, took 30.6 minutes, and its benches took about 7 % less CPU. Every
-row figure of the two runs is the same.
+longest run in that run, with the time-out set from it. The run of 3071941
+before it took 32.9 minutes and 205 CPU minutes. Every row figure in this
+run's report.json appears in this datasheet at the precision printed here.
+Its benches ran 5 to 23 % longer in wall time. The pi bench took 11 to 16 %
+more CPU, of which about 5 % comes from the drawn interpolator's netlist,
+whose node order differs (design notes), and the other benches 4 to 11 %
+more.
 
 .. list-table::
    :header-rows: 1
@@ -1934,47 +1936,53 @@ row figure of the two runs is the same.
      - longest run
      - time-out
    * - flow (no corner)
-     - 31.3
-     - 11.5 min
+     - 33.3
+     - 12.2 min
      - 25 min
    * - lane
-     - 11.5 / 11.1 / 12.2
-     - 12.5 min
+     - 12.2 / 11.8 / 12.7
+     - 13.1 min
      - 27 min
    * - blocks
-     - 8.6 / 8.2 / 8.8
-     - 15.5 min
-     - 33 min
+     - 9.1 / 8.7 / 9.3
+     - 16.6 min
+     - 34 min
    * - pi
-     - 24.3 / 22.6 / 27.8
-     - 12.8 min
-     - 27 min
+     - 27.5 / 26.3 / 30.9
+     - 14.2 min
+     - 29 min
    * - slicer
-     - 4.5 / 4.3 / 4.4
-     - 4.7 min
-     - 10 min
+     - 4.7 / 4.6 / 4.8
+     - 5.1 min
+     - 11 min
    * - logic (model at tt)
-     - 7.3
-     - 6.1 min
-     - 13 min
+     - 8.0
+     - 6.7 min
+     - 14 min
    * - pi_codes (tt)
-     - 1.7
-     - 3.3 min
-     - 7 min
+     - 1.9
+     - 3.5 min
+     - 8 min
    * - trim
-     - 0.5 / 0.6 / 0.9
-     - 1.9 min
-     - 4 min
+     - 0.6 / 0.7 / 1.0
+     - 2.1 min
+     - 5 min
    * - frontend, and the two crossed corners
-     - 0.4 / 0.5 / 0.4, and 0.4, 0.3
-     - 1.3 min
-     - 3 min
+     - 0.4 / 0.5 / 0.5, and 0.5, 0.4
+     - 1.6 min
+     - 4 min
    * - ctle (ss and its crossed corner)
-     - 0.05, 0.05
-     - 0.1 min
+     - 0.07, 0.05
+     - 0.2 min
      - 1 min
 
-The benches' own CPU minutes add up to 193 for the rows. Every fault runs on a
+In that run blocks at ff took 16.6 of the 33 minutes then set, pi at ff 14.2
+of 27, slicer at tt 5.1 of 10, logic 6.7 of 13, pi_codes 3.5 of 7, trim at ff
+2.1 of 4 and frontend at ss 1.6 of 3, each just over half, so their
+time-outs were raised to the figures in the table after the run. The flow,
+lane and ctle stayed within half of theirs.
+
+The benches' own CPU minutes add up to 210 for the rows. Every fault runs on a
 short bench at one corner or as its own short test, and each is caught by
 value, as the table below gives from the same run.
 
@@ -1992,19 +2000,19 @@ value, as the table below gives from the same run.
    * - trim_caps_swapped
      - trim_direction_typical, trim deck at tt
      - -1.58 mV a code (at least 0.2)
-     - 1.6 CPU minutes, 96 s
+     - 1.4 CPU minutes, 87 s
    * - pi_unit_shared_column
      - pi_step_min_first_codes, pi_codes at tt
      - 0.0014 ps (at least 0.3)
-     - 1.8 CPU minutes, 105 s
+     - 1.6 CPU minutes, 100 s
    * - lms_tap_sign
      - the LMS unit bench (tests/test_rtl_loops.py)
      - tap went away from h1 (0 to -54.5 for h1 +12 mV)
-     - 3 s
+     - 2 s
    * - timing_without_tree
      - benches/flow_tree.py, the logic to its clock tree, timed at fast
      - hold slack -0.022 ns (+0.022 ns clean)
-     - 3.3 CPU minutes, 198 s, and as long again on the clean copy
+     - 3.0 CPU minutes, 178 s, and as long again on the clean copy
 
 15. Open Items
 ==============
@@ -2029,7 +2037,7 @@ only within the noise of a 32,768-bit run and failed the nominal training at
 tt, so both were taken out. Every other case of the bench, reach_inside
 among them, is held by the row logic_but_reach_beyond.
 
-CI took 32.9 minutes and 205 CPU minutes on 8 cores, within its budget of 45
+CI took 34.5 minutes and 222 CPU minutes on 8 cores, within its budget of 45
 minutes and 300 CPU minutes (section 14) and over the specification's
 30-minute aim. The peak of the model's eye lies 0.049 UI from the transistors' at
 tt, over the 0.03 UI aimed for (0.014 and 0.002 UI at ss and ff).

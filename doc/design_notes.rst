@@ -526,7 +526,7 @@ was made.
    * - phase interpolator
      - phase_interp.sch and pi_retime.sch were written by a Python script as 1,074 devices on a grid of net labels, about 7,400 lines that showed no structure of the circuit, against the rule that schematics are drawn by hand.
      - The leaves were generated while their sizes were still being searched, and the script stayed once they settled.
-     - Both cells are drawn by hand from 15 small leaves in xschem/interp/, instanced as arrays, and the script is gone. netgen matched the flattened netlists with those the script wrote, uniquely, with no property error over every device size and capacitor value, and the pi_codes deck at tt gave the same 1.10 ps smallest step (0.0014 ps with the column-line fault, which is now one changed label).
+     - Both cells are drawn by hand from 15 small leaves in xschem/interp/, instanced as arrays, and the script is gone. netgen matched the flattened netlists with those the script wrote, uniquely, with no property error over every device size and capacitor value, and the pi_codes deck at tt gave the same 1.10 ps smallest step (0.0014 ps with the column-line fault, which is now one changed label). The drawn netlist orders its nodes differently, and that deck takes 1.73 CPU minutes against 1.64 for the generated netlist, both alone on a quiet machine, so the pi bench costs about 5 % more.
    * - model decks
      - The model decks took 4.4 CPU minutes a run at tt and 3.4 at ss, and sign-off runs them nine times (blocks and lane at each corner, the logic bench and, before, its faults).
      - Every gain and CTLE code ran 500-point noise, and the DC sweeps ran from -0.6 to 0.6 V a leg, where the gain code 2 sweep took ten times the Newton iterations of its neighbours.

@@ -29,8 +29,8 @@ board and package teams.
 ## Results
 
 Every figure below comes from the `signoff run signoff/wickfin.toml` that
-`.ci/run` made on a clean clone of 3071941, at wscale = 1. That run took 32.9
-minutes and 205 CPU minutes on 8 cores (datasheet section 14). Block and lane figures are
+`.ci/run` made on a clean clone of 5239b7d, at wscale = 1. That run took 34.5
+minutes and 222 CPU minutes on 8 cores (datasheet section 14). Block and lane figures are
 transistor-level simulations of the schematic netlists in ngspice, every device with
 the junction area and perimeter of its source and drain; the channel
 rows are an ngspice AC analysis of the passive channel subcircuit; rows marked
@@ -66,9 +66,9 @@ beyond that count; the error rate is an estimate of the model at the stated nois
 | worst setup slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.263 / 0.403 ns |  |  | OpenSTA on the routed logic, flow |
 | worst hold slack, slow / fast corner, 5 % derate | ≥ 0 ns | 0.025 / 0.024 ns |  |  | OpenSTA on the routed logic, flow |
 
-The phase interpolator's rows were taken, after that run, by `make pi` at each
-corner on the committed design (transistors). They are met at every corner
-except the shortest slicer clock pulse at ss, which is listed below.
+The phase interpolator's rows and power come from the pi bench of the same run
+(transistors). They are met at every corner except the shortest slicer clock
+pulse at ss, which is listed below.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
