@@ -172,7 +172,7 @@ channel.
 
 The table below holds the specification's rows. Every figure comes from the
 ``signoff run signoff/wickfin.toml`` that ``.ci/run`` made on a clean clone of
-5239b7d (the CI run of section 14), at wscale = 1.
+6432f07 (the CI run of section 14), at wscale = 1.
 Rows marked transistors are ngspice simulations of the schematic netlists, the
 channel rows are an ngspice AC analysis of the passive channel subcircuit, and
 rows marked model come from the link model built from that corner's own block
@@ -1131,8 +1131,9 @@ The figures below come from the flow bench of the CI run.
 
 The hold slacks, 24 and 25 ps, are on input ports and on register bus paths
 that the flow's repair padded, with the bus timed from clk_logic at its port.
-The flow took 31.5 minutes under sign-off, beside the transistor benches. The
-synthesis and path details of the release before clk_logic became a clock
+The flow took 12.4 minutes and 32.8 CPU minutes under sign-off in the CI run,
+beside the transistor benches. The synthesis and path details of the release
+before clk_logic became a clock
 (7,920 cells after synthesis, 910 of them flip-flops, the gearbox's load enable
 the worst setup path at the slow corner) were not read again. The kit's full-adder cells come in one weak drive
 that the resizer cannot change, so the adders are left to ABC, which cleared
@@ -1907,26 +1908,25 @@ at ff. On a patched copy at tt it gives 2.43 and 0.0014 ps at codes 12 and 13
 Sign-off is budgeted like power. ``.ci/run`` builds the netlists, the channel
 and the AMI kit, runs the unit tests and then ``signoff run``, which starts
 eight bench runs at once in the order of the rows and runs the faults after
-them. The lane runs at full priority, since its model decks, training and
-transient are the longest chain, and the longer simulation benches at nice 10
-beside it. The router runs on four threads in a session of its own. Every
-bench prints its own CPU minutes (``cpu_minutes``, its user and system time
-with every process it waited for), and the cost rows hold each at about twice
-its largest run, so report.json carries the cost of every bench at every
-corner.
+them. The flow alone runs at nice 0, its router on four threads in a session
+of its own. The lane and the slicer run at nice 5, since the lane's model
+decks, training and transient are the longest chain, and the longer
+simulation benches at nice 15 beside them. So the router's threads come first
+whether or not the kernel weighs each session as one group. Every bench
+prints its own CPU minutes (``cpu_minutes``, its user and system time with
+every process it waited for), and the cost rows hold each at about twice its
+largest run, so report.json carries the cost of every bench at every corner.
 
-The clean-clone run of .ci/run on 5239b7d, with HOME empty and nothing else
-on the 8 cores, took 34.5 minutes and 222 CPU minutes (its user and system
-time, 13,096 and 204 s): 1.5 minutes for the build and the unit tests, 27.0
-for the rows and 6.0 for the faults. The table below gives each bench's CPU
-minutes at each corner (rows cost_flow to cost_ctle in report.json) and its
-longest run in that run, with the time-out set from it. The run of 3071941
-before it took 32.9 minutes and 205 CPU minutes. Every row figure in this
-run's report.json appears in this datasheet at the precision printed here.
-Its benches ran 5 to 23 % longer in wall time. The pi bench took 11 to 16 %
-more CPU, of which about 5 % comes from the drawn interpolator's netlist,
-whose node order differs (design notes), and the other benches 4 to 11 %
-more.
+The clean-clone run of .ci/run on 6432f07, with HOME empty, nothing else on
+the 8 cores and the kernel's session groups off (sched_autogroup_enabled =
+0), took 33.7 minutes and 213 CPU minutes (its user and system time, 12,562
+and 196 s): 1.7 minutes for the build and the unit tests, 25.9 for the rows
+and 6.2 for the faults. The table below gives each bench's CPU minutes at each corner (rows
+cost_flow to cost_ctle in report.json), its longest run in that run and its
+time-out. Every row figure in this run's report.json appears in this
+datasheet at the precision printed here, and every row figure was the same as
+in the run of bd599b6 (section 14's benches at their earlier priorities) with
+the session groups off.
 
 .. list-table::
    :header-rows: 1
@@ -1936,53 +1936,57 @@ more.
      - longest run
      - time-out
    * - flow (no corner)
-     - 33.3
-     - 12.2 min
-     - 25 min
+     - 32.8
+     - 12.4 min
+     - 45 min
    * - lane
-     - 12.2 / 11.8 / 12.7
+     - 12.3 / 11.8 / 12.6
      - 13.1 min
      - 27 min
    * - blocks
-     - 9.1 / 8.7 / 9.3
-     - 16.6 min
-     - 34 min
+     - 8.9 / 8.6 / 9.1
+     - 15.9 min
+     - 39 min
    * - pi
-     - 27.5 / 26.3 / 30.9
-     - 14.2 min
-     - 29 min
+     - 25.4 / 24.1 / 28.6
+     - 12.8 min
+     - 35 min
    * - slicer
-     - 4.7 / 4.6 / 4.8
-     - 5.1 min
-     - 11 min
+     - 4.8 / 4.4 / 5.4
+     - 5.2 min
+     - 12 min
    * - logic (model at tt)
-     - 8.0
-     - 6.7 min
-     - 14 min
+     - 6.8
+     - 5.5 min
+     - 19 min
    * - pi_codes (tt)
-     - 1.9
-     - 3.5 min
+     - 1.8
+     - 3.4 min
      - 8 min
    * - trim
-     - 0.6 / 0.7 / 1.0
-     - 2.1 min
+     - 0.5 / 0.6 / 0.9
+     - 1.9 min
      - 5 min
    * - frontend, and the two crossed corners
-     - 0.4 / 0.5 / 0.5, and 0.5, 0.4
-     - 1.6 min
+     - 0.4 / 0.4 / 0.3, and 0.3 (ss, low passives), 0.4 (ff, 85 C, 0.665 V)
+     - 1.3 min
      - 4 min
    * - ctle (ss and its crossed corner)
-     - 0.07, 0.05
-     - 0.2 min
+     - 0.05, 0.05
+     - 0.1 min
      - 1 min
 
-In that run blocks at ff took 16.6 of the 33 minutes then set, pi at ff 14.2
-of 27, slicer at tt 5.1 of 10, logic 6.7 of 13, pi_codes 3.5 of 7, trim at ff
-2.1 of 4 and frontend at ss 1.6 of 3, each just over half, so their
-time-outs were raised to the figures in the table after the run. The flow,
-lane and ctle stayed within half of theirs.
+Each time-out is about twice the bench's longest run in two clean-clone runs
+of the same circuits and benches at their earlier priorities, 5239b7d with the
+session groups and bd599b6 without, and every bench of the run above finished
+within half of it. In the run of bd599b6 without the groups, the flow's router
+shared the cores with about twenty ngspice processes, several of them at its
+own priority, and took 18.5 minutes (12.2 in the run of 5239b7d);
+blocks took 19.2, pi 17.1, logic 9.4 and slicer 5.6 minutes, and the whole
+run 37.6 minutes and 242 CPU minutes (34.5 and 222 with the groups). The flow's time-out is twice the 22
+minutes at which the CI machine once stopped it.
 
-The benches' own CPU minutes add up to 210 for the rows. Every fault runs on a
+The benches' own CPU minutes add up to 201 for the rows. Every fault runs on a
 short bench at one corner or as its own short test, and each is caught by
 value, as the table below gives from the same run.
 
@@ -1996,15 +2000,15 @@ value, as the table below gives from the same run.
    * - quad_drain_swap
      - gain_law_span_typical, frontend deck at tt
      - 5.66 dB (at least 24)
-     - 0.3 CPU minutes, 20 s
+     - 0.3 CPU minutes, 19 s
    * - trim_caps_swapped
      - trim_direction_typical, trim deck at tt
      - -1.58 mV a code (at least 0.2)
-     - 1.4 CPU minutes, 87 s
+     - 1.4 CPU minutes, 86 s
    * - pi_unit_shared_column
      - pi_step_min_first_codes, pi_codes at tt
      - 0.0014 ps (at least 0.3)
-     - 1.6 CPU minutes, 100 s
+     - 1.5 CPU minutes, 89 s
    * - lms_tap_sign
      - the LMS unit bench (tests/test_rtl_loops.py)
      - tap went away from h1 (0 to -54.5 for h1 +12 mV)
@@ -2012,7 +2016,7 @@ value, as the table below gives from the same run.
    * - timing_without_tree
      - benches/flow_tree.py, the logic to its clock tree, timed at fast
      - hold slack -0.022 ns (+0.022 ns clean)
-     - 3.0 CPU minutes, 178 s, and as long again on the clean copy
+     - 3.1 CPU minutes, 186 s, and as long again on the clean copy
 
 15. Open Items
 ==============
@@ -2037,7 +2041,7 @@ only within the noise of a 32,768-bit run and failed the nominal training at
 tt, so both were taken out. Every other case of the bench, reach_inside
 among them, is held by the row logic_but_reach_beyond.
 
-CI took 34.5 minutes and 222 CPU minutes on 8 cores, within its budget of 45
+CI took 33.7 minutes and 213 CPU minutes on 8 cores, within its budget of 45
 minutes and 300 CPU minutes (section 14) and over the specification's
 30-minute aim. The peak of the model's eye lies 0.049 UI from the transistors' at
 tt, over the 0.03 UI aimed for (0.014 and 0.002 UI at ss and ff).

@@ -563,6 +563,10 @@ was made.
      - In the clean-clone run the load stood near 30 on 8 cores and the lane, the longest chain of sign-off, ran at nice 5 beside the router.
      - Sign-off starts eight bench runs at once, each with its own pool, and the flow runs in a session of its own, which the scheduler weighs as one group against all of sign-off's benches, so the router on every core took half the machine.
      - The router runs on four threads (30.5 CPU minutes on three, against 45 to 65 on every core), the lane runs at full priority and the other simulation benches at nice 10, and every bench prints its own CPU minutes.
+   * - sign-off
+     - CI's run of bd599b6 stopped the flow at its own 22 minutes, where the clean-clone run of 5239b7d here had taken 12.2.
+     - Here the kernel weighs each session as one group, so the flow's session got its four cores against the whole of sign-off. With the groups off (sched_autogroup_enabled = 0) the router's four threads shared the cores with about twenty ngspice processes at nice 0 and 10, and a run of the same code (bd599b6) took the flow 18.5 minutes, blocks 19.2, pi 17.1 and logic 9.4, each past half its time-out. CI's own setting was not read; this is the closest case found here.
+     - Every simulation bench runs five nice levels lower (lane and slicer at 5, the others at 15), which keeps their ratio of 9 to 1 and puts the flow first either way. With the groups off the flow then took 12.4 minutes and the whole run 33.7. Each time-out is about twice the longest run with or without the groups, and the flow's twice the 22 minutes of CI.
 
 2. Budgets Not Met
 ==================

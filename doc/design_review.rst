@@ -616,11 +616,11 @@ it, and R46 waits for the loop, since both change the sequencer.
        gain codes, with one interpolated code checked at every run. The
        demux margins and the lane's pulse check became design rows, and the
        slicer's map at the corner's own wires left. Each bench prints its CPU
-       minutes, the router runs on four threads and the lane at full
-       priority.
-     - the clean-clone .ci/run of 3071941: 32.9 minutes and 205 CPU
-       minutes on 8 cores, each time-out set at about twice the bench's
-       longest run in it, and the five faults caught by value on short
+       minutes, and the router runs on four threads ahead of the
+       simulation benches, which run at nice 5 (lane, slicer) and 15.
+     - the clean-clone .ci/run of 6432f07 with the kernel's session groups
+       off: 33.7 minutes and 213 CPU minutes on 8 cores, every bench within
+       half of its time-out, and the five faults caught by value on short
        benches (datasheet section 14); rows cost_flow to cost_ctle hold each
        bench's CPU minutes
    * - R39
