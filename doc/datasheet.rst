@@ -172,7 +172,7 @@ channel.
 
 The table below holds the specification's rows. Every figure comes from the
 ``signoff run signoff/wickfin.toml`` that ``.ci/run`` made on a clean clone of
-6432f07 (the CI run of section 14), at wscale = 1.
+3d49577 (the CI run of section 14), at wscale = 1.
 Rows marked transistors are ngspice simulations of the schematic netlists, the
 channel rows are an ngspice AC analysis of the passive channel subcircuit, and
 rows marked model come from the link model built from that corner's own block
@@ -1131,7 +1131,7 @@ The figures below come from the flow bench of the CI run.
 
 The hold slacks, 24 and 25 ps, are on input ports and on register bus paths
 that the flow's repair padded, with the bus timed from clk_logic at its port.
-The flow took 12.4 minutes and 32.8 CPU minutes under sign-off in the CI run,
+The flow took 13.2 minutes and 35.6 CPU minutes under sign-off in the CI run,
 beside the transistor benches. The synthesis and path details of the release
 before clk_logic became a clock
 (7,920 cells after synthesis, 910 of them flip-flops, the gearbox's load enable
@@ -1917,76 +1917,75 @@ prints its own CPU minutes (``cpu_minutes``, its user and system time with
 every process it waited for), and the cost rows hold each at about twice its
 largest run, so report.json carries the cost of every bench at every corner.
 
-The clean-clone run of .ci/run on 6432f07, with HOME empty, nothing else on
-the 8 cores and the kernel's session groups off (sched_autogroup_enabled =
-0), took 33.7 minutes and 213 CPU minutes (its user and system time, 12,562
-and 196 s): 1.7 minutes for the build and the unit tests, 25.9 for the rows
-and 6.2 for the faults. The table below gives each bench's CPU minutes at each corner (rows
-cost_flow to cost_ctle in report.json), its longest run in that run and its
-time-out. Every row figure in this run's report.json appears in this
-datasheet at the precision printed here, and every row figure was the same as
-in the run of bd599b6 (section 14's benches at their earlier priorities) with
-the session groups off.
+The clean-clone run of .ci/run on 3d49577, with HOME empty and nothing else
+on the 8 cores, took 34.1 minutes and 219 CPU minutes (its user and system
+time, 12,943 and 211 s): 1.8 minutes for the build and the unit tests, 26.5
+for the rows and 5.8 for the faults. The table below gives each bench's CPU
+minutes at each corner in that run (rows cost_flow to cost_ctle in
+report.json), its longest run there and in the clean-clone run of 6432f07,
+the same benches at the same priorities with the kernel's session groups off
+(sched_autogroup_enabled = 0; 33.7 minutes and 213 CPU minutes in all), and
+its time-out. Every row figure in the run of 3d49577's report.json appears in
+this datasheet at the precision printed here, and each was the same in the
+run of 6432f07.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - CPU minutes, tt / ss / ff
-     - longest run
+     - longest run, groups on / off
      - time-out
    * - flow (no corner)
-     - 32.8
-     - 12.4 min
+     - 35.6
+     - 13.2 / 12.4 min
      - 45 min
    * - lane
-     - 12.3 / 11.8 / 12.6
-     - 13.1 min
-     - 27 min
+     - 13.2 / 12.7 / 13.7
+     - 14.1 / 13.1 min
+     - 29 min
    * - blocks
-     - 8.9 / 8.6 / 9.1
-     - 15.9 min
+     - 9.2 / 8.9 / 9.4
+     - 16.9 / 15.9 min
      - 39 min
    * - pi
-     - 25.4 / 24.1 / 28.6
-     - 12.8 min
+     - 25.0 / 24.1 / 27.4
+     - 12.7 / 12.8 min
      - 35 min
    * - slicer
-     - 4.8 / 4.4 / 5.4
-     - 5.2 min
+     - 5.3 / 4.9 / 5.2
+     - 5.8 / 5.2 min
      - 12 min
    * - logic (model at tt)
-     - 6.8
-     - 5.5 min
+     - 7.5
+     - 6.2 / 5.5 min
      - 19 min
    * - pi_codes (tt)
      - 1.8
-     - 3.4 min
+     - 3.2 / 3.4 min
      - 8 min
    * - trim
-     - 0.5 / 0.6 / 0.9
-     - 1.9 min
+     - 0.6 / 0.6 / 1.0
+     - 2.2 / 1.9 min
      - 5 min
    * - frontend, and the two crossed corners
-     - 0.4 / 0.4 / 0.3, and 0.3 (ss, low passives), 0.4 (ff, 85 C, 0.665 V)
-     - 1.3 min
+     - 0.4 / 0.4 / 0.4, and 0.4 (ss, low passives), 0.4 (ff, 85 C, 0.665 V)
+     - 1.4 / 1.3 min
      - 4 min
    * - ctle (ss and its crossed corner)
-     - 0.05, 0.05
-     - 0.1 min
+     - 0.06, 0.06
+     - 0.1 / 0.1 min
      - 1 min
 
-Each time-out is about twice the bench's longest run in two clean-clone runs
-of the same circuits and benches at their earlier priorities, 5239b7d with the
-session groups and bd599b6 without, and every bench of the run above finished
-within half of it. In the run of bd599b6 without the groups, the flow's router
-shared the cores with about twenty ngspice processes, several of them at its
-own priority, and took 18.5 minutes (12.2 in the run of 5239b7d);
-blocks took 19.2, pi 17.1, logic 9.4 and slicer 5.6 minutes, and the whole
-run 37.6 minutes and 242 CPU minutes (34.5 and 222 with the groups). The flow's time-out is twice the 22
-minutes at which the CI machine once stopped it.
+Each time-out is about twice the bench's longest run in these runs and in two
+runs of the same circuits at the earlier priorities (design notes), and the
+flow's twice the 22 minutes at which the CI machine once stopped it. The
+lane's time-out was raised from 27 to 29 minutes after the run of 3d49577, in
+which the lane, now at nice 5, took 14.1 minutes; every other bench finished
+within half of its time-out in both runs. Without the session groups and at
+the earlier priorities, the flow took 18.5 minutes (design notes).
 
-The benches' own CPU minutes add up to 201 for the rows. Every fault runs on a
+The benches' own CPU minutes add up to 208 for the rows. Every fault runs on a
 short bench at one corner or as its own short test, and each is caught by
 value, as the table below gives from the same run.
 
@@ -2000,15 +1999,15 @@ value, as the table below gives from the same run.
    * - quad_drain_swap
      - gain_law_span_typical, frontend deck at tt
      - 5.66 dB (at least 24)
-     - 0.3 CPU minutes, 19 s
+     - 0.3 CPU minutes, 17 s
    * - trim_caps_swapped
      - trim_direction_typical, trim deck at tt
      - -1.58 mV a code (at least 0.2)
-     - 1.4 CPU minutes, 86 s
+     - 1.4 CPU minutes, 82 s
    * - pi_unit_shared_column
      - pi_step_min_first_codes, pi_codes at tt
      - 0.0014 ps (at least 0.3)
-     - 1.5 CPU minutes, 89 s
+     - 1.4 CPU minutes, 83 s
    * - lms_tap_sign
      - the LMS unit bench (tests/test_rtl_loops.py)
      - tap went away from h1 (0 to -54.5 for h1 +12 mV)
@@ -2016,7 +2015,7 @@ value, as the table below gives from the same run.
    * - timing_without_tree
      - benches/flow_tree.py, the logic to its clock tree, timed at fast
      - hold slack -0.022 ns (+0.022 ns clean)
-     - 3.1 CPU minutes, 186 s, and as long again on the clean copy
+     - 3.0 CPU minutes, 176 s, and as long again on the clean copy
 
 15. Open Items
 ==============
@@ -2041,7 +2040,7 @@ only within the noise of a 32,768-bit run and failed the nominal training at
 tt, so both were taken out. Every other case of the bench, reach_inside
 among them, is held by the row logic_but_reach_beyond.
 
-CI took 33.7 minutes and 213 CPU minutes on 8 cores, within its budget of 45
+CI took 34.1 minutes and 219 CPU minutes on 8 cores, within its budget of 45
 minutes and 300 CPU minutes (section 14) and over the specification's
 30-minute aim. The peak of the model's eye lies 0.049 UI from the transistors' at
 tt, over the 0.03 UI aimed for (0.014 and 0.002 UI at ss and ff).

@@ -618,9 +618,9 @@ it, and R46 waits for the loop, since both change the sequencer.
        slicer's map at the corner's own wires left. Each bench prints its CPU
        minutes, and the router runs on four threads ahead of the
        simulation benches, which run at nice 5 (lane, slicer) and 15.
-     - the clean-clone .ci/run of 6432f07 with the kernel's session groups
-       off: 33.7 minutes and 213 CPU minutes on 8 cores, every bench within
-       half of its time-out, and the five faults caught by value on short
+     - the clean-clone .ci/run of 3d49577: 34.1 minutes and 219 CPU
+       minutes on 8 cores (33.7 and 213 for 6432f07 with the kernel's session
+       groups off), and the five faults caught by value on short
        benches (datasheet section 14); rows cost_flow to cost_ctle hold each
        bench's CPU minutes
    * - R39

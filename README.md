@@ -29,8 +29,8 @@ board and package teams.
 ## Results
 
 Every figure below comes from the `signoff run signoff/wickfin.toml` that
-`.ci/run` made on a clean clone of 6432f07, at wscale = 1. That run took 33.7
-minutes and 213 CPU minutes on 8 cores (datasheet section 14). Block and lane figures are
+`.ci/run` made on a clean clone of 3d49577, at wscale = 1. That run took 34.1
+minutes and 219 CPU minutes on 8 cores (datasheet section 14). Block and lane figures are
 transistor-level simulations of the schematic netlists in ngspice, every device with
 the junction area and perimeter of its source and drain; the channel
 rows are an ngspice AC analysis of the passive channel subcircuit; rows marked
